@@ -1,0 +1,53 @@
+# =============================================================================
+# Makefile                 jacamar build, benches and checks
+# =============================================================================
+PYTHON  ?= python3
+CORNER  ?= tt
+N       ?= 12
+CONFIG  := signoff/jacamar.toml
+STAMP   := build/.python-deps
+
+.PHONY: all check test signoff pending loop ring corners model bist wireload datasheet plots clean
+
+all: check
+
+# Python packages
+$(STAMP):
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	@touch $@
+
+# Tests and sign-off
+check: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG) ; status=$$? ; \
+	  echo "---- signoff/pending ----" ; cat signoff/pending ; exit $$status
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@cat signoff/pending
+
+# Benches
+loop: $(STAMP)
+	CORNER=$(CORNER) JACAMAR_N=$(N) $(PYTHON) benches/loop.py --mode loop \
+	  --workdir build/loop/$(CORNER)_n$(N)
+
+ring: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/ring.py --workdir build/ring/$(CORNER)
+
+corners: $(STAMP)
+	signoff run $(CONFIG) --only spec
+
+wireload: $(STAMP)
+	WIRE=2 signoff run $(CONFIG) --only spec
+
+plots: $(STAMP)
+	$(PYTHON) doc/plots.py
+
+model bist datasheet:
+	@echo "make $@: not built yet, see signoff/pending" ; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# =============================================================================
+# comparator_bench.py      comparator offset, resolution and decision time
+# =============================================================================
+"""Comparator bench: input ramps up and down at three common modes, both swaps.
+
+inp carries the monitor's 0.3 pF average capacitor and inn is fed like the
+string DAC at mid code (60 kohm into 5 fF), so kickback is seen as it will be.
+`--stiff` feeds inn through 1 kohm instead, which shows the latch alone.
+Run as `CORNER=tt python3 benches/comparator_bench.py [--stiff] [temperature]`.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+WORK = sim.ROOT / "build" / "comparator"
+CLOCK = 1.25e-9
+EDGE = 20e-12
+SPAN = 3e-3             # ramp from -SPAN to +SPAN and back
+STEPS = 20              # comparisons per ramp direction
+COMMON = (0.32, 0.50, 0.68)
+SWAPS = (0, 1)
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def differences():
+    up = np.linspace(-SPAN, SPAN, STEPS)
+    return np.concatenate([up, up[::-1]])
+
+
+def ramp(vcm):
+    """PWL of inp: each level is set in the clock's low phase before a decision."""
+    points = []
+    for n, delta in enumerate(differences()):
+        at = n * CLOCK + CLOCK / 2 + 0.1e-9
+        points.append(f"{at:.6e} {vcm + delta:.6f}")
+        points.append(f"{at + CLOCK - 1e-12:.6e} {vcm + delta:.6f}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(vdd, temp, source):
+    count = len(differences())
+    stop = (count + 0.75) * CLOCK
+    text = "comparator ramps\n" + sim.header(temp=temp) + sim.netlist(["comparator"])
+    text += "vsup vdd 0 {vdd}\n"
+    # clock rises at n x CLOCK + CLOCK, so decision n sees level n
+    text += (f"vclk clk_src 0 PULSE(0 {vdd} {CLOCK:.6e} {EDGE:.3e} {EDGE:.3e} "
+             f"{CLOCK / 2 - EDGE:.6e} {CLOCK:.6e})\nrclk clk_src clk 100\n")
+    vectors = ["v(clk)"]
+    for a, vcm in enumerate(COMMON):
+        level = vcm * vdd
+        text += f"vp{a} p{a}_src 0 {ramp(level)}\n"
+        text += f"vn{a} n{a}_src 0 {level:.6f}\n"
+        for swap in SWAPS:
+            name = f"{a}{swap}"
+            text += f"vs{name} s{name}_src 0 {vdd * swap}\nrs{name} s{name}_src s{name} 1k\n"
+            text += f"rp{name} p{a}_src p{name} 100\ncp{name} p{name} 0 0.3p\n"
+            text += f"rn{name} n{a}_src n{name} {source}\ncn{name} n{name} 0 5f\n"
+            text += f"Xcmp{name} p{name} n{name} s{name} clk out{name} vdd 0 comparator\n"
+            text += f"cout{name} out{name} 0 1f\n"
+            text += f".ic v(p{name})={level - SPAN:.6f} v(n{name})={level:.6f}\n"
+            vectors += [f"v(p{name})", f"v(n{name})", f"v(out{name})",
+                        f"v(xcmp{name}.outp)", f"v(xcmp{name}.outn)"]
+    text += ".options method=trap\n.save " + " ".join(vectors) + "\n"
+    text += sim.control(f"tran 0.5p {stop:.6e} 0 1p", vectors, "ramps.txt")
+    return text + ".end\n", stop
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+def first_crossing(time, wave, level, after):
+    index = np.nonzero((time > after) & (wave < level))[0]
+    if len(index) == 0:
+        return None
+    i = index[0]
+    frac = (level - wave[i - 1]) / (wave[i] - wave[i - 1])
+    return time[i - 1] + frac * (time[i] - time[i - 1])
+
+
+def sample(time, wave, at):
+    return float(np.interp(at, time, wave))
+
+
+def main():
+    args = [a for a in sys.argv[1:] if a != "--stiff"]
+    stiff = len(args) < len(sys.argv) - 1
+    temp = float(args[0]) if args else None
+    vdd = sim.supply()
+    tag = f"{sim.corner()['name']}" + ("" if temp is None else f"_{temp:g}")
+    text, stop = deck(vdd, temp, "1k" if stiff else "60k")
+    _, cpu = sim.run(text, WORK, f"ramps_{tag}")
+    table = sim.read_table(WORK / "ramps.txt", stop=stop)
+    print(f"inn source {'1 kohm' if stiff else '60 kohm'}")
+    print(f"corner {tag}, vdd {vdd} V")
+    analyse(table, vdd)
+    print(f"cpu {cpu:.1f} s")
+
+
+def analyse(table, vdd):
+    time = table["time"]
+    count = len(differences())
+    print(f"ramp step {2 * SPAN / (STEPS - 1) * 1e3:.3f} mV")
+    print(f"{'cm/vdd':>7} {'swap':>4} {'trip up':>9} {'trip down':>9} {'offset':>8} "
+          f"{'hyst':>7} {'bad':>4} {'t_dec max':>10} {'t_out max':>10}")
+    offsets = {}
+    for a, vcm in enumerate(COMMON):
+        for swap in SWAPS:
+            name = f"{a}{swap}"
+            delta, decision, settle, answer = [], [], [], []
+            for n in range(count):
+                rise = (n + 1) * CLOCK + EDGE / 2
+                delta.append(sample(time, table[f"v(p{name})"], rise - 5e-12)
+                             - sample(time, table[f"v(n{name})"], rise - 5e-12))
+                answer.append(sample(time, table[f"v(out{name})"], rise + CLOCK * 0.45) > vdd / 2)
+                fall = [first_crossing(time, table[f"v(xcmp{name}.{node})"], vdd / 2, rise)
+                        for node in ("outp", "outn")]
+                fall = [f for f in fall if f is not None and f < rise + CLOCK / 2]
+                if not fall:
+                    raise sim.SimError(f"{name}: no decision in cycle {n}")
+                decision.append(min(fall) - rise)
+                if n and answer[-1] != answer[-2]:
+                    wave = table[f"v(out{name})"]
+                    mask = (time > rise) & (time < rise + CLOCK / 2)
+                    level = wave[mask] - vdd / 2
+                    flip = np.nonzero(np.sign(level[1:]) != np.sign(level[:-1]))[0]
+                    if len(flip):
+                        settle.append(time[mask][flip[0]] - rise)
+            delta = np.array(delta)
+            answer = np.array(answer)
+            decision = np.array(decision)
+            # both ramps must give one clean step from low to high and back
+            up, down = answer[:STEPS], answer[STEPS:]
+            bad = int(np.sum(np.diff(up.astype(int)) < 0) + np.sum(np.diff(down.astype(int)) > 0))
+            if up.all() or not up.any() or down.all() or not down.any():
+                raise sim.SimError(f"{name}: trip point outside the ramp")
+            i = int(np.argmax(up))
+            trip_up = (delta[:STEPS][i - 1] + delta[:STEPS][i]) / 2
+            j = int(np.argmin(down))
+            trip_down = (delta[STEPS:][j - 1] + delta[STEPS:][j]) / 2
+            offset = (trip_up + trip_down) / 2
+            offsets[(vcm, swap)] = offset
+            near = np.abs(delta - offset) < 0.5e-3
+            far = np.abs(delta - offset) > 2e-3
+            print(f"{vcm:7.2f} {swap:4d} {trip_up * 1e3:8.3f}m {trip_down * 1e3:8.3f}m "
+                  f"{offset * 1e3:7.3f}m {(trip_up - trip_down) * 1e3:6.3f}m {bad:4d} "
+                  f"{decision.max() * 1e12:8.1f}ps "
+                  f"{(max(settle) * 1e12 if settle else float('nan')):8.1f}ps")
+            print(f"{'':12} decision time within 0.5 mV of the trip "
+                  f"{decision[near].max() * 1e12:.1f} ps, beyond 2 mV {decision[far].max() * 1e12:.1f} ps")
+    for vcm in COMMON:
+        mean = (offsets[(vcm, 0)] + offsets[(vcm, 1)]) / 2
+        print(f"cm {vcm:.2f} vdd: offset after swap averaging {mean * 1e3:.3f} mV "
+              f"({mean / vdd * 180:.3f} deg)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+# =============================================================================
+# divider_bench.py         divider count, top frequency and supply current
+# =============================================================================
+"""Transient bench of the TSPC divider at the corner in CORNER.
+
+Three dividers (N = 8, 10, 12) run side by side from their own 100 ohm clock
+sources. Each run releases rst at a set phase of the clk period (DIV_PHASE,
+0.75 is mid low phase) and checks that the first div_pfd rising edge comes on
+clk edge N after the release and every later one N edges on.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+RATIOS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}
+EDGE = 15e-12
+DELAY = 50e-12
+LOAD_PFD = 1.0e-15
+LOAD_CLK = 5.0e-15
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def deck(freq, periods=2, phase=0.75):
+    period = 1.0 / freq
+    release = DELAY + 3 * period + phase * period
+    stop = release + (periods * 12 + 2) * period
+    lines = ["* divider bench", sim.header(), sim.netlist(["divider"]),
+             ".options method=trap",
+             "vsup vdd 0 {vdd}",
+             f"vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)",
+             "rrst rst_src rst 1k"]
+    for ratio, (sel0, sel1) in RATIOS.items():
+        lines += [
+            f"vsup{ratio} vdd{ratio} 0 {{vdd}}",
+            f"vclk{ratio} clk_src{ratio} 0 pulse(0 {{vdd}} {DELAY:.6e} {EDGE:.3e} {EDGE:.3e}"
+            f" {period / 2 - EDGE:.6e} {period:.6e})",
+            f"rclk{ratio} clk_src{ratio} clk{ratio} 100",
+            f"vsel0_{ratio} sel0_src{ratio} 0 {{{sel0}*vdd}}",
+            f"vsel1_{ratio} sel1_src{ratio} 0 {{{sel1}*vdd}}",
+            f"rsel0_{ratio} sel0_src{ratio} sel0_{ratio} 1k",
+            f"rsel1_{ratio} sel1_src{ratio} sel1_{ratio} 1k",
+            f"xdiv{ratio} clk{ratio} sel0_{ratio} sel1_{ratio} rst div_pfd{ratio} div_clk{ratio}"
+            f" vdd{ratio} 0 divider",
+            f"cpfd{ratio} div_pfd{ratio} 0 {LOAD_PFD:.3e}",
+            f"cclk{ratio} div_clk{ratio} 0 {LOAD_CLK:.3e}",
+        ]
+    vectors = ["v(rst)"]
+    for ratio in RATIOS:
+        vectors += [f"v(clk{ratio})", f"v(div_pfd{ratio})", f"v(div_clk{ratio})",
+                    f"i(vsup{ratio})"]
+    lines.append(sim.control(f"tran 0.5p {stop:.6e} 0 1p uic", vectors))
+    lines.append(".end")
+    return "\n".join(lines), stop, release
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+def rising(time, wave, level):
+    """Times where wave rises through level, linearly interpolated."""
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    w0, w1 = wave[index], wave[index + 1]
+    return t0 + (level - w0) * (t1 - t0) / (w1 - w0)
+
+
+def check(time, clk, out, release, ratio, vdd):
+    """Edge count of the first output edge and whether every period is N."""
+    edges = rising(time, clk, vdd / 2)
+    edges = edges[edges > release]
+    outs = rising(time, out, vdd / 2)
+    outs = outs[outs > release]
+    if len(outs) < 2 or out.max() < 0.9 * vdd:
+        return None, False
+    counts = [int(np.sum(edges < t)) for t in outs]
+    spacing = np.diff(counts)
+    return counts[0], bool(np.all(spacing == ratio)) and counts[0] == ratio
+
+
+def supply_current(time, current, start, stop):
+    mask = (time >= start) & (time <= stop)
+    return -np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+
+
+def run_point(freq, workdir, name, phase):
+    text, stop, release = deck(freq, phase=phase)
+    log, cpu = sim.run(text, workdir, name)
+    table = sim.read_table(Path(workdir) / "out.txt", stop=stop)
+    vdd = sim.supply()
+    result = {}
+    for ratio in RATIOS:
+        count, ok = check(table["time"], table[f"v(clk{ratio})"], table[f"v(div_pfd{ratio})"],
+                          release, ratio, vdd)
+        outs = rising(table["time"], table[f"v(div_pfd{ratio})"], vdd / 2)
+        outs = outs[outs > release]
+        current = None
+        if len(outs) >= 2:
+            current = supply_current(table["time"], table[f"i(vsup{ratio})"], outs[0], outs[-1])
+        result[ratio] = (count, ok, current)
+    return result, cpu
+
+
+def main():
+    name = sim.corner()["name"]
+    workdir = sim.ROOT / "build" / "divider" / name
+    freqs = [float(f) * 1e9 for f in os.environ.get(
+        "DIV_FREQS", "3.2 4.8 5.3 6.0 7.0 8.0 9.0 10.0").split()]
+    phase = float(os.environ.get("DIV_PHASE", "0.75"))
+    total = 0.0
+    top = {ratio: 0.0 for ratio in RATIOS}
+    failed = {ratio: False for ratio in RATIOS}
+    for freq in freqs:
+        result, cpu = run_point(freq, workdir, f"div_{freq / 1e9:.1f}", phase)
+        total += cpu
+        for ratio, (count, ok, current) in result.items():
+            amps = f"{current * 1e6:7.1f} uA" if current is not None else "      -"
+            print(f"{name} {freq / 1e9:5.2f} GHz N={ratio:2d} first edge {count} "
+                  f"{'ok' if ok else 'FAIL'} {amps}")
+            if ok and not failed[ratio]:
+                top[ratio] = freq
+            if not ok:
+                failed[ratio] = True
+    for ratio in RATIOS:
+        print(f"divider.fmax_ghz_n{ratio} = {top[ratio] / 1e9:.2f}")
+    print(f"divider.cpu_s = {total:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+# =============================================================================
+# loop.py                  closed-loop bench of the whole multiplier
+# =============================================================================
+"""Loop bench: band search, locked control voltage, then the transistor loop.
+
+Every figure is measured here on the netlists that signoff hands over, so
+the bench shares no result with any other bench.
+"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import sim      # noqa: E402
+
+FREF        = 400e6
+TREF        = 1 / FREF
+CYCLES      = 40            # reference cycles of the loop run
+SETTLE      = 10            # last cycles judged
+START_DEG   = 60.0          # starting phase error, output leading
+VCTRL_STEP  = 0.010         # start above the locked control voltage
+PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
+N_SELECT    = {8: (0, 0), 10: (1, 0), 12: (0, 1)}    # n_sel0, n_sel1
+PULSE_WIDTH = {8: (1, 0), 10: (1, 0), 12: (1, 0)}    # pw0, pw1 for each N
+PILOT_RELEASE = 0.45e-9     # divider release, the same in both runs
+TAP_CELLS   = ["ring", "bias", "tapstage"]
+
+
+# -----------------------------------------------------------------------------
+# Deck pieces
+# -----------------------------------------------------------------------------
+def logic_source(node, level, vdd, pwl=None):
+    """A logic input driven through 1 kohm, static or as (time, level) steps."""
+    pwl = None if pwl is None else [(t, v) for t, v in pwl if t is not None]
+    if not pwl or len(pwl) == 1 and pwl[0][0] <= 0:
+        level = level if not pwl else pwl[0][1]
+        return (f"v_{node} {node}_src 0 {vdd * level:.4f}\n"
+                f"r_{node} {node}_src {node} 1k\n")
+    points = [(0.0, pwl[0][1])]
+    for t, value in pwl:
+        if t <= 0:
+            continue
+        points.append((t, points[-1][1]))
+        points.append((t + 20e-12, value))
+    text = " ".join(f"{t:.5e} {vdd * value:.4f}" for t, value in points)
+    return (f"v_{node} {node}_src 0 pwl({text})\n"
+            f"r_{node} {node}_src {node} 1k\n")
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(6)]
+
+
+def ring_deck(band, vctrl, vdd, stop):
+    """Ring, bias and the four crossing stages, free-running."""
+    lines = ["* ring frequency at one band and control voltage",
+             sim.header(), sim.netlist(TAP_CELLS),
+             f"vsup vdd 0 {vdd}",
+             f"vctl vctrl_src 0 {vctrl:.5f}", "rctl vctrl_src vctrl 1k"]
+    lines.append(logic_source("ring_en", 1, vdd))
+    lines.append(logic_source("start", 1, vdd, [(0.0, 1), (100e-12, 0)]))
+    lines.append(logic_source("inj", 0, vdd))
+    for bit, value in enumerate(band_bits(band)):
+        lines.append(logic_source(f"band{bit}", value, vdd))
+    lines.append("xring vtop inj start band0 band1 band2 band3 band4 band5 "
+                 "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring")
+    lines.append("xbias vctrl ring_en vtop vbp vbn vdd 0 bias")
+    for k in (0, 2, 4, 6):
+        lines.append(f"xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vdd 0 tapstage")
+        lines.append(f"cload{k} tap{k} 0 3f")
+    lines.append(".options method=trap")
+    lines.append(sim.control(f"tran 2p {stop:.4e} 0 2p", ["v(ph0)", "v(ph4)"]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
+             cp_on, probe_only=False, step=1e-12):
+    """The whole multiplier with its logic inputs as the LOCKED mode sets them."""
+    n_sel0, n_sel1 = N_SELECT[n]
+    pw0, pw1 = PULSE_WIDTH[n]
+    lines = [f"* {title}", sim.header(), sim.netlist(),
+             f".include {sim.ROOT / 'spice' / 'jacamar.sp'}",
+             f"vsup vdd 0 {vdd}"]
+
+    # reference: 400 MHz, 30 ps edges through 50 ohm
+    lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first:.5e} 30p 30p "
+                 f"{TREF / 2 - 30e-12:.5e} {TREF:.5e})")
+    lines.append("rref ref_src ref_in 50")
+
+    # logic inputs in LOCKED
+    static = {"ring_en": 1, "n_sel0": n_sel0, "n_sel1": n_sel1, "pw0": pw0,
+              "pw1": pw1, "inj_en": 1, "cp_hi": 1, "locked": 1, "preset": 0,
+              "mon_en": 0, "swap": 0, "cmp_clk": 0}
+    static.update({f"band{bit}": v for bit, v in enumerate(band_bits(band))})
+    static.update({f"code{bit}": 0 for bit in range(6)})
+    for node, level in static.items():
+        lines.append(logic_source(node, level, vdd))
+    lines.append(logic_source("start", 1, vdd, [(0.0, 1), (100e-12, 0)]))
+    lines.append(logic_source("div_rst", 1, vdd, [(0.0, 1), (rst_release, 0)]))
+    lines.append(logic_source("cp_en", 0, vdd, [(0.0, 0), (cp_on, 1)]))
+
+    # outputs into the PHY's 25 fF
+    for clock in ("ck_i", "ck_q", "ck_ib", "ck_qb"):
+        lines.append(f"cl_{clock} {clock} 0 25f")
+    lines.append("cl_div_clk div_clk 0 5f")
+    lines.append("cl_wide wide 0 1f")
+    lines.append("cl_cmp_out cmp_out 0 1f")
+
+    lines.append("xdut ref_in ck_i ck_q ck_ib ck_qb div_clk wide cmp_out "
+                 "ring_en start div_rst band0 band1 band2 band3 band4 band5 "
+                 "n_sel0 n_sel1 pw0 pw1 inj_en cp_en cp_hi locked preset "
+                 "mon_en swap cmp_clk code0 code1 code2 code3 code4 code5 "
+                 "vdd 0 jacamar")
+    lines.append(f".ic v(xdut.vctrl)={vctrl_start:.5f} "
+                 f"v(xdut.xfilter.zero)={vctrl_start:.5f}")
+    lines.append(".options method=trap rshunt=1e12")
+    vectors = ["v(xdut.ph0)", "v(xdut.ph4)", "v(xdut.rep)", "v(xdut.repb)",
+               "v(xdut.tap0)", "v(ck_i)", "v(ref_in)", "v(xdut.vctrl)",
+               "v(xdut.inj)", "v(wide)", "v(xdut.up)", "v(xdut.dn)",
+               "v(xdut.div_pfd)", "v(xdut.ref_tap)", "v(xdut.vtop)", "i(vsup)"]
+    if probe_only:
+        vectors = vectors[:7] + ["v(xdut.div_pfd)"]
+    lines.append(sim.control(f"tran {step:.3e} {stop:.5e} 0 {step:.3e} uic", vectors))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Measurements on short runs
+# -----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, workdir, n):
+        self.workdir = Path(workdir)
+        self.n = n
+        self.vdd = sim.supply()
+        self.target = n * FREF
+        self.cpu = 0.0
+        self.runs = 0
+        self.cache = {}
+
+    def simulate(self, deck, name, stop):
+        log, cpu = sim.run(deck, self.workdir / name, name)
+        self.cpu += cpu
+        self.runs += 1
+        return sim.read_table(self.workdir / name / "out.txt", stop=stop)
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in self.cache:
+            stop = 4e-9
+            table = self.simulate(ring_deck(band, vctrl, self.vdd, stop),
+                                  f"ring_b{band:02d}_v{vctrl * 1e3:.1f}", stop)
+            edges = measure.diff_crossings(table["time"], table["v(ph0)"], table["v(ph4)"])
+            edges = edges[edges > 1.5e-9]
+            if len(edges) < 6:
+                raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
+            self.cache[key] = measure.frequency(edges)
+        return self.cache[key]
+
+    def preset_voltage(self):
+        deck = "\n".join([
+            "* preset tap of the filter", sim.header(), sim.netlist(["filter"]),
+            f"vsup vdd 0 {self.vdd}",
+            logic_source("preset", 1, self.vdd), logic_source("locked", 0, self.vdd),
+            "xfilter vctrl preset locked vdd 0 filter",
+            ".options method=trap",
+            sim.control("tran 0.1n 60n", ["v(vctrl)"]), ".end"]) + "\n"
+        table = self.simulate(deck, "preset", 60e-9)
+        return float(table["v(vctrl)"][-1])
+
+    def search(self, preset):
+        """Binary search as the sequencer does it, then the neighbour check."""
+        code = 0
+        for bit in range(5, -1, -1):
+            trial = code | (1 << bit)
+            if self.frequency(trial, preset) > self.target:
+                code = trial
+        if code < 63:
+            here = abs(self.frequency(code, preset) - self.target)
+            above = abs(self.frequency(code + 1, preset) - self.target)
+            if above < here:
+                code += 1
+        return code
+
+    def locked_vctrl(self, band, preset):
+        """Control voltage at which the band runs at N x fref, by secant steps."""
+        low, high = 0.2, self.vdd - 0.2
+        points = [(preset, self.frequency(band, preset))]
+        other = high if points[0][1] < self.target else low
+        points.append((other, self.frequency(band, other)))
+        for _ in range(4):
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            if f1 == f0:
+                break
+            guess = v1 + (self.target - f1) * (v1 - v0) / (f1 - f0)
+            guess = min(max(guess, 0.05), self.vdd - 0.05)
+            points.append((guess, self.frequency(band, guess)))
+            if abs(points[-1][1] / self.target - 1) < 2e-4:
+                break
+        v, f = points[-1]
+        kv = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        return v, f, kv
+
+
+def captured_edge(clock_edges, divided_edges, after):
+    """The clock edge that the divider's retime flop turned into its first
+    output edge after `after`: the last clock edge before that output edge."""
+    first = divided_edges[divided_edges > after]
+    if len(first) == 0:
+        raise sim.SimError("pilot: no divided edge after the release")
+    captured = clock_edges[clock_edges < first[0]]
+    if len(captured) == 0:
+        raise sim.SimError("pilot: no clock edge before the divided edge")
+    return float(captured[-1])
+
+
+# -----------------------------------------------------------------------------
+# Loop run
+# -----------------------------------------------------------------------------
+def loop_run(args):
+    n = int(os.environ.get("JACAMAR_N", "12"))
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bench = Bench(workdir, n)
+    vdd = bench.vdd
+    wall = time.time()
+
+    # band and locked control voltage on the free ring
+    preset = bench.preset_voltage()
+    band = bench.search(preset)
+    vlock, flock, kv = bench.locked_vctrl(band, preset)
+    vstart = vlock + VCTRL_STEP
+    print(f"loop.band = {band}")
+    print(f"loop.preset_v = {preset:.4f}")
+    print(f"loop.vctrl_lock_v = {vlock:.4f}")
+    print(f"loop.kv_ghz_per_v = {kv / 1e9:.3f}")
+    print(f"loop.search_runs = {bench.runs}")
+
+    # pilot: the ring's phase and the divider's output before the first
+    # reference edge, and the delay from the reference to the pulse centre
+    probe_ref = 3.4e-9
+    pilot_stop = probe_ref + 0.4e-9
+    table = bench.simulate(
+        top_deck("pilot run", n, band, vstart, vdd, pilot_stop, probe_ref,
+                 rst_release=PILOT_RELEASE, cp_on=None, probe_only=True,
+                 step=args.step),
+        "pilot", pilot_stop)
+    t = table["time"]
+    ring_edges = measure.diff_crossings(t, table["v(xdut.ph0)"], table["v(xdut.ph4)"])
+    ring_edges = ring_edges[(ring_edges > 1.0e-9) & (ring_edges < probe_ref)]
+    clock_edges = measure.crossings(t, table["v(xdut.tap0)"], vdd / 2)
+    clock_edges = clock_edges[(clock_edges > 0.2e-9) & (clock_edges < probe_ref)]
+    ref_edge = measure.crossings(t, table["v(ref_in)"], vdd / 2)[0]
+    centre = measure.diff_crossings(t, table["v(xdut.rep)"], table["v(xdut.repb)"])
+    centre = centre[centre > ref_edge][0]
+    centre_delay = centre - ref_edge
+    if len(ring_edges) < 4 or len(clock_edges) < 4:
+        raise sim.SimError("pilot: ring not running before the reference")
+    period = float(np.mean(np.diff(ring_edges[-6:])))
+    tap_delay = float(np.median(clock_edges[-3:] - ring_edges[-3:]))
+    divided = measure.crossings(t, table["v(xdut.div_pfd)"], vdd / 2)
+    captured = captured_edge(clock_edges, divided, PILOT_RELEASE) - tap_delay
+    print(f"loop.centre_delay_ps = {centre_delay * 1e12:.2f}")
+    print(f"loop.tap_delay_ps = {tap_delay * 1e12:.2f}")
+
+    # first reference edge: its pulse centre falls START_DEG after the ring
+    # edge that the divider captures, so the ring leads by START_DEG and the
+    # PFD sees the same error
+    pulse_centre = captured + START_DEG / 360 * period
+    ref_first = pulse_centre - centre_delay - 15e-12    # 50 % of a 30 ps edge
+    if ref_first > probe_ref - 0.1e-9 or ref_first < 1.5e-9:
+        raise sim.SimError(f"pilot: first reference edge at {ref_first:.3e} s")
+    cp_on = ref_first - 0.3e-9
+    stop = ref_first + args.cycles * TREF + 1.0e-9
+
+    table = bench.simulate(
+        top_deck(f"loop run N = {n}", n, band, vstart, vdd, stop, ref_first,
+                 rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step),
+        "loop", stop)
+    report(table, n, vdd, args.cycles, period)
+    print(f"loop.runs = {bench.runs}")
+    print(f"loop.cpu_s = {bench.cpu:.1f}")
+    print(f"loop.wall_s = {time.time() - wall:.1f}")
+
+
+def report(table, n, vdd, cycles, period):
+    t = table["time"]
+    pulses = measure.diff_crossings(t, table["v(xdut.rep)"], table["v(xdut.repb)"])
+    pulses = pulses[pulses > 1e-9]
+    ring = measure.diff_crossings(t, table["v(xdut.ph0)"], table["v(xdut.ph4)"])
+    clock = measure.crossings(t, table["v(ck_i)"], vdd / 2)
+    pulses = pulses[pulses < ring[-4]]
+    if len(pulses) < cycles + 1:
+        raise sim.SimError(f"{len(pulses)} pulse centres, {cycles + 1} expected")
+    pulses = pulses[:cycles + 1]
+
+    # lock: phase sampled midway between pulses
+    middle = pulses[:-1] + TREF / 2
+    drift = measure.phase_drift_deg(middle, ring, n, last=SETTLE)
+    count = measure.cycles_per_ref(middle, ring, last=SETTLE)
+
+    # injection at each edge
+    free = measure.phase_before(pulses, ring, PULSE_FIT)
+    jumps = measure.corrections(pulses, ring, PULSE_FIT)
+    settled = float(np.mean(free[-SETTLE:]))
+    start = float(free[0] - settled)
+    sign = measure.correction_sign(start, jumps)
+
+    # spur on the output clock over the last cycles
+    spur = measure.spur_dbc(clock[clock < pulses[-1]], FREF, n, periods=SETTLE)
+
+    # supply power over the last cycles
+    power = measure.power_mw(t, table["i(vsup)"], vdd, pulses[-SETTLE - 1], pulses[-1])
+
+    # wide flag sampled before each pulse
+    wide = np.interp(pulses - 0.2e-9, t, table["v(wide)"]) > vdd / 2
+    vctrl = np.interp(pulses, t, table["v(xdut.vctrl)"])
+
+    print(f"loop.phase_drift_deg = {drift:.3f}")
+    print(f"loop.cycles_per_ref = {count:.3f}")
+    print(f"loop.correction_sign = {sign}")
+    print(f"loop.initial_error_deg = {start * 360:.2f}")
+    print(f"loop.spur_dbc = {spur:.2f}")
+    print(f"loop.power_mw = {power:.3f}")
+    print(f"loop.wide_last = {int(wide[-SETTLE:].sum())}")
+    print(f"loop.correction_last_cycles = {np.max(np.abs(jumps[-SETTLE:])):.5f}")
+    print(f"loop.static_phase_deg = {settled * 360:.2f}")
+    print(f"loop.vctrl_start_v = {vctrl[0]:.4f}")
+    print(f"loop.vctrl_end_v = {vctrl[-1]:.4f}")
+    print(f"loop.period_ps = {period * 1e12:.3f}")
+    for k, (jump, phase, flag, v) in enumerate(zip(jumps, free, wide, vctrl)):
+        print(f"# edge {k:2d}  phase {phase * 360:8.2f} deg  correction {jump:+.5f} cycle"
+              f"  wide {int(flag)}  vctrl {v:.4f} V")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=["loop", "model"], default="loop")
+    parser.add_argument("--workdir", default="build/loop/run")
+    parser.add_argument("--step", type=float, default=1e-12,
+                        help="largest time step of the loop run")
+    parser.add_argument("--cycles", type=int, default=CYCLES,
+                        help="reference cycles of the loop run (40 when judged)")
+    args = parser.parse_args()
+    if args.mode == "model":
+        print("loop.py --mode model: the model is not built yet", file=sys.stderr)
+        return 1
+    loop_run(args)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

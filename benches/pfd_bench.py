@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+# =============================================================================
+# pfd_bench.py             PFD widths, dead zone, wide flag and matching
+# =============================================================================
+"""Transient bench of the PFD behind the divider at the corner in CORNER.
+
+clk and ref come from matched 100 ohm sources with 15 ps edges. The divider
+runs at N = 8, and each reference period places the ref edge at one skew from
+the clk edge that launches div_pfd (positive skew: fb leads, dn is wide).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+from divider_bench import rising  # noqa: E402
+
+RATIO = 8
+FREQ = 6.0e9
+EDGE = 15e-12
+DELAY = 50e-12
+LOAD_PUMP = 1.0e-15
+LOAD_CLK = 5.0e-15
+LOAD_WIDE = 1.0e-15
+SETTLE = 2
+SKEWS_PS = ([0, 0, 0, -100, -60, -40, -30, -20, -16, -12, -10, -8, -6, -4, -2, 0,
+             2, 4, 6, 8, 10, 12, 16, 20, 30, 40, 60, 100, 0])
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def launch_edges(period):
+    """Start times of the clk edges that launch div_pfd, one per skew."""
+    first = 4
+    return [DELAY + (first + RATIO * (j + 1) - 1) * period for j in range(len(SKEWS_PS))]
+
+
+def deck():
+    period = 1.0 / FREQ
+    release = DELAY + 3.75 * period
+    launches = launch_edges(period)
+    stop = launches[-1] + RATIO * period
+    points = ["0 0"]
+    for launch, skew in zip(launches, SKEWS_PS):
+        start = launch + skew * 1e-12
+        high = start + RATIO * period / 2
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}",
+                   f"{high:.6e} {{vdd}}", f"{high + EDGE:.6e} 0"]
+    lines = ["* pfd bench", sim.header(), sim.netlist(["divider", "pfd"]),
+             ".options method=trap",
+             "vsup vdd 0 {vdd}",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {DELAY:.6e} {EDGE:.3e} {EDGE:.3e}"
+             f" {period / 2 - EDGE:.6e} {period:.6e})",
+             "rclk clk_src clk 100",
+             "vref ref_src 0 pwl(" + " ".join(points) + ")",
+             "rref ref_src ref 100",
+             f"vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)",
+             "rrst rst_src rst 1k",
+             "rsel0 sel0 0 1k",
+             "rsel1 sel1 0 1k",
+             "xdiv clk sel0 sel1 rst div_pfd div_clk vdd 0 divider",
+             "xpfd ref div_pfd up up_b dn dn_b wide vdd 0 pfd",
+             f"cclk div_clk 0 {LOAD_CLK:.3e}",
+             f"cup up 0 {LOAD_PUMP:.3e}",
+             f"cupb up_b 0 {LOAD_PUMP:.3e}",
+             f"cdn dn 0 {LOAD_PUMP:.3e}",
+             f"cdnb dn_b 0 {LOAD_PUMP:.3e}",
+             f"cwide wide 0 {LOAD_WIDE:.3e}"]
+    vectors = ["v(clk)", "v(ref)", "v(div_pfd)", "v(up)", "v(up_b)", "v(dn)", "v(dn_b)",
+               "v(wide)", "v(xpfd.up_q)", "v(xpfd.dn_q)", "v(xpfd.rstb)"]
+    lines.append(sim.control(f"tran 0.5p {stop:.6e} 0 1p uic", vectors))
+    lines.append(".end")
+    return "\n".join(lines), stop, launches
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+def falling(time, wave, level):
+    return rising(time, -wave, -level)
+
+
+def first_after(times, start, stop):
+    inside = times[(times >= start) & (times < stop)]
+    return inside[0] if len(inside) else None
+
+
+def cycles(table, launches, period, vdd):
+    """Per reference cycle: skew, up and dn widths, delays and the wide flag."""
+    time = table["time"]
+    level = vdd / 2
+    clk_up = rising(time, table["v(clk)"], level)
+    ref_up = rising(time, table["v(ref)"], level)
+    up_rise, up_fall = rising(time, table["v(up)"], level), falling(time, table["v(up)"], level)
+    dn_rise, dn_fall = rising(time, table["v(dn)"], level), falling(time, table["v(dn)"], level)
+    ub_fall = falling(time, table["v(up_b)"], level)
+    db_fall = falling(time, table["v(dn_b)"], level)
+    upq_rise = rising(time, table["v(xpfd.up_q)"], level)
+    dnq_rise = rising(time, table["v(xpfd.dn_q)"], level)
+    rstb_fall = falling(time, table["v(xpfd.rstb)"], level)
+    rows = []
+    for index, (launch, skew) in enumerate(zip(launches, SKEWS_PS)):
+        if index < SETTLE:
+            continue
+        begin = launch - 150e-12
+        end = launch + RATIO * period - 150e-12
+        clk_edge = first_after(clk_up, launch, launch + period / 2)
+        ref_edge = first_after(ref_up, begin, end)
+        times = [first_after(x, begin, end) for x in (up_rise, up_fall, dn_rise, dn_fall,
+                                                          ub_fall, db_fall)]
+        if clk_edge is None or ref_edge is None or any(t is None for t in times):
+            raise sim.SimError(f"cycle {index}: missing edge")
+        u_r, u_f, d_r, d_f, ub_f, db_f = times
+        later = max(first_after(upq_rise, begin, end), first_after(dnq_rise, begin, end))
+        reset = first_after(rstb_fall, later, end) - later
+        sample = end - 10e-12
+        wide = float(np.interp(sample, time, table["v(wide)"])) > level
+        rows.append({"skew": skew, "measured_skew": (ref_edge - clk_edge) * 1e12,
+                     "up_width": (u_f - u_r) * 1e12, "dn_width": (d_f - d_r) * 1e12,
+                     "up_delay": (u_r - ref_edge) * 1e12, "dn_delay": (d_r - clk_edge) * 1e12,
+                     "up_cross": (ub_f - u_r) * 1e12, "dn_cross": (db_f - d_r) * 1e12,
+                     "reset": reset * 1e12, "wide": wide})
+    return rows
+
+
+def threshold(rows, sign):
+    """Smallest |skew| of one sign that sets wide, interpolated to the last clear one."""
+    side = sorted((r for r in rows if r["skew"] * sign > 0), key=lambda r: abs(r["skew"]))
+    clear = 0.0
+    for row in side:
+        if row["wide"]:
+            return (clear + abs(row["skew"])) / 2
+        clear = abs(row["skew"])
+    return None
+
+
+def main():
+    name = sim.corner()["name"]
+    workdir = sim.ROOT / "build" / "pfd" / name
+    text, stop, launches = deck()
+    log, cpu = sim.run(text, workdir, "pfd")
+    table = sim.read_table(workdir / "out.txt", stop=stop)
+    vdd = sim.supply()
+    rows = cycles(table, launches, 1.0 / FREQ, vdd)
+    print(f"{'skew':>6} {'up_w':>7} {'dn_w':>7} {'dn-up':>7} {'up_d':>6} {'dn_d':>6} "
+          f"{'x_up':>5} {'x_dn':>5} wide")
+    for r in rows:
+        print(f"{r['skew']:6d} {r['up_width']:7.1f} {r['dn_width']:7.1f} "
+              f"{r['dn_width'] - r['up_width']:7.1f} {r['up_delay']:6.1f} {r['dn_delay']:6.1f} "
+              f"{r['up_cross']:5.1f} {r['dn_cross']:5.1f} {int(r['wide'])}")
+    zero = [r for r in rows if r["skew"] == 0]
+    mismatch = np.mean([r["up_delay"] - r["dn_delay"] for r in zero])
+    near = [r for r in rows if abs(r["skew"]) <= 20]
+    skew = np.array([r["skew"] for r in near], float)
+    diff = np.array([r["dn_width"] - r["up_width"] for r in near])
+    slope, offset = np.polyfit(skew, diff, 1)
+    local = np.diff(diff) / np.diff(skew)
+    local = local[np.isfinite(local)]
+    minimum = min(min(r["up_width"], r["dn_width"]) for r in rows)
+    print(f"pfd.delay_mismatch_ps = {mismatch:.2f}")
+    print(f"pfd.up_delay_ps = {np.mean([r['up_delay'] for r in zero]):.2f}")
+    print(f"pfd.reset_delay_ps = {np.mean([r['reset'] for r in zero]):.2f}")
+    print(f"pfd.gain_slope = {slope:.3f}")
+    print(f"pfd.gain_offset_ps = {offset:.2f}")
+    print(f"pfd.min_local_slope = {local.min():.3f}")
+    print(f"pfd.min_pulse_ps = {minimum:.1f}")
+    for sign, label in ((-1, "neg"), (1, "pos")):
+        value = threshold(rows, sign)
+        print(f"pfd.wide_threshold_{label}_ps = {value if value is not None else float('nan'):.1f}")
+    print(f"pfd.cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,147 @@
+===========================
+jacamar design review table
+===========================
+
+1. Findings
+===========
+
+The plan of the multiplier was reviewed before design by readers who had
+only the requirements and the plan, and who worked concrete failing cases
+through it. Each finding below is stated with its failing case, its
+severity, the fix that the design carries, and the test or run that covers
+it. A row whose covering test belongs to a part that is not built yet says
+so, and that part stands in ``signoff/pending``.
+
+.. list-table:: Findings from the first review of the plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A frequency counter clocked by the 400 MHz reference sees only the
+       alias of div_clk, so a ring 2 % fast reads 1 or 2 counts and the
+       band search runs to band 0.
+     - serious
+     - freq_counter counts on div_clk itself with an asynchronous reset, its
+       window is opened and closed through a synchroniser, and a timeout
+       reports 0 when div_clk is absent.
+     - cocotb cases of the logic bench. Not built yet (pending ``logic``).
+   * - R2
+     - The filter of the first plan crossed over at 15.1 MHz with injection
+       on, because its zero at 3 MHz leaves a flat gain of 1.45, and at
+       27 MHz with 30 deg with injection off.
+     - serious
+     - The charge pump and filter switch with the mode: 22 uA with R/8
+       (14 kohm) in LOCKED, 5 uA with 115 kohm in TRACK. Both are built in
+       ``chargepump`` (cp_hi) and ``filter`` (locked).
+     - Rows bandwidth, bandwidth_tt, phase_margin and track_phase_margin of
+       the model. Not built yet (pending ``model``).
+   * - R3
+     - A bank spanning 2.3:1 with no allowance for the capacitor spread
+       leaves the slowest band above 3.2 GHz at ff.
+     - serious
+     - A 6-bit bank sized for a 3:1 span with cscale applied, and ring
+       current derived from ratios rather than an absolute resistor.
+     - Ring bench at every corner, at -40 C and 125 C (rows band_low,
+       band_high, band_overlap).
+   * - R4
+     - The ring swings only to vtop, so VDD-referenced inverters on its taps
+       trip near the top of the swing, losing div_clk and skewing duty; the
+       same offset on one side of the PFD alone gave a -33 dBc spur.
+     - serious
+     - A crossing stage (``tapstage``) on every ring tap and in the
+       reference's replica path to the PFD.
+     - Loop bench (residual correction per edge, row spur). Duty is covered
+       by the quadrature bench, not built yet.
+   * - R5
+     - A 2-fin first stage in the output buffer switching on the ring's slow
+       edge gives 2.1 deg sigma between I and Q.
+     - serious
+     - The buffer's first stage is the crossing stage with 16-fin inputs.
+     - Quadrature bench with 16 seeds. Not built yet (pending
+       ``quadrature_bench``).
+   * - R6
+     - A quadrature bench with no tracking loop leaves mismatch-detuned
+       seeds outside the injection lock range.
+     - serious
+     - The bench parks each seed before injection and then runs at least 12
+       injected edges.
+     - Quadrature bench. Not built yet.
+   * - R7
+     - A 16-cycle frequency window cannot see the 1.25 % that injection can
+       pull, so TRACK hands over outside the lock range.
+     - serious
+     - The PFD gives a wide flag, and TRACK hands over after 32 reference
+       cycles with it low. Lock uses a 64-cycle window with 1 count of
+       tolerance.
+     - The wide flag is built in ``pfd`` and printed by the loop bench. The
+       handover rule is in the logic, not built yet.
+   * - R8
+     - The neighbour check compared the chosen band with the one below, and
+       the preset sat at the voltage midpoint, so the target fell outside
+       the band at ss.
+     - serious
+     - Compare band c with c+1, place the preset at each band's frequency
+       midpoint, and step the band after 0.25 us in TRACK.
+     - The loop bench searches with c+1 as its neighbour, and the ring
+       bench prints the preset's position in each band. The sequencer
+       cases are pending with the logic.
+   * - R9
+     - A monitor bench of 16 seeds by 5 skews at 1 ps steps takes hours a
+       corner.
+     - serious
+     - Split the monitor bench into short XOR runs, DC comparator runs and
+       one whole transient a corner.
+     - Monitor bench. Not built yet (pending ``monitor_bench``).
+   * - R10
+     - One corner's benches took 70 minutes in series.
+     - minor
+     - Aim the circuit faults at short benches, hold the loop bench near 25
+       minutes a corner, and print each bench's CPU time.
+     - Each bench prints its CPU time in the CI log.
+
+2. Cases from the second review
+===============================
+
+The second reading found five more cases, listed below with what the design
+does about each.
+
+.. list-table:: Cases from the second review of the plan
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - The bias had only cp_en as a control, which is low in RESET, BIAS and
+       SEARCH alike, so the ring could never start in SEARCH.
+     - ``bias`` takes ring_en and ``divider`` takes its own rst, both driven
+       by the sequencer.
+     - Ports built. The sequencer is pending with the logic.
+   * - 2
+     - TRACK can time out on the divider's arbitrary starting phase alone.
+     - Release the divider on a reference edge at TRACK entry, lengthen
+       the timeout, and sweep the starting phase in the lock-time row.
+     - The divider releases to a fixed count, which the loop bench uses.
+       The sequencer and the sweep are pending with the logic and model.
+   * - 3
+     - Four stages are even for common mode, so the ring has a latched
+       state that does not oscillate.
+     - ``ring`` holds ph0 and ph1 low while start is high.
+     - The ring start-up bench starts from vtop = 0 with mismatch seeds.
+   * - 4
+     - The frequency window accepts a ring that slips cycles, so lock stays
+       high on a slipping clock.
+     - Lock also requires the wide flag low through its window.
+     - Pending with the logic.
+   * - 5
+     - A pulse-width trim chosen per corner by a bench cannot be chosen by
+       the chip.
+     - One pw value for each N, used by every bench at every corner.
+     - The loop bench takes pw from one table indexed by N alone.

@@ -1,0 +1,76 @@
+* =============================================================================
+* filter.sp                second-order loop filter with preset and lock switch
+* =============================================================================
+.subckt filter vctrl preset locked vdd vss
+.param preset_ratio = 0.5
+
+* -----------------------------------------------------------------------------
+* Loop filter
+* -----------------------------------------------------------------------------
+Rz      vctrl  zero   {115k*rscale}
+C1      zero   vss    {0.46p*cscale}
+C2      vctrl  vss    {0.05p*cscale}
+
+* R/7 in parallel gives R/8 when locked, 8-fin slvt switch about 1 kohm at ss
+Rlk     lk     zero   {16.43k*rscale}
+Nlk_n   vctrl  locked   lk  vss nmos_slvt l=21n nfin=8
+Nlk_p   vctrl  locked_b lk  vdd pmos_slvt l=21n nfin=8
+
+* -----------------------------------------------------------------------------
+* Control inverters
+* -----------------------------------------------------------------------------
+Nli_p   locked_b locked vdd vdd pmos_lvt l=21n nfin=1
+Nli_n   locked_b locked vss vss nmos_lvt l=21n nfin=1
+Npi_p   preset_b preset vdd vdd pmos_lvt l=21n nfin=1
+Npi_n   preset_b preset vss vss nmos_lvt l=21n nfin=1
+
+* -----------------------------------------------------------------------------
+* Preset tap
+* -----------------------------------------------------------------------------
+* The string stays on in every mode and draws vdd / 300 kohm (2.3 uA at tt).
+Rtop    vdd    tap    {300k*(1-preset_ratio)*rscale}
+Rbot    tap    vss    {300k*preset_ratio*rscale}
+Ctap    tap    vss    {0.05p*cscale}
+
+* -----------------------------------------------------------------------------
+* Preset buffer
+* -----------------------------------------------------------------------------
+* The tap is 75 kohm, so a follower drives both capacitors. It senses vctrl
+* behind its own switch, which keeps the switch resistance inside the loop.
+* about 10 uA reference, 60 uA tail, off when preset is low
+Nbs     bref   preset_b vdd vdd pmos_lvt l=21n nfin=1
+Rbs     bref   bdio   {40k*rscale}
+Nbd     bdio   bdio   vss  vss nmos_lvt l=42n nfin=2
+Nbt     btail  bdio   vss  vss nmos_lvt l=42n nfin=12
+Nb_in   bla    tap    btail vss nmos_slvt l=21n nfin=8
+Nb_fb   bout   vctrl  btail vss nmos_slvt l=21n nfin=8
+Nb_la   bla    bla    vdd  vdd pmos_lvt l=42n nfin=8
+Nb_lb   bout   bla    vdd  vdd pmos_lvt l=42n nfin=8
+
+* buffer output switches
+Npv_n   bout   preset   vctrl vss nmos_lvt l=21n nfin=8
+Npv_p   bout   preset_b vctrl vdd pmos_lvt l=21n nfin=8
+Npz_n   bout   preset   zero  vss nmos_lvt l=21n nfin=8
+Npz_p   bout   preset_b zero  vdd pmos_lvt l=21n nfin=8
+
+* park the idle output on the tap
+* Without it the idle output drifts to vdd and the open switches leak about
+* 70 nA into vctrl at ss and 125 C.
+Nbh_n   bout   preset_b tap   vss nmos_lvt l=21n nfin=1
+Nbh_p   bout   preset   tap   vdd pmos_lvt l=21n nfin=1
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+Cw_zero     zero     vss {0.15f*wire*cscale}
+Cw_lk       lk       vss {0.15f*wire*cscale}
+Cw_locked_b locked_b vss {0.15f*wire*cscale}
+Cw_preset_b preset_b vss {0.15f*wire*cscale}
+Cw_tap      tap      vss {0.15f*wire*cscale}
+Cw_bref     bref     vss {0.15f*wire*cscale}
+Cw_bdio     bdio     vss {0.15f*wire*cscale}
+Cw_btail    btail    vss {0.15f*wire*cscale}
+Cw_bla      bla      vss {0.15f*wire*cscale}
+Cw_bout     bout     vss {0.15f*wire*cscale}
+Cw_vctrl    vctrl    vss {0.15f*wire*cscale}
+.ends

@@ -1,0 +1,53 @@
+* =============================================================================
+* jacamar.sp               top level of the clock multiplier
+* =============================================================================
+.subckt jacamar ref_in ck_i ck_q ck_ib ck_qb div_clk wide cmp_out
++ ring_en start div_rst band0 band1 band2 band3 band4 band5 n_sel0 n_sel1
++ pw0 pw1 inj_en cp_en cp_hi locked preset mon_en swap cmp_clk
++ code0 code1 code2 code3 code4 code5 vdd vss
+
+* reference and injection
+xrefbuf  ref_in ref_buf vdd vss refbuf
+xpulse   ref_buf inj_en pw0 pw1 vtop inj rep repb vdd vss pulsegen
+
+* ring and its bias
+xring    vtop inj start band0 band1 band2 band3 band4 band5
++        ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
+xbias    vctrl ring_en vtop vbp vbn vdd vss bias
+
+* crossing stages on the quadrature phases
+* Only even phases are tapped. Along the ring, tapped and untapped nodes
+* alternate, so every 90 deg span holds one of each and the odd phases
+* need no dummy stage.
+xtap0    ph0 ph4 tap0 vdd vss tapstage
+xtap2    ph2 ph6 tap2 vdd vss tapstage
+xtap4    ph4 ph0 tap4 vdd vss tapstage
+xtap6    ph6 ph2 tap6 vdd vss tapstage
+xtapref  rep repb ref_tap vdd vss tapstage
+
+* The divider hangs on tap0 alone. Taps 2, 4 and 6 carry a capacitor equal
+* to its clock input so the four used taps are loaded alike.
+cdivdum2 tap2 vss {1.5f*cscale}
+cdivdum4 tap4 vss {1.5f*cscale}
+cdivdum6 tap6 vss {1.5f*cscale}
+
+* output buffers
+xoutI    tap0 ck_i  vdd vss outbuf
+xoutQ    tap2 ck_q  vdd vss outbuf
+xoutIb   tap4 ck_ib vdd vss outbuf
+xoutQb   tap6 ck_qb vdd vss outbuf
+
+* tracking loop
+xdiv     tap0 n_sel0 n_sel1 div_rst div_pfd div_clk vdd vss divider
+xpfd     ref_tap div_pfd up up_b dn dn_b wide vdd vss pfd
+xcp      up up_b dn dn_b cp_en cp_hi vbp vbn vctrl vdd vss chargepump
+xfilter  vctrl preset locked vdd vss filter
+
+* quadrature monitor
+xmon     ck_i ck_q ck_ib ck_qb mon_en avg vdd vss monitor
+xdac     code0 code1 code2 code3 code4 code5 dac_out vdd vss dac
+xcmp     avg dac_out swap cmp_clk cmp_out vdd vss comparator
+
+* Every block carries the wire load of the nets it drives, so the nets
+* between blocks get none here.
+.ends jacamar

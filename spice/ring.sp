@@ -1,0 +1,248 @@
+* =============================================================================
+* ring.sp                  four-stage pseudo-differential ring with band bank
+* =============================================================================
+.subckt ring vtop inj start band0 band1 band2 band3 band4 band5
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss
+
+* -----------------------------------------------------------------------------
+* Main inverters
+* -----------------------------------------------------------------------------
+* 48 fins at l=42n: flicker noise sets the size, the bank still dominates the load
+* stage 0
+Nmp0 ph0 ph3 vtop vtop pmos_lvt l=42n nfin=48
+Nmn0 ph0 ph3 vss  vss  nmos_lvt l=42n nfin=48
+Nmp4 ph4 ph7 vtop vtop pmos_lvt l=42n nfin=48
+Nmn4 ph4 ph7 vss  vss  nmos_lvt l=42n nfin=48
+* stage 1
+Nmp5 ph5 ph0 vtop vtop pmos_lvt l=42n nfin=48
+Nmn5 ph5 ph0 vss  vss  nmos_lvt l=42n nfin=48
+Nmp1 ph1 ph4 vtop vtop pmos_lvt l=42n nfin=48
+Nmn1 ph1 ph4 vss  vss  nmos_lvt l=42n nfin=48
+* stage 2
+Nmp2 ph2 ph5 vtop vtop pmos_lvt l=42n nfin=48
+Nmn2 ph2 ph5 vss  vss  nmos_lvt l=42n nfin=48
+Nmp6 ph6 ph1 vtop vtop pmos_lvt l=42n nfin=48
+Nmn6 ph6 ph1 vss  vss  nmos_lvt l=42n nfin=48
+* stage 3
+Nmp7 ph7 ph2 vtop vtop pmos_lvt l=42n nfin=48
+Nmn7 ph7 ph2 vss  vss  nmos_lvt l=42n nfin=48
+Nmp3 ph3 ph6 vtop vtop pmos_lvt l=42n nfin=48
+Nmn3 ph3 ph6 vss  vss  nmos_lvt l=42n nfin=48
+
+* -----------------------------------------------------------------------------
+* Cross-coupled latches
+* -----------------------------------------------------------------------------
+* 20 fins: about 0.4 of the main inverter
+Nlp4 ph4 ph0 vtop vtop pmos_lvt l=42n nfin=20
+Nln4 ph4 ph0 vss  vss  nmos_lvt l=42n nfin=20
+Nlp0 ph0 ph4 vtop vtop pmos_lvt l=42n nfin=20
+Nln0 ph0 ph4 vss  vss  nmos_lvt l=42n nfin=20
+Nlp5 ph5 ph1 vtop vtop pmos_lvt l=42n nfin=20
+Nln5 ph5 ph1 vss  vss  nmos_lvt l=42n nfin=20
+Nlp1 ph1 ph5 vtop vtop pmos_lvt l=42n nfin=20
+Nln1 ph1 ph5 vss  vss  nmos_lvt l=42n nfin=20
+Nlp6 ph6 ph2 vtop vtop pmos_lvt l=42n nfin=20
+Nln6 ph6 ph2 vss  vss  nmos_lvt l=42n nfin=20
+Nlp2 ph2 ph6 vtop vtop pmos_lvt l=42n nfin=20
+Nln2 ph2 ph6 vss  vss  nmos_lvt l=42n nfin=20
+Nlp7 ph7 ph3 vtop vtop pmos_lvt l=42n nfin=20
+Nln7 ph7 ph3 vss  vss  nmos_lvt l=42n nfin=20
+Nlp3 ph3 ph7 vtop vtop pmos_lvt l=42n nfin=20
+Nln3 ph3 ph7 vss  vss  nmos_lvt l=42n nfin=20
+
+* -----------------------------------------------------------------------------
+* Realign switch and dummies
+* -----------------------------------------------------------------------------
+* 12 fins: sets the injection strength with the pulse width
+Nsw0 ph0 inj ph4 vss nmos_lvt l=21n nfin=12
+Nsw1 ph1 vss ph5 vss nmos_lvt l=21n nfin=12
+Nsw2 ph2 vss ph6 vss nmos_lvt l=21n nfin=12
+Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=12
+
+* -----------------------------------------------------------------------------
+* Start hold
+* -----------------------------------------------------------------------------
+* ph0 and ph1 are held low together, a snapshot of the running ring. Holding
+* ph0 alone would drive the chain into the latched state with every even
+* phase low.
+* 16 fins: overpowers the main and latch pull-ups at the highest vtop
+Nst0 ph0 start vss vss nmos_lvt l=21n nfin=16
+Nst1 ph1 start vss vss nmos_lvt l=21n nfin=16
+Nst2 ph2 vss   vss vss nmos_lvt l=21n nfin=16
+Nst3 ph3 vss   vss vss nmos_lvt l=21n nfin=16
+Nst4 ph4 vss   vss vss nmos_lvt l=21n nfin=16
+Nst5 ph5 vss   vss vss nmos_lvt l=21n nfin=16
+Nst6 ph6 vss   vss vss nmos_lvt l=21n nfin=16
+Nst7 ph7 vss   vss vss nmos_lvt l=21n nfin=16
+
+* -----------------------------------------------------------------------------
+* Band bank
+* -----------------------------------------------------------------------------
+* binary caps, code 63 slowest
+* Switch fins follow the cap at 1 fin per 1.2 fF. Bit 0 gets the 1-fin
+* minimum, twice its share.
+* ph0
+Cb00 ph0 bp00 {0.6f*cscale}
+Nb00 bp00 band0 vss vss nmos_lvt l=21n nfin=1
+Cb01 ph0 bp01 {1.2f*cscale}
+Nb01 bp01 band1 vss vss nmos_lvt l=21n nfin=1
+Cb02 ph0 bp02 {2.4f*cscale}
+Nb02 bp02 band2 vss vss nmos_lvt l=21n nfin=2
+Cb03 ph0 bp03 {4.8f*cscale}
+Nb03 bp03 band3 vss vss nmos_lvt l=21n nfin=4
+Cb04 ph0 bp04 {9.6f*cscale}
+Nb04 bp04 band4 vss vss nmos_lvt l=21n nfin=8
+Cb05 ph0 bp05 {19.2f*cscale}
+Nb05 bp05 band5 vss vss nmos_lvt l=21n nfin=16
+* ph1
+Cb10 ph1 bp10 {0.6f*cscale}
+Nb10 bp10 band0 vss vss nmos_lvt l=21n nfin=1
+Cb11 ph1 bp11 {1.2f*cscale}
+Nb11 bp11 band1 vss vss nmos_lvt l=21n nfin=1
+Cb12 ph1 bp12 {2.4f*cscale}
+Nb12 bp12 band2 vss vss nmos_lvt l=21n nfin=2
+Cb13 ph1 bp13 {4.8f*cscale}
+Nb13 bp13 band3 vss vss nmos_lvt l=21n nfin=4
+Cb14 ph1 bp14 {9.6f*cscale}
+Nb14 bp14 band4 vss vss nmos_lvt l=21n nfin=8
+Cb15 ph1 bp15 {19.2f*cscale}
+Nb15 bp15 band5 vss vss nmos_lvt l=21n nfin=16
+* ph2
+Cb20 ph2 bp20 {0.6f*cscale}
+Nb20 bp20 band0 vss vss nmos_lvt l=21n nfin=1
+Cb21 ph2 bp21 {1.2f*cscale}
+Nb21 bp21 band1 vss vss nmos_lvt l=21n nfin=1
+Cb22 ph2 bp22 {2.4f*cscale}
+Nb22 bp22 band2 vss vss nmos_lvt l=21n nfin=2
+Cb23 ph2 bp23 {4.8f*cscale}
+Nb23 bp23 band3 vss vss nmos_lvt l=21n nfin=4
+Cb24 ph2 bp24 {9.6f*cscale}
+Nb24 bp24 band4 vss vss nmos_lvt l=21n nfin=8
+Cb25 ph2 bp25 {19.2f*cscale}
+Nb25 bp25 band5 vss vss nmos_lvt l=21n nfin=16
+* ph3
+Cb30 ph3 bp30 {0.6f*cscale}
+Nb30 bp30 band0 vss vss nmos_lvt l=21n nfin=1
+Cb31 ph3 bp31 {1.2f*cscale}
+Nb31 bp31 band1 vss vss nmos_lvt l=21n nfin=1
+Cb32 ph3 bp32 {2.4f*cscale}
+Nb32 bp32 band2 vss vss nmos_lvt l=21n nfin=2
+Cb33 ph3 bp33 {4.8f*cscale}
+Nb33 bp33 band3 vss vss nmos_lvt l=21n nfin=4
+Cb34 ph3 bp34 {9.6f*cscale}
+Nb34 bp34 band4 vss vss nmos_lvt l=21n nfin=8
+Cb35 ph3 bp35 {19.2f*cscale}
+Nb35 bp35 band5 vss vss nmos_lvt l=21n nfin=16
+* ph4
+Cb40 ph4 bp40 {0.6f*cscale}
+Nb40 bp40 band0 vss vss nmos_lvt l=21n nfin=1
+Cb41 ph4 bp41 {1.2f*cscale}
+Nb41 bp41 band1 vss vss nmos_lvt l=21n nfin=1
+Cb42 ph4 bp42 {2.4f*cscale}
+Nb42 bp42 band2 vss vss nmos_lvt l=21n nfin=2
+Cb43 ph4 bp43 {4.8f*cscale}
+Nb43 bp43 band3 vss vss nmos_lvt l=21n nfin=4
+Cb44 ph4 bp44 {9.6f*cscale}
+Nb44 bp44 band4 vss vss nmos_lvt l=21n nfin=8
+Cb45 ph4 bp45 {19.2f*cscale}
+Nb45 bp45 band5 vss vss nmos_lvt l=21n nfin=16
+* ph5
+Cb50 ph5 bp50 {0.6f*cscale}
+Nb50 bp50 band0 vss vss nmos_lvt l=21n nfin=1
+Cb51 ph5 bp51 {1.2f*cscale}
+Nb51 bp51 band1 vss vss nmos_lvt l=21n nfin=1
+Cb52 ph5 bp52 {2.4f*cscale}
+Nb52 bp52 band2 vss vss nmos_lvt l=21n nfin=2
+Cb53 ph5 bp53 {4.8f*cscale}
+Nb53 bp53 band3 vss vss nmos_lvt l=21n nfin=4
+Cb54 ph5 bp54 {9.6f*cscale}
+Nb54 bp54 band4 vss vss nmos_lvt l=21n nfin=8
+Cb55 ph5 bp55 {19.2f*cscale}
+Nb55 bp55 band5 vss vss nmos_lvt l=21n nfin=16
+* ph6
+Cb60 ph6 bp60 {0.6f*cscale}
+Nb60 bp60 band0 vss vss nmos_lvt l=21n nfin=1
+Cb61 ph6 bp61 {1.2f*cscale}
+Nb61 bp61 band1 vss vss nmos_lvt l=21n nfin=1
+Cb62 ph6 bp62 {2.4f*cscale}
+Nb62 bp62 band2 vss vss nmos_lvt l=21n nfin=2
+Cb63 ph6 bp63 {4.8f*cscale}
+Nb63 bp63 band3 vss vss nmos_lvt l=21n nfin=4
+Cb64 ph6 bp64 {9.6f*cscale}
+Nb64 bp64 band4 vss vss nmos_lvt l=21n nfin=8
+Cb65 ph6 bp65 {19.2f*cscale}
+Nb65 bp65 band5 vss vss nmos_lvt l=21n nfin=16
+* ph7
+Cb70 ph7 bp70 {0.6f*cscale}
+Nb70 bp70 band0 vss vss nmos_lvt l=21n nfin=1
+Cb71 ph7 bp71 {1.2f*cscale}
+Nb71 bp71 band1 vss vss nmos_lvt l=21n nfin=1
+Cb72 ph7 bp72 {2.4f*cscale}
+Nb72 bp72 band2 vss vss nmos_lvt l=21n nfin=2
+Cb73 ph7 bp73 {4.8f*cscale}
+Nb73 bp73 band3 vss vss nmos_lvt l=21n nfin=4
+Cb74 ph7 bp74 {9.6f*cscale}
+Nb74 bp74 band4 vss vss nmos_lvt l=21n nfin=8
+Cb75 ph7 bp75 {19.2f*cscale}
+Nb75 bp75 band5 vss vss nmos_lvt l=21n nfin=16
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+Cw_ph0 ph0 vss {0.15f*wire*cscale}
+Cw_ph1 ph1 vss {0.15f*wire*cscale}
+Cw_ph2 ph2 vss {0.15f*wire*cscale}
+Cw_ph3 ph3 vss {0.15f*wire*cscale}
+Cw_ph4 ph4 vss {0.15f*wire*cscale}
+Cw_ph5 ph5 vss {0.15f*wire*cscale}
+Cw_ph6 ph6 vss {0.15f*wire*cscale}
+Cw_ph7 ph7 vss {0.15f*wire*cscale}
+Cw_bp00 bp00 vss {0.15f*wire*cscale}
+Cw_bp01 bp01 vss {0.15f*wire*cscale}
+Cw_bp02 bp02 vss {0.15f*wire*cscale}
+Cw_bp03 bp03 vss {0.15f*wire*cscale}
+Cw_bp04 bp04 vss {0.15f*wire*cscale}
+Cw_bp05 bp05 vss {0.15f*wire*cscale}
+Cw_bp10 bp10 vss {0.15f*wire*cscale}
+Cw_bp11 bp11 vss {0.15f*wire*cscale}
+Cw_bp12 bp12 vss {0.15f*wire*cscale}
+Cw_bp13 bp13 vss {0.15f*wire*cscale}
+Cw_bp14 bp14 vss {0.15f*wire*cscale}
+Cw_bp15 bp15 vss {0.15f*wire*cscale}
+Cw_bp20 bp20 vss {0.15f*wire*cscale}
+Cw_bp21 bp21 vss {0.15f*wire*cscale}
+Cw_bp22 bp22 vss {0.15f*wire*cscale}
+Cw_bp23 bp23 vss {0.15f*wire*cscale}
+Cw_bp24 bp24 vss {0.15f*wire*cscale}
+Cw_bp25 bp25 vss {0.15f*wire*cscale}
+Cw_bp30 bp30 vss {0.15f*wire*cscale}
+Cw_bp31 bp31 vss {0.15f*wire*cscale}
+Cw_bp32 bp32 vss {0.15f*wire*cscale}
+Cw_bp33 bp33 vss {0.15f*wire*cscale}
+Cw_bp34 bp34 vss {0.15f*wire*cscale}
+Cw_bp35 bp35 vss {0.15f*wire*cscale}
+Cw_bp40 bp40 vss {0.15f*wire*cscale}
+Cw_bp41 bp41 vss {0.15f*wire*cscale}
+Cw_bp42 bp42 vss {0.15f*wire*cscale}
+Cw_bp43 bp43 vss {0.15f*wire*cscale}
+Cw_bp44 bp44 vss {0.15f*wire*cscale}
+Cw_bp45 bp45 vss {0.15f*wire*cscale}
+Cw_bp50 bp50 vss {0.15f*wire*cscale}
+Cw_bp51 bp51 vss {0.15f*wire*cscale}
+Cw_bp52 bp52 vss {0.15f*wire*cscale}
+Cw_bp53 bp53 vss {0.15f*wire*cscale}
+Cw_bp54 bp54 vss {0.15f*wire*cscale}
+Cw_bp55 bp55 vss {0.15f*wire*cscale}
+Cw_bp60 bp60 vss {0.15f*wire*cscale}
+Cw_bp61 bp61 vss {0.15f*wire*cscale}
+Cw_bp62 bp62 vss {0.15f*wire*cscale}
+Cw_bp63 bp63 vss {0.15f*wire*cscale}
+Cw_bp64 bp64 vss {0.15f*wire*cscale}
+Cw_bp65 bp65 vss {0.15f*wire*cscale}
+Cw_bp70 bp70 vss {0.15f*wire*cscale}
+Cw_bp71 bp71 vss {0.15f*wire*cscale}
+Cw_bp72 bp72 vss {0.15f*wire*cscale}
+Cw_bp73 bp73 vss {0.15f*wire*cscale}
+Cw_bp74 bp74 vss {0.15f*wire*cscale}
+Cw_bp75 bp75 vss {0.15f*wire*cscale}
+.ends

@@ -1,0 +1,40 @@
+* =============================================================================
+* tapstage.sp              crossing detector from ring swing to full swing
+* =============================================================================
+.subckt tapstage inp inn out vdd vss
+
+* -----------------------------------------------------------------------------
+* Input pair
+* -----------------------------------------------------------------------------
+* The pair is PMOS because the ring phases cross near vtop/2, about 0.2 V,
+* where an NMOS pair would have no overdrive.
+* 2 fins with the gate at vss: about 50 uA of tail at tt, no bias port needed
+Ntail tail vss  vdd  vdd pmos_lvt l=42n nfin=2
+* 16 fins: trip-point sigma of 3 mV against 7 mV/ps input edges
+Npin  diode inp  tail vdd pmos_lvt l=21n nfin=16
+Nnin  swing inn  tail vdd pmos_lvt l=21n nfin=16
+
+* mirror load
+Ndiode diode diode vss vss nmos_lvt l=42n nfin=4
+Nmirror swing diode vss vss nmos_lvt l=42n nfin=4
+
+* -----------------------------------------------------------------------------
+* Output inverters
+* -----------------------------------------------------------------------------
+* The trip point sits low because swing rises slower than it falls. The 1:2
+* ratio centres the output duty at 50 % at tt.
+Nip1 mid   swing vdd vdd pmos_lvt l=21n nfin=1
+Nin1 mid   swing vss vss nmos_lvt l=21n nfin=2
+* 4 fins: 10 ps edges into the 2 fF divider clock input plus wire
+Nip2 out   mid   vdd vdd pmos_lvt l=21n nfin=4
+Nin2 out   mid   vss vss nmos_lvt l=21n nfin=4
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+Cw_tail  tail  vss {0.15f*wire*cscale}
+Cw_diode diode vss {0.15f*wire*cscale}
+Cw_swing swing vss {0.15f*wire*cscale}
+Cw_mid   mid   vss {0.15f*wire*cscale}
+Cw_out   out   vss {0.15f*wire*cscale}
+.ends

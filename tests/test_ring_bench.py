@@ -1,0 +1,197 @@
+# =============================================================================
+# test_ring_bench.py       known answers for the ring bench measurements
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ring  # noqa: E402
+import ring_startup  # noqa: E402
+
+
+def sine(freq, stop=5e-9, step=1e-12, phase=0.0, amplitude=0.4):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * freq * time + phase)
+
+
+# -----------------------------------------------------------------------------
+# Crossings and frequency
+# -----------------------------------------------------------------------------
+def test_rising_crossings_of_a_sine():
+    time, signal = sine(4.8e9, phase=-0.3)
+    edges = ring.rising_crossings(time, signal)
+    expected = (np.arange(len(edges)) + 0.3 / (2 * np.pi)) / 4.8e9
+    if edges[0] > 0.5 / 4.8e9:
+        expected += 1 / 4.8e9
+    assert np.allclose(edges, expected, atol=1e-14)
+
+
+def test_rising_crossings_ignore_falling_edges():
+    time, signal = sine(4.8e9, phase=-0.3)
+    rising = ring.rising_crossings(time, signal)
+    falling = ring.rising_crossings(time, -signal)
+    assert np.all(np.abs(falling[:5] - rising[:5]) > 0.4 / 4.8e9)
+
+
+def test_frequency_known_answer():
+    time, signal = sine(3.2e9)
+    freq, drift = ring.frequency(time, signal, start=1e-9, cycles=3)
+    assert freq == pytest.approx(3.2e9, rel=1e-5)
+    assert abs(drift) < 1e-4
+
+
+def test_frequency_catches_a_factor_of_two():
+    time, signal = sine(2.4e9)
+    freq, _ = ring.frequency(time, signal, start=1e-9, cycles=3)
+    assert freq == pytest.approx(2.4e9, rel=1e-5)
+    assert abs(freq - 4.8e9) > 1e9
+
+
+def test_frequency_drift_sign():
+    time = np.arange(0.0, 6e-9, 1e-12)
+    chirp = 3e9 * time + 0.5 * 2e17 * time ** 2
+    freq, drift = ring.frequency(time, np.sin(2 * np.pi * chirp), 1e-9, 3)
+    assert drift < 0
+
+
+def test_frequency_too_few_cycles_fails():
+    time, signal = sine(1e9, stop=2e-9)
+    with pytest.raises(ValueError):
+        ring.frequency(time, signal, start=1e-9, cycles=3)
+
+
+def test_crossings_reject_garbled_input():
+    time, signal = sine(4e9)
+    signal[10] = np.nan
+    with pytest.raises(ValueError):
+        ring.rising_crossings(time, signal)
+    with pytest.raises(ValueError):
+        ring.rising_crossings(time[:-1], signal)
+    with pytest.raises(ValueError):
+        ring.rising_crossings([], [])
+
+
+# -----------------------------------------------------------------------------
+# Band overlap
+# -----------------------------------------------------------------------------
+def test_overlap_known_answer():
+    # 10 wide sharing 6, then 10 wide sharing 4
+    low = np.array([100.0, 96.0, 90.0])
+    high = np.array([110.0, 106.0, 100.0])
+    assert ring.overlap_pct(low, high) == pytest.approx(40.0)
+
+
+def test_overlap_divides_by_the_wider_range():
+    # 10 and 5 wide sharing 5
+    assert ring.overlap_pct([100.0, 100.0], [110.0, 105.0]) == pytest.approx(50.0)
+
+
+def test_overlap_takes_the_worst_pair_in_either_order():
+    low = np.array([100.0, 96.0, 90.0])
+    high = np.array([110.0, 106.0, 100.0])
+    forward = ring.overlap_pct(low, high)
+    backward = ring.overlap_pct(low[::-1], high[::-1])
+    assert forward == pytest.approx(40.0)
+    assert backward == pytest.approx(40.0)
+
+
+def test_overlap_gap_is_negative():
+    low = np.array([100.0, 85.0])
+    high = np.array([110.0, 95.0])
+    assert ring.overlap_pct(low, high) == pytest.approx(-50.0)
+
+
+def test_overlap_rejects_swapped_edges():
+    with pytest.raises(ValueError):
+        ring.overlap_pct(np.array([110.0, 104.0]), np.array([100.0, 96.0]))
+
+
+def test_overlap_rejects_missing_input():
+    with pytest.raises(ValueError):
+        ring.overlap_pct(np.array([1.0]), np.array([2.0]))
+    with pytest.raises(ValueError):
+        ring.overlap_pct(np.array([1.0, np.nan]), np.array([2.0, 3.0]))
+
+
+# -----------------------------------------------------------------------------
+# Preset position and vctrl for a target
+# -----------------------------------------------------------------------------
+def test_preset_position_known_answer():
+    position = ring.preset_position([4.0, 3.0], [4.1, 3.3], [4.4, 3.4])
+    assert np.allclose(position, [0.25, 0.75])
+
+
+def test_preset_position_rejects_reversed_band():
+    with pytest.raises(ValueError):
+        ring.preset_position([4.4], [4.1], [4.0])
+
+
+def test_vctrl_for_known_answer():
+    assert ring.vctrl_for(4.8, [0.2, 0.35, 0.5], [4.5, 4.7, 5.1]) == \
+        pytest.approx(0.35 + 0.15 * 0.25)
+
+
+def test_vctrl_for_out_of_range_and_falling_gain():
+    assert ring.vctrl_for(5.2, [0.2, 0.35, 0.5], [4.5, 4.7, 5.1]) is None
+    with pytest.raises(ValueError):
+        ring.vctrl_for(4.8, [0.2, 0.35, 0.5], [5.1, 4.7, 4.5])
+
+
+# -----------------------------------------------------------------------------
+# Start-up bench helpers
+# -----------------------------------------------------------------------------
+NETLIST = """.subckt cell a b vss
+Nmain a b vss vss nmos_lvt l=42n nfin=16
+Nsmall b a vss vss nmos_lvt l=21n nfin=1
+Cw_a a vss {0.15f*wire*cscale}
+.ends
+"""
+
+
+def test_mismatch_fills_every_device_with_the_fin_scaled_sigma():
+    shifts = {"Nmain": [], "Nsmall": []}
+    for seed in range(400):
+        for line in ring_startup.with_mismatch(NETLIST, seed).splitlines():
+            if line.startswith("N"):
+                shifts[line.split()[0]].append(float(line.split("delvtrand=")[1].split()[0]))
+    assert np.std(shifts["Nsmall"]) == pytest.approx(0.012, rel=0.15)
+    assert np.std(shifts["Nmain"]) == pytest.approx(0.003, rel=0.15)
+
+
+def test_mismatch_is_repeatable_and_seeded():
+    assert ring_startup.with_mismatch(NETLIST, 3) == ring_startup.with_mismatch(NETLIST, 3)
+    assert ring_startup.with_mismatch(NETLIST, 3) != ring_startup.with_mismatch(NETLIST, 4)
+    assert "Cw_a a vss {0.15f*wire*cscale}" in ring_startup.with_mismatch(NETLIST, 3)
+
+
+def test_mismatch_rejects_a_device_without_fins():
+    with pytest.raises(ValueError):
+        ring_startup.with_mismatch("Nbad a b vss vss nmos_lvt l=21n\n", 0)
+    with pytest.raises(ValueError):
+        ring_startup.with_mismatch(
+            "Ntwice a b vss vss nmos_lvt l=21n nfin=2 delvtrand=0.01\n", 0)
+
+
+def test_oscillates_known_answers():
+    time, signal = sine(3e9, stop=7e-9, amplitude=0.4)
+    assert ring_startup.oscillates(time, signal)
+    # a ring stuck at a DC level
+    assert not ring_startup.oscillates(time, np.full_like(time, 0.3))
+    # a small residual ripple is not an oscillation
+    assert not ring_startup.oscillates(time, 0.1 * signal)
+    # oscillation that died before the window
+    dying = np.where(time < 3e-9, signal, 0.0)
+    assert not ring_startup.oscillates(time, dying)
+
+
+def test_oscillates_rejects_garbled_input():
+    time, signal = sine(3e9, stop=3e-9)
+    with pytest.raises(ValueError):
+        ring_startup.oscillates(time, signal)
+    time, signal = sine(3e9, stop=7e-9)
+    signal[-5] = np.inf
+    with pytest.raises(ValueError):
+        ring_startup.oscillates(time, signal)
