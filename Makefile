@@ -1,6 +1,8 @@
 # =============================================================================
 # Makefile                 jacamar build, benches and checks
 # =============================================================================
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
 CORNER  ?= tt
 N       ?= 12
@@ -31,11 +33,13 @@ pending:
 
 # Benches
 loop: $(STAMP)
+	@mkdir -p build/loop/$(CORNER)_n$(N)
 	CORNER=$(CORNER) JACAMAR_N=$(N) $(PYTHON) benches/loop.py --mode loop \
-	  --workdir build/loop/$(CORNER)_n$(N)
+	  --workdir build/loop/$(CORNER)_n$(N) | tee build/loop/$(CORNER)_n$(N)/loop.log
 
 ring: $(STAMP)
-	CORNER=$(CORNER) $(PYTHON) benches/ring.py --workdir build/ring/$(CORNER)
+	@mkdir -p build/ring
+	CORNER=$(CORNER) $(PYTHON) benches/ring.py | tee build/ring/$(CORNER).log
 
 corners: $(STAMP)
 	signoff run $(CONFIG) --only spec

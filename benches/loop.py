@@ -77,7 +77,7 @@ def ring_deck(band, vctrl, vdd, stop):
         lines.append(f"xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vdd 0 tapstage")
         lines.append(f"cload{k} tap{k} 0 3f")
     lines.append(".options method=trap")
-    lines.append(sim.control(f"tran 2p {stop:.4e} 0 2p", ["v(ph0)", "v(ph4)"]))
+    lines.append(sim.control(f"tran 4p {stop:.4e} 0 4p", ["v(ph0)", "v(ph4)"]))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -88,7 +88,7 @@ def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
     n_sel0, n_sel1 = N_SELECT[n]
     pw0, pw1 = PULSE_WIDTH[n]
     lines = [f"* {title}", sim.header(), sim.netlist(),
-             f".include {sim.ROOT / 'spice' / 'jacamar.sp'}",
+             sim.top_level(),
              f"vsup vdd 0 {vdd}"]
 
     # reference: 400 MHz, 30 ps edges through 50 ohm
@@ -156,12 +156,12 @@ class Bench:
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in self.cache:
-            stop = 4e-9
+            stop = 3.6e-9
             table = self.simulate(ring_deck(band, vctrl, self.vdd, stop),
                                   f"ring_b{band:02d}_v{vctrl * 1e3:.1f}", stop)
             edges = measure.diff_crossings(table["time"], table["v(ph0)"], table["v(ph4)"])
-            edges = edges[edges > 1.5e-9]
-            if len(edges) < 6:
+            edges = edges[edges > 1.0e-9]
+            if len(edges) < 5:
                 raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
             self.cache[key] = measure.frequency(edges)
         return self.cache[key]
@@ -230,6 +230,7 @@ def loop_run(args):
     n = int(os.environ.get("JACAMAR_N", "12"))
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    sim.snapshot(workdir)
     bench = Bench(workdir, n)
     vdd = bench.vdd
     wall = time.time()

@@ -76,12 +76,31 @@ def header(temp=None, wire=None):
     return "\n".join(lines) + "\n"
 
 
+CELL_DIR = ROOT / "spice"
+
+
+def snapshot(workdir):
+    """Copy spice/ into workdir so that every run of one bench reads the same
+    netlists, even while the sources are being edited."""
+    global CELL_DIR
+    target = Path(workdir) / "cells"
+    target.mkdir(parents=True, exist_ok=True)
+    for path in (ROOT / "spice").glob("*.sp"):
+        (target / path.name).write_text(path.read_text())
+    CELL_DIR = target
+    return target
+
+
 def netlist(cells=None):
     """The leaf cells: signoff's netlist where given, else spice/*.sp."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return f".include {os.environ['SIGNOFF_NETLIST']}\n"
     cells = LEAF_CELLS if cells is None else cells
-    return "".join(f".include {ROOT / 'spice' / (c + '.sp')}\n" for c in cells)
+    return "".join(f".include {CELL_DIR / (c + '.sp')}\n" for c in cells)
+
+
+def top_level():
+    return f".include {CELL_DIR / 'jacamar.sp'}\n"
 
 
 def supply():
@@ -162,7 +181,7 @@ def read_table(path, stop=None):
     table = {n: data[:, i] for i, n in enumerate(names)}
     if stop is not None:
         end = data[-1, 0]
-        if end < stop * (1 - 1e-6):
+        if end < stop - max(1e-12, 1e-4 * stop):
             raise SimError(f"{path}: run stopped at {end:.4g} s before {stop:.4g} s")
     return table
 

@@ -104,3 +104,100 @@ At pw = 01 the pulse is 45.0 ps at tt, 70.7 ps at ss and 29.5 ps at ff (2.4 to
 realignment factor spreads less than the width, but one pw value for each N
 must still hold it within 0.25 to 0.4 at every corner. That is open until
 the factor is measured at every corner.
+
+4. Divider and PFD
+==================
+
+4.1 Operating point of dynamic nodes
+------------------------------------
+
+The DC operating point failed at ff and -40 C ("timestep too small" on rst)
+because the TSPC dynamic nodes have no DC path. The divider and PFD benches
+start the transient with ``uic`` and reset asserted, so the flops settle in
+the first picoseconds (``benches/divider_bench.py``, ``benches/pfd_bench.py``).
+
+4.2 Wide flag stuck high, then never set
+----------------------------------------
+
+The first wide flag sampled a delayed OR of up and dn on the reset pulse.
+With equal edges its data rose a few ps after the clock edge, which a TSPC
+flop takes as a 1. The flag now samples the exclusive OR of the two PFD
+flops, which stays low for equal edges. An active-low version of that data
+then never set the flag, because its end looked like a rise just after the
+clock. The active-high data was restored and its pull-downs widened to
+2 fins, which brought the threshold from 18 ps to 9 ps at tt.
+
+4.3 Reset delay and its symmetry
+--------------------------------
+
+A NAND and four 1-fin inverters gave 32 ps of reset delay, because a
+wire-loaded 1-fin stage takes about 6 ps rather than 2.5 ps. A NAND and two
+inverters give 23 ps at tt. A plain stacked NAND gave wide-flag thresholds of
+25 ps and 18 ps for the two signs, from the order of inputs in the stack.
+The NAND is now split with both input orders, which gives 9 ps for both.
+
+5. Ring and bias
+================
+
+5.1 Band bank far too large
+---------------------------
+
+A 2 fF unit capacitor put band 63 near 0.7 GHz, a 10 to 1 span, because the
+48-fin main inverters leave only about 14 fF of node parasitic. The unit is
+0.6 fF, about 3.4 to 1 at tt (``benches/ring.py``).
+
+5.2 Fine range too wide
+-----------------------
+
+A 4-fin control leg gave a fine range of 35 % of a band. One SLVT fin with a
+doubled fixed leg and a header ratio cut from 16 to 8 gives about 9 %, and
+SLVT keeps some range at ss, where vctrl reaches only 0.465 V.
+
+5.3 Smallest overlap at ss and 125 C
+------------------------------------
+
+At ss and 125 C the smallest band overlap was 4.2 % against 10 %. The NMOS
+reference of the bias tracks process and supply, so the ring frequency spread
+about 2.2 to 1 over corners instead of the 1.55 assumed, and the small bank
+bits lose effective capacitance to bottom-plate wire and switch off
+capacitance, so the worst overlaps sit at the carry transitions 7 to 8, 3 to
+4 and 15 to 16.
+
+5.4 Transient convergence of the ring bench
+-------------------------------------------
+
+At ff and -40 C the ring bench stopped with "timestep too small" on ring_en
+at maximum steps of 8 to 12 ps. A maximum step of 5 ps or less converges.
+
+5.5 Crossing stage duty
+-----------------------
+
+The crossing stage first gave 45 to 47 % duty, because its mirror output
+rises more slowly than it falls. A 1 to 2 (p to n) first inverter brings it
+to 50.04 % at tt.
+
+6. Realignment
+==============
+
+6.1 A strong realign switch can only retard
+-------------------------------------------
+
+The first loop runs (``benches/loop.py``, tt, 12 reference cycles) never
+settled: every correction retarded the ring, and the charge pump drove vctrl
+up while the ring slipped. ``benches/inject.py`` measured the jump of the
+free ring against the phase at which one pulse lands. With a 12-fin switch
+and a 45 ps pulse the pulse holds stage 0 at its crossing for the whole
+pulse, so an early ring is moved back to the end of the pulse while a late
+one gains at most 11 deg. The transfer had its zero 33 deg late and a slope
+of 0.86 there. The switch was cut to 3 fins, which gives a smooth transfer
+with its zero about 9 deg late and a realignment factor near 0.4 at tt. Two
+fins gave about 0.26 and six fins 0.65.
+
+6.2 Divider release in the loop bench
+-------------------------------------
+
+The first loop bench released the divider from an assumed count of clock
+edges, and the divided edge came one ring period early, so the charge pump
+saw 230 ps of error on every cycle. The bench now takes the divided edge and
+the clock edge that it captures from its own pilot run, which is identical
+to the loop run up to the first reference edge.
