@@ -100,12 +100,16 @@ def transfer(table, vdd, period):
     return sorted(rows)
 
 
-def zero_work(rows):
-    """Phase where the jump crosses zero going negative, and the slope there."""
+def zero_work(rows, periodic=False):
+    """Phase where the jump crosses zero going negative, and the slope there.
+
+    The pair from the last row round to the first counts only when the rows
+    span a whole period (periodic)."""
     phase = np.array([r[0] for r in rows])
     shift = np.array([r[1] for r in rows])
     best = None
-    for k in range(len(rows)):
+    pairs = len(rows) if periodic else len(rows) - 1
+    for k in range(pairs):
         a, b = k, (k + 1) % len(rows)
         pa, pb = phase[a], phase[b] + (1 if b == 0 else 0)
         if shift[a] > 0 >= shift[b]:
@@ -150,7 +154,7 @@ def main():
     for phase, shift, offset, width in rows:
         print(f"# phase {phase * 360:+8.2f} deg  jump {shift * 360:+8.2f} deg"
               f"  centre-rep {offset * 1e12:+6.2f} ps  width {width * 1e12:6.2f} ps")
-    found = zero_work(rows)
+    found = zero_work(rows, periodic=args.span >= 1)
     if found is None:
         print("inject.zero_work = none")
     else:

@@ -28,6 +28,10 @@ SETTLE      = 10            # last cycles judged
 START_DEG   = 60.0          # starting phase error, output leading
 VCTRL_STEP  = 0.010         # start above the locked control voltage
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
+
+# 2 ps is about 100 steps an output cycle, twice what frequency needs. At
+# 1 ps the whole loop takes over 30 CPU-minutes a corner.
+STEP        = 2e-12
 N_SELECT    = {8: (0, 0), 10: (1, 0), 12: (0, 1)}    # n_sel0, n_sel1
 PULSE_WIDTH = {8: (1, 0), 10: (1, 0), 12: (1, 0)}    # pw0, pw1 for each N
 PILOT_RELEASE = 0.45e-9     # divider release, the same in both runs
@@ -128,7 +132,7 @@ def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
                "v(xdut.inj)", "v(wide)", "v(xdut.up)", "v(xdut.dn)",
                "v(xdut.div_pfd)", "v(xdut.ref_tap)", "v(xdut.vtop)", "i(vsup)"]
     if probe_only:
-        vectors = vectors[:7] + ["v(xdut.div_pfd)"]
+        vectors = vectors[:8] + ["v(xdut.div_pfd)"]
     lines.append(sim.control(f"tran {step:.3e} {stop:.5e} 0 {step:.3e} uic", vectors))
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -246,12 +250,25 @@ def loop_run(args):
     print(f"loop.kv_ghz_per_v = {kv / 1e9:.3f}")
     print(f"loop.search_runs = {bench.runs}")
 
+    # The start from uic disturbs vctrl by some millivolts before the first
+    # reference edge. A first pilot measures that, and its initial condition
+    # is moved so that vctrl is at vstart there.
+    probe_ref = 3.4e-9
+    settle_at = 2.8e-9
+    table = bench.simulate(
+        top_deck("pilot run for vctrl", n, band, vstart, vdd, settle_at + 0.05e-9,
+                 probe_ref, rst_release=PILOT_RELEASE, cp_on=None,
+                 probe_only=True, step=args.step),
+        "pilot_vctrl", settle_at + 0.05e-9)
+    vinit = vstart + vstart - float(np.interp(settle_at, table["time"],
+                                              table["v(xdut.vctrl)"]))
+    print(f"loop.vctrl_initial_v = {vinit:.4f}")
+
     # pilot: the ring's phase and the divider's output before the first
     # reference edge, and the delay from the reference to the pulse centre
-    probe_ref = 3.4e-9
     pilot_stop = probe_ref + 0.4e-9
     table = bench.simulate(
-        top_deck("pilot run", n, band, vstart, vdd, pilot_stop, probe_ref,
+        top_deck("pilot run", n, band, vinit, vdd, pilot_stop, probe_ref,
                  rst_release=PILOT_RELEASE, cp_on=None, probe_only=True,
                  step=args.step),
         "pilot", pilot_stop)
@@ -267,7 +284,10 @@ def loop_run(args):
     if len(ring_edges) < 4 or len(clock_edges) < 4:
         raise sim.SimError("pilot: ring not running before the reference")
     period = float(np.mean(np.diff(ring_edges[-6:])))
-    tap_delay = float(np.median(clock_edges[-3:] - ring_edges[-3:]))
+    following = [clock_edges[clock_edges > edge][0] for edge in ring_edges[-5:-1]]
+    tap_delay = float(np.median(np.array(following) - ring_edges[-5:-1]))
+    if not 0 < tap_delay < period / 2:
+        raise sim.SimError(f"pilot: crossing-stage delay {tap_delay:.3e} s")
     divided = measure.crossings(t, table["v(xdut.div_pfd)"], vdd / 2)
     captured = captured_edge(clock_edges, divided, PILOT_RELEASE) - tap_delay
     print(f"loop.centre_delay_ps = {centre_delay * 1e12:.2f}")
@@ -284,7 +304,7 @@ def loop_run(args):
     stop = ref_first + args.cycles * TREF + 1.0e-9
 
     table = bench.simulate(
-        top_deck(f"loop run N = {n}", n, band, vstart, vdd, stop, ref_first,
+        top_deck(f"loop run N = {n}", n, band, vinit, vdd, stop, ref_first,
                  rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step),
         "loop", stop)
     report(table, n, vdd, args.cycles, period)
@@ -347,8 +367,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["loop", "model"], default="loop")
     parser.add_argument("--workdir", default="build/loop/run")
-    parser.add_argument("--step", type=float, default=1e-12,
-                        help="largest time step of the loop run")
+    parser.add_argument("--step", type=float, default=STEP,
+                        help="largest time step of the pilot and loop runs")
     parser.add_argument("--cycles", type=int, default=CYCLES,
                         help="reference cycles of the loop run (40 when judged)")
     args = parser.parse_args()

@@ -12,16 +12,24 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-PRESET_FRACTION = 0.5       # preset vctrl as a share of vdd
-VCTRL_MARGIN    = 0.2       # vctrl runs from this to vdd minus this, in V
+VCTRL_MARGIN    = 0.2       # V, vctrl runs from this to vdd minus this
 BANDS           = 64
-STEPS_PER_CYCLE = 40
-MAX_STEP        = 5e-12     # s, ff at -40 C fails to converge at 8 ps
-SETTLE          = 0.3e-9    # s, vtop settles from its initial guess
-MEASURED_CYCLES = 2
-VTOP_GUESS      = 0.42      # V, initial condition only
+STEPS_PER_CYCLE = 50
+MAX_STEP        = 10e-12    # s
+SETTLE          = 0.06e-9   # s, plus half a cycle, vtop settles from its guess
+MEASURED_CYCLES = 1.5
+PRESET_CYCLES   = 1         # the drift check rests on the vctrl ends
+WINDOW_MARGIN   = 1.03      # on the estimated period
+VTOP_GUESS      = 0.42      # V, initial condition of the calibration runs
+TAP_LOAD        = 2.5e-15   # F, outbuf input, divider or its dummy, wire
+PRESET_STOP     = 60e-9     # s, filter settles on its preset tap
+PRESET_STEP     = 50e-12    # s
 TARGET_GHZ      = 4.8
 DRIFT_LIMIT_PCT = 1.0       # first against last period of a window
+
+# Calibration runs span the corners: the step suits the fastest ring and the
+# window the slowest one.
+CALIBRATION = {0: (10e9, 3.5e9), BANDS - 1: (3.4e9, 0.9e9)}
 
 
 # -----------------------------------------------------------------------------
@@ -44,18 +52,25 @@ def rising_crossings(time, signal):
 def frequency(time, signal, start, cycles):
     """Mean frequency over the first `cycles` periods after `start`.
 
-    Returns (frequency, drift), where drift is the relative difference of the
-    last period against the first. Raises if the window holds too few cycles.
+    Crossings of both signs count, so the window opens at most half a period
+    after `start` and `cycles` may be a whole or a half number, at least 1.
+    Returns (frequency, drift), where drift is the relative difference of
+    the last full period against the first. Raises if the window holds too
+    few cycles.
     """
-    edges = rising_crossings(time, signal)
+    crossings = round(2 * cycles)
+    if crossings < 2 or abs(crossings - 2 * cycles) > 1e-9:
+        raise ValueError("cycles must be a whole or half number, at least 1")
+    edges = np.sort(np.concatenate([rising_crossings(time, signal),
+                                    rising_crossings(time, -np.asarray(signal))]))
     edges = edges[edges >= start]
-    if len(edges) < cycles + 1:
-        raise ValueError(f"{len(edges) - 1} cycles after {start:.3g} s, "
-                         f"{cycles} needed")
-    edges = edges[:cycles + 1]
-    periods = np.diff(edges)
-    drift = (periods[-1] - periods[0]) / periods[0]
-    return cycles / (edges[-1] - edges[0]), drift
+    if len(edges) < crossings + 1:
+        raise ValueError(f"{(len(edges) - 1) / 2:g} cycles after {start:.3g} s, "
+                         f"{cycles:g} needed")
+    edges = edges[:crossings + 1]
+    first = edges[2] - edges[0]
+    last = edges[-1] - edges[-3]
+    return cycles / (edges[-1] - edges[0]), (last - first) / first
 
 
 def overlap_pct(low, high):
@@ -101,17 +116,99 @@ def vctrl_for(target, vctrl, freq):
     return float(np.interp(target, freq, vctrl))
 
 
+def band_periods(fast, slow, bands=BANDS):
+    """Period estimate of every band, linear in the code between band 0
+    (fast) and the last band (slow). The bank is binary, so the period is
+    nearly linear in the code."""
+    if not (np.isfinite(fast) and np.isfinite(slow)) or not 0 < fast < slow:
+        raise ValueError("need 0 < fast period < slow period")
+    return fast + (slow - fast) * np.arange(bands) / (bands - 1)
+
+
+def settled_value(time, value, stop, window=5e-9, tolerance=1e-3):
+    """Mean of value over the last `window` before stop.
+
+    Raises if the run ended early or the value still moves by more than
+    `tolerance` across that window.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise ValueError("time and value must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("non-finite sample")
+    if time[-1] < stop * (1 - 1e-6) or time[0] > stop - window:
+        raise ValueError("run does not cover the settling window")
+    part = value[time >= stop - window]
+    if len(part) < 2:
+        raise ValueError("no samples in the settling window")
+    if abs(part[-1] - part[0]) > tolerance:
+        raise ValueError(f"still settling: {part[-1] - part[0]:.3g} across "
+                         f"the last {window:.3g} s")
+    return float(np.mean(part))
+
+
 # -----------------------------------------------------------------------------
-# Deck
+# Decks
 # -----------------------------------------------------------------------------
-def bench_deck(temp, body):
+def preset_deck(temp):
+    """Filter in preset with the bias on its vctrl, settled, and the
+    operating point of the bias for the charge-pump diode current."""
+    return f"""* jacamar ring bench, preset voltage
+{sim.header(temp=temp)}
+{sim.netlist(['filter', 'bias'])}
+.options method=trap
+
+vsup  vdd 0 {{vdd}}
+vgnd  vss 0 0
+
+* controls through a source resistance
+vpre  presetsrc 0 {{vdd}}
+Rpre  presetsrc preset 1k
+Cpre  preset 0 20f
+vlock locksrc 0 0
+Rlock locksrc locked 1k
+Clock locked 0 20f
+ven   ensrc 0 {{vdd}}
+Ren   ensrc ring_en 1k
+Cen   ring_en 0 20f
+
+Xfilter vctrl preset locked vdd vss filter
+Xbias   vctrl ring_en vtop vbp vbn vdd vss bias
+Cvbp  vbp 0 {{2f*cscale}}
+Cvbn  vbn 0 {{2f*cscale}}
+Cvtop vtop 0 {{20f*cscale}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let cp_bias = @n.xbias.nvbn[ids]
+print cp_bias
+tran {PRESET_STEP:.4g} {PRESET_STOP:.4g} 0 {PRESET_STEP:.4g}
+wrdata preset.txt v(vctrl)
+echo jacamar_done
+.endc
+.end
+"""
+
+
+def bench_deck(temp, body, vtop_guess):
     bits = "\n".join(f"vband{b} bandsrc{b} 0 0\nRband{b} bandsrc{b} band{b} 1k"
                      for b in range(6))
     caps = "\n".join(f"Cband{b} band{b} 0 20f" for b in range(6))
+    taps = "\n".join(f"Xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vddt vss tapstage\n"
+                     f"Ctap{k} tap{k} 0 {{{TAP_LOAD * 1e15:g}f*cscale}}"
+                     for k in (0, 2, 4, 6))
+    guess = f"{vtop_guess:.4f}"
     return f"""* jacamar ring band bench
 {sim.header(temp=temp)}
 {sim.netlist(['ring', 'bias', 'tapstage'])}
-.options method=trap
+* The loose tolerances save a quarter of the run time and move the
+* frequency by under 1e-4. rshunt gives the floating bottom plates of the
+* open band switches a DC path. Without it the operating point falls back
+* to source stepping at tt and 125 C and the bench runs 50 % longer.
+.options method=trap klu reltol=2e-3 abstol=1e-10 rshunt=1e12
 
 * supplies
 vsup  vdd  0 {{vdd}}
@@ -143,19 +240,12 @@ Cvbn  vbn 0 {{2f*cscale}}
 Xring vtop inj start band0 band1 band2 band3 band4 band5
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
 
-* crossing stages, divider clock on ph0, buffers on ph2, dummies on ph1, ph3
-Xtap0 ph0 ph4 tap0 vddt vss tapstage
-Xtap1 ph1 ph5 tap1 vddt vss tapstage
-Xtap2 ph2 ph6 tap2 vddt vss tapstage
-Xtap3 ph3 ph7 tap3 vddt vss tapstage
-Ctap0 tap0 0 {{2f*cscale}}
-Ctap1 tap1 0 {{1f*cscale}}
-Ctap2 tap2 0 {{1f*cscale}}
-Ctap3 tap3 0 {{1f*cscale}}
+* crossing stages as at the top level, even phases only
+{taps}
 
 * a state that oscillates at once
-.ic v(vtop)={VTOP_GUESS} v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0
-+ v(ph4)={VTOP_GUESS} v(ph5)={VTOP_GUESS} v(ph6)={VTOP_GUESS} v(ph7)={VTOP_GUESS}
+.ic v(vtop)={guess} v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0
++ v(ph4)={guess} v(ph5)={guess} v(ph6)={guess} v(ph7)={guess}
 
 .control
 set wr_singlescale
@@ -167,29 +257,46 @@ echo jacamar_done
 """
 
 
-def run_block(name, band, vctrl, period):
-    """Control lines for one transient of one band at one vctrl."""
-    step = min(period / STEPS_PER_CYCLE, MAX_STEP)
-    stop = SETTLE + period * (MEASURED_CYCLES + 1) * 1.1
+def run_block(name, band, vctrl, step_period, window_period, cycles):
+    """Control lines for one transient of one band at one vctrl.
+
+    Returns the lines and the start and stop of the measured window.
+    """
+    step = min(step_period / STEPS_PER_CYCLE, MAX_STEP)
+    start = SETTLE + 0.5 * window_period
+    stop = start + window_period * (cycles + 0.5) * WINDOW_MARGIN
     lines = [f"alter vband{b} dc={sim.supply() if (band >> b) & 1 else 0}"
              for b in range(6)]
     lines += [f"alter vvc dc={vctrl:.5f}",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               "let vdiff = v(ph0) - v(ph4)",
               f"wrdata {name}.txt vdiff v(vtop) v(ph0) i(vsup)"]
-    return "\n".join(lines)
+    return "\n".join(lines), start, stop
 
 
-def measure_run(workdir, name):
-    table = sim.read_table(Path(workdir) / f"{name}.txt")
+def measure_run(workdir, name, start, stop, cycles):
+    table = sim.read_table(Path(workdir) / f"{name}.txt", stop=stop)
     time = table["time"]
-    start = SETTLE
-    freq, drift = frequency(time, table["vdiff"], start, MEASURED_CYCLES)
+    freq, drift = frequency(time, table["vdiff"], start, cycles)
     window = time >= start
     return {"freq": freq, "drift": drift,
             "vtop": float(np.mean(table["v(vtop)"][window])),
             "swing": float(np.ptp(table["v(ph0)"][window])),
             "current": float(-np.mean(table["i(vsup)"][window]))}
+
+
+def run_deck(temp, runs, vtop_guess, workdir, name, cycles=MEASURED_CYCLES):
+    """One deck for a list of (name, band, vctrl, step_period,
+    window_period). Returns the results by name and the CPU seconds."""
+    blocks, windows = [], {}
+    for run_name, band, vctrl, step_period, window_period in runs:
+        lines, start, stop = run_block(run_name, band, vctrl, step_period,
+                                       window_period, cycles)
+        blocks.append(lines)
+        windows[run_name] = (start, stop, cycles)
+    _, cpu = sim.run(bench_deck(temp, "\n".join(blocks), vtop_guess),
+                     workdir, name)
+    return {n: measure_run(workdir, n, *w) for n, w in windows.items()}, cpu
 
 
 # -----------------------------------------------------------------------------
@@ -199,6 +306,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--temp", type=float, default=None,
                         help="temperature override in C")
+    parser.add_argument("--bands", default=None,
+                        help="comma-separated subset of bands, table only")
     args = parser.parse_args()
     temp = args.temp
     if temp is None and os.environ.get("SIGNOFF_TEMP"):
@@ -209,58 +318,83 @@ def main():
                    or sim.ROOT / "build" / "ring" / label)
     workdir.mkdir(parents=True, exist_ok=True)
     start_cpu = os.times()
-
+    cpu = 0.0
     vdd = sim.supply()
-    vctrls = {"low": VCTRL_MARGIN, "preset": PRESET_FRACTION * vdd,
-              "high": vdd - VCTRL_MARGIN}
 
-    # Period calibration at both ends of the code. The guesses are the slowest
-    # corner's periods, so every window holds enough cycles.
-    guesses = {0: 1 / 4e9, BANDS - 1: 1 / 1e9}
-    body = "\n".join(run_block(f"cal{band}", band, vctrls["preset"], guess)
-                     for band, guess in guesses.items())
-    _, cpu_cal = sim.run(bench_deck(temp, body), workdir, "ring_cal")
-    period_fast = 1 / measure_run(workdir, "cal0")["freq"]
-    period_slow = 1 / measure_run(workdir, f"cal{BANDS - 1}")["freq"]
+    # preset voltage from the filter
+    log, seconds = sim.run(preset_deck(temp), workdir, "preset_filter")
+    cpu += seconds
+    cp_bias = sim.read_meas(log, ["cp_bias"])["cp_bias"]
+    table = sim.read_table(workdir / "preset.txt", stop=PRESET_STOP)
+    preset = settled_value(table["time"], table["v(vctrl)"], PRESET_STOP)
+    vctrls = {"low": VCTRL_MARGIN, "preset": preset, "high": vdd - VCTRL_MARGIN}
+    if not vctrls["low"] < preset < vctrls["high"]:
+        raise sim.SimError(f"preset {preset:.3f} V outside the vctrl range")
 
-    def period_of(band, key):
-        base = period_fast + (period_slow - period_fast) * band / (BANDS - 1)
-        return base * (1.1 if key == "low" else 1.0)
+    # Both end bands at both vctrl ends set the windows and the vtop guess
+    # of the band runs. They start from a rough vtop, which leaves band 0
+    # about 1 % fast at ss, so they are not reused as results.
+    runs = [(f"{key}{band:02d}", band, vctrls[key], 1 / fast, 1 / slow)
+            for key in ("low", "high")
+            for band, (fast, slow) in CALIBRATION.items()]
+    calibration, seconds = run_deck(temp, runs, VTOP_GUESS, workdir, "ring_cal")
+    cpu += seconds
 
-    # every band at both vctrl ends and the preset
-    blocks, names = [], {}
-    for key, vctrl in vctrls.items():
-        for band in range(BANDS):
-            name = f"{key}{band:02d}"
-            names[(key, band)] = name
-            blocks.append(run_block(name, band, vctrl, period_of(band, key)))
-    _, cpu_bands = sim.run(bench_deck(temp, "\n".join(blocks)), workdir, "ring_bands")
+    bands = (range(BANDS) if args.bands is None
+             else [int(b) for b in args.bands.split(",")])
+    periods, guesses = {}, {}
+    for key in ("low", "high"):
+        periods[key] = band_periods(
+            1 / calibration[f"{key}00"]["freq"],
+            1 / calibration[f"{key}{BANDS - 1:02d}"]["freq"])
+        guesses[key] = np.mean([calibration[f"{key}{b:02d}"]["vtop"]
+                                for b in CALIBRATION])
+    periods["preset"] = (periods["low"] + periods["high"]) / 2
+    guesses["preset"] = (guesses["low"] + guesses["high"]) / 2
 
-    results = {k: measure_run(workdir, n)
-               for k, n in names.items()}
-    drift = max(abs(r["drift"]) for r in results.values()) * 100
+    # every band at both vctrl ends and the preset, one deck a vctrl
+    results = {}
+    for key in ("low", "high", "preset"):
+        runs = [(f"{key}{band:02d}", band, vctrls[key],
+                 periods[key][band], periods[key][band]) for band in bands]
+        found, seconds = run_deck(
+            temp, runs, guesses[key], workdir, f"ring_{key}",
+            PRESET_CYCLES if key == "preset" else MEASURED_CYCLES)
+        results.update(found)
+        cpu += seconds
+
+    drift = max(abs(r["drift"]) for n, r in results.items()
+                if not n.startswith("preset")) * 100
     if drift > DRIFT_LIMIT_PCT:
         raise sim.SimError(f"frequency still settling: {drift:.2f} % drift")
 
     def column(key, field="freq"):
-        return np.array([results[(key, b)][field] for b in range(BANDS)])
+        return np.array([results[f"{key}{b:02d}"][field] for b in bands])
 
-    low, preset, high = column("low"), column("preset"), column("high")
+    low, middle, high = column("low"), column("preset"), column("high")
     kv = (high - low) / (vctrls["high"] - vctrls["low"]) / 1e9
-    position = preset_position(low, preset, high)
+    position = preset_position(low, middle, high)
+    if args.bands is not None:
+        print(f"# preset {preset:.4f} V  cp bias {cp_bias * 1e6:.3f} uA  "
+              f"cpu {cpu:.1f} s  drift {drift:.3f} %")
+        for index, band in enumerate(bands):
+            print(f"# band {band:2d}  {low[index] / 1e9:7.4f} "
+                  f"{middle[index] / 1e9:7.4f} {high[index] / 1e9:7.4f} GHz  "
+                  f"pos {position[index]:.3f}  "
+                  f"{column('preset', 'current')[index] * 1e3:.3f} mA")
+        return
 
     # band nearest the target, its vctrl and supply figures
     target = TARGET_GHZ * 1e9
     inside = [b for b in range(BANDS) if low[b] <= target <= high[b]]
-    nearest = (min(inside, key=lambda b: abs(preset[b] - target)) if inside
-               else int(np.argmin(np.abs(preset - target))))
+    nearest = (min(inside, key=lambda b: abs(middle[b] - target)) if inside
+               else int(np.argmin(np.abs(middle - target))))
     vctrl_target = vctrl_for(target, list(vctrls.values()),
-                             [low[nearest], preset[nearest], high[nearest]])
-    at_target = results[("preset", nearest)]
+                             [low[nearest], middle[nearest], high[nearest]])
+    at_target = results[f"preset{nearest:02d}"]
 
     end_cpu = os.times()
-    cpu = (cpu_cal + cpu_bands + end_cpu.user - start_cpu.user
-           + end_cpu.system - start_cpu.system)
+    cpu += (end_cpu.user - start_cpu.user + end_cpu.system - start_cpu.system)
 
     figures = {
         "fmin_ghz": float(np.min(low)) / 1e9,
@@ -272,6 +406,10 @@ def main():
         "vtop_4g8": at_target["vtop"],
         "swing_4g8": at_target["swing"],
         "drift_pct": drift,
+        "preset_v": preset,
+        "preset_pos_min": float(np.min(position)),
+        "preset_pos_max": float(np.max(position)),
+        "cp_bias_ua": cp_bias * 1e6,
     }
     for b in range(BANDS):
         figures[f"kv_band{b:02d}"] = kv[b]
@@ -288,7 +426,7 @@ def main():
     for key, value in figures.items():
         print(f"ring.{key} = {value:.6g}")
     for b in range(BANDS):
-        print(f"# band {b:2d}  {low[b] / 1e9:7.4f} {preset[b] / 1e9:7.4f} "
+        print(f"# band {b:2d}  {low[b] / 1e9:7.4f} {middle[b] / 1e9:7.4f} "
               f"{high[b] / 1e9:7.4f} GHz")
 
 

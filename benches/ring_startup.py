@@ -24,6 +24,7 @@ MIN_CYCLES   = 5
 MIN_SWING    = 0.4          # V, peak to peak of ph0 - ph4
 STEP         = 2e-12        # s
 EDGE         = 20e-12       # s, control edges
+TAP_LOAD     = 2.5e-15      # F, outbuf input, divider or its dummy, wire
 
 DEVICE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*(\d+))(.*)$", re.IGNORECASE)
 
@@ -87,6 +88,9 @@ def copy_lines(tag, start_source, vdd):
     bits = " ".join(f"{tag}b{b}" for b in range(6))
     ties = "\n".join(f"Rb{b}{tag} {'vdd' if (BAND >> b) & 1 else 'vss'} {tag}b{b} 1k"
                      for b in range(6))
+    taps = "\n".join(f"Xtap{k}{tag} {tag}p{k} {tag}p{(k + 4) % 8} {tag}t{k} vdd vss "
+                     f"tapstage\nCt{k}{tag} {tag}t{k} 0 {{{TAP_LOAD * 1e15:g}f*cscale}}"
+                     for k in (0, 2, 4, 6))
     return f"""
 * {tag}
 Rst{tag} {start_source} {tag}st 1k
@@ -97,14 +101,7 @@ Cvbp{tag} {tag}vbp 0 {{2f*cscale}}
 Cvbn{tag} {tag}vbn 0 {{2f*cscale}}
 Xring{tag} {tag}vtop injoff {tag}st {bits}
 + {tag}p0 {tag}p1 {tag}p2 {tag}p3 {tag}p4 {tag}p5 {tag}p6 {tag}p7 vss ring
-Xtap0{tag} {tag}p0 {tag}p4 {tag}t0 vdd vss tapstage
-Xtap1{tag} {tag}p1 {tag}p5 {tag}t1 vdd vss tapstage
-Xtap2{tag} {tag}p2 {tag}p6 {tag}t2 vdd vss tapstage
-Xtap3{tag} {tag}p3 {tag}p7 {tag}t3 vdd vss tapstage
-Ct0{tag} {tag}t0 0 {{2f*cscale}}
-Ct1{tag} {tag}t1 0 {{1f*cscale}}
-Ct2{tag} {tag}t2 0 {{1f*cscale}}
-Ct3{tag} {tag}t3 0 {{1f*cscale}}
+{taps}
 """
 
 

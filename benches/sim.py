@@ -83,7 +83,7 @@ def snapshot(workdir):
     """Copy spice/ into workdir so that every run of one bench reads the same
     netlists, even while the sources are being edited."""
     global CELL_DIR
-    target = Path(workdir) / "cells"
+    target = Path(workdir).resolve() / "cells"
     target.mkdir(parents=True, exist_ok=True)
     for path in (ROOT / "spice").glob("*.sp"):
         (target / path.name).write_text(path.read_text())

@@ -201,3 +201,26 @@ edges, and the divided edge came one ring period early, so the charge pump
 saw 230 ps of error on every cycle. The bench now takes the divided edge and
 the clock edge that it captures from its own pilot run, which is identical
 to the loop run up to the first reference edge.
+
+6.3 Replica edge drawing from the ring supply
+---------------------------------------------
+
+The replica edge's output stages run from vtop, so that the crossing stage
+sees the ring's swing and slope. With 10-fin pull-ups into 12 fF each edge
+took about 6 fC from vtop, which dipped 10 to 15 mV for 150 ps, once at the
+pulse and once in the middle of the reference period. The ring lost 3 to
+6 ps at each dip, a deterministic error at the reference rate that the
+replica path cannot see (loop run, tt, 12 reference cycles). The stages were
+cut to 4-fin pull-ups into 3 fF, a quarter of the charge with the same slope.
+
+6.4 Replica crossing against the zero of the realignment
+--------------------------------------------------------
+
+A pulse centred on the ring's crossing still retards the ring, because the
+switch holds stage 0 near its crossing for the whole pulse. With the crossing
+placed on the pulse centre the tracking loop parked the ring where every
+pulse retarded it by 8 to 16 deg, so the ring had to run fast and the
+residual correction set the spur. The realignment transfer bench put the zero
+of the transfer 15 ps after the replica crossing at tt, so two 7 ps stages
+were removed from the pulse path's alignment delay, which moves the pulse
+earlier against the replica edge.

@@ -29,8 +29,8 @@ Nvbp   vbp   vbp     vdd vdd pmos_lvt l=42n nfin=2
 * fixed leg, 20 x the charge-pump bias
 Nfixed vbr   vbn     vss  vss nmos_lvt l=42n nfin=40
 * vctrl leg. The slvt device keeps some range at ss, where vctrl tops out
-* at 0.465 V.
-Nvctrl vbr   vctrl   vleg vss nmos_slvt l=42n nfin=1
+* at 0.465 V. 2 fins give about 8 % of fine range at ss and 125 C.
+Nvctrl vbr   vctrl   vleg vss nmos_slvt l=42n nfin=2
 Nleg   vleg  ring_en vss  vss nmos_lvt l=21n nfin=4
 Ndiode vbr   vbr     vdd  vdd pmos_lvt l=42n nfin=4
 * 8 x the diode

@@ -19,19 +19,17 @@ Nnw1  pw1b  pw1    vss  vss  nmos_lvt l=21n nfin=1
 * -----------------------------------------------------------------------------
 * Pulse path
 * -----------------------------------------------------------------------------
-* This delay places the pulse centre on the replica crossing at tt.
+* This delay places the replica crossing where a pulse does no work on the
+* ring, about 15 ps after the pulse centre at tt, because a pulse centred on
+* the ring's crossing still retards it (realignment transfer bench).
 * 1 fin at l=42n: about 7 ps a stage at the least power
 Npa1  al1   refb   vdd  vdd  pmos_lvt l=21n nfin=1
 Nna1  al1   refb   vss  vss  nmos_lvt l=21n nfin=1
 Npa2  al2   al1    vdd  vdd  pmos_lvt l=42n nfin=1
 Nna2  al2   al1    vss  vss  nmos_lvt l=42n nfin=1
-Npa3  al3   al2    vdd  vdd  pmos_lvt l=42n nfin=1
-Nna3  al3   al2    vss  vss  nmos_lvt l=42n nfin=1
-Npa4  al4   al3    vdd  vdd  pmos_lvt l=42n nfin=1
-Nna4  al4   al3    vss  vss  nmos_lvt l=42n nfin=1
 * 2 fins: drives the gate and the delay line
-Npa5  ra    al4    vdd  vdd  pmos_lvt l=21n nfin=2
-Nna5  ra    al4    vss  vss  nmos_lvt l=21n nfin=2
+Npa5  ra    al2    vdd  vdd  pmos_lvt l=21n nfin=2
+Nna5  ra    al2    vss  vss  nmos_lvt l=21n nfin=2
 
 * delay line
 * dl2 and dl4 rise on the leading edge through 1-fin l=42n pull-ups, the
@@ -114,15 +112,16 @@ Ntgn  split vdd    grepb vss nmos_lvt l=21n nfin=2
 Ntgp  split vss    grepb vdd pmos_lvt l=21n nfin=2
 
 * ring-like output stages on vtop
-* 10-fin pull-up with the gate at vss: 6.5 mV/ps into 12 fF at vtop = 0.45 V.
-* The pull-down sees the full vdd gate drive, so 3 fins match that slope.
-* These sizes and the alignment delay set the crossing on the pulse centre.
-Nprep rep   grep   vtop vdd  pmos_lvt l=21n nfin=10
-Nnrep rep   grep   vss  vss  nmos_lvt l=21n nfin=3
-Npreb repb  grepb  vtop vdd  pmos_lvt l=21n nfin=10
-Nnreb repb  grepb  vss  vss  nmos_lvt l=21n nfin=3
-Crep  rep   vss    {12f*cscale}
-Creb  repb  vss    {12f*cscale}
+* The stages draw their charge from the ring's own supply, so each edge dips
+* vtop and slows the ring. They are kept small: 4-fin pull-up into 3 fF plus
+* the crossing stage's input gives the ring's 6 to 7 mV/ps with a quarter of
+* the charge of a node-sized load.
+Nprep rep   grep   vtop vdd  pmos_lvt l=21n nfin=4
+Nnrep rep   grep   vss  vss  nmos_lvt l=21n nfin=1
+Npreb repb  grepb  vtop vdd  pmos_lvt l=21n nfin=4
+Nnreb repb  grepb  vss  vss  nmos_lvt l=21n nfin=1
+Crep  rep   vss    {3f*cscale}
+Creb  repb  vss    {3f*cscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -132,8 +131,6 @@ Cw_pw0b  pw0b  vss {0.15f*wire*cscale}
 Cw_pw1b  pw1b  vss {0.15f*wire*cscale}
 Cw_al1   al1   vss {0.15f*wire*cscale}
 Cw_al2   al2   vss {0.15f*wire*cscale}
-Cw_al3   al3   vss {0.15f*wire*cscale}
-Cw_al4   al4   vss {0.15f*wire*cscale}
 Cw_ra    ra    vss {0.15f*wire*cscale}
 Cw_dl1   dl1   vss {0.15f*wire*cscale}
 Cw_dl2   dl2   vss {0.15f*wire*cscale}

@@ -53,11 +53,12 @@ Nln3 ph3 ph7 vss  vss  nmos_lvt l=42n nfin=20
 * -----------------------------------------------------------------------------
 * Realign switch and dummies
 * -----------------------------------------------------------------------------
-* 12 fins: sets the injection strength with the pulse width
-Nsw0 ph0 inj ph4 vss nmos_lvt l=21n nfin=12
-Nsw1 ph1 vss ph5 vss nmos_lvt l=21n nfin=12
-Nsw2 ph2 vss ph6 vss nmos_lvt l=21n nfin=12
-Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=12
+* 3 fins: realignment factor about 0.4 at tt with the 45 ps pulse; 12 fins
+* gave 0.86 and a transfer that could only retard
+Nsw0 ph0 inj ph4 vss nmos_lvt l=21n nfin=3
+Nsw1 ph1 vss ph5 vss nmos_lvt l=21n nfin=3
+Nsw2 ph2 vss ph6 vss nmos_lvt l=21n nfin=3
+Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=3
 
 * -----------------------------------------------------------------------------
 * Start hold
@@ -79,111 +80,113 @@ Nst7 ph7 vss   vss vss nmos_lvt l=21n nfin=16
 * Band bank
 * -----------------------------------------------------------------------------
 * binary caps, code 63 slowest
-* Switch fins follow the cap at 1 fin per 1.2 fF. Bit 0 gets the 1-fin
-* minimum, twice its share.
+* Bits 0 to 4 are enlarged because the bottom-plate wire and the off
+* switch take a larger share of a small capacitor. These values give
+* binary steps in the measured period. Switch fins follow the nominal
+* cap at 1 fin per 1.2 fF, with the 1-fin minimum on bit 0.
 * ph0
-Cb00 ph0 bp00 {0.6f*cscale}
+Cb00 ph0 bp00 {0.76f*cscale}
 Nb00 bp00 band0 vss vss nmos_lvt l=21n nfin=1
-Cb01 ph0 bp01 {1.2f*cscale}
+Cb01 ph0 bp01 {1.41f*cscale}
 Nb01 bp01 band1 vss vss nmos_lvt l=21n nfin=1
-Cb02 ph0 bp02 {2.4f*cscale}
+Cb02 ph0 bp02 {2.67f*cscale}
 Nb02 bp02 band2 vss vss nmos_lvt l=21n nfin=2
-Cb03 ph0 bp03 {4.8f*cscale}
+Cb03 ph0 bp03 {5.19f*cscale}
 Nb03 bp03 band3 vss vss nmos_lvt l=21n nfin=4
-Cb04 ph0 bp04 {9.6f*cscale}
+Cb04 ph0 bp04 {10.2f*cscale}
 Nb04 bp04 band4 vss vss nmos_lvt l=21n nfin=8
-Cb05 ph0 bp05 {19.2f*cscale}
+Cb05 ph0 bp05 {20.2f*cscale}
 Nb05 bp05 band5 vss vss nmos_lvt l=21n nfin=16
 * ph1
-Cb10 ph1 bp10 {0.6f*cscale}
+Cb10 ph1 bp10 {0.76f*cscale}
 Nb10 bp10 band0 vss vss nmos_lvt l=21n nfin=1
-Cb11 ph1 bp11 {1.2f*cscale}
+Cb11 ph1 bp11 {1.41f*cscale}
 Nb11 bp11 band1 vss vss nmos_lvt l=21n nfin=1
-Cb12 ph1 bp12 {2.4f*cscale}
+Cb12 ph1 bp12 {2.67f*cscale}
 Nb12 bp12 band2 vss vss nmos_lvt l=21n nfin=2
-Cb13 ph1 bp13 {4.8f*cscale}
+Cb13 ph1 bp13 {5.19f*cscale}
 Nb13 bp13 band3 vss vss nmos_lvt l=21n nfin=4
-Cb14 ph1 bp14 {9.6f*cscale}
+Cb14 ph1 bp14 {10.2f*cscale}
 Nb14 bp14 band4 vss vss nmos_lvt l=21n nfin=8
-Cb15 ph1 bp15 {19.2f*cscale}
+Cb15 ph1 bp15 {20.2f*cscale}
 Nb15 bp15 band5 vss vss nmos_lvt l=21n nfin=16
 * ph2
-Cb20 ph2 bp20 {0.6f*cscale}
+Cb20 ph2 bp20 {0.76f*cscale}
 Nb20 bp20 band0 vss vss nmos_lvt l=21n nfin=1
-Cb21 ph2 bp21 {1.2f*cscale}
+Cb21 ph2 bp21 {1.41f*cscale}
 Nb21 bp21 band1 vss vss nmos_lvt l=21n nfin=1
-Cb22 ph2 bp22 {2.4f*cscale}
+Cb22 ph2 bp22 {2.67f*cscale}
 Nb22 bp22 band2 vss vss nmos_lvt l=21n nfin=2
-Cb23 ph2 bp23 {4.8f*cscale}
+Cb23 ph2 bp23 {5.19f*cscale}
 Nb23 bp23 band3 vss vss nmos_lvt l=21n nfin=4
-Cb24 ph2 bp24 {9.6f*cscale}
+Cb24 ph2 bp24 {10.2f*cscale}
 Nb24 bp24 band4 vss vss nmos_lvt l=21n nfin=8
-Cb25 ph2 bp25 {19.2f*cscale}
+Cb25 ph2 bp25 {20.2f*cscale}
 Nb25 bp25 band5 vss vss nmos_lvt l=21n nfin=16
 * ph3
-Cb30 ph3 bp30 {0.6f*cscale}
+Cb30 ph3 bp30 {0.76f*cscale}
 Nb30 bp30 band0 vss vss nmos_lvt l=21n nfin=1
-Cb31 ph3 bp31 {1.2f*cscale}
+Cb31 ph3 bp31 {1.41f*cscale}
 Nb31 bp31 band1 vss vss nmos_lvt l=21n nfin=1
-Cb32 ph3 bp32 {2.4f*cscale}
+Cb32 ph3 bp32 {2.67f*cscale}
 Nb32 bp32 band2 vss vss nmos_lvt l=21n nfin=2
-Cb33 ph3 bp33 {4.8f*cscale}
+Cb33 ph3 bp33 {5.19f*cscale}
 Nb33 bp33 band3 vss vss nmos_lvt l=21n nfin=4
-Cb34 ph3 bp34 {9.6f*cscale}
+Cb34 ph3 bp34 {10.2f*cscale}
 Nb34 bp34 band4 vss vss nmos_lvt l=21n nfin=8
-Cb35 ph3 bp35 {19.2f*cscale}
+Cb35 ph3 bp35 {20.2f*cscale}
 Nb35 bp35 band5 vss vss nmos_lvt l=21n nfin=16
 * ph4
-Cb40 ph4 bp40 {0.6f*cscale}
+Cb40 ph4 bp40 {0.76f*cscale}
 Nb40 bp40 band0 vss vss nmos_lvt l=21n nfin=1
-Cb41 ph4 bp41 {1.2f*cscale}
+Cb41 ph4 bp41 {1.41f*cscale}
 Nb41 bp41 band1 vss vss nmos_lvt l=21n nfin=1
-Cb42 ph4 bp42 {2.4f*cscale}
+Cb42 ph4 bp42 {2.67f*cscale}
 Nb42 bp42 band2 vss vss nmos_lvt l=21n nfin=2
-Cb43 ph4 bp43 {4.8f*cscale}
+Cb43 ph4 bp43 {5.19f*cscale}
 Nb43 bp43 band3 vss vss nmos_lvt l=21n nfin=4
-Cb44 ph4 bp44 {9.6f*cscale}
+Cb44 ph4 bp44 {10.2f*cscale}
 Nb44 bp44 band4 vss vss nmos_lvt l=21n nfin=8
-Cb45 ph4 bp45 {19.2f*cscale}
+Cb45 ph4 bp45 {20.2f*cscale}
 Nb45 bp45 band5 vss vss nmos_lvt l=21n nfin=16
 * ph5
-Cb50 ph5 bp50 {0.6f*cscale}
+Cb50 ph5 bp50 {0.76f*cscale}
 Nb50 bp50 band0 vss vss nmos_lvt l=21n nfin=1
-Cb51 ph5 bp51 {1.2f*cscale}
+Cb51 ph5 bp51 {1.41f*cscale}
 Nb51 bp51 band1 vss vss nmos_lvt l=21n nfin=1
-Cb52 ph5 bp52 {2.4f*cscale}
+Cb52 ph5 bp52 {2.67f*cscale}
 Nb52 bp52 band2 vss vss nmos_lvt l=21n nfin=2
-Cb53 ph5 bp53 {4.8f*cscale}
+Cb53 ph5 bp53 {5.19f*cscale}
 Nb53 bp53 band3 vss vss nmos_lvt l=21n nfin=4
-Cb54 ph5 bp54 {9.6f*cscale}
+Cb54 ph5 bp54 {10.2f*cscale}
 Nb54 bp54 band4 vss vss nmos_lvt l=21n nfin=8
-Cb55 ph5 bp55 {19.2f*cscale}
+Cb55 ph5 bp55 {20.2f*cscale}
 Nb55 bp55 band5 vss vss nmos_lvt l=21n nfin=16
 * ph6
-Cb60 ph6 bp60 {0.6f*cscale}
+Cb60 ph6 bp60 {0.76f*cscale}
 Nb60 bp60 band0 vss vss nmos_lvt l=21n nfin=1
-Cb61 ph6 bp61 {1.2f*cscale}
+Cb61 ph6 bp61 {1.41f*cscale}
 Nb61 bp61 band1 vss vss nmos_lvt l=21n nfin=1
-Cb62 ph6 bp62 {2.4f*cscale}
+Cb62 ph6 bp62 {2.67f*cscale}
 Nb62 bp62 band2 vss vss nmos_lvt l=21n nfin=2
-Cb63 ph6 bp63 {4.8f*cscale}
+Cb63 ph6 bp63 {5.19f*cscale}
 Nb63 bp63 band3 vss vss nmos_lvt l=21n nfin=4
-Cb64 ph6 bp64 {9.6f*cscale}
+Cb64 ph6 bp64 {10.2f*cscale}
 Nb64 bp64 band4 vss vss nmos_lvt l=21n nfin=8
-Cb65 ph6 bp65 {19.2f*cscale}
+Cb65 ph6 bp65 {20.2f*cscale}
 Nb65 bp65 band5 vss vss nmos_lvt l=21n nfin=16
 * ph7
-Cb70 ph7 bp70 {0.6f*cscale}
+Cb70 ph7 bp70 {0.76f*cscale}
 Nb70 bp70 band0 vss vss nmos_lvt l=21n nfin=1
-Cb71 ph7 bp71 {1.2f*cscale}
+Cb71 ph7 bp71 {1.41f*cscale}
 Nb71 bp71 band1 vss vss nmos_lvt l=21n nfin=1
-Cb72 ph7 bp72 {2.4f*cscale}
+Cb72 ph7 bp72 {2.67f*cscale}
 Nb72 bp72 band2 vss vss nmos_lvt l=21n nfin=2
-Cb73 ph7 bp73 {4.8f*cscale}
+Cb73 ph7 bp73 {5.19f*cscale}
 Nb73 bp73 band3 vss vss nmos_lvt l=21n nfin=4
-Cb74 ph7 bp74 {9.6f*cscale}
+Cb74 ph7 bp74 {10.2f*cscale}
 Nb74 bp74 band4 vss vss nmos_lvt l=21n nfin=8
-Cb75 ph7 bp75 {19.2f*cscale}
+Cb75 ph7 bp75 {20.2f*cscale}
 Nb75 bp75 band5 vss vss nmos_lvt l=21n nfin=16
 
 * -----------------------------------------------------------------------------

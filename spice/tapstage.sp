@@ -25,7 +25,7 @@ Nmirror swing diode vss vss nmos_lvt l=42n nfin=4
 * ratio centres the output duty at 50 % at tt.
 Nip1 mid   swing vdd vdd pmos_lvt l=21n nfin=1
 Nin1 mid   swing vss vss nmos_lvt l=21n nfin=2
-* 4 fins: 10 ps edges into the 2 fF divider clock input plus wire
+* 4 fins: 10 ps edges into the outbuf input and the divider clock (2.5 fF)
 Nip2 out   mid   vdd vdd pmos_lvt l=21n nfin=4
 Nin2 out   mid   vss vss nmos_lvt l=21n nfin=4
 

@@ -74,6 +74,74 @@ def test_crossings_reject_garbled_input():
         ring.rising_crossings([], [])
 
 
+def test_frequency_counts_both_edges_at_any_duty():
+    # an offset sine crosses zero off its half period, full periods stay exact
+    time, signal = sine(4.8e9)
+    freq, drift = ring.frequency(time, signal + 0.15, start=1e-9, cycles=2)
+    assert freq == pytest.approx(4.8e9, rel=1e-5)
+    assert abs(drift) < 1e-4
+
+
+def test_frequency_half_cycles_known_answer():
+    time, signal = sine(3.2e9)
+    freq, drift = ring.frequency(time, signal, start=1e-9, cycles=1.5)
+    assert freq == pytest.approx(3.2e9, rel=1e-5)
+    assert abs(drift) < 1e-4
+
+
+def test_frequency_half_cycles_see_drift():
+    time = np.arange(0.0, 6e-9, 1e-12)
+    chirp = 3e9 * time + 0.5 * 2e17 * time ** 2
+    _, drift = ring.frequency(time, np.sin(2 * np.pi * chirp), 1e-9, 1.5)
+    assert drift < 0
+
+
+def test_frequency_rejects_a_bad_cycle_count():
+    time, signal = sine(4e9)
+    for cycles in (0.5, 1.25, 0):
+        with pytest.raises(ValueError):
+            ring.frequency(time, signal, start=1e-9, cycles=cycles)
+
+
+# -----------------------------------------------------------------------------
+# Period estimate and settled preset
+# -----------------------------------------------------------------------------
+def test_band_periods_known_answer():
+    periods = ring.band_periods(100e-12, 163e-12, bands=64)
+    assert periods[0] == pytest.approx(100e-12)
+    assert periods[63] == pytest.approx(163e-12)
+    assert periods[21] == pytest.approx(121e-12)
+
+
+def test_band_periods_reject_swapped_or_missing_ends():
+    with pytest.raises(ValueError):
+        ring.band_periods(163e-12, 100e-12)
+    with pytest.raises(ValueError):
+        ring.band_periods(np.nan, 100e-12)
+    with pytest.raises(ValueError):
+        ring.band_periods(0.0, 100e-12)
+
+
+def test_settled_value_known_answer():
+    time = np.arange(0.0, 60.01e-9, 50e-12)
+    value = 0.35 - 0.2 * np.exp(-time / 5e-9)
+    assert ring.settled_value(time, value, 60e-9) == pytest.approx(0.35, abs=1e-4)
+
+
+def test_settled_value_rejects_a_moving_or_short_run():
+    time = np.arange(0.0, 60.01e-9, 50e-12)
+    ramp = 0.3 + 1e6 * time
+    with pytest.raises(ValueError):
+        ring.settled_value(time, ramp, 60e-9)
+    with pytest.raises(ValueError):
+        ring.settled_value(time[time < 40e-9], np.full(np.sum(time < 40e-9), 0.35),
+                           60e-9)
+    value = np.full_like(time, 0.35)
+    value[-3] = np.nan
+    with pytest.raises(ValueError):
+        ring.settled_value(time, value, 60e-9)
+
+
 # -----------------------------------------------------------------------------
 # Band overlap
 # -----------------------------------------------------------------------------
