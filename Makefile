@@ -9,7 +9,7 @@ N       ?= 12
 CONFIG  := signoff/jacamar.toml
 STAMP   := build/.python-deps
 
-.PHONY: all check test signoff pending loop ring corners model bist wireload datasheet plots clean
+.PHONY: all check test signoff pending loop ring inject corners model bist wireload datasheet plots clean
 
 all: check
 
@@ -40,6 +40,11 @@ loop: $(STAMP)
 ring: $(STAMP)
 	@mkdir -p build/ring
 	CORNER=$(CORNER) $(PYTHON) benches/ring.py | tee build/ring/$(CORNER).log
+
+inject: $(STAMP)
+	@mkdir -p build/inject
+	CORNER=$(CORNER) $(PYTHON) benches/inject.py --workdir build/inject/$(CORNER) \
+	  | tee build/inject/$(CORNER).log
 
 corners: $(STAMP)
 	signoff run $(CONFIG) --only spec

@@ -29,9 +29,11 @@ START_DEG   = 60.0          # starting phase error, output leading
 VCTRL_STEP  = 0.010         # start above the locked control voltage
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
 
-# 2 ps is about 100 steps an output cycle, twice what frequency needs. At
-# 1 ps the whole loop takes over 30 CPU-minutes a corner.
-STEP        = 2e-12
+# 3 ps is 69 steps an output cycle, more than the 50 that frequency needs.
+# Against 1 ps it moved ring edges by 1.6 ps over 3.8 ns (a 0.06 % frequency
+# offset, which the loop takes up), and at 1 ps the loop run alone takes
+# over 45 CPU-minutes a corner.
+STEP        = 3e-12
 N_SELECT    = {8: (0, 0), 10: (1, 0), 12: (0, 1)}    # n_sel0, n_sel1
 PULSE_WIDTH = {8: (1, 0), 10: (1, 0), 12: (1, 0)}    # pw0, pw1 for each N
 PILOT_RELEASE = 0.45e-9     # divider release, the same in both runs
@@ -253,7 +255,7 @@ def loop_run(args):
     # The start from uic disturbs vctrl by some millivolts before the first
     # reference edge. A first pilot measures that, and its initial condition
     # is moved so that vctrl is at vstart there.
-    probe_ref = 3.4e-9
+    probe_ref = 4.2e-9
     settle_at = 2.8e-9
     table = bench.simulate(
         top_deck("pilot run for vctrl", n, band, vstart, vdd, settle_at + 0.05e-9,

@@ -224,3 +224,26 @@ residual correction set the spur. The realignment transfer bench put the zero
 of the transfer 15 ps after the replica crossing at tt, so two 7 ps stages
 were removed from the pulse path's alignment delay, which moves the pulse
 earlier against the replica edge.
+
+6.5 Spur from the replica edge on vtop
+--------------------------------------
+
+With the loop locked at tt the residual correction settled to 0.001 cycle an
+edge, yet the spur on ck_i read -33.4 dBc (loop run, tt, 40 reference
+cycles, 2 ps steps). The ring's edges over one reference period showed a
+2.2 ps step in the middle of the period, where repb rises and draws its
+charge from vtop, and a 5 ps shift of the single edge that crosses during the
+pulse. The step alone is worth about -33.5 dBc. The decoupling on vtop was
+raised from 0.1 pF to 0.5 pF.
+
+7. Simulation time
+==================
+
+The whole transistor loop (about 700 devices) costs about 18 ms of CPU for
+each 2 ps time point, so 40 reference cycles took 29 CPU-minutes at 2 ps and
+would take over 45 at 1 ps. At 3 ps (69 steps an output cycle) the whole loop
+bench, search and pilots included, took 23.5 CPU-minutes at tt and gave the
+same figures as at 2 ps within 0.3 dB of spur and 0.7 deg of starting error.
+A pilot deck moved ring edges by 0.6 ps at 2 ps and 1.6 ps at 3 ps against
+1 ps after 3.8 ns, a frequency offset of 0.02 % and 0.06 % that the loop
+takes up.

@@ -107,41 +107,58 @@ so, and that part stands in ``signoff/pending``.
 2. Cases from the second review
 ===============================
 
-The second reading found five more cases, listed below with what the design
-does about each.
+A second reading of the plan found five more cases. Each is listed with what
+the design does about it and where it stands. Rules that belong to the logic,
+which is not built yet, are stated here so that the logic carries them.
 
 .. list-table:: Cases from the second review of the plan
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 32 35 28
 
    * - Case
      - Failing case
-     - Fix
+     - Fix, or rule for the part not yet built
      - Status
    * - 1
      - The bias had only cp_en as a control, which is low in RESET, BIAS and
-       SEARCH alike, so the ring could never start in SEARCH.
-     - ``bias`` takes ring_en and ``divider`` takes its own rst, both driven
-       by the sequencer.
-     - Ports built. The sequencer is pending with the logic.
+       SEARCH alike, so a bias enabled by cp_en leaves the ring dead in
+       SEARCH and every start ends in FAIL.
+     - ``bias`` takes ring_en (low only in RESET) and has no cp_en.
+       ``divider`` takes its own rst. The sequencer drives ring_en = 0 in
+       RESET and 1 in every other mode, and holds div_rst high until TRACK
+       is entered on a reference edge.
+     - Ports built and used by the loop bench. The sequencer is pending
+       (``logic``).
    * - 2
-     - TRACK can time out on the divider's arbitrary starting phase alone.
-     - Release the divider on a reference edge at TRACK entry, lengthen
-       the timeout, and sweep the starting phase in the lock-time row.
-     - The divider releases to a fixed count, which the loop bench uses.
-       The sequencer and the sweep are pending with the logic and model.
+     - After SEARCH the divider's phase is arbitrary, so TRACK can start
+       with up to 2.5 ns of error and time out on that alone.
+     - The divider releases to a fixed count (its first output edge comes
+       on clock edge N at every corner, divider bench). The sequencer
+       releases div_rst on a reference edge at TRACK entry, and the timeout
+       is lengthened to about 130 cycles. The lock-time row sweeps the
+       starting phase as well as the target's position.
+     - Divider built. The sequencer and the sweep are pending (``logic``,
+       ``model``, ``review_track_start``).
    * - 3
-     - Four stages are even for common mode, so the ring has a latched
+     - Four stages are even for common mode, so the ring may latch in a
        state that does not oscillate.
-     - ``ring`` holds ph0 and ph1 low while start is high.
-     - The ring start-up bench starts from vtop = 0 with mismatch seeds.
+     - ``ring`` holds ph0 and ph1 low while start is high, a snapshot of the
+       running ring.
+     - Not seen: the start-up bench (``benches/ring_startup.py``, vtop from
+       0, 8 mismatch seeds at tt, ss and ff) started every seed, with and
+       without the hold. The hold stays.
    * - 4
-     - The frequency window accepts a ring that slips cycles, so lock stays
-       high on a slipping clock.
-     - Lock also requires the wide flag low through its window.
-     - Pending with the logic.
+     - Lock on a 64 +- 1 window accepts a ring that slips cycles, so the
+       lock flag can stay high on a slipping clock.
+     - Lock also requires the PFD's wide flag low through its whole window,
+       and loss of lock is flagged when wide stays high or recurs in
+       LOCKED. A logic case runs a 1 % offset with vctrl saturated.
+     - Pending with the logic (``review_lock_slip``).
    * - 5
      - A pulse-width trim chosen per corner by a bench cannot be chosen by
-       the chip.
-     - One pw value for each N, used by every bench at every corner.
-     - The loop bench takes pw from one table indexed by N alone.
+       the chip, so the bandwidth row could pass on a setting no part uses.
+     - One pw value for each N, loaded by the logic and used by every bench
+       at every corner (``PULSE_WIDTH`` in the loop bench, pw = 01 for all
+       N). The realignment factor must hold within 0.25 to 0.4 with it.
+     - The realignment factor is measured at tt only (0.34). Its corner
+       spread is pending with the model (``review_pw_fixed``).

@@ -35,9 +35,11 @@ Nleg   vleg  ring_en vss  vss nmos_lvt l=21n nfin=4
 Ndiode vbr   vbr     vdd  vdd pmos_lvt l=42n nfin=4
 * 8 x the diode
 Nhead  vtop  vbr     vdd  vdd pmos_lvt l=42n nfin=32
-* Decoupling keeps the ripple off vtop. A larger value slows the settling
-* after a band change.
-Cdec   vtop  vss {0.1p*cscale}
+* Decoupling keeps the ripple off vtop. The replica edge's output stages
+* draw from vtop at the reference rate, and with 0.1 pF each of their edges
+* cost the ring 2 ps, which alone gave a -33.5 dBc spur. 0.5 pF settles in
+* about 0.5 ns after a band change.
+Cdec   vtop  vss {0.5p*cscale}
 
 * -----------------------------------------------------------------------------
 * Off state

@@ -37,6 +37,7 @@ packages it needs (numpy, scipy, matplotlib, pytest) on first call.
 | `make loop CORNER=tt N=12` | band search, locked control voltage, then the whole transistor loop for 40 reference cycles |
 | `make check` | pytest, then `signoff run signoff/jacamar.toml`, then the pending list |
 | `make ring CORNER=ss` | the ring band bench at one corner |
+| `make inject CORNER=tt` | phase jump of the free ring against where one realign pulse lands |
 | `make corners` | every specification row at every corner |
 | `make wireload` | the rows with wire loads doubled |
 | `make plots` | the PNG plots in `doc/` from the last runs |
