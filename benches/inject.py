@@ -156,11 +156,11 @@ def main():
               f"  centre-rep {offset * 1e12:+6.2f} ps  width {width * 1e12:6.2f} ps")
     found = zero_work(rows, periodic=args.span >= 1)
     if found is None:
-        print("inject.zero_work = none")
+        print("zero_work = none")
     else:
-        print(f"inject.zero_work_deg = {found[0] * 360:.2f}")
-        print(f"inject.beta = {found[1]:.3f}")
-    print(f"inject.cpu_s = {cpu:.1f}")
+        print(f"zero_work_deg = {found[0] * 360:.2f}")
+        print(f"beta = {found[1]:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -44,12 +44,15 @@ TAP_CELLS   = ["ring", "bias", "tapstage"]
 # Deck pieces
 # -----------------------------------------------------------------------------
 def logic_source(node, level, vdd, pwl=None):
-    """A logic input driven through 1 kohm, static or as (time, level) steps."""
+    """A logic input driven through 1 kohm into 5 fF of route, static or as
+    (time, level) steps. Without the route capacitance the node is faster
+    than the time step and trap can lose convergence on it."""
     pwl = None if pwl is None else [(t, v) for t, v in pwl if t is not None]
     if not pwl or len(pwl) == 1 and pwl[0][0] <= 0:
         level = level if not pwl else pwl[0][1]
         return (f"v_{node} {node}_src 0 {vdd * level:.4f}\n"
-                f"r_{node} {node}_src {node} 1k\n")
+                f"r_{node} {node}_src {node} 1k\n"
+                f"c_{node} {node} 0 5f\n")
     points = [(0.0, pwl[0][1])]
     for t, value in pwl:
         if t <= 0:
@@ -58,7 +61,8 @@ def logic_source(node, level, vdd, pwl=None):
         points.append((t + 20e-12, value))
     text = " ".join(f"{t:.5e} {vdd * value:.4f}" for t, value in points)
     return (f"v_{node} {node}_src 0 pwl({text})\n"
-            f"r_{node} {node}_src {node} 1k\n")
+            f"r_{node} {node}_src {node} 1k\n"
+            f"c_{node} {node} 0 5f\n")
 
 
 def band_bits(band):
@@ -101,6 +105,7 @@ def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
     lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first:.5e} 30p 30p "
                  f"{TREF / 2 - 30e-12:.5e} {TREF:.5e})")
     lines.append("rref ref_src ref_in 50")
+    lines.append("cref ref_in 0 20f")         # pad and route
 
     # logic inputs in LOCKED
     static = {"ring_en": 1, "n_sel0": n_sel0, "n_sel1": n_sel1, "pw0": pw0,
@@ -246,11 +251,11 @@ def loop_run(args):
     band = bench.search(preset)
     vlock, flock, kv = bench.locked_vctrl(band, preset)
     vstart = vlock + VCTRL_STEP
-    print(f"loop.band = {band}")
-    print(f"loop.preset_v = {preset:.4f}")
-    print(f"loop.vctrl_lock_v = {vlock:.4f}")
-    print(f"loop.kv_ghz_per_v = {kv / 1e9:.3f}")
-    print(f"loop.search_runs = {bench.runs}")
+    print(f"band = {band}")
+    print(f"preset_v = {preset:.4f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"kv_ghz_per_v = {kv / 1e9:.3f}")
+    print(f"search_runs = {bench.runs}")
 
     # The start from uic disturbs vctrl by some millivolts before the first
     # reference edge. A first pilot measures that, and its initial condition
@@ -264,7 +269,7 @@ def loop_run(args):
         "pilot_vctrl", settle_at + 0.05e-9)
     vinit = vstart + vstart - float(np.interp(settle_at, table["time"],
                                               table["v(xdut.vctrl)"]))
-    print(f"loop.vctrl_initial_v = {vinit:.4f}")
+    print(f"vctrl_initial_v = {vinit:.4f}")
 
     # pilot: the ring's phase and the divider's output before the first
     # reference edge, and the delay from the reference to the pulse centre
@@ -292,8 +297,8 @@ def loop_run(args):
         raise sim.SimError(f"pilot: crossing-stage delay {tap_delay:.3e} s")
     divided = measure.crossings(t, table["v(xdut.div_pfd)"], vdd / 2)
     captured = captured_edge(clock_edges, divided, PILOT_RELEASE) - tap_delay
-    print(f"loop.centre_delay_ps = {centre_delay * 1e12:.2f}")
-    print(f"loop.tap_delay_ps = {tap_delay * 1e12:.2f}")
+    print(f"centre_delay_ps = {centre_delay * 1e12:.2f}")
+    print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
     # first reference edge: its pulse centre falls START_DEG after the ring
     # edge that the divider captures, so the ring leads by START_DEG and the
@@ -310,9 +315,9 @@ def loop_run(args):
                  rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step),
         "loop", stop)
     report(table, n, vdd, args.cycles, period)
-    print(f"loop.runs = {bench.runs}")
-    print(f"loop.cpu_s = {bench.cpu:.1f}")
-    print(f"loop.wall_s = {time.time() - wall:.1f}")
+    print(f"runs = {bench.runs}")
+    print(f"cpu_s = {bench.cpu:.1f}")
+    print(f"wall_s = {time.time() - wall:.1f}")
 
 
 def report(table, n, vdd, cycles, period):
@@ -348,18 +353,18 @@ def report(table, n, vdd, cycles, period):
     wide = np.interp(pulses - 0.2e-9, t, table["v(wide)"]) > vdd / 2
     vctrl = np.interp(pulses, t, table["v(xdut.vctrl)"])
 
-    print(f"loop.phase_drift_deg = {drift:.3f}")
-    print(f"loop.cycles_per_ref = {count:.3f}")
-    print(f"loop.correction_sign = {sign}")
-    print(f"loop.initial_error_deg = {start * 360:.2f}")
-    print(f"loop.spur_dbc = {spur:.2f}")
-    print(f"loop.power_mw = {power:.3f}")
-    print(f"loop.wide_last = {int(wide[-SETTLE:].sum())}")
-    print(f"loop.correction_last_cycles = {np.max(np.abs(jumps[-SETTLE:])):.5f}")
-    print(f"loop.static_phase_deg = {settled * 360:.2f}")
-    print(f"loop.vctrl_start_v = {vctrl[0]:.4f}")
-    print(f"loop.vctrl_end_v = {vctrl[-1]:.4f}")
-    print(f"loop.period_ps = {period * 1e12:.3f}")
+    print(f"phase_drift_deg = {drift:.3f}")
+    print(f"cycles_per_ref = {count:.3f}")
+    print(f"correction_sign = {sign}")
+    print(f"initial_error_deg = {start * 360:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"wide_last = {int(wide[-SETTLE:].sum())}")
+    print(f"correction_last_cycles = {np.max(np.abs(jumps[-SETTLE:])):.5f}")
+    print(f"static_phase_deg = {settled * 360:.2f}")
+    print(f"vctrl_start_v = {vctrl[0]:.4f}")
+    print(f"vctrl_end_v = {vctrl[-1]:.4f}")
+    print(f"period_ps = {period * 1e12:.3f}")
     for k, (jump, phase, flag, v) in enumerate(zip(jumps, free, wide, vctrl)):
         print(f"# edge {k:2d}  phase {phase * 360:8.2f} deg  correction {jump:+.5f} cycle"
               f"  wide {int(flag)}  vctrl {v:.4f} V")

@@ -424,7 +424,7 @@ def main():
     if missing:
         raise sim.SimError(f"figures missing: {missing}")
     for key, value in figures.items():
-        print(f"ring.{key} = {value:.6g}")
+        print(f"{key} = {value:.6g}")
     for b in range(BANDS):
         print(f"# band {b:2d}  {low[b] / 1e9:7.4f} {middle[b] / 1e9:7.4f} "
               f"{high[b] / 1e9:7.4f} GHz")

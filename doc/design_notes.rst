@@ -247,3 +247,30 @@ same figures as at 2 ps within 0.3 dB of spur and 0.7 deg of starting error.
 A pilot deck moved ring edges by 0.6 ps at 2 ps and 1.6 ps at 3 ps against
 1 ps after 3.8 ns, a frequency offset of 0.02 % and 0.06 % that the loop
 takes up.
+
+8. First lock at tt
+===================
+
+With the 3-fin switch and the replica crossing moved to the zero of the
+realignment, the loop locked at tt (loop run, 40 reference cycles, 2 ps and
+3 ps steps). The phase started 60 deg early, the first pulses retarded it by
+about 0.06 cycle each while the charge pump pulled vctrl down, and the
+residual correction settled to 0.001 cycle an edge with the wide flag low
+from the twelfth edge on. The control voltage ended within 1 mV of the value
+at which the free ring runs at 4.8 GHz, so the realignment does almost no
+work where the tracking loop parks the ring.
+
+8.1 Spur still above its limit
+------------------------------
+
+The spur on ck_i stays near -33.7 dBc against -35 dBc. Three attempts are
+recorded: the first cut (12 fF replica loads, 0.1 pF on vtop, replica
+crossing on the pulse centre) gave -27.8 dBc over 12 cycles while the loop
+was still settling; moving the replica crossing and cutting its loads to
+3 fF gave -33.4 dBc; 0.5 pF on vtop gave -33.7 dBc. The remaining error is a
+2 ps step in the middle of each reference period, when repb rises. It does
+not come from the vtop ripple, which is now 2 mV. Each replica edge takes
+about 2.6 fC from the ring's supply, 2.6 % of the 100 fC that the ring uses
+in one cycle, and the ring loses that share of a cycle whatever the
+decoupling. The fix is to supply the replica stages from their own header
+rather than from vtop, which changes the bias and pulse generator ports.
