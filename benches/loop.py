@@ -105,7 +105,9 @@ def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
     lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first:.5e} 30p 30p "
                  f"{TREF / 2 - 30e-12:.5e} {TREF:.5e})")
     lines.append("rref ref_src ref_in 50")
-    lines.append("cref ref_in 0 20f")         # pad and route
+    # Pad and route. With much less the 50 ohm node is stiffer than the
+    # time step, and trap stopped on it at ff and -40 C.
+    lines.append("cref ref_in 0 200f")
 
     # logic inputs in LOCKED
     static = {"ring_en": 1, "n_sel0": n_sel0, "n_sel1": n_sel1, "pw0": pw0,
@@ -308,7 +310,7 @@ def loop_run(args):
     if ref_first > probe_ref - 0.1e-9 or ref_first < 1.5e-9:
         raise sim.SimError(f"pilot: first reference edge at {ref_first:.3e} s")
     cp_on = ref_first - 0.3e-9
-    stop = ref_first + args.cycles * TREF + 1.0e-9
+    stop = ref_first + args.cycles * TREF + 0.4e-9 + 6 / (n * FREF)
 
     table = bench.simulate(
         top_deck(f"loop run N = {n}", n, band, vinit, vdd, stop, ref_first,

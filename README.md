@@ -25,7 +25,40 @@ a file, on the kit's BSIM-CMG devices. `spice/jacamar.sp` wires them.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the schematic (no layout is drawn) in ngspice,
+from the runs named in each row. Loop figures are from `signoff run
+signoff/jacamar.toml` on this commit's netlists (loop bench, 40 reference
+cycles at N = 12 on transistors, 3 ps steps). Ring figures are from the same
+run's ring bench. A row marked open stands in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+LOOP_ROWS
+| band_low, ring.fmin_ghz (worst of -40 C and 125 C) | <= 3.2 GHz | 1.80 | 1.13 | 2.87 | met |
+| band_high, ring.fmax_ghz (worst of -40 C and 125 C) | >= 4.8 GHz | 6.78 | 5.41 | 8.2 | met |
+| band_overlap, ring.overlap_pct (worst of -40 C and 125 C) | >= 10 % | 46.7 | 26.9 | 63.8 | met |
+
+Jitter, lock time, phase margin, bandwidth and the model's agreement come
+from the model, and quadrature, duty and the monitor from their own benches.
+None of these is built yet, and their rows are open.
+
+The loop was also run once at tt for N = 8 and N = 10 (`make loop CORNER=tt
+N=8` and `N=10`, schematic). Both runs stopped 0.3 ns short of the 41st
+reference edge, so their figures are taken over the first 39 cycles, with
+the drift over cycles 29 to 39. These runs gate nothing.
+
+| N | phase drift (deg) | cycles per reference | correction sign | starting error (deg) | spur (dBc) | power (mW) |
+|---|---|---|---|---|---|---|
+| 8 | 0.35 | 8.000 | +1 | 65.5 | -34.5 | 0.71 |
+| 10 | 0.44 | 10.000 | +1 | 67.5 | -33.5 | 0.76 |
+
+The band tuning curves at tt and 25 C (`make ring CORNER=tt`) and the lock
+transient of the tt loop run are plotted below. Both plots are written by
+`doc/plots.py`.
+
+![Band tuning curves at tt](doc/tuning_tt.png)
+
+![Lock transient at tt](doc/lock_tt.png)
 
 ## 3. Use
 
