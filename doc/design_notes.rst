@@ -274,3 +274,30 @@ about 2.6 fC from the ring's supply, 2.6 % of the 100 fC that the ring uses
 in one cycle, and the ring loses that share of a cycle whatever the
 decoupling. The fix is to supply the replica stages from their own header
 rather than from vtop, which changes the bias and pulse generator ports.
+
+9. Bench faults found by the first sign-off runs
+================================================
+
+9.1 Figure names
+----------------
+
+The first whole sign-off run judged no loop or ring figure, because the
+benches printed ``loop.phase_drift_deg = ...`` where signoff expects the bare
+name and adds the bench's own. The benches now print bare names.
+
+9.2 Stiff reference node at ff
+------------------------------
+
+At ff and -40 C the loop run stopped with "timestep too small" on ref_in, at
+18 ns with nothing but the refbuf input on the 50 ohm source, and at 74 ps
+with 20 fF. The node's time constant (25 fs, then 1 ps) was far below the
+3 ps step, and trap rang on it. The bench now puts 200 fF of pad and route on
+ref_in (10 ps), and 5 fF of route on every logic input behind its 1 kohm.
+
+9.3 Stop time at lower N
+------------------------
+
+The N = 8 and N = 10 runs at tt stopped 0.3 ns before their 41st reference
+edge, because the bench's tail after the last edge was fixed at 1 ns while
+the measurement needs four ring periods after it. The tail is now 0.4 ns
+plus six output periods. The two runs are reported over 39 cycles.
