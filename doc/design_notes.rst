@@ -301,3 +301,12 @@ The N = 8 and N = 10 runs at tt stopped 0.3 ns before their 41st reference
 edge, because the bench's tail after the last edge was fixed at 1 ns while
 the measurement needs four ring periods after it. The tail is now 0.4 ns
 plus six output periods. The two runs are reported over 39 cycles.
+
+9.4 Time step at ff
+-------------------
+
+At ff and -40 C the loop's pilot run stops 74 ps after its start with
+"timestep too small" at the 3 ps step, whatever the capacitance on ref_in.
+The same deck runs at 1 ps. At 1 ps the ff loop would need well over an hour
+for 40 reference cycles, so at ff the loop takes the two-run form of the
+specification, which is not built yet. The lock rows stay open for ff.

@@ -33,10 +33,23 @@ run's ring bench. A row marked open stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-LOOP_ROWS
+| lock_tt and lock, phase_drift_deg | <= 3.6 deg | 0.04 | 0.43 | did not run | met at tt and ss; ff open |
+| lock_count, cycles_per_ref | = 12 | 12.000 | 12.000 | did not run | met at tt and ss; ff open |
+| lock_correction, correction_sign | >= +1 | +1 | +1 | did not run | met at tt and ss; ff open |
+| lock_step, initial_error_deg | >= 30 deg | 84.0 | 93.3 | did not run | met at tt and ss; ff open |
+| spur, spur_dbc | <= -35 dBc | -33.8 | -32.7 | did not run | open |
+| power, power_mw (tt only) | <= 7 mW (stretch 5) | 0.81 | 0.61 | did not run | met, stretch met |
+| residual correction, last 10 edges (cycle) | under 0.018 (plan) | 0.0040 | 0.0068 | did not run | printed |
+| loop bench CPU time (s) | 25 min (plan) | 1567 | 1467 | did not run | printed |
 | band_low, ring.fmin_ghz (worst of -40 C and 125 C) | <= 3.2 GHz | 1.80 | 1.13 | 2.87 | met |
 | band_high, ring.fmax_ghz (worst of -40 C and 125 C) | >= 4.8 GHz | 6.78 | 5.41 | 8.2 | met |
 | band_overlap, ring.overlap_pct (worst of -40 C and 125 C) | >= 10 % | 46.7 | 26.9 | 63.8 | met |
+
+At ff the loop run stops on a time step of ngspice at the bench's 3 ps step
+and runs at 1 ps, where 40 cycles would take well over an hour, so ff needs
+the two-run form of the specification, which is not built. The loop bench
+took 1567 CPU-seconds at tt in that sign-off run, with nine benches sharing
+the machine, and 1393 to 1418 CPU-seconds when run alone.
 
 Jitter, lock time, phase margin, bandwidth and the model's agreement come
 from the model, and quadrature, duty and the monitor from their own benches.
