@@ -35,14 +35,21 @@ CALIBRATION = {0: (10e9, 3.5e9), BANDS - 1: (3.4e9, 0.9e9)}
 # -----------------------------------------------------------------------------
 # Measurement helpers
 # -----------------------------------------------------------------------------
-def rising_crossings(time, signal):
-    """Times where signal crosses zero going up, linearly interpolated."""
+def waveform(time, signal, name="signal"):
+    """time and signal as float arrays; raises unless they are equal, 1-D,
+    at least two samples long and finite."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
-        raise ValueError("time and signal must be equal 1-D arrays")
+        raise ValueError(f"time and {name} must be equal 1-D arrays")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
         raise ValueError("non-finite sample")
+    return time, signal
+
+
+def rising_crossings(time, signal):
+    """Times where signal crosses zero going up, linearly interpolated."""
+    time, signal = waveform(time, signal)
     index = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = signal[index], signal[index + 1]
@@ -131,12 +138,7 @@ def settled_value(time, value, stop, window=5e-9, tolerance=1e-3):
     Raises if the run ended early or the value still moves by more than
     `tolerance` across that window.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise ValueError("time and value must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("non-finite sample")
+    time, value = waveform(time, value, "value")
     if time[-1] < stop * (1 - 1e-6) or time[0] > stop - window:
         raise ValueError("run does not cover the settling window")
     part = value[time >= stop - window]

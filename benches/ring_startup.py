@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sim  # noqa: E402
+import ring  # noqa: E402
+import sim   # noqa: E402
 
 SEEDS        = range(8)
 SIGMA_VT     = 0.012        # V for one fin, scaled by 1/sqrt(nfin)
@@ -67,12 +68,7 @@ def source_netlist():
 def oscillates(time, signal, after=WINDOW, cycles=MIN_CYCLES, swing=MIN_SWING):
     """True when signal has at least `cycles` rising zero crossings after
     `after` and a peak-to-peak swing of at least `swing` there."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
-        raise ValueError("time and signal must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("non-finite sample")
+    time, signal = ring.waveform(time, signal)
     window = time >= after
     if window.sum() < 2:
         raise ValueError("no samples in the judged window")
