@@ -33,13 +33,13 @@ def copy_lines(index, band, vdd, ref_at, enabled):
     lines = [f"vref{suffix} refs{suffix} 0 pwl(0 0 {ref_at:.5e} 0 {ref_at + 30e-12:.5e} {vdd})",
              f"rref{suffix} refs{suffix} ref{suffix} 50",
              f"xrefbuf{suffix} ref{suffix} rb{suffix} vdd 0 refbuf",
-             f"xpulse{suffix} rb{suffix} {'vdd' if enabled else '0'} pwa pwb vtop{suffix} "
+             f"xpulse{suffix} rb{suffix} {'vdd' if enabled else '0'} pwa pwb vrep{suffix} "
              f"inj{suffix} rep{suffix} repb{suffix} vdd 0 pulsegen",
              f"xtapr{suffix} rep{suffix} repb{suffix} rt{suffix} vdd 0 tapstage",
              f"xring{suffix} vtop{suffix} inj{suffix} start "
              + " ".join(f"band{b}" for b in range(6))
              + " " + " ".join(f"ph{k}{suffix}" for k in range(8)) + " 0 ring",
-             f"xbias{suffix} vctrl ring_en vtop{suffix} vbp{suffix} vbn{suffix} vdd 0 bias"]
+             f"xbias{suffix} vctrl ring_en vtop{suffix} vrep{suffix} vbp{suffix} vbn{suffix} vdd 0 bias"]
     for k in (0, 2, 4, 6):
         lines.append(f"xtap{k}{suffix} ph{k}{suffix} ph{(k + 4) % 8}{suffix} "
                      f"tap{k}{suffix} vdd 0 tapstage")

@@ -37,20 +37,26 @@ STEP        = 3e-12
 N_SELECT    = {8: (0, 0), 10: (1, 0), 12: (0, 1)}    # n_sel0, n_sel1
 PULSE_WIDTH = {8: (1, 0), 10: (1, 0), 12: (1, 0)}    # pw0, pw1 for each N
 PILOT_RELEASE = 0.45e-9     # divider release, the same in both runs
+SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
+START_RELEASE = 300e-12     # ring start hold released after the ramp
 TAP_CELLS   = ["ring", "bias", "tapstage"]
 
 
 # -----------------------------------------------------------------------------
 # Deck pieces
 # -----------------------------------------------------------------------------
-def logic_source(node, level, vdd, pwl=None):
+def logic_source(node, level, vdd, pwl=None, ramp=None):
     """A logic input driven through 1 kohm into 5 fF of route, static or as
     (time, level) steps. Without the route capacitance the node is faster
-    than the time step and trap can lose convergence on it."""
+    than the time step and trap can lose convergence on it. With ramp, a
+    static high input rises with the supply."""
     pwl = None if pwl is None else [(t, v) for t, v in pwl if t is not None]
     if not pwl or len(pwl) == 1 and pwl[0][0] <= 0:
         level = level if not pwl else pwl[0][1]
-        return (f"v_{node} {node}_src 0 {vdd * level:.4f}\n"
+        value = f"{vdd * level:.4f}"
+        if ramp and level:
+            value = f"pwl(0 0 {ramp:.3e} {vdd * level:.4f})"
+        return (f"v_{node} {node}_src 0 {value}\n"
                 f"r_{node} {node}_src {node} 1k\n"
                 f"c_{node} {node} 0 5f\n")
     points = [(0.0, pwl[0][1])]
@@ -82,7 +88,7 @@ def ring_deck(band, vctrl, vdd, stop):
         lines.append(logic_source(f"band{bit}", value, vdd))
     lines.append("xring vtop inj start band0 band1 band2 band3 band4 band5 "
                  "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring")
-    lines.append("xbias vctrl ring_en vtop vbp vbn vdd 0 bias")
+    lines.append("xbias vctrl ring_en vtop vrep vbp vbn vdd 0 bias")
     for k in (0, 2, 4, 6):
         lines.append(f"xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vdd 0 tapstage")
         lines.append(f"cload{k} tap{k} 0 3f")
@@ -97,9 +103,11 @@ def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
     """The whole multiplier with its logic inputs as the LOCKED mode sets them."""
     n_sel0, n_sel1 = N_SELECT[n]
     pw0, pw1 = PULSE_WIDTH[n]
+    # The supply ramps up as the chip powers up. Stepped on at t = 0 with
+    # every node at 0 V, the ff run stopped on its first time steps.
     lines = [f"* {title}", sim.header(), sim.netlist(),
              sim.top_level(),
-             f"vsup vdd 0 {vdd}"]
+             f"vsup vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})"]
 
     # reference: 400 MHz, 30 ps edges through 50 ohm
     lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first:.5e} 30p 30p "
@@ -116,8 +124,8 @@ def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
     static.update({f"band{bit}": v for bit, v in enumerate(band_bits(band))})
     static.update({f"code{bit}": 0 for bit in range(6)})
     for node, level in static.items():
-        lines.append(logic_source(node, level, vdd))
-    lines.append(logic_source("start", 1, vdd, [(0.0, 1), (100e-12, 0)]))
+        lines.append(logic_source(node, level, vdd, ramp=SUPPLY_RAMP))
+    lines.append(logic_source("start", 1, vdd, [(0.0, 1), (START_RELEASE, 0)]))
     lines.append(logic_source("div_rst", 1, vdd, [(0.0, 1), (rst_release, 0)]))
     lines.append(logic_source("cp_en", 0, vdd, [(0.0, 0), (cp_on, 1)]))
 

@@ -176,7 +176,7 @@ Ren   ensrc ring_en 1k
 Cen   ring_en 0 20f
 
 Xfilter vctrl preset locked vdd vss filter
-Xbias   vctrl ring_en vtop vbp vbn vdd vss bias
+Xbias   vctrl ring_en vtop vrep vbp vbn vdd vss bias
 Cvbp  vbp 0 {{2f*cscale}}
 Cvbn  vbn 0 {{2f*cscale}}
 Cvtop vtop 0 {{20f*cscale}}
@@ -236,7 +236,7 @@ Cst   start   0 20f
 {caps}
 
 * bias and ring
-Xbias vctrl ring_en vtop vbp vbn vdd vss bias
+Xbias vctrl ring_en vtop vrep vbp vbn vdd vss bias
 Cvbp  vbp 0 {{2f*cscale}}
 Cvbn  vbn 0 {{2f*cscale}}
 Xring vtop inj start band0 band1 band2 band3 band4 band5

@@ -92,7 +92,7 @@ def copy_lines(tag, start_source, vdd):
 Rst{tag} {start_source} {tag}st 1k
 Cst{tag} {tag}st 0 1f
 {ties}
-Xbias{tag} vc ring_en {tag}vtop {tag}vbp {tag}vbn vdd vss bias
+Xbias{tag} vc ring_en {tag}vtop {tag}vrep {tag}vbp {tag}vbn vdd vss bias
 Cvbp{tag} {tag}vbp 0 {{2f*cscale}}
 Cvbn{tag} {tag}vbn 0 {{2f*cscale}}
 Xring{tag} {tag}vtop injoff {tag}st {bits}

@@ -6,18 +6,18 @@
 * -----------------------------------------------------------------------------
 * Input swap
 * -----------------------------------------------------------------------------
-Nswp    swapb swap  vdd   vdd  pmos_lvt l=21n nfin=1
-Nswn    swapb swap  vss   vss  nmos_lvt l=21n nfin=1
+Nswp    swapb swap  vdd   vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nswn    swapb swap  vss   vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * 2 fins: a few kohm in series with the latch gates
-Ns1n    gp    swapb inp   vss  nmos_lvt l=21n nfin=2
-Ns1p    gp    swap  inp   vdd  pmos_lvt l=21n nfin=2
-Ns2n    gp    swap  inn   vss  nmos_lvt l=21n nfin=2
-Ns2p    gp    swapb inn   vdd  pmos_lvt l=21n nfin=2
-Ns3n    gn    swapb inn   vss  nmos_lvt l=21n nfin=2
-Ns3p    gn    swap  inn   vdd  pmos_lvt l=21n nfin=2
-Ns4n    gn    swap  inp   vss  nmos_lvt l=21n nfin=2
-Ns4p    gn    swapb inp   vdd  pmos_lvt l=21n nfin=2
+Ns1n    gp    swapb inp   vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ns1p    gp    swap  inp   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ns2n    gp    swap  inn   vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ns2p    gp    swapb inn   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ns3n    gn    swapb inn   vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ns3p    gn    swap  inn   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ns4n    gn    swap  inp   vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ns4p    gn    swapb inp   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * kickback hold
 * Equal capacitors behind the switches take the kickback of the input pair
@@ -32,22 +32,22 @@ Chn     gn    vss   {10f*cscale}
 * The input pair is slvt so that it still conducts at a common mode of
 * 0.32 vdd. Its offset is removed by the swapped second reading.
 * 4 fins: 6 mV threshold sigma per device, about 20 ps decisions at mid scale
-Ntail   tail  clk   vss   vss  nmos_lvt  l=21n nfin=4
-Ninp    xp    gp    tail  vss  nmos_slvt l=21n nfin=4
-Ninn    xn    gn    tail  vss  nmos_slvt l=21n nfin=4
+Ntail   tail  clk   vss   vss  nmos_lvt  l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Ninp    xp    gp    tail  vss  nmos_slvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Ninn    xn    gn    tail  vss  nmos_slvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 
 * cross-coupled pair
 * 2 fins: regenerates into the set and reset inverters
-Nlnp    outp  outn  xp    vss  nmos_lvt l=21n nfin=2
-Nlnn    outn  outp  xn    vss  nmos_lvt l=21n nfin=2
-Nlpp    outp  outn  vdd   vdd  pmos_lvt l=21n nfin=2
-Nlpn    outn  outp  vdd   vdd  pmos_lvt l=21n nfin=2
+Nlnp    outp  outn  xp    vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlnn    outn  outp  xn    vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlpp    outp  outn  vdd   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlpn    outn  outp  vdd   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * precharge, 1 fin resets every node well inside half a clock
-Nrop    outp  clk   vdd   vdd  pmos_lvt l=21n nfin=1
-Nron    outn  clk   vdd   vdd  pmos_lvt l=21n nfin=1
-Nrxp    xp    clk   vdd   vdd  pmos_lvt l=21n nfin=1
-Nrxn    xn    clk   vdd   vdd  pmos_lvt l=21n nfin=1
+Nrop    outp  clk   vdd   vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nron    outn  clk   vdd   vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrxp    xp    clk   vdd   vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrxn    xn    clk   vdd   vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * SR latch, q high when gp is above gn
@@ -55,19 +55,19 @@ Nrxn    xn    clk   vdd   vdd  pmos_lvt l=21n nfin=1
 * The latch is driven through inverters so that outp and outn see the same
 * load whatever state it holds. Driven directly, the held state loaded one
 * side more and the latch kept its last decision against 2.5 mV of input.
-Nsetp   set   outp  vdd   vdd  pmos_lvt l=21n nfin=1
-Nsetn   set   outp  vss   vss  nmos_lvt l=21n nfin=1
-Nrstp   rst   outn  vdd   vdd  pmos_lvt l=21n nfin=1
-Nrstn   rst   outn  vss   vss  nmos_lvt l=21n nfin=1
+Nsetp   set   outp  vdd   vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nsetn   set   outp  vss   vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrstp   rst   outn  vdd   vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrstn   rst   outn  vss   vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
-Nqp1    q_s   rst   vdd   vdd  pmos_lvt l=21n nfin=2
-Nqp2    q     qb    q_s   vdd  pmos_lvt l=21n nfin=2
-Nqn1    q     rst   vss   vss  nmos_lvt l=21n nfin=1
-Nqn2    q     qb    vss   vss  nmos_lvt l=21n nfin=1
-Nbp1    qb_s  set   vdd   vdd  pmos_lvt l=21n nfin=2
-Nbp2    qb    q     qb_s  vdd  pmos_lvt l=21n nfin=2
-Nbn1    qb    set   vss   vss  nmos_lvt l=21n nfin=1
-Nbn2    qb    q     vss   vss  nmos_lvt l=21n nfin=1
+Nqp1    q_s   rst   vdd   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nqp2    q     qb    q_s   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nqn1    q     rst   vss   vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nqn2    q     qb    vss   vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nbp1    qb_s  set   vdd   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nbp2    qb    q     qb_s  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nbn1    qb    set   vss   vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nbn2    qb    q     vss   vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * Output sense
@@ -75,12 +75,12 @@ Nbn2    qb    q     vss   vss  nmos_lvt l=21n nfin=1
 * The sense is restored here, so out is high for inp above inn at either
 * swap setting. out follows swap at once, so it must be read only after a
 * comparison made with the present swap value.
-Nm1n    sel   swap  q     vss  nmos_lvt l=21n nfin=1
-Nm1p    sel   swapb q     vdd  pmos_lvt l=21n nfin=1
-Nm2n    sel   swapb qb    vss  nmos_lvt l=21n nfin=1
-Nm2p    sel   swap  qb    vdd  pmos_lvt l=21n nfin=1
-Nop     out   sel   vdd   vdd  pmos_lvt l=21n nfin=2
-Non     out   sel   vss   vss  nmos_lvt l=21n nfin=2
+Nm1n    sel   swap  q     vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nm1p    sel   swapb q     vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nm2n    sel   swapb qb    vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nm2p    sel   swap  qb    vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nop     out   sel   vdd   vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Non     out   sel   vss   vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -7,18 +7,18 @@
 * Code inverters
 * -----------------------------------------------------------------------------
 * 1 fin: each bit drives at most 32 pass gates on a DC path
-Nip0  code0b code0 vdd vdd pmos_lvt l=21n nfin=1
-Nin0  code0b code0 vss vss nmos_lvt l=21n nfin=1
-Nip1  code1b code1 vdd vdd pmos_lvt l=21n nfin=1
-Nin1  code1b code1 vss vss nmos_lvt l=21n nfin=1
-Nip2  code2b code2 vdd vdd pmos_lvt l=21n nfin=1
-Nin2  code2b code2 vss vss nmos_lvt l=21n nfin=1
-Nip3  code3b code3 vdd vdd pmos_lvt l=21n nfin=1
-Nin3  code3b code3 vss vss nmos_lvt l=21n nfin=1
-Nip4  code4b code4 vdd vdd pmos_lvt l=21n nfin=1
-Nin4  code4b code4 vss vss nmos_lvt l=21n nfin=1
-Nip5  code5b code5 vdd vdd pmos_lvt l=21n nfin=1
-Nin5  code5b code5 vss vss nmos_lvt l=21n nfin=1
+Nip0  code0b code0 vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nin0  code0b code0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nip1  code1b code1 vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nin1  code1b code1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nip2  code2b code2 vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nin2  code2b code2 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nip3  code3b code3 vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nin3  code3b code3 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nip4  code4b code4 vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nin4  code4b code4 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nip5  code5b code5 vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nin5  code5b code5 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * String, 64 taps of 1.25 kohm
@@ -101,136 +101,136 @@ Rtop   t63  vdd {71.74k*rscale}
 * 2 fins: a mid-scale step settles to half an LSB in 2 ns into 1 fF
 
 * lower half
-Nlo0e0  lo1_0   code0b t0      vss nmos_lvt l=21n nfin=2
-Nlo0o0  lo1_0   code0  t1      vss nmos_lvt l=21n nfin=2
-Nlo0e1  lo1_1   code0b t2      vss nmos_lvt l=21n nfin=2
-Nlo0o1  lo1_1   code0  t3      vss nmos_lvt l=21n nfin=2
-Nlo0e2  lo1_2   code0b t4      vss nmos_lvt l=21n nfin=2
-Nlo0o2  lo1_2   code0  t5      vss nmos_lvt l=21n nfin=2
-Nlo0e3  lo1_3   code0b t6      vss nmos_lvt l=21n nfin=2
-Nlo0o3  lo1_3   code0  t7      vss nmos_lvt l=21n nfin=2
-Nlo0e4  lo1_4   code0b t8      vss nmos_lvt l=21n nfin=2
-Nlo0o4  lo1_4   code0  t9      vss nmos_lvt l=21n nfin=2
-Nlo0e5  lo1_5   code0b t10     vss nmos_lvt l=21n nfin=2
-Nlo0o5  lo1_5   code0  t11     vss nmos_lvt l=21n nfin=2
-Nlo0e6  lo1_6   code0b t12     vss nmos_lvt l=21n nfin=2
-Nlo0o6  lo1_6   code0  t13     vss nmos_lvt l=21n nfin=2
-Nlo0e7  lo1_7   code0b t14     vss nmos_lvt l=21n nfin=2
-Nlo0o7  lo1_7   code0  t15     vss nmos_lvt l=21n nfin=2
-Nlo0e8  lo1_8   code0b t16     vss nmos_lvt l=21n nfin=2
-Nlo0o8  lo1_8   code0  t17     vss nmos_lvt l=21n nfin=2
-Nlo0e9  lo1_9   code0b t18     vss nmos_lvt l=21n nfin=2
-Nlo0o9  lo1_9   code0  t19     vss nmos_lvt l=21n nfin=2
-Nlo0e10 lo1_10  code0b t20     vss nmos_lvt l=21n nfin=2
-Nlo0o10 lo1_10  code0  t21     vss nmos_lvt l=21n nfin=2
-Nlo0e11 lo1_11  code0b t22     vss nmos_lvt l=21n nfin=2
-Nlo0o11 lo1_11  code0  t23     vss nmos_lvt l=21n nfin=2
-Nlo0e12 lo1_12  code0b t24     vss nmos_lvt l=21n nfin=2
-Nlo0o12 lo1_12  code0  t25     vss nmos_lvt l=21n nfin=2
-Nlo0e13 lo1_13  code0b t26     vss nmos_lvt l=21n nfin=2
-Nlo0o13 lo1_13  code0  t27     vss nmos_lvt l=21n nfin=2
-Nlo0e14 lo1_14  code0b t28     vss nmos_lvt l=21n nfin=2
-Nlo0o14 lo1_14  code0  t29     vss nmos_lvt l=21n nfin=2
-Nlo0e15 lo1_15  code0b t30     vss nmos_lvt l=21n nfin=2
-Nlo0o15 lo1_15  code0  t31     vss nmos_lvt l=21n nfin=2
-Nlo1e0  lo2_0   code1b lo1_0   vss nmos_lvt l=21n nfin=2
-Nlo1o0  lo2_0   code1  lo1_1   vss nmos_lvt l=21n nfin=2
-Nlo1e1  lo2_1   code1b lo1_2   vss nmos_lvt l=21n nfin=2
-Nlo1o1  lo2_1   code1  lo1_3   vss nmos_lvt l=21n nfin=2
-Nlo1e2  lo2_2   code1b lo1_4   vss nmos_lvt l=21n nfin=2
-Nlo1o2  lo2_2   code1  lo1_5   vss nmos_lvt l=21n nfin=2
-Nlo1e3  lo2_3   code1b lo1_6   vss nmos_lvt l=21n nfin=2
-Nlo1o3  lo2_3   code1  lo1_7   vss nmos_lvt l=21n nfin=2
-Nlo1e4  lo2_4   code1b lo1_8   vss nmos_lvt l=21n nfin=2
-Nlo1o4  lo2_4   code1  lo1_9   vss nmos_lvt l=21n nfin=2
-Nlo1e5  lo2_5   code1b lo1_10  vss nmos_lvt l=21n nfin=2
-Nlo1o5  lo2_5   code1  lo1_11  vss nmos_lvt l=21n nfin=2
-Nlo1e6  lo2_6   code1b lo1_12  vss nmos_lvt l=21n nfin=2
-Nlo1o6  lo2_6   code1  lo1_13  vss nmos_lvt l=21n nfin=2
-Nlo1e7  lo2_7   code1b lo1_14  vss nmos_lvt l=21n nfin=2
-Nlo1o7  lo2_7   code1  lo1_15  vss nmos_lvt l=21n nfin=2
-Nlo2e0  lo3_0   code2b lo2_0   vss nmos_lvt l=21n nfin=2
-Nlo2o0  lo3_0   code2  lo2_1   vss nmos_lvt l=21n nfin=2
-Nlo2e1  lo3_1   code2b lo2_2   vss nmos_lvt l=21n nfin=2
-Nlo2o1  lo3_1   code2  lo2_3   vss nmos_lvt l=21n nfin=2
-Nlo2e2  lo3_2   code2b lo2_4   vss nmos_lvt l=21n nfin=2
-Nlo2o2  lo3_2   code2  lo2_5   vss nmos_lvt l=21n nfin=2
-Nlo2e3  lo3_3   code2b lo2_6   vss nmos_lvt l=21n nfin=2
-Nlo2o3  lo3_3   code2  lo2_7   vss nmos_lvt l=21n nfin=2
-Nlo3e0  lo4_0   code3b lo3_0   vss nmos_lvt l=21n nfin=2
-Nlo3o0  lo4_0   code3  lo3_1   vss nmos_lvt l=21n nfin=2
-Nlo3e1  lo4_1   code3b lo3_2   vss nmos_lvt l=21n nfin=2
-Nlo3o1  lo4_1   code3  lo3_3   vss nmos_lvt l=21n nfin=2
-Nlo4e0  lo5_0   code4b lo4_0   vss nmos_lvt l=21n nfin=2
-Nlo4o0  lo5_0   code4  lo4_1   vss nmos_lvt l=21n nfin=2
+Nlo0e0  lo1_0   code0b t0      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o0  lo1_0   code0  t1      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e1  lo1_1   code0b t2      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o1  lo1_1   code0  t3      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e2  lo1_2   code0b t4      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o2  lo1_2   code0  t5      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e3  lo1_3   code0b t6      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o3  lo1_3   code0  t7      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e4  lo1_4   code0b t8      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o4  lo1_4   code0  t9      vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e5  lo1_5   code0b t10     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o5  lo1_5   code0  t11     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e6  lo1_6   code0b t12     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o6  lo1_6   code0  t13     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e7  lo1_7   code0b t14     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o7  lo1_7   code0  t15     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e8  lo1_8   code0b t16     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o8  lo1_8   code0  t17     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e9  lo1_9   code0b t18     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o9  lo1_9   code0  t19     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e10 lo1_10  code0b t20     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o10 lo1_10  code0  t21     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e11 lo1_11  code0b t22     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o11 lo1_11  code0  t23     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e12 lo1_12  code0b t24     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o12 lo1_12  code0  t25     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e13 lo1_13  code0b t26     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o13 lo1_13  code0  t27     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e14 lo1_14  code0b t28     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o14 lo1_14  code0  t29     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0e15 lo1_15  code0b t30     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo0o15 lo1_15  code0  t31     vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e0  lo2_0   code1b lo1_0   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o0  lo2_0   code1  lo1_1   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e1  lo2_1   code1b lo1_2   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o1  lo2_1   code1  lo1_3   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e2  lo2_2   code1b lo1_4   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o2  lo2_2   code1  lo1_5   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e3  lo2_3   code1b lo1_6   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o3  lo2_3   code1  lo1_7   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e4  lo2_4   code1b lo1_8   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o4  lo2_4   code1  lo1_9   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e5  lo2_5   code1b lo1_10  vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o5  lo2_5   code1  lo1_11  vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e6  lo2_6   code1b lo1_12  vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o6  lo2_6   code1  lo1_13  vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1e7  lo2_7   code1b lo1_14  vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo1o7  lo2_7   code1  lo1_15  vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2e0  lo3_0   code2b lo2_0   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2o0  lo3_0   code2  lo2_1   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2e1  lo3_1   code2b lo2_2   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2o1  lo3_1   code2  lo2_3   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2e2  lo3_2   code2b lo2_4   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2o2  lo3_2   code2  lo2_5   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2e3  lo3_3   code2b lo2_6   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo2o3  lo3_3   code2  lo2_7   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo3e0  lo4_0   code3b lo3_0   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo3o0  lo4_0   code3  lo3_1   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo3e1  lo4_1   code3b lo3_2   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo3o1  lo4_1   code3  lo3_3   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo4e0  lo5_0   code4b lo4_0   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nlo4o0  lo5_0   code4  lo4_1   vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * upper half
-Nhi0e0  hi1_0   code0  t32     vdd pmos_lvt l=21n nfin=2
-Nhi0o0  hi1_0   code0b t33     vdd pmos_lvt l=21n nfin=2
-Nhi0e1  hi1_1   code0  t34     vdd pmos_lvt l=21n nfin=2
-Nhi0o1  hi1_1   code0b t35     vdd pmos_lvt l=21n nfin=2
-Nhi0e2  hi1_2   code0  t36     vdd pmos_lvt l=21n nfin=2
-Nhi0o2  hi1_2   code0b t37     vdd pmos_lvt l=21n nfin=2
-Nhi0e3  hi1_3   code0  t38     vdd pmos_lvt l=21n nfin=2
-Nhi0o3  hi1_3   code0b t39     vdd pmos_lvt l=21n nfin=2
-Nhi0e4  hi1_4   code0  t40     vdd pmos_lvt l=21n nfin=2
-Nhi0o4  hi1_4   code0b t41     vdd pmos_lvt l=21n nfin=2
-Nhi0e5  hi1_5   code0  t42     vdd pmos_lvt l=21n nfin=2
-Nhi0o5  hi1_5   code0b t43     vdd pmos_lvt l=21n nfin=2
-Nhi0e6  hi1_6   code0  t44     vdd pmos_lvt l=21n nfin=2
-Nhi0o6  hi1_6   code0b t45     vdd pmos_lvt l=21n nfin=2
-Nhi0e7  hi1_7   code0  t46     vdd pmos_lvt l=21n nfin=2
-Nhi0o7  hi1_7   code0b t47     vdd pmos_lvt l=21n nfin=2
-Nhi0e8  hi1_8   code0  t48     vdd pmos_lvt l=21n nfin=2
-Nhi0o8  hi1_8   code0b t49     vdd pmos_lvt l=21n nfin=2
-Nhi0e9  hi1_9   code0  t50     vdd pmos_lvt l=21n nfin=2
-Nhi0o9  hi1_9   code0b t51     vdd pmos_lvt l=21n nfin=2
-Nhi0e10 hi1_10  code0  t52     vdd pmos_lvt l=21n nfin=2
-Nhi0o10 hi1_10  code0b t53     vdd pmos_lvt l=21n nfin=2
-Nhi0e11 hi1_11  code0  t54     vdd pmos_lvt l=21n nfin=2
-Nhi0o11 hi1_11  code0b t55     vdd pmos_lvt l=21n nfin=2
-Nhi0e12 hi1_12  code0  t56     vdd pmos_lvt l=21n nfin=2
-Nhi0o12 hi1_12  code0b t57     vdd pmos_lvt l=21n nfin=2
-Nhi0e13 hi1_13  code0  t58     vdd pmos_lvt l=21n nfin=2
-Nhi0o13 hi1_13  code0b t59     vdd pmos_lvt l=21n nfin=2
-Nhi0e14 hi1_14  code0  t60     vdd pmos_lvt l=21n nfin=2
-Nhi0o14 hi1_14  code0b t61     vdd pmos_lvt l=21n nfin=2
-Nhi0e15 hi1_15  code0  t62     vdd pmos_lvt l=21n nfin=2
-Nhi0o15 hi1_15  code0b t63     vdd pmos_lvt l=21n nfin=2
-Nhi1e0  hi2_0   code1  hi1_0   vdd pmos_lvt l=21n nfin=2
-Nhi1o0  hi2_0   code1b hi1_1   vdd pmos_lvt l=21n nfin=2
-Nhi1e1  hi2_1   code1  hi1_2   vdd pmos_lvt l=21n nfin=2
-Nhi1o1  hi2_1   code1b hi1_3   vdd pmos_lvt l=21n nfin=2
-Nhi1e2  hi2_2   code1  hi1_4   vdd pmos_lvt l=21n nfin=2
-Nhi1o2  hi2_2   code1b hi1_5   vdd pmos_lvt l=21n nfin=2
-Nhi1e3  hi2_3   code1  hi1_6   vdd pmos_lvt l=21n nfin=2
-Nhi1o3  hi2_3   code1b hi1_7   vdd pmos_lvt l=21n nfin=2
-Nhi1e4  hi2_4   code1  hi1_8   vdd pmos_lvt l=21n nfin=2
-Nhi1o4  hi2_4   code1b hi1_9   vdd pmos_lvt l=21n nfin=2
-Nhi1e5  hi2_5   code1  hi1_10  vdd pmos_lvt l=21n nfin=2
-Nhi1o5  hi2_5   code1b hi1_11  vdd pmos_lvt l=21n nfin=2
-Nhi1e6  hi2_6   code1  hi1_12  vdd pmos_lvt l=21n nfin=2
-Nhi1o6  hi2_6   code1b hi1_13  vdd pmos_lvt l=21n nfin=2
-Nhi1e7  hi2_7   code1  hi1_14  vdd pmos_lvt l=21n nfin=2
-Nhi1o7  hi2_7   code1b hi1_15  vdd pmos_lvt l=21n nfin=2
-Nhi2e0  hi3_0   code2  hi2_0   vdd pmos_lvt l=21n nfin=2
-Nhi2o0  hi3_0   code2b hi2_1   vdd pmos_lvt l=21n nfin=2
-Nhi2e1  hi3_1   code2  hi2_2   vdd pmos_lvt l=21n nfin=2
-Nhi2o1  hi3_1   code2b hi2_3   vdd pmos_lvt l=21n nfin=2
-Nhi2e2  hi3_2   code2  hi2_4   vdd pmos_lvt l=21n nfin=2
-Nhi2o2  hi3_2   code2b hi2_5   vdd pmos_lvt l=21n nfin=2
-Nhi2e3  hi3_3   code2  hi2_6   vdd pmos_lvt l=21n nfin=2
-Nhi2o3  hi3_3   code2b hi2_7   vdd pmos_lvt l=21n nfin=2
-Nhi3e0  hi4_0   code3  hi3_0   vdd pmos_lvt l=21n nfin=2
-Nhi3o0  hi4_0   code3b hi3_1   vdd pmos_lvt l=21n nfin=2
-Nhi3e1  hi4_1   code3  hi3_2   vdd pmos_lvt l=21n nfin=2
-Nhi3o1  hi4_1   code3b hi3_3   vdd pmos_lvt l=21n nfin=2
-Nhi4e0  hi5_0   code4  hi4_0   vdd pmos_lvt l=21n nfin=2
-Nhi4o0  hi5_0   code4b hi4_1   vdd pmos_lvt l=21n nfin=2
+Nhi0e0  hi1_0   code0  t32     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o0  hi1_0   code0b t33     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e1  hi1_1   code0  t34     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o1  hi1_1   code0b t35     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e2  hi1_2   code0  t36     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o2  hi1_2   code0b t37     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e3  hi1_3   code0  t38     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o3  hi1_3   code0b t39     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e4  hi1_4   code0  t40     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o4  hi1_4   code0b t41     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e5  hi1_5   code0  t42     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o5  hi1_5   code0b t43     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e6  hi1_6   code0  t44     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o6  hi1_6   code0b t45     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e7  hi1_7   code0  t46     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o7  hi1_7   code0b t47     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e8  hi1_8   code0  t48     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o8  hi1_8   code0b t49     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e9  hi1_9   code0  t50     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o9  hi1_9   code0b t51     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e10 hi1_10  code0  t52     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o10 hi1_10  code0b t53     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e11 hi1_11  code0  t54     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o11 hi1_11  code0b t55     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e12 hi1_12  code0  t56     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o12 hi1_12  code0b t57     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e13 hi1_13  code0  t58     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o13 hi1_13  code0b t59     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e14 hi1_14  code0  t60     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o14 hi1_14  code0b t61     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0e15 hi1_15  code0  t62     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi0o15 hi1_15  code0b t63     vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e0  hi2_0   code1  hi1_0   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o0  hi2_0   code1b hi1_1   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e1  hi2_1   code1  hi1_2   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o1  hi2_1   code1b hi1_3   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e2  hi2_2   code1  hi1_4   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o2  hi2_2   code1b hi1_5   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e3  hi2_3   code1  hi1_6   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o3  hi2_3   code1b hi1_7   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e4  hi2_4   code1  hi1_8   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o4  hi2_4   code1b hi1_9   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e5  hi2_5   code1  hi1_10  vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o5  hi2_5   code1b hi1_11  vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e6  hi2_6   code1  hi1_12  vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o6  hi2_6   code1b hi1_13  vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1e7  hi2_7   code1  hi1_14  vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi1o7  hi2_7   code1b hi1_15  vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2e0  hi3_0   code2  hi2_0   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2o0  hi3_0   code2b hi2_1   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2e1  hi3_1   code2  hi2_2   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2o1  hi3_1   code2b hi2_3   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2e2  hi3_2   code2  hi2_4   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2o2  hi3_2   code2b hi2_5   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2e3  hi3_3   code2  hi2_6   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi2o3  hi3_3   code2b hi2_7   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi3e0  hi4_0   code3  hi3_0   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi3o0  hi4_0   code3b hi3_1   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi3e1  hi4_1   code3  hi3_2   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi3o1  hi4_1   code3b hi3_3   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi4e0  hi5_0   code4  hi4_0   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nhi4o0  hi5_0   code4b hi4_1   vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * half select
-Nrootn dac_out code5b lo5_0 vss nmos_lvt l=21n nfin=2
-Nrootp dac_out code5b hi5_0 vdd pmos_lvt l=21n nfin=2
+Nrootn dac_out code5b lo5_0 vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrootp dac_out code5b hi5_0 vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * -----------------------------------------------------------------------------
 * Wire loads

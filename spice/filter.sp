@@ -13,16 +13,16 @@ C2      vctrl  vss    {0.05p*cscale}
 
 * R/7 in parallel gives R/8 when locked, 8-fin slvt switch about 1 kohm at ss
 Rlk     lk     zero   {16.43k*rscale}
-Nlk_n   vctrl  locked   lk  vss nmos_slvt l=21n nfin=8
-Nlk_p   vctrl  locked_b lk  vdd pmos_slvt l=21n nfin=8
+Nlk_n   vctrl  locked   lk  vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nlk_p   vctrl  locked_b lk  vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 
 * -----------------------------------------------------------------------------
 * Control inverters
 * -----------------------------------------------------------------------------
-Nli_p   locked_b locked vdd vdd pmos_lvt l=21n nfin=1
-Nli_n   locked_b locked vss vss nmos_lvt l=21n nfin=1
-Npi_p   preset_b preset vdd vdd pmos_lvt l=21n nfin=1
-Npi_n   preset_b preset vss vss nmos_lvt l=21n nfin=1
+Nli_p   locked_b locked vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nli_n   locked_b locked vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npi_p   preset_b preset vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npi_n   preset_b preset vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * Preset tap
@@ -38,26 +38,26 @@ Ctap    tap    vss    {0.05p*cscale}
 * The tap is 75 kohm, so a follower drives both capacitors. It senses vctrl
 * behind its own switch, which keeps the switch resistance inside the loop.
 * about 10 uA reference, 60 uA tail, off when preset is low
-Nbs     bref   preset_b vdd vdd pmos_lvt l=21n nfin=1
+Nbs     bref   preset_b vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Rbs     bref   bdio   {40k*rscale}
-Nbd     bdio   bdio   vss  vss nmos_lvt l=42n nfin=2
-Nbt     btail  bdio   vss  vss nmos_lvt l=42n nfin=12
-Nb_in   bla    tap    btail vss nmos_slvt l=21n nfin=8
-Nb_fb   bout   vctrl  btail vss nmos_slvt l=21n nfin=8
-Nb_la   bla    bla    vdd  vdd pmos_lvt l=42n nfin=8
-Nb_lb   bout   bla    vdd  vdd pmos_lvt l=42n nfin=8
+Nbd     bdio   bdio   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nbt     btail  bdio   vss  vss nmos_lvt l=42n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Nb_in   bla    tap    btail vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nb_fb   bout   vctrl  btail vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nb_la   bla    bla    vdd  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nb_lb   bout   bla    vdd  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 
 * buffer output switches
-Npv_n   bout   preset   vctrl vss nmos_lvt l=21n nfin=8
-Npv_p   bout   preset_b vctrl vdd pmos_lvt l=21n nfin=8
-Npz_n   bout   preset   zero  vss nmos_lvt l=21n nfin=8
-Npz_p   bout   preset_b zero  vdd pmos_lvt l=21n nfin=8
+Npv_n   bout   preset   vctrl vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Npv_p   bout   preset_b vctrl vdd pmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Npz_n   bout   preset   zero  vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Npz_p   bout   preset_b zero  vdd pmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 
 * park the idle output on the tap
 * Without it the idle output drifts to vdd and the open switches leak about
 * 70 nA into vctrl at ss and 125 C.
-Nbh_n   bout   preset_b tap   vss nmos_lvt l=21n nfin=1
-Nbh_p   bout   preset   tap   vdd pmos_lvt l=21n nfin=1
+Nbh_n   bout   preset_b tap   vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nbh_p   bout   preset   tap   vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * Wire loads

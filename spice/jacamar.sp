@@ -8,12 +8,12 @@
 
 * reference and injection
 xrefbuf  ref_in ref_buf vdd vss refbuf
-xpulse   ref_buf inj_en pw0 pw1 vtop inj rep repb vdd vss pulsegen
+xpulse   ref_buf inj_en pw0 pw1 vrep inj rep repb vdd vss pulsegen
 
 * ring and its bias
 xring    vtop inj start band0 band1 band2 band3 band4 band5
 +        ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
-xbias    vctrl ring_en vtop vbp vbn vdd vss bias
+xbias    vctrl ring_en vtop vrep vbp vbn vdd vss bias
 
 * crossing stages on the quadrature phases
 * Only even phases are tapped. Along the ring, tapped and untapped nodes

@@ -8,32 +8,32 @@
 * -----------------------------------------------------------------------------
 * Same devices and loads as the retime flop in the divider, with D tied high,
 * so that ref to up has the delay of clk to div_pfd to dn.
-Nrep_dp    rep_x     vdd       vdd       vdd  pmos_lvt  l=21n nfin=2
-Nrep_cp    rep_a     ref       rep_x     vdd  pmos_lvt  l=21n nfin=2
-Nrep_dn    rep_a     vdd       rep_w     vss  nmos_lvt  l=21n nfin=2
-Nrep_rn    rep_w     rstb      vss       vss  nmos_lvt  l=21n nfin=2
-Nrep_rp    rep_a     rstb      vdd       vdd  pmos_lvt  l=21n nfin=1
-Nrep_pc    rep_b     ref       vdd       vdd  pmos_lvt  l=21n nfin=2
-Nrep_an    rep_b     rep_a     rep_y     vss  nmos_lvt  l=21n nfin=2
-Nrep_cn    rep_y     ref       vss       vss  nmos_lvt  l=21n nfin=2
-Nrep_bp    rep_qb    rep_b     vdd       vdd  pmos_lvt  l=21n nfin=2
-Nrep_rq    rep_qb    rstb      vdd       vdd  pmos_lvt  l=21n nfin=1
-Nrep_kn    rep_qb    ref       rep_z     vss  nmos_lvt  l=21n nfin=2
-Nrep_bn    rep_z     rep_b     vss       vss  nmos_lvt  l=21n nfin=2
-Nrep_op    rep_q     rep_qb    vdd       vdd  pmos_lvt  l=21n nfin=4
-Nrep_on    rep_q     rep_qb    vss       vss  nmos_lvt  l=21n nfin=4
+Nrep_dp    rep_x     vdd       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_cp    rep_a     ref       rep_x     vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_dn    rep_a     vdd       rep_w     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_rn    rep_w     rstb      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_rp    rep_a     rstb      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrep_pc    rep_b     ref       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_an    rep_b     rep_a     rep_y     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_cn    rep_y     ref       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_bp    rep_qb    rep_b     vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_rq    rep_qb    rstb      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrep_kn    rep_qb    ref       rep_z     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_bn    rep_z     rep_b     vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrep_op    rep_q     rep_qb    vdd       vdd  pmos_lvt  l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nrep_on    rep_q     rep_qb    vss       vss  nmos_lvt  l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 
 * div_clk buffer input as seen by div_pfd
-Ndum1_p    dum_m     rep_q     vdd       vdd  pmos_lvt  l=21n nfin=1
-Ndum1_n    dum_m     rep_q     vss       vss  nmos_lvt  l=21n nfin=1
-Ndum2_p    dum_o     dum_m     vdd       vdd  pmos_lvt  l=21n nfin=3
-Ndum2_n    dum_o     dum_m     vss       vss  nmos_lvt  l=21n nfin=3
+Ndum1_p    dum_m     rep_q     vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ndum1_n    dum_m     rep_q     vss       vss  nmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ndum2_p    dum_o     dum_m     vdd       vdd  pmos_lvt  l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Ndum2_n    dum_o     dum_m     vss       vss  nmos_lvt  l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
 * prescaler clock gates as seen by clk
-Ndum_cp    vdd       ref       vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndum_pc    vdd       ref       vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndum_cn    vss       ref       vss       vss  nmos_lvt  l=21n nfin=2
-Ndum_kn    vss       ref       vss       vss  nmos_lvt  l=21n nfin=2
+Ndum_cp    vdd       ref       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndum_pc    vdd       ref       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndum_cn    vss       ref       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndum_kn    vss       ref       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 Cw_rep_x     rep_x     vss {0.15f*wire*cscale}
 Cw_rep_a     rep_a     vss {0.15f*wire*cscale}
@@ -50,35 +50,35 @@ Cw_dum_o     dum_o     vss {0.15f*wire*cscale}
 * Up and down flops
 * -----------------------------------------------------------------------------
 * 2 fins a stage, as in the divider flops
-Nupf_dp    upf_x     vdd       vdd       vdd  pmos_lvt  l=21n nfin=2
-Nupf_cp    upf_a     rep_q     upf_x     vdd  pmos_lvt  l=21n nfin=2
-Nupf_dn    upf_a     vdd       upf_w     vss  nmos_lvt  l=21n nfin=2
-Nupf_rn    upf_w     rstb      vss       vss  nmos_lvt  l=21n nfin=2
-Nupf_rp    upf_a     rstb      vdd       vdd  pmos_lvt  l=21n nfin=1
-Nupf_pc    upf_b     rep_q     vdd       vdd  pmos_lvt  l=21n nfin=2
-Nupf_an    upf_b     upf_a     upf_y     vss  nmos_lvt  l=21n nfin=2
-Nupf_cn    upf_y     rep_q     vss       vss  nmos_lvt  l=21n nfin=2
-Nupf_bp    upf_qb    upf_b     vdd       vdd  pmos_lvt  l=21n nfin=2
-Nupf_rq    upf_qb    rstb      vdd       vdd  pmos_lvt  l=21n nfin=1
-Nupf_kn    upf_qb    rep_q     upf_z     vss  nmos_lvt  l=21n nfin=2
-Nupf_bn    upf_z     upf_b     vss       vss  nmos_lvt  l=21n nfin=2
-Nupf_op    up_q      upf_qb    vdd       vdd  pmos_lvt  l=21n nfin=2
-Nupf_on    up_q      upf_qb    vss       vss  nmos_lvt  l=21n nfin=2
+Nupf_dp    upf_x     vdd       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_cp    upf_a     rep_q     upf_x     vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_dn    upf_a     vdd       upf_w     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_rn    upf_w     rstb      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_rp    upf_a     rstb      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nupf_pc    upf_b     rep_q     vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_an    upf_b     upf_a     upf_y     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_cn    upf_y     rep_q     vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_bp    upf_qb    upf_b     vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_rq    upf_qb    rstb      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nupf_kn    upf_qb    rep_q     upf_z     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_bn    upf_z     upf_b     vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_op    up_q      upf_qb    vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nupf_on    up_q      upf_qb    vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
-Ndnf_dp    dnf_x     vdd       vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndnf_cp    dnf_a     fb        dnf_x     vdd  pmos_lvt  l=21n nfin=2
-Ndnf_dn    dnf_a     vdd       dnf_w     vss  nmos_lvt  l=21n nfin=2
-Ndnf_rn    dnf_w     rstb      vss       vss  nmos_lvt  l=21n nfin=2
-Ndnf_rp    dnf_a     rstb      vdd       vdd  pmos_lvt  l=21n nfin=1
-Ndnf_pc    dnf_b     fb        vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndnf_an    dnf_b     dnf_a     dnf_y     vss  nmos_lvt  l=21n nfin=2
-Ndnf_cn    dnf_y     fb        vss       vss  nmos_lvt  l=21n nfin=2
-Ndnf_bp    dnf_qb    dnf_b     vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndnf_rq    dnf_qb    rstb      vdd       vdd  pmos_lvt  l=21n nfin=1
-Ndnf_kn    dnf_qb    fb        dnf_z     vss  nmos_lvt  l=21n nfin=2
-Ndnf_bn    dnf_z     dnf_b     vss       vss  nmos_lvt  l=21n nfin=2
-Ndnf_op    dn_q      dnf_qb    vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndnf_on    dn_q      dnf_qb    vss       vss  nmos_lvt  l=21n nfin=2
+Ndnf_dp    dnf_x     vdd       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_cp    dnf_a     fb        dnf_x     vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_dn    dnf_a     vdd       dnf_w     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_rn    dnf_w     rstb      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_rp    dnf_a     rstb      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ndnf_pc    dnf_b     fb        vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_an    dnf_b     dnf_a     dnf_y     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_cn    dnf_y     fb        vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_bp    dnf_qb    dnf_b     vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_rq    dnf_qb    rstb      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ndnf_kn    dnf_qb    fb        dnf_z     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_bn    dnf_z     dnf_b     vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_op    dn_q      dnf_qb    vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndnf_on    dn_q      dnf_qb    vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 Cw_upf_x     upf_x     vss {0.15f*wire*cscale}
 Cw_upf_a     upf_a     vss {0.15f*wire*cscale}
@@ -105,16 +105,16 @@ Cw_dn_q      dn_q      vss {0.15f*wire*cscale}
 * stack is split with the inputs in both orders so that either edge order
 * gives the same delay.
 * rst_hi 2 fins, rstb 4 fins: rstb drives the reset gates of three flops
-Nrst_pa    rst_nb    up_q      vdd       vdd  pmos_lvt  l=21n nfin=1
-Nrst_pb    rst_nb    dn_q      vdd       vdd  pmos_lvt  l=21n nfin=1
-Nrst_na    rst_nb    up_q      rst_m1    vss  nmos_lvt  l=21n nfin=1
-Nrst_nb    rst_m1    dn_q      vss       vss  nmos_lvt  l=21n nfin=1
-Nrst_nc    rst_nb    dn_q      rst_m2    vss  nmos_lvt  l=21n nfin=1
-Nrst_nd    rst_m2    up_q      vss       vss  nmos_lvt  l=21n nfin=1
-Nrd1_p     rst_hi    rst_nb    vdd       vdd  pmos_lvt  l=21n nfin=2
-Nrd1_n     rst_hi    rst_nb    vss       vss  nmos_lvt  l=21n nfin=2
-Nrd2_p     rstb      rst_hi    vdd       vdd  pmos_lvt  l=21n nfin=4
-Nrd2_n     rstb      rst_hi    vss       vss  nmos_lvt  l=21n nfin=4
+Nrst_pa    rst_nb    up_q      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrst_pb    rst_nb    dn_q      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrst_na    rst_nb    up_q      rst_m1    vss  nmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrst_nb    rst_m1    dn_q      vss       vss  nmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrst_nc    rst_nb    dn_q      rst_m2    vss  nmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrst_nd    rst_m2    up_q      vss       vss  nmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nrd1_p     rst_hi    rst_nb    vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrd1_n     rst_hi    rst_nb    vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrd2_p     rstb      rst_hi    vdd       vdd  pmos_lvt  l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nrd2_n     rstb      rst_hi    vss       vss  nmos_lvt  l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 
 Cw_rst_nb    rst_nb    vss {0.15f*wire*cscale}
 Cw_rst_m1    rst_m1    vss {0.15f*wire*cscale}
@@ -128,23 +128,23 @@ Cw_rstb      rstb      vss {0.15f*wire*cscale}
 * Two inverters against a pass gate and one inverter, so that up and up_b
 * cross near the middle of their edges.
 * 2 fins into a 1 fF switch gate, 1 fin pass gate to match one inverter
-Nup1_p     up_m      up_q      vdd       vdd  pmos_lvt  l=21n nfin=2
-Nup1_n     up_m      up_q      vss       vss  nmos_lvt  l=21n nfin=2
-Nup2_p     up        up_m      vdd       vdd  pmos_lvt  l=21n nfin=2
-Nup2_n     up        up_m      vss       vss  nmos_lvt  l=21n nfin=2
-Nup_tn     up_t      vdd       up_q      vss  nmos_lvt  l=21n nfin=1
-Nup_tp     up_t      vss       up_q      vdd  pmos_lvt  l=21n nfin=1
-Nup3_p     up_b      up_t      vdd       vdd  pmos_lvt  l=21n nfin=2
-Nup3_n     up_b      up_t      vss       vss  nmos_lvt  l=21n nfin=2
+Nup1_p     up_m      up_q      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nup1_n     up_m      up_q      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nup2_p     up        up_m      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nup2_n     up        up_m      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nup_tn     up_t      vdd       up_q      vss  nmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nup_tp     up_t      vss       up_q      vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nup3_p     up_b      up_t      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nup3_n     up_b      up_t      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
-Ndn1_p     dn_m      dn_q      vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndn1_n     dn_m      dn_q      vss       vss  nmos_lvt  l=21n nfin=2
-Ndn2_p     dn        dn_m      vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndn2_n     dn        dn_m      vss       vss  nmos_lvt  l=21n nfin=2
-Ndn_tn     dn_t      vdd       dn_q      vss  nmos_lvt  l=21n nfin=1
-Ndn_tp     dn_t      vss       dn_q      vdd  pmos_lvt  l=21n nfin=1
-Ndn3_p     dn_b      dn_t      vdd       vdd  pmos_lvt  l=21n nfin=2
-Ndn3_n     dn_b      dn_t      vss       vss  nmos_lvt  l=21n nfin=2
+Ndn1_p     dn_m      dn_q      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndn1_n     dn_m      dn_q      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndn2_p     dn        dn_m      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndn2_n     dn        dn_m      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndn_tn     dn_t      vdd       dn_q      vss  nmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ndn_tp     dn_t      vss       dn_q      vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ndn3_p     dn_b      dn_t      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndn3_n     dn_b      dn_t      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 Cw_up_m      up_m      vss {0.15f*wire*cscale}
 Cw_up_t      up_t      vss {0.15f*wire*cscale}
@@ -165,36 +165,36 @@ Cw_dn_b      dn_b      vss {0.15f*wire*cscale}
 * rise in the first few ps after its clock edge as high, which is part of
 * the threshold. The keeper holds wide between reference edges.
 * 2-fin pull-downs on the D path, which sets the threshold with its delay
-Nor_pa     or_m      up_q      vdd       vdd  pmos_lvt  l=21n nfin=2
-Nor_pb     or_nb     dn_q      or_m      vdd  pmos_lvt  l=21n nfin=2
-Nor_na     or_nb     up_q      vss       vss  nmos_lvt  l=21n nfin=2
-Nor_nb     or_nb     dn_q      vss       vss  nmos_lvt  l=21n nfin=2
-Nor_p      or_q      or_nb     vdd       vdd  pmos_lvt  l=21n nfin=2
-Nor_n      or_q      or_nb     vss       vss  nmos_lvt  l=21n nfin=2
-Nxor_pa    xor_nb    or_q      vdd       vdd  pmos_lvt  l=21n nfin=1
-Nxor_pb    xor_nb    rst_nb    vdd       vdd  pmos_lvt  l=21n nfin=1
-Nxor_na    xor_nb    or_q      xor_m     vss  nmos_lvt  l=21n nfin=2
-Nxor_nb    xor_m     rst_nb    vss       vss  nmos_lvt  l=21n nfin=2
-Nwd1_p     wide_d    xor_nb    vdd       vdd  pmos_lvt  l=21n nfin=2
-Nwd1_n     wide_d    xor_nb    vss       vss  nmos_lvt  l=21n nfin=2
+Nor_pa     or_m      up_q      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nor_pb     or_nb     dn_q      or_m      vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nor_na     or_nb     up_q      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nor_nb     or_nb     dn_q      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nor_p      or_q      or_nb     vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nor_n      or_q      or_nb     vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nxor_pa    xor_nb    or_q      vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nxor_pb    xor_nb    rst_nb    vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nxor_na    xor_nb    or_q      xor_m     vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nxor_nb    xor_m     rst_nb    vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwd1_p     wide_d    xor_nb    vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwd1_n     wide_d    xor_nb    vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
-Nwf_dp     wf_x      wide_d    vdd       vdd  pmos_lvt  l=21n nfin=2
-Nwf_cp     wf_a      rst_hi    wf_x      vdd  pmos_lvt  l=21n nfin=2
-Nwf_dn     wf_a      wide_d    wf_w      vss  nmos_lvt  l=21n nfin=2
-Nwf_rn     wf_w      vdd       vss       vss  nmos_lvt  l=21n nfin=2
-Nwf_rp     wf_a      vdd       vdd       vdd  pmos_lvt  l=21n nfin=1
-Nwf_pc     wf_b      rst_hi    vdd       vdd  pmos_lvt  l=21n nfin=2
-Nwf_an     wf_b      wf_a      wf_y      vss  nmos_lvt  l=21n nfin=2
-Nwf_cn     wf_y      rst_hi    vss       vss  nmos_lvt  l=21n nfin=2
-Nwf_bp     wf_qb     wf_b      vdd       vdd  pmos_lvt  l=21n nfin=2
-Nwf_rq     wf_qb     vdd       vdd       vdd  pmos_lvt  l=21n nfin=1
-Nwf_kn     wf_qb     rst_hi    wf_z      vss  nmos_lvt  l=21n nfin=2
-Nwf_bn     wf_z      wf_b      vss       vss  nmos_lvt  l=21n nfin=2
-Nwf_op     wide      wf_qb     vdd       vdd  pmos_lvt  l=21n nfin=2
-Nwf_on     wide      wf_qb     vss       vss  nmos_lvt  l=21n nfin=2
+Nwf_dp     wf_x      wide_d    vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_cp     wf_a      rst_hi    wf_x      vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_dn     wf_a      wide_d    wf_w      vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_rn     wf_w      vdd       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_rp     wf_a      vdd       vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nwf_pc     wf_b      rst_hi    vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_an     wf_b      wf_a      wf_y      vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_cn     wf_y      rst_hi    vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_bp     wf_qb     wf_b      vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_rq     wf_qb     vdd       vdd       vdd  pmos_lvt  l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nwf_kn     wf_qb     rst_hi    wf_z      vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_bn     wf_z      wf_b      vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_op     wide      wf_qb     vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nwf_on     wide      wf_qb     vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 * keeper 1 fin at 63 nm, weak enough for stage 3 to overturn
-Nwf_kp     wf_qb     wide      vdd       vdd  pmos_lvt  l=63n nfin=1
-Nwf_kq     wf_qb     wide      vss       vss  nmos_lvt  l=63n nfin=1
+Nwf_kp     wf_qb     wide      vdd       vdd  pmos_lvt  l=63n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nwf_kq     wf_qb     wide      vss       vss  nmos_lvt  l=63n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 Cw_or_m      or_m      vss {0.15f*wire*cscale}
 Cw_or_nb     or_nb     vss {0.15f*wire*cscale}

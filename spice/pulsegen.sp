@@ -1,20 +1,20 @@
 * =============================================================================
 * pulsegen.sp              injection pulse and ring-like replica edge
 * =============================================================================
-.subckt pulsegen ref inj_en pw0 pw1 vtop inj rep repb vdd vss
+.subckt pulsegen ref inj_en pw0 pw1 vrep inj rep repb vdd vss
 
 * -----------------------------------------------------------------------------
 * Inputs
 * -----------------------------------------------------------------------------
 * 2 fins: about 0.3 fF on refbuf, drives three 1-fin stages
-Npin  refb  ref    vdd  vdd  pmos_lvt l=21n nfin=2
-Nnin  refb  ref    vss  vss  nmos_lvt l=21n nfin=2
+Npin  refb  ref    vdd  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nnin  refb  ref    vss  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * width select complements, 1 fin: static
-Npw0  pw0b  pw0    vdd  vdd  pmos_lvt l=21n nfin=1
-Nnw0  pw0b  pw0    vss  vss  nmos_lvt l=21n nfin=1
-Npw1  pw1b  pw1    vdd  vdd  pmos_lvt l=21n nfin=1
-Nnw1  pw1b  pw1    vss  vss  nmos_lvt l=21n nfin=1
+Npw0  pw0b  pw0    vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnw0  pw0b  pw0    vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npw1  pw1b  pw1    vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnw1  pw1b  pw1    vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * Pulse path
@@ -23,64 +23,64 @@ Nnw1  pw1b  pw1    vss  vss  nmos_lvt l=21n nfin=1
 * ring, about 15 ps after the pulse centre at tt, because a pulse centred on
 * the ring's crossing still retards it (realignment transfer bench).
 * 1 fin at l=42n: about 7 ps a stage at the least power
-Npa1  al1   refb   vdd  vdd  pmos_lvt l=21n nfin=1
-Nna1  al1   refb   vss  vss  nmos_lvt l=21n nfin=1
-Npa2  al2   al1    vdd  vdd  pmos_lvt l=42n nfin=1
-Nna2  al2   al1    vss  vss  nmos_lvt l=42n nfin=1
+Npa1  al1   refb   vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nna1  al1   refb   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npa2  al2   al1    vdd  vdd  pmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nna2  al2   al1    vss  vss  nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 * 2 fins: drives the gate and the delay line
-Npa5  ra    al2    vdd  vdd  pmos_lvt l=21n nfin=2
-Nna5  ra    al2    vss  vss  nmos_lvt l=21n nfin=2
+Npa5  ra    al2    vdd  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nna5  ra    al2    vss  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * delay line
 * dl2 and dl4 rise on the leading edge through 1-fin l=42n pull-ups, the
 * same stage as the replica, so the width steps track between the two paths.
-Npd1  dl1   ra     vdd  vdd  pmos_lvt l=21n nfin=1
-Nnd1  dl1   ra     vss  vss  nmos_lvt l=21n nfin=1
-Npd2  dl2   dl1    vdd  vdd  pmos_lvt l=42n nfin=1
-Nnd2  dl2   dl1    vss  vss  nmos_lvt l=42n nfin=1
-Npd3  dl3   dl2    vdd  vdd  pmos_lvt l=21n nfin=1
-Nnd3  dl3   dl2    vss  vss  nmos_lvt l=21n nfin=1
-Npd4  dl4   dl3    vdd  vdd  pmos_lvt l=42n nfin=1
-Nnd4  dl4   dl3    vss  vss  nmos_lvt l=42n nfin=1
+Npd1  dl1   ra     vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnd1  dl1   ra     vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npd2  dl2   dl1    vdd  vdd  pmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnd2  dl2   dl1    vss  vss  nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npd3  dl3   dl2    vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnd3  dl3   dl2    vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npd4  dl4   dl3    vdd  vdd  pmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnd4  dl4   dl3    vss  vss  nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 * 2-fin pull-down: trims the pw = 00 width to 35 ps
-Npd5  dlb   dl4    vdd  vdd  pmos_lvt l=21n nfin=1
-Nnd5  dlb   dl4    vss  vss  nmos_lvt l=21n nfin=2
+Npd5  dlb   dl4    vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnd5  dlb   dl4    vss  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * width loads on dl2
 * Every load node is pulled to vss while deselected so it never floats.
 * 0.045 fF behind a 1-fin gate: 5 ps a node, 2 fins and 0.24 fF: 10 ps
-Ntn02 dl2   pw0    c02  vss  nmos_lvt l=21n nfin=1
-Ntp02 dl2   pw0b   c02  vdd  pmos_lvt l=21n nfin=1
-Nk02  c02   pw0b   vss  vss  nmos_lvt l=21n nfin=1
+Ntn02 dl2   pw0    c02  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ntp02 dl2   pw0b   c02  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nk02  c02   pw0b   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cl02  c02   vss    {0.045f*cscale}
-Ntn12 dl2   pw1    c12  vss  nmos_lvt l=21n nfin=2
-Ntp12 dl2   pw1b   c12  vdd  pmos_lvt l=21n nfin=2
-Nk12  c12   pw1b   vss  vss  nmos_lvt l=21n nfin=1
+Ntn12 dl2   pw1    c12  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ntp12 dl2   pw1b   c12  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nk12  c12   pw1b   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cl12  c12   vss    {0.24f*cscale}
 
 * width loads on dl4
-Ntn04 dl4   pw0    c04  vss  nmos_lvt l=21n nfin=1
-Ntp04 dl4   pw0b   c04  vdd  pmos_lvt l=21n nfin=1
-Nk04  c04   pw0b   vss  vss  nmos_lvt l=21n nfin=1
+Ntn04 dl4   pw0    c04  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ntp04 dl4   pw0b   c04  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nk04  c04   pw0b   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cl04  c04   vss    {0.045f*cscale}
-Ntn14 dl4   pw1    c14  vss  nmos_lvt l=21n nfin=2
-Ntp14 dl4   pw1b   c14  vdd  pmos_lvt l=21n nfin=2
-Nk14  c14   pw1b   vss  vss  nmos_lvt l=21n nfin=1
+Ntn14 dl4   pw1    c14  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ntp14 dl4   pw1b   c14  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nk14  c14   pw1b   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cl14  c14   vss    {0.24f*cscale}
 
 * NAND3 of ra, dlb and inj_en
 * 3-fin series pull-down: injb falls in about 5 ps
-Npg1  injb  ra     vdd  vdd  pmos_lvt l=21n nfin=2
-Npg2  injb  dlb    vdd  vdd  pmos_lvt l=21n nfin=2
-Npg3  injb  inj_en vdd  vdd  pmos_lvt l=21n nfin=1
-Nng1  injb  ra     ng1  vss  nmos_lvt l=21n nfin=3
-Nng2  ng1   dlb    ng2  vss  nmos_lvt l=21n nfin=3
-Nng3  ng2   inj_en vss  vss  nmos_lvt l=21n nfin=3
+Npg1  injb  ra     vdd  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Npg2  injb  dlb    vdd  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Npg3  injb  inj_en vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nng1  injb  ra     ng1  vss  nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Nng2  ng1   dlb    ng2  vss  nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Nng3  ng2   inj_en vss  vss  nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
 * switch driver
 * 4 and 3 fins: 6 ps edges into the 12-fin realign switch gate
-Npdr  inj   injb   vdd  vdd  pmos_lvt l=21n nfin=4
-Nndr  inj   injb   vss  vss  nmos_lvt l=21n nfin=3
+Npdr  inj   injb   vdd  vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nndr  inj   injb   vss  vss  nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
 * -----------------------------------------------------------------------------
 * Replica edge path
@@ -88,38 +88,37 @@ Nndr  inj   injb   vss  vss  nmos_lvt l=21n nfin=3
 * half delay-line stage
 * One copy of the loaded stage gives half the width step, which keeps the
 * crossing on the pulse centre at every pw.
-Npr1  rp1   refb   vdd  vdd  pmos_lvt l=42n nfin=1
-Nnr1  rp1   refb   vss  vss  nmos_lvt l=42n nfin=1
-Ntn0r rp1   pw0    c0r  vss  nmos_lvt l=21n nfin=1
-Ntp0r rp1   pw0b   c0r  vdd  pmos_lvt l=21n nfin=1
-Nk0r  c0r   pw0b   vss  vss  nmos_lvt l=21n nfin=1
+Npr1  rp1   refb   vdd  vdd  pmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnr1  rp1   refb   vss  vss  nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ntn0r rp1   pw0    c0r  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ntp0r rp1   pw0b   c0r  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nk0r  c0r   pw0b   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cl0r  c0r   vss    {0.045f*cscale}
-Ntn1r rp1   pw1    c1r  vss  nmos_lvt l=21n nfin=2
-Ntp1r rp1   pw1b   c1r  vdd  pmos_lvt l=21n nfin=2
-Nk1r  c1r   pw1b   vss  vss  nmos_lvt l=21n nfin=1
+Ntn1r rp1   pw1    c1r  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ntp1r rp1   pw1b   c1r  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nk1r  c1r   pw1b   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cl1r  c1r   vss    {0.24f*cscale}
-Npr2  rp2   rp1    vdd  vdd  pmos_lvt l=21n nfin=1
-Nnr2  rp2   rp1    vss  vss  nmos_lvt l=21n nfin=1
+Npr2  rp2   rp1    vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nnr2  rp2   rp1    vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * complementary split
 * The always-on pass gate stands in for the second inverter's delay, so
 * grep and grepb switch together.
-Nps1  split rp2    vdd  vdd  pmos_lvt l=21n nfin=2
-Nns1  split rp2    vss  vss  nmos_lvt l=21n nfin=2
-Nps2  grep  split  vdd  vdd  pmos_lvt l=21n nfin=2
-Nns2  grep  split  vss  vss  nmos_lvt l=21n nfin=2
-Ntgn  split vdd    grepb vss nmos_lvt l=21n nfin=2
-Ntgp  split vss    grepb vdd pmos_lvt l=21n nfin=2
+Nps1  split rp2    vdd  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nns1  split rp2    vss  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nps2  grep  split  vdd  vdd  pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nns2  grep  split  vss  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ntgn  split vdd    grepb vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ntgp  split vss    grepb vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
-* ring-like output stages on vtop
-* The stages draw their charge from the ring's own supply, so each edge dips
-* vtop and slows the ring. They are kept small: 4-fin pull-up into 3 fF plus
-* the crossing stage's input gives the ring's 6 to 7 mV/ps with a quarter of
-* the charge of a node-sized load.
-Nprep rep   grep   vtop vdd  pmos_lvt l=21n nfin=4
-Nnrep rep   grep   vss  vss  nmos_lvt l=21n nfin=1
-Npreb repb  grepb  vtop vdd  pmos_lvt l=21n nfin=4
-Nnreb repb  grepb  vss  vss  nmos_lvt l=21n nfin=1
+* ring-like output stages on vrep
+* vrep is vtop filtered in the bias block, so these stages see the ring's
+* supply level without kicking it at each reference edge. A 4-fin pull-up
+* into 3 fF plus the crossing stage's input gives the ring's 6 to 7 mV/ps.
+Nprep rep   grep   vrep vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nnrep rep   grep   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Npreb repb  grepb  vrep vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nnreb repb  grepb  vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Crep  rep   vss    {3f*cscale}
 Creb  repb  vss    {3f*cscale}
 

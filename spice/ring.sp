@@ -9,56 +9,56 @@
 * -----------------------------------------------------------------------------
 * 48 fins at l=42n: flicker noise sets the size, the bank still dominates the load
 * stage 0
-Nmp0 ph0 ph3 vtop vtop pmos_lvt l=42n nfin=48
-Nmn0 ph0 ph3 vss  vss  nmos_lvt l=42n nfin=48
-Nmp4 ph4 ph7 vtop vtop pmos_lvt l=42n nfin=48
-Nmn4 ph4 ph7 vss  vss  nmos_lvt l=42n nfin=48
+Nmp0 ph0 ph3 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn0 ph0 ph3 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmp4 ph4 ph7 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn4 ph4 ph7 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
 * stage 1
-Nmp5 ph5 ph0 vtop vtop pmos_lvt l=42n nfin=48
-Nmn5 ph5 ph0 vss  vss  nmos_lvt l=42n nfin=48
-Nmp1 ph1 ph4 vtop vtop pmos_lvt l=42n nfin=48
-Nmn1 ph1 ph4 vss  vss  nmos_lvt l=42n nfin=48
+Nmp5 ph5 ph0 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn5 ph5 ph0 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmp1 ph1 ph4 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn1 ph1 ph4 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
 * stage 2
-Nmp2 ph2 ph5 vtop vtop pmos_lvt l=42n nfin=48
-Nmn2 ph2 ph5 vss  vss  nmos_lvt l=42n nfin=48
-Nmp6 ph6 ph1 vtop vtop pmos_lvt l=42n nfin=48
-Nmn6 ph6 ph1 vss  vss  nmos_lvt l=42n nfin=48
+Nmp2 ph2 ph5 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn2 ph2 ph5 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmp6 ph6 ph1 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn6 ph6 ph1 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
 * stage 3
-Nmp7 ph7 ph2 vtop vtop pmos_lvt l=42n nfin=48
-Nmn7 ph7 ph2 vss  vss  nmos_lvt l=42n nfin=48
-Nmp3 ph3 ph6 vtop vtop pmos_lvt l=42n nfin=48
-Nmn3 ph3 ph6 vss  vss  nmos_lvt l=42n nfin=48
+Nmp7 ph7 ph2 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn7 ph7 ph2 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmp3 ph3 ph6 vtop vtop pmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
+Nmn3 ph3 ph6 vss  vss  nmos_lvt l=42n nfin=48 asej=0.03499p adej=0.03499p psej=2.592u pdej=2.592u
 
 * -----------------------------------------------------------------------------
 * Cross-coupled latches
 * -----------------------------------------------------------------------------
 * 20 fins: about 0.4 of the main inverter
-Nlp4 ph4 ph0 vtop vtop pmos_lvt l=42n nfin=20
-Nln4 ph4 ph0 vss  vss  nmos_lvt l=42n nfin=20
-Nlp0 ph0 ph4 vtop vtop pmos_lvt l=42n nfin=20
-Nln0 ph0 ph4 vss  vss  nmos_lvt l=42n nfin=20
-Nlp5 ph5 ph1 vtop vtop pmos_lvt l=42n nfin=20
-Nln5 ph5 ph1 vss  vss  nmos_lvt l=42n nfin=20
-Nlp1 ph1 ph5 vtop vtop pmos_lvt l=42n nfin=20
-Nln1 ph1 ph5 vss  vss  nmos_lvt l=42n nfin=20
-Nlp6 ph6 ph2 vtop vtop pmos_lvt l=42n nfin=20
-Nln6 ph6 ph2 vss  vss  nmos_lvt l=42n nfin=20
-Nlp2 ph2 ph6 vtop vtop pmos_lvt l=42n nfin=20
-Nln2 ph2 ph6 vss  vss  nmos_lvt l=42n nfin=20
-Nlp7 ph7 ph3 vtop vtop pmos_lvt l=42n nfin=20
-Nln7 ph7 ph3 vss  vss  nmos_lvt l=42n nfin=20
-Nlp3 ph3 ph7 vtop vtop pmos_lvt l=42n nfin=20
-Nln3 ph3 ph7 vss  vss  nmos_lvt l=42n nfin=20
+Nlp4 ph4 ph0 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln4 ph4 ph0 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nlp0 ph0 ph4 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln0 ph0 ph4 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nlp5 ph5 ph1 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln5 ph5 ph1 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nlp1 ph1 ph5 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln1 ph1 ph5 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nlp6 ph6 ph2 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln6 ph6 ph2 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nlp2 ph2 ph6 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln2 ph2 ph6 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nlp7 ph7 ph3 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln7 ph7 ph3 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nlp3 ph3 ph7 vtop vtop pmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nln3 ph3 ph7 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
 
 * -----------------------------------------------------------------------------
 * Realign switch and dummies
 * -----------------------------------------------------------------------------
 * 3 fins: realignment factor about 0.4 at tt with the 45 ps pulse; 12 fins
 * gave 0.86 and a transfer that could only retard
-Nsw0 ph0 inj ph4 vss nmos_lvt l=21n nfin=3
-Nsw1 ph1 vss ph5 vss nmos_lvt l=21n nfin=3
-Nsw2 ph2 vss ph6 vss nmos_lvt l=21n nfin=3
-Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=3
+Nsw0 ph0 inj ph4 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Nsw1 ph1 vss ph5 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Nsw2 ph2 vss ph6 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
 * -----------------------------------------------------------------------------
 * Start hold
@@ -67,14 +67,14 @@ Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=3
 * ph0 alone would drive the chain into the latched state with every even
 * phase low.
 * 16 fins: overpowers the main and latch pull-ups at the highest vtop
-Nst0 ph0 start vss vss nmos_lvt l=21n nfin=16
-Nst1 ph1 start vss vss nmos_lvt l=21n nfin=16
-Nst2 ph2 vss   vss vss nmos_lvt l=21n nfin=16
-Nst3 ph3 vss   vss vss nmos_lvt l=21n nfin=16
-Nst4 ph4 vss   vss vss nmos_lvt l=21n nfin=16
-Nst5 ph5 vss   vss vss nmos_lvt l=21n nfin=16
-Nst6 ph6 vss   vss vss nmos_lvt l=21n nfin=16
-Nst7 ph7 vss   vss vss nmos_lvt l=21n nfin=16
+Nst0 ph0 start vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nst1 ph1 start vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nst2 ph2 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nst3 ph3 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nst4 ph4 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nst5 ph5 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nst6 ph6 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nst7 ph7 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 
 * -----------------------------------------------------------------------------
 * Band bank
@@ -86,108 +86,108 @@ Nst7 ph7 vss   vss vss nmos_lvt l=21n nfin=16
 * cap at 1 fin per 1.2 fF, with the 1-fin minimum on bit 0.
 * ph0
 Cb00 ph0 bp00 {0.76f*cscale}
-Nb00 bp00 band0 vss vss nmos_lvt l=21n nfin=1
+Nb00 bp00 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb01 ph0 bp01 {1.41f*cscale}
-Nb01 bp01 band1 vss vss nmos_lvt l=21n nfin=1
+Nb01 bp01 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb02 ph0 bp02 {2.67f*cscale}
-Nb02 bp02 band2 vss vss nmos_lvt l=21n nfin=2
+Nb02 bp02 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb03 ph0 bp03 {5.19f*cscale}
-Nb03 bp03 band3 vss vss nmos_lvt l=21n nfin=4
+Nb03 bp03 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb04 ph0 bp04 {10.2f*cscale}
-Nb04 bp04 band4 vss vss nmos_lvt l=21n nfin=8
+Nb04 bp04 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb05 ph0 bp05 {20.2f*cscale}
-Nb05 bp05 band5 vss vss nmos_lvt l=21n nfin=16
+Nb05 bp05 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 * ph1
 Cb10 ph1 bp10 {0.76f*cscale}
-Nb10 bp10 band0 vss vss nmos_lvt l=21n nfin=1
+Nb10 bp10 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb11 ph1 bp11 {1.41f*cscale}
-Nb11 bp11 band1 vss vss nmos_lvt l=21n nfin=1
+Nb11 bp11 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb12 ph1 bp12 {2.67f*cscale}
-Nb12 bp12 band2 vss vss nmos_lvt l=21n nfin=2
+Nb12 bp12 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb13 ph1 bp13 {5.19f*cscale}
-Nb13 bp13 band3 vss vss nmos_lvt l=21n nfin=4
+Nb13 bp13 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb14 ph1 bp14 {10.2f*cscale}
-Nb14 bp14 band4 vss vss nmos_lvt l=21n nfin=8
+Nb14 bp14 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb15 ph1 bp15 {20.2f*cscale}
-Nb15 bp15 band5 vss vss nmos_lvt l=21n nfin=16
+Nb15 bp15 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 * ph2
 Cb20 ph2 bp20 {0.76f*cscale}
-Nb20 bp20 band0 vss vss nmos_lvt l=21n nfin=1
+Nb20 bp20 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb21 ph2 bp21 {1.41f*cscale}
-Nb21 bp21 band1 vss vss nmos_lvt l=21n nfin=1
+Nb21 bp21 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb22 ph2 bp22 {2.67f*cscale}
-Nb22 bp22 band2 vss vss nmos_lvt l=21n nfin=2
+Nb22 bp22 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb23 ph2 bp23 {5.19f*cscale}
-Nb23 bp23 band3 vss vss nmos_lvt l=21n nfin=4
+Nb23 bp23 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb24 ph2 bp24 {10.2f*cscale}
-Nb24 bp24 band4 vss vss nmos_lvt l=21n nfin=8
+Nb24 bp24 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb25 ph2 bp25 {20.2f*cscale}
-Nb25 bp25 band5 vss vss nmos_lvt l=21n nfin=16
+Nb25 bp25 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 * ph3
 Cb30 ph3 bp30 {0.76f*cscale}
-Nb30 bp30 band0 vss vss nmos_lvt l=21n nfin=1
+Nb30 bp30 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb31 ph3 bp31 {1.41f*cscale}
-Nb31 bp31 band1 vss vss nmos_lvt l=21n nfin=1
+Nb31 bp31 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb32 ph3 bp32 {2.67f*cscale}
-Nb32 bp32 band2 vss vss nmos_lvt l=21n nfin=2
+Nb32 bp32 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb33 ph3 bp33 {5.19f*cscale}
-Nb33 bp33 band3 vss vss nmos_lvt l=21n nfin=4
+Nb33 bp33 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb34 ph3 bp34 {10.2f*cscale}
-Nb34 bp34 band4 vss vss nmos_lvt l=21n nfin=8
+Nb34 bp34 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb35 ph3 bp35 {20.2f*cscale}
-Nb35 bp35 band5 vss vss nmos_lvt l=21n nfin=16
+Nb35 bp35 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 * ph4
 Cb40 ph4 bp40 {0.76f*cscale}
-Nb40 bp40 band0 vss vss nmos_lvt l=21n nfin=1
+Nb40 bp40 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb41 ph4 bp41 {1.41f*cscale}
-Nb41 bp41 band1 vss vss nmos_lvt l=21n nfin=1
+Nb41 bp41 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb42 ph4 bp42 {2.67f*cscale}
-Nb42 bp42 band2 vss vss nmos_lvt l=21n nfin=2
+Nb42 bp42 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb43 ph4 bp43 {5.19f*cscale}
-Nb43 bp43 band3 vss vss nmos_lvt l=21n nfin=4
+Nb43 bp43 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb44 ph4 bp44 {10.2f*cscale}
-Nb44 bp44 band4 vss vss nmos_lvt l=21n nfin=8
+Nb44 bp44 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb45 ph4 bp45 {20.2f*cscale}
-Nb45 bp45 band5 vss vss nmos_lvt l=21n nfin=16
+Nb45 bp45 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 * ph5
 Cb50 ph5 bp50 {0.76f*cscale}
-Nb50 bp50 band0 vss vss nmos_lvt l=21n nfin=1
+Nb50 bp50 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb51 ph5 bp51 {1.41f*cscale}
-Nb51 bp51 band1 vss vss nmos_lvt l=21n nfin=1
+Nb51 bp51 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb52 ph5 bp52 {2.67f*cscale}
-Nb52 bp52 band2 vss vss nmos_lvt l=21n nfin=2
+Nb52 bp52 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb53 ph5 bp53 {5.19f*cscale}
-Nb53 bp53 band3 vss vss nmos_lvt l=21n nfin=4
+Nb53 bp53 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb54 ph5 bp54 {10.2f*cscale}
-Nb54 bp54 band4 vss vss nmos_lvt l=21n nfin=8
+Nb54 bp54 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb55 ph5 bp55 {20.2f*cscale}
-Nb55 bp55 band5 vss vss nmos_lvt l=21n nfin=16
+Nb55 bp55 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 * ph6
 Cb60 ph6 bp60 {0.76f*cscale}
-Nb60 bp60 band0 vss vss nmos_lvt l=21n nfin=1
+Nb60 bp60 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb61 ph6 bp61 {1.41f*cscale}
-Nb61 bp61 band1 vss vss nmos_lvt l=21n nfin=1
+Nb61 bp61 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb62 ph6 bp62 {2.67f*cscale}
-Nb62 bp62 band2 vss vss nmos_lvt l=21n nfin=2
+Nb62 bp62 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb63 ph6 bp63 {5.19f*cscale}
-Nb63 bp63 band3 vss vss nmos_lvt l=21n nfin=4
+Nb63 bp63 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb64 ph6 bp64 {10.2f*cscale}
-Nb64 bp64 band4 vss vss nmos_lvt l=21n nfin=8
+Nb64 bp64 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb65 ph6 bp65 {20.2f*cscale}
-Nb65 bp65 band5 vss vss nmos_lvt l=21n nfin=16
+Nb65 bp65 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 * ph7
 Cb70 ph7 bp70 {0.76f*cscale}
-Nb70 bp70 band0 vss vss nmos_lvt l=21n nfin=1
+Nb70 bp70 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb71 ph7 bp71 {1.41f*cscale}
-Nb71 bp71 band1 vss vss nmos_lvt l=21n nfin=1
+Nb71 bp71 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Cb72 ph7 bp72 {2.67f*cscale}
-Nb72 bp72 band2 vss vss nmos_lvt l=21n nfin=2
+Nb72 bp72 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Cb73 ph7 bp73 {5.19f*cscale}
-Nb73 bp73 band3 vss vss nmos_lvt l=21n nfin=4
+Nb73 bp73 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Cb74 ph7 bp74 {10.2f*cscale}
-Nb74 bp74 band4 vss vss nmos_lvt l=21n nfin=8
+Nb74 bp74 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Cb75 ph7 bp75 {20.2f*cscale}
-Nb75 bp75 band5 vss vss nmos_lvt l=21n nfin=16
+Nb75 bp75 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -9,25 +9,25 @@
 * The pair is PMOS because the ring phases cross near vtop/2, about 0.2 V,
 * where an NMOS pair would have no overdrive.
 * 2 fins with the gate at vss: about 50 uA of tail at tt, no bias port needed
-Ntail tail vss  vdd  vdd pmos_lvt l=42n nfin=2
+Ntail tail vss  vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 * 16 fins: trip-point sigma of 3 mV against 7 mV/ps input edges
-Npin  diode inp  tail vdd pmos_lvt l=21n nfin=16
-Nnin  swing inn  tail vdd pmos_lvt l=21n nfin=16
+Npin  diode inp  tail vdd pmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nnin  swing inn  tail vdd pmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 
 * mirror load
-Ndiode diode diode vss vss nmos_lvt l=42n nfin=4
-Nmirror swing diode vss vss nmos_lvt l=42n nfin=4
+Ndiode diode diode vss vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nmirror swing diode vss vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 
 * -----------------------------------------------------------------------------
 * Output inverters
 * -----------------------------------------------------------------------------
 * The trip point sits low because swing rises slower than it falls. The 1:2
 * ratio centres the output duty at 50 % at tt.
-Nip1 mid   swing vdd vdd pmos_lvt l=21n nfin=1
-Nin1 mid   swing vss vss nmos_lvt l=21n nfin=2
+Nip1 mid   swing vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nin1 mid   swing vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 * 4 fins: 10 ps edges into the outbuf input and the divider clock (2.5 fF)
-Nip2 out   mid   vdd vdd pmos_lvt l=21n nfin=4
-Nin2 out   mid   vss vss nmos_lvt l=21n nfin=4
+Nip2 out   mid   vdd vdd pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nin2 out   mid   vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 
 * -----------------------------------------------------------------------------
 * Wire loads
