@@ -9,14 +9,14 @@ N       ?= 12
 CONFIG  := signoff/jacamar.toml
 STAMP   := build/.python-deps
 
-.PHONY: all check test signoff pending loop ring inject corners model bist wireload datasheet plots clean
+.PHONY: all check test signoff pending loop ring inject logic corners model bist wireload datasheet plots clean
 
 all: check
 
 # Python packages
 $(STAMP):
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb
 	@touch $@
 
 # Tests and sign-off
@@ -45,6 +45,9 @@ inject: $(STAMP)
 	@mkdir -p build/inject
 	CORNER=$(CORNER) $(PYTHON) benches/inject.py --workdir build/inject/$(CORNER) \
 	  | tee build/inject/$(CORNER).log
+
+logic: $(STAMP)
+	$(PYTHON) benches/logic_bench.py
 
 corners: $(STAMP)
 	signoff run $(CONFIG) --only spec
