@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # =============================================================================
-# chargepump_bench.py      charge pump and loop filter block measurements
+# chargepump_bench.py      charge pump currents, mismatch and reset charge
 # =============================================================================
-"""Charge pump and loop filter figures at the corner in CORNER.
+"""Charge pump figures at one corner, on the bias block and PFD-like drivers.
 
-Run as `CORNER=ss python3 benches/chargepump_bench.py`. Every figure comes
-from a transistor-level ngspice run of spice/chargepump.sp and spice/filter.sp.
+Run as `CORNER=ss python3 benches/chargepump_bench.py`. `--filter` adds the
+loop filter's switch, preset and leakage tables, which print no figures.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -18,116 +19,185 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-WORK = sim.ROOT / "build" / "chargepump"
 CP_BODY = (HERE / "chargepump_tb.sp").read_text()
 FILTER_BODY = (HERE / "filter_tb.sp").read_text()
 
-# The ASAP7 devices can report a singular matrix in the first operating-point
-# iteration. A 1 Tohm shunt on every node removes it and loads nothing.
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+SETTINGS     = {"locked": (1, 22e-6), "track": (0, 5e-6)}   # cp_hi, nominal A
+EDGE_MARGIN  = 0.2         # V, output range is this far from either rail
+SWEEP_STEP   = 0.005       # V
+RESET_POINTS = 5           # output voltages of the reset-charge runs
+PULSE_AT     = 0.4e-9      # s, driver input edge
+PULSE_WIDTH  = 30e-12      # s, about the PFD's reset pulse at zero skew
+PULSE_EDGE   = 15e-12      # s
+WINDOW       = 0.3e-9      # s, charge and baseline windows
+RESET_STOP   = 0.7e-9      # s
+RESET_STEP   = 0.2e-12     # s
+
 OPTIONS = ".options method=trap rshunt=1e12\n"
-NODESET = (".nodeset v(vbn)=0.29 v(vbp)=0.39 v(xcp.dum)=0.35 v(xcp.la)=0.4 "
-           "v(xcp.lb)=0.3 v(xcp.tn)=0.1 v(xcp.tp)=0.6\n")
-HI_UNITS = 9
-LO_UNITS = 2
-UNIT = 2.5e-6
 
 
+class MeasureError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+def _series(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise MeasureError("expected two equal one-dimensional arrays")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("NaN or infinite value")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("abscissa does not strictly increase")
+    return x, y
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("NaN or infinite value")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def mismatch_pct(vout, i_up, i_dn, low, high):
+    """Worst signed (up - dn) / mean of up and dn, in %, for low <= vout <= high."""
+    vout, i_up = _series(vout, i_up)
+    _, i_dn = _series(vout, i_dn)
+    inside = (vout >= low - 1e-9) & (vout <= high + 1e-9)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points from {low} to {high} V")
+    up, dn = np.abs(i_up[inside]), np.abs(i_dn[inside])
+    mean = 0.5 * (up + dn)
+    if np.any(mean <= 0):
+        raise MeasureError("no pump current")
+    return worst_signed((up - dn) / mean * 100)
+
+
+def current_at(vout, i_up, i_dn, at):
+    """Mean of the up and down magnitudes at vout = at, interpolated."""
+    vout, i_up = _series(vout, i_up)
+    _, i_dn = _series(vout, i_dn)
+    if not vout[0] <= at <= vout[-1]:
+        raise MeasureError(f"{at} V outside the sweep")
+    return 0.5 * (np.interp(at, vout, np.abs(i_up)) + np.interp(at, vout, np.abs(i_dn)))
+
+
+def _integral(time, current, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def net_charge(time, current, pulse_at, window):
+    """Charge into the output over [pulse_at - window/6, + 5/6 window], less
+    the same length of baseline before it. current is positive into out."""
+    time, current = _series(time, current)
+    start = pulse_at - window / 6
+    pulse = _integral(time, current, start, start + window)
+    base = _integral(time, current, start - window, start)
+    return pulse - base
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
 def deck(title, body, params, cells, analysis):
-    lines = [f"* {title}", sim.header(), sim.netlist(cells), OPTIONS]
-    lines.append(body)
+    lines = [f"* {title}", sim.header(), sim.netlist(cells), OPTIONS, body]
     lines += [f".param {k}={v}" for k, v in params.items()]
     lines.append(analysis)
     return "\n".join(lines) + "\n.end\n"
 
 
 def control(commands):
-    return ".control\nset wr_singlescale\nset wr_vecnames\n" + commands + "\necho jacamar_done\n.endc\n"
+    return (".control\nset wr_singlescale\nset wr_vecnames\n" + commands
+            + "\necho jacamar_done\n.endc\n")
 
 
-# -----------------------------------------------------------------------------
-# Charge pump current against output voltage
-# -----------------------------------------------------------------------------
-def pump_current(direction, hi):
-    params = {"up_on": int(direction == "up"), "dn_on": int(direction == "dn"),
-              "hi_on": hi, "en_on": 1}
-    name = f"cp_dc_{direction}_{hi}"
-    analysis = NODESET + control(f"dc vout 0.1 {sim.supply() - 0.1:.3f} 0.005\n"
-                                 f"wrdata {name}.txt i(vout)")
-    sim.run(deck(name, CP_BODY, params, ["chargepump"], analysis), WORK, name)
-    table = sim.read_table(WORK / f"{name}.txt")
-    names = list(table)
-    return table[names[0]], np.abs(table[names[1]])
-
-
-def sweep():
+def pump_sweep(workdir, direction, hi):
+    """Output current against out with one switch held on. i(vout) is
+    positive when the pump sources into out."""
     vdd = sim.supply()
-    rows, worst = [], {}
-    for hi in (0, 1):
-        vout, i_up = pump_current("up", hi)
-        _, i_dn = pump_current("dn", hi)
-        mismatch = (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100
-        inside = (vout >= 0.2 - 1e-9) & (vout <= vdd - 0.2 + 1e-9)
-        if not inside.any():
-            raise sim.SimError("no sweep points inside the control range")
-        worst[hi] = mismatch[inside][np.argmax(np.abs(mismatch[inside]))]
-        for target in (0.2, 0.275, 0.35, 0.425, vdd - 0.2):
-            k = int(np.argmin(np.abs(vout - target)))
-            rows.append((hi, vout[k], i_up[k] * 1e6, i_dn[k] * 1e6, mismatch[k]))
-    return rows, worst
+    params = {"up_on": int(direction == "up"), "dn_on": int(direction == "dn"),
+              "hi_on": hi}
+    name = f"cp_dc_{direction}_{hi}"
+    analysis = control(f"dc vout 0.1 {vdd - 0.1:.4f} {SWEEP_STEP}\n"
+                       f"wrdata {name}.txt i(vout)")
+    _, cpu = sim.run(deck(name, CP_BODY, params, ["bias", "chargepump"], analysis),
+                     workdir, name)
+    table = sim.read_table(Path(workdir) / f"{name}.txt")
+    names = list(table)
+    if len(names) != 2:
+        raise sim.SimError(f"{name}: expected two columns, found {names}")
+    return table[names[0]], table[names[1]], cpu
+
+
+def reset_runs(workdir, hi, levels):
+    """One deck per setting: a reset pulse on both switches at each level."""
+    params = {"up_pulse": 1, "dn_pulse": 1, "hi_on": hi, "vout": levels[0],
+              "t_pulse": PULSE_AT, "width": PULSE_WIDTH, "edge": PULSE_EDGE}
+    name = f"cp_reset_{hi}"
+    steps = []
+    for k, level in enumerate(levels):
+        steps += [f"alter vout dc={level:.4f}",
+                  f"tran {RESET_STEP} {RESET_STOP} 0 {RESET_STEP}",
+                  f"wrdata {name}_{k}.txt i(vout)"]
+    _, cpu = sim.run(deck(name, CP_BODY, params, ["bias", "chargepump"],
+                          control("\n".join(steps))), workdir, name)
+    charges = [reset_charge_file(Path(workdir) / f"{name}_{k}.txt")
+               for k in range(len(levels))]
+    return charges, cpu
+
+
+def reset_charge_file(path):
+    """Net charge of one wrdata table of time and i(vout)."""
+    table = sim.read_table(path, stop=RESET_STOP)
+    names = list(table)
+    if len(names) != 2:
+        raise sim.SimError(f"{path}: expected two columns, found {names}")
+    return net_charge(table[names[0]], table[names[1]], PULSE_AT, WINDOW)
 
 
 # -----------------------------------------------------------------------------
-# Charge of one reset pulse
+# Filter tables
 # -----------------------------------------------------------------------------
-def reset_charge(vout):
-    """Net charge into out for one 20 ps pulse on both up and dn."""
-    params = {"up_pulse": 1, "dn_pulse": 1, "hi_on": 1, "en_on": 1, "vout": vout,
-              "t_up": "1n", "t_dn": "1n", "width": "20p"}
-    name = f"cp_reset_{int(vout * 1000)}"
-    analysis = NODESET + control(
-        "tran 0.2p 2n 0 0.2p\n"
-        "meas tran q_pulse integ i(vout) from=0.9n to=1.6n\n"
-        "meas tran q_base integ i(vout) from=0.2n to=0.9n\n"
-        f"wrdata {name}.txt i(vout)")
-    log, _ = sim.run(deck(name, CP_BODY, params, ["chargepump"], analysis), WORK, name)
-    sim.read_table(WORK / f"{name}.txt", stop=2e-9)
-    meas = sim.read_meas(log, ["q_pulse", "q_base"])
-    # i(vout) is positive when the pump sinks, so negate for charge into out
-    return -(meas["q_pulse"] - meas["q_base"])
-
-
-# -----------------------------------------------------------------------------
-# Filter switch, preset and leakage
-# -----------------------------------------------------------------------------
-def lock_switch(vbias):
+def lock_switch(workdir, vbias):
     """Series resistance with locked high, from the impedance at 100 MHz."""
     freq = 100e6
     params = {"preset_on": 0, "locked_on": 1, "vbias": vbias}
     name = f"flt_lock_{int(vbias * 1000)}"
     analysis = control(f"ac lin 5 {freq} {2 * freq}\n"
                        f"wrdata {name}.txt real(v(vctrl)) imag(v(vctrl))")
-    sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), WORK, name)
-    table = sim.read_table(WORK / f"{name}.txt")
+    sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), workdir, name)
+    table = sim.read_table(Path(workdir) / f"{name}.txt")
     names = list(table)
     z = table[names[1]][0] + 1j * table[names[2]][0]
     entry = sim.corner()
     cscale = entry["params"]["cscale"]
     rscale = entry["params"]["rscale"]
     omega = 2 * np.pi * freq
-    c2 = 0.05e-12 * cscale
-    c1 = 0.46e-12 * cscale
-    series = 1 / (1 / z - 1j * omega * c2) - 1 / (1j * omega * c1)
-    r_main = 115e3 * rscale
-    r_lock = 16.43e3 * rscale
-    branch = 1 / (1 / series.real - 1 / r_main)
-    return series.real, branch - r_lock
+    series = (1 / (1 / z - 1j * omega * 0.05e-12 * cscale)
+              - 1 / (1j * omega * 0.46e-12 * cscale))
+    branch = 1 / (1 / series.real - 1 / (115e3 * rscale))
+    return series.real, branch - 16.43e3 * rscale
 
 
-def preset_hold(iload):
+def preset_hold(workdir, iload):
     params = {"preset_dc": 1, "preset_on": 1, "locked_on": 0, "iload": iload}
     name = f"flt_hold_{int(iload * 1e6)}"
-    analysis = control(f"op\nprint v(vctrl) v(xflt.tap)\nwrdata {name}.txt v(vctrl)")
-    log, _ = sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), WORK, name)
+    analysis = control("op\nprint v(vctrl) v(xflt.tap)")
+    log, _ = sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), workdir, name)
     values = {}
     for line in log.splitlines():
         for key in ("v(vctrl)", "v(xflt.tap)"):
@@ -138,79 +208,104 @@ def preset_hold(iload):
     return values["v(vctrl)"], values["v(xflt.tap)"]
 
 
-def preset_settling(start):
-    params = {"preset_on": 1, "locked_on": 0, "t_preset": "0.5n"}
-    name = f"flt_settle_{int(start * 1000)}"
-    analysis = (f".ic v(vctrl)={start} v(xflt.zero)={start}\n"
-                + control("tran 1p 40n 0 5p uic\n"
-                          f"wrdata {name}.txt v(vctrl) v(xflt.zero) v(xflt.tap)"))
-    sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), WORK, name)
-    table = sim.read_table(WORK / f"{name}.txt", stop=40e-9)
-    names = list(table)
-    time, vctrl, zero, tap = (table[n] for n in names[:4])
-    final = tap[-1]
-    settled = 0.0
-    for node in (vctrl, zero):
-        outside = np.nonzero(np.abs(node - final) > 2e-3)[0]
-        if len(outside) == len(node):
-            return None, final, vctrl[-1]
-        settled = max(settled, time[outside[-1]] - 0.5e-9 if len(outside) else 0.0)
-    return settled, final, vctrl[-1]
-
-
-def leakage_drift(start):
+def leakage_drift(workdir, start):
     """vctrl drift over 100 ns with the pump disabled and the filter idle."""
-    body = CP_BODY.replace("vout    out_s 0   {vout}\nRout    out_s out 1\n", "")
-    body += "Xflt out pre locked vdd 0 filter\nvpre pre 0 0\nvlk locked 0 0\n"
-    params = {"up_on": 0, "dn_on": 0, "en_on": 0, "hi_on": 1}
+    held = "vout    out_s 0   {vout}\nRout    out_s out 1\n"
+    if held not in CP_BODY:
+        raise sim.SimError("chargepump_tb.sp: held output lines not found")
+    body = CP_BODY.replace(held, "Xflt out pre locked vdd 0 filter\n"
+                                 "vpre pre 0 0\nvlk locked 0 0\n")
+    params = {"en_on": 0, "hi_on": 1}
     name = f"leak_{int(start * 1000)}"
-    analysis = (NODESET + f".ic v(out)={start} v(xflt.zero)={start}\n"
-                + control("tran 5p 100n 0 50p\n"
-                          f"wrdata {name}.txt v(out)"))
-    sim.run(deck(name, body, params, ["chargepump", "filter"], analysis), WORK, name)
-    table = sim.read_table(WORK / f"{name}.txt", stop=100e-9)
-    names = list(table)
-    out = table[names[1]]
+    analysis = (f".ic v(out)={start} v(xflt.zero)={start}\n"
+                + control(f"tran 5p 100n 0 50p\nwrdata {name}.txt v(out)"))
+    sim.run(deck(name, body, params, ["bias", "chargepump", "filter"], analysis),
+            workdir, name)
+    table = sim.read_table(Path(workdir) / f"{name}.txt", stop=100e-9)
+    out = table[list(table)[1]]
     return out[-1] - out[0]
 
 
+def filter_tables(workdir, vdd):
+    print("\nlock switch, filter series resistance with locked high")
+    for v in (0.2, 0.3, 0.4, 0.5):
+        total, switch = lock_switch(workdir, v)
+        print(f"vctrl {v:.2f} V  series {total / 1e3:7.2f} kohm  switch {switch:8.1f} ohm")
+    print("\npreset hold")
+    for iload in (0.0, 22e-6, -22e-6):
+        v, tap = preset_hold(workdir, iload)
+        print(f"load {iload * 1e6:6.1f} uA  vctrl {v:.4f} V  error {(v - tap) * 1e3:7.2f} mV")
+    print("\nleakage, pump disabled, 100 ns")
+    for start in (EDGE_MARGIN, 0.35, vdd - EDGE_MARGIN):
+        print(f"vctrl {start:.3f} V  drift {leakage_drift(workdir, start) * 1e3:8.3f} mV")
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--filter", action="store_true", help="add the filter tables")
+    args = parser.parse_args()
+
     entry = sim.corner()
     vdd = sim.supply()
-    print(f"corner {entry['name']}  vdd {vdd} V  temp {entry['temp']} C")
+    workdir = Path(os.environ.get("SIGNOFF_DIR")
+                   or sim.ROOT / "build" / "cp_part" / f"{entry['name']}_{int(entry['temp'])}")
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        sim.snapshot(workdir)
+    low, high = EDGE_MARGIN, vdd - EDGE_MARGIN
+    levels = list(np.linspace(low, high, RESET_POINTS))
+    start = os.times()
+    cpu = 0.0
+    figures = {}
 
-    rows, worst = sweep()
-    print("\ncharge pump current against out")
-    print(f"{'cp_hi':>5} {'out V':>7} {'up uA':>8} {'dn uA':>8} {'mismatch %':>11}")
-    for hi, v, i_up, i_dn, mm in rows:
-        print(f"{hi:>5} {v:7.3f} {i_up:8.3f} {i_dn:8.3f} {mm:11.2f}")
-    for hi in (0, 1):
-        print(f"chargepump.mismatch_pct_{'hi' if hi else 'lo'} {worst[hi]:.2f}")
+    try:
+        for setting, (hi, nominal) in SETTINGS.items():
+            vout, i_up, up_cpu = pump_sweep(workdir, "up", hi)
+            vout_dn, i_dn, dn_cpu = pump_sweep(workdir, "dn", hi)
+            if len(vout) != len(vout_dn) or np.any(vout != vout_dn):
+                raise sim.SimError("up and down sweeps differ in their points")
+            charges, reset_cpu = reset_runs(workdir, hi, levels)
+            cpu += up_cpu + dn_cpu + reset_cpu
 
-    i_hi = HI_UNITS * UNIT
-    print("\nreset pulse, 20 ps with up and dn both high, cp_hi high")
-    for v in (0.2, 0.35, vdd - 0.2):
-        charge = reset_charge(v)
-        print(f"out {v:.3f} V  charge {charge * 1e18:8.2f} aC  offset {charge / i_hi * 1e12:7.3f} ps")
+            offsets = [q / nominal * 1e12 for q in charges]
+            figures[f"mismatch_{setting}_pct"] = mismatch_pct(vout, i_up, i_dn, low, high)
+            figures[f"icp_{setting}_ua"] = current_at(vout, i_up, i_dn, vdd / 2) * 1e6
+            figures[f"reset_charge_{setting}_ps"] = worst_signed(offsets)
 
-    print("\nlock switch (filter series resistance with locked high)")
-    for v in (0.2, 0.3, 0.4, 0.5):
-        total, switch = lock_switch(v)
-        print(f"vctrl {v:.2f} V  series {total / 1e3:7.2f} kohm  switch {switch:8.1f} ohm")
+            print(f"\n{setting}, cp_hi {hi}, {entry['name']} {entry['temp']} C")
+            print(f"{'out V':>7} {'up uA':>8} {'dn uA':>8} {'mismatch %':>11}")
+            for target in levels:
+                k = int(np.argmin(np.abs(vout - target)))
+                mean = 0.5 * (abs(i_up[k]) + abs(i_dn[k]))
+                print(f"{vout[k]:7.3f} {abs(i_up[k]) * 1e6:8.3f} {abs(i_dn[k]) * 1e6:8.3f} "
+                      f"{(abs(i_up[k]) - abs(i_dn[k])) / mean * 100:11.2f}")
+            print(f"{'out V':>7} {'charge aC':>10} {'ps of nominal':>14}")
+            for level, charge, offset in zip(levels, charges, offsets):
+                print(f"{level:7.3f} {charge * 1e18:10.2f} {offset:14.3f}")
+        if args.filter:
+            filter_tables(workdir, vdd)
+    except (sim.SimError, MeasureError) as exc:
+        print(f"chargepump bench failed: {exc}", file=sys.stderr)
+        return 1
 
-    print("\npreset")
-    for iload in (0.0, 22e-6, -22e-6):
-        v, tap = preset_hold(iload)
-        print(f"load {iload * 1e6:6.1f} uA  vctrl {v:.4f} V  tap {tap:.4f} V  error {(v - tap) * 1e3:7.2f} mV")
-    for start in (0.2, vdd - 0.2):
-        settled, final, last = preset_settling(start)
-        text = "not settled" if settled is None else f"{settled * 1e9:6.2f} ns to 2 mV"
-        print(f"from {start:.3f} V  {text}  final {last:.4f} V")
+    figures["reset_charge_ps"] = worst_signed(
+        [figures["reset_charge_locked_ps"], figures["reset_charge_track_ps"]])
+    figures["mismatch_pct"] = worst_signed(
+        [figures["mismatch_locked_pct"], figures["mismatch_track_pct"]])
+    end = os.times()
+    cpu += end.user - start.user + end.system - start.system
+    figures["cpu_s"] = cpu
 
-    print("\nleakage, pump disabled, 100 ns")
-    for start in (0.2, 0.35, vdd - 0.2):
-        print(f"vctrl {start:.3f} V  drift {leakage_drift(start) * 1e3:8.3f} mV")
+    print()
+    for key in ("reset_charge_ps", "reset_charge_locked_ps", "reset_charge_track_ps",
+                "mismatch_pct", "mismatch_locked_pct", "mismatch_track_pct",
+                "icp_locked_ua", "icp_track_ua", "cpu_s"):
+        print(f"{key} = {figures[key]:.3f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

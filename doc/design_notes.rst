@@ -18,23 +18,33 @@ output mirrors are now fed from local cascoded diodes whose lower devices sit
 at the same 0.1 V drain voltage as the output devices
 (``benches/chargepump_bench.py`` at tt, ss and ff).
 
-1.2 PMOS headroom at ss
------------------------
+1.2 Up and down mismatch
+------------------------
 
-At ss and 125 C the PMOS cascode leaves saturation near out = 0.465 V, and the
-22 uA setting then reads -5.5 % mismatch against the 5 % budget. Halving the
-cascode density, a smaller PMOS drop and 20-fin switches took the miss from
--10 % to -5.5 %. It is still open; a regulated cascode is the next step.
+With the bias block feeding the pump, the 22 uA setting read -4.9 % at tt at
+out = 0.5 V. A -2.8 % systematic part came from the two local references,
+whose unit mirrors sit at different drain voltages, and the rest from the
+PMOS cascode at the top of the range. A quarter-size replica of both halves
+now has its node held at out by two complementary pairs that trim the up and
+down references, so both currents match at every output voltage. A replica
+of the TRACK branch alone left +3.1 % at ss and 125 C in TRACK, from the
+leakage of the idle LOCKED branch. The replica now carries both mode
+branches. The worst mismatch is -0.88 % at ff and 125 C
+(``benches/chargepump_bench.py`` at tt, ss, ff, ss -40 C and ff 125 C).
 
 1.3 Charge from the reset pulse
 -------------------------------
 
-A 20 ps reset pulse with both switches on leaves a net charge equal to -5.8 ps
-of 22 uA at tt (-0.6 to -12.3 ps over corners and output voltage), against a
-1 ps budget. The cause is gate feedthrough at the switch edges (+29 uA at turn
-on, -39 uA at turn off), which does not cancel between the PMOS and NMOS
-switches. It is still open. Half-size compensation devices, smaller switches
-or retimed complements are the candidates.
+Each pulse moves the switch sources su and sd, about 5 fF together, by the
+dummy buffer's offset out - dum. They also dip where the complementary
+gates cross. The old pump left -12.9 ps of 5 uA and -6.9 ps of 22 uA at tt.
+Switches cut from 20 to 8 fins, the replica trim, and slvt buffer loads at
+l = 84n (offset from 6 mV to 2 mV) give -1.2 to -2.2 ps of 22 uA and -1.7
+to +2.3 ps of 5 uA at tt. The worst are -3.4 ps and +4.5 ps at ff and 125 C.
+A buffer with ideal tracking still leaves about -1.5 ps of 22 uA. It is
+open against 1 ps. The variants tried are 4- and 16-fin switches, 12-fin
+PMOS or NMOS switches, half-size cancelling dummies, halved cascodes, and
+longer buffer devices (charge-pump bench, schematic).
 
 1.4 Preset buffer leakage
 -------------------------

@@ -29,7 +29,8 @@ so, and that part stands in ``signoff/pending``.
      - freq_counter counts on div_clk itself with an asynchronous reset, its
        window is opened and closed through a synchroniser, and a timeout
        reports 0 when div_clk is absent.
-     - cocotb cases of the logic bench. Not built yet (pending ``logic``).
+     - Logic bench cases counter_ratios, div_clk_absent and no_band_fast,
+       and the Icarus reset test with div_clk held still.
    * - R2
      - The filter of the first plan crossed over at 15.1 MHz with injection
        on, because its zero at 3 MHz leaves a flat gain of 1.45, and at
@@ -78,8 +79,9 @@ so, and that part stands in ``signoff/pending``.
      - The PFD gives a wide flag, and TRACK hands over after 32 reference
        cycles with it low. Lock uses a 64-cycle window with 1 count of
        tolerance.
-     - The wide flag is built in ``pfd`` and printed by the loop bench. The
-       handover rule is in the logic, not built yet.
+     - The wide flag is built in ``pfd`` and printed by the loop bench.
+       Logic bench cases track_plus_3pct, track_minus_3pct and
+       hold_10us_aligned.
    * - R8
      - The neighbour check compared the chosen band with the one below, and
        the preset sat at the voltage midpoint, so the target fell outside
@@ -88,8 +90,8 @@ so, and that part stands in ``signoff/pending``.
      - Compare band c with c+1, place the preset at each band's frequency
        midpoint, and step the band after 0.25 us in TRACK.
      - The loop bench searches with c+1 as its neighbour, and the ring
-       bench prints the preset's position in each band. The sequencer
-       cases are pending with the logic.
+       bench prints the preset's position in each band. Logic bench cases
+       neighbour_takes_c_plus_1 and track_retry.
    * - R9
      - A monitor bench of 16 seeds by 5 skews at 1 ps steps takes hours a
        corner.
@@ -125,10 +127,12 @@ which is not built yet, are stated here so that the logic carries them.
        SEARCH and every start ends in FAIL.
      - ``bias`` takes ring_en (low only in RESET) and has no cp_en.
        ``divider`` takes its own rst. The sequencer drives ring_en = 0 in
-       RESET and 1 in every other mode, and holds div_rst high until TRACK
-       is entered on a reference edge.
-     - Ports built and used by the loop bench. The sequencer is pending
-       (``logic``).
+       RESET and 1 in every other mode. It holds div_rst high in RESET and
+       BIAS, releases it at SEARCH entry because the counter needs div_clk
+       there, and asserts it for two reference cycles at every TRACK
+       entry, releasing it on a reference edge.
+     - Ports built and used by the loop bench. Sequencer built, exercised
+       by every lock case of the logic bench.
    * - 2
      - After SEARCH the divider's phase is arbitrary, so TRACK can start
        with up to 2.5 ns of error and time out on that alone.
@@ -153,7 +157,10 @@ which is not built yet, are stated here so that the logic carries them.
      - Lock also requires the PFD's wide flag low through its whole window,
        and loss of lock is flagged when wide stays high or recurs in
        LOCKED. A logic case runs a 1 % offset with vctrl saturated.
-     - Pending with the logic (``review_lock_slip``).
+     - ``lock_detect`` counts a window as bad when wide is high at any
+       point in it or the count is outside 64 +- 1. A bad window drops the
+       lock flag, and two bad windows in a row flag loss of lock and return
+       to SEARCH. Logic bench case slip_1pct.
    * - 5
      - A pulse-width trim chosen per corner by a bench cannot be chosen by
        the chip, so the bandwidth row could pass on a setting no part uses.

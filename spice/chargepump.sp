@@ -1,11 +1,12 @@
 * =============================================================================
-* chargepump.sp            cascoded current-steering charge pump with dummy buffer
+* chargepump.sp            cascoded current-steering charge pump with replica
 * =============================================================================
 .subckt chargepump up up_b dn dn_b cp_en cp_hi vbp vbn out vdd vss
 
 * -----------------------------------------------------------------------------
 * Mode logic
 * -----------------------------------------------------------------------------
+* hi_on = cp_en and cp_hi selects LOCKED, lo_on = cp_en and not cp_hi TRACK
 Nen_p   en_b  cp_en vdd  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Nen_n   en_b  cp_en vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Nhi_pa  hi_b  cp_en vdd  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
@@ -14,6 +15,12 @@ Nhi_na  hi_b  cp_en hi_x vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p
 Nhi_nb  hi_x  cp_hi vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Nhon_p  hi_on hi_b  vdd  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Nhon_n  hi_on hi_b  vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nlo_pa  lo_x  en_b  vdd  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nlo_pb  lo_on cp_hi lo_x vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nlo_na  lo_on en_b  vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nlo_nb  lo_on cp_hi vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nlon_p  lo_b  lo_on vdd  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nlon_n  lo_b  lo_on vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * Cascode bias
@@ -32,109 +39,162 @@ Ncd_p   kp    kp    vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p
 Ccp     vcp   vdd   {0.1p*cscale}
 
 * cascode gate switches
-Ngnb_tn gn_base cp_en vcn  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngnb_tp gn_base en_b  vcn  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngnb_off gn_base en_b vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngnh_tn gn_hi hi_on   vcn  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngnh_tp gn_hi hi_b    vcn  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngnh_off gn_hi hi_b   vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngnl_tn gn_lo lo_on vcn  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngnl_tp gn_lo lo_b  vcn  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngnl_off gn_lo lo_b vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngnh_tn gn_hi hi_on vcn  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngnh_tp gn_hi hi_b  vcn  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngnh_off gn_hi hi_b vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
-Ngpb_tn gp_base cp_en vcp  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngpb_tp gp_base en_b  vcp  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngpb_off gp_base cp_en vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngph_tn gp_hi hi_on   vcp  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngph_tp gp_hi hi_b    vcp  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Ngph_off gp_hi hi_on  vdd  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngpl_tn gp_lo lo_on vcp  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngpl_tp gp_lo lo_b  vcp  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngpl_off gp_lo lo_on vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngph_tn gp_hi hi_on vcp  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngph_tp gp_hi hi_b  vcp  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ngph_off gp_hi hi_on vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
 * Local references
 * -----------------------------------------------------------------------------
 * Each output mirror is re-referenced to a cascoded diode whose lower device
-* sits at the same low drain voltage as the output devices. The mirror ratio
-* then holds with only about 0.1 V across the mirror, which leaves room for the
-* cascode and the switch with out 0.2 V from either rail.
-Nru_n   gup   vbn     vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Nru_m   rxp   gup     vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Nru_c   gup   vcp     rxp  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+* sits at the same low drain voltage as the output devices. Both diodes carry
+* one bias unit on 2 fins, so every ratio below is fins / 2.
+Nru_n   gup   vbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nru_m   rxp   gup   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nru_c   gup   vcp   rxp  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 
-Nrd_p   gdn   vbp     vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Nrd_m   rxn   gdn     vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Nrd_c   gdn   vcn     rxn  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-
-* -----------------------------------------------------------------------------
-* Up source
-* -----------------------------------------------------------------------------
-* 2 units for 5 uA, 7 more for 22.5 uA with cp_hi, cascodes at half density
-Nmp_b   xp_b  gup     vdd  vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Nmp_h   xp_h  gup     vdd  vdd pmos_lvt l=42n nfin=14 asej=0.01021p adej=0.01021p psej=0.756u pdej=0.756u
-Ncp_b   su    gp_base xp_b vdd pmos_lvt l=42n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
-Ncp_h   su    gp_hi   xp_h vdd pmos_lvt l=42n nfin=56 asej=0.04082p adej=0.04082p psej=3.024u pdej=3.024u
-
-* steering, 20 fins for a 15 mV drop at 22.5 uA and ss
-Nsu_o   out   up_b    su   vdd pmos_slvt l=21n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
-Nsu_d   dum   up      su   vdd pmos_slvt l=21n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+Nrd_p   gdn   vbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrd_m   rxn   gdn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrd_c   gdn   vcn   rxn  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 
 * -----------------------------------------------------------------------------
-* Down sink
+* Mode ratios
 * -----------------------------------------------------------------------------
-Nmn_b   xn_b  gdn     vss  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Nmn_h   xn_h  gdn     vss  vss nmos_lvt l=42n nfin=14 asej=0.01021p adej=0.01021p psej=0.756u pdej=0.756u
-Ncn_b   sd    gn_base xn_b vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Ncn_h   sd    gn_hi   xn_h vss nmos_lvt l=42n nfin=28 asej=0.02041p adej=0.02041p psej=1.512u pdej=1.512u
+* TRACK  ratio 2 (4 fins): 5 uA from the 2.7 uA unit at tt
+* LOCKED ratio 8 (16 fins): 22 uA from the 2.7 uA unit at tt
+* Each ratio sits on one up and one down device, which must change together.
+Nmp_l   xp_l  gup   vdd  vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nmn_l   xn_l  gdn   vss  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nmp_h   xp_h  gup   vdd  vdd pmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
+Nmn_h   xn_h  gdn   vss  vss nmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
 
-Nsd_o   out   dn      sd   vss nmos_slvt l=21n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
-Nsd_d   dum   dn_b    sd   vss nmos_slvt l=21n nfin=20 asej=0.01458p adej=0.01458p psej=1.08u pdej=1.08u
+* cascodes at a quarter (PMOS) and half (NMOS) of the mirror density
+Ncp_l   su    gp_lo xp_l vdd pmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
+Ncp_h   su    gp_hi xp_h vdd pmos_lvt l=42n nfin=64 asej=0.046656p adej=0.046656p psej=3.456u pdej=3.456u
+Ncn_l   sd    gn_lo xn_l vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Ncn_h   sd    gn_hi xn_h vss nmos_lvt l=42n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
+
+* -----------------------------------------------------------------------------
+* Steering switches
+* -----------------------------------------------------------------------------
+* 8 fins. Each switch is weak only at the end of the range where its side has
+* 0.5 V of headroom, and more fins would add charge on su and sd.
+Nsu_o   out   up_b  su   vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nsu_d   dum   up    su   vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nsd_o   out   dn    sd   vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nsd_d   dum   dn_b  sd   vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+
+* -----------------------------------------------------------------------------
+* Replica
+* -----------------------------------------------------------------------------
+* A quarter-size copy of both halves, mode branches and off-state leakage
+* included, with its switches held on. Its node rep is held at out by
+* trimming both references, so up and down match at every output voltage.
+* The PMOS pair trims gdn at low out, the NMOS pair gup at high out, and rep
+* carries the one dominant pole of the loop.
+Nmp_rl  xp_rl gup   vdd  vdd pmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nmp_rh  xp_rh gup   vdd  vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Ncp_rl  sr    gp_lo xp_rl vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Ncp_rh  sr    gp_hi xp_rh vdd pmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
+Nsr_p   rep   vss   sr   vdd pmos_slvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nsr_n   rep   vdd   sdr  vss nmos_slvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ncn_rl  sdr   gn_lo xn_rl vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ncn_rh  sdr   gn_hi xn_rh vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nmn_rl  xn_rl gdn   vss  vss nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nmn_rh  xn_rh gdn   vss  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Crep    rep   vss   {50f*cscale}
+
+* PMOS pair into gdn, one bias unit of tail
+Ntr_p   trp   vbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nqp_o   gdn   out   trp  vdd pmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nqp_r   kqp   rep   trp  vdd pmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nkp_d   kqp   kqp   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nkp_m   gdn   kqp   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+
+* NMOS pair into gup, one bias unit of tail
+Ntr_n   trn   vbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nqn_o   gup   out   trn  vss nmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nqn_r   kqn   rep   trn  vss nmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nkn_d   kqn   kqn   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nkn_m   gup   kqn   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * -----------------------------------------------------------------------------
 * Dummy buffer
 * -----------------------------------------------------------------------------
 * Two five-transistor stages in parallel give a rail-to-rail input, so dum
-* follows out over the whole control range.
+* follows out over the whole control range. Each pulse moves su and sd, about
+* 5 fF together, by out - dum, so the offset sets part of the reset charge. Wide
+* slvt loads put la near vdd - 0.2 V and lb near 0.2 V, where each stage
+* takes over, and with l = 84n they bring the offset from 6 mV to 2 mV at tt.
 * 15 uA tails, enough to absorb the steered current
-Ntn     tn    vbn     vss  vss nmos_lvt l=42n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
-Nin_a   la    out     tn   vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Nin_b   dum   dum     tn   vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Nld_a   la    la      vdd  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Nld_b   dum   la      vdd  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Ntn     tn    vbn     vss  vss nmos_lvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Nin_a   la    out     tn   vss nmos_slvt l=84n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nin_b   dum   dum     tn   vss nmos_slvt l=84n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nld_a   la    la      vdd  vdd pmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
+Nld_b   dum   la      vdd  vdd pmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
 
-Ntp     tp    vbp     vdd  vdd pmos_lvt l=42n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
-Nip_a   lb    out     tp   vdd pmos_slvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
-Nip_b   dum   dum     tp   vdd pmos_slvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
-Nlb_a   lb    lb      vss  vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Nlb_b   dum   lb      vss  vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Ntp     tp    vbp     vdd  vdd pmos_lvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Nip_a   lb    out     tp   vdd pmos_slvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Nip_b   dum   dum     tp   vdd pmos_slvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Nlb_a   lb    lb      vss  vss nmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
+Nlb_b   dum   lb      vss  vss nmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
 
-* holds dum within a few mV over a 50 ps pulse of 22.5 uA
+* holds dum through a pulse, when both currents leave it
 Cdum    dum   vss     {0.2p*cscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-Cw_en_b    en_b    vss {0.15f*wire*cscale}
-Cw_hi_b    hi_b    vss {0.15f*wire*cscale}
-Cw_hi_x    hi_x    vss {0.15f*wire*cscale}
-Cw_hi_on   hi_on   vss {0.15f*wire*cscale}
-Cw_vcn     vcn     vss {0.15f*wire*cscale}
-Cw_kn      kn      vss {0.15f*wire*cscale}
-Cw_vcp     vcp     vss {0.15f*wire*cscale}
-Cw_kp      kp      vss {0.15f*wire*cscale}
-Cw_gn_base gn_base vss {0.15f*wire*cscale}
-Cw_gn_hi   gn_hi   vss {0.15f*wire*cscale}
-Cw_gp_base gp_base vss {0.15f*wire*cscale}
-Cw_gp_hi   gp_hi   vss {0.15f*wire*cscale}
-Cw_gup     gup     vss {0.15f*wire*cscale}
-Cw_rxp     rxp     vss {0.15f*wire*cscale}
-Cw_gdn     gdn     vss {0.15f*wire*cscale}
-Cw_rxn     rxn     vss {0.15f*wire*cscale}
-Cw_xp_b    xp_b    vss {0.15f*wire*cscale}
-Cw_xp_h    xp_h    vss {0.15f*wire*cscale}
-Cw_su      su      vss {0.15f*wire*cscale}
-Cw_xn_b    xn_b    vss {0.15f*wire*cscale}
-Cw_xn_h    xn_h    vss {0.15f*wire*cscale}
-Cw_sd      sd      vss {0.15f*wire*cscale}
-Cw_dum     dum     vss {0.15f*wire*cscale}
-Cw_tn      tn      vss {0.15f*wire*cscale}
-Cw_la      la      vss {0.15f*wire*cscale}
-Cw_tp      tp      vss {0.15f*wire*cscale}
-Cw_lb      lb      vss {0.15f*wire*cscale}
-Cw_out     out     vss {0.15f*wire*cscale}
+Cw_en_b  en_b  vss {0.15f*wire*cscale}
+Cw_hi_b  hi_b  vss {0.15f*wire*cscale}
+Cw_hi_x  hi_x  vss {0.15f*wire*cscale}
+Cw_hi_on hi_on vss {0.15f*wire*cscale}
+Cw_lo_x  lo_x  vss {0.15f*wire*cscale}
+Cw_lo_on lo_on vss {0.15f*wire*cscale}
+Cw_lo_b  lo_b  vss {0.15f*wire*cscale}
+Cw_vcn   vcn   vss {0.15f*wire*cscale}
+Cw_kn    kn    vss {0.15f*wire*cscale}
+Cw_vcp   vcp   vss {0.15f*wire*cscale}
+Cw_kp    kp    vss {0.15f*wire*cscale}
+Cw_gn_lo gn_lo vss {0.15f*wire*cscale}
+Cw_gn_hi gn_hi vss {0.15f*wire*cscale}
+Cw_gp_lo gp_lo vss {0.15f*wire*cscale}
+Cw_gp_hi gp_hi vss {0.15f*wire*cscale}
+Cw_gup   gup   vss {0.15f*wire*cscale}
+Cw_rxp   rxp   vss {0.15f*wire*cscale}
+Cw_gdn   gdn   vss {0.15f*wire*cscale}
+Cw_rxn   rxn   vss {0.15f*wire*cscale}
+Cw_xp_l  xp_l  vss {0.15f*wire*cscale}
+Cw_xn_l  xn_l  vss {0.15f*wire*cscale}
+Cw_xp_h  xp_h  vss {0.15f*wire*cscale}
+Cw_xn_h  xn_h  vss {0.15f*wire*cscale}
+Cw_su    su    vss {0.15f*wire*cscale}
+Cw_sd    sd    vss {0.15f*wire*cscale}
+Cw_dum   dum   vss {0.15f*wire*cscale}
+Cw_xp_rl xp_rl vss {0.15f*wire*cscale}
+Cw_xp_rh xp_rh vss {0.15f*wire*cscale}
+Cw_sr    sr    vss {0.15f*wire*cscale}
+Cw_rep   rep   vss {0.15f*wire*cscale}
+Cw_sdr   sdr   vss {0.15f*wire*cscale}
+Cw_xn_rl xn_rl vss {0.15f*wire*cscale}
+Cw_xn_rh xn_rh vss {0.15f*wire*cscale}
+Cw_trp   trp   vss {0.15f*wire*cscale}
+Cw_kqp   kqp   vss {0.15f*wire*cscale}
+Cw_trn   trn   vss {0.15f*wire*cscale}
+Cw_kqn   kqn   vss {0.15f*wire*cscale}
+Cw_tn    tn    vss {0.15f*wire*cscale}
+Cw_la    la    vss {0.15f*wire*cscale}
+Cw_tp    tp    vss {0.15f*wire*cscale}
+Cw_lb    lb    vss {0.15f*wire*cscale}
+Cw_out   out   vss {0.15f*wire*cscale}
 .ends

@@ -1,0 +1,125 @@
+# =============================================================================
+# test_chargepump_bench.py known-answer cases for the charge pump measurements
+# =============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import chargepump_bench as bench
+import sim
+
+CASES = Path(__file__).resolve().parent / "cases"
+VOUT = np.round(np.arange(0.1, 0.6001, 0.005), 6)
+
+
+def sloped(slope, pivot=0.35):
+    """20 uA up, and down rising by slope per volt from pivot."""
+    i_up = np.full_like(VOUT, 20e-6)
+    i_dn = -20e-6 * (1 + slope * (VOUT - pivot))
+    return i_up, i_dn
+
+
+# -----------------------------------------------------------------------------
+# Worst of a set
+# -----------------------------------------------------------------------------
+def test_worst_keeps_sign_in_both_orders():
+    assert bench.worst_signed([1.0, -3.0, 2.0]) == -3.0
+    assert bench.worst_signed([-1.0, 3.0, -2.0]) == 3.0
+    assert bench.worst_signed([2.0, -0.5]) == 2.0
+    assert bench.worst_signed([-0.5, 2.0]) == 2.0
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(bench.MeasureError):
+        bench.worst_signed([])
+    with pytest.raises(bench.MeasureError):
+        bench.worst_signed([1.0, float("nan")])
+
+
+# -----------------------------------------------------------------------------
+# Mismatch and current
+# -----------------------------------------------------------------------------
+def test_mismatch_known_answer_and_sign():
+    i_up, i_dn = sloped(0.1, pivot=0.2)
+    # worst at 0.5 V, where down is 20.6 uA
+    expected = (20 - 20.6) / 20.3 * 100
+    assert bench.mismatch_pct(VOUT, i_up, i_dn, 0.2, 0.5) == pytest.approx(expected, abs=1e-6)
+    assert bench.mismatch_pct(VOUT, -i_dn, -i_up, 0.2, 0.5) == pytest.approx(-expected, abs=1e-6)
+
+
+def test_mismatch_worst_in_both_orders():
+    i_up, i_dn = sloped(0.1, pivot=0.5)
+    # matched at 0.5 V, so the worst is at 0.2 V, where down is 19.4 uA
+    expected = (20 - 19.4) / 19.7 * 100
+    assert bench.mismatch_pct(VOUT, i_up, i_dn, 0.2, 0.5) == pytest.approx(expected, abs=1e-6)
+
+
+def test_mismatch_ignores_points_outside_range():
+    i_up, i_dn = sloped(0.0)
+    i_up = i_up.copy()
+    i_up[VOUT < 0.15] *= 2
+    assert bench.mismatch_pct(VOUT, i_up, i_dn, 0.2, 0.5) == pytest.approx(0.0, abs=1e-9)
+    assert bench.mismatch_pct(VOUT, i_up, i_dn, 0.1, 0.5) == pytest.approx(66.67, abs=0.01)
+
+
+def test_mismatch_rejects_bad_input():
+    i_up, i_dn = sloped(0.1)
+    with pytest.raises(bench.MeasureError):
+        bench.mismatch_pct(VOUT, i_up[:-1], i_dn, 0.2, 0.5)
+    bad = i_dn.copy()
+    bad[40] = np.nan
+    with pytest.raises(bench.MeasureError):
+        bench.mismatch_pct(VOUT, i_up, bad, 0.2, 0.5)
+    with pytest.raises(bench.MeasureError):
+        bench.mismatch_pct(VOUT, i_up, i_dn, 0.7, 0.8)
+    with pytest.raises(bench.MeasureError):
+        bench.mismatch_pct(VOUT, np.zeros_like(VOUT), np.zeros_like(VOUT), 0.2, 0.5)
+
+
+def test_current_at_mid_output():
+    i_up, i_dn = sloped(0.1)
+    assert bench.current_at(VOUT, i_up, i_dn, 0.35) == pytest.approx(20e-6, rel=1e-9)
+    assert bench.current_at(VOUT, i_up, i_dn, 0.45) == pytest.approx(20.1e-6, rel=1e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.current_at(VOUT, i_up, i_dn, 0.65)
+
+
+# -----------------------------------------------------------------------------
+# Reset charge
+# -----------------------------------------------------------------------------
+def rectangle(amplitude, start, width, base=0.0):
+    time = np.arange(0, 701) * 1e-12
+    current = np.full_like(time, base)
+    current[(time >= start - 1e-18) & (time <= start + width + 1e-18)] += amplitude
+    return time, current
+
+
+def test_net_charge_known_answer():
+    # samples 1 ps apart, so the rectangle gains a 1 ps ramp at each end
+    time, current = rectangle(22e-6, 400e-12, 10e-12, base=0.5e-6)
+    charge = bench.net_charge(time, current, bench.PULSE_AT, bench.WINDOW)
+    assert charge == pytest.approx(22e-6 * 11e-12, rel=1e-6)
+    time, current = rectangle(-5e-6, 420e-12, 20e-12, base=-0.2e-6)
+    charge = bench.net_charge(time, current, bench.PULSE_AT, bench.WINDOW)
+    assert charge == pytest.approx(-5e-6 * 21e-12, rel=1e-6)
+
+
+def test_net_charge_rejects_bad_input():
+    time, current = rectangle(22e-6, 400e-12, 10e-12)
+    with pytest.raises(bench.MeasureError):
+        bench.net_charge(time[::-1], current, bench.PULSE_AT, bench.WINDOW)
+    with pytest.raises(bench.MeasureError):
+        bench.net_charge(time[:500], current[:500], bench.PULSE_AT, bench.WINDOW)
+
+
+def test_reset_charge_file():
+    charge = bench.reset_charge_file(CASES / "cp_reset_pulse.txt")
+    assert charge == pytest.approx(242e-18, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["cp_reset_garbled.txt", "cp_reset_truncated.txt",
+                                  "cp_reset_missing.txt"])
+def test_reset_charge_file_fails(name):
+    with pytest.raises(sim.SimError):
+        bench.reset_charge_file(CASES / name)
