@@ -25,7 +25,10 @@ TAP_LOAD        = 2.5e-15   # F, outbuf input, divider or its dummy, wire
 PRESET_STOP     = 60e-9     # s, filter settles on its preset tap
 PRESET_STEP     = 50e-12    # s
 TARGET_GHZ      = 4.8
+OUTPUT_GHZ      = (3.2, 4.0, 4.8)
 DRIFT_LIMIT_PCT = 1.0       # first against last period of a window
+TARGET_CYCLES   = 3         # run at the target's vctrl, taps judged
+TAPS            = (0, 2, 4, 6)
 
 # Calibration runs span the corners: the step suits the fastest ring and the
 # window the slowest one.
@@ -123,6 +126,21 @@ def vctrl_for(target, vctrl, freq):
     return float(np.interp(target, freq, vctrl))
 
 
+def band_for(target, low, middle, high):
+    """Band the search ends on: of the bands whose range holds the target,
+    the one whose preset frequency is nearest; with none, the nearest
+    preset frequency."""
+    low, middle, high = (np.asarray(x, dtype=float) for x in (low, middle, high))
+    if not (low.shape == middle.shape == high.shape) or low.ndim != 1 or not len(low):
+        raise ValueError("need three equal 1-D arrays")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(middle))
+            and np.all(np.isfinite(high))):
+        raise ValueError("non-finite band edge")
+    inside = np.where((low <= target) & (target <= high))[0]
+    candidates = inside if len(inside) else np.arange(len(low))
+    return int(candidates[np.argmin(np.abs(middle[candidates] - target))])
+
+
 def band_periods(fast, slow, bands=BANDS):
     """Period estimate of every band, linear in the code between band 0
     (fast) and the last band (slow). The bank is binary, so the period is
@@ -148,6 +166,57 @@ def settled_value(time, value, stop, window=5e-9, tolerance=1e-3):
         raise ValueError(f"still settling: {part[-1] - part[0]:.3g} across "
                          f"the last {window:.3g} s")
     return float(np.mean(part))
+
+
+def edges(time, signal, level):
+    """Rising and falling crossings of `level`, each interpolated."""
+    time, signal = waveform(time, signal)
+    shifted = signal - level
+    return rising_crossings(time, shifted), rising_crossings(time, -shifted)
+
+
+def duty_pct(time, signal, level, start):
+    """High time over period in %, averaged over every whole period after
+    `start`, a period running from one rising crossing of `level` to the
+    next. Raises unless the window holds one whole period."""
+    rises, falls = edges(time, signal, level)
+    rises = rises[rises >= start]
+    falls = falls[falls >= start]
+    if len(rises) < 2:
+        raise ValueError("no whole period after start")
+    high = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if len(inside) != 1:
+            raise ValueError("not one falling edge in a period")
+        high.append((inside[0] - first) / (second - first))
+    return 100.0 * float(np.mean(high))
+
+
+def tap_delays(time, ring_diff, tap, level, start):
+    """Mean delay from each zero crossing of the ring's differential phase
+    to the next crossing of the tap output through `level`, rising and
+    falling apart. A stage that switches at the crossing of its inputs has
+    equal delays for both edges. Raises when an edge has no answer."""
+    ring_rise, ring_fall = edges(time, ring_diff, 0.0)
+    tap_rise, tap_fall = edges(time, tap, level)
+    if len(ring_rise) < 2:
+        raise ValueError("no whole ring period")
+    half = 0.5 * float(np.median(np.diff(ring_rise)))
+    delays = []
+    for ring_edges, tap_edges in ((ring_rise, tap_rise), (ring_fall, tap_fall)):
+        ring_edges = ring_edges[ring_edges >= start]
+        found = []
+        for edge in ring_edges:
+            later = tap_edges[tap_edges > edge]
+            if len(later) and later[0] - edge < half:
+                found.append(later[0] - edge)
+            elif len(later):
+                raise ValueError("a tap edge is missing")
+        if not found:
+            raise ValueError("no tap edge follows a ring edge")
+        delays.append(float(np.mean(found)))
+    return delays[0], delays[1]
 
 
 # -----------------------------------------------------------------------------
@@ -201,7 +270,7 @@ def bench_deck(temp, body, vtop_guess):
     caps = "\n".join(f"Cband{b} band{b} 0 20f" for b in range(6))
     taps = "\n".join(f"Xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vddt vss tapstage\n"
                      f"Ctap{k} tap{k} 0 {{{TAP_LOAD * 1e15:g}f*cscale}}"
-                     for k in (0, 2, 4, 6))
+                     for k in TAPS)
     guess = f"{vtop_guess:.4f}"
     return f"""* jacamar ring band bench
 {sim.header(temp=temp)}
@@ -210,7 +279,9 @@ def bench_deck(temp, body, vtop_guess):
 * frequency by under 1e-4. rshunt gives the floating bottom plates of the
 * open band switches a DC path. Without it the operating point falls back
 * to source stepping at tt and 125 C and the bench runs 50 % longer.
-.options method=trap klu reltol=2e-3 abstol=1e-10 rshunt=1e12
+* noopiter skips the plain Newton try, which always fails on the ring's
+* initial condition before gmin stepping finds the point.
+.options method=trap klu reltol=2e-3 abstol=1e-10 rshunt=1e12 noopiter
 
 * supplies
 vsup  vdd  0 {{vdd}}
@@ -239,7 +310,9 @@ Cst   start   0 20f
 Xbias vctrl ring_en vtop vrep vbp vbn vdd vss bias
 Cvbp  vbp 0 {{2f*cscale}}
 Cvbn  vbn 0 {{2f*cscale}}
-Xring vtop inj start band0 band1 band2 band3 band4 band5
+* the meter splits the ring's own current from the bias
+vring vtop vtopr 0
+Xring vtopr inj start band0 band1 band2 band3 band4 band5
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
 
 * crossing stages as at the top level, even phases only
@@ -259,7 +332,8 @@ echo jacamar_done
 """
 
 
-def run_block(name, band, vctrl, step_period, window_period, cycles):
+def run_block(name, band, vctrl, step_period, window_period, cycles,
+              taps=False):
     """Control lines for one transient of one band at one vctrl.
 
     Returns the lines and the start and stop of the measured window.
@@ -271,8 +345,12 @@ def run_block(name, band, vctrl, step_period, window_period, cycles):
              for b in range(6)]
     lines += [f"alter vvc dc={vctrl:.5f}",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              "let vdiff = v(ph0) - v(ph4)",
-              f"wrdata {name}.txt vdiff v(vtop) v(ph0) i(vsup)"]
+              "let vdiff = v(ph0) - v(ph4)"]
+    vectors = "vdiff v(vtop) v(ph0) i(vsup) i(vring)"
+    if taps:
+        lines.append("let vdiff2 = v(ph2) - v(ph6)")
+        vectors += " vdiff2 " + " ".join(f"v(tap{k})" for k in TAPS)
+    lines.append(f"wrdata {name}.txt {vectors}")
     return "\n".join(lines), start, stop
 
 
@@ -281,19 +359,31 @@ def measure_run(workdir, name, start, stop, cycles):
     time = table["time"]
     freq, drift = frequency(time, table["vdiff"], start, cycles)
     window = time >= start
-    return {"freq": freq, "drift": drift,
-            "vtop": float(np.mean(table["v(vtop)"][window])),
-            "swing": float(np.ptp(table["v(ph0)"][window])),
-            "current": float(-np.mean(table["i(vsup)"][window]))}
+    found = {"freq": freq, "drift": drift,
+             "vtop": float(np.mean(table["v(vtop)"][window])),
+             "swing": float(np.ptp(table["v(ph0)"][window])),
+             "current": float(-np.mean(table["i(vsup)"][window])),
+             "ring_current": float(np.mean(table["i(vring)"][window]))}
+    if "vdiff2" in table:
+        level = sim.supply() / 2
+        diffs = {0: table["vdiff"], 2: table["vdiff2"],
+                 4: -table["vdiff"], 6: -table["vdiff2"]}
+        for k in TAPS:
+            tap = table[f"v(tap{k})"]
+            found[f"duty{k}"] = duty_pct(time, tap, level, start)
+            found[f"rise{k}"], found[f"fall{k}"] = tap_delays(
+                time, diffs[k], tap, level, start)
+    return found
 
 
-def run_deck(temp, runs, vtop_guess, workdir, name, cycles=MEASURED_CYCLES):
+def run_deck(temp, runs, vtop_guess, workdir, name, cycles=MEASURED_CYCLES,
+             taps=False):
     """One deck for a list of (name, band, vctrl, step_period,
     window_period). Returns the results by name and the CPU seconds."""
     blocks, windows = [], {}
     for run_name, band, vctrl, step_period, window_period in runs:
         lines, start, stop = run_block(run_name, band, vctrl, step_period,
-                                       window_period, cycles)
+                                       window_period, cycles, taps)
         blocks.append(lines)
         windows[run_name] = (start, stop, cycles)
     _, cpu = sim.run(bench_deck(temp, "\n".join(blocks), vtop_guess),
@@ -310,13 +400,15 @@ def main():
                         help="temperature override in C")
     parser.add_argument("--bands", default=None,
                         help="comma-separated subset of bands, table only")
+    parser.add_argument("--workdir", default=None,
+                        help="run folder, default build/ring/<corner>_<temp>")
     args = parser.parse_args()
     temp = args.temp
     if temp is None and os.environ.get("SIGNOFF_TEMP"):
         temp = float(os.environ["SIGNOFF_TEMP"])
     entry = sim.corner()
     label = f"{entry['name']}_{int(temp if temp is not None else entry['temp'])}"
-    workdir = Path(os.environ.get("SIGNOFF_DIR")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
                    or sim.ROOT / "build" / "ring" / label)
     workdir.mkdir(parents=True, exist_ok=True)
     start_cpu = os.times()
@@ -386,14 +478,29 @@ def main():
                   f"{column('preset', 'current')[index] * 1e3:.3f} mA")
         return
 
-    # band nearest the target, its vctrl and supply figures
+    # band for each output frequency, and where the target sits in it
+    chosen = {}
+    for ghz in OUTPUT_GHZ:
+        band = band_for(ghz * 1e9, low, middle, high)
+        chosen[ghz] = (band, float(preset_position(
+            low[band], ghz * 1e9, high[band])))
+    nearest = chosen[TARGET_GHZ][0]
     target = TARGET_GHZ * 1e9
-    inside = [b for b in range(BANDS) if low[b] <= target <= high[b]]
-    nearest = (min(inside, key=lambda b: abs(middle[b] - target)) if inside
-               else int(np.argmin(np.abs(middle - target))))
     vctrl_target = vctrl_for(target, list(vctrls.values()),
                              [low[nearest], middle[nearest], high[nearest]])
-    at_target = results[f"preset{nearest:02d}"]
+
+    # the chosen band at the target's vctrl, with the crossing stages
+    period = 1 / middle[nearest]
+    found, seconds = run_deck(
+        temp, [("target", nearest,
+                vctrls["preset"] if vctrl_target is None else vctrl_target,
+                period, period)],
+        guesses["preset"], workdir, "ring_target", TARGET_CYCLES, taps=True)
+    cpu += seconds
+    at_target = found["target"]
+    rise = [at_target[f"rise{k}"] for k in TAPS]
+    fall = [at_target[f"fall{k}"] for k in TAPS]
+    duty = [at_target[f"duty{k}"] for k in TAPS]
 
     end_cpu = os.times()
     cpu += (end_cpu.user - start_cpu.user + end_cpu.system - start_cpu.system)
@@ -404,15 +511,27 @@ def main():
         "overlap_pct": overlap_pct(low, high),
         "band_4g8": nearest,
         "kv_4g8_ghz_per_v": kv[nearest],
+        "freq_4g8_ghz": at_target["freq"] / 1e9,
         "current_4g8_ma": at_target["current"] * 1e3,
+        "ring_current_4g8_ma": at_target["ring_current"] * 1e3,
+        "ring_power_4g8_mw": at_target["ring_current"] * vdd * 1e3,
         "vtop_4g8": at_target["vtop"],
         "swing_4g8": at_target["swing"],
+        "tap_delay_ps": float(np.mean(rise + fall)) * 1e12,
+        "tap_skew_ps": float(max(abs(r - f) for r, f in zip(rise, fall))) * 1e12,
+        "tap_duty_min_pct": min(duty),
+        "tap_duty_max_pct": max(duty),
         "drift_pct": drift,
         "preset_v": preset,
         "preset_pos_min": float(np.min(position)),
         "preset_pos_max": float(np.max(position)),
         "cp_bias_ua": cp_bias * 1e6,
     }
+    for ghz, (band, place) in chosen.items():
+        name = f"{ghz:.1f}".replace(".", "g")
+        figures[f"band_{name}"] = band
+        figures[f"target_pos_{name}"] = place
+        figures[f"preset_pos_{name}"] = position[band]
     for b in range(BANDS):
         figures[f"kv_band{b:02d}"] = kv[b]
     for b in range(BANDS):

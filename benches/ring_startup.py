@@ -19,10 +19,12 @@ SIGMA_VT     = 0.012        # V for one fin, scaled by 1/sqrt(nfin)
 BAND         = 32           # band held while the bias starts
 ENABLE_AT    = 0.2e-9       # s
 RELEASE_AT   = 3.0e-9       # s, start falls
-STOP         = 7.0e-9       # s
+STOP         = 8.0e-9       # s, band 32 runs at about 1.8 GHz at ss and 125 C
 WINDOW       = 4.0e-9       # s, oscillation is judged after this
 MIN_CYCLES   = 5
 MIN_SWING    = 0.4          # V, peak to peak of ph0 - ph4
+HOLD_FROM    = 2.5e-9       # s, the held ring must be still from here to release
+MAX_RIPPLE   = 0.1          # V, peak to peak of ph0 - ph4 while held
 STEP         = 2e-12        # s
 EDGE         = 20e-12       # s, control edges
 TAP_LOAD     = 2.5e-15      # F, outbuf input, divider or its dummy, wire
@@ -75,6 +77,20 @@ def oscillates(time, signal, after=WINDOW, cycles=MIN_CYCLES, swing=MIN_SWING):
     part = signal[window]
     rises = np.count_nonzero((part[:-1] < 0) & (part[1:] >= 0))
     return bool(rises >= cycles and np.ptp(part) >= swing)
+
+
+def still(time, signal, start=HOLD_FROM, stop=RELEASE_AT, ripple=MAX_RIPPLE):
+    """True when signal stays within `ripple` peak to peak between start
+    and stop. A hold too weak for the ring's pull-ups lets it run on.
+
+    The window opens late because at ss and -40 C the bias takes about 2 ns
+    to start, and the held state takes one step of about 0.2 V as vtop
+    comes up."""
+    time, signal = ring.waveform(time, signal)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise ValueError("no samples in the hold window")
+    return bool(np.ptp(signal[window]) <= ripple)
 
 
 # -----------------------------------------------------------------------------
@@ -143,14 +159,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--temp", type=float, default=None,
                         help="temperature override in C")
+    parser.add_argument("--workdir", default=None,
+                        help="run folder, default build/ring/startup_<corner>_<temp>")
     args = parser.parse_args()
     temp = args.temp
     if temp is None and os.environ.get("SIGNOFF_TEMP"):
         temp = float(os.environ["SIGNOFF_TEMP"])
     entry = sim.corner()
     label = f"{entry['name']}_{int(temp if temp is not None else entry['temp'])}"
-    root = Path(os.environ.get("SIGNOFF_DIR")
-                or sim.ROOT / "build" / "ring" / f"startup_{label}")
+    # ngspice runs inside each seed's folder, so the netlist path is absolute
+    root = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
+                or sim.ROOT / "build" / "ring" / f"startup_{label}").resolve()
     start_cpu = os.times()
     vdd = sim.supply()
     text = source_netlist()
@@ -164,11 +183,13 @@ def main():
         _, seconds = sim.run(startup_deck(temp, netlist_path, vdd), workdir, "startup")
         cpu += seconds
         table = sim.read_table(workdir / "startup.txt", stop=STOP)
+        holds = still(table["time"], table["held"])
         held = oscillates(table["time"], table["held"])
         free = oscillates(table["time"], table["free"])
-        failures_held += not held
+        failures_held += not (holds and held)
         failures_free += not free
-        print(f"# seed {seed}  held {'runs' if held else 'stuck'}  "
+        print(f"# seed {seed}  hold {'holds' if holds else 'escaped'}  "
+              f"held {'runs' if held else 'stuck'}  "
               f"free {'runs' if free else 'stuck'}  "
               f"vtop {table['v(hvtop)'][-1]:.3f} V")
 

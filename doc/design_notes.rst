@@ -186,6 +186,54 @@ The crossing stage first gave 45 to 47 % duty, because its mirror output
 rises more slowly than it falls. A 1 to 2 (p to n) first inverter brings it
 to 50.04 % at tt.
 
+5.6 Band coverage with junction capacitance
+-------------------------------------------
+
+With junction areas on every device, band 0 at ss and 125 C reached only
+3.67 to 3.94 GHz, with a ring current of 0.31 mA. The header ratio was raised
+from 8 to 15 on a 12-fin diode, and the bank was enlarged 1.7 times so that
+the slowest band at ff and -40 C stays under 2.9 GHz. The ring bench at every
+corner and both temperature ends now gives fmax 5.65 GHz at ss and 125 C,
+fmin 2.82 GHz at ff and -40 C and at least 48.5 % overlap
+(``benches/ring.py``, schematic).
+
+5.7 Fine range starved at ss
+----------------------------
+
+The single slvt leg on vctrl gave 5.5 % of fine range at ss and 125 C against
+15 % at ff and -40 C, because vctrl reaches only 0.465 V there and the 4-fin
+diode held vbr near 0.15 V, where the leg had no headroom. A first steered
+pair on the same diode gave 2.7 %. The tail is now steered by an NMOS pair
+between the diode and a dummy diode, balanced at vmid = vdd/2, on a 12-fin
+diode that keeps vbr near 0.27 V. The fine range is 10 to 13 % at 125 C and
+16 to 19 % at -40 C, and kv at 4.8 GHz is 1.78 to 3.05 GHz/V
+(ring bench, every corner, schematic).
+
+5.8 Start hold against a stronger ring
+--------------------------------------
+
+With vtop up to 0.54 V at ff and -40 C, start holds of 8 and 12 fins let the
+held ring oscillate before release. The start-up bench passed those runs
+because it judged the ring only after release. It now also requires the
+held ring to stay within 0.1 V from 2.5 ns to release, and the hold stays at
+16 fins. A window from 2.0 ns flagged the one 0.2 V step that the held state
+takes as vtop comes up at ss and -40 C, so the window opens later
+(``benches/ring_startup.py``, 8 seeds at five corner and temperature pairs).
+
+5.9 Start-up window at band 32
+------------------------------
+
+With the larger bank, band 32 runs at about 1.8 GHz at ss and 125 C, and the
+3 ns judging window held under 5 cycles, which read as a stuck ring on one
+seed. The run now stops at 8 ns.
+
+5.10 Crossing stage duty at ss
+------------------------------
+
+With the junction loads, the 1:2 first inverter gave 47.0 to 48.4 % duty at
+ss and 125 C. A 1:3 ratio gives 50.0 to 52.2 % over every corner and
+temperature (ring bench target run, schematic).
+
 6. Realignment
 ==============
 

@@ -67,6 +67,7 @@ Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.
 * ph0 alone would drive the chain into the latched state with every even
 * phase low.
 * 16 fins: overpowers the main and latch pull-ups at the highest vtop
+* (0.54 V at ff and -40 C). 12 fins let the held ring escape there.
 Nst0 ph0 start vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 Nst1 ph1 start vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
 Nst2 ph2 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
@@ -81,113 +82,114 @@ Nst7 ph7 vss   vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0
 * -----------------------------------------------------------------------------
 * binary caps, code 63 slowest
 * Bits 0 to 4 are enlarged because the bottom-plate wire and the off
-* switch take a larger share of a small capacitor. These values give
-* binary steps in the measured period. Switch fins follow the nominal
-* cap at 1 fin per 1.2 fF, with the 1-fin minimum on bit 0.
+* switch take a larger share of a small capacitor. The whole bank is 1.7 x
+* its first size, so the slowest band at ff and -40 C stays under 2.9 GHz
+* with the stronger bias. Switch fins follow the nominal cap at about 1 fin
+* per 1.4 fF, with the 1-fin minimum on bit 0.
 * ph0
-Cb00 ph0 bp00 {0.76f*cscale}
+Cb00 ph0 bp00 {1.29f*cscale}
 Nb00 bp00 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb01 ph0 bp01 {1.41f*cscale}
-Nb01 bp01 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb02 ph0 bp02 {2.67f*cscale}
-Nb02 bp02 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb03 ph0 bp03 {5.19f*cscale}
-Nb03 bp03 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb04 ph0 bp04 {10.2f*cscale}
-Nb04 bp04 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb05 ph0 bp05 {20.2f*cscale}
-Nb05 bp05 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb01 ph0 bp01 {2.4f*cscale}
+Nb01 bp01 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb02 ph0 bp02 {4.54f*cscale}
+Nb02 bp02 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb03 ph0 bp03 {8.82f*cscale}
+Nb03 bp03 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb04 ph0 bp04 {17.3f*cscale}
+Nb04 bp04 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb05 ph0 bp05 {34.3f*cscale}
+Nb05 bp05 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 * ph1
-Cb10 ph1 bp10 {0.76f*cscale}
+Cb10 ph1 bp10 {1.29f*cscale}
 Nb10 bp10 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb11 ph1 bp11 {1.41f*cscale}
-Nb11 bp11 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb12 ph1 bp12 {2.67f*cscale}
-Nb12 bp12 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb13 ph1 bp13 {5.19f*cscale}
-Nb13 bp13 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb14 ph1 bp14 {10.2f*cscale}
-Nb14 bp14 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb15 ph1 bp15 {20.2f*cscale}
-Nb15 bp15 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb11 ph1 bp11 {2.4f*cscale}
+Nb11 bp11 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb12 ph1 bp12 {4.54f*cscale}
+Nb12 bp12 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb13 ph1 bp13 {8.82f*cscale}
+Nb13 bp13 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb14 ph1 bp14 {17.3f*cscale}
+Nb14 bp14 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb15 ph1 bp15 {34.3f*cscale}
+Nb15 bp15 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 * ph2
-Cb20 ph2 bp20 {0.76f*cscale}
+Cb20 ph2 bp20 {1.29f*cscale}
 Nb20 bp20 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb21 ph2 bp21 {1.41f*cscale}
-Nb21 bp21 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb22 ph2 bp22 {2.67f*cscale}
-Nb22 bp22 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb23 ph2 bp23 {5.19f*cscale}
-Nb23 bp23 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb24 ph2 bp24 {10.2f*cscale}
-Nb24 bp24 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb25 ph2 bp25 {20.2f*cscale}
-Nb25 bp25 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb21 ph2 bp21 {2.4f*cscale}
+Nb21 bp21 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb22 ph2 bp22 {4.54f*cscale}
+Nb22 bp22 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb23 ph2 bp23 {8.82f*cscale}
+Nb23 bp23 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb24 ph2 bp24 {17.3f*cscale}
+Nb24 bp24 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb25 ph2 bp25 {34.3f*cscale}
+Nb25 bp25 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 * ph3
-Cb30 ph3 bp30 {0.76f*cscale}
+Cb30 ph3 bp30 {1.29f*cscale}
 Nb30 bp30 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb31 ph3 bp31 {1.41f*cscale}
-Nb31 bp31 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb32 ph3 bp32 {2.67f*cscale}
-Nb32 bp32 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb33 ph3 bp33 {5.19f*cscale}
-Nb33 bp33 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb34 ph3 bp34 {10.2f*cscale}
-Nb34 bp34 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb35 ph3 bp35 {20.2f*cscale}
-Nb35 bp35 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb31 ph3 bp31 {2.4f*cscale}
+Nb31 bp31 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb32 ph3 bp32 {4.54f*cscale}
+Nb32 bp32 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb33 ph3 bp33 {8.82f*cscale}
+Nb33 bp33 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb34 ph3 bp34 {17.3f*cscale}
+Nb34 bp34 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb35 ph3 bp35 {34.3f*cscale}
+Nb35 bp35 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 * ph4
-Cb40 ph4 bp40 {0.76f*cscale}
+Cb40 ph4 bp40 {1.29f*cscale}
 Nb40 bp40 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb41 ph4 bp41 {1.41f*cscale}
-Nb41 bp41 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb42 ph4 bp42 {2.67f*cscale}
-Nb42 bp42 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb43 ph4 bp43 {5.19f*cscale}
-Nb43 bp43 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb44 ph4 bp44 {10.2f*cscale}
-Nb44 bp44 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb45 ph4 bp45 {20.2f*cscale}
-Nb45 bp45 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb41 ph4 bp41 {2.4f*cscale}
+Nb41 bp41 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb42 ph4 bp42 {4.54f*cscale}
+Nb42 bp42 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb43 ph4 bp43 {8.82f*cscale}
+Nb43 bp43 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb44 ph4 bp44 {17.3f*cscale}
+Nb44 bp44 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb45 ph4 bp45 {34.3f*cscale}
+Nb45 bp45 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 * ph5
-Cb50 ph5 bp50 {0.76f*cscale}
+Cb50 ph5 bp50 {1.29f*cscale}
 Nb50 bp50 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb51 ph5 bp51 {1.41f*cscale}
-Nb51 bp51 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb52 ph5 bp52 {2.67f*cscale}
-Nb52 bp52 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb53 ph5 bp53 {5.19f*cscale}
-Nb53 bp53 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb54 ph5 bp54 {10.2f*cscale}
-Nb54 bp54 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb55 ph5 bp55 {20.2f*cscale}
-Nb55 bp55 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb51 ph5 bp51 {2.4f*cscale}
+Nb51 bp51 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb52 ph5 bp52 {4.54f*cscale}
+Nb52 bp52 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb53 ph5 bp53 {8.82f*cscale}
+Nb53 bp53 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb54 ph5 bp54 {17.3f*cscale}
+Nb54 bp54 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb55 ph5 bp55 {34.3f*cscale}
+Nb55 bp55 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 * ph6
-Cb60 ph6 bp60 {0.76f*cscale}
+Cb60 ph6 bp60 {1.29f*cscale}
 Nb60 bp60 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb61 ph6 bp61 {1.41f*cscale}
-Nb61 bp61 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb62 ph6 bp62 {2.67f*cscale}
-Nb62 bp62 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb63 ph6 bp63 {5.19f*cscale}
-Nb63 bp63 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb64 ph6 bp64 {10.2f*cscale}
-Nb64 bp64 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb65 ph6 bp65 {20.2f*cscale}
-Nb65 bp65 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb61 ph6 bp61 {2.4f*cscale}
+Nb61 bp61 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb62 ph6 bp62 {4.54f*cscale}
+Nb62 bp62 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb63 ph6 bp63 {8.82f*cscale}
+Nb63 bp63 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb64 ph6 bp64 {17.3f*cscale}
+Nb64 bp64 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb65 ph6 bp65 {34.3f*cscale}
+Nb65 bp65 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 * ph7
-Cb70 ph7 bp70 {0.76f*cscale}
+Cb70 ph7 bp70 {1.29f*cscale}
 Nb70 bp70 band0 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb71 ph7 bp71 {1.41f*cscale}
-Nb71 bp71 band1 vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Cb72 ph7 bp72 {2.67f*cscale}
-Nb72 bp72 band2 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Cb73 ph7 bp73 {5.19f*cscale}
-Nb73 bp73 band3 vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Cb74 ph7 bp74 {10.2f*cscale}
-Nb74 bp74 band4 vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Cb75 ph7 bp75 {20.2f*cscale}
-Nb75 bp75 band5 vss vss nmos_lvt l=21n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Cb71 ph7 bp71 {2.4f*cscale}
+Nb71 bp71 band1 vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Cb72 ph7 bp72 {4.54f*cscale}
+Nb72 bp72 band2 vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Cb73 ph7 bp73 {8.82f*cscale}
+Nb73 bp73 band3 vss vss nmos_lvt l=21n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
+Cb74 ph7 bp74 {17.3f*cscale}
+Nb74 bp74 band4 vss vss nmos_lvt l=21n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Cb75 ph7 bp75 {34.3f*cscale}
+Nb75 bp75 band5 vss vss nmos_lvt l=21n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 
 * -----------------------------------------------------------------------------
 * Wire loads

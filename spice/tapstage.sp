@@ -21,10 +21,11 @@ Nmirror swing diode vss vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p 
 * -----------------------------------------------------------------------------
 * Output inverters
 * -----------------------------------------------------------------------------
-* The trip point sits low because swing rises slower than it falls. The 1:2
-* ratio centres the output duty at 50 % at tt.
+* The trip point sits low because swing rises slower than it falls, most of
+* all at ss. A 1:2 ratio gave 47 to 48.4 % duty at ss and 125 C with the
+* ring's junction loads, 1:3 gives 50 to 51.4 % from ss to ff.
 Nip1 mid   swing vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Nin1 mid   swing vss vss nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nin1 mid   swing vss vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 * 4 fins: 10 ps edges into the outbuf input and the divider clock (2.5 fF)
 Nip2 out   mid   vdd vdd pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nin2 out   mid   vss vss nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u

@@ -263,3 +263,119 @@ def test_oscillates_rejects_garbled_input():
     signal[-5] = np.inf
     with pytest.raises(ValueError):
         ring_startup.oscillates(time, signal)
+
+
+# -----------------------------------------------------------------------------
+# Crossing stage duty and delay
+# -----------------------------------------------------------------------------
+def square(freq, high_fraction, delay=0.0, stop=5e-9, step=0.5e-12, vdd=0.7):
+    """A clock with 5 ps edges, high for `high_fraction` of each period,
+    its rising edge `delay` after t = 0 of each period."""
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * freq) % 1.0
+    edge = 5e-12 * freq
+    level = np.clip(np.minimum(phase / edge, (high_fraction - phase) / edge + 1),
+                    0.0, 1.0)
+    return time, vdd * level
+
+
+def test_duty_known_answers_both_ways():
+    time, low_duty = square(4.8e9, 0.40)
+    _, high_duty = square(4.8e9, 0.60)
+    assert ring.duty_pct(time, low_duty, 0.35, 1e-9) == pytest.approx(40.0, abs=0.2)
+    assert ring.duty_pct(time, high_duty, 0.35, 1e-9) == pytest.approx(60.0, abs=0.2)
+    # an inverted clock reads the complement
+    assert ring.duty_pct(time, 0.7 - low_duty, 0.35, 1e-9) == pytest.approx(60.0, abs=0.2)
+
+
+def test_duty_rejects_short_or_garbled_input():
+    time, clock = square(4.8e9, 0.5, stop=0.15e-9)
+    with pytest.raises(ValueError):
+        ring.duty_pct(time, clock, 0.35, 0.0)
+    time, clock = square(4.8e9, 0.5)
+    clock[100] = np.nan
+    with pytest.raises(ValueError):
+        ring.duty_pct(time, clock, 0.35, 1e-9)
+
+
+def test_tap_delays_known_answer_and_edge_order():
+    # ring crossing at the sine's zero, tap 12 ps later on the rise and
+    # 20 ps later on the fall
+    freq = 4.8e9
+    time = np.arange(0.0, 5e-9, 0.5e-12)
+    ring_diff = 0.4 * np.sin(2 * np.pi * freq * time)
+    rise_tap = square(freq, 0.5 + (20e-12 - 12e-12) * freq, delay=12e-12 - 2.5e-12)[1]
+    rise, fall = ring.tap_delays(time, ring_diff, rise_tap, 0.35, 1e-9)
+    assert rise == pytest.approx(12e-12, abs=0.5e-12)
+    assert fall == pytest.approx(20e-12, abs=0.5e-12)
+    # a tap on the wrong phase pair is half a period out and must not pass
+    # as a short delay
+    inverted = 0.7 - rise_tap
+    with pytest.raises(ValueError):
+        ring.tap_delays(time, ring_diff, inverted, 0.35, 1e-9)
+
+
+def test_tap_delays_missing_tap_fails():
+    freq = 4.8e9
+    time = np.arange(0.0, 5e-9, 0.5e-12)
+    ring_diff = 0.4 * np.sin(2 * np.pi * freq * time)
+    with pytest.raises(ValueError):
+        ring.tap_delays(time, ring_diff, np.zeros_like(time), 0.35, 1e-9)
+    with pytest.raises(ValueError):
+        ring.tap_delays(time[:-1], ring_diff, np.zeros_like(time), 0.35, 1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Band the search ends on
+# -----------------------------------------------------------------------------
+def test_band_for_picks_the_nearest_preset_of_the_bands_that_hold_it():
+    low = np.array([5.0, 4.6, 4.3, 4.0])
+    middle = np.array([5.3, 4.9, 4.6, 4.3])
+    high = np.array([5.6, 5.2, 4.9, 4.6])
+    assert ring.band_for(4.8, low, middle, high) == 1
+    assert ring.band_for(4.5, low, middle, high) == 2
+    # the same bands listed slow first give the same band
+    assert ring.band_for(4.8, low[::-1], middle[::-1], high[::-1]) == 2
+
+
+def test_band_for_out_of_range_and_garbled():
+    low = np.array([5.0, 4.6])
+    middle = np.array([5.3, 4.9])
+    high = np.array([5.6, 5.2])
+    assert ring.band_for(3.0, low, middle, high) == 1
+    with pytest.raises(ValueError):
+        ring.band_for(4.8, low, middle, high[:1])
+    with pytest.raises(ValueError):
+        ring.band_for(4.8, low, np.array([5.3, np.nan]), high)
+
+
+def test_still_catches_a_ring_that_escapes_its_hold():
+    time = np.arange(0.0, 7e-9, 2e-12)
+    settled = 0.22 + 0.02 * (time / 7e-9)
+    assert ring_startup.still(time, settled)
+    escaped = settled + np.where(time > 2.6e-9,
+                                 0.4 * np.sin(2 * np.pi * 5e9 * time), 0.0)
+    assert not ring_startup.still(time, escaped)
+    # ringing before the judged window does not count
+    early = settled + np.where(time < 1.5e-9,
+                               0.4 * np.sin(2 * np.pi * 5e9 * time), 0.0)
+    assert ring_startup.still(time, early)
+
+
+def test_still_rejects_a_short_or_garbled_run():
+    time = np.arange(0.0, 1.5e-9, 2e-12)
+    with pytest.raises(ValueError):
+        ring_startup.still(time, np.zeros_like(time))
+    time = np.arange(0.0, 7e-9, 2e-12)
+    signal = np.zeros_like(time)
+    signal[1200] = np.nan
+    with pytest.raises(ValueError):
+        ring_startup.still(time, signal)
+
+
+def test_still_allows_one_settling_step_before_the_window():
+    # the held state steps by 0.2 V at 2.1 ns as vtop comes up, then rests
+    time = np.arange(0.0, 7e-9, 2e-12)
+    held = np.where(time < 2.1e-9, -0.15, 0.06)
+    assert ring_startup.still(time, held)
+    assert not ring_startup.still(time, held, start=2.0e-9)
