@@ -25,7 +25,7 @@ FILTER_BODY = (HERE / "filter_tb.sp").read_text()
 # -----------------------------------------------------------------------------
 # Settings
 # -----------------------------------------------------------------------------
-SETTINGS     = {"locked": (1, 22e-6), "track": (0, 5e-6)}   # cp_hi, nominal A
+SETTINGS     = {"locked": (1, 6.4e-6), "track": (0, 1.6e-6)}    # cp_hi, nominal A
 EDGE_MARGIN  = 0.2         # V, output range is this far from either rail
 SWEEP_STEP   = 0.005       # V
 RESET_POINTS = 5           # output voltages of the reset-charge runs
@@ -35,6 +35,18 @@ PULSE_EDGE   = 15e-12      # s
 WINDOW       = 0.3e-9      # s, charge and baseline windows
 RESET_STOP   = 0.7e-9      # s
 RESET_STEP   = 0.2e-12     # s
+
+# filter design values, before rscale and cscale
+R_TRACK      = 160e3       # ohm
+R_LOCK       = 16e3        # ohm, branch added in parallel when locked
+C1           = 0.46e-12    # F
+C2           = 0.025e-12   # F
+
+# LOCKED series resistance, from a current step into vctrl
+STEP_CURRENT = 2e-6        # A
+STEP_AT      = 1e-9        # s
+STEP_STOP    = 9e-9        # s
+STEP_SAMPLE  = 2e-12       # s
 
 OPTIONS = ".options method=trap rshunt=1e12\n"
 
@@ -108,6 +120,44 @@ def net_charge(time, current, pulse_at, window):
     pulse = _integral(time, current, start, start + window)
     base = _integral(time, current, start - window, start)
     return pulse - base
+
+
+def step_filter(time, vctrl, zero, current, start):
+    """R, C1 and C2 of a two-capacitor filter from its response to a current
+    step into vctrl at start. The difference u = vctrl - zero rises as
+    u_end (1 - exp(-t / tau)) with u_end = I R C1 / (C1 + C2) and
+    tau = R C1 C2 / (C1 + C2), while zero ramps at I / (C1 + C2)."""
+    time, vctrl = _series(time, vctrl)
+    _, zero = _series(time, zero)
+    if not current > 0:
+        raise MeasureError("step current must be positive")
+    after = time >= start
+    if after.sum() < 20 or time[-1] - start <= 0:
+        raise MeasureError("no samples after the step")
+    span = time[-1] - start
+    u = (vctrl - zero) - np.interp(start, time, vctrl - zero)
+
+    late = after & (time >= start + 0.6 * span)
+    u_end = float(np.median(u[late]))
+    if not u_end > 0:
+        raise MeasureError("vctrl does not rise above the filter's zero node")
+    slope = np.polyfit(time[late], zero[late], 1)[0]
+    if not slope > 0:
+        raise MeasureError("the zero node does not ramp")
+
+    rising = after & (u > 0.1 * u_end) & (u < 0.8 * u_end)
+    if rising.sum() < 5:
+        raise MeasureError("too few samples on the rise")
+    tau = -1.0 / np.polyfit(time[rising], np.log(1 - u[rising] / u_end), 1)[0]
+    if not 0 < tau < span / 8:
+        raise MeasureError(f"rise time {tau:.3g} s does not settle in the run")
+
+    total = current / slope
+    c2 = tau * current / u_end
+    c1 = total - c2
+    if not c1 > 0:
+        raise MeasureError("C2 fit exceeds the total capacitance")
+    return u_end * total / (current * c1), c1, c2
 
 
 # -----------------------------------------------------------------------------
@@ -187,10 +237,32 @@ def lock_switch(workdir, vbias):
     cscale = entry["params"]["cscale"]
     rscale = entry["params"]["rscale"]
     omega = 2 * np.pi * freq
-    series = (1 / (1 / z - 1j * omega * 0.05e-12 * cscale)
-              - 1 / (1j * omega * 0.46e-12 * cscale))
-    branch = 1 / (1 / series.real - 1 / (115e3 * rscale))
-    return series.real, branch - 16.43e3 * rscale
+    series = (1 / (1 / z - 1j * omega * C2 * cscale)
+              - 1 / (1j * omega * C1 * cscale))
+    branch = 1 / (1 / series.real - 1 / (R_TRACK * rscale))
+    return series.real, branch - R_LOCK * rscale
+
+
+def lock_resistance(workdir, vbias):
+    """LOCKED series resistance (ohm) of the filter at vctrl = vbias."""
+    params = {"preset_on": 0, "locked_on": 1, "vbias": vbias,
+              "istep": STEP_CURRENT, "t_step": STEP_AT}
+    name = "flt_step"
+    analysis = control(f"tran {STEP_SAMPLE} {STEP_STOP} 0 {STEP_SAMPLE}\n"
+                       f"wrdata {name}.txt v(vctrl) v(xflt.zero)")
+    _, cpu = sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), workdir, name)
+    resistance, _, _ = step_filter_file(Path(workdir) / f"{name}.txt")
+    return resistance, cpu
+
+
+def step_filter_file(path):
+    """R, C1 and C2 from one wrdata table of time, v(vctrl) and v(xflt.zero)."""
+    table = sim.read_table(path, stop=STEP_STOP)
+    names = list(table)
+    if len(names) != 3:
+        raise sim.SimError(f"{path}: expected three columns, found {names}")
+    return step_filter(table[names[0]], table[names[1]], table[names[2]],
+                       STEP_CURRENT, STEP_AT)
 
 
 def preset_hold(workdir, iload):
@@ -213,8 +285,11 @@ def leakage_drift(workdir, start):
     held = "vout    out_s 0   {vout}\nRout    out_s out 1\n"
     if held not in CP_BODY:
         raise sim.SimError("chargepump_tb.sp: held output lines not found")
+    # A 1 Gohm feed at the start voltage gives out a DC path with the pump
+    # disabled, and it moves the drift by pA only.
     body = CP_BODY.replace(held, "Xflt out pre locked vdd 0 filter\n"
-                                 "vpre pre 0 0\nvlk locked 0 0\n")
+                                 "vpre pre 0 0\nvlk locked 0 0\n"
+                                 f"vhold hold 0 {start}\nRhold hold out 1g\n")
     params = {"en_on": 0, "hi_on": 1}
     name = f"leak_{int(start * 1000)}"
     analysis = (f".ic v(out)={start} v(xflt.zero)={start}\n"
@@ -232,7 +307,7 @@ def filter_tables(workdir, vdd):
         total, switch = lock_switch(workdir, v)
         print(f"vctrl {v:.2f} V  series {total / 1e3:7.2f} kohm  switch {switch:8.1f} ohm")
     print("\npreset hold")
-    for iload in (0.0, 22e-6, -22e-6):
+    for iload in (0.0, 7e-6, -7e-6):
         v, tap = preset_hold(workdir, iload)
         print(f"load {iload * 1e6:6.1f} uA  vctrl {v:.4f} V  error {(v - tap) * 1e3:7.2f} mV")
     print("\nleakage, pump disabled, 100 ns")
@@ -251,7 +326,7 @@ def main():
     entry = sim.corner()
     vdd = sim.supply()
     workdir = Path(os.environ.get("SIGNOFF_DIR")
-                   or sim.ROOT / "build" / "cp_part" / f"{entry['name']}_{int(entry['temp'])}")
+                   or sim.ROOT / "build" / "gain_part" / f"{entry['name']}_{int(entry['temp'])}")
     workdir.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SIGNOFF_NETLIST"):
         sim.snapshot(workdir)
@@ -285,6 +360,10 @@ def main():
             print(f"{'out V':>7} {'charge aC':>10} {'ps of nominal':>14}")
             for level, charge, offset in zip(levels, charges, offsets):
                 print(f"{level:7.3f} {charge * 1e18:10.2f} {offset:14.3f}")
+        r_locked, step_cpu = lock_resistance(workdir, vdd / 2)
+        cpu += step_cpu
+        figures["icp_r_locked_mv"] = figures["icp_locked_ua"] * 1e-6 * r_locked * 1e3
+        print(f"\nLOCKED filter resistance at vctrl {vdd / 2:.3f} V: {r_locked / 1e3:.3f} kohm")
         if args.filter:
             filter_tables(workdir, vdd)
     except (sim.SimError, MeasureError) as exc:
@@ -302,7 +381,7 @@ def main():
     print()
     for key in ("reset_charge_ps", "reset_charge_locked_ps", "reset_charge_track_ps",
                 "mismatch_pct", "mismatch_locked_pct", "mismatch_track_pct",
-                "icp_locked_ua", "icp_track_ua", "cpu_s"):
+                "icp_locked_ua", "icp_track_ua", "icp_r_locked_mv", "cpu_s"):
         print(f"{key} = {figures[key]:.3f}")
     return 0
 

@@ -56,6 +56,47 @@ leaked 70 nA into vctrl at ss and 125 C (7 to 11 mV in 100 ns at 0.2 V). LVT
 output switches and a small gate that parks the idle output on the tap took
 the drift to 0.06 mV.
 
+1.5 Pump current over corners
+-----------------------------
+
+The pump unit came from the bias block's NMOS reference at full gate drive,
+so the LOCKED current spread 15.1 to 31.6 uA between ss and ff. Kv also falls
+at ss, and the loop model put the ss LOCKED bandwidth under 2 MHz for every
+tt setting inside its window. The unit is now set inside the pump by vdd - Vsg
+of an 8-fin lvt PMOS diode across 148 kohm (scaled by rscale), so the LOCKED
+current times the LOCKED filter resistance reads 97.9, 105.7 and 97.4 mV at tt,
+ss and ff. At ss and -40 C it is 81.1 mV, and at ff and 125 C it is 122.8 mV
+(chargepump bench, schematic). A beta-multiplier reference was tried and
+spread more (0.77 to 1.40 of tt).
+
+1.6 Loop gain
+-------------
+
+The first-cut currents (5 and 22 uA) put the LOCKED crossing near 20 MHz and
+the TRACK crossing near 24 MHz with 33 deg (loop model on block measurements
+at tt). The pump now gives 1.6 uA in TRACK, the filter has R = 160 kohm
+(R/11 when locked), C1 = 0.46 pF and C2 = 0.025 pF, and the LOCKED current
+follows the measured realignment factor and ring gain (section 10).
+
+1.7 Operating point with the pump disabled
+------------------------------------------
+
+The leakage run failed its operating point at ss and -40 C. With cp_en low
+every cascode is off and the replica node rep floats. A 1-fin NMOS gated by
+en_b now ties rep to dum while the pump is disabled, and the leakage deck
+feeds out through 1 Gohm at its start voltage (chargepump bench with
+--filter, ss -40 C).
+
+1.8 Reset charge at the lower current
+-------------------------------------
+
+At 1.6 uA the TRACK reset charge rose from 11.5 to 20 aC at tt. A term of about
+-I x 2 ps had been cancelling a current-independent charge of about +23 aC, and
+it shrank with the current. NMOS steering switches cut from 8 to 3 fins give
+9.6 aC in TRACK and -12.0 aC in LOCKED at tt, against -48 aC in LOCKED with
+the 22 uA pump. The worst are 20.9 and -20.5 aC at ff and 125 C
+(chargepump bench, schematic).
+
 2. Loop bench
 =============
 
@@ -233,6 +274,17 @@ seed. The run now stops at 8 ns.
 With the junction loads, the 1:2 first inverter gave 47.0 to 48.4 % duty at
 ss and 125 C. A 1:3 ratio gives 50.0 to 52.2 % over every corner and
 temperature (ring bench target run, schematic).
+
+5.11 Ring gain at lock
+----------------------
+
+The steered pair with 4-fin devices switched most of its tail within
+about 0.1 V of vmid, so the gain at lock was 4.0 GHz/V at tt, 1.6 times its
+mean over the vctrl range, and the 10 mV start of the loop bench was a
+0.83 % frequency step. With 1-fin devices and a 24-fin tail the gain at lock
+is 2.14, 1.53 and 2.62 GHz/V at tt, ss and ff, the fine range is 0.7 of
+what it was, and the smallest overlap is 23.6 % at ss and 125 C (ring bench
+at ss 125 C and ff -40 C, short gain runs at each corner, schematic).
 
 6. Realignment
 ==============

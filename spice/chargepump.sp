@@ -23,18 +23,43 @@ Nlon_p  lo_b  lo_on vdd  vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p
 Nlon_n  lo_b  lo_on vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 
 * -----------------------------------------------------------------------------
+* Unit current
+* -----------------------------------------------------------------------------
+* The unit is set by vdd - Vsg across a resistor, so Icp x R of the filter
+* holds within 8 % over tt, ss and ff, where the bias block's NMOS reference
+* spread 2.1 to 1. Supply and temperature still move it by -17 % at ss and
+* -40 C and +25 % at ff and 125 C. The diode is at the same density as the
+* mirrors (lvt, l = 42n, about 0.4 uA a fin), so lbp drives them directly.
+* Four units flow in the diode, so every 2-fin PMOS on lbp carries one unit
+* (about 0.8 uA at tt).
+Nrf_d   lbp   lbp   vdd  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Rref    lbp   vss   {148k*rscale}
+Cref    lbp   vdd   {0.1p*cscale}
+
+* NMOS copy of the unit
+Nrf_m   lbn   lbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrf_n   lbn   lbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Crfn    lbn   vss   {0.1p*cscale}
+
+* Bias block inputs, no longer used, each loaded by one mirror gate's
+* worth of capacitance.
+Cvbp    vbp   vdd   {0.1f*cscale}
+Cvbn    vbn   vss   {0.1f*cscale}
+
+* -----------------------------------------------------------------------------
 * Cascode bias
 * -----------------------------------------------------------------------------
 * The resistor drops set the mirror drains about 0.1 V from their rail, so the
 * cascodes stay saturated with out 0.2 V from a rail. The PMOS drop is smaller
-* because the PMOS cascode needs more headroom at ss and 125 C.
-Nbp_cn  vcn   vbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Rcn     vcn   kn    {24k*rscale}
+* because the PMOS cascode needs more headroom at ss and 125 C. The unit and
+* the resistors both follow rscale, so the drops hold over corners.
+Nbp_cn  vcn   lbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Rcn     vcn   kn    {72k*rscale}
 Ncd_n   kn    kn    vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Ccn     vcn   vss   {0.1p*cscale}
 
-Nbn_cp  vcp   vbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Rcp     kp    vcp   {6k*rscale}
+Nbn_cp  vcp   lbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Rcp     kp    vcp   {18k*rscale}
 Ncd_p   kp    kp    vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Ccp     vcp   vdd   {0.1p*cscale}
 
@@ -59,19 +84,20 @@ Ngph_off gp_hi hi_on vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p
 * Each output mirror is re-referenced to a cascoded diode whose lower device
 * sits at the same low drain voltage as the output devices. Both diodes carry
 * one bias unit on 2 fins, so every ratio below is fins / 2.
-Nru_n   gup   vbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nru_n   gup   lbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nru_m   rxp   gup   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nru_c   gup   vcp   rxp  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 
-Nrd_p   gdn   vbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nrd_p   gdn   lbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nrd_m   rxn   gdn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nrd_c   gdn   vcn   rxn  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 
 * -----------------------------------------------------------------------------
 * Mode ratios
 * -----------------------------------------------------------------------------
-* TRACK  ratio 2 (4 fins): 5 uA from the 2.7 uA unit at tt
-* LOCKED ratio 8 (16 fins): 22 uA from the 2.7 uA unit at tt
+* TRACK  ratio 2 (4 fins):  1.6 uA at tt
+* LOCKED ratio 8 (16 fins): 6.5 uA at tt, sets the LOCKED bandwidth
+*                           (4.1 MHz at tt for a realignment factor of 0.3)
 * Each ratio sits on one up and one down device, which must change together.
 Nmp_l   xp_l  gup   vdd  vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nmn_l   xn_l  gdn   vss  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
@@ -87,12 +113,14 @@ Ncn_h   sd    gn_hi xn_h vss nmos_lvt l=42n nfin=32 asej=0.023328p adej=0.023328
 * -----------------------------------------------------------------------------
 * Steering switches
 * -----------------------------------------------------------------------------
-* 8 fins. Each switch is weak only at the end of the range where its side has
-* 0.5 V of headroom, and more fins would add charge on su and sd.
+* Each switch is weak only at the end of the range where its side has 0.5 V
+* of headroom, and more fins add charge on su and sd. The NMOS pair has 3 fins
+* against 8 on the PMOS pair, which cut the TRACK reset charge from 20 aC to
+* 10 aC at tt with LOCKED unchanged at 12 aC.
 Nsu_o   out   up_b  su   vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Nsu_d   dum   up    su   vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Nsd_o   out   dn    sd   vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Nsd_d   dum   dn_b  sd   vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nsd_o   out   dn    sd   vss nmos_slvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+Nsd_d   dum   dn_b  sd   vss nmos_slvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
 * -----------------------------------------------------------------------------
 * Replica
@@ -114,15 +142,19 @@ Nmn_rl  xn_rl gdn   vss  vss nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p
 Nmn_rh  xn_rh gdn   vss  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Crep    rep   vss   {50f*cscale}
 
+* rep floats with the pump disabled, when every cascode is off, and the
+* operating point then failed at ss and -40 C, so it is tied to dum there.
+Nrep_t  rep   en_b  dum  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+
 * PMOS pair into gdn, one bias unit of tail
-Ntr_p   trp   vbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ntr_p   trp   lbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nqp_o   gdn   out   trp  vdd pmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nqp_r   kqp   rep   trp  vdd pmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nkp_d   kqp   kqp   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nkp_m   gdn   kqp   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * NMOS pair into gup, one bias unit of tail
-Ntr_n   trn   vbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ntr_n   trn   lbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nqn_o   gup   out   trn  vss nmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nqn_r   kqn   rep   trn  vss nmos_slvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nkn_d   kqn   kqn   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
@@ -136,14 +168,15 @@ Nkn_m   gup   kqn   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p
 * 5 fF together, by out - dum, so the offset sets part of the reset charge. Wide
 * slvt loads put la near vdd - 0.2 V and lb near 0.2 V, where each stage
 * takes over, and with l = 84n they bring the offset from 6 mV to 2 mV at tt.
-* 15 uA tails, enough to absorb the steered current
-Ntn     tn    vbn     vss  vss nmos_lvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+* 7 uA tails at tt, above the 6.5 uA LOCKED current, so either stage can
+* absorb the steered current
+Ntn     tn    lbn     vss  vss nmos_lvt l=84n nfin=36 asej=0.026244p adej=0.026244p psej=1.944u pdej=1.944u
 Nin_a   la    out     tn   vss nmos_slvt l=84n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Nin_b   dum   dum     tn   vss nmos_slvt l=84n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Nld_a   la    la      vdd  vdd pmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
 Nld_b   dum   la      vdd  vdd pmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
 
-Ntp     tp    vbp     vdd  vdd pmos_lvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Ntp     tp    lbp     vdd  vdd pmos_lvt l=84n nfin=36 asej=0.026244p adej=0.026244p psej=1.944u pdej=1.944u
 Nip_a   lb    out     tp   vdd pmos_slvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
 Nip_b   dum   dum     tp   vdd pmos_slvt l=84n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
 Nlb_a   lb    lb      vss  vss nmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
@@ -162,6 +195,8 @@ Cw_hi_on hi_on vss {0.15f*wire*cscale}
 Cw_lo_x  lo_x  vss {0.15f*wire*cscale}
 Cw_lo_on lo_on vss {0.15f*wire*cscale}
 Cw_lo_b  lo_b  vss {0.15f*wire*cscale}
+Cw_lbp   lbp   vss {0.15f*wire*cscale}
+Cw_lbn   lbn   vss {0.15f*wire*cscale}
 Cw_vcn   vcn   vss {0.15f*wire*cscale}
 Cw_kn    kn    vss {0.15f*wire*cscale}
 Cw_vcp   vcp   vss {0.15f*wire*cscale}

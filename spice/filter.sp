@@ -7,12 +7,14 @@
 * -----------------------------------------------------------------------------
 * Loop filter
 * -----------------------------------------------------------------------------
-Rz      vctrl  zero   {115k*rscale}
+* The TRACK zero sits near 2.2 MHz, well under the 10 to 13 MHz crossing of
+* the 1.6 uA pump, and C2 is small enough to keep its pole above 40 MHz.
+Rz      vctrl  zero   {160k*rscale}
 C1      zero   vss    {0.46p*cscale}
-C2      vctrl  vss    {0.05p*cscale}
+C2      vctrl  vss    {0.025p*cscale}
 
-* R/7 in parallel gives R/8 when locked, 8-fin slvt switch about 1 kohm at ss
-Rlk     lk     zero   {16.43k*rscale}
+* R/10 in parallel gives R/11 when locked, 8-fin slvt switch about 1 kohm at ss
+Rlk     lk     zero   {16k*rscale}
 Nlk_n   vctrl  locked   lk  vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Nlk_p   vctrl  locked_b lk  vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 

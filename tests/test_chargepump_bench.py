@@ -123,3 +123,64 @@ def test_reset_charge_file():
 def test_reset_charge_file_fails(name):
     with pytest.raises(sim.SimError):
         bench.reset_charge_file(CASES / name)
+
+
+# -----------------------------------------------------------------------------
+# LOCKED filter resistance
+# -----------------------------------------------------------------------------
+def filter_step(resistance, c1, c2, current=2e-6, start=1e-9, stop=9e-9):
+    """vctrl and zero of an ideal two-capacitor filter after a current step."""
+    total = c1 + c2
+    tau = resistance * c1 * c2 / total
+    u_end = current * resistance * c1 / total
+    time = np.arange(0, stop + 1e-15, 2e-12)
+    since = np.clip(time - start, 0, None)
+    u = u_end * (1 - np.exp(-since / tau))
+    zero = 0.35 + (current * since - c2 * u) / total
+    return time, zero + u, zero
+
+
+@pytest.mark.parametrize("values", [(15e3, 0.46e-12, 0.025e-12), (20e3, 0.5e-12, 0.04e-12),
+                                    (12e3, 0.37e-12, 0.02e-12)])
+def test_step_filter_known_answer(values):
+    time, vctrl, zero = filter_step(*values)
+    found = bench.step_filter(time, vctrl, zero, 2e-6, 1e-9)
+    assert found == pytest.approx(values, rel=0.01)
+
+
+def test_step_filter_scales_with_current():
+    # the same waveform read with half the current gives twice the resistance
+    time, vctrl, zero = filter_step(15e3, 0.46e-12, 0.025e-12)
+    resistance, c1, c2 = bench.step_filter(time, vctrl, zero, 1e-6, 1e-9)
+    assert resistance == pytest.approx(30e3, rel=0.01)
+    assert c1 + c2 == pytest.approx(0.2425e-12, rel=0.01)
+
+
+def test_step_filter_rejects_swapped_and_bad_input():
+    time, vctrl, zero = filter_step(15e3, 0.46e-12, 0.025e-12)
+    with pytest.raises(bench.MeasureError):
+        bench.step_filter(time, zero, vctrl, 2e-6, 1e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.step_filter(time, vctrl, zero, -2e-6, 1e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.step_filter(time, vctrl, zero, 2e-6, 8.99e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.step_filter(time, np.full_like(time, 0.35), np.full_like(time, 0.35), 2e-6, 1e-9)
+    bad = vctrl.copy()
+    bad[1000] = np.nan
+    with pytest.raises(bench.MeasureError):
+        bench.step_filter(time, bad, zero, 2e-6, 1e-9)
+
+
+def test_step_filter_file():
+    resistance, c1, c2 = bench.step_filter_file(CASES / "cp_filter_step.txt")
+    assert resistance == pytest.approx(15e3, rel=0.01)
+    assert c1 == pytest.approx(0.46e-12, rel=0.01)
+    assert c2 == pytest.approx(0.025e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["cp_filter_step_garbled.txt", "cp_filter_step_truncated.txt",
+                                  "cp_filter_step_missing.txt"])
+def test_step_filter_file_fails(name):
+    with pytest.raises(sim.SimError):
+        bench.step_filter_file(CASES / name)
