@@ -43,8 +43,8 @@ ring: $(STAMP)
 
 inject: $(STAMP)
 	@mkdir -p build/inject
-	CORNER=$(CORNER) $(PYTHON) benches/inject.py --workdir build/inject/$(CORNER) \
-	  | tee build/inject/$(CORNER).log
+	CORNER=$(CORNER) $(PYTHON) benches/inject.py --n $(N) --pw 00 \
+	  --workdir build/inject/$(CORNER)_n$(N) | tee build/inject/$(CORNER)_n$(N).log
 
 logic: $(STAMP)
 	$(PYTHON) benches/logic_bench.py

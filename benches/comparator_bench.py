@@ -7,9 +7,11 @@
 inp carries the monitor's 0.3 pF average capacitor and inn is fed like the
 string DAC at mid code (60 kohm into 5 fF), so kickback is seen as it will be.
 `--stiff` feeds inn through 1 kohm instead, which shows the latch alone.
-Run as `CORNER=tt python3 benches/comparator_bench.py [--stiff] [temperature]`.
+Run as `CORNER=tt python3 benches/comparator_bench.py [--stiff] [--temp T]`.
 """
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -90,27 +92,34 @@ def sample(time, wave, at):
 
 
 def main():
-    args = [a for a in sys.argv[1:] if a != "--stiff"]
-    stiff = len(args) < len(sys.argv) - 1
-    temp = float(args[0]) if args else None
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stiff", action="store_true")
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args()
+    work = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORK)
+    temp = args.temp
     vdd = sim.supply()
     tag = f"{sim.corner()['name']}" + ("" if temp is None else f"_{temp:g}")
-    text, stop = deck(vdd, temp, "1k" if stiff else "60k")
-    _, cpu = sim.run(text, WORK, f"ramps_{tag}")
-    table = sim.read_table(WORK / "ramps.txt", stop=stop)
-    print(f"inn source {'1 kohm' if stiff else '60 kohm'}")
-    print(f"corner {tag}, vdd {vdd} V")
+    text, stop = deck(vdd, temp, "1k" if args.stiff else "60k")
+    _, cpu = sim.run(text, work, f"ramps_{tag}")
+    table = sim.read_table(work / "ramps.txt", stop=stop)
+    print(f"# inn source {'1 kohm' if args.stiff else '60 kohm'}")
+    print(f"# corner {tag}, vdd {vdd} V")
     analyse(table, vdd)
-    print(f"cpu {cpu:.1f} s")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
 
 
 def analyse(table, vdd):
     time = table["time"]
     count = len(differences())
-    print(f"ramp step {2 * SPAN / (STEPS - 1) * 1e3:.3f} mV")
-    print(f"{'cm/vdd':>7} {'swap':>4} {'trip up':>9} {'trip down':>9} {'offset':>8} "
+    print(f"# ramp step {2 * SPAN / (STEPS - 1) * 1e3:.3f} mV")
+    print(f"# {'cm/vdd':>7} {'swap':>4} {'trip up':>9} {'trip down':>9} {'offset':>8} "
           f"{'hyst':>7} {'bad':>4} {'t_dec max':>10} {'t_out max':>10}")
     offsets = {}
+    slowest = 0.0
+    wrong = 0
     for a, vcm in enumerate(COMMON):
         for swap in SWAPS:
             name = f"{a}{swap}"
@@ -149,17 +158,25 @@ def analyse(table, vdd):
             offsets[(vcm, swap)] = offset
             near = np.abs(delta - offset) < 0.5e-3
             far = np.abs(delta - offset) > 2e-3
-            print(f"{vcm:7.2f} {swap:4d} {trip_up * 1e3:8.3f}m {trip_down * 1e3:8.3f}m "
+            slowest = max(slowest, float(decision.max()))
+            wrong += bad
+            print(f"# {vcm:7.2f} {swap:4d} {trip_up * 1e3:8.3f}m {trip_down * 1e3:8.3f}m "
                   f"{offset * 1e3:7.3f}m {(trip_up - trip_down) * 1e3:6.3f}m {bad:4d} "
                   f"{decision.max() * 1e12:8.1f}ps "
                   f"{(max(settle) * 1e12 if settle else float('nan')):8.1f}ps")
-            print(f"{'':12} decision time within 0.5 mV of the trip "
+            print(f"# {'':12} decision time within 0.5 mV of the trip "
                   f"{decision[near].max() * 1e12:.1f} ps, beyond 2 mV {decision[far].max() * 1e12:.1f} ps")
     for vcm in COMMON:
         mean = (offsets[(vcm, 0)] + offsets[(vcm, 1)]) / 2
-        print(f"cm {vcm:.2f} vdd: offset after swap averaging {mean * 1e3:.3f} mV "
-              f"({mean / vdd * 180:.3f} deg)")
+        print(f"offset_cm{round(vcm * 100):02d}_mv = {mean * 1e3:.3f}")
+        print(f"offset_cm{round(vcm * 100):02d}_deg = {mean / vdd * 180:.3f}")
+    print(f"decision_max_ps = {slowest * 1e12:.1f}")
+    print(f"wrong_decisions = {wrong}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as exc:
+        print(f"comparator_bench: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -4,9 +4,11 @@
 # =============================================================================
 """DAC bench: all 64 codes on DC, INL and DNL, and settling after code steps.
 
-Run as `CORNER=tt python3 benches/dac_bench.py [temperature]`.
+Run as `CORNER=tt python3 benches/dac_bench.py [--temp T] [--workdir DIR]`.
 """
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -72,10 +74,15 @@ def settling_deck(vdd, temp):
 
 
 def main():
-    temp = float(sys.argv[1]) if len(sys.argv) > 1 else None
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args()
+    work = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORK)
+    temp = args.temp
     vdd = sim.supply()
     tag = f"{sim.corner()['name']}" + ("" if temp is None else f"_{temp:g}")
-    log, cpu_static = sim.run(static_deck(vdd, temp), WORK, f"static_{tag}")
+    log, cpu_static = sim.run(static_deck(vdd, temp), work, f"static_{tag}")
     names = [f"level{c}" for c in range(CODES)]
     values = sim.read_meas(log, names + ["string"])
     level = np.array([values[n] for n in names])
@@ -86,21 +93,22 @@ def main():
     dnl = steps / fit[0] - 1
     inl = (level - np.polyval(fit, np.arange(CODES))) / fit[0]
     degrees = level / vdd * 180 - 90
-    print(f"corner {tag}, vdd {vdd} V")
-    print(f"code 0 {level[0] * 1e3:.2f} mV ({level[0] / vdd:.4f} vdd), "
-          f"code 63 {level[-1] * 1e3:.2f} mV ({level[-1] / vdd:.4f} vdd)")
-    print(f"mean step {fit[0] * 1e3:.4f} mV (ideal {ideal_step * 1e3:.4f} mV), "
-          f"{fit[0] / vdd * 180:.4f} deg")
-    print(f"span in monitor degrees {degrees[0]:.2f} to {degrees[-1]:.2f}")
-    print(f"DNL {dnl.min():+.4f} to {dnl.max():+.4f} LSB, "
-          f"INL {inl.min():+.4f} to {inl.max():+.4f} LSB")
-    print(f"string current {values['string'] * 1e6:.3f} uA")
+    print(f"# corner {tag}, vdd {vdd} V, ideal step {ideal_step * 1e3:.4f} mV")
+    print(f"code0_vdd = {level[0] / vdd:.4f}")
+    print(f"code63_vdd = {level[-1] / vdd:.4f}")
+    print(f"step_mv = {fit[0] * 1e3:.4f}")
+    print(f"step_deg = {fit[0] / vdd * 180:.4f}")
+    print(f"span_low_deg = {degrees[0]:.2f}")
+    print(f"span_high_deg = {degrees[-1]:.2f}")
+    print(f"dnl_max_lsb = {np.abs(dnl).max():.4f}")
+    print(f"inl_max_lsb = {np.abs(inl).max():.4f}")
+    print(f"string_ua = {values['string'] * 1e6:.3f}")
 
     deck, stop = settling_deck(vdd, temp)
-    _, cpu_settle = sim.run(deck, WORK, f"settle_{tag}")
-    table = sim.read_table(WORK / "settle.txt", stop=stop)
+    _, cpu_settle = sim.run(deck, work, f"settle_{tag}")
+    table = sim.read_table(work / "settle.txt", stop=stop)
     time, out = table["time"], table["v(out)"]
-    print(f"{'step':>9} {'final':>9} {'to 0.5 LSB':>11} {'to 0.1 LSB':>11}")
+    print(f"# {'step':>9} {'final':>9} {'to 0.5 LSB':>11} {'to 0.1 LSB':>11}")
     for slot, (first, second) in enumerate(STEPS):
         start = slot * 2 * SLOT + SLOT
         mask = (time >= start) & (time <= start + SLOT)
@@ -113,9 +121,14 @@ def main():
                 result.append("  not settled")
             else:
                 result.append(f"{(t[outside[-1] + 1] if len(outside) else 0) * 1e9:9.3f}ns")
-        print(f"{first:3d} -> {second:2d} {final * 1e3:8.2f}m {result[0]:>11} {result[1]:>11}")
-    print(f"cpu {cpu_static + cpu_settle:.1f} s")
+        print(f"# {first:3d} -> {second:2d} {final * 1e3:8.2f}m {result[0]:>11} {result[1]:>11}")
+    print(f"cpu_s = {cpu_static + cpu_settle:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as exc:
+        print(f"dac_bench: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -7,9 +7,11 @@
 Three dividers (N = 8, 10, 12) run side by side from their own 100 ohm clock
 sources. Each run releases rst at a set phase of the clk period (DIV_PHASE,
 0.75 is mid low phase) and checks that the first div_pfd rising edge comes on
-clk edge N after the release and every later one N edges on.
+clk edge N after the release and every later one N edges on. DIV_FREQS lists
+the clock frequencies in GHz.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -111,8 +113,13 @@ def run_point(freq, workdir, name, phase):
 
 
 def main():
-    name = sim.corner()["name"]
-    workdir = sim.ROOT / "build" / "divider" / name
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args()
+    entry = sim.corner()
+    name = entry["name"]
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
+                   or sim.ROOT / "build" / "divider" / f"{name}_{entry['temp']:g}C")
     freqs = [float(f) * 1e9 for f in os.environ.get(
         "DIV_FREQS", "3.2 4.8 5.3 6.0 7.0 8.0 9.0 10.0").split()]
     phase = float(os.environ.get("DIV_PHASE", "0.75"))
@@ -124,16 +131,21 @@ def main():
         total += cpu
         for ratio, (count, ok, current) in result.items():
             amps = f"{current * 1e6:7.1f} uA" if current is not None else "      -"
-            print(f"{name} {freq / 1e9:5.2f} GHz N={ratio:2d} first edge {count} "
+            print(f"# {name} {freq / 1e9:5.2f} GHz N={ratio:2d} first edge {count} "
                   f"{'ok' if ok else 'FAIL'} {amps}")
             if ok and not failed[ratio]:
                 top[ratio] = freq
             if not ok:
                 failed[ratio] = True
     for ratio in RATIOS:
-        print(f"divider.fmax_ghz_n{ratio} = {top[ratio] / 1e9:.2f}")
-    print(f"divider.cpu_s = {total:.1f}")
+        print(f"fmax_ghz_n{ratio} = {top[ratio] / 1e9:.2f}")
+    print(f"cpu_s = {total:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as exc:
+        print(f"divider_bench: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -4,100 +4,188 @@
 # =============================================================================
 """Phase jump of the free ring against the phase at which the pulse lands.
 
-Copies of ring, bias, crossing stages, reference buffer and pulse generator
-start together, so they run in step until each receives one reference edge,
-spread over one ring period. A copy with injection disabled gives the free
-phase. Each copy's jump is read from the ring edges after its pulse.
+The band and control voltage are chosen as the loop bench chooses them, so
+the ring runs free at N x fref. Copies of ring, bias, crossing stages,
+reference buffer and pulse generator start together and run in step until
+each receives one reference edge, placed so that the replica crossings fall
+at phases spread around the expected zero. A copy with injection disabled
+gives the free phase. Each copy's jump is read from the ring edges after its
+pulse. Run as `CORNER=ss python3 benches/inject.py --n 12 --pw 01`.
 """
 
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop     # noqa: E402
 import measure  # noqa: E402
 import sim      # noqa: E402
 
+FREF    = 400e6
 COPIES  = 8
 CELLS   = ["refbuf", "pulsegen", "ring", "bias", "tapstage"]
-FIRST   = 1.0e-9         # first reference edge
-AFTER   = 0.9e-9         # ring edges read after the last pulse
+FIRST   = 1.2e-9         # earliest reference edge
+SETTLE  = 2              # ring periods after the pulse before edges are read
+READ    = 4              # ring edges read after that
+EDGE    = 30e-12         # reference edge
+SPAN    = 0.4            # spread of the replica crossings, ring cycles
+VREP_DROP = 2e-3         # vrep below vtop at its mean current (bias block)
 
 
-def copy_lines(index, band, vdd, ref_at, enabled):
-    bits = [(band >> b) & 1 for b in range(6)]
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def copy_lines(index, vdd, ref_at, enabled):
+    """One reference path and ring. ref_at None leaves the reference low."""
     suffix = f"_{index}"
-    lines = [f"vref{suffix} refs{suffix} 0 pwl(0 0 {ref_at:.5e} 0 {ref_at + 30e-12:.5e} {vdd})",
+    if ref_at is None:
+        source = f"vref{suffix} refs{suffix} 0 0"
+    else:
+        source = (f"vref{suffix} refs{suffix} 0 pwl(0 0 {ref_at:.6e} 0 "
+                  f"{ref_at + EDGE:.6e} {vdd})")
+    lines = [source,
              f"rref{suffix} refs{suffix} ref{suffix} 50",
+             f"cref{suffix} ref{suffix} 0 20f",
              f"xrefbuf{suffix} ref{suffix} rb{suffix} vdd 0 refbuf",
-             f"xpulse{suffix} rb{suffix} {'vdd' if enabled else '0'} pwa pwb vrep{suffix} "
+             f"xpulse{suffix} rb{suffix} {'en' if enabled else 'dis'} pwa pwb vrep{suffix} "
              f"inj{suffix} rep{suffix} repb{suffix} vdd 0 pulsegen",
              f"xtapr{suffix} rep{suffix} repb{suffix} rt{suffix} vdd 0 tapstage",
+             f"crt{suffix} rt{suffix} 0 3f",
              f"xring{suffix} vtop{suffix} inj{suffix} start "
              + " ".join(f"band{b}" for b in range(6))
              + " " + " ".join(f"ph{k}{suffix}" for k in range(8)) + " 0 ring",
-             f"xbias{suffix} vctrl ring_en vtop{suffix} vrep{suffix} vbp{suffix} vbn{suffix} vdd 0 bias"]
+             f"xbias{suffix} vctrl ring_en vtop{suffix} vrep{suffix} vbp{suffix} "
+             f"vbn{suffix} vdd 0 bias"]
     for k in (0, 2, 4, 6):
         lines.append(f"xtap{k}{suffix} ph{k}{suffix} ph{(k + 4) % 8}{suffix} "
                      f"tap{k}{suffix} vdd 0 tapstage")
         lines.append(f"ct{k}{suffix} tap{k}{suffix} 0 3f")
-    del bits
     return lines
 
 
-def deck(band, vctrl, vdd, period, pw, netlist, stop, offset=0.0, span=1.0):
+def deck(band, vctrl, vdd, pw, netlist, stop, ref_times, vtop=None, free_ref=None,
+         step=1e-12):
+    """Copies with their reference edges at ref_times, then the free copy.
+
+    The free copy (inj_en low) takes its reference edge at free_ref, so its
+    replica crossing gives the delay from the reference. With vtop given,
+    every vtop and vrep starts there, because vrep settles through 2 ns.
+    """
+    pw1, pw0 = pw
     lines = ["* realign pulse phase transfer", sim.header(), netlist,
              f"vsup vdd 0 {vdd}",
              f"vctl vcs 0 {vctrl:.5f}", "rctl vcs vctrl 1k",
              f"ven ens 0 {vdd}", "ren ens ring_en 1k",
+             f"vinj injs 0 {vdd}", "rinj injs en 1k", "rdis 0 dis 1k",
              f"vst sts 0 pwl(0 {vdd} 100p {vdd} 120p 0)", "rst sts start 1k",
-             f"vpwa pwas 0 {vdd * pw[0]}", "rpwa pwas pwa 1k",
-             f"vpwb pwbs 0 {vdd * pw[1]}", "rpwb pwbs pwb 1k"]
+             f"vpwa pwas 0 {vdd * pw0}", "rpwa pwas pwa 1k",
+             f"vpwb pwbs 0 {vdd * pw1}", "rpwb pwbs pwb 1k"]
     for b in range(6):
         lines += [f"vb{b} bs{b} 0 {vdd * ((band >> b) & 1)}", f"rb{b} bs{b} band{b} 1k"]
-    times = [FIRST + period * (offset + span * j / COPIES) for j in range(COPIES)]
-    for j, at in enumerate(times):
-        lines += copy_lines(j, band, vdd, at, True)
-    lines += copy_lines(COPIES, band, vdd, FIRST, False)
+    for j, at in enumerate(ref_times):
+        lines += copy_lines(j, vdd, at, True)
+    free = len(ref_times)
+    lines += copy_lines(free, vdd, free_ref, False)
+    if vtop is not None:
+        lines.append(".ic " + " ".join(
+            f"v(vtop_{j})={vtop:.4f} v(vrep_{j})={vtop - VREP_DROP:.4f}"
+            for j in range(free + 1)))
     vectors = []
-    for j in range(COPIES + 1):
+    for j in range(free + 1):
         vectors += [f"v(ph0_{j})", f"v(ph4_{j})", f"v(rep_{j})", f"v(repb_{j})",
-                    f"v(inj_{j})"]
+                    f"v(inj_{j})", f"v(rt_{j})"]
+    vectors += [f"v(vtop_{free})", f"v(tap0_{free})"]
     lines.append(".options method=trap rshunt=1e12")
-    lines.append(sim.control(f"tran 1p {stop:.4e} 0 1p uic", vectors))
+    lines.append(sim.control(f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic", vectors))
     lines.append(".end")
-    return "\n".join(lines) + "\n", times
+    return "\n".join(lines) + "\n"
 
 
-def transfer(table, vdd, period):
-    """Phase of each pulse centre against the free ring, and the jump."""
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+def ring_edges(table, index, after=0.5e-9):
     t = table["time"]
-    free = measure.diff_crossings(t, table[f"v(ph0_{COPIES})"], table[f"v(ph4_{COPIES})"])
-    free = free[free > 0.5e-9]
+    edges = measure.diff_crossings(t, table[f"v(ph0_{index})"], table[f"v(ph4_{index})"])
+    return edges[edges > after]
+
+
+def placement(free_edges, rep_delay, phases, earliest):
+    """Reference edge times that put each replica crossing at a phase of the
+    free ring (positive: the ring's edge comes that fraction of a cycle
+    before the crossing)."""
+    edges = np.asarray(free_edges)
+    if len(edges) < 3:
+        raise ValueError("too few free ring edges to place the pulses")
+    period = float(np.mean(np.diff(edges[-3:])))
+    anchor = edges[edges > earliest + rep_delay + 0.5 * period]
+    base = float(anchor[0]) if len(anchor) else float(
+        edges[-1] + period * np.ceil((earliest + rep_delay + 0.5 * period - edges[-1]) / period))
+    return [base + p * period - rep_delay for p in phases], period
+
+
+def transfer(table, vdd, period, ref_times):
+    """Per copy: phase of the free ring at the replica crossing, the jump,
+    the replica crossing minus the pulse centre, and the pulse width.
+
+    Phase and jump are in ring cycles, positive when the ring leads or was
+    advanced. Rows are sorted by phase."""
+    t = table["time"]
+    free = ring_edges(table, len(ref_times))
     rows = []
-    for j in range(COPIES):
-        centre = measure.diff_crossings(t, table[f"v(rep_{j})"], table[f"v(repb_{j})"])
-        centre = centre[centre > FIRST][0]
+    for j, at in enumerate(ref_times):
+        cross = measure.diff_crossings(t, table[f"v(rep_{j})"], table[f"v(repb_{j})"])
+        cross = cross[cross > at]
         rise = measure.crossings(t, table[f"v(inj_{j})"], vdd / 2, True)
+        rise = rise[rise > at]
+        if len(cross) == 0 or len(rise) == 0:
+            raise sim.SimError(f"copy {j}: no replica crossing or pulse after its edge")
         fall = measure.crossings(t, table[f"v(inj_{j})"], vdd / 2, False)
-        rise = rise[rise > FIRST][0]
-        fall = fall[fall > rise][0]
-        edges = measure.diff_crossings(t, table[f"v(ph0_{j})"], table[f"v(ph4_{j})"])
-        late = edges[edges > fall + 2 * period]
-        late_free = free[free > fall + 2 * period]
-        count = min(len(late), len(late_free), 4)
+        fall = fall[fall > rise[0]]
+        if len(fall) == 0:
+            raise sim.SimError(f"copy {j}: pulse does not end")
+        cross, rise, fall = cross[0], rise[0], fall[0]
+        edges = ring_edges(table, j)
+        late = edges[edges > fall + SETTLE * period]
+        late_free = free[free > fall + SETTLE * period]
+        count = min(len(late), len(late_free), READ)
         if count < 2:
             raise sim.SimError(f"copy {j}: too few ring edges after the pulse")
-        shift = np.mean(late_free[:count] - late[:count]) / period   # + advanced
+        shift = np.mean(late_free[:count] - late[:count]) / period
         shift = shift - np.round(shift)
-        # phase of the free ring at the pulse centre: + means the ring leads
-        index = np.interp(centre, free, np.arange(len(free)))
+        index = np.interp(cross, free, np.arange(len(free)))
         phase = index - np.round(index)
-        rows.append((phase, shift, centre - (rise + fall) / 2, fall - rise))
+        rows.append((phase, shift, cross - (rise + fall) / 2, fall - rise))
     return sorted(rows)
+
+
+def stage_delays(table, vdd, ref_times):
+    """Crossing-stage delay on the replica (rep over repb to rt, mean of the
+    copies) and on the free ring (ph0 over ph4 to tap0, median)."""
+    t = table["time"]
+    free = len(ref_times)
+    replica = []
+    for j, at in enumerate(ref_times):
+        cross = measure.diff_crossings(t, table[f"v(rep_{j})"], table[f"v(repb_{j})"])
+        cross = cross[cross > at]
+        out = measure.crossings(t, table[f"v(rt_{j})"], vdd / 2, True)
+        if len(cross) == 0:
+            raise sim.SimError(f"copy {j}: no replica crossing")
+        out = out[out > cross[0]]
+        if len(out) == 0:
+            raise sim.SimError(f"copy {j}: replica crossing stage did not switch")
+        replica.append(out[0] - cross[0])
+    edges = ring_edges(table, free)
+    taps = measure.crossings(t, table[f"v(tap0_{free})"], vdd / 2, True)
+    ring = [taps[taps > e][0] - e for e in edges[:-1] if np.any(taps > e)]
+    if len(ring) < 3:
+        raise sim.SimError("free ring: too few crossing-stage edges")
+    return float(np.mean(replica)), float(np.median(ring))
 
 
 def zero_work(rows, periodic=False):
@@ -120,48 +208,125 @@ def zero_work(rows, periodic=False):
     return best
 
 
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+def operating_point(bench, args):
+    """Band and control voltage as the loop bench finds them."""
+    if args.band is not None and args.vctrl is not None:
+        return args.band, args.vctrl, bench.frequency(args.band, args.vctrl)
+    preset = bench.preset_voltage()
+    band = bench.search(preset) if args.band is None else args.band
+    vctrl, freq, _ = bench.locked_vctrl(band, preset)
+    return band, vctrl, freq
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=10)
-    parser.add_argument("--vctrl", type=float, default=0.35)
-    parser.add_argument("--pw", default="10", help="pw0 pw1")
+    parser.add_argument("--n", type=int, default=int(os.environ.get("JACAMAR_N", "12")),
+                        choices=[8, 10, 12])
+    parser.add_argument("--pw", default="00",
+                        help="width codes, pw1 then pw0, comma separated (00,01)")
+    parser.add_argument("--band", type=int, default=None, help="skip the band search")
+    parser.add_argument("--vctrl", type=float, default=None, help="with --band, skip the secant")
+    parser.add_argument("--centre", type=float, default=0.0,
+                        help="middle of the replica crossings, ring cycles of lead")
+    parser.add_argument("--span", type=float, default=SPAN,
+                        help="spread of the replica crossings, ring cycles")
     parser.add_argument("--ring", default=None, help="ring netlist to use instead")
-    parser.add_argument("--pulsegen", default=None, help="pulsegen netlist instead")
+    parser.add_argument("--pulsegen", default=None, help="pulsegen netlist to use instead")
+    # 2 ps gave the same beta within 0.002, zero-work phase within 0.1 deg
+    # and replica error within 0.03 ps as 1 ps (tt, N = 12, pw = 00)
+    parser.add_argument("--step", type=float, default=2e-12,
+                        help="largest time step of the transfer runs")
     parser.add_argument("--workdir", default="build/inject/run")
-    parser.add_argument("--offset", type=float, default=0.0,
-                        help="first pulse after FIRST, in ring periods")
-    parser.add_argument("--span", type=float, default=1.0,
-                        help="spread of the pulses, in ring periods")
     args = parser.parse_args()
+    codes = [code.strip() for code in args.pw.split(",")]
+    if any(len(c) != 2 or set(c) - {"0", "1"} for c in codes):
+        parser.error(f"bad width code in {args.pw!r}")
+
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir)
-    vdd = sim.supply()
-    cells = list(CELLS)
-    extra = ""
+    workdir.mkdir(parents=True, exist_ok=True)
+    cells = sim.snapshot(workdir)
     for name, path in (("ring", args.ring), ("pulsegen", args.pulsegen)):
         if path:
-            cells.remove(name)
-            extra += f".include {Path(path).resolve()}\n"
-    netlist = sim.netlist(cells) + extra
-    period = 1 / 4.8e9
-    stop = FIRST + period + AFTER + 0.3e-9
-    pw = (int(args.pw[0]), int(args.pw[1]))
-    stop += period * args.offset
-    text, _ = deck(args.band, args.vctrl, vdd, period, pw, netlist, stop,
-                   args.offset, args.span)
-    log, cpu = sim.run(text, workdir, "inject")
-    table = sim.read_table(workdir / "out.txt", stop=stop)
-    rows = transfer(table, vdd, period)
-    for phase, shift, offset, width in rows:
-        print(f"# phase {phase * 360:+8.2f} deg  jump {shift * 360:+8.2f} deg"
-              f"  centre-rep {offset * 1e12:+6.2f} ps  width {width * 1e12:6.2f} ps")
-    found = zero_work(rows, periodic=args.span >= 1)
-    if found is None:
-        print("zero_work = none")
-    else:
-        print(f"zero_work_deg = {found[0] * 360:.2f}")
-        print(f"beta = {found[1]:.3f}")
+            (cells / f"{name}.sp").write_text(Path(path).read_text())
+            print(f"# {name} from {path}")
+    vdd = sim.supply()
+    wall = time.time()
+    bench = loop.Bench(workdir, args.n)
+    band, vctrl, freq = operating_point(bench, args)
+    cpu = bench.cpu
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"free_ghz = {freq / 1e9:.4f}")
+    netlist = sim.netlist(CELLS)
+    target = 1 / (args.n * FREF)
+
+    # probe: the free copy alone, first to settle vtop, then with vtop and
+    # vrep started there for the edges and the replica delay
+    _, used = sim.run(deck(band, vctrl, vdd, (0, 0), netlist, 2.5e-9, [], None, None),
+                        workdir / "probe_vtop", "probe_vtop")
+    cpu += used
+    table = sim.read_table(workdir / "probe_vtop" / "out.txt", stop=2.5e-9)
+    vtop = float(np.mean(table["v(vtop_0)"][table["time"] > 2.0e-9]))
+    print(f"vtop_v = {vtop:.4f}")
+
+    for code in codes:
+        pw = (int(code[0]), int(code[1]))
+        tag = f"pw{code}"
+        probe_stop = FIRST + 0.4e-9 + 3 * target
+        _, used = sim.run(deck(band, vctrl, vdd, pw, netlist, probe_stop, [], vtop, FIRST),
+                          workdir / f"probe_{tag}", "probe")
+        cpu += used
+        table = sim.read_table(workdir / f"probe_{tag}" / "out.txt", stop=probe_stop)
+        free = ring_edges(table, 0)
+        cross = measure.diff_crossings(table["time"], table["v(rep_0)"], table["v(repb_0)"])
+        cross = cross[cross > FIRST]
+        if len(cross) == 0:
+            raise sim.SimError("probe: no replica crossing")
+        delay = float(cross[0] - FIRST)
+
+        phases = args.centre + args.span * (np.arange(COPIES) / (COPIES - 1) - 0.5)
+        times, period = placement(free, delay, phases, FIRST)
+        stop = max(times) + delay + (SETTLE + READ + 2) * period + 0.2e-9
+        _, used = sim.run(deck(band, vctrl, vdd, pw, netlist, stop, times, vtop, None,
+                               args.step), workdir / tag, "inject")
+        cpu += used
+        table = sim.read_table(workdir / tag / "out.txt", stop=stop)
+        rows = transfer(table, vdd, period, times)
+        for phase, shift, offset, width in rows:
+            print(f"# {tag} phase {phase * 360:+8.2f} deg  jump {shift * 360:+8.2f} deg"
+                  f"  rep-centre {offset * 1e12:+6.2f} ps  width {width * 1e12:6.2f} ps")
+        width = float(np.mean([r[3] for r in rows]))
+        offset = float(np.mean([r[2] for r in rows]))
+        print(f"width_{tag}_ps = {width * 1e12:.1f}")
+        print(f"rep_delay_{tag}_ps = {delay * 1e12:.1f}")
+        found = zero_work(rows, periodic=args.span >= 1)
+        if found is None:
+            raise sim.SimError(f"{tag}: the transfer has no stable zero in the span")
+        zero_rep, beta = found
+        # zero-work phase against the pulse centre, which lies offset before
+        # the replica crossing
+        zero_centre = zero_rep - offset / period
+        print(f"beta_{tag} = {beta:.3f}")
+        print(f"zero_work_{tag}_deg = {zero_centre * 360:.2f}")
+        print(f"zero_work_{tag}_ps = {zero_centre * period * 1e12:.2f}")
+        # The PFD parks the ring's crossing where the two crossing stages'
+        # outputs meet, so their delay difference adds to the replica error.
+        rep_stage, ring_stage = stage_delays(table, vdd, times)
+        error = zero_rep * period + rep_stage - ring_stage
+        print(f"stage_skew_{tag}_ps = {(rep_stage - ring_stage) * 1e12:.2f}")
+        print(f"replica_error_{tag}_ps = {error * 1e12:.2f}")
+    print(f"period_ps = {period * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"# wall {time.time() - wall:.0f} s")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as exc:
+        print(f"inject: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -35,8 +35,11 @@ PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
 # over 45 CPU-minutes a corner.
 STEP        = 3e-12
 N_SELECT    = {8: (0, 0), 10: (1, 0), 12: (0, 1)}    # n_sel0, n_sel1
-PULSE_WIDTH = {8: (1, 0), 10: (1, 0), 12: (1, 0)}    # pw0, pw1 for each N
-PILOT_RELEASE = 0.45e-9     # divider release, the same in both runs
+PULSE_WIDTH = {8: (0, 0), 10: (0, 0), 12: (0, 0)}    # pw0, pw1 for each N
+# The divider must see the running ring's edges while in reset, else it
+# leaves reset in an arbitrary state. After the supply ramp the ring's first
+# edges come near 0.6 ns, so it is released at 1 ns.
+PILOT_RELEASE = 1.0e-9      # divider release, the same in both runs
 SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
 START_RELEASE = 300e-12     # ring start hold released after the ramp
 TAP_CELLS   = ["ring", "bias", "tapstage"]
@@ -93,13 +96,13 @@ def ring_deck(band, vctrl, vdd, stop):
         lines.append(f"xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vdd 0 tapstage")
         lines.append(f"cload{k} tap{k} 0 3f")
     lines.append(".options method=trap")
-    lines.append(sim.control(f"tran 4p {stop:.4e} 0 4p", ["v(ph0)", "v(ph4)"]))
+    lines.append(sim.control(f"tran 4p {stop:.4e} 0 4p", ["v(ph0)", "v(ph4)", "v(vtop)"]))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
-             cp_on, probe_only=False, step=1e-12):
+             cp_on, probe_only=False, step=1e-12, vrep_start=0.0):
     """The whole multiplier with its logic inputs as the LOCKED mode sets them."""
     n_sel0, n_sel1 = N_SELECT[n]
     pw0, pw1 = PULSE_WIDTH[n]
@@ -141,8 +144,11 @@ def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
                  "n_sel0 n_sel1 pw0 pw1 inj_en cp_en cp_hi locked preset "
                  "mon_en swap cmp_clk code0 code1 code2 code3 code4 code5 "
                  "vdd 0 jacamar")
+    # vrep settles through 2 ns, so it starts at the ring's vtop to have the
+    # replica edge in place by the first reference edges.
     lines.append(f".ic v(xdut.vctrl)={vctrl_start:.5f} "
-                 f"v(xdut.xfilter.zero)={vctrl_start:.5f}")
+                 f"v(xdut.xfilter.zero)={vctrl_start:.5f} "
+                 f"v(xdut.vrep)={vrep_start:.4f}")
     lines.append(".options method=trap rshunt=1e12")
     vectors = ["v(xdut.ph0)", "v(xdut.ph4)", "v(xdut.rep)", "v(xdut.repb)",
                "v(xdut.tap0)", "v(ck_i)", "v(ref_in)", "v(xdut.vctrl)",
@@ -167,6 +173,7 @@ class Bench:
         self.cpu = 0.0
         self.runs = 0
         self.cache = {}
+        self.vtop = {}
 
     def simulate(self, deck, name, stop):
         log, cpu = sim.run(deck, self.workdir / name, name)
@@ -185,6 +192,7 @@ class Bench:
             if len(edges) < 5:
                 raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
             self.cache[key] = measure.frequency(edges)
+            self.vtop[key] = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
         return self.cache[key]
 
     def preset_voltage(self):
@@ -261,10 +269,12 @@ def loop_run(args):
     band = bench.search(preset)
     vlock, flock, kv = bench.locked_vctrl(band, preset)
     vstart = vlock + VCTRL_STEP
+    vrep = bench.vtop[(band, round(vlock, 5))]
     print(f"band = {band}")
     print(f"preset_v = {preset:.4f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kv_ghz_per_v = {kv / 1e9:.3f}")
+    print(f"vtop_v = {vrep:.4f}")
     print(f"search_runs = {bench.runs}")
 
     # The start from uic disturbs vctrl by some millivolts before the first
@@ -275,7 +285,7 @@ def loop_run(args):
     table = bench.simulate(
         top_deck("pilot run for vctrl", n, band, vstart, vdd, settle_at + 0.05e-9,
                  probe_ref, rst_release=PILOT_RELEASE, cp_on=None,
-                 probe_only=True, step=args.step),
+                 probe_only=True, step=args.step, vrep_start=vrep),
         "pilot_vctrl", settle_at + 0.05e-9)
     vinit = vstart + vstart - float(np.interp(settle_at, table["time"],
                                               table["v(xdut.vctrl)"]))
@@ -287,7 +297,7 @@ def loop_run(args):
     table = bench.simulate(
         top_deck("pilot run", n, band, vinit, vdd, pilot_stop, probe_ref,
                  rst_release=PILOT_RELEASE, cp_on=None, probe_only=True,
-                 step=args.step),
+                 step=args.step, vrep_start=vrep),
         "pilot", pilot_stop)
     t = table["time"]
     ring_edges = measure.diff_crossings(t, table["v(xdut.ph0)"], table["v(xdut.ph4)"])
@@ -322,7 +332,8 @@ def loop_run(args):
 
     table = bench.simulate(
         top_deck(f"loop run N = {n}", n, band, vinit, vdd, stop, ref_first,
-                 rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step),
+                 rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step,
+                 vrep_start=vrep),
         "loop", stop)
     report(table, n, vdd, args.cycles, period)
     print(f"runs = {bench.runs}")

@@ -7,9 +7,11 @@
 With no average current in the capacitor, the settled avg equals the mean of
 xor_out over a period. The short run starts avg at the ideal value and reads
 that mean and the ripple. `--settle` runs 4 RC instead and reads avg itself.
-Run as `CORNER=tt python3 benches/monitor_bench.py [--settle]`.
+Run as `CORNER=tt python3 benches/monitor_bench.py [--settle] [--workdir DIR]`.
 """
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -96,20 +98,25 @@ def window_mean(time, wave, start, stop):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settle", action="store_true")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args()
+    work = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORK)
     vdd = sim.supply()
-    settle = "--settle" in sys.argv[1:]
+    settle = args.settle
     if settle:
         stop, start_value = SETTLE, lambda skew: vdd / 2
     else:
         stop, start_value = SHORT, lambda skew: vdd * (90 + skew) / 180
-    _, cpu_transfer = sim.run(transfer_deck(vdd, stop, start_value), WORK, "transfer")
-    table = sim.read_table(WORK / "transfer.txt", stop=stop)
+    _, cpu_transfer = sim.run(transfer_deck(vdd, stop, start_value), work, "transfer")
+    table = sim.read_table(work / "transfer.txt", stop=stop)
     time = table["time"]
     start = stop - WINDOW * PERIOD
 
-    print(f"corner {sim.corner()['name']}, vdd {vdd} V")
-    print(f"run {'4 RC from vdd/2' if settle else 'short, avg preset to ideal'}")
-    print(f"{'skew set':>9} {'direct':>8} {'avg':>9} {'ideal':>9} {'reading':>8} "
+    print(f"# corner {sim.corner()['name']}, vdd {vdd} V")
+    print(f"# run {'4 RC from vdd/2' if settle else 'short, avg preset to ideal'}")
+    print(f"# {'skew set':>9} {'direct':>8} {'avg':>9} {'ideal':>9} {'reading':>8} "
           f"{'error':>7} {'xor mean':>9} {'ripple':>8}")
     worst = 0.0
     settled = {}
@@ -133,24 +140,30 @@ def main():
         xor_reading = xor_mean / vdd * 180 - 90
         settled[skew] = xor_reading - direct if not settle else reading - direct
         worst = max(worst, abs(settled[skew]))
-        print(f"{skew:9.1f} {direct:8.3f} {average * 1e3:8.2f}m {ideal * 1e3:8.2f}m "
+        print(f"# {skew:9.1f} {direct:8.3f} {average * 1e3:8.2f}m {ideal * 1e3:8.2f}m "
               f"{reading:8.3f} {reading - direct:7.3f} {xor_reading - direct:9.3f} "
               f"{ripple * 1e3:7.3f}m")
-    print(f"worst error of the settled average {worst:.3f} deg "
-          f"({'avg' if settle else 'xor_out mean'}, before comparator and string)")
-    print("ripple in degrees is ripple / vdd x 180")
+        label = f"{'m' if skew < 0 else 'p'}{abs(skew):g}"
+        print(f"error_{label}_deg = {settled[skew]:.3f}")
+        print(f"ripple_{label}_deg = {ripple / vdd * 180:.4f}")
+    # the settled average, before the comparator and the string
+    print(f"worst_error_deg = {worst:.3f}")
     if settle:
-        print(f"cpu {cpu_transfer:.1f} s")
-        return
+        print(f"cpu_s = {cpu_transfer:.1f}")
+        return 0
 
-    _, cpu_idle = sim.run(leakage_deck(vdd), WORK, "idle")
-    idle = sim.read_table(WORK / "idle.txt", stop=2e-9)
+    _, cpu_idle = sim.run(leakage_deck(vdd), work, "idle")
+    idle = sim.read_table(work / "idle.txt", stop=2e-9)
     t = idle["time"]
     current = -window_mean(t, idle["i(vmon)"], 1e-9, 2e-9)
-    print(f"idle supply current with clocks running {current * 1e9:.2f} nA, "
-          f"{current * vdd * 1e6:.4f} uW")
-    print(f"cpu {cpu_transfer + cpu_idle:.1f} s")
+    print(f"idle_current_na = {current * 1e9:.2f}")
+    print(f"cpu_s = {cpu_transfer + cpu_idle:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as exc:
+        print(f"monitor_bench: {exc}", file=sys.stderr)
+        sys.exit(1)

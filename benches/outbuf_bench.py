@@ -4,6 +4,8 @@
 # =============================================================================
 """Output buffer at 4.8 GHz into 25 fF, at the corner in CORNER."""
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -36,10 +38,11 @@ def deck(vdd):
         # The 4-fin inverter ahead of the buffer is the tapstage output stage.
         f"vclk src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         "rclk src drive 50",
-        "Ndp1 pre drive vdd vdd pmos_lvt l=21n nfin=2",
-        "Ndn1 pre drive 0 0 nmos_lvt l=21n nfin=2",
-        "Ndp2 in pre vdd vdd pmos_lvt l=21n nfin=4",
-        "Ndn2 in pre 0 0 nmos_lvt l=21n nfin=4",
+        "Ndp1 pre drive vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u",
+        "Ndn1 pre drive 0 0 nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u",
+        "Ndp2 in pre vdd vdd pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u",
+        "Ndn2 in pre 0 0 nmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u",
+        "cwpre pre 0 {0.15f*wire*cscale}",
         "cwin in 0 {0.15f*wire*cscale}",
 
         # device under test
@@ -77,23 +80,33 @@ def duty(value, node):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args()
     vdd = sim.supply()
     name = sim.corner()["name"]
     temp = sim.corner()["temp"]
-    log, cpu = sim.run(deck(vdd), WORKDIR, f"outbuf_{name}_{temp:g}C_{vdd * 1e3:.0f}mV")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORKDIR)
+    log, cpu = sim.run(deck(vdd), workdir, f"outbuf_{name}_{temp:g}C_{vdd * 1e3:.0f}mV")
     names = [f"{n}_{e}" for n in ("in", "out") for e in ("r1", "f1", "r2", "f2")]
     names += ["out_rise", "out_fall", "ibuf"]
     value = sim.read_meas(log, names)
 
     result = {node: duty(value, node) for node in ("in", "out")}
     current = -value["ibuf"]
-    print(f"corner {name}  {temp:g} C  vdd {vdd:.3f} V  {FOUT / 1e9:.1f} GHz into {LOAD * 1e15:.0f} fF")
-    print(f"duty in  {result['in']:.2f} %")
-    print(f"duty out {result['out']:.2f} %")
-    print(f"edges    rise {value['out_rise'] * 1e12:.1f} ps  fall {value['out_fall'] * 1e12:.1f} ps")
-    print(f"current  {current * 1e6:.1f} uA  ({current * vdd * 1e6:.1f} uW)")
-    print(f"cpu {cpu:.1f} s")
+    print(f"# corner {name}  {temp:g} C  vdd {vdd:.3f} V  {FOUT / 1e9:.1f} GHz into {LOAD * 1e15:.0f} fF")
+    print(f"duty_in_pct = {result['in']:.2f}")
+    print(f"duty_out_pct = {result['out']:.2f}")
+    print(f"rise_ps = {value['out_rise'] * 1e12:.1f}")
+    print(f"fall_ps = {value['out_fall'] * 1e12:.1f}")
+    print(f"current_ua = {current * 1e6:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as exc:
+        print(f"outbuf_bench: {exc}", file=sys.stderr)
+        sys.exit(1)

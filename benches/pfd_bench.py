@@ -9,6 +9,8 @@ runs at N = 8, and each reference period places the ref edge at one skew from
 the clk edge that launches div_pfd (positive skew: fb leads, dn is wide).
 """
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -26,6 +28,9 @@ LOAD_PUMP = 1.0e-15
 LOAD_CLK = 5.0e-15
 LOAD_WIDE = 1.0e-15
 SETTLE = 2
+TAP_FREQ = 4.8e9
+TAP_EDGE = 60e-12           # ring-like phase edges
+TAP_CYCLES = 12
 SKEWS_PS = ([0, 0, 0, -100, -60, -40, -30, -20, -16, -12, -10, -8, -6, -4, -2, 0,
              2, 4, 6, 8, 10, 12, 16, 20, 30, 40, 60, 100, 0])
 
@@ -75,6 +80,52 @@ def deck():
     lines.append(sim.control(f"tran 0.5p {stop:.6e} 0 1p uic", vectors))
     lines.append(".end")
     return "\n".join(lines), stop, launches
+
+
+def tap_deck():
+    """Two crossing stages on one ring-like input pair, loaded as tap0 (the
+    divider clock and the I buffer into 25 fF) and as ref_tap (the PFD's
+    reference and the buffer dummy), for the static skew of the two paths."""
+    period = 1.0 / TAP_FREQ
+    stop = TAP_CYCLES * period
+    swing = "{0.6*vdd}"
+    lines = ["* tap load match", sim.header(),
+             sim.netlist(["tapstage", "outbuf", "divider", "pfd"]),
+             ".options method=trap",
+             "vsup vdd 0 {vdd}",
+             f"vp p_src 0 pulse(0 {swing} 0 {TAP_EDGE:.3e} {TAP_EDGE:.3e} "
+             f"{period / 2 - TAP_EDGE:.6e} {period:.6e})",
+             f"vn n_src 0 pulse({swing} 0 0 {TAP_EDGE:.3e} {TAP_EDGE:.3e} "
+             f"{period / 2 - TAP_EDGE:.6e} {period:.6e})",
+             "rp p_src inp 100", "rn n_src inn 100",
+             "cp inp 0 20f", "cn inn 0 20f",
+             "xtap0 inp inn tap0 vdd 0 tapstage",
+             "xtapr inp inn tapr vdd 0 tapstage",
+             "rrst 0 rst 1k", "rsel0 0 sel0 1k", "rsel1 0 sel1 1k", "rfb 0 fb 1k",
+             "xdiv tap0 sel0 sel1 rst div_pfd div_clk vdd 0 divider",
+             f"cdivclk div_clk 0 {LOAD_CLK:.3e}",
+             "xbuf0 tap0 ck_i vdd 0 outbuf", "cck ck_i 0 25f",
+             "xpfd tapr fb up up_b dn dn_b wide vdd 0 pfd",
+             "xbufr tapr ref_dum vdd 0 outbuf"]
+    lines.append(sim.control(f"tran 0.5p {stop:.6e} 0 0.5p uic", ["v(tap0)", "v(tapr)"],
+                             "tap.txt"))
+    lines.append(".end")
+    return "\n".join(lines), stop
+
+
+def tap_skew(table, vdd, settle):
+    """Mean delay of the ref_tap edge after the tap0 edge, rising and falling."""
+    time = table["time"]
+    skews = []
+    for sign in (1, -1):
+        first = rising(time, sign * table["v(tap0)"], sign * vdd / 2)
+        second = rising(time, sign * table["v(tapr)"], sign * vdd / 2)
+        first, second = first[first > settle], second[second > settle]
+        count = min(len(first), len(second))
+        if count < 3:
+            raise sim.SimError("tap load match: too few crossing-stage edges")
+        skews.append(float(np.mean(second[:count] - first[:count])))
+    return skews
 
 
 # -----------------------------------------------------------------------------
@@ -139,17 +190,22 @@ def threshold(rows, sign):
 
 
 def main():
-    name = sim.corner()["name"]
-    workdir = sim.ROOT / "build" / "pfd" / name
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args()
+    entry = sim.corner()
+    name = entry["name"]
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
+                   or sim.ROOT / "build" / "pfd" / f"{name}_{entry['temp']:g}C")
     text, stop, launches = deck()
     log, cpu = sim.run(text, workdir, "pfd")
     table = sim.read_table(workdir / "out.txt", stop=stop)
     vdd = sim.supply()
     rows = cycles(table, launches, 1.0 / FREQ, vdd)
-    print(f"{'skew':>6} {'up_w':>7} {'dn_w':>7} {'dn-up':>7} {'up_d':>6} {'dn_d':>6} "
+    print(f"# {'skew':>6} {'up_w':>7} {'dn_w':>7} {'dn-up':>7} {'up_d':>6} {'dn_d':>6} "
           f"{'x_up':>5} {'x_dn':>5} wide")
     for r in rows:
-        print(f"{r['skew']:6d} {r['up_width']:7.1f} {r['dn_width']:7.1f} "
+        print(f"# {r['skew']:6d} {r['up_width']:7.1f} {r['dn_width']:7.1f} "
               f"{r['dn_width'] - r['up_width']:7.1f} {r['up_delay']:6.1f} {r['dn_delay']:6.1f} "
               f"{r['up_cross']:5.1f} {r['dn_cross']:5.1f} {int(r['wide'])}")
     zero = [r for r in rows if r["skew"] == 0]
@@ -161,18 +217,33 @@ def main():
     local = np.diff(diff) / np.diff(skew)
     local = local[np.isfinite(local)]
     minimum = min(min(r["up_width"], r["dn_width"]) for r in rows)
-    print(f"pfd.delay_mismatch_ps = {mismatch:.2f}")
-    print(f"pfd.up_delay_ps = {np.mean([r['up_delay'] for r in zero]):.2f}")
-    print(f"pfd.reset_delay_ps = {np.mean([r['reset'] for r in zero]):.2f}")
-    print(f"pfd.gain_slope = {slope:.3f}")
-    print(f"pfd.gain_offset_ps = {offset:.2f}")
-    print(f"pfd.min_local_slope = {local.min():.3f}")
-    print(f"pfd.min_pulse_ps = {minimum:.1f}")
+    print(f"delay_mismatch_ps = {mismatch:.2f}")
+    print(f"up_delay_ps = {np.mean([r['up_delay'] for r in zero]):.2f}")
+    print(f"reset_delay_ps = {np.mean([r['reset'] for r in zero]):.2f}")
+    print(f"gain_slope = {slope:.3f}")
+    print(f"gain_offset_ps = {offset:.2f}")
+    print(f"min_local_slope = {local.min():.3f}")
+    print(f"min_pulse_ps = {minimum:.1f}")
     for sign, label in ((-1, "neg"), (1, "pos")):
         value = threshold(rows, sign)
-        print(f"pfd.wide_threshold_{label}_ps = {value if value is not None else float('nan'):.1f}")
-    print(f"pfd.cpu_s = {cpu:.1f}")
+        if value is None:
+            raise sim.SimError(f"wide never set for {label} skews")
+        print(f"wide_threshold_{label}_ps = {value:.1f}")
+
+    text, stop = tap_deck()
+    _, used = sim.run(text, workdir, "tap")
+    cpu += used
+    table = sim.read_table(workdir / "tap.txt", stop=stop)
+    rise, fall = tap_skew(table, vdd, 4 / TAP_FREQ)
+    print(f"tap_skew_rise_ps = {rise * 1e12:.2f}")
+    print(f"tap_skew_fall_ps = {fall * 1e12:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as exc:
+        print(f"pfd_bench: {exc}", file=sys.stderr)
+        sys.exit(1)

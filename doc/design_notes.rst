@@ -156,6 +156,46 @@ realignment factor spreads less than the width, but one pw value for each N
 must still hold it within 0.25 to 0.4 at every corner. That is open until
 the factor is measured at every corner.
 
+3.6 Replica tap lighter than the divider tap
+--------------------------------------------
+
+tap0 drove the I output buffer besides the divider, while ref_tap drove only
+the PFD, so the replica tap carried about 0.8 fF less and switched 1.43 ps
+(rising) and 1.28 ps (falling) early at tt. A whole outbuf now hangs on
+ref_tap in jacamar.sp, which leaves +0.05 to +0.28 ps at tt, ss and ff
+(``benches/pfd_bench.py`` tap-load deck, schematic).
+
+3.7 Pulse widths into the ring's own switch
+-------------------------------------------
+
+With junction areas and the 3-fin switch as load, the widths are 46, 58, 69
+and 81 ps at tt, 70 to 130 ps at ss and 31 to 52 ps at ff for codes 00 to 11
+(``benches/pulsegen_bench.py``, schematic). pw = 00 alone keeps the replica
+within 4 ps of the zero-work point at tt, because the zero-work point moves
+later with the width faster than the replica's half step follows it (tt,
+N = 12: +0.4 ps at 00, -4.7 ps at 01, -14.7 ps at 10, ``benches/inject.py``).
+
+3.8 Realignment factor over corners
+-----------------------------------
+
+With pw = 00 the realignment factor is 0.18 to 0.26 at tt, 0.11 to 0.19 at
+ss and 0.24 to 0.26 at ff for N = 12 to 8 (``benches/inject.py``,
+schematic). Wider codes lower it (tt, N = 12: 0.18, 0.13, 0.10 for codes 00,
+01, 10), and at ss code 11 retards the ring at every phase. A 6-fin switch
+gave 0.33, 0.21 and 0.43 at tt, ss and ff, and a 3-fin slvt switch 0.12 at
+ss. The switch works in its linear region with little overdrive, so it loses
+more to temperature than the ring's inverters, and the ss to ff spread stays
+near 2 whatever its size.
+
+3.9 Replica supply in benches started from rest
+-----------------------------------------------
+
+vrep charges through 2 kohm and 1 pF (2 ns), so in the first realignment
+transfer runs the replica crossing came 450 ps after the pulse. The
+realignment bench now starts vtop and vrep at the vtop of a short
+free-running probe, and the loop bench starts vrep at the vtop of its
+locked free-ring run.
+
 4. Divider and PFD
 ==================
 
@@ -186,6 +226,15 @@ wire-loaded 1-fin stage takes about 6 ps rather than 2.5 ps. A NAND and two
 inverters give 23 ps at tt. A plain stacked NAND gave wide-flag thresholds of
 25 ps and 18 ps for the two signs, from the order of inputs in the stack.
 The NAND is now split with both input orders, which gives 9 ps for both.
+
+4.4 Gate-load dummies on one rail in the PFD
+--------------------------------------------
+
+The PFD's four prescaler gate-load dummies had drain, source and bulk on one
+rail, which left the model's internal drain node undetermined and stopped
+the ff loop run at 28.1 ns after singular-matrix warnings. They are now two
+inverters with their own outputs. The PFD bench runs to its end at tt, ss
+and ff.
 
 5. Ring and bias
 ================

@@ -37,6 +37,12 @@ xoutQ    tap2 ck_q  vdd vss outbuf
 xoutIb   tap4 ck_ib vdd vss outbuf
 xoutQb   tap6 ck_qb vdd vss outbuf
 
+* outbuf input on ref_tap
+* tap0 drives the I buffer besides the divider, so the replica tap carries
+* a whole buffer as well (about 0.8 fF, 1.5 ps of static skew at tt
+* without it). Its output has no load beyond its own wire.
+xoutref  ref_tap ref_dum vdd vss outbuf
+
 * tracking loop
 xdiv     tap0 n_sel0 n_sel1 div_rst div_pfd div_clk vdd vss divider
 xpfd     ref_tap div_pfd up up_b dn dn_b wide vdd vss pfd

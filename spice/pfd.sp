@@ -30,10 +30,13 @@ Ndum2_p    dum_o     dum_m     vdd       vdd  pmos_lvt  l=21n nfin=3 asej=0.0021
 Ndum2_n    dum_o     dum_m     vss       vss  nmos_lvt  l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
 * prescaler clock gates as seen by clk
-Ndum_cp    vdd       ref       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Ndum_pc    vdd       ref       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Ndum_cn    vss       ref       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Ndum_kn    vss       ref       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+* Two inverters with their own outputs. Gates with drain, source and bulk on
+* one rail leave the model's internal drain node undetermined, which gave
+* singular-matrix warnings and a time step too small in the ff loop run.
+Ndum_cp    dum_c     ref       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndum_cn    dum_c     ref       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndum_pc    dum_k     ref       vdd       vdd  pmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndum_kn    dum_k     ref       vss       vss  nmos_lvt  l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 Cw_rep_x     rep_x     vss {0.15f*wire*cscale}
 Cw_rep_a     rep_a     vss {0.15f*wire*cscale}
@@ -45,6 +48,8 @@ Cw_rep_qb    rep_qb    vss {0.15f*wire*cscale}
 Cw_rep_q     rep_q     vss {0.15f*wire*cscale}
 Cw_dum_m     dum_m     vss {0.15f*wire*cscale}
 Cw_dum_o     dum_o     vss {0.15f*wire*cscale}
+Cw_dum_c     dum_c     vss {0.15f*wire*cscale}
+Cw_dum_k     dum_k     vss {0.15f*wire*cscale}
 
 * -----------------------------------------------------------------------------
 * Up and down flops

@@ -20,7 +20,7 @@ Nnw1  pw1b  pw1    vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p
 * Pulse path
 * -----------------------------------------------------------------------------
 * This delay places the replica crossing where a pulse does no work on the
-* ring, about 15 ps after the pulse centre at tt, because a pulse centred on
+* ring, about 8 ps after the pulse centre at tt, because a pulse centred on
 * the ring's crossing still retards it (realignment transfer bench).
 * 1 fin at l=42n: about 7 ps a stage at the least power
 Npa1  al1   refb   vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
@@ -42,13 +42,13 @@ Npd3  dl3   dl2    vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p
 Nnd3  dl3   dl2    vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Npd4  dl4   dl3    vdd  vdd  pmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Nnd4  dl4   dl3    vss  vss  nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-* 2-fin pull-down: trims the pw = 00 width to 35 ps
+* 2-fin pull-down: sets the pw = 00 width, 46 ps at tt
 Npd5  dlb   dl4    vdd  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Nnd5  dlb   dl4    vss  vss  nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * width loads on dl2
 * Every load node is pulled to vss while deselected so it never floats.
-* 0.045 fF behind a 1-fin gate: 5 ps a node, 2 fins and 0.24 fF: 10 ps
+* 0.045 fF behind a 1-fin gate: 6 ps a node, 2 fins and 0.24 fF: 11.5 ps at tt
 Ntn02 dl2   pw0    c02  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Ntp02 dl2   pw0b   c02  vdd  pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Nk02  c02   pw0b   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
@@ -78,7 +78,7 @@ Nng2  ng1   dlb    ng2  vss  nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p
 Nng3  ng2   inj_en vss  vss  nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
 * switch driver
-* 4 and 3 fins: 6 ps edges into the 12-fin realign switch gate
+* 4 and 3 fins: 6 ps edges into the ring's realign switch gate
 Npdr  inj   injb   vdd  vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nndr  inj   injb   vss  vss  nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 

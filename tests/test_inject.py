@@ -36,35 +36,95 @@ def test_zero_work_picks_the_crossing_nearest_zero():
 
 def synthetic_table(shift_cycles, period=1 / 4.8e9, copies=inject.COPIES):
     """Free and injected rings as sine pairs; copy j jumps by shift_cycles[j]
-    at 200 ps after its pulse."""
+    200 ps after its reference edge, and its replica crosses 80 ps after it."""
     t = np.arange(0, 3.4e-9, 0.5e-12)
     table = {"time": t}
+    times = [inject.FIRST + period * j / copies for j in range(copies)]
     for j in range(copies + 1):
-        at = inject.FIRST + period * j / copies if j < copies else inject.FIRST
         phase = 2 * np.pi * t / period
         if j < copies:
-            phase = phase + 2 * np.pi * shift_cycles[j] * (t > at + 200e-12)
+            phase = phase + 2 * np.pi * shift_cycles[j] * (t > times[j] + 200e-12)
         table[f"v(ph0_{j})"] = np.sin(phase)
         table[f"v(ph4_{j})"] = -np.sin(phase)
+        at = times[j] if j < copies else 10.0
         centre = at + 80e-12
         ramp = np.clip((t - centre) / 20e-12 + 0.5, 0, 1)
         table[f"v(rep_{j})"] = ramp
         table[f"v(repb_{j})"] = 1 - ramp
         pulse = ((t > centre - 22e-12) & (t < centre + 22e-12)).astype(float) * 0.7
         table[f"v(inj_{j})"] = pulse
-    return table
+        table[f"v(rt_{j})"] = 0.7 * np.clip((t - centre - 30e-12) / 10e-12 + 0.5, 0, 1)
+    # free ring's crossing stage: rises 25 ps after each rising ph0 crossing
+    free = np.sin(2 * np.pi * (t - 25e-12) / period)
+    table[f"v(tap0_{copies})"] = 0.7 * (free > 0)
+    return table, times
 
 
 def test_transfer_reads_known_jumps_with_sign():
     shifts = np.linspace(-0.05, 0.05, inject.COPIES)
-    rows = inject.transfer(synthetic_table(shifts), 0.7, 1 / 4.8e9)
+    table, times = synthetic_table(shifts)
+    rows = inject.transfer(table, 0.7, 1 / 4.8e9, times)
     got = sorted(r[1] for r in rows)
     assert got == pytest.approx(sorted(shifts), abs=2e-3)
 
 
+def test_transfer_reads_phase_at_the_replica_crossing():
+    # the free ring's rising crossings sit at whole periods, so a replica
+    # crossing 80 ps after FIRST + j T/8 lies that far after an edge: the
+    # ring leads by (FIRST + 80 ps) / T + j / 8 cycles, wrapped
+    period = 1 / 4.8e9
+    table, times = synthetic_table(np.zeros(inject.COPIES), period)
+    rows = inject.transfer(table, 0.7, period, times)
+    expected = [((at + 80e-12) / period + 0.5) % 1 - 0.5 for at in times]
+    assert sorted(r[0] for r in rows) == pytest.approx(sorted(expected), abs=2e-3)
+    assert all(r[2] == pytest.approx(0.0, abs=1e-12) for r in rows)
+    assert all(r[3] == pytest.approx(44e-12, abs=1e-12) for r in rows)
+
+
 def test_transfer_fails_without_ring_edges():
-    table = synthetic_table(np.zeros(inject.COPIES))
+    table, times = synthetic_table(np.zeros(inject.COPIES))
     table["v(ph0_0)"] = np.zeros_like(table["time"])
     table["v(ph4_0)"] = np.ones_like(table["time"])
     with pytest.raises(Exception):
-        inject.transfer(table, 0.7, 1 / 4.8e9)
+        inject.transfer(table, 0.7, 1 / 4.8e9, times)
+
+
+def test_transfer_fails_without_a_pulse():
+    table, times = synthetic_table(np.zeros(inject.COPIES))
+    table["v(inj_3)"] = np.zeros_like(table["time"])
+    with pytest.raises(Exception):
+        inject.transfer(table, 0.7, 1 / 4.8e9, times)
+
+
+def test_stage_delays_known_answer():
+    table, times = synthetic_table(np.zeros(inject.COPIES))
+    replica, ring = inject.stage_delays(table, 0.7, times)
+    assert replica == pytest.approx(30e-12, abs=0.5e-12)
+    assert ring == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_stage_delays_dead_replica_stage_fails():
+    table, times = synthetic_table(np.zeros(inject.COPIES))
+    table["v(rt_2)"] = np.zeros_like(table["time"])
+    with pytest.raises(Exception):
+        inject.stage_delays(table, 0.7, times)
+
+
+# -----------------------------------------------------------------------------
+# Placement of the reference edges
+# -----------------------------------------------------------------------------
+def test_placement_puts_crossings_at_the_asked_phase():
+    period = 250e-12
+    edges = 0.1e-9 + period * np.arange(12)
+    times, found = inject.placement(edges, 120e-12, [-0.25, 0.0, 0.25], 1.0e-9)
+    assert found == pytest.approx(period)
+    crossings = np.array(times) + 120e-12
+    # phase: how far after a ring edge the crossing falls, in cycles
+    lead = ((crossings - 0.1e-9) / period + 0.5) % 1 - 0.5
+    assert lead == pytest.approx([-0.25, 0.0, 0.25], abs=1e-9)
+    assert min(times) > 1.0e-9
+
+
+def test_placement_needs_ring_edges():
+    with pytest.raises(ValueError):
+        inject.placement([1e-9, 1.2e-9], 100e-12, [0.0], 1e-9)
