@@ -17,7 +17,7 @@ from model import loop
 from model import params as model_params
 
 N_SELECT = {0b00: 8, 0b01: 10, 0b10: 12}
-PW_CODES = {0b01}                 # pulse width codes the model was fitted at
+PW_CODES = {0b00}                 # pulse width codes the model was fitted at
 
 WIDE_SAMPLE = 30e-12              # s, wide flag taken after the later edge
 COMPARATOR_DELAY = 100e-12        # s, comparator out after cmp_clk or swap

@@ -35,7 +35,7 @@ module jacamar_ctrl (
     // -------------------------------------------------------------------------
     // One code for each N, the same at every corner: the chip cannot choose
     // a width per corner. Indexed by n_sel (N = 12, 10, 8).
-    localparam logic [5:0] PULSE_WIDTH = {2'b01, 2'b01, 2'b01};
+    localparam logic [5:0] PULSE_WIDTH = {2'b00, 2'b00, 2'b00};
 
     localparam logic [2:0] MODE_LOCKED = 3'd4;
 

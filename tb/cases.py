@@ -446,8 +446,8 @@ async def registers(dut):
     problems = []
 
     ctrl = await bench.read(CTRL)
-    if ctrl != 0b0000_1101:
-        problems.append(f"CTRL after reset {ctrl}, expected enable, N = 12, pw = 01")
+    if ctrl != 0b0000_0101:
+        problems.append(f"CTRL after reset {ctrl}, expected enable, N = 12, pw = 00")
     await bench.write(BAND, 0x2a)
     band = await bench.read(BAND)
     if band != 32:
@@ -473,11 +473,11 @@ async def registers(dut):
     if bench.plant.n != 10 or abs(bench.plant.last.band - nearest_band(bench.plant, 10)) > 1:
         problems.append(f"N = {bench.plant.n} on band {bench.plant.last.band} after writing N = 10")
     ctrl = await bench.read(CTRL)
-    if ctrl != 0b0000_1011:
+    if ctrl != 0b0000_0011:
         problems.append(f"CTRL {ctrl} after writing N = 10")
     await bench.write(CTRL, 0b0000_0111)
     ctrl = await bench.read(CTRL)
-    if ctrl != 0b0000_1011 or bench.mode() != LOCKED:
+    if ctrl != 0b0000_0011 or bench.mode() != LOCKED:
         problems.append(f"n_sel = 11 changed CTRL to {ctrl} or left LOCKED")
 
     # sticky loss of lock, write 1 to clear

@@ -14,8 +14,8 @@ from model.plant import (Plant, PlantError, dac_voltage, ideal_reading,  # noqa:
 TREF = 2.5e-9
 VDD = 0.7
 
-# controls of each mode, N = 12, pw = 01
-FREE = dict(ring_en=1, start=0, div_rst=0, band=8, n_sel=0b10, pw=0b01, inj_en=0,
+# controls of each mode, N = 12, pw = 00
+FREE = dict(ring_en=1, start=0, div_rst=0, band=8, n_sel=0b10, pw=0b00, inj_en=0,
             cp_en=0, cp_hi=0, locked=0, preset=1, mon_en=0, swap=0, cmp_clk=0, code=0)
 TRACK = dict(FREE, preset=0, cp_en=1)
 LOCKED = dict(TRACK, inj_en=1, cp_hi=1, locked=1)
