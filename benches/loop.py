@@ -25,6 +25,7 @@ FREF        = 400e6
 TREF        = 1 / FREF
 CYCLES      = 40            # reference cycles of the loop run
 SETTLE      = 10            # last cycles judged
+STEP_EDGES  = 20            # first edges compared with the model
 START_DEG   = 60.0          # starting phase error, output leading
 VCTRL_STEP  = 0.010         # start above the locked control voltage
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
@@ -184,12 +185,17 @@ class Bench:
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in self.cache:
-            stop = 3.6e-9
-            table = self.simulate(ring_deck(band, vctrl, self.vdd, stop),
-                                  f"ring_b{band:02d}_v{vctrl * 1e3:.1f}", stop)
-            edges = measure.diff_crossings(table["time"], table["v(ph0)"], table["v(ph4)"])
-            edges = edges[edges > 1.0e-9]
-            if len(edges) < 5:
+            # A slow band (about 1.7 GHz at ss) gives four edges in 3.6 ns,
+            # so it is run again over twice the time before it counts as dead.
+            for stop in (3.6e-9, 7.2e-9):
+                table = self.simulate(ring_deck(band, vctrl, self.vdd, stop),
+                                      f"ring_b{band:02d}_v{vctrl * 1e3:.1f}", stop)
+                edges = measure.diff_crossings(table["time"], table["v(ph0)"],
+                                               table["v(ph4)"])
+                edges = edges[edges > 1.0e-9]
+                if len(edges) >= 5:
+                    break
+            else:
                 raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
             self.cache[key] = measure.frequency(edges)
             self.vtop[key] = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
@@ -335,9 +341,28 @@ def loop_run(args):
                  rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step,
                  vrep_start=vrep),
         "loop", stop)
-    report(table, n, vdd, args.cycles, period)
+    free = report(table, n, vdd, args.cycles, period)
+
+    # The run's own start is the reference phase step that the model is
+    # compared on. A failed block measurement leaves the figure out, so the
+    # agreement row fails rather than the lock rows.
+    import model_bench
+    try:
+        params = model_bench.measure(workdir / "model", n, bench=bench)
+    except sim.SimError as exc:
+        print(f"# step comparison not made: {exc}")
+        print(f"loop.py: model measurement failed: {exc}", file=sys.stderr)
+    else:
+        phase = np.unwrap(2 * np.pi * free) / (2 * np.pi)
+        errors = phase - np.mean(phase[-SETTLE:])
+        error = model_bench.step_error_pct(params, errors[:STEP_EDGES], VCTRL_STEP)
+        print(f"step_error_pct = {error:.2f}")
+        print(f"model_beta = {params.beta:.4f}")
+        print(f"model_kv_ghz_per_v = {params.kv / 1e9:.3f}")
+        print(f"model_cpu_s = {sum(params.notes['cpu'].values()):.1f}")
+    used = os.times()
     print(f"runs = {bench.runs}")
-    print(f"cpu_s = {bench.cpu:.1f}")
+    print(f"cpu_s = {used.children_user + used.children_system + used.user + used.system:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
 
 
@@ -389,6 +414,7 @@ def report(table, n, vdd, cycles, period):
     for k, (jump, phase, flag, v) in enumerate(zip(jumps, free, wide, vctrl)):
         print(f"# edge {k:2d}  phase {phase * 360:8.2f} deg  correction {jump:+.5f} cycle"
               f"  wide {int(flag)}  vctrl {v:.4f} V")
+    return free
 
 
 def main():
@@ -401,8 +427,9 @@ def main():
                         help="reference cycles of the loop run (40 when judged)")
     args = parser.parse_args()
     if args.mode == "model":
-        print("loop.py --mode model: the model is not built yet", file=sys.stderr)
-        return 1
+        import model_bench
+        workdir = os.environ.get("SIGNOFF_DIR") or args.workdir
+        return model_bench.main(["--workdir", str(workdir)])
     loop_run(args)
     return 0
 

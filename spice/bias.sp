@@ -30,18 +30,15 @@ Nvbp   vbp   vbp     vdd vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p
 Nfixed vbr   vbn     vss   vss nmos_lvt l=42n nfin=36 asej=0.02624p adej=0.02624p psej=1.944u pdej=1.944u
 
 * vctrl pair
-* The pair steers a tail of 12 x the unit between the diode and a dummy
-* diode, so the fine range is set by a fin ratio and not by the drive of
-* one device on vctrl. A single slvt leg on vctrl gave 5.5 % at ss and
+* The pair steers a tail of 8 x the charge-pump bias between the diode and
+* a dummy diode, so the fine range is set by a fin ratio and not by the
+* drive of one device on vctrl: 10 to 13 % of a band's frequency at 125 C,
+* 16 to 19 % at -40 C. A single slvt leg on vctrl gave 5.5 % at ss and
 * 125 C against 15 % at ff and -40 C. The pair balances at vmid, which
-* matches the filter's preset tap (vdd/2), so the preset lands in the lower
-* half of the band, where the curve is flattest.
-* 1-fin pair devices spread the steering over the whole vctrl range: Kv at
-* lock is 2.1 GHz/V at tt against 4.0 with 4-fin devices, for 0.7 of the
-* fine range.
-Ntail  vtail vbn     vss   vss nmos_lvt l=42n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
-Nvcp   vbr   vctrl   vtail vss nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Nvcm   vdump vmid    vtail vss nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+* matches the filter's preset tap (vdd/2), so the preset lands mid-band.
+Ntail  vtail vbn     vss   vss nmos_lvt l=42n nfin=16 asej=0.01166p adej=0.01166p psej=0.864u pdej=0.864u
+Nvcp   vbr   vctrl   vtail vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nvcm   vdump vmid    vtail vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Ndump  vdump vdump   vdd   vdd pmos_lvt l=42n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
 Rmtop  vdd   vmid    {150k*rscale}
 Rmbot  vmid  vss     {150k*rscale}

@@ -53,12 +53,13 @@ Nln3 ph3 ph7 vss  vss  nmos_lvt l=42n nfin=20 asej=0.01458p adej=0.01458p psej=1
 * -----------------------------------------------------------------------------
 * Realign switch and dummies
 * -----------------------------------------------------------------------------
-* 3 fins: realignment factor about 0.4 at tt with the 45 ps pulse; 12 fins
-* gave 0.86 and a transfer that could only retard
-Nsw0 ph0 inj ph4 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
-Nsw1 ph1 vss ph5 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
-Nsw2 ph2 vss ph6 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
-Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
+* 5 fins with the 46 ps pw = 00 pulse: realignment factor 0.31 at tt and
+* 0.39 at ff (N = 12). With the junction loads 3 fins gave only 0.18 at tt.
+* 12 fins gave a transfer that could only retard.
+Nsw0 ph0 inj ph4 vss nmos_lvt l=21n nfin=5 asej=0.003645p adej=0.003645p psej=0.27u pdej=0.27u
+Nsw1 ph1 vss ph5 vss nmos_lvt l=21n nfin=5 asej=0.003645p adej=0.003645p psej=0.27u pdej=0.27u
+Nsw2 ph2 vss ph6 vss nmos_lvt l=21n nfin=5 asej=0.003645p adej=0.003645p psej=0.27u pdej=0.27u
+Nsw3 ph3 vss ph7 vss nmos_lvt l=21n nfin=5 asej=0.003645p adej=0.003645p psej=0.27u pdej=0.27u
 
 * -----------------------------------------------------------------------------
 * Start hold

@@ -1,0 +1,949 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model_bench.py           block measurements of one corner, then the model
+# =============================================================================
+"""Loop model figures from the block simulations of one corner.
+
+measure() simulates the blocks through the corner's header and netlist and
+returns a model.params.Params. figures() runs the model on it. Jitter is an
+estimate from simulated sensitivities (ISF) and device noise (.noise at bias
+points of the cycle), because ngspice has no periodic noise analysis.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+import warnings
+from dataclasses import asdict, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import OptimizeWarning, curve_fit
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import inject                # noqa: E402
+import loop as loop_bench   # noqa: E402
+import measure as wave       # noqa: E402
+import sim                  # noqa: E402
+from model import loop, noise, params as model_params, sequence   # noqa: E402
+
+# realignment: pulses either side of the replica crossing, ring cycles of lead
+REALIGN_PHASES  = (-0.1, 0.0, 0.1)
+REALIGN_FIRST   = 0.9e-9
+
+# filter kick
+KICK_CURRENT    = 40e-6
+KICK_WIDTH      = 50e-12
+KICK_EDGE       = 1e-12
+KICK_AT         = 1e-9
+FILTER_STOP     = 45e-9
+
+# ring ISF
+ISF_KICKS       = 24
+ISF_CHARGE      = 0.5e-15
+ISF_BASE        = 4e-12         # triangle base of one kick
+ISF_GAP         = 3             # ring cycles between kicks
+ISF_SKIP        = 1.2           # cycles after a kick before edges are fitted
+ISF_FIRST       = 2.4e-9
+ISF_STEP        = 2e-12
+ISF_HARMONICS   = 6
+BIAS_POINTS     = 4             # time points, each giving all eight nodes
+NOISE_GAIN      = 1e6           # current-sense gain of the noise decks
+
+# ring gain: central difference about the locked control voltage
+KV_STEP         = 0.010
+
+# pump output range, as its mismatch is specified
+COMPLIANCE      = 0.2
+
+# PFD reset pulse, the time both pump switches conduct in lock (pfd design value)
+RESET_PULSE     = 23e-12
+
+
+# -----------------------------------------------------------------------------
+# Deck helpers
+# -----------------------------------------------------------------------------
+def level(node, value, vdd):
+    """A static logic input through 1 kohm into 5 fF of route."""
+    return (f"v_{node} {node}_src 0 {vdd * value:.4f}\n"
+            f"r_{node} {node}_src {node} 1k\n"
+            f"c_{node} {node} 0 5f\n")
+
+
+def band_levels(band, vdd):
+    return "".join(level(f"band{b}", (band >> b) & 1, vdd) for b in range(6))
+
+
+def hold(node, value, tag):
+    """Hold a node at a voltage through a zero-volt sense, and copy the sense
+    current, scaled by NOISE_GAIN, onto its own 1 ohm output."""
+    return (f"vh_{tag} hs_{tag} 0 {value:.6f}\n"
+            f"vs_{tag} {node} hs_{tag} 0\n"
+            f"f_{tag} 0 no_{tag} vs_{tag} {NOISE_GAIN:g}\n"
+            f"ro_{tag} no_{tag} 0 1\n")
+
+
+def noise_control(tags, start=1e3, stop=1e10, points=3, extra=""):
+    """One .noise per held node, each spectrum written to noise_<tag>.txt."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    if extra:
+        lines.append(extra)
+    for index, tag in enumerate(tags):
+        # each .noise makes two plots, the spectrum first
+        lines += [f"noise v(no_{tag}) vdummy dec {points} {start:g} {stop:g}",
+                  f"setplot noise{2 * index + 1}",
+                  f"wrdata noise_{tag}.txt onoise_spectrum"]
+    lines += ["echo jacamar_done", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_spectrum(path):
+    table = sim.read_table(path)
+    names = list(table)
+    freq = table[names[0]]
+    density = table[names[1]] / NOISE_GAIN
+    if len(freq) < 5 or np.any(density <= 0):
+        raise sim.SimError(f"{path}: no usable noise spectrum")
+    return freq, density ** 2
+
+
+def white_flicker(freq, psd, low=1e4, high=1e9):
+    """Fit psd = white + flicker / f on low..high with relative weights."""
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    keep = (freq >= low) & (freq <= high)
+    if keep.sum() < 3:
+        raise ValueError("too few noise points to fit")
+    f, s = freq[keep], psd[keep]
+    basis = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    fit, *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    white, flicker = float(fit[0]), float(fit[1])
+    if white < 0:
+        white, flicker = 0.0, float(np.median(s * f))
+    if flicker < 0:
+        white, flicker = float(np.median(s)), 0.0
+    return white, flicker
+
+
+# -----------------------------------------------------------------------------
+# Charge pump and filter
+# -----------------------------------------------------------------------------
+def pump_currents(workdir, vctrl, vdd):
+    """Up and down currents of both settings into vctrl held at the locked
+    voltage, with the real bias block."""
+    cases = {"up_hi": (1, 0, 1), "dn_hi": (0, 1, 1), "up_lo": (1, 0, 0), "dn_lo": (0, 1, 0)}
+    lines = ["* charge-pump current at the locked control voltage", sim.header(),
+             sim.netlist(["bias", "chargepump"]), f"vsup vdd 0 {vdd}",
+             level("ring_en", 1, vdd), f"vbc vctrl_b 0 {vctrl:.5f}",
+             "xbias vctrl_b ring_en vtop vrep vbp vbn vdd 0 bias"]
+    for name, (up, dn, hi) in cases.items():
+        for node, value in ((f"up_{name}", up), (f"upb_{name}", 1 - up),
+                            (f"dn_{name}", dn), (f"dnb_{name}", 1 - dn),
+                            (f"hi_{name}", hi), (f"en_{name}", 1)):
+            lines.append(level(node, value, vdd))
+        lines.append(f"xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} en_{name} "
+                     f"hi_{name} vbp vbn out_{name} vdd 0 chargepump")
+        lines.append(f"vo_{name} out_{name} 0 {vctrl:.5f}")
+    lines.append(".options rshunt=1e12")
+    prints = "\n".join(f"print i(vo_{name})" for name in cases)
+    lines.append(f".control\nop\n{prints}\necho jacamar_done\n.endc\n.end")
+    log, cpu = sim.run("\n".join(lines) + "\n", workdir / "pump", "pump")
+    values = {}
+    for name in cases:
+        match = re.search(rf"i\(vo_{name}\)\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise sim.SimError(f"pump: current of {name} not printed")
+        values[name] = float(match.group(1))
+    # current into out flows into the + end of the holding source
+    for name, value in values.items():
+        if (value > 0) != name.startswith("up"):
+            raise sim.SimError(f"pump: {name} current {value:.3e} A has the wrong sign")
+    track = 0.5 * (abs(values["up_lo"]) + abs(values["dn_lo"]))
+    locked = 0.5 * (abs(values["up_hi"]) + abs(values["dn_hi"]))
+    return track, locked, values, cpu
+
+
+def filter_values(workdir, vctrl, vdd):
+    """R, C1 and C2 in both modes from the response to a charge kick, read
+    against an unkicked copy so that the start-up drift drops out."""
+    lines = ["* loop filter charge kick", sim.header(), sim.netlist(["filter"]),
+             f"vsup vdd 0 {vdd}", level("preset", 0, vdd)]
+    nodes = []
+    for mode, locked in (("track", 0), ("locked", 1)):
+        lines.append(level(f"lk_{mode}", locked, vdd))
+        for copy in ("kick", "still"):
+            node = f"vc_{mode}_{copy}"
+            nodes.append(node)
+            lines.append(f"xf_{mode}_{copy} {node} preset lk_{mode} vdd 0 filter")
+        lines.append(f"ik_{mode} 0 vc_{mode}_kick pulse(0 {KICK_CURRENT:g} {KICK_AT:g} "
+                     f"{KICK_EDGE:g} {KICK_EDGE:g} {KICK_WIDTH:g} 1)")
+    lines.append(".ic " + " ".join(f"v({n})={vctrl:.5f} v(xf_{n[3:]}.zero)={vctrl:.5f}"
+                                   for n in nodes))
+    lines.append(".options method=trap rshunt=1e12")
+    lines.append(sim.control(f"tran 2p {FILTER_STOP:g} 0 20p uic", [f"v({n})" for n in nodes]))
+    lines.append(".end")
+    _, cpu = sim.run("\n".join(lines) + "\n", workdir / "filter", "filter")
+    table = sim.read_table(workdir / "filter" / "out.txt", stop=FILTER_STOP)
+    charge = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
+    found = {}
+    for mode in ("track", "locked"):
+        response = table[f"v(vc_{mode}_kick)"] - table[f"v(vc_{mode}_still)"]
+        found[mode] = kick_response(table["time"], response, charge,
+                                    KICK_AT + KICK_EDGE + KICK_WIDTH / 2)
+    return found, cpu
+
+
+def kick_response(time, volts, charge, centre):
+    """R, C1 and C2 from v(t) = v_end + a exp(-(t - centre) / tau) after a
+    charge kick into C2 at centre."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    before = volts[time < centre - 0.1e-9]
+    after = time > centre + 0.2e-9
+    if len(before) < 3 or after.sum() < 20:
+        raise ValueError("kick response does not cover the kick")
+    start = float(before[-1])
+    t, v = time[after] - centre, volts[after]
+    guess = (v[-1], v[0] - v[-1], (t[-1] - t[0]) / 8)
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", OptimizeWarning)
+        try:
+            (end, amplitude, tau), _ = curve_fit(
+                lambda x, e, a, s: e + a * np.exp(-x / s), t, v, p0=guess, maxfev=20000)
+        except (OptimizeWarning, RuntimeError) as exc:
+            raise ValueError(f"kick response does not fit a decay: {exc}") from exc
+    if tau <= 0 or amplitude * charge <= 0:
+        raise ValueError("kick response has no decay of the right sign")
+    c2 = charge / (end + amplitude - start)
+    total = charge / (end - start)
+    c1 = total - c2
+    if c1 <= 0 or c2 <= 0:
+        raise ValueError("kick response gives a negative capacitor")
+    resistor = tau * total / (c1 * c2)
+    return resistor, c1, c2
+
+
+# -----------------------------------------------------------------------------
+# Realignment
+# -----------------------------------------------------------------------------
+def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
+    """beta and the zero-work phase (cycles against the replica crossing)
+    from the realignment transfer bench's decks, cut to three pulsed copies
+    and a free one to hold the CPU time.
+
+    vtop starts where the ring's own run settled, which saves the transfer
+    bench's first probe. When the zero lies outside the three pulses, one
+    more run is centred on it."""
+    netlist = sim.netlist(inject.CELLS)
+    pw0, pw1 = loop_bench.PULSE_WIDTH[n]
+    pw = (pw1, pw0)
+    target = 1 / (n * model_params.FREF)
+    cpu["realign"] = 0.0
+
+    # free copy: ring edges and the delay from the reference to the replica crossing
+    probe_stop = REALIGN_FIRST + 0.4e-9 + 3 * target
+    deck = inject.deck(band, vctrl, vdd, pw, netlist, probe_stop, [], vtop, REALIGN_FIRST)
+    _, used = sim.run(deck, workdir / "realign_probe", "probe")
+    cpu["realign"] += used
+    table = sim.read_table(workdir / "realign_probe" / "out.txt", stop=probe_stop)
+    free = inject.ring_edges(table, 0)
+    cross = wave.diff_crossings(table["time"], table["v(rep_0)"], table["v(repb_0)"])
+    cross = cross[cross > REALIGN_FIRST]
+    if len(cross) == 0:
+        raise sim.SimError("realignment probe: no replica crossing")
+    delay = float(cross[0] - REALIGN_FIRST)
+
+    rows, centre = [], 0.0
+    for attempt in range(2):
+        phases = [centre + p for p in REALIGN_PHASES]
+        times, period = inject.placement(free, delay, phases, REALIGN_FIRST)
+        stop = max(times) + delay + (inject.SETTLE + inject.READ + 2) * period + 0.2e-9
+        deck = inject.deck(band, vctrl, vdd, pw, netlist, stop, times, vtop, None)
+        name = f"realign_{attempt}"
+        _, used = sim.run(deck, workdir / name, name)
+        cpu["realign"] += used
+        table = sim.read_table(workdir / name / "out.txt", stop=stop)
+        rows = sorted(rows + inject.transfer(table, vdd, period, times))
+        found = transfer_zero([r[0] for r in rows], [r[1] for r in rows])
+        if found is not None:
+            beta, zero = found
+            return beta, zero, rows, "slope at the zero of the transfer"
+        try:
+            centre = chord_zero([r[0] for r in rows], [r[1] for r in rows])
+        except sim.SimError:
+            break
+
+    # No zero near the replica crossing: the loop still parks the ring on
+    # the PFD's zero, so the transfer is taken as its tangent there.
+    beta, zero = transfer_tangent([r[0] for r in rows], [r[1] for r in rows])
+    if beta <= 0:
+        points = ", ".join(f"{r[1] * 360:+.2f} deg at {r[0] * 360:+.1f} deg" for r in rows)
+        raise sim.SimError(f"realignment: the transfer rises through the replica "
+                           f"crossing (jumps {points})")
+    return beta, zero, rows, "no zero near the replica crossing; slope there, zero of the tangent"
+
+
+def transfer_zero(phase, jump):
+    """Zero of the realignment transfer where the jump falls through zero,
+    and beta, the negative slope there, from a parabola through the three
+    points around it. None when no such zero lies within the points."""
+    phase = np.asarray(phase, dtype=float)
+    jump = np.asarray(jump, dtype=float)
+    if len(phase) < 3 or phase.shape != jump.shape or np.any(np.diff(phase) <= 0):
+        raise ValueError("need three or more transfer points in phase order")
+    best = None
+    for k in range(len(phase) - 1):
+        if not jump[k] > 0 >= jump[k + 1]:
+            continue
+        first = min(max(k - 1, 0), len(phase) - 3)
+        fit = np.polyfit(phase[first:first + 3], jump[first:first + 3], 2)
+        roots = np.roots(fit)
+        roots = roots[np.isreal(roots)].real
+        roots = roots[(roots >= phase[k]) & (roots <= phase[k + 1])]
+        if len(roots) == 0:
+            continue
+        zero = float(roots[0])
+        beta = -float(np.polyval(np.polyder(fit), zero))
+        if beta > 0 and (best is None or abs(zero) < abs(best[1])):
+            best = (beta, zero)
+    return best
+
+
+def transfer_tangent(phase, jump):
+    """beta as the negative slope of the transfer at the replica crossing
+    (phase 0), from a parabola through the three points nearest it, and the
+    zero of that tangent, where a transfer without a zero of its own puts
+    its zero-work point."""
+    phase = np.asarray(phase, dtype=float)
+    jump = np.asarray(jump, dtype=float)
+    if len(phase) < 3 or phase.shape != jump.shape:
+        raise ValueError("need three or more transfer points")
+    nearest = np.argsort(np.abs(phase))[:3]
+    if len(set(phase[nearest])) < 3:
+        raise ValueError("transfer points repeat a phase")
+    fit = np.polyfit(phase[nearest], jump[nearest], 2)
+    beta = -float(fit[1])
+    return beta, float(fit[2] / beta) if beta != 0 else math.nan
+
+
+def chord_zero(phase, jump):
+    """Zero of the straight line through the transfer points."""
+    slope, offset = np.polyfit(np.asarray(phase, dtype=float), np.asarray(jump, dtype=float), 1)
+    if slope >= 0:
+        raise sim.SimError("realignment: the transfer does not fall with phase")
+    return float(np.clip(-offset / slope, -0.3, 0.3))
+
+
+# -----------------------------------------------------------------------------
+# Ring ISF and device noise
+# -----------------------------------------------------------------------------
+def kick_times(period):
+    spacing = (ISF_GAP + 1.0 / ISF_KICKS) * period
+    return ISF_FIRST + spacing * np.arange(ISF_KICKS)
+
+
+def isf_deck(band, vctrl, vdd, period):
+    kicks = kick_times(period)
+    points = ["0 0"]
+    for t in kicks:
+        peak = 2 * ISF_CHARGE / ISF_BASE
+        points += [f"{t - ISF_BASE / 2:.6e} 0", f"{t:.6e} {peak:.6e}",
+                   f"{t + ISF_BASE / 2:.6e} 0"]
+    stop = kicks[-1] + (ISF_GAP + 1) * period
+    lines = ["* ring ISF from charge kicks on ph0", sim.header(),
+             sim.netlist(["ring", "bias", "tapstage", "outbuf"]),
+             f"vsup vdd 0 {vdd}", f"vctl vctrl_src 0 {vctrl:.5f}",
+             "rctl vctrl_src vctrl 1k", level("ring_en", 1, vdd), level("inj", 0, vdd),
+             f"v_start start_src 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
+             "r_start start_src start 1k", "c_start start 0 5f",
+             band_levels(band, vdd),
+             "xring vtop inj start band0 band1 band2 band3 band4 band5 "
+             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring",
+             "xbias vctrl ring_en vtop vrep vbp vbn vdd 0 bias",
+             f"ikick 0 ph0 pwl({' '.join(points)})"]
+    for k in (0, 2, 4, 6):
+        lines.append(f"xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vdd 0 tapstage")
+    lines += ["xout tap0 ck vdd 0 outbuf", "cck ck 0 25f",
+              "ct2 tap2 0 3f", "ct4 tap4 0 3f", "ct6 tap6 0 3f"]
+    vectors = ([f"v(ph{k})" for k in range(8)] + ["v(vtop)"]
+               + [f"v({node})" for node in PATH_NODES + PATH_FIXED])
+    lines.append(".options method=trap rshunt=1e12")
+    lines.append(sim.control(f"tran {ISF_STEP:g} {stop:.5e} 0 {ISF_STEP:g}", vectors))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", kicks, stop
+
+
+def isf_from_edges(edges, kicks, period):
+    """Phase (cycles after the ring's rising crossing) and phase shift (rad,
+    positive: advanced) of each kick, from lines fitted to the crossings
+    between kicks."""
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    index = np.arange(len(edges), dtype=float)
+    rows = []
+    bounds = list(kicks) + [kicks[-1] + (ISF_GAP + 1) * period]
+    segments = []
+    previous = kicks[0] - ISF_GAP * period
+    for k in range(len(kicks) + 1):
+        end = bounds[k] - 0.1 * period if k < len(kicks) else bounds[-1]
+        begin = previous + ISF_SKIP * period if k > 0 else previous
+        keep = (edges > begin) & (edges < end)
+        if keep.sum() < 3:
+            raise ValueError(f"too few ring crossings around kick {k}")
+        segments.append(np.polyfit(edges[keep], index[keep], 1))
+        previous = bounds[k]
+    for k, t in enumerate(kicks):
+        count = np.polyval(segments[k], t)
+        shift = np.polyval(segments[k + 1], t) - count
+        half = count / 2.0          # two crossings a cycle, first one rising
+        rows.append((half - np.floor(half), 2 * np.pi * shift / 2.0))
+    return sorted(rows)
+
+
+def fourier_fit(phase, values, harmonics=ISF_HARMONICS):
+    """Coefficients of a Fourier series through samples over one cycle."""
+    phase = np.asarray(phase, dtype=float)
+    columns = [np.ones_like(phase)]
+    for m in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * m * phase), np.sin(2 * np.pi * m * phase)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return coefficients
+
+
+def fourier_value(coefficients, phase):
+    phase = np.asarray(phase, dtype=float)
+    value = np.full_like(phase, coefficients[0])
+    for m in range(1, (len(coefficients) - 1) // 2 + 1):
+        value = value + coefficients[2 * m - 1] * np.cos(2 * np.pi * m * phase)
+        value = value + coefficients[2 * m] * np.sin(2 * np.pi * m * phase)
+    return value
+
+
+def ring_noise_deck(band, vdd, voltages, vtop):
+    """The ring with every phase and vtop held at one instant of the cycle,
+    each phase behind its own current sense."""
+    lines = ["* ring device noise at one point of the cycle", sim.header(),
+             sim.netlist(["ring"]), band_levels(band, vdd), level("inj", 0, vdd),
+             level("start", 0, vdd), f"vtop vtop 0 {vtop:.6f}",
+             "vdummy dummy 0 dc 0 ac 1", "rdummy dummy 0 1k",
+             "xring vtop inj start band0 band1 band2 band3 band4 band5 "
+             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring"]
+    for k, value in enumerate(voltages):
+        lines.append(hold(f"ph{k}", value, f"ph{k}"))
+    lines.append(".options rshunt=1e12")
+    lines.append(noise_control([f"ph{k}" for k in range(8)]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def ring_noise(workdir, band, vctrl, vdd, period):
+    """Ring phase-noise coefficients from the ISF and the device noise, the
+    output path's white floor, and the ring's settled vtop."""
+    deck, kicks, stop = isf_deck(band, vctrl, vdd, period)
+    _, cpu = sim.run(deck, workdir / "isf", "isf")
+    table = sim.read_table(workdir / "isf" / "out.txt", stop=stop)
+    t = table["time"]
+    edges = wave.diff_crossings(t, table["v(ph0)"], table["v(ph4)"], rising=True)
+    falls = wave.diff_crossings(t, table["v(ph0)"], table["v(ph4)"], rising=False)
+    crossings = np.sort(np.concatenate([edges, falls]))
+    crossings = crossings[crossings > 0.8e-9]
+    if len(crossings) and crossings[0] in falls:
+        crossings = crossings[1:]
+    steady = edges[(edges > 1.2e-9) & (edges < kicks[0] - 0.1e-9)]
+    if len(steady) < 3:
+        raise sim.SimError("isf: ring not running before the first kick")
+    period = float(np.mean(np.diff(steady)))
+    rows = isf_from_edges(crossings, kicks, period)
+    phase = np.array([r[0] for r in rows])
+    shift = np.array([r[1] for r in rows])
+    sensitivity = fourier_fit(phase, shift / ISF_CHARGE)     # rad/C
+
+    # node phases against ph0 - ph4, from the steady cycle before the kicks
+    anchor = steady[-2]
+    offsets = []
+    middle = float(np.mean(table["v(vtop)"][(t > anchor) & (t < anchor + period)])) / 2
+    for k in range(8):
+        rises = wave.crossings(t, table[f"v(ph{k})"], middle, True)
+        rises = rises[(rises > anchor - period) & (rises < anchor + period)]
+        if len(rises) == 0:
+            raise sim.SimError(f"isf: ph{k} does not rise near the anchor edge")
+        first = wave.crossings(t, table["v(ph0)"], middle, True)
+        first = first[(first > anchor - period) & (first < anchor + period)][0]
+        offsets.append(((rises[0] - first) / period) % 1.0)
+
+    samples = []
+    for i in range(BIAS_POINTS):
+        at = anchor + period * i / (8 * BIAS_POINTS)
+        voltages = [float(np.interp(at, t, table[f"v(ph{k})"])) for k in range(8)]
+        vtop = float(np.interp(at, t, table["v(vtop)"]))
+        name = f"ring_noise_{i}"
+        _, used = sim.run(ring_noise_deck(band, vdd, voltages, vtop), workdir / name, name)
+        cpu += used
+        for k in range(8):
+            freq, psd = read_spectrum(workdir / name / f"noise_ph{k}.txt")
+            white, flicker = white_flicker(freq, psd)
+            # node k at this instant is where ph0 was offsets[k] of a cycle earlier
+            equivalent = (i / (8 * BIAS_POINTS) - offsets[k]) % 1.0
+            samples.append((equivalent, white, flicker))
+    samples = np.array(sorted(samples))
+    h = fourier_value(sensitivity, samples[:, 0])
+    white = 8 * np.mean(h ** 2 * samples[:, 1]) / (2 * np.pi) ** 2
+    flicker = 8 * np.mean(h * np.sqrt(samples[:, 2])) ** 2 / (2 * np.pi) ** 2
+    floor, path, used = output_path_noise(workdir, table, period, vdd)
+    cpu += used
+    vtop_settled = float(np.mean(table["v(vtop)"][(t > anchor - period) & (t < anchor + period)]))
+    detail = {"isf_rows": rows, "isf_coefficients": sensitivity.tolist(),
+              "noise_samples": samples.tolist(), "offsets": offsets, "period": period,
+              "path_jitter": path}
+    return {"white": white, "flicker": flicker, "floor": floor, "detail": detail,
+            "vtop": vtop_settled, "cpu": cpu}
+
+
+def pump_noise(workdir, vctrl, vdd):
+    """Current noise into vctrl with both pump switches on (the reset pulse),
+    and the filter's own short-circuit noise, each with vctrl held."""
+    lines = ["* charge-pump and filter noise at the locked control voltage",
+             sim.header(), sim.netlist(["bias", "chargepump", "filter"]),
+             f"vsup vdd 0 {vdd}", level("ring_en", 1, vdd),
+             f"vbc vctrl_b 0 {vctrl:.5f}",
+             "xbias vctrl_b ring_en vtop vrep vbp vbn vdd 0 bias",
+             "vdummy dummy 0 dc 0 ac 1", "rdummy dummy 0 1k"]
+    for node, value in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0), ("hi", 1), ("en", 1),
+                        ("preset", 0), ("lk", 1)):
+        lines.append(level(node, value, vdd))
+    lines += ["xcp up upb dn dnb en hi vbp vbn cp_out vdd 0 chargepump",
+              hold("cp_out", vctrl, "cp"),
+              "xf fl_out preset lk vdd 0 filter",
+              hold("fl_out", vctrl, "fl"),
+              ".options rshunt=1e12", noise_control(["cp", "fl"]), ".end"]
+    _, cpu = sim.run("\n".join(lines) + "\n", workdir / "pump_noise", "pump_noise")
+    freq, psd = read_spectrum(workdir / "pump_noise" / "noise_cp.txt")
+    cp_white, cp_flicker = white_flicker(freq, psd)
+    freq, psd = read_spectrum(workdir / "pump_noise" / "noise_fl.txt")
+    return (cp_white, cp_flicker), (freq, psd), cpu
+
+
+def filter_series_noise(freq, psd, resistor, c1):
+    """Series voltage noise of the filter branch from its short-circuit
+    current noise: e^2 = i^2 |R + 1 / (j w C1)|^2, median over frequency."""
+    omega = 2 * np.pi * np.asarray(freq)
+    series = np.abs(resistor + 1 / (1j * omega * c1)) ** 2
+    keep = (freq >= 1e5) & (freq <= 1e9)
+    return float(np.median(np.asarray(psd)[keep] * series[keep]))
+
+
+# -----------------------------------------------------------------------------
+# Output path
+# -----------------------------------------------------------------------------
+def netlist_text(path, depth=0):
+    """Text of a netlist file with its .include files spliced in."""
+    path = Path(path)
+    if depth > 5 or not path.exists():
+        raise sim.SimError(f"netlist {path} not found")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines.append(netlist_text(path.parent / words[1].strip("'\""), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def subckt_body(name):
+    """Ports and element lines of one subcircuit, continuation lines joined,
+    from the netlist of this run."""
+    source = os.environ.get("SIGNOFF_NETLIST")
+    text = netlist_text(source if source else sim.CELL_DIR / f"{name}.sp")
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and inside:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside, lines = True, [line]
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            return lines[0].split()[2:], lines[1:]
+        if inside:
+            lines.append(line)
+    raise sim.SimError(f"subcircuit {name} not found in the netlist")
+
+
+def flatten(name, connections, prefix):
+    """Element lines of a subcircuit with its ports tied to `connections` and
+    its internal nodes renamed prefix_node, so a deck can hold them."""
+    ports, body = subckt_body(name)
+    if len(ports) != len(connections):
+        raise sim.SimError(f"{name}: {len(ports)} ports, {len(connections)} given")
+    mapping = dict(zip(ports, connections))
+    rename = lambda node: mapping.get(node, node if node in ("0",) else f"{prefix}_{node}")
+    out = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].upper()
+        count = {"N": 4, "M": 4, "C": 2, "R": 2}.get(kind)
+        if count is None:
+            raise sim.SimError(f"{name}: element {words[0]} not handled")
+        nodes = [rename(node) for node in words[1:1 + count]]
+        out.append(" ".join([f"{words[0]}_{prefix}"] + nodes + words[1 + count:]))
+    internal = sorted({n for line in out for n in line.split()[1:5]
+                       if n.startswith(prefix + "_")})
+    return out, internal
+
+
+PATH_NODES = ["xtap0.swing", "xtap0.mid", "tap0", "xout.mid", "ck"]
+PATH_FIXED = ["xtap0.diode", "xtap0.tail"]
+
+
+def path_node(name):
+    """Deck node of a saved output-path vector."""
+    return name.replace("xtap0.", "tp_").replace("xout.", "ob_")
+
+
+def output_path_deck(values, vdd):
+    tap, _ = flatten("tapstage", ["p0", "p4", "tap0", "vdd", "0"], "tp")
+    buffer, _ = flatten("outbuf", ["tap0", "ck", "vdd", "0"], "ob")
+    lines = ["* crossing stage and output buffer held at one instant", sim.header(),
+             f"vsup vdd 0 {vdd}", f"vp0 p0 0 {values['ph0']:.6f}",
+             f"vp4 p4 0 {values['ph4']:.6f}", "vdummy dummy 0 dc 0 ac 1",
+             "rdummy dummy 0 1k", "cck ck 0 25f"] + tap + buffer
+    tags = []
+    for node in PATH_NODES:
+        tag = path_node(node).replace(".", "_")
+        lines.append(hold(path_node(node), values[node], tag))
+        tags.append(tag)
+    nodeset = " ".join(f"v({path_node(n)})={values[n]:.5f}" for n in PATH_FIXED)
+    lines.append(f".nodeset {nodeset}")
+    lines.append(".options rshunt=1e12")
+    prints = "\n".join(f"print i(vs_{tag})" for tag in tags)
+    lines.append(noise_control(tags, start=1e6, stop=1e10, points=2, extra=prints))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", tags
+
+
+def output_path_noise(workdir, table, period, vdd):
+    """Edge jitter of the crossing stage and buffer on ph0: for each node, the
+    white current noise at its own mid transition, integrated over the time
+    it takes to get there, over its charging current. Returns the white
+    phase-noise floor at the output (rad^2/Hz) and the per-node jitter."""
+    t = table["time"]
+    start = t[-1] - 2.2 * period
+    window = t > start
+    variance, detail, cpu = 0.0, {}, 0.0
+    for node in PATH_NODES:
+        signal = table[f"v({node})"]
+        low, high = float(np.min(signal[window])), float(np.max(signal[window]))
+        swing = high - low
+        if swing < 0.3 * vdd:
+            raise sim.SimError(f"output path: {node} swings only {swing:.3f} V")
+        per_edge = []
+        for rising in (True, False):
+            middle = wave.crossings(t, signal, low + 0.5 * swing, rising)
+            early = wave.crossings(t, signal, low + (0.1 if rising else 0.9) * swing, rising)
+            middle = middle[middle > start + 0.2 * period]
+            if len(middle) == 0:
+                raise sim.SimError(f"output path: no {node} edge in the last cycles")
+            at = float(middle[0])
+            before = early[early < at]
+            if len(before) == 0:
+                raise sim.SimError(f"output path: {node} edge has no start")
+            span = 1.25 * (at - float(before[-1]))
+            values = {name: float(np.interp(at, t, table[f"v({name})"]))
+                      for name in PATH_NODES + PATH_FIXED + ["ph0", "ph4"]}
+            deck, tags = output_path_deck(values, vdd)
+            tag = path_node(node).replace(".", "_")
+            name = f"path_{tag}_{'rise' if rising else 'fall'}"
+            log, used = sim.run(deck, workdir / name, name)
+            cpu += used
+            match = re.search(rf"i\(vs_{tag}\)\s*=\s*([-+0-9.eE]+)", log)
+            if not match:
+                raise sim.SimError(f"{name}: charging current not printed")
+            current = abs(float(match.group(1)))
+            freq, psd = read_spectrum(workdir / name / f"noise_{tag}.txt")
+            white = float(np.median(psd[(freq >= 1e8) & (freq <= 3e9)]))
+            if current <= 0:
+                raise sim.SimError(f"{name}: no charging current")
+            per_edge.append(0.5 * white * span / current ** 2)
+        detail[node] = math.sqrt(np.mean(per_edge))
+        variance += float(np.mean(per_edge))
+    f0 = 1 / period
+    return (2 * np.pi * f0) ** 2 * 2 * variance / f0, detail, cpu
+
+
+# -----------------------------------------------------------------------------
+# Whole corner
+# -----------------------------------------------------------------------------
+def tuning_points(points, vlock, spacing=2e-3):
+    """Tuning points of the chosen band, thinned so that no two lie closer
+    than `spacing`: two runs microvolts apart give a slope of noise. The
+    point nearest lock is kept first."""
+    points = sorted(points, key=lambda p: abs(p[0] - vlock))
+    kept = []
+    for volts, freq in points:
+        if all(abs(volts - other) >= spacing for other, _ in kept):
+            kept.append((volts, freq))
+    return sorted(kept)
+
+
+def measure_corner(workdir, n=12, bench=None):
+    """Measure every parameter of the model at the corner of this run. The
+    loop bench passes its own ring bench, so that the band search and the
+    netlist snapshot are shared and not run twice."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if bench is None and not os.environ.get("SIGNOFF_NETLIST"):
+        sim.snapshot(workdir)
+    entry = sim.corner()
+    vdd = sim.supply()
+    cpu = {}
+    cpu_before = 0.0 if bench is None else bench.cpu
+    bench = loop_bench.Bench(workdir, n) if bench is None else bench
+
+    # band, preset and gain as the loop bench finds them
+    preset = bench.preset_voltage()
+    band = bench.search(preset)
+    vlock, flock, _ = bench.locked_vctrl(band, preset)
+    # The secant's last two points can sit microvolts apart on one side of
+    # lock, and the curve bends there, so the gain is a central difference.
+    above = bench.frequency(band, vlock + KV_STEP)
+    below = bench.frequency(band, vlock - KV_STEP)
+    kv = (above - below) / (2 * KV_STEP)
+    cpu["ring"] = bench.cpu - cpu_before
+    at_preset = round(preset, 5)
+    law = sorted({b: f for (b, v), f in bench.cache.items() if abs(v - at_preset) < 1e-9}.items())
+    tuning = tuning_points([(v, f) for (b, v), f in bench.cache.items() if b == band], vlock)
+    if len(law) < 2 or len(tuning) < 2:
+        raise sim.SimError("band search gave too few points for the band law")
+    band_freqs = [f for _, f in law]
+    if np.any(np.diff(band_freqs) >= 0):
+        raise sim.SimError(f"band law does not slow with the code: {law}")
+    tuning_v = [v for v, _ in tuning]
+    tuning_f = [f for _, f in tuning]
+    if np.any(np.diff(tuning_f) <= 0):
+        raise sim.SimError(f"tuning does not rise with vctrl: {tuning}")
+
+    # charge pump and filter
+    icp_track, icp_locked, currents, cpu["pump"] = pump_currents(workdir, vlock, vdd)
+    filters, cpu["filter"] = filter_values(workdir, vlock, vdd)
+    (r_track, c1, c2), (r_locked, c1_locked, c2_locked) = filters["track"], filters["locked"]
+
+    # ring sensitivity and noise, pump and filter noise
+    period = 1 / flock
+    ring = ring_noise(workdir, band, vlock, vdd, period)
+    cpu["isf"] = ring["cpu"]
+    (cp_white, cp_flicker), (freq, psd), cpu["pump_noise"] = pump_noise(workdir, vlock, vdd)
+    duty = RESET_PULSE * model_params.FREF
+
+    result = model_params.Params(
+        n=n, vdd=vdd, temp=float(entry["temp"]), beta=math.nan, zero_work=math.nan,
+        vctrl_min=COMPLIANCE, vctrl_max=vdd - COMPLIANCE,
+        band=band, band_codes=tuple(b for b, _ in law), band_freqs=tuple(band_freqs),
+        tuning_v=tuple(tuning_v), tuning_f=tuple(tuning_f), kv=kv, preset=preset,
+        vlock=vlock, icp_track=icp_track, icp_locked=icp_locked, r_track=r_track,
+        r_locked=r_locked, c1=0.5 * (c1 + c1_locked), c2=0.5 * (c2 + c2_locked),
+        ring_white=ring["white"], ring_flicker=ring["flicker"],
+        cp_white=duty * cp_white, cp_flicker=duty ** 2 * cp_flicker,
+        filter_white=filter_series_noise(freq, psd, r_locked, c1_locked),
+        buffer_floor=ring["floor"], source=f"model_bench {entry['name']}")
+    result.notes.update({"currents": currents, "filters": filters, "flock": flock,
+                         "corner": entry["name"], "ring": ring["detail"],
+                         "vtop": ring["vtop"], "cpu": cpu})
+
+    # realignment, on the ring's own vtop
+    try:
+        beta, zero_work, rows, how = realignment(workdir, n, band, vlock, ring["vtop"], vdd, cpu)
+    except sim.SimError as exc:
+        raise Incomplete(str(exc), result) from exc
+    result = replace(result, beta=beta, zero_work=zero_work)
+    result.notes["realign"] = rows
+    result.notes["realign_method"] = how
+    return result.check()
+
+
+class Incomplete(sim.SimError):
+    """A measurement failed after the parameters before it were measured."""
+
+    def __init__(self, message, partial):
+        super().__init__(message)
+        self.partial = partial
+
+
+def measure(workdir, n=12, bench=None):
+    """The corner's block measurements as a Params (interface of the loop mode)."""
+    return measure_corner(workdir, n, bench)
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+def figures(params):
+    """The five model figures of one corner."""
+    bandwidth, margin = loop.crossover(params, loop.LOCKED)
+    _, track_margin = loop.crossover(params, loop.TRACK)
+    lock, _ = sequence.lock_time(params)
+    jitter = noise.jitter(params)
+    return {"jitter_ps": jitter * 1e12, "lock_time_us": lock * 1e6,
+            "phase_margin_deg": margin, "track_phase_margin_deg": track_margin,
+            "bandwidth_mhz": bandwidth / 1e6}
+
+
+def step_error_pct(params, errors_cycles, vctrl_offset_v):
+    """Largest difference between model and transistor phase over the first
+    edges of the loop run, in percent of the starting error.
+
+    errors_cycles holds the transistor run's phase before each pulse,
+    relative to its settled phase. The model starts from the same error and
+    control-voltage offset and is read the same way."""
+    errors = np.asarray(errors_cycles, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors_cycles must be a finite 1-D array of two or more edges")
+    if not math.isfinite(vctrl_offset_v):
+        raise ValueError("vctrl offset is not finite")
+    if errors[0] == 0:
+        raise ValueError("a zero starting error cannot scale the comparison")
+    modelled = step_response(params, errors[0], vctrl_offset_v, len(errors))
+    return float(np.max(np.abs(modelled - errors)) / abs(errors[0]) * 100)
+
+
+def step_response(params, start_error, vctrl_offset, edges):
+    """Model phase before each pulse, relative to its settled value, from a
+    starting error and control-voltage offset in LOCKED."""
+    state = loop.LoopState.start(params, phase=0.0, vctrl=params.vlock + vctrl_offset)
+    settled = settled_phase(params)
+    # the first edge's phase before its pulse is the starting error
+    state.phase = np.asarray(start_error + settled - loop.period_phase(params, state, loop.LOCKED))
+    result = loop.run(params, state, loop.LOCKED, edges)
+    return np.asarray(result.phase, dtype=float) - settled
+
+
+def settled_phase(params):
+    """Phase before the pulse in lock. The pump's mean current is zero only
+    with the PFD's phase, taken after the pulse, at zero, so the pulse moves
+    the phase from -beta z / (1 - beta) to zero."""
+    return -params.beta * params.zero_work / (1 - params.beta)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+def print_params(params):
+    names = ["beta", "zero_work", "band", "kv", "preset", "vlock", "icp_track",
+             "icp_locked", "r_track", "r_locked", "c1", "c2", "ring_white",
+             "ring_flicker", "cp_white", "cp_flicker", "filter_white", "buffer_floor"]
+    units = {"zero_work": ("zero_work_deg", 360.0), "kv": ("kv_ghz_per_v", 1e-9),
+             "icp_track": ("icp_track_ua", 1e6), "icp_locked": ("icp_locked_ua", 1e6),
+             "r_track": ("r_track_kohm", 1e-3), "r_locked": ("r_locked_kohm", 1e-3),
+             "c1": ("c1_pf", 1e12), "c2": ("c2_pf", 1e12)}
+    for name in names:
+        label, scale = units.get(name, (name, 1.0))
+        print(f"{label} = {getattr(params, name) * scale:.6g}")
+
+
+def print_details(params, shares=True):
+    notes = params.notes
+    if "realign_method" in notes:
+        print(f"# realignment: {notes['realign_method']}")
+    for phase, jump, offset, width in notes.get("realign", []):
+        print(f"# realign phase {phase * 360:+7.2f} deg  jump {jump * 360:+7.2f} deg"
+              f"  width {width * 1e12:6.2f} ps")
+    for mode, (resistor, c1, c2) in notes.get("filters", {}).items():
+        print(f"# filter {mode:6s} R {resistor / 1e3:8.3f} kohm  C1 {c1 * 1e12:.4f} pF"
+              f"  C2 {c2 * 1e12:.4f} pF")
+    for name, value in notes.get("currents", {}).items():
+        print(f"# pump {name} {value * 1e6:+.3f} uA")
+    for node, sigma in notes.get("ring", {}).get("path_jitter", {}).items():
+        print(f"# output path {node} {sigma * 1e15:.1f} fs per edge")
+    if shares:
+        for name, value in noise.jitter_by_source(params).items():
+            print(f"# jitter from {name} {value * 1e12:.3f} ps (estimate)")
+    for name, value in notes.get("cpu", {}).items():
+        print(f"# cpu {name} {value:.1f} s")
+
+
+def save(params, path):
+    """The measured parameters of the run, for plots and later reading."""
+    data = asdict(params)
+    data["notes"] = json.loads(json.dumps(params.notes, default=float))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(data, indent=1, default=float))
+
+
+def load(path, check=True):
+    data = json.loads(Path(path).read_text())
+    data = {k: tuple(v) if isinstance(v, list) else v for k, v in data.items()}
+    params = model_params.Params(**data)
+    return params.check() if check else params
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--n", type=int, default=int(os.environ.get("JACAMAR_N", "12")),
+                        choices=[8, 10, 12])
+    parser.add_argument("--workdir", default="build/model_part/run")
+    parser.add_argument("--plot", default=None, help="write the phase-noise plot here")
+    args = parser.parse_args(argv)
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir)
+    start = time.time()
+    try:
+        params = measure(workdir, args.n)
+    except Incomplete as exc:
+        # what was measured still goes into the log; the run fails
+        partial = exc.partial
+        save(partial, workdir / "params_partial.json")
+        print(f"# incomplete: {exc}")
+        print(f"# track_phase_margin_deg {loop.crossover(partial, loop.TRACK)[1]:.4g}")
+        print_params(partial)
+        print_details(partial, shares=False)
+        print(f"cpu_s = {sum(partial.notes['cpu'].values()) + time.process_time():.1f}")
+        print(f"model_bench: {exc}", file=sys.stderr)
+        return 1
+    except (sim.SimError, ValueError, RuntimeError) as exc:
+        print(f"model_bench: {exc}", file=sys.stderr)
+        return 1
+    save(params, workdir / "params.json")
+    print("# model figures; jitter is an estimate from simulated ISF and device noise")
+    try:
+        values = figures(params)
+    except (ValueError, RuntimeError) as exc:
+        # the figures that do not need the failed one are still printed
+        print(f"# not computed: {exc}")
+        print(f"jitter_ps = {noise.jitter(params) * 1e12:.4g}")
+        for mode, names in ((loop.LOCKED, ("bandwidth_mhz", "phase_margin_deg")),
+                            (loop.TRACK, (None, "track_phase_margin_deg"))):
+            try:
+                found = loop.crossover(params, mode)
+            except ValueError as error:
+                print(f"# {mode}: {error}")
+                continue
+            if names[0]:
+                print(f"{names[0]} = {found[0] / 1e6:.4g}")
+            print(f"{names[1]} = {found[1]:.4g}")
+        print_params(params)
+        print_details(params)
+        print(f"cpu_s = {sum(params.notes['cpu'].values()) + time.process_time():.1f}")
+        print(f"model_bench: {exc}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    print_params(params)
+    print_details(params)
+    if args.plot:
+        noise.plot(params, args.plot)
+    print(f"cpu_s = {sum(params.notes['cpu'].values()) + time.process_time():.1f}")
+    print(f"# wall {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

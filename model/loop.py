@@ -1,0 +1,237 @@
+# =============================================================================
+# loop.py                  ring law and one reference period of the loop
+# =============================================================================
+"""The loop advanced once per reference edge.
+
+The state at edge k holds the ring's phase e (output cycles, positive when
+the ring leads the reference, taken after the events of that edge), the
+control voltage on C2 and the voltage on C1. One step runs the free ring
+for a reference period on the relaxing filter, then applies the events of
+edge k + 1 in order: the realign pulse (LOCKED), the PFD's pulse from the
+phase it sees, and the charge-pump charge onto C2.
+
+Injection follows e+ = e- - beta (e- - zero_work), which with zero_work = 0
+is e[k+1] = (1 - beta) (e[k] + df Tref). The PFD sees the phase after the
+pulse, the form whose continuous equivalent is the plan's injection plant.
+Every function takes floats or NumPy arrays, so sweeps run side by side.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+TRACK = "track"
+LOCKED = "locked"
+FREE = "free"
+
+SUBSTEPS = 8              # midpoint steps of the phase integral in a period
+PFD_LIMIT = 0.9           # largest PFD pulse, in reference periods
+
+
+# -----------------------------------------------------------------------------
+# Ring
+# -----------------------------------------------------------------------------
+def _interp(x, xp, fp):
+    """Piecewise-linear interpolation, extended linearly past both ends."""
+    xp = np.asarray(xp, dtype=float)
+    fp = np.asarray(fp, dtype=float)
+    x = np.asarray(x, dtype=float)
+    inside = np.interp(x, xp, fp)
+    low = fp[0] + (x - xp[0]) * (fp[1] - fp[0]) / (xp[1] - xp[0])
+    high = fp[-1] + (x - xp[-1]) * (fp[-1] - fp[-2]) / (xp[-1] - xp[-2])
+    return np.where(x < xp[0], low, np.where(x > xp[-1], high, inside))
+
+
+def band_frequency(params, band):
+    """Free-running frequency of a band at the preset voltage.
+
+    The binary bank makes the period nearly linear in the code, so the
+    measured points are joined linearly in period.
+    """
+    periods = 1.0 / np.asarray(params.band_freqs, dtype=float)
+    period = _interp(np.clip(band, 0, 63), params.band_codes, periods)
+    return 1.0 / period
+
+
+def ring_frequency(params, band, vctrl):
+    """Free-running ring frequency (Hz) at a band and control voltage.
+
+    The chosen band's measured tuning curve, scaled to the other bands by
+    the band law.
+    """
+    tuning = _interp(vctrl, params.tuning_v, params.tuning_f)
+    at_preset = _interp(params.preset, params.tuning_v, params.tuning_f)
+    scale = band_frequency(params, band) / band_frequency(params, params.band)
+    return tuning * scale * band_frequency(params, params.band) / at_preset
+
+
+def tuning_gain(params, vctrl, dv=1e-3):
+    """Slope of the chosen band's tuning curve (Hz/V)."""
+    return (ring_frequency(params, params.band, vctrl + dv)
+            - ring_frequency(params, params.band, vctrl - dv)) / (2 * dv)
+
+
+# -----------------------------------------------------------------------------
+# State and one period
+# -----------------------------------------------------------------------------
+@dataclass
+class LoopState:
+    phase: object            # cycles, after the events of the last edge
+    vctrl: object            # V on C2
+    vzero: object            # V on C1
+    band: object
+    scale: object = 1.0      # ring speed against the measured law, for sweeps
+
+    @classmethod
+    def start(cls, params, phase=0.0, vctrl=None, band=None):
+        vctrl = params.preset if vctrl is None else vctrl
+        band = params.band if band is None else band
+        phase, vctrl, band = np.broadcast_arrays(np.asarray(phase, dtype=float),
+                                                 np.asarray(vctrl, dtype=float),
+                                                 np.asarray(band))
+        return cls(phase.copy(), vctrl.copy(), vctrl.copy(), band.copy())
+
+
+@dataclass
+class StepResult:
+    phase: object            # cycles at the edge, before the pulse
+    phase_after: object      # cycles after the pulse (equal outside LOCKED)
+    correction: object       # cycles moved by the pulse
+    pulse_width: object      # s, PFD pulse, positive for up (ring lags)
+    vctrl: object            # V after the charge of the edge
+    wide: object             # PFD pulse longer than the wide threshold
+
+
+def loop_values(params, mode):
+    """Charge-pump current and series resistor of a mode."""
+    if mode == TRACK:
+        return params.icp_track, params.r_track
+    if mode == LOCKED:
+        return params.icp_locked, params.r_locked
+    if mode == FREE:
+        return 0.0, params.r_track
+    raise ValueError(f"unknown mode {mode!r}")
+
+
+def relax(params, vctrl, vzero, resistor, t):
+    """Filter voltages a time t after an edge, charge shared through R."""
+    total = params.c1 + params.c2
+    tau = resistor * params.c1 * params.c2 / total
+    mean = (params.c1 * vzero + params.c2 * vctrl) / total
+    decay = np.exp(-t / tau) * (vctrl - vzero)
+    return mean + params.c1 / total * decay, mean - params.c2 / total * decay
+
+
+def period_phase(params, state, mode):
+    """Cycles the ring gains on n x fref over one reference period."""
+    _, resistor = loop_values(params, mode)
+    dt = params.tref / SUBSTEPS
+    gained = 0.0
+    for j in range(SUBSTEPS):
+        if mode == FREE:
+            v = np.full_like(state.vctrl, params.preset)
+        else:
+            v, _ = relax(params, state.vctrl, state.vzero, resistor, (j + 0.5) * dt)
+        gained = gained + ring_frequency(params, state.band, v) * state.scale * dt
+    return gained - params.n
+
+
+def step(params, state, mode):
+    """Advance the state by one reference period in mode and return what the
+    edge at its end shows."""
+    icp, resistor = loop_values(params, mode)
+
+    # free ring over the period
+    before = state.phase + period_phase(params, state, mode)
+    if mode == FREE:
+        state.vctrl = np.full_like(state.vctrl, params.preset)
+        state.vzero = np.full_like(state.vzero, params.preset)
+    else:
+        state.vctrl, state.vzero = relax(params, state.vctrl, state.vzero,
+                                         resistor, params.tref)
+
+    # realign pulse
+    after = before
+    if mode == LOCKED:
+        after = before - params.beta * (before - params.zero_work)
+
+    # PFD and charge pump
+    limit = PFD_LIMIT * params.tref
+    width = np.clip(-after / params.fout, -limit, limit)
+    if mode != FREE:
+        vctrl = state.vctrl + icp * width / params.c2
+        state.vctrl = np.clip(vctrl, params.vctrl_min, params.vctrl_max)
+        state.vzero = np.clip(state.vzero, params.vctrl_min, params.vctrl_max)
+
+    state.phase = after
+    return StepResult(before, after, after - before, width, state.vctrl,
+                      np.abs(width) > params.wide_threshold)
+
+
+def run(params, state, mode, edges):
+    """Advance `edges` periods and stack each StepResult field into arrays."""
+    results = [step(params, state, mode) for _ in range(edges)]
+    return StepResult(*(np.array([getattr(r, name) for r in results])
+                        for name in StepResult.__dataclass_fields__))
+
+
+# -----------------------------------------------------------------------------
+# Open loop
+# -----------------------------------------------------------------------------
+def filter_impedance(params, resistor, s):
+    total = params.c1 + params.c2
+    series = params.c1 * params.c2 / total
+    return (1 + s * resistor * params.c1) / (s * total * (1 + s * resistor * series))
+
+
+def injection_pole(beta, fref):
+    """Corner of the injection's low-pass (Hz): -ln(1 - beta) fref / 2 pi."""
+    return -np.log(1 - beta) * fref / (2 * np.pi)
+
+
+def open_loop(params, mode, freq, kv=None, delay=True):
+    """Open-loop gain of the tracking loop at freq (Hz).
+
+    The PFD's time error drives Icp x fref into the filter, Kv turns the
+    control voltage into a frequency offset, and the plant turns that into
+    time error: 1 / (s fout) in TRACK, and in LOCKED the injection's low-pass
+    of gain (1 - beta) / beta x Tref / fout with its pole at the injection
+    pole. The PFD's sampling adds half a reference period of delay.
+    """
+    if mode not in (TRACK, LOCKED):
+        raise ValueError(f"no loop in mode {mode!r}")
+    kv = params.kv if kv is None else kv
+    icp, resistor = loop_values(params, mode)
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    if mode == TRACK:
+        plant = 1 / (s * params.fout)
+    else:
+        gain = (1 - params.beta) / params.beta * params.tref / params.fout
+        pole = 2 * np.pi * injection_pole(params.beta, params.fref)
+        plant = gain / (1 + s / pole)
+    sampling = np.exp(-s * params.tref / 2) if delay else 1.0
+    return icp * params.fref * filter_impedance(params, resistor, s) * kv * plant * sampling
+
+
+def crossover(params, mode, kv=None, delay=True):
+    """Unity-gain frequency (Hz) and phase margin (deg) of the open loop.
+
+    Raises ValueError when the gain does not cross unity below fref / 2.
+    """
+    grid = np.logspace(3, np.log10(params.fref / 2), 4000)
+    gain = np.abs(open_loop(params, mode, grid, kv, delay))
+    above = np.nonzero(gain >= 1)[0]
+    if len(above) == 0 or above[-1] == len(grid) - 1 or gain[0] < 1:
+        raise ValueError(f"{mode}: open-loop gain does not cross unity below fref/2")
+    k = above[-1]
+    low, high = np.log(grid[k]), np.log(grid[k + 1])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if abs(open_loop(params, mode, np.exp(middle), kv, delay)) >= 1:
+            low = middle
+        else:
+            high = middle
+    freq = float(np.exp(0.5 * (low + high)))
+    phase = np.degrees(np.angle(open_loop(params, mode, freq, kv, delay)))
+    margin = 180.0 + float(phase)
+    return freq, (margin + 180.0) % 360.0 - 180.0

@@ -1,0 +1,129 @@
+# =============================================================================
+# params.py                loop and noise parameters of one corner
+# =============================================================================
+"""Parameters of the loop model.
+
+Phases are in output cycles and positive when the ring leads the reference.
+Frequencies are in hertz, charge-pump currents in amperes, noise densities
+one-sided. A Params from typical() holds the plan's first-cut values; the
+model bench fills one from the block simulations of its corner.
+"""
+
+from dataclasses import dataclass, field, fields, replace
+
+import numpy as np
+
+FREF = 400e6
+BANDS = 64
+
+
+@dataclass
+class Params:
+    # reference and division
+    fref:           float = FREF
+    n:              int = 12
+    vdd:            float = 0.7
+    temp:           float = 25.0
+
+    # realignment
+    beta:           float = 0.34        # fraction of the phase error removed per pulse
+    zero_work:      float = 0.0         # cycles, ring phase at which a pulse does no work
+
+    # ring: band law at the preset voltage and tuning of the chosen band
+    band:           int = 8
+    band_codes:     tuple = (0, 63)
+    band_freqs:     tuple = (6.0e9, 2.0e9)
+    tuning_v:       tuple = (0.2, 0.5)
+    tuning_f:       tuple = (4.4e9, 5.228e9)
+    kv:             float = 2.76e9      # Hz/V at the locked control voltage
+    preset:         float = 0.35
+    vlock:          float = 0.35
+
+    # charge pump and filter, scaled by rscale and cscale
+    icp_track:      float = 5e-6
+    icp_locked:     float = 22e-6
+    r_track:        float = 115e3
+    r_locked:       float = 115e3 / 8
+    c1:             float = 0.46e-12
+    c2:             float = 0.05e-12
+    vctrl_min:      float = 0.1         # V, charge-pump compliance
+    vctrl_max:      float = 0.6
+
+    # PFD
+    wide_threshold: float = 10e-12      # s, design value of the wide flag
+
+    # noise: ring phase noise S(f) = ring_white / f^2 + ring_flicker / f^3 (rad^2/Hz)
+    ref_floor_dbc:  float = -150.0
+    ring_white:     float = 0.0
+    ring_flicker:   float = 0.0
+    # current noise into vctrl, time-averaged: S(f) = white + flicker / f (A^2/Hz)
+    cp_white:       float = 0.0
+    cp_flicker:     float = 0.0
+    filter_white:   float = 0.0
+    filter_flicker: float = 0.0
+    # output path, white phase noise floor at the output (rad^2/Hz)
+    buffer_floor:   float = 0.0
+
+    # where the values came from
+    source:         str = "typical"
+    notes:          dict = field(default_factory=dict)
+
+    @property
+    def fout(self):
+        return self.n * self.fref
+
+    @property
+    def tref(self):
+        return 1.0 / self.fref
+
+    def check(self):
+        """Raise ValueError on a value the model cannot use."""
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, float) and not np.isfinite(value):
+                raise ValueError(f"{item.name} is not finite")
+        positive = ["fref", "kv", "icp_track", "icp_locked", "r_track",
+                    "r_locked", "c1", "c2", "vdd"]
+        for name in positive:
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} must be positive")
+        if not 0 < self.beta < 1:
+            raise ValueError("beta must lie between 0 and 1")
+        if self.n not in (8, 10, 12):
+            raise ValueError("n must be 8, 10 or 12")
+        if not 0 <= self.band < BANDS:
+            raise ValueError("band out of range")
+        codes = np.asarray(self.band_codes, dtype=float)
+        freqs = np.asarray(self.band_freqs, dtype=float)
+        if len(codes) < 2 or codes.shape != freqs.shape:
+            raise ValueError("band law needs two or more points")
+        if np.any(np.diff(codes) <= 0) or np.any(np.diff(freqs) >= 0):
+            raise ValueError("band law must slow down with the code")
+        volts = np.asarray(self.tuning_v, dtype=float)
+        tuned = np.asarray(self.tuning_f, dtype=float)
+        if len(volts) < 2 or volts.shape != tuned.shape:
+            raise ValueError("tuning law needs two or more points")
+        if np.any(np.diff(volts) <= 0) or np.any(np.diff(tuned) <= 0):
+            raise ValueError("ring frequency must rise with vctrl")
+        return self
+
+    def with_values(self, **changes):
+        return replace(self, **changes).check()
+
+
+def typical(n=12):
+    """The plan's first-cut values, with Kv as the last loop run measured at tt.
+
+    The band law is linear in period from 6 GHz at code 0 to 2 GHz at code 63,
+    and the chosen band is the one nearest n x fref at the preset.
+    """
+    base = Params(n=n)
+    codes = np.arange(BANDS)
+    periods = 1 / 6.0e9 + (1 / 2.0e9 - 1 / 6.0e9) * codes / (BANDS - 1)
+    band = int(np.argmin(np.abs(1 / periods - base.fout)))
+    centre = 1 / periods[band]
+    volts = (0.2, base.vdd - 0.2)
+    tuned = tuple(float(centre + base.kv * (v - base.preset)) for v in volts)
+    vlock = float(base.preset + (base.fout - centre) / base.kv)
+    return replace(base, band=band, tuning_v=volts, tuning_f=tuned,
+                   vlock=vlock).check()

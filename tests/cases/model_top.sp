@@ -1,0 +1,2 @@
+* top netlist of the flattener test
+.include model_cells.sp

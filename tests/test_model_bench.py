@@ -1,0 +1,258 @@
+# =============================================================================
+# test_model_bench.py    known-answer cases for the model bench measurements
+# =============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_bench
+import sim
+from model import params
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# -----------------------------------------------------------------------------
+# Filter kick
+# -----------------------------------------------------------------------------
+def kick_wave(resistor, c1, c2, charge, start=0.35, centre=1e-9):
+    t = np.linspace(0, 45e-9, 9001)
+    total = c1 + c2
+    tau = resistor * c1 * c2 / total
+    after = start + charge / total + charge * (1 / c2 - 1 / total) * np.exp(-(t - centre) / tau)
+    return t, np.where(t < centre, start, after)
+
+
+@pytest.mark.parametrize("resistor", [115e3, 115e3 / 8])
+def test_kick_response_recovers_the_filter(resistor):
+    t, v = kick_wave(resistor, 0.46e-12, 0.05e-12, 2e-15)
+    found = model_bench.kick_response(t, v, 2e-15, 1e-9)
+    assert found == pytest.approx((resistor, 0.46e-12, 0.05e-12), rel=2e-3)
+
+
+def test_kick_response_of_the_wrong_sign_fails():
+    t, v = kick_wave(115e3, 0.46e-12, 0.05e-12, 2e-15)
+    with pytest.raises(ValueError):
+        model_bench.kick_response(t, v, -2e-15, 1e-9)
+
+
+def test_kick_response_without_a_kick_fails():
+    t = np.linspace(0, 45e-9, 9001)
+    with pytest.raises((ValueError, RuntimeError)):
+        model_bench.kick_response(t, np.full_like(t, 0.35), 2e-15, 1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Noise spectra
+# -----------------------------------------------------------------------------
+def test_read_spectrum_and_fit():
+    freq, psd = model_bench.read_spectrum(CASES / "model_noise_spectrum.txt")
+    white, flicker = model_bench.white_flicker(freq, psd)
+    assert white == pytest.approx(1e-22, rel=1e-3)
+    assert flicker == pytest.approx(1e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["model_noise_spectrum_garbled.txt", "no_such_spectrum.txt"])
+def test_bad_spectrum_fails(name):
+    with pytest.raises(sim.SimError):
+        model_bench.read_spectrum(CASES / name)
+
+
+def test_filter_series_noise_from_short_circuit_current():
+    freq = np.logspace(3, 10, 22)
+    resistor, c1 = 14.4e3, 0.46e-12
+    series = 4 * 1.380649e-23 * 300 * resistor
+    branch = np.abs(resistor + 1 / (2j * np.pi * freq * c1)) ** 2
+    found = model_bench.filter_series_noise(freq, series / branch, resistor, c1)
+    assert found == pytest.approx(series, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# ISF from kicked edges
+# -----------------------------------------------------------------------------
+def kicked_ring(period, kicks, amplitude):
+    """Crossings (two a cycle, rising at t = 0) of a ring whose phase jumps
+    by amplitude cos(2 pi theta) cycles at each kick, theta being the ring's
+    own phase there. Returns crossings, kick phases and jumps."""
+    phases, jumps, gained = [], [], 0.0
+    for at in kicks:
+        theta = (at / period + gained) % 1.0
+        phases.append(theta)
+        jumps.append(amplitude * np.cos(2 * np.pi * theta))
+        gained += jumps[-1]
+    stop = kicks[-1] + (model_bench.ISF_GAP + 1) * period
+    crossings = []
+    for n in range(int(2 * stop / period) + 4):
+        total = 0.0
+        for at, jump in zip(kicks, jumps):
+            if (n / 2 - total) * period > at:
+                total += jump
+        when = (n / 2 - total) * period
+        if when < stop:
+            crossings.append(when)
+    return np.array(crossings), np.array(phases), np.array(jumps)
+
+
+def test_isf_from_edges_reads_phase_and_sign():
+    period = 1 / 4.8e9
+    kicks = model_bench.ISF_FIRST + (model_bench.ISF_GAP + 1 / 24) * period * np.arange(24)
+    crossings, phases, jumps = kicked_ring(period, kicks, 0.002)
+    rows = model_bench.isf_from_edges(crossings, kicks, period)
+    found_phase = np.array([r[0] for r in rows])
+    found_shift = np.array([r[1] for r in rows])
+    order = np.argsort(phases)
+    assert np.allclose(found_phase, phases[order], atol=1e-6)
+    # an advance (positive jump in cycles) reads as a positive phase in rad
+    assert np.allclose(found_shift, 2 * np.pi * jumps[order], atol=1e-6)
+
+
+def test_isf_from_edges_needs_edges_between_kicks():
+    period = 1 / 4.8e9
+    kicks = model_bench.ISF_FIRST + np.arange(3) * period * 0.5
+    with pytest.raises(ValueError):
+        model_bench.isf_from_edges(np.arange(0, 3e-9, period / 2), kicks, period)
+
+
+def test_fourier_fit_round_trip():
+    phase = np.linspace(0, 1, 32, endpoint=False)
+    values = 0.3 + np.cos(2 * np.pi * phase) - 0.5 * np.sin(6 * np.pi * phase)
+    coefficients = model_bench.fourier_fit(phase, values)
+    assert coefficients[0] == pytest.approx(0.3)
+    assert np.allclose(model_bench.fourier_value(coefficients, phase + 0.01),
+                       0.3 + np.cos(2 * np.pi * (phase + 0.01))
+                       - 0.5 * np.sin(6 * np.pi * (phase + 0.01)))
+
+
+# -----------------------------------------------------------------------------
+# Step comparison
+# -----------------------------------------------------------------------------
+def test_step_error_of_the_model_itself_is_zero():
+    p = params.typical()
+    own = model_bench.step_response(p, 0.167, 0.010, 20)
+    assert own[0] == pytest.approx(0.167)
+    assert model_bench.step_error_pct(p, own, 0.010) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", [1, 19])
+def test_step_error_picks_the_largest_difference(where):
+    p = params.typical()
+    own = model_bench.step_response(p, 0.167, 0.010, 20)
+    errors = own.copy()
+    errors[where] += 0.0167
+    errors[20 - where] -= 0.00835
+    assert model_bench.step_error_pct(p, errors, 0.010) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_step_error_sees_a_wrong_offset_sign():
+    p = params.typical()
+    own = model_bench.step_response(p, 0.167, 0.010, 20)
+    assert model_bench.step_error_pct(p, own, -0.010) > 20
+
+
+@pytest.mark.parametrize("errors, offset", [([0.1, np.nan, 0.05], 0.01), ([0.1], 0.01),
+                                            ([0.0, 0.1, 0.05], 0.01), ([0.1, 0.05], np.nan)])
+def test_step_error_garbled_input_fails(errors, offset):
+    with pytest.raises(ValueError):
+        model_bench.step_error_pct(params.typical(), errors, offset)
+
+
+# -----------------------------------------------------------------------------
+# Flattened cells and figures
+# -----------------------------------------------------------------------------
+def test_flatten_renames_internal_nodes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_cells.sp"))
+    lines, internal = model_bench.flatten("teststage", ["a", "b", "vdd", "0"], "ts")
+    assert internal == ["ts_mid"]
+    assert lines[0].split()[:5] == ["Np1_ts", "ts_mid", "a", "vdd", "vdd"]
+    assert lines[1].split()[:5] == ["Nn1_ts", "ts_mid", "a", "0", "0"]
+    assert "pdej=0.108u" in lines[1]
+    assert lines[3].split()[:3] == ["Rout_ts", "ts_mid", "b"]
+
+
+@pytest.mark.parametrize("cell", ["badcell", "nocell"])
+def test_flatten_unknown_fails(monkeypatch, cell):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_cells.sp"))
+    with pytest.raises(sim.SimError):
+        model_bench.flatten(cell, ["a", "b"], "x")
+
+
+def test_figures_of_the_first_cut():
+    values = model_bench.figures(params.typical())
+    assert set(values) == {"jitter_ps", "lock_time_us", "phase_margin_deg",
+                           "track_phase_margin_deg", "bandwidth_mhz"}
+    assert all(np.isfinite(v) for v in values.values())
+    assert values["bandwidth_mhz"] == pytest.approx(7.7, abs=0.1)
+
+
+# -----------------------------------------------------------------------------
+# Realignment transfer
+# -----------------------------------------------------------------------------
+def test_transfer_zero_of_a_line():
+    phase = np.array([-0.1, 0.0, 0.1])
+    assert model_bench.transfer_zero(phase, -0.3 * (phase + 0.02)) == pytest.approx((0.3, -0.02))
+
+
+def test_transfer_zero_of_a_parabola_uses_the_slope_at_the_zero():
+    phase = np.array([-0.1, 0.0, 0.1])
+    jump = -0.3 * phase - 2.0 * phase ** 2 + 0.01
+    beta, zero = model_bench.transfer_zero(phase, jump)
+    expected = (-0.3 + np.sqrt(0.09 + 0.08)) / 4.0
+    assert zero == pytest.approx(expected, rel=1e-9)
+    assert beta == pytest.approx(0.3 + 4.0 * expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_transfer_zero_picks_the_crossing_nearest_the_replica(flip):
+    # falling crossings near -0.31 and +0.05, in either order of strength
+    phase = np.linspace(-0.4, 0.2, 25)
+    jump = -0.1 * np.sin(2 * np.pi * (phase - 0.05) / 0.36)
+    if flip:
+        jump = jump * np.where(phase < -0.13, 2.0, 0.5)
+    beta, zero = model_bench.transfer_zero(phase, jump)
+    assert zero == pytest.approx(0.05, abs=0.002)
+
+
+def test_transfer_zero_outside_the_points_is_none_and_the_chord_finds_it():
+    phase = np.array([-0.1, 0.0, 0.1])
+    jump = -0.3 * (phase + 0.2)
+    assert model_bench.transfer_zero(phase, jump) is None
+    assert model_bench.chord_zero(phase, jump) == pytest.approx(-0.2)
+
+
+def test_rising_transfer_fails():
+    with pytest.raises(sim.SimError):
+        model_bench.chord_zero([-0.1, 0.0, 0.1], [-0.01, 0.0, 0.01])
+    with pytest.raises(ValueError):
+        model_bench.transfer_zero([0.1, 0.0, -0.1], [0.01, 0.0, -0.01])
+
+
+def test_flatten_follows_includes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_top.sp"))
+    lines, internal = model_bench.flatten("teststage", ["a", "b", "vdd", "0"], "ts")
+    assert len(lines) == 4 and internal == ["ts_mid"]
+
+
+def test_tuning_points_are_thinned_around_lock():
+    points = [(0.2, 4.4e9), (0.36734, 4.79988e9), (0.36737, 4.80002e9), (0.3574, 4.77e9),
+              (0.3774, 4.83e9), (0.535, 5.31e9)]
+    kept = model_bench.tuning_points(points, 0.36737)
+    assert [v for v, _ in kept] == [0.2, 0.3574, 0.36737, 0.3774, 0.535]
+    # the order of the input does not matter
+    assert model_bench.tuning_points(points[::-1], 0.36737) == kept
+
+
+def test_transfer_tangent_at_the_replica_crossing():
+    # a transfer that only retards: -0.01 cycle at the crossing, slope -0.05
+    phase = np.array([-0.3, -0.1, 0.0, 0.1, 0.25])
+    jump = -0.01 - 0.05 * phase - 0.2 * phase ** 2
+    beta, zero = model_bench.transfer_tangent(phase, jump)
+    assert beta == pytest.approx(0.05, rel=1e-9)
+    assert zero == pytest.approx(-0.2, rel=1e-9)
+    assert model_bench.transfer_zero(phase, jump) is None
+
+
+def test_transfer_tangent_sign_of_a_rising_transfer():
+    phase = np.array([-0.1, 0.0, 0.1])
+    beta, _ = model_bench.transfer_tangent(phase, 0.05 * phase - 0.01)
+    assert beta < 0
