@@ -327,13 +327,15 @@ temperature (ring bench target run, schematic).
 5.11 Ring gain at lock
 ----------------------
 
-The steered pair with 4-fin devices switched most of its tail within
-about 0.1 V of vmid, so the gain at lock was 4.0 GHz/V at tt, 1.6 times its
-mean over the vctrl range, and the 10 mV start of the loop bench was a
-0.83 % frequency step. With 1-fin devices and a 24-fin tail the gain at lock
-is 2.14, 1.53 and 2.62 GHz/V at tt, ss and ff, the fine range is 0.7 of
-what it was, and the smallest overlap is 23.6 % at ss and 125 C (ring bench
-at ss 125 C and ff -40 C, short gain runs at each corner, schematic).
+The steered pair with 4-fin devices switches most of its tail within about
+0.1 V of vmid, so the gain at lock is 4.0 GHz/V at tt, 1.6 times its mean
+over the vctrl range, and the 10 mV start of the loop bench is a 0.83 %
+frequency step. 1-fin pair devices with a 24-fin tail gave 2.14, 1.53 and
+2.62 GHz/V at lock at tt, ss and ff and 23.6 % overlap at ss and 125 C (ring
+bench at ss 125 C and ff -40 C, short gain runs, schematic). The curve then
+bent so far that the search's band at ss locked 72 mV below the preset,
+where the loop model measured only 0.84 GHz/V, and TRACK timed out in the
+model's lock-time sweep. The 4-fin pair was kept.
 
 6. Realignment
 ==============
@@ -394,6 +396,17 @@ cycles, 2 ps steps). The ring's edges over one reference period showed a
 charge from vtop, and a 5 ps shift of the single edge that crosses during the
 pulse. The step alone is worth about -33.5 dBc. The decoupling on vtop was
 raised from 0.1 pF to 0.5 pF.
+
+6.6 Realign switch with junction loads
+--------------------------------------
+
+With junction areas the 3-fin switch gave a realignment factor of only 0.18
+at tt and 0.11 at ss (N = 12, pw = 00), and the LOCKED loop's injection pole
+fell under its crossover at ss. 4 fins gave 0.25 at tt and 0.33 at ff, and
+5 fins 0.31 at tt and 0.39 at ff (``benches/inject.py``, N = 12,
+schematic). The switch is 5 fins. The factor still falls with temperature
+and process faster than the ring speeds up, so ss stays under 0.25
+(section 3.8).
 
 7. Simulation time
 ==================
@@ -469,3 +482,100 @@ At ff and -40 C the loop's pilot run stops 74 ps after its start with
 The same deck runs at 1 ps. At 1 ps the ff loop would need well over an hour
 for 40 reference cycles, so at ff the loop takes the two-run form of the
 specification, which is not built yet. The lock rows stay open for ff.
+
+9.5 Supply ramp at ff
+---------------------
+
+The ff stop at 74 ps was a start-up fault of the deck: the supply stepped on
+at t = 0 with every node at 0 V. The whole-chip decks now ramp the supply
+and the static logic inputs from 0 over 200 ps, and the ring's start hold is
+released at 300 ps. With the ramp the ff loop run went through its pilots
+and 40 reference cycles at the 3 ps step (loop run, ff, on the netlists of
+the first junction pass, 1391 CPU-seconds).
+
+9.6 Divider released before the ring ran
+----------------------------------------
+
+With the supply ramp the ring's first edges come near 0.6 ns, after the
+divider's old release at 0.45 ns. The divider then left reset with no clock
+edge seen, gave its first output edge at once, and the bench placed the
+first reference edge at 0.53 ns, before its own window. The divider is
+now released at 1 ns (loop bench pilot, ff).
+
+10. Loop model
+==============
+
+10.1 Realignment measurement within the model's time
+----------------------------------------------------
+
+The realignment transfer bench runs nine copies of the reference path and
+ring at 1 ps. At tt it took 364 CPU-seconds, the model's whole budget. The
+model bench uses the same decks with three pulses at -36, 0 and +36 deg of
+the replica crossing and one free copy, and starts vtop where its ISF run
+settled. It reads beta and the zero from a parabola through the three
+points: 83 to 110 CPU-seconds a corner, and 167 to 198 at ss, where a
+second run is centred on the chord's zero (model bench, schematic).
+
+10.2 Ring gain from points microvolts apart
+-------------------------------------------
+
+At ff the preset sat 12 uV from lock, so the secant's last two points were
+12 uV apart. Two runs of one netlist gave 3.07 and 2.03 GHz/V, while the
+curve's slope at lock was 4.69 GHz/V. Kv is now a central difference of
++-10 mV about the locked voltage, and tuning points closer than 2 mV are
+thinned (model bench at ff).
+
+10.3 Filter values read through the start-up drift
+---------------------------------------------------
+
+Started with uic, vctrl moved 0.7 mV in the first nanosecond while C1 was
+out of equilibrium, which read C1 as 0.55 pF instead of 0.46 pF (tt). Each
+kicked filter now has an unkicked twin, and the response is their
+difference: 0.462, 0.554 and 0.369 pF at tt, ss and ff.
+
+10.4 ISF run and slow bands at ss
+---------------------------------
+
+The first kick at 1.6 ns left under three settled ring periods at ss, and
+band 32 at ss (1.7 GHz) gives four edges in the loop bench's 3.6 ns window,
+under its limit of five. The first kick moved to 2.4 ns, and the ring runs
+of the search are repeated over 7.2 ns for a band too slow for 3.6 ns.
+
+10.5 Loop gain at the measured ring gain
+----------------------------------------
+
+With Kv 4.05 GHz/V and beta 0.13 at tt, the plan's pump and filter gave
+LOCKED 20 MHz with 49 deg and TRACK 23.6 MHz with 33 deg. The pump current
+followed the bias reference (0.70 x at ss), so no R/8 current met both
+3.6 to 4.4 MHz at tt and 2 MHz at ss. The pump now has its own reference
+(0.89 x at ss), 1.6 and 6.5 uA, 160 kohm, R/11 and C2 0.025 pF, which gave
+TRACK 56 to 60 deg at every corner (model bench, before the realign switch
+was widened).
+
+10.6 No zero-work phase at ss
+-----------------------------
+
+With the 91 ps pw = 01 pulse at ss, every pulse retarded the ring, from
+-9.1 deg at -114 deg to -5.0 deg at +31 deg, and the model could only take
+the transfer's tangent at the replica crossing (beta 0.044), whose injection
+pole at 2.9 MHz cost the LOCKED margin (48.5 deg). pw = 00 and the 5-fin
+switch followed (sections 3.7 and 6.6).
+
+10.7 TRACK timeout at ss
+------------------------
+
+With a 130-cycle TRACK timeout the model's lock-time sweep at ss failed in
+186 of 252 cases (target position by divider phase). The frequency was
+acquired within 20 cycles, but the phase then settled on the tail of the
+TRACK filter's zero (about 1.8 MHz at ss), and the wide flag stayed high for
+up to 160 cycles. The timeout is now 250 cycles in the sequencer and the
+model. The worst lock time is then 1.60, 1.74 and 1.49 us at tt, ss and ff
+(model on the block measurements of each corner).
+
+10.8 LOCKED bandwidth at ff
+---------------------------
+
+With the 5-fin realign switch and the filter's 16 kohm lock branch, the
+LOCKED crossing was 4.39 MHz at tt and 8.54 MHz at ff, because Kv at lock
+is 4.69 GHz/V at ff against 3.99 at tt. A 14 kohm branch (13.5 kohm locked
+at tt) scales every corner by about 0.89 (model bench, schematic).

@@ -9,7 +9,7 @@ bits 5 to 3, 64 for bits 2 to 0) and 4 cycles for the count to return, then
 the neighbour check of c + 1. TRACK starts with div_rst released on a
 reference edge after 4 quiet cycles, holds 4 cycles for the band to
 settle, and hands over after 32 cycles of wide low, or steps the band once
-after its timeout of 130 cycles, hold included. LOCKED raises the lock flag after one 64-cycle
+after its timeout of 250 cycles, hold included. LOCKED raises the lock flag after one 64-cycle
 window within 64 +- 1 with wide low through it.
 """
 
@@ -24,7 +24,7 @@ SETTLE_CYCLES   = 4
 RETURN_CYCLES   = 4
 COARSE_WINDOW   = 32        # bits 5 to 3
 FINE_WINDOW     = 64        # bits 2 to 0 and the neighbour check
-TRACK_TIMEOUT   = 130
+TRACK_TIMEOUT   = 250
 TRACK_QUIET     = 4         # counter quiet and divider reset before TRACK counts
 TRACK_HOLD      = 4         # band settling, counted against the timeout
 HANDOVER_CYCLES = 32

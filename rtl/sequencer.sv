@@ -59,7 +59,9 @@ module sequencer (
     localparam int BAND_SETTLE   = 4;
     localparam int QUIET_CYCLES  = 2;     // abort reaches the counter
     localparam int RESET_CYCLES  = 2;     // divider reset at TRACK entry
-    localparam int TRACK_TIMEOUT = 130;
+    // The TRACK loop's phase settles on the tail of its filter zero (about
+    // 1.8 MHz at ss), which took up to 160 cycles in the loop model at ss.
+    localparam int TRACK_TIMEOUT = 250;
     localparam int WIDE_LOW_RUN  = 32;
 
     localparam logic [7:0] TARGET         = 8'd64;

@@ -58,10 +58,12 @@ def test_track_times_out_when_the_band_cannot_reach():
     assert last[0] == pytest.approx(p.vctrl_max)
 
 
-def test_retry_steps_the_band_and_costs_the_timeout():
+def test_retry_steps_the_band_and_costs_the_timeout(monkeypatch):
     p = params.typical()
     # band 8 on target, but with a 6 % slow ring after the search: force it by
-    # running lock_cycles with the search fooled by a lower preset law
+    # running lock_cycles with the search fooled by a lower preset law. A
+    # 130-cycle timeout is shorter than this case's settling, so it retries.
+    monkeypatch.setattr(sequence, "TRACK_TIMEOUT", 130)
     slow = p.with_values(tuning_f=tuple(f * 0.97 for f in p.tuning_f))
     cycles = sequence.lock_cycles(slow, [on_band(p, 8) * 0.985], phases=2)
     assert cycles.max() > 440 + sequence.TRACK_TIMEOUT
