@@ -579,3 +579,19 @@ With the 5-fin realign switch and the filter's 16 kohm lock branch, the
 LOCKED crossing was 4.39 MHz at tt and 8.54 MHz at ff, because Kv at lock
 is 4.69 GHz/V at ff against 3.99 at tt. A 14 kohm branch (13.5 kohm locked
 at tt) scales every corner by about 0.89 (model bench, schematic).
+
+11. Junction estimate
+=====================
+
+The kit's model cards have an empty junction section, so a device without
+asej, adej, psej and pdej has no drain or source junction capacitance. Every
+device carries them from one per-fin estimate taken from the kit's layout
+rules. A fin's source or drain region is one fin pitch wide (27 nm) and half
+a gate pitch long (27 nm of the 54 nm pitch, the other half belonging to the
+neighbouring gate), so its area is 27 x 27 nm = 0.000729 um2. Its junction
+sidewall is the two 27 nm edges that face the neighbouring fins, 0.054 um,
+because the gate edge and the shared middle of the diffusion are not
+junction sidewall. Both are multiplied by nfin on every device line
+(asej = adej = nfin x 0.000729p, psej = pdej = nfin x 0.054u). With the
+BSIM-CMG defaults that apply once areas are given (about 0.5 fF/um2 and
+0.5 fF/um), the sidewall gives about 0.027 fF a fin and dominates.

@@ -141,8 +141,11 @@ which is not built yet, are stated here so that the logic carries them.
        releases div_rst on a reference edge at TRACK entry, and the timeout
        is lengthened to about 130 cycles. The lock-time row sweeps the
        starting phase as well as the target's position.
-     - Divider built. The sequencer and the sweep are pending (``logic``,
-       ``model``, ``review_track_start``).
+     - Divider and sequencer built. The model's lock-time row sweeps 21
+       target positions by 12 divider phases at every corner. The TRACK
+       timeout is 250 cycles, because the TRACK loop's phase settles on its
+       filter zero's tail and 130 cycles failed most of the sweep at ss
+       (design notes 10.7).
    * - 3
      - Four stages are even for common mode, so the ring may latch in a
        state that does not oscillate.
@@ -165,7 +168,77 @@ which is not built yet, are stated here so that the logic carries them.
      - A pulse-width trim chosen per corner by a bench cannot be chosen by
        the chip, so the bandwidth row could pass on a setting no part uses.
      - One pw value for each N, loaded by the logic and used by every bench
-       at every corner (``PULSE_WIDTH`` in the loop bench, pw = 01 for all
-       N). The realignment factor must hold within 0.25 to 0.4 with it.
-     - The realignment factor is measured at tt only (0.34). Its corner
-       spread is pending with the model (``review_pw_fixed``).
+       at every corner (``PULSE_WIDTH`` in the loop bench and the logic,
+       pw = 00 for all N). The realignment factor must hold within 0.25 to
+       0.4 with it.
+     - Measured at every corner by ``benches/inject.py`` and the model bench.
+       With the 5-fin switch it is in range at tt and ff and under 0.25 at
+       ss (``review_pw_fixed``, design notes 3.8 and 6.6).
+
+3. Review of the first loop
+===========================
+
+The landed first loop was read once more with the netlists, the benches and
+the design notes at hand. Its five findings and their fixes are listed
+below.
+
+.. list-table:: Findings from the review of the first loop
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No device carried junction area or perimeter, and the kit's model
+       cards have no junction section, so every junction capacitance was
+       zero. With them, band 0 at ss and 125 C reached only 3.9 GHz.
+     - serious
+     - Every device carries asej, adej, psej and pdej from one per-fin
+       estimate (0.000729 um2 and 0.054 um a fin, design notes 11). The
+       ring was resized (bank 1.7 times larger, header ratio 15, steered
+       fine-range pair) and every block rechecked.
+     - Ring bench at every corner and both temperatures (band_low,
+       band_high, band_overlap) and the loop rows, on netlists that carry
+       junctions.
+   * - L2
+     - The reset pulse left -5.8 ps of 22 uA at tt and up to -12.3 ps over
+       corners, and the 22 uA setting read -5.5 % mismatch at ss. The bench
+       fed ideal bias currents.
+     - serious
+     - Replica trim of up and down, smaller steering switches, a pump unit
+       of its own set by vdd - Vsg over a resistor, and a bench biased by
+       the real bias block.
+     - Charge-pump bench at every corner (own rows cp_mismatch, met, and
+       cp_reset_charge, open with its attempts in design notes 1.3 and 1.8).
+   * - L3
+     - The lock rows passed with the tracking loop dead, because injection
+       alone holds the phase against a 10 mV offset.
+     - serious
+     - Rows lock_residual and lock_wide judge the tracking loop over the
+       last 10 edges.
+     - Loop bench at every corner (loop.correction_last_cycles,
+       loop.wide_last).
+   * - L4
+     - ref_tap carried no dummy of the output buffer's input, about 1.5 ps
+       of static skew at tt, and the pulse bench loaded inj with four times
+       the ring's switch.
+     - serious
+     - A whole outbuf hangs on ref_tap, the pulse bench drives the ring's
+       own switch, and the realignment factor and its zero-work point are
+       measured at every corner.
+     - PFD bench tap-load deck (+0.05 to +0.28 ps left), pulse bench,
+       ``benches/inject.py`` and the model bench at every corner.
+   * - L5
+     - The pending list did not match the run it described, and blamed the
+       ff stop on ref_in and the step size. The stop was a start-up fault
+       of the deck, and the PFD's gate-load dummies had drain, source and
+       bulk on one rail.
+     - serious
+     - Whole-chip decks ramp the supply over 200 ps, the PFD's dummies are
+       inverters with their own outputs, and every pending reason quotes
+       the run it cites.
+     - The ff loop run at the 3 ps step (design notes 9.5), the PFD bench at
+       every corner, and the pending list read against the CI log.
