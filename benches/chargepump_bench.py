@@ -38,8 +38,8 @@ RESET_STEP   = 0.2e-12     # s
 
 # filter design values, before rscale and cscale
 R_TRACK      = 160e3       # ohm
-R_LOCK       = 14e3        # ohm, branch added in parallel when locked
-C1           = 0.46e-12    # F
+R_LOCK       = 16e3        # ohm, branch added in parallel when locked
+C1           = 0.52e-12    # F
 C2           = 0.025e-12   # F
 
 # LOCKED series resistance, from a current step into vctrl

@@ -27,7 +27,13 @@ CYCLES      = 40            # reference cycles of the loop run
 SETTLE      = 10            # last cycles judged
 STEP_EDGES  = 20            # first edges compared with the model
 START_DEG   = 60.0          # starting phase error, output leading
-VCTRL_STEP  = 0.010         # start above the locked control voltage
+# The run starts with the free ring 13 MHz (0.27 %) fast, the frequency
+# step of 10 mV at the plan's 1.3 GHz/V. Kv at lock is 2.8 to 4.8 GHz/V, so
+# a fixed 10 mV would be a 28 to 48 MHz step, more than TRACK hands over
+# after 32 cycles of wide low, and more than injection holds while the
+# 4 MHz LOCKED loop pulls it in.
+FREQ_STEP   = 13e6          # Hz, free ring above N x fref at the start
+KV_STEP     = 10e-3         # V, either side of lock for the ring's gain
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
 
 # 3 ps is 69 steps an output cycle, more than the 50 that frequency needs.
@@ -273,8 +279,12 @@ def loop_run(args):
     # band and locked control voltage on the free ring
     preset = bench.preset_voltage()
     band = bench.search(preset)
-    vlock, flock, kv = bench.locked_vctrl(band, preset)
-    vstart = vlock + VCTRL_STEP
+    vlock, flock, _ = bench.locked_vctrl(band, preset)
+    # The secant's last points can sit microvolts apart, so the gain is a
+    # central difference, the same runs that the model bench reuses.
+    kv = (bench.frequency(band, vlock + KV_STEP)
+          - bench.frequency(band, vlock - KV_STEP)) / (2 * KV_STEP)
+    vstart = vlock + FREQ_STEP / kv
     vrep = bench.vtop[(band, round(vlock, 5))]
     print(f"band = {band}")
     print(f"preset_v = {preset:.4f}")
@@ -355,7 +365,7 @@ def loop_run(args):
     else:
         phase = np.unwrap(2 * np.pi * free) / (2 * np.pi)
         errors = phase - np.mean(phase[-SETTLE:])
-        error = model_bench.step_error_pct(params, errors[:STEP_EDGES], VCTRL_STEP)
+        error = model_bench.step_error_pct(params, errors[:STEP_EDGES], vstart - vlock)
         print(f"step_error_pct = {error:.2f}")
         print(f"model_beta = {params.beta:.4f}")
         print(f"model_kv_ghz_per_v = {params.kv / 1e9:.3f}")

@@ -57,7 +57,7 @@ BIAS_POINTS     = 4             # time points, each giving all eight nodes
 NOISE_GAIN      = 1e6           # current-sense gain of the noise decks
 
 # ring gain: central difference about the locked control voltage
-KV_STEP         = 0.010
+KV_STEP         = loop_bench.KV_STEP
 
 # pump output range, as its mismatch is specified
 COMPLIANCE      = 0.2

@@ -7,16 +7,16 @@
 * -----------------------------------------------------------------------------
 * Loop filter
 * -----------------------------------------------------------------------------
-* The TRACK zero sits near 2.2 MHz, well under the 10 to 13 MHz crossing of
+* The TRACK zero sits near 1.9 MHz, well under the 10 to 13 MHz crossing of
 * the 1.6 uA pump, and C2 is small enough to keep its pole above 40 MHz.
 Rz      vctrl  zero   {160k*rscale}
-C1      zero   vss    {0.46p*cscale}
+* 0.52 pF: the LOCKED crossing is set by the pump current into C1, and
+* 0.46 pF put it at 8.5 MHz at ff, where Kv at lock is 4.7 GHz/V
+C1      zero   vss    {0.52p*cscale}
 C2      vctrl  vss    {0.025p*cscale}
 
-* 14 kohm in parallel gives 13.5 kohm when locked (R/12, switch included),
-* which puts the LOCKED crossing near 3.9 MHz at tt and 7.6 MHz at ff.
-* The 8-fin slvt switch is about 1 kohm at ss.
-Rlk     lk     zero   {14k*rscale}
+* R/10 in parallel gives R/11 when locked, 8-fin slvt switch about 1 kohm at ss
+Rlk     lk     zero   {16k*rscale}
 Nlk_n   vctrl  locked   lk  vss nmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Nlk_p   vctrl  locked_b lk  vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 
