@@ -58,7 +58,13 @@ wireload: $(STAMP)
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py
 
-model bist datasheet:
+model: $(STAMP)
+	@mkdir -p build/model/$(CORNER)_n$(N)
+	CORNER=$(CORNER) JACAMAR_N=$(N) $(PYTHON) benches/model_bench.py \
+	  --workdir build/model/$(CORNER)_n$(N) --plot build/model/$(CORNER)_n$(N)/phase_noise.png \
+	  | tee build/model/$(CORNER)_n$(N)/model.log
+
+bist datasheet:
 	@echo "make $@: not built yet, see signoff/pending" ; exit 1
 
 clean:

@@ -447,6 +447,37 @@ in one cycle, and the ring loses that share of a cycle whatever the
 decoupling. The fix is to supply the replica stages from their own header
 rather than from vtop, which changes the bias and pulse generator ports.
 
+8.2 Slips from a 10 mV start
+----------------------------
+
+With junction loads, the 6.5 uA pump and a 4 MHz LOCKED loop, the loop runs
+started 10 mV above the locked control voltage slipped cycles at every
+corner (11.8 output cycles a reference cycle at tt and ss, 12.1 at ff, loop
+runs on the netlists of the realign-switch change). Kv at lock is 4.0,
+2.8 and 4.8 GHz/V at tt, ss and ff, so 10 mV was a 28 to 48 MHz step: at tt
+0.1 cycle of drift a reference period, while the largest correction seen was
+0.047 cycle and the LOCKED loop's time constant is about 16 reference
+cycles. TRACK hands over only after 32 cycles of wide low, far closer to the
+target. The bench now starts 13 MHz (0.27 %) fast, the step that 10 mV gave
+at the plan's 1.3 GHz/V, with Kv taken as a central difference of +-10 mV
+about lock.
+
+8.3 LOCKED loop that does not pull in
+-------------------------------------
+
+From the 13 MHz start the ff run locked (drift 5.9 deg over the last 10
+cycles, correction 0.011 cycle, spur -40.0 dBc), but the tt and ss runs did
+not settle within 40 reference cycles (loop runs on the netlists of the C1
+change). At tt the ring sat 30 to 35 deg ahead of the pulse for 20 edges,
+each pulse retarding it by 0.035 cycle, while the PFD gave 51 ps up and 72
+to 75 ps dn pulses every cycle and vctrl held within 0.1 mV from 31 to 53 ns.
+That net dn time is 0.14 fC a cycle at 6.5 uA, 0.25 mV on the filter, so
+about 55 nA flows into vctrl in the loop that the pump bench does not show:
+the same pump on its own bench gives 19.9 ps of charge for 20 ps of extra dn
+pulse (tt, 3-fin and 8-fin NMOS switches alike). From 55 to 66 ns vctrl
+then rose 6 mV while the dn pulses grew, and the ring slipped. The source
+of that current is not found yet. It stays open with the lock rows.
+
 9. Bench faults found by the first sign-off runs
 ================================================
 
