@@ -475,8 +475,12 @@ That net dn time is 0.14 fC a cycle at 6.5 uA, 0.25 mV on the filter, so
 about 55 nA flows into vctrl in the loop that the pump bench does not show:
 the same pump on its own bench gives 19.9 ps of charge for 20 ps of extra dn
 pulse (tt, 3-fin and 8-fin NMOS switches alike). From 55 to 66 ns vctrl
-then rose 6 mV while the dn pulses grew, and the ring slipped. The source
-of that current is not found yet. It stays open with the lock rows.
+then rose 6 mV while the dn pulses grew, and the ring slipped. In the loop
+each dn pulse kicks vctrl down by 10 to 40 mV on C2 (0.025 pF), and vctrl
+returns to its old level within 1 ns, so C1 gains no net charge. The pump
+bench holds out at a fixed voltage and cannot show a charge error that
+follows such a kick, so the next step is a pump bench with the filter on
+its output. It stays open with the lock rows.
 
 9. Bench faults found by the first sign-off runs
 ================================================
