@@ -479,8 +479,15 @@ then rose 6 mV while the dn pulses grew, and the ring slipped. In the loop
 each dn pulse kicks vctrl down by 10 to 40 mV on C2 (0.025 pF), and vctrl
 returns to its old level within 1 ns, so C1 gains no net charge. The pump
 bench holds out at a fixed voltage and cannot show a charge error that
-follows such a kick, so the next step is a pump bench with the filter on
-its output. It stays open with the lock rows.
+follows such a kick. The same pump bench with the filter on its output in
+place of the held source (locked, 12 reference periods of 30 ps pulses on
+both switches, tt) gave only 0.01 mV a cycle on C1 for 20 ps of extra dn
+pulse, against 0.24 mV expected, so about 95 % of the pump's differential
+charge is lost once out can move. The replica trim loop senses out and
+trims the up and down references within a reference period, which is the
+first suspect: the quarter-size replica was added for up/down matching, and
+without it the worst mismatch was +3.1 % at ss in TRACK, inside 5 %. It
+stays open with the lock rows.
 
 9. Bench faults found by the first sign-off runs
 ================================================
