@@ -484,9 +484,11 @@ place of the held source (locked, 12 reference periods of 30 ps pulses on
 both switches, tt) gave only 0.01 mV a cycle on C1 for 20 ps of extra dn
 pulse, against 0.24 mV expected, so about 95 % of the pump's differential
 charge is lost once out can move. The replica trim loop senses out and
-trims the up and down references within a reference period, which is the
-first suspect: the quarter-size replica was added for up/down matching, and
-without it the worst mismatch was +3.1 % at ss in TRACK, inside 5 %. It
+trims the up and down references within a reference period, which was the
+first suspect, but a trial netlist that fed the trim pairs from out through
+200 kohm and 1 pF lost the same charge (0.01 mV a cycle), so the trim's fast
+path is not the whole cause. The dummy buffer, which also follows out, and
+the charge on su and sd are next. The product netlists are unchanged. It
 stays open with the lock rows.
 
 9. Bench faults found by the first sign-off runs
