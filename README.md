@@ -79,6 +79,19 @@ over 20 ps of net dn time each cycle, which the pump bench with a fixed
 output does not show (design notes 8.3). Quadrature, duty, the monitor and
 the logic's layout flow are not built yet, and their rows are open.
 
+The loop was also run once at N = 8 and N = 10 (`make loop CORNER=tt N=8`
+and the like, schematic, the same netlists). These runs gate nothing. At ss
+both stopped in their pilot run, because the divider is released at 1 ns,
+before the slower ss ring gives it clock edges, and they are listed in
+`signoff/pending`.
+
+| Corner, N | phase drift (deg) | cycles per reference | correction sign | residual correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt, 8 | 179.2 | 8.000 | -1 | 0.032 | 9 | -39.5 | 0.91 |
+| tt, 10 | 111.7 | 10.000 | -1 | 0.037 | 10 | -34.6 | 0.97 |
+| ff, 8 | 1.8 | 8.000 | +1 | 0.003 | 0 | -43.8 | 1.33 |
+| ff, 10 | 4.5 | 10.000 | +1 | 0.006 | 0 | -42.5 | 1.40 |
+
 The band tuning curves at tt and 25 C (ring bench), the lock transient of the
 tt loop run and the model's phase noise by source at ss are plotted below.
 The first two are written by `doc/plots.py` and the third by
