@@ -621,8 +621,11 @@ model. The worst lock time is then 1.60, 1.74 and 1.49 us at tt, ss and ff
 
 With the 5-fin realign switch and the filter's 16 kohm lock branch, the
 LOCKED crossing was 4.39 MHz at tt and 8.54 MHz at ff, because Kv at lock
-is 4.69 GHz/V at ff against 3.99 at tt. A 14 kohm branch (13.5 kohm locked
-at tt) scales every corner by about 0.89 (model bench, schematic).
+is 4.69 GHz/V at ff against 3.99 at tt. A 14 kohm branch moved it by under
+1 % (4.37 and 8.50 MHz), because the crossing is set by the pump current
+into C1, not by the resistor, so the branch went back to 16 kohm and C1 was
+raised from 0.46 to 0.52 pF: 3.92, 3.78 and 7.73 MHz at tt, ss and ff, with
+at least 77.7 deg (model bench, schematic).
 
 11. Junction estimate
 =====================

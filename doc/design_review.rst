@@ -36,11 +36,15 @@ so, and that part stands in ``signoff/pending``.
        on, because its zero at 3 MHz leaves a flat gain of 1.45, and at
        27 MHz with 30 deg with injection off.
      - serious
-     - The charge pump and filter switch with the mode: 22 uA with R/8
-       (14 kohm) in LOCKED, 5 uA with 115 kohm in TRACK. Both are built in
+     - The charge pump and filter switch with the mode. The plan's 22 uA
+       with R/8 and 5 uA with 115 kohm became 6.5 uA with R/11 in LOCKED
+       and 1.6 uA with 160 kohm in TRACK, C1 0.52 pF and C2 0.025 pF, once
+       the ring gain and realignment factor were measured on junction-correct
+       netlists (design notes 1.5, 1.6, 10.5 and 10.8). Both are built in
        ``chargepump`` (cp_hi) and ``filter`` (locked).
      - Rows bandwidth, bandwidth_tt, phase_margin and track_phase_margin of
-       the model. Not built yet (pending ``model``).
+       the model bench at every corner. A pytest of the model's crossover on
+       the first-cut values gives 15.1 MHz.
    * - R3
      - A bank spanning 2.3:1 with no allowance for the capacitor spread
        leaves the slowest band above 3.2 GHz at ff.
