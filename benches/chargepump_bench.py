@@ -42,6 +42,12 @@ R_LOCK       = 16e3        # ohm, branch added in parallel when locked
 C1           = 0.52e-12    # F
 C2           = 0.025e-12   # F
 
+# start-up: supply ramped from zero with the pump enabled and the filter on out
+STARTUP_RAMP = 0.2e-9      # s, supply ramp, as in the whole-chip decks
+STARTUP_STOP = 30e-9       # s
+STARTUP_STEP = 5e-12       # s
+STARTUP_TOL  = 0.005       # V, rep and dum within this of out
+
 # LOCKED series resistance, from a current step into vctrl
 STEP_CURRENT = 2e-6        # A
 STEP_AT      = 1e-9        # s
@@ -160,6 +166,26 @@ def step_filter(time, vctrl, zero, current, start):
     return u_end * total / (current * c1), c1, c2
 
 
+def settle_time(time, out, followers, tol):
+    """First time after which every follower stays within tol of out to the
+    end of the run. A follower that is still outside at the end fails."""
+    time, out = _series(time, out)
+    if not followers:
+        raise MeasureError("no follower nodes")
+    if not tol > 0:
+        raise MeasureError("tolerance must be positive")
+    settle = time[0]
+    for wave in followers:
+        _, wave = _series(time, wave)
+        outside = np.abs(wave - out) > tol
+        if outside[-1]:
+            raise MeasureError("a follower is still outside the tolerance at the end")
+        if outside.any():
+            last = int(np.nonzero(outside)[0][-1])
+            settle = max(settle, time[last + 1])
+    return float(settle)
+
+
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
@@ -217,6 +243,38 @@ def reset_charge_file(path):
     if len(names) != 2:
         raise sim.SimError(f"{path}: expected two columns, found {names}")
     return net_charge(table[names[0]], table[names[1]], PULSE_AT, WINDOW)
+
+
+def startup(workdir, vstart):
+    """Time after the supply starts to ramp until the replica node and the
+    dummy node follow out within STARTUP_TOL, the pump enabled and LOCKED
+    from the start, the filter on out and no pulses."""
+    held = "vout    out_s 0   {vout}\nRout    out_s out 1\n"
+    supply = "vsup    vdd  0    {vdd}\n"
+    if held not in CP_BODY or supply not in CP_BODY:
+        raise sim.SimError("chargepump_tb.sp: supply or held output lines not found")
+    body = CP_BODY.replace(supply, f"vsup    vdd  0    pwl(0 0 {STARTUP_RAMP} {{vdd}})\n")
+    body = body.replace(held, "Xflt out pre locked vdd 0 filter\n"
+                              "vpre pre 0 0\nvlk lkd 0 {vdd}\nRlk lkd locked 1k\n"
+                              f"vhold hold 0 {vstart}\nRhold hold out 1g\n")
+    params = {"hi_on": 1}
+    name = "cp_startup"
+    analysis = (f".ic v(out)={vstart} v(xflt.zero)={vstart}\n"
+                + control(f"tran {STARTUP_STEP} {STARTUP_STOP} 0 {STARTUP_STEP} uic\n"
+                          f"wrdata {name}.txt v(out) v(xcp.rep) v(xcp.dum)"))
+    _, cpu = sim.run(deck(name, body, params, ["bias", "chargepump", "filter"], analysis),
+                     workdir, name)
+    return startup_file(Path(workdir) / f"{name}.txt"), cpu
+
+
+def startup_file(path):
+    """Settling time of one wrdata table of time, v(out), v(rep), v(dum)."""
+    table = sim.read_table(path, stop=STARTUP_STOP)
+    names = list(table)
+    if len(names) != 4:
+        raise sim.SimError(f"{path}: expected four columns, found {names}")
+    time, out, rep, dum = (table[n] for n in names)
+    return settle_time(time, out, [rep, dum], STARTUP_TOL)
 
 
 # -----------------------------------------------------------------------------
@@ -362,6 +420,11 @@ def main():
                 print(f"{level:7.3f} {charge * 1e18:10.2f} {offset:14.3f}")
         r_locked, step_cpu = lock_resistance(workdir, vdd / 2)
         cpu += step_cpu
+        settle, startup_cpu = startup(workdir, vdd / 2)
+        cpu += startup_cpu
+        figures["startup_ns"] = settle * 1e9
+        print(f"pump start-up, rep and dum within {STARTUP_TOL * 1e3:.0f} mV of out: "
+              f"{settle * 1e9:.2f} ns after the supply ramp starts")
         figures["icp_r_locked_mv"] = figures["icp_locked_ua"] * 1e-6 * r_locked * 1e3
         print(f"\nLOCKED filter resistance at vctrl {vdd / 2:.3f} V: {r_locked / 1e3:.3f} kohm")
         if args.filter:
@@ -381,7 +444,7 @@ def main():
     print()
     for key in ("reset_charge_ps", "reset_charge_locked_ps", "reset_charge_track_ps",
                 "mismatch_pct", "mismatch_locked_pct", "mismatch_track_pct",
-                "icp_locked_ua", "icp_track_ua", "icp_r_locked_mv", "cpu_s"):
+                "icp_locked_ua", "icp_track_ua", "icp_r_locked_mv", "startup_ns", "cpu_s"):
         print(f"{key} = {figures[key]:.3f}")
     return 0
 

@@ -49,6 +49,7 @@ PULSE_WIDTH = {8: (0, 0), 10: (0, 0), 12: (0, 0)}    # pw0, pw1 for each N
 PILOT_RELEASE = 1.0e-9      # divider release, the same in both runs
 SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
 START_RELEASE = 300e-12     # ring start hold released after the ramp
+EARLIEST_REF = 1.5e-9      # first reference edge, after the divider's release
 TAP_CELLS   = ["ring", "bias", "tapstage"]
 
 
@@ -332,16 +333,21 @@ def loop_run(args):
     if not 0 < tap_delay < period / 2:
         raise sim.SimError(f"pilot: crossing-stage delay {tap_delay:.3e} s")
     divided = measure.crossings(t, table["v(xdut.div_pfd)"], vdd / 2)
-    captured = captured_edge(clock_edges, divided, PILOT_RELEASE) - tap_delay
     print(f"centre_delay_ps = {centre_delay * 1e12:.2f}")
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
     # first reference edge: its pulse centre falls START_DEG after the ring
     # edge that the divider captures, so the ring leads by START_DEG and the
-    # PFD sees the same error
-    pulse_centre = captured + START_DEG / 360 * period
-    ref_first = pulse_centre - centre_delay - 15e-12    # 50 % of a 30 ps edge
-    if ref_first > probe_ref - 0.1e-9 or ref_first < 1.5e-9:
+    # PFD sees the same error. At N = 8 and 10 on a slow ring the divider's
+    # first edge after release comes too early for a reference edge, so the
+    # next divided edge is taken.
+    for after in [PILOT_RELEASE] + list(divided[divided > PILOT_RELEASE]):
+        captured = captured_edge(clock_edges, divided, after) - tap_delay
+        pulse_centre = captured + START_DEG / 360 * period
+        ref_first = pulse_centre - centre_delay - 15e-12    # 50 % of a 30 ps edge
+        if ref_first >= EARLIEST_REF:
+            break
+    if not EARLIEST_REF <= ref_first <= probe_ref - 0.1e-9:
         raise sim.SimError(f"pilot: first reference edge at {ref_first:.3e} s")
     cp_on = ref_first - 0.3e-9
     stop = ref_first + args.cycles * TREF + 0.4e-9 + 6 / (n * FREF)

@@ -479,17 +479,32 @@ then rose 6 mV while the dn pulses grew, and the ring slipped. In the loop
 each dn pulse kicks vctrl down by 10 to 40 mV on C2 (0.025 pF), and vctrl
 returns to its old level within 1 ns, so C1 gains no net charge. The pump
 bench holds out at a fixed voltage and cannot show a charge error that
-follows such a kick. The same pump bench with the filter on its output in
-place of the held source (locked, 12 reference periods of 30 ps pulses on
-both switches, tt) gave only 0.01 mV a cycle on C1 for 20 ps of extra dn
-pulse, against 0.24 mV expected, so about 95 % of the pump's differential
-charge is lost once out can move. The replica trim loop senses out and
-trims the up and down references within a reference period, which was the
-first suspect, but a trial netlist that fed the trim pairs from out through
-200 kohm and 1 pF lost the same charge (0.01 mV a cycle), so the trim's fast
-path is not the whole cause. The dummy buffer, which also follows out, and
-the charge on su and sd are next. The product netlists are unchanged. It
-stays open with the lock rows.
+follows such a kick. A first trial of the pump bench with the filter on its
+output seemed to lose about 95 % of the differential charge, but that trial
+started every node from zero as the loop deck does, and so showed the fault
+of 8.4 rather than a loss in steady state. Started from its operating point,
+the same pump into the same filter gives 124 aC a cycle for 20 ps of extra dn
+pulse (129 aC expected at 6.5 uA), and 115 to 130 aC with the PFD's own pulse
+timing (dn leading by 21 ps, 51 ps reset), or behind the PFD itself.
+
+8.4 Pump that starts 70 ns after the supply
+-------------------------------------------
+
+The loop deck ramps the supply and enables the pump at 3 ns, with every node
+but vctrl starting from zero. A 16-cycle copy of the tt loop run with the
+pump's internal nodes written out showed its replica node 330 mV below out
+from 5 to 40 ns, gup driven to ground by the trim loop and the pump's net
+charge off by -1.1 fC to +0.1 fC a cycle against the PFD's pulse widths. The
+pump bench run from zero with its filter (tt) gave the cause: the cascode and
+mirror bias nodes carried 0.1 pF each and were charged by one 0.8 uA unit, so
+vcn, lbn and then vcp took 30 to 40 ns each, the PMOS cascodes stayed off
+until about 40 ns, the replica loop railed meanwhile, and rep and dum
+reached out only at about 70 ns. The judged cycles of the 40-cycle runs
+start at 78 ns, so the tt and ss runs were still pulling in from that
+disturbance. The bias capacitors are now 5 fF and the dummy node's 50 fF,
+which settle rep and dum within 8 ns at tt (15 to 20 ns at ss with the old
+dummy capacitor). The pump bench now runs this start-up from zero and
+prints chargepump.startup_ns, held to 20 ns by the own row cp_startup.
 
 9. Bench faults found by the first sign-off runs
 ================================================

@@ -32,14 +32,17 @@ Nlon_n  lo_b  lo_on vss  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p
 * mirrors (lvt, l = 42n, about 0.4 uA a fin), so lbp drives them directly.
 * Four units flow in the diode, so every 2-fin PMOS on lbp carries one unit
 * (about 0.8 uA at tt).
+* The bias nodes carry 5 fF each. A unit of 0.8 uA took 30 to 40 ns to charge
+* the 0.1 pF that they had, and the pump came up 70 ns after the supply, its
+* replica loop railed on the way; with 5 fF it settles within 8 ns at tt.
 Nrf_d   lbp   lbp   vdd  vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 Rref    lbp   vss   {148k*rscale}
-Cref    lbp   vdd   {0.1p*cscale}
+Cref    lbp   vdd   {5f*cscale}
 
 * NMOS copy of the unit
 Nrf_m   lbn   lbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nrf_n   lbn   lbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Crfn    lbn   vss   {0.1p*cscale}
+Crfn    lbn   vss   {5f*cscale}
 
 * Bias block inputs, no longer used, each loaded by one mirror gate's
 * worth of capacitance.
@@ -56,12 +59,12 @@ Cvbn    vbn   vss   {0.1f*cscale}
 Nbp_cn  vcn   lbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Rcn     vcn   kn    {72k*rscale}
 Ncd_n   kn    kn    vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Ccn     vcn   vss   {0.1p*cscale}
+Ccn     vcn   vss   {5f*cscale}
 
 Nbn_cp  vcp   lbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Rcp     kp    vcp   {18k*rscale}
 Ncd_p   kp    kp    vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Ccp     vcp   vdd   {0.1p*cscale}
+Ccp     vcp   vdd   {5f*cscale}
 
 * cascode gate switches
 Ngnl_tn gn_lo lo_on vcn  vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
@@ -182,8 +185,9 @@ Nip_b   dum   dum     tp   vdd pmos_slvt l=84n nfin=12 asej=0.008748p adej=0.008
 Nlb_a   lb    lb      vss  vss nmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
 Nlb_b   dum   lb      vss  vss nmos_slvt l=84n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
 
-* holds dum through a pulse, when both currents leave it
-Cdum    dum   vss     {0.2p*cscale}
+* holds dum through a pulse, when both currents leave it; 50 fF lets the
+* 7 uA tails bring dum to out within a few ns of power-up (0.2 pF took 20 ns)
+Cdum    dum   vss     {50f*cscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -184,3 +184,74 @@ def test_step_filter_file():
 def test_step_filter_file_fails(name):
     with pytest.raises(sim.SimError):
         bench.step_filter_file(CASES / name)
+
+
+# -----------------------------------------------------------------------------
+# Start-up settling
+# -----------------------------------------------------------------------------
+def settling(rep_at, dum_at, stop=30e-9, step=5e-12, tol=0.005):
+    """out at 0.35 V; rep and dum start 0.3 V low and close on out linearly,
+    each crossing the tolerance at its own time."""
+    time = np.arange(0, stop + step / 2, step)
+    out = np.full_like(time, 0.35)
+
+    def follower(at):
+        gap = np.clip(0.3 * (1 - time / at * (0.3 - tol) / 0.3), 0, None)
+        return out - gap
+    return time, out, follower(rep_at), follower(dum_at)
+
+
+def test_settle_time_known_answer_and_worst_in_both_orders():
+    time, out, rep, dum = settling(4e-9, 9e-9)
+    assert bench.settle_time(time, out, [rep, dum], 0.005) == pytest.approx(9e-9, abs=10e-12)
+    assert bench.settle_time(time, out, [dum, rep], 0.005) == pytest.approx(9e-9, abs=10e-12)
+    time, out, rep, dum = settling(9e-9, 4e-9)
+    assert bench.settle_time(time, out, [rep, dum], 0.005) == pytest.approx(9e-9, abs=10e-12)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time, out, rep, dum = settling(4e-9, 4e-9)
+    rep = rep.copy()
+    rep[(time > 20e-9) & (time < 21e-9)] -= 0.02     # leaves the band, then returns
+    assert bench.settle_time(time, out, [rep, dum], 0.005) == pytest.approx(21e-9, abs=10e-12)
+
+
+def test_settle_time_fails_when_never_settled_or_garbled():
+    time, out, rep, dum = settling(4e-9, 60e-9)      # dum still 0.1 V off at the end
+    with pytest.raises(bench.MeasureError):
+        bench.settle_time(time, out, [rep, dum], 0.005)
+    with pytest.raises(bench.MeasureError):
+        bench.settle_time(time, out, [], 0.005)
+    bad = rep.copy()
+    bad[100] = np.nan
+    with pytest.raises(bench.MeasureError):
+        bench.settle_time(time, out, [bad, dum], 0.005)
+    with pytest.raises(bench.MeasureError):
+        bench.settle_time(time, out, [rep[:-1], dum], 0.005)
+
+
+def write_table(path, columns, names):
+    lines = [" ".join(f"{n:<17}" for n in names)]
+    lines += [" ".join(f"{v: .10e}" for v in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_startup_file(tmp_path):
+    time, out, rep, dum = settling(3e-9, 7e-9)
+    path = tmp_path / "cp_startup.txt"
+    write_table(path, [time, out, rep, dum], ["time", "v(out)", "v(xcp.rep)", "v(xcp.dum)"])
+    assert bench.startup_file(path) == pytest.approx(7e-9, abs=10e-12)
+
+
+def test_startup_file_fails(tmp_path):
+    time, out, rep, dum = settling(3e-9, 7e-9)
+    path = tmp_path / "cp_startup.txt"
+    write_table(path, [time, out, rep], ["time", "v(out)", "v(xcp.rep)"])
+    with pytest.raises(sim.SimError):
+        bench.startup_file(path)
+    text = (CASES / "cp_reset_garbled.txt").read_text()
+    path.write_text(text)
+    with pytest.raises((sim.SimError, bench.MeasureError)):
+        bench.startup_file(path)
+    with pytest.raises((sim.SimError, OSError)):
+        bench.startup_file(tmp_path / "missing.txt")
