@@ -9,7 +9,7 @@ N       ?= 12
 CONFIG  := signoff/jacamar.toml
 STAMP   := build/.python-deps
 
-.PHONY: all check test signoff pending loop ring inject logic corners model bist wireload datasheet plots clean
+.PHONY: all check test signoff pending loop ring inject logic corners model bist wireload crossings datasheet plots clean
 
 all: check
 
@@ -52,8 +52,26 @@ logic: $(STAMP)
 corners: $(STAMP)
 	signoff run $(CONFIG) --only spec
 
+# The wire = 1 report is the one the last make corners or make check left.
+# signoff empties its folder on every run, so the stamp goes with the next one.
+WIRE_DIR := build/wireload
+
 wireload: $(STAMP)
-	WIRE=2 signoff run $(CONFIG) --only spec
+	@test -f build/signoff/jacamar/spec/values.csv -a ! -f build/signoff/jacamar/wire2.stamp || \
+	  { echo "make wireload: run make corners (wire = 1) first" ; exit 1 ; }
+	rm -rf $(WIRE_DIR) && mkdir -p $(WIRE_DIR)/wire1/spec $(WIRE_DIR)/wire2/spec
+	cp build/signoff/jacamar/report.json $(WIRE_DIR)/wire1/
+	cp build/signoff/jacamar/spec/values.csv $(WIRE_DIR)/wire1/spec/
+	WIRE=2 signoff run $(CONFIG) --only spec ; status=$$? ; \
+	  touch build/signoff/jacamar/wire2.stamp ; test $$status -le 1 && \
+	  cp build/signoff/jacamar/report.json $(WIRE_DIR)/wire2/ && \
+	  cp build/signoff/jacamar/spec/values.csv $(WIRE_DIR)/wire2/spec/ && \
+	  $(PYTHON) benches/wireload.py $(WIRE_DIR)/wire1/report.json $(WIRE_DIR)/wire2/report.json \
+	    --rst $(WIRE_DIR)/margins.rst
+
+crossings: $(STAMP)
+	@mkdir -p build/crossings
+	$(PYTHON) benches/crossings.py --corners | tee build/crossings/run.log
 
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py

@@ -27,12 +27,10 @@ CYCLES      = 40            # reference cycles of the loop run
 SETTLE      = 10            # last cycles judged
 STEP_EDGES  = 20            # first edges compared with the model
 START_DEG   = 60.0          # starting phase error, output leading
-# The run starts with the free ring 13 MHz (0.27 %) fast, the frequency
-# step of 10 mV at the plan's 1.3 GHz/V. Kv at lock is 2.8 to 4.8 GHz/V, so
-# a fixed 10 mV would be a 28 to 48 MHz step, more than TRACK hands over
-# after 32 cycles of wide low, and more than injection holds while the
-# 4 MHz LOCKED loop pulls it in.
-FREQ_STEP   = 13e6          # Hz, free ring above N x fref at the start
+# The run starts with the free ring 6.5 MHz (0.14 %) fast. Injection alone
+# must hold that until the pump is enabled, and 13 MHz needed 0.033 cycle of
+# correction an edge, about the largest that the ss pulse gives.
+FREQ_STEP   = 6.5e6         # Hz, free ring above N x fref at the start
 KV_STEP     = 10e-3         # V, either side of lock for the ring's gain
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
 
@@ -47,6 +45,12 @@ PULSE_WIDTH = {8: (0, 0), 10: (0, 0), 12: (0, 0)}    # pw0, pw1 for each N
 # leaves reset in an arbitrary state. After the supply ramp the ring's first
 # edges come near 0.6 ns, so it is released at 1 ns.
 PILOT_RELEASE = 1.0e-9      # divider release, the same in both runs
+# The pump's bias starts with the supply and settles 7 to 14 ns later
+# (chargepump bench, startup_ns), which in the chip is long before TRACK.
+# Enabled at 3 ns, it dumped 8 mV onto vctrl in its first cycles and the tt
+# and ss runs slipped, so it is enabled on the first reference edge after
+# PUMP_ENABLE.
+PUMP_ENABLE = 15e-9
 SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
 START_RELEASE = 300e-12     # ring start hold released after the ramp
 EARLIEST_REF = 1.5e-9      # first reference edge, after the divider's release
@@ -86,12 +90,19 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(6)]
 
 
-def ring_deck(band, vctrl, vdd, stop):
-    """Ring, bias and the four crossing stages, free-running."""
+def ring_deck(band, vctrl, vdd, stop, vrep=None):
+    """Ring, bias and the four crossing stages, free-running. vrep, when
+    given, starts the bias block's replica supply there."""
     lines = ["* ring frequency at one band and control voltage",
              sim.header(), sim.netlist(TAP_CELLS),
              f"vsup vdd 0 {vdd}",
              f"vctl vctrl_src 0 {vctrl:.5f}", "rctl vctrl_src vctrl 1k"]
+    # The replica supply charges from vtop through 2 kohm and 1 pF. From the
+    # operating point of the held ring it starts 50 mV low, and the 25 uA it
+    # draws holds vtop 2 mV low for several ns, the ring 0.8 % slow over the
+    # measured window at tt.
+    if vrep is not None:
+        lines.append(f".ic v(vrep)={vrep:.4f}")
     lines.append(logic_source("ring_en", 1, vdd))
     lines.append(logic_source("start", 1, vdd, [(0.0, 1), (100e-12, 0)]))
     lines.append(logic_source("inj", 0, vdd))
@@ -182,6 +193,7 @@ class Bench:
         self.runs = 0
         self.cache = {}
         self.vtop = {}
+        self.last_vtop = None
 
     def simulate(self, deck, name, stop):
         log, cpu = sim.run(deck, self.workdir / name, name)
@@ -195,7 +207,7 @@ class Bench:
             # A slow band (about 1.7 GHz at ss) gives four edges in 3.6 ns,
             # so it is run again over twice the time before it counts as dead.
             for stop in (3.6e-9, 7.2e-9):
-                table = self.simulate(ring_deck(band, vctrl, self.vdd, stop),
+                table = self.simulate(ring_deck(band, vctrl, self.vdd, stop, self.last_vtop),
                                       f"ring_b{band:02d}_v{vctrl * 1e3:.1f}", stop)
                 edges = measure.diff_crossings(table["time"], table["v(ph0)"],
                                                table["v(ph4)"])
@@ -206,6 +218,7 @@ class Bench:
                 raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
             self.cache[key] = measure.frequency(edges)
             self.vtop[key] = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
+            self.last_vtop = self.vtop[key]
         return self.cache[key]
 
     def preset_voltage(self):
@@ -349,7 +362,9 @@ def loop_run(args):
             break
     if not EARLIEST_REF <= ref_first <= probe_ref - 0.1e-9:
         raise sim.SimError(f"pilot: first reference edge at {ref_first:.3e} s")
-    cp_on = ref_first - 0.3e-9
+    pump_start = max(0, math.ceil((PUMP_ENABLE - ref_first) / TREF))
+    cp_on = ref_first + pump_start * TREF - 0.3e-9
+    print(f"pump_start_edge = {pump_start}")
     stop = ref_first + args.cycles * TREF + 0.4e-9 + 6 / (n * FREF)
 
     table = bench.simulate(
@@ -371,7 +386,8 @@ def loop_run(args):
     else:
         phase = np.unwrap(2 * np.pi * free) / (2 * np.pi)
         errors = phase - np.mean(phase[-SETTLE:])
-        error = model_bench.step_error_pct(params, errors[:STEP_EDGES], vstart - vlock)
+        error = model_bench.step_error_pct(params, errors[:STEP_EDGES], vstart - vlock,
+                                           pump_start)
         print(f"step_error_pct = {error:.2f}")
         print(f"model_beta = {params.beta:.4f}")
         print(f"model_kv_ghz_per_v = {params.kv / 1e9:.3f}")

@@ -798,13 +798,14 @@ def figures(params):
             "bandwidth_mhz": bandwidth / 1e6}
 
 
-def step_error_pct(params, errors_cycles, vctrl_offset_v):
+def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0):
     """Largest difference between model and transistor phase over the first
     edges of the loop run, in percent of the starting error.
 
     errors_cycles holds the transistor run's phase before each pulse,
     relative to its settled phase. The model starts from the same error and
-    control-voltage offset and is read the same way."""
+    control-voltage offset, with the pump enabled from the same edge, and is
+    read the same way."""
     errors = np.asarray(errors_cycles, dtype=float)
     if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
         raise ValueError("errors_cycles must be a finite 1-D array of two or more edges")
@@ -812,18 +813,20 @@ def step_error_pct(params, errors_cycles, vctrl_offset_v):
         raise ValueError("vctrl offset is not finite")
     if errors[0] == 0:
         raise ValueError("a zero starting error cannot scale the comparison")
-    modelled = step_response(params, errors[0], vctrl_offset_v, len(errors))
+    if not 0 <= pump_start < len(errors):
+        raise ValueError("the pump must start within the compared edges")
+    modelled = step_response(params, errors[0], vctrl_offset_v, len(errors), pump_start)
     return float(np.max(np.abs(modelled - errors)) / abs(errors[0]) * 100)
 
 
-def step_response(params, start_error, vctrl_offset, edges):
+def step_response(params, start_error, vctrl_offset, edges, pump_start=0):
     """Model phase before each pulse, relative to its settled value, from a
     starting error and control-voltage offset in LOCKED."""
     state = loop.LoopState.start(params, phase=0.0, vctrl=params.vlock + vctrl_offset)
     settled = settled_phase(params)
     # the first edge's phase before its pulse is the starting error
     state.phase = np.asarray(start_error + settled - loop.period_phase(params, state, loop.LOCKED))
-    result = loop.run(params, state, loop.LOCKED, edges)
+    result = loop.run(params, state, loop.LOCKED, edges, pump_start)
     return np.asarray(result.phase, dtype=float) - settled
 
 

@@ -52,7 +52,27 @@ def corner():
         entry["temp"] = float(os.environ["SIGNOFF_TEMP"])
     if os.environ.get("SIGNOFF_VDD"):
         entry["vdd"] = float(os.environ["SIGNOFF_VDD"])
+
+    # passive overrides for crossing runs; signoff's own header always wins
+    if not os.environ.get("SIGNOFF_HEADER"):
+        params = dict(entry.get("params", {}))
+        for key, variable in (("rscale", "JACAMAR_RSCALE"), ("cscale", "JACAMAR_CSCALE")):
+            if variable in os.environ:
+                params[key] = scale_value(variable, os.environ[variable])
+        entry["params"] = params
     return entry
+
+
+def scale_value(variable, text):
+    """A passive scale factor from the environment. Raises unless it is a
+    plain positive finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimError(f"{variable}={text!r} is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise SimError(f"{variable}={text!r} is not a positive scale")
+    return value
 
 
 def header(temp=None, wire=None):

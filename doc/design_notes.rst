@@ -506,6 +506,40 @@ which settle rep and dum within 8 ns at tt (15 to 20 ns at ss with the old
 dummy capacitor). The pump bench now runs this start-up from zero and
 prints chargepump.startup_ns, held to 20 ns by the own row cp_startup.
 
+8.5 Pump enabled before its bias settled
+---------------------------------------
+
+With the 5 fF bias nodes the ff run locked (0.9 deg of drift, correction
+0.0013 cycle), but the tt and ss runs slipped within their first four edges
+(loop runs on the netlists of the 5 fF change). vctrl rose 8 to 9 mV in the
+first two reference periods, 32 MHz at tt, because the deck enabled the pump
+at 3 ns, before its bias and its replica and dummy nodes had settled (7 to
+14 ns after the supply, chargepump bench startup_ns). In the chip the pump's
+bias runs from power-up and TRACK comes microseconds later, so the loop deck
+now enables the pump on the first reference edge after 15 ns (the fifth or
+sixth edge). Injection alone must hold the ring until then, so the starting
+frequency offset is 6.5 MHz (0.016 cycle of drift a period, 34 deg of held
+phase at the ss realignment factor of 0.17) rather than 13 MHz. The model's
+step comparison starts its pump on the same edge.
+
+8.6 Ring frequency read before vtop settled
+-------------------------------------------
+
+The same runs showed the free ring in the whole chip 0.9 % fast at a
+control voltage the loop bench had placed 6.5 MHz above lock. The ring deck
+that finds the locked control voltage starts from the operating point of
+the held ring, where the bias block's replica supply vrep sits 50 mV below
+its running level. It charges through 2 kohm and 1 pF (2 ns), and the 25 uA
+it draws from vtop holds vtop 2 mV low and the ring 0.8 % slow over the
+window that the deck measures (1 to 3.6 ns), so every locked control voltage
+and gain came out about 9 mV high at tt. A 30 ns run at tt settled to
+4.838 GHz at the voltage the bench had taken for 4.800 GHz, and with vrep
+started at the running vtop the same deck read 4.834 GHz from 1 ns on. The
+ring deck now starts vrep at the vtop of the bench's previous ring run, and
+the whole-chip deck starts it at the vtop of the run at the locked voltage.
+The ring bench reads its band edges the same way, so its fmin and fmax are
+about 1 % low; the band rows keep more than 10 % of margin.
+
 9. Bench faults found by the first sign-off runs
 ================================================
 
@@ -657,3 +691,56 @@ junction sidewall. Both are multiplied by nfin on every device line
 (asej = adej = nfin x 0.000729p, psej = pdej = nfin x 0.054u). With the
 BSIM-CMG defaults that apply once areas are given (about 0.5 fF/um2 and
 0.5 fF/um), the sidewall gives about 0.027 fF a fin and dominates.
+
+12. Crossing runs
+=================
+
+The block benches were run once where process, temperature, supply and
+passives cross (``make crossings``, which runs ``python3 benches/crossings.py
+--corners``, schematic, on the netlists of the 5 fF pump bias). RC is the
+rscale and cscale of the run. The judged rows are listed below, and every
+printed figure against tt, ss and ff is written to
+``build/crossings/figures.rst`` by the same command.
+
+=======================  ==========================  ===============  =====  =======  ======
+block                    crossing                    row              value  limit    status
+=======================  ==========================  ===============  =====  =======  ======
+ring and crossing stage  ss, 125 C, 0.665 V, RC 0.8  band_low         1.386  <= 3.2   met
+ring and crossing stage  ss, 125 C, 0.665 V, RC 0.8  band_high        5.757  >= 4.8   met
+ring and crossing stage  ss, 125 C, 0.665 V, RC 0.8  band_overlap     59.81  >= 10    met
+ring and crossing stage  ff, -40 C, 0.735 V, RC 1.2  band_low         2.065  <= 3.2   met
+ring and crossing stage  ff, -40 C, 0.735 V, RC 1.2  band_high        10.79  >= 4.8   met
+ring and crossing stage  ff, -40 C, 0.735 V, RC 1.2  band_overlap     67.96  >= 10    met
+charge pump              ss, 125 C, 0.665 V, RC 0.8  cp_mismatch      0.594  -5 to 5  met
+charge pump              ss, 125 C, 0.665 V, RC 0.8  cp_reset_charge  5.603  -1 to 1  missed
+charge pump              ss, 125 C, 0.665 V, RC 0.8  cp_startup       7.107  <= 20    met
+charge pump              ff, -40 C, 0.735 V, RC 1.2  cp_mismatch      0.041  -5 to 5  met
+charge pump              ff, -40 C, 0.735 V, RC 1.2  cp_reset_charge  7.705  -1 to 1  missed
+charge pump              ff, -40 C, 0.735 V, RC 1.2  cp_startup       13.89  <= 20    met
+=======================  ==========================  ===============  =====  =======  ======
+
+The benches without a row ran at ss -40 C, ff 125 C and 0.665 V, and at
+both passive crossings, and each stayed inside or next to its tt to ff
+spread.
+
+================  ==========================================  ==========================================
+bench             crossing figures                            tt, ss, ff
+================  ==========================================  ==========================================
+ring_startup      0 of 8 seeds fail at ss RC 0.8, ff RC 1.2   (not run)
+pfd               wide threshold 9 to 18 ps, slope 1.01-1.04  7 to 18 ps, 1.009 to 1.038
+divider           every N at the sweep top (10 GHz)           10 GHz
+pulsegen          pw = 00 width 34.4 to 62.3 ps               30.8 to 70.4 ps
+pulsegen          replica offset pw = 00: 0.5 to 12.0 ps      2.6 to 10.3 ps
+outbuf            duty 50.24 to 50.49 %, edges 15.8-34.3 ps   50.26 to 50.52 %, 15.7 to 34.4 ps
+================  ==========================================  ==========================================
+
+The reset charge misses at both passive crossings as it does at the corners
+(+5.6 ps at ss RC 0.8, +7.7 ps at ff RC 1.2, TRACK). While up and dn are
+both on, about -27 aC leaves the output, and about +41 aC enters in the
+20 ps after the pulse, whatever the current. The pulse generator's replica
+offset at ss and -40 C is +12.0 ps at vtop 0.45 V and +30.8 ps at 0.35 V,
+against +10.3 and +19.5 ps at ss, the offset of note 3.4 made worse by the
+cold slow corner. The divider bench's sweep stops at 10 GHz, while band 0
+runs at 10.8 GHz at ff, -40 C and RC 1.2 during the band search, so the
+divider is not shown at the ring's top speed there. The monitor and
+quadrature benches have not run at the crossings.

@@ -136,10 +136,11 @@ def period_phase(params, state, mode):
     return gained - params.n
 
 
-def step(params, state, mode):
+def step(params, state, mode, pump=True):
     """Advance the state by one reference period in mode and return what the
-    edge at its end shows."""
+    edge at its end shows. With pump False the PFD's pulse moves no charge."""
     icp, resistor = loop_values(params, mode)
+    icp = icp if pump else 0.0
 
     # free ring over the period
     before = state.phase + period_phase(params, state, mode)
@@ -168,9 +169,10 @@ def step(params, state, mode):
                       np.abs(width) > params.wide_threshold)
 
 
-def run(params, state, mode, edges):
-    """Advance `edges` periods and stack each StepResult field into arrays."""
-    results = [step(params, state, mode) for _ in range(edges)]
+def run(params, state, mode, edges, pump_start=0):
+    """Advance `edges` periods and stack each StepResult field into arrays.
+    The pump moves no charge on the first pump_start edges."""
+    results = [step(params, state, mode, pump=k >= pump_start) for k in range(edges)]
     return StepResult(*(np.array([getattr(r, name) for r in results])
                         for name in StepResult.__dataclass_fields__))
 

@@ -8,7 +8,7 @@ import pytest
 
 import model_bench
 import sim
-from model import params
+from model import loop, params
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -148,6 +148,25 @@ def test_step_error_sees_a_wrong_offset_sign():
     p = params.typical()
     own = model_bench.step_response(p, 0.167, 0.010, 20)
     assert model_bench.step_error_pct(p, own, -0.010) > 20
+
+
+def test_step_error_with_the_pump_enabled_late():
+    p = params.typical()
+    late = model_bench.step_response(p, 0.167, 0.010, 20, pump_start=5)
+    early = model_bench.step_response(p, 0.167, 0.010, 20)
+    assert model_bench.step_error_pct(p, late, 0.010, pump_start=5) == pytest.approx(0.0, abs=1e-9)
+    assert model_bench.step_error_pct(p, late, 0.010) > 1
+    assert model_bench.step_error_pct(p, early, 0.010, pump_start=5) > 1
+    with pytest.raises(ValueError):
+        model_bench.step_error_pct(p, late, 0.010, pump_start=20)
+
+
+def test_pump_start_holds_vctrl_until_the_pump_runs():
+    p = params.typical()
+    state = loop.LoopState.start(p, phase=0.1, vctrl=p.vlock)
+    result = loop.run(p, state, loop.LOCKED, 6, pump_start=3)
+    assert np.all(result.vctrl[:3] == pytest.approx(p.vlock, abs=1e-12))
+    assert abs(result.vctrl[3] - p.vlock) > 1e-5
 
 
 @pytest.mark.parametrize("errors, offset", [([0.1, np.nan, 0.05], 0.01), ([0.1], 0.01),
