@@ -82,7 +82,14 @@ model: $(STAMP)
 	  --workdir build/model/$(CORNER)_n$(N) --plot build/model/$(CORNER)_n$(N)/phase_noise.png \
 	  | tee build/model/$(CORNER)_n$(N)/model.log
 
-bist datasheet:
+bist: $(STAMP)
+	@mkdir -p build/monitor build/bist
+	CORNER=$(CORNER) $(PYTHON) benches/monitor_bench.py --workdir build/monitor/$(CORNER) \
+	  | tee build/monitor/$(CORNER).log
+	CORNER=$(CORNER) $(PYTHON) benches/bist.py --workdir build/bist/$(CORNER) \
+	  | tee build/bist/$(CORNER).log
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" ; exit 1
 
 clean:

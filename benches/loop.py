@@ -24,13 +24,18 @@ import sim      # noqa: E402
 FREF        = 400e6
 TREF        = 1 / FREF
 CYCLES      = 40            # reference cycles of the loop run
+# At ss the LOCKED loop is slowest (realignment factor 0.18, Kv 2.5 GHz/V),
+# and its tail from the pulse's zero-work phase to the static phase, about
+# 30 deg, left 3.75 deg of drift over cycles 30 to 40.
+CYCLES_AT   = {"ss": 60}
 SETTLE      = 10            # last cycles judged
 STEP_EDGES  = 20            # first edges compared with the model
 START_DEG   = 60.0          # starting phase error, output leading
-# The run starts with the free ring 6.5 MHz (0.14 %) fast. Injection alone
-# must hold that until the pump is enabled, and 13 MHz needed 0.033 cycle of
-# correction an edge, about the largest that the ss pulse gives.
-FREQ_STEP   = 6.5e6         # Hz, free ring above N x fref at the start
+# The run starts with the free ring 2 MHz fast, more than TRACK leaves after
+# 32 cycles of wide low. The LOCKED loop's time constant is about 16
+# reference cycles, so a larger offset is still settling in the judged
+# cycles: 6.5 MHz left 8.4 deg of drift over the last 10 at ss.
+FREQ_STEP   = 2e6           # Hz, free ring above N x fref at the start
 KV_STEP     = 10e-3         # V, either side of lock for the ring's gain
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
 
@@ -365,14 +370,16 @@ def loop_run(args):
     pump_start = max(0, math.ceil((PUMP_ENABLE - ref_first) / TREF))
     cp_on = ref_first + pump_start * TREF - 0.3e-9
     print(f"pump_start_edge = {pump_start}")
-    stop = ref_first + args.cycles * TREF + 0.4e-9 + 6 / (n * FREF)
+    cycles = args.cycles or CYCLES_AT.get(sim.corner()["name"], CYCLES)
+    print(f"loop_cycles = {cycles}")
+    stop = ref_first + cycles * TREF + 0.4e-9 + 6 / (n * FREF)
 
     table = bench.simulate(
         top_deck(f"loop run N = {n}", n, band, vinit, vdd, stop, ref_first,
                  rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step,
                  vrep_start=vrep),
         "loop", stop)
-    free = report(table, n, vdd, args.cycles, period)
+    free = report(table, n, vdd, cycles, period)
 
     # The run's own start is the reference phase step that the model is
     # compared on. A failed block measurement leaves the figure out, so the
@@ -455,8 +462,8 @@ def main():
     parser.add_argument("--workdir", default="build/loop/run")
     parser.add_argument("--step", type=float, default=STEP,
                         help="largest time step of the pilot and loop runs")
-    parser.add_argument("--cycles", type=int, default=CYCLES,
-                        help="reference cycles of the loop run (40 when judged)")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="reference cycles of the loop run (default 40, 60 at ss)")
     args = parser.parse_args()
     if args.mode == "model":
         import model_bench

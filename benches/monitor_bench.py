@@ -1,169 +1,650 @@
 #!/usr/bin/env python3
 # =============================================================================
-# monitor_bench.py         quadrature monitor transfer, ripple and leakage
+# monitor_bench.py         quadrature monitor over mismatch, split and whole
 # =============================================================================
-"""Monitor bench: XOR average against skew, ripple, and idle leakage.
+"""Monitor bench: the reading of the quadrature monitor against the direct
+skew, worst of 16 mismatch seeds, and one whole transient of the chain.
 
-With no average current in the capacitor, the settled avg equals the mean of
-xor_out over a period. The short run starts avg at the ideal value and reads
-that mean and the ripple. `--settle` runs 4 RC instead and reads avg itself.
-Run as `CORNER=tt python3 benches/monitor_bench.py [--settle] [--workdir DIR]`.
+Run as `CORNER=tt python3 benches/monitor_bench.py [--workdir DIR]`.
 """
 
 import argparse
 import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sim  # noqa: E402
+import measure      # noqa: E402
+import ring_startup  # noqa: E402
+import sim          # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent
 WORK = sim.ROOT / "build" / "monitor"
+CELLS = ("outbuf", "monitor", "dac", "comparator")
+
 FOUT = 4.8e9
 PERIOD = 1 / FOUT
-EDGE = 15e-12
-SKEWS = (-20.0, 0.0, 20.0)
-SHORT = 8e-9
-SETTLE = 60e-9          # 4 RC
-WINDOW = 20             # output periods averaged at the end
+START = 20e-12              # s, first I edge
+SETTLE_PERIODS = 1          # periods before the XOR window
+WINDOW_PERIODS = 2          # periods averaged
+
+SEEDS = tuple(range(1, 17))
+SIGMA_VT = 0.012            # V for one fin, scaled by 1/sqrt(nfin)
+SKEWS = (-25.0, -22.5, -20.0, -10.0, 0.0, 10.0, 20.0, 22.5, 25.0)
+JUDGED = 20.0               # deg, error_deg covers skews up to this size
+LIMIT = 2.5                 # deg, a skew reads when every seed is this close
+WHOLE_SKEWS = (20.0, -20.0)
+
+BITS = 6
+STEP = 0.005625             # string step over vdd
+MID = 31.5                  # tap at vdd/2
+
+COMMON = (0.39, 0.61)       # comparator common modes over vdd (+-20 deg)
+BRACKET = 0.008             # V, first bracket of the trip point
+GUESSED = 0.002             # V, half bracket about a guessed trip point
+RESOLUTION = 0.5e-3         # V, bisection stops here
+DECIDED = 0.2               # out within this fraction of a rail
+
+# whole-run slot of one decision: code, clock up, clock down, sample
+# The string gets the readout's two reference cycles to settle. At ss an
+# 8-step code change is still 2.4 steps off after 1.5 ns and 0.2 off after
+# 5 ns. The clock's high time is cut to 0.35 ns, since the latch decides in
+# under 0.2 ns and holds.
+SLOT = 5.6e-9
+CLOCK_UP = 5.0e-9
+CLOCK_DOWN = 5.35e-9
+SAMPLE = 5.55e-9
+LEAD = 0.5e-9               # s, clocks run before the first code
+CONTROL_EDGE = 20e-12
+# starts after a failed one: avg held this much away (V), KLU or not
+STARTS = ((0.0, True), (1e-3, True), (0.0, False), (1e-3, False), (-5e-3, True),
+          (-5e-3, False))
+WORKERS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# SAR readout, as rtl/sar_readout.sv
+# -----------------------------------------------------------------------------
+def sar_convert(decide):
+    """One readout as rtl/sar_readout.sv runs it: a 6-bit search from the top
+    bit with swap low, the same with swap high, and the sum of both codes.
+    decide(code, swap) is the comparator's out, high when avg is above the
+    tap. Returns (result, (first, second), trials) with trials the
+    (code, swap) pairs in the order the comparator sees them."""
+    trials = []
+    codes = []
+    for swap in (0, 1):
+        partial = 0
+        for bit in range(BITS - 1, -1, -1):
+            trial = partial | (1 << bit)
+            trials.append((trial, swap))
+            decision = decide(trial, swap)
+            if decision not in (0, 1, True, False):
+                raise BenchError(f"decision {decision!r} is not a bit")
+            if decision:
+                partial = trial
+        codes.append(partial)
+    return codes[0] + codes[1], tuple(codes), trials
+
+
+def reading_deg(result):
+    """Skew in degrees from the 7-bit sum of both passes. Each pass keeps the
+    highest tap below avg, half a step low on average."""
+    if not 0 <= result <= 2 * ((1 << BITS) - 1):
+        raise BenchError(f"result {result} out of range")
+    return (result / 2 + 0.5 - MID) * STEP * 180
+
+
+def tap_voltage(code, vdd):
+    return vdd / 2 + (code - MID) * STEP * vdd
+
+
+def trip_at(common, trips, level):
+    """Trip point at one input level, linear through the measured common modes
+    and extended beyond them."""
+    common = np.asarray(common, dtype=float)
+    trips = np.asarray(trips, dtype=float)
+    if len(common) < 2 or len(common) != len(trips) or np.any(np.diff(common) <= 0):
+        raise BenchError("trip points need two or more rising common modes")
+    if not (np.all(np.isfinite(trips)) and np.isfinite(level)):
+        raise BenchError("trip point or level not finite")
+    k = int(np.clip(np.searchsorted(common, level) - 1, 0, len(common) - 2))
+    slope = (trips[k + 1] - trips[k]) / (common[k + 1] - common[k])
+    return float(trips[k] + slope * (level - common[k]))
+
+
+def comparator_model(average, taps, common, trips):
+    """decide(code, swap) of a comparator that flips where inp - inn passes
+    its trip point. taps are the string's 64 tap voltages, trips[swap] the
+    trip points at the common modes."""
+    if len(taps) != 1 << BITS:
+        raise BenchError(f"{len(taps)} taps, expected {1 << BITS}")
+
+    def decide(code, swap):
+        tap = taps[code]
+        return int(average - tap > trip_at(common, trips[swap], tap))
+    return decide
+
+
+def consistent_shift(average, taps, common, trips, trials, decisions):
+    """Smallest change of the average (V) for which the comparator model gives
+    every decision of a run. Zero when it gives them already, infinite when
+    no level does."""
+    if len(trials) != len(decisions) or not trials:
+        raise BenchError("trials and decisions differ in number")
+    low, high = -np.inf, np.inf
+    for (code, swap), decision in zip(trials, decisions):
+        edge = taps[code] + trip_at(common, trips[swap], taps[code])
+        if decision:
+            low = max(low, edge)
+        else:
+            high = min(high, edge)
+    if low > high:
+        return np.inf
+    if average < low:
+        return low - average
+    if average > high:
+        return average - high
+    return 0.0
+
+
+# -----------------------------------------------------------------------------
+# Waveform measurements
+# -----------------------------------------------------------------------------
+def window_mean(time, wave, start, stop):
+    """Mean of a waveform from start to stop, linear between samples."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or len(time) < 2:
+        raise BenchError("waveform too short or ragged")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError("window outside the waveform")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    values = np.interp(grid, time, wave)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def edge_skew(time, first, second, level, start, stop, period, rising):
+    """Mean delay from each first-clock crossing in [start, stop) to the next
+    second-clock crossing, in degrees less a quarter period."""
+    a = measure.crossings(time, first, level, rising)
+    b = measure.crossings(time, second, level, rising)
+    a = a[(a >= start) & (a < stop)]
+    if len(a) == 0:
+        raise BenchError("no clock edge in the window")
+    delays = []
+    for t in a:
+        later = b[b > t]
+        if len(later) == 0:
+            raise BenchError("no following edge of the second clock")
+        delays.append(later[0] - t)
+    degrees = np.array(delays) / period * 360 - 90
+    return float(np.mean(degrees))
+
+
+def direct_skew(time, ck_i, ck_q, vdd, start, stop, period=PERIOD):
+    """Skew of ck_q against ck_i at their vdd/2 crossings, the mean of the
+    rising-edge and falling-edge skews. Positive means Q late."""
+    rise = edge_skew(time, ck_i, ck_q, vdd / 2, start, stop, period, True)
+    fall = edge_skew(time, ck_i, ck_q, vdd / 2, start, stop, period, False)
+    return (rise + fall) / 2
+
+
+def settled_average(xor_mean, leakage, resistance):
+    """avg where the resistor's mean current equals the leakage out of avg."""
+    return xor_mean - leakage * resistance
+
+
+def bisect(low, high, decision, middle):
+    """New bracket after a decision at middle: high (out = 1) moves the top."""
+    if not low < middle < high:
+        raise BenchError(f"{middle} outside the bracket {low}..{high}")
+    return (low, middle) if decision else (middle, high)
+
+
+def decisions_at(time, out, times, vdd):
+    """Comparator out at each sample time as bits. An out between the rails
+    is a failed decision."""
+    bits = []
+    for at in times:
+        if at < time[0] or at > time[-1]:
+            raise BenchError(f"sample at {at:.4g} s outside the run")
+        level = float(np.interp(at, time, out)) / vdd
+        if DECIDED < level < 1 - DECIDED:
+            raise BenchError(f"out at {level:.2f} vdd at {at * 1e9:.2f} ns")
+        bits.append(int(level > 0.5))
+    return bits
+
+
+def worst_error(errors):
+    """Largest |error| over a dict keyed by case, with its key."""
+    if not errors:
+        raise BenchError("no errors to judge")
+    for key, value in errors.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{key}: error not finite")
+    key = max(errors, key=lambda k: abs(errors[k]))
+    return abs(errors[key]), key
+
+
+def skew_span(results, limit=LIMIT):
+    """Smallest of the largest positive and negative skews read. results maps
+    a set skew to (smallest |direct| over seeds, every seed read). A skew
+    counts only when it and every smaller skew of its sign read."""
+    span = {}
+    for sign in (1, -1):
+        side = sorted((s for s in results if s * sign > 0), key=abs)
+        if not side:
+            raise BenchError(f"no skews of sign {sign:+d}")
+        best = 0.0
+        for skew in side:
+            size, read = results[skew]
+            if not read:
+                break
+            best = size
+        span[sign] = best
+    return min(span.values())
 
 
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def clock(name, node, delay, vdd):
-    """A 15 ps edge source behind 100 ohm, with the rest of the 25 fF load."""
-    width = PERIOD / 2 - EDGE
-    return (f"V{name} {node}_src 0 PULSE(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{width:.6e} {PERIOD:.6e})\n"
-            f"R{name} {node}_src {node} 100\n"
-            f"C{name} {node} 0 20f\n")
-
-
-def transfer_deck(vdd, stop, start_value):
-    deck = "monitor transfer\n" + sim.header() + sim.netlist(["monitor"])
-    deck += "vsup vdd 0 {vdd}\nven en_src 0 {vdd}\nren en_src en 1k\n"
-    start = 100e-12
-    for k, skew in enumerate(SKEWS):
-        q_delay = start + (90 + skew) / 360 * PERIOD
-        deck += clock(f"i{k}", f"ci{k}", start, vdd)
-        deck += clock(f"q{k}", f"cq{k}", q_delay, vdd)
-        deck += clock(f"ib{k}", f"cib{k}", start + PERIOD / 2, vdd)
-        deck += clock(f"qb{k}", f"cqb{k}", q_delay + PERIOD / 2, vdd)
-        deck += f"Xmon{k} ci{k} cq{k} cib{k} cqb{k} en avg{k} vdd 0 monitor\n"
-        deck += f".ic v(avg{k})={start_value(skew):.6f}\n"
-    vectors = []
-    for k in range(len(SKEWS)):
-        vectors += [f"v(ci{k})", f"v(cq{k})", f"v(avg{k})", f"v(xmon{k}.xor_out)"]
-    deck += ".options method=trap\n.save " + " ".join(vectors) + "\n"
-    deck += sim.control(f"tran 0.5p {stop:.6e} 0 1p", vectors, "transfer.txt")
-    deck += ".end\n"
-    return deck
-
-
-def leakage_deck(vdd):
-    deck = "monitor idle\n" + sim.header() + sim.netlist(["monitor"])
-    deck += "vmon vddm 0 {vdd}\nven en_src 0 0\nren en_src en 1k\n"
-    deck += clock("i", "ci", 100e-12, vdd)
-    deck += clock("q", "cq", 100e-12 + PERIOD / 4, vdd)
-    deck += clock("ib", "cib", 100e-12 + PERIOD / 2, vdd)
-    deck += clock("qb", "cqb", 100e-12 + 3 * PERIOD / 4, vdd)
-    deck += "Xmon ci cq cib cqb en avg vddm 0 monitor\n"
-    deck += ".ic v(avg)=0\n.options method=trap\n.save i(vmon) v(avg)\n"
-    deck += sim.control("tran 0.5p 2n 0 1p", ["i(vmon)", "v(avg)"], "idle.txt")
-    deck += ".end\n"
-    return deck
-
-
-# -----------------------------------------------------------------------------
-# Measurements
-# -----------------------------------------------------------------------------
-def crossings(time, wave, level, rising=True):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    result = []
-    for i in index:
-        if bool(above[i + 1]) != rising:
+def set_params(deck, values):
+    """The deck with each name=value of its .param lines set. A name that no
+    .param line holds raises."""
+    lines = deck.splitlines()
+    left = dict(values)
+    for i, line in enumerate(lines):
+        if not line.lower().startswith(".param"):
             continue
-        frac = (level - wave[i]) / (wave[i + 1] - wave[i])
-        result.append(time[i] + frac * (time[i + 1] - time[i]))
-    return np.array(result)
+        for name in list(left):
+            pattern = re.compile(rf"(\b{re.escape(name)}\s*=\s*)(\S+)")
+            if pattern.search(line):
+                line = pattern.sub(lambda m: m.group(1) + f"{left.pop(name):.9g}", line)
+        lines[i] = line
+    if left:
+        raise BenchError(f"no .param for {sorted(left)}")
+    return "\n".join(lines) + "\n"
 
 
-def window_mean(time, wave, start, stop):
-    mask = (time >= start) & (time <= stop)
-    return np.trapezoid(wave[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+def set_sources(deck, bodies):
+    """The deck with the value of each named source replaced by its body."""
+    lines = deck.splitlines()
+    left = dict(bodies)
+    for i, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() in left:
+            lines[i] = " ".join(words[:3]) + " " + left.pop(words[0].lower())
+    if left:
+        raise BenchError(f"no source {sorted(left)}")
+    return "\n".join(lines) + "\n"
 
 
+def set_stop(deck, stop):
+    text, count = re.subn(r"(?m)^\.tran\s+(\S+)\s+\S+", rf".tran \g<1> {stop:.6e}", deck)
+    if count != 1:
+        raise BenchError("deck needs exactly one .tran line")
+    return text
+
+
+def assemble(deck, cells, control):
+    """Title, corner header, cells, the deck's body, then the measurement."""
+    lines = deck.splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return (lines[0] + "\n" + sim.header() + cells + "\n".join(body) + "\n"
+            + control + ".end\n")
+
+
+def template(name):
+    path = BENCHES / f"monitor_{name}.sp"
+    if not path.exists():
+        raise BenchError(f"missing deck {path}")
+    return path.read_text()
+
+
+def source_cells():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "".join((sim.CELL_DIR / f"{cell}.sp").read_text() + "\n" for cell in CELLS)
+
+
+_written = set()
+
+
+def seed_cells(work, seed):
+    """Cells of one seed, written once a run so that every deck of the seed
+    reads the same draws. seed None is the circuit without mismatch."""
+    path = Path(work) / "mismatch" / f"seed_{seed if seed is not None else 'none'}.sp"
+    if path not in _written:
+        text = source_cells()
+        if seed is not None:
+            text = ring_startup.with_mismatch(text, seed, SIGMA_VT)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        _written.add(path)
+    return f".include {path.resolve()}\n"
+
+
+def transient(folder, name, deck, vectors, stop):
+    """Run a deck's transient and return its table, checked to its stop."""
+    control = sim.control("run", vectors, f"{name}.txt")
+    sim.run(deck(control), folder, name)
+    return sim.read_table(Path(folder) / f"{name}.txt", stop=stop)
+
+
+def held_transient(folder, name, deck, values, cells, vectors, stop):
+    """transient() of a deck whose avg is held at the start. At ff and -40 C
+    a few seeds find no operating point with avg held (NaN on the enable
+    node), while the same deck converges with avg held a few mV away or with
+    the other sparse solver. A failed start is therefore retried that way.
+    The held value only sets where avg starts."""
+    for nudge, solver in STARTS:
+        text = set_params(deck, dict(values, avg0=values["avg0"] + nudge))
+        if not solver:
+            text = re.sub(r"(?m)^(\.options\b.*?)\s+klu\b", r"\1", text)
+        try:
+            return transient(folder, name, lambda control: assemble(text, cells, control),
+                             vectors, stop)
+        except sim.SimError:
+            log = Path(folder) / f"{name}.log"
+            if not log.exists() or "initial timepoint" not in log.read_text():
+                raise
+    raise BenchError(f"{name}: no operating point with avg held")
+
+
+# -----------------------------------------------------------------------------
+# Part 1: XOR and RC per seed and skew
+# -----------------------------------------------------------------------------
+def xor_case(work, seed, skew, vdd):
+    window = START + SETTLE_PERIODS * PERIOD
+    stop = window + WINDOW_PERIODS * PERIOD + 10e-12
+    deck = set_stop(template("xor"), stop)
+    cells = seed_cells(work, seed)
+    tag = f"xor_{seed if seed is not None else 'none'}_{skew:+g}"
+    vectors = ["v(ck_i)", "v(ck_q)", "v(xmon.xor_out)", "v(avg)"]
+    table = held_transient(Path(work) / "runs" / tag, tag, deck,
+                           {"skew": skew, "avg0": vdd * (90 + skew) / 180}, cells, vectors, stop)
+    time = table["time"]
+    end = window + WINDOW_PERIODS * PERIOD
+    direct = direct_skew(time, table["v(ck_i)"], table["v(ck_q)"], vdd, window, end)
+    xor_mean = window_mean(time, table["v(xmon.xor_out)"], window, end)
+    return direct, xor_mean
+
+
+# -----------------------------------------------------------------------------
+# Part 2: string taps, input leakage and comparator trip points on DC inputs
+# -----------------------------------------------------------------------------
+def string_case(work, seed, swap, vdd):
+    deck = set_params(template("string"), {"vin": vdd / 2, "swap": swap})
+    cells = seed_cells(work, seed)
+    names = [f"tap{k}" for k in range(1 << BITS)] + ["leak"]
+    lets = "".join(f"let tap{k} = v(xdac.t{k})\n" for k in range(1 << BITS))
+    control = (".control\nrun\n" + lets + "let leak = i(vmeter)\n"
+               + "print " + " ".join(names) + "\necho jacamar_done\n.endc\n")
+    tag = f"string_{seed if seed is not None else 'none'}_{swap}"
+    log, _ = sim.run(assemble(deck, cells, control), Path(work) / "runs" / tag, tag)
+    values = sim.read_meas(log, names)
+    return np.array([values[f"tap{k}"] for k in range(1 << BITS)]), values["leak"]
+
+
+def decision(work, seed, swap, common, delta, vdd, label):
+    deck = set_params(template("cmp"), {"vcm": common, "delta": delta, "swap": swap})
+    cells = seed_cells(work, seed)
+    tag = f"cmp_{seed if seed is not None else 'none'}_{swap}_{common:.3f}_{label}"
+    stop = 280e-12
+    table = transient(Path(work) / "runs" / tag, tag,
+                      lambda control: assemble(deck, cells, control), ["v(out)"], stop)
+    return decisions_at(table["time"], table["v(out)"], [stop - 5e-12], vdd)[0]
+
+
+def trip_points(work, cases, vdd, pool, guesses=None):
+    """Trip point (inp - inn where out flips) of each (seed, swap, common) by
+    bisection, every open case one step at a time. guesses, where given,
+    centre a narrower first bracket."""
+    guesses = guesses or {}
+    state = {case: ([guesses[case] - GUESSED, guesses[case] + GUESSED] if case in guesses
+                    else [-BRACKET, BRACKET]) for case in cases}
+    count = 0
+
+    def submit(case, delta, label):
+        seed, swap, common = case
+        return pool.submit(decision, work, seed, swap, common * vdd, delta, vdd, label)
+
+    # both ends of each bracket, widened where out does not flip inside it
+    check = list(cases)
+    for widen in range(5):
+        jobs = {case: (submit(case, state[case][0], f"{count}low"),
+                       submit(case, state[case][1], f"{count}high"))
+                for case in check}
+        count += 1
+        check = [case for case, (low, high) in jobs.items()
+                 if low.result() != 0 or high.result() != 1]
+        if not check:
+            break
+        if widen == 4:
+            raise BenchError(f"no trip point within {state[check[0]][1] * 1e3:.0f} mV: {check[0]}")
+        for case in check:
+            low, high = state[case]
+            middle, half = (low + high) / 2, high - low
+            state[case] = [middle - half, middle + half]
+
+    while True:
+        open_cases = [case for case, (low, high) in state.items()
+                      if high - low > RESOLUTION * 1.001]
+        if not open_cases:
+            break
+        jobs = {case: submit(case, sum(state[case]) / 2, f"{count}") for case in open_cases}
+        count += 1
+        for case, job in jobs.items():
+            low, high = state[case]
+            state[case] = list(bisect(low, high, job.result(), (low + high) / 2))
+    return {case: (low + high) / 2 for case, (low, high) in state.items()}
+
+
+def comparator_trips(work, seeds, vdd, pool):
+    """Trip points of every seed at both common modes. The swapped reading's
+    trip lies near the negative of the direct one, so it starts from there."""
+    direct = trip_points(work, [(s, 0, c) for s in seeds for c in COMMON], vdd, pool)
+    guesses = {(s, 1, c): -direct[(s, 0, c)] for s in seeds for c in COMMON}
+    swapped = trip_points(work, list(guesses), vdd, pool, guesses)
+    return {**direct, **swapped}
+
+
+# -----------------------------------------------------------------------------
+# Part 3 check: the whole chain in one transient
+# -----------------------------------------------------------------------------
+def control_waveforms(trials, vdd):
+    """PWL bodies of code bits, swap and comparator clock for a list of
+    (code, swap) trials, one slot each, plus one spare slot before the swapped
+    pass. Returns the bodies, the sample times and the stop time."""
+    slots = []
+    at = LEAD
+    for n, (code, swap) in enumerate(trials):
+        if n and swap != trials[n - 1][1]:
+            at += SLOT
+        slots.append((at, code, swap))
+        at += SLOT
+    stop = at
+    bodies = {}
+
+    def pwl(levels):
+        points = [(0.0, levels[0][1])]
+        for time, level in levels:
+            if level != points[-1][1]:
+                points.append((time, points[-1][1]))
+                points.append((time + CONTROL_EDGE, level))
+        points.append((stop, points[-1][1]))
+        return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+    for bit in range(BITS):
+        levels = [(0.0, 0.0)] + [(t, vdd * (code >> bit & 1)) for t, code, _ in slots]
+        bodies[f"vcode{bit}"] = pwl(levels)
+    bodies["vswap"] = pwl([(0.0, 0.0)] + [(t, vdd * swap) for t, _, swap in slots])
+    clock = [(0.0, 0.0)]
+    for t, _, _ in slots:
+        clock += [(t + CLOCK_UP, vdd), (t + CLOCK_DOWN, 0.0)]
+    bodies["vclk"] = pwl(clock)
+    samples = [t + SAMPLE for t, _, _ in slots]
+    return bodies, samples, stop
+
+
+def whole_run(work, skew, average, predict, vdd, limit=4):
+    """The chain at one skew, without mismatch, with the readout replayed:
+    the codes follow the decisions that the split model predicts, and where
+    the comparator decides otherwise the run is repeated with that decision
+    kept. Returns (result, trials, decisions, runs, table, sample times)."""
+    cells = seed_cells(work, None)
+    forced = []
+    for attempt in range(1, limit + 1):
+        def decide(code, swap, _forced=list(forced)):
+            index = len(sequence)
+            bit = _forced[index] if index < len(_forced) else predict(code, swap)
+            sequence.append(bit)
+            return bit
+        sequence = []
+        result, _, trials = sar_convert(decide)
+        bodies, samples, stop = control_waveforms(trials, vdd)
+        deck = set_sources(set_stop(template("whole"), stop), bodies)
+        tag = f"whole_{skew:+.0f}_{attempt}"
+        table = held_transient(Path(work) / "runs" / tag, tag, deck,
+                               {"skew": skew, "avg0": average}, cells,
+                               ["v(cmp_out)", "v(avg)", "v(ck_i)", "v(ck_q)"], stop)
+        got = decisions_at(table["time"], table["v(cmp_out)"], samples, vdd)
+        differ = [n for n, (a, b) in enumerate(zip(got, sequence)) if a != b]
+        if not differ:
+            return result, trials, got, attempt, table, samples
+        forced = got[:differ[0] + 1]
+    raise BenchError(f"whole run at {skew:+g} deg: decisions still moving after {limit} runs")
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--settle", action="store_true")
     parser.add_argument("--workdir", default=None)
     args = parser.parse_args()
-    work = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORK)
+    work = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORK).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        sim.snapshot(work)
+    before = os.times()
     vdd = sim.supply()
-    settle = args.settle
-    if settle:
-        stop, start_value = SETTLE, lambda skew: vdd / 2
-    else:
-        stop, start_value = SHORT, lambda skew: vdd * (90 + skew) / 180
-    _, cpu_transfer = sim.run(transfer_deck(vdd, stop, start_value), work, "transfer")
-    table = sim.read_table(work / "transfer.txt", stop=stop)
-    time = table["time"]
-    start = stop - WINDOW * PERIOD
+    corner = sim.corner()
+    resistance = 50e3 * float(corner.get("params", {}).get("rscale", 1.0))
+    seeds = [None] + list(SEEDS)
+    for seed in seeds:
+        seed_cells(work, seed)
+    name = lambda seed: "none" if seed is None else f"{seed:2d}"  # noqa: E731
 
-    print(f"# corner {sim.corner()['name']}, vdd {vdd} V")
-    print(f"# run {'4 RC from vdd/2' if settle else 'short, avg preset to ideal'}")
-    print(f"# {'skew set':>9} {'direct':>8} {'avg':>9} {'ideal':>9} {'reading':>8} "
-          f"{'error':>7} {'xor mean':>9} {'ripple':>8}")
-    worst = 0.0
+    spent = {}
+    mark = [os.times()]
+
+    def lap(part):
+        now = os.times()
+        spent[part] = (now.children_user - mark[0].children_user
+                       + now.children_system - mark[0].children_system)
+        mark[0] = now
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # part 2, DC
+        strings = {seed: pool.submit(string_case, work, seed, 0, vdd) for seed in seeds}
+        taps = {seed: strings[seed].result()[0] for seed in seeds}
+        leak = {seed: strings[seed].result()[1] for seed in seeds}
+        lap("string")
+        trips = comparator_trips(work, seeds, vdd, pool)
+        trip = {seed: {swap: [trips[(seed, swap, c)] for c in COMMON] for swap in (0, 1)}
+                for seed in seeds}
+        levels = [c * vdd for c in COMMON]
+        lap("comparator")
+
+        # part 1, XOR per seed and skew
+        jobs = {(seed, skew): pool.submit(xor_case, work, seed, skew, vdd)
+                for seed in seeds for skew in SKEWS}
+        xor = {key: job.result() for key, job in jobs.items()}
+        lap("xor")
+
+    # part 3, SAR in Python on each seed and skew
+    print(f"# corner {corner['name']}, vdd {vdd} V, schematic, mismatch sigma "
+          f"{SIGMA_VT * 1e3:.0f} mV / sqrt(nfin) on every device, seeds {SEEDS[0]} to {SEEDS[-1]}")
+    print(f"# {'seed':>4} {'skew':>6} {'direct':>8} {'avg':>8} {'result':>6} "
+          f"{'codes':>7} {'reading':>8} {'error':>7}   trips at swap 0 and 1 (mV)")
+    errors = {}
+    read = {}
     settled = {}
-    for k, skew in enumerate(SKEWS):
-        rise_i = crossings(time, table[f"v(ci{k})"], vdd / 2)
-        rise_q = crossings(time, table[f"v(cq{k})"], vdd / 2)
-        rise_i = rise_i[rise_i > start]
-        rise_q = rise_q[rise_q > start]
-        count = min(len(rise_i), len(rise_q))
-        if count < WINDOW - 2:
-            raise sim.SimError(f"skew {skew}: too few clock edges")
-        direct = np.mean((rise_q[:count] - rise_i[:count]) / PERIOD * 360 - 90)
-        average = window_mean(time, table[f"v(avg{k})"], start, stop)
-        xor_mean = window_mean(time, table[f"v(xmon{k}.xor_out)"], start, stop)
-        mask = time >= start
-        # ripple about the straight-line drift of the window
-        fit = np.polyfit(time[mask], table[f"v(avg{k})"][mask], 1)
-        ripple = np.ptp(table[f"v(avg{k})"][mask] - np.polyval(fit, time[mask]))
-        ideal = vdd * (90 + direct) / 180
-        reading = average / vdd * 180 - 90
-        xor_reading = xor_mean / vdd * 180 - 90
-        settled[skew] = xor_reading - direct if not settle else reading - direct
-        worst = max(worst, abs(settled[skew]))
-        print(f"# {skew:9.1f} {direct:8.3f} {average * 1e3:8.2f}m {ideal * 1e3:8.2f}m "
-              f"{reading:8.3f} {reading - direct:7.3f} {xor_reading - direct:9.3f} "
-              f"{ripple * 1e3:7.3f}m")
-        label = f"{'m' if skew < 0 else 'p'}{abs(skew):g}"
-        print(f"error_{label}_deg = {settled[skew]:.3f}")
-        print(f"ripple_{label}_deg = {ripple / vdd * 180:.4f}")
-    # the settled average, before the comparator and the string
-    print(f"worst_error_deg = {worst:.3f}")
-    if settle:
-        print(f"cpu_s = {cpu_transfer:.1f}")
-        return 0
+    readings = {}
+    for seed in seeds:
+        for skew in SKEWS:
+            direct, xor_mean = xor[(seed, skew)]
+            average = settled_average(xor_mean, leak[seed], resistance)
+            settled[(seed, skew)] = average
+            decide = comparator_model(average, taps[seed], levels, trip[seed])
+            result, codes, _ = sar_convert(decide)
+            reading = reading_deg(result)
+            readings[(seed, skew)] = reading
+            error = reading - direct
+            clipped = any(code in (0, (1 << BITS) - 1) for code in codes)
+            if seed is not None and abs(skew) <= JUDGED:
+                errors[(seed, skew)] = error
+            if seed is not None:
+                size, ok = read.get(skew, (np.inf, True))
+                read[skew] = (min(size, abs(direct)),
+                              ok and abs(error) <= LIMIT and not clipped)
+            print(f"# {name(seed):>4} {skew:6.1f} {direct:8.3f} {average * 1e3:7.2f}m "
+                  f"{result:6d} {codes[0]:3d} {codes[1]:3d} {reading:8.3f} {error:7.3f}"
+                  f"   {' '.join(f'{t * 1e3:6.2f}' for t in trip[seed][0])}"
+                  f"  {' '.join(f'{t * 1e3:6.2f}' for t in trip[seed][1])}")
 
-    _, cpu_idle = sim.run(leakage_deck(vdd), work, "idle")
-    idle = sim.read_table(work / "idle.txt", stop=2e-9)
-    t = idle["time"]
-    current = -window_mean(t, idle["i(vmon)"], 1e-9, 2e-9)
-    print(f"idle_current_na = {current * 1e9:.2f}")
-    print(f"cpu_s = {cpu_transfer + cpu_idle:.1f}")
+    worst, key = worst_error(errors)
+    span = skew_span(read)
+    print(f"# worst error at seed {key[0]}, skew {key[1]:+.0f} deg")
+
+    # whole chain, no mismatch
+    agreement = 0.0
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {}
+        for skew in WHOLE_SKEWS:
+            average = settled[(None, skew)]
+            predict = comparator_model(average, taps[None], levels, trip[None])
+            jobs[skew] = pool.submit(whole_run, work, skew, average, predict, vdd)
+        for skew, job in jobs.items():
+            result, trials, got, runs, table, samples = job.result()
+            average = settled[(None, skew)]
+            shift = consistent_shift(average, taps[None], levels, trip[None], trials, got)
+            instants = [t - SAMPLE + CLOCK_UP for t in samples]
+            seen = float(np.mean(np.interp(instants, table["time"], table["v(avg)"])))
+            drift = (seen - average) / vdd * 180
+            degrees = shift / vdd * 180
+            agreement = max(agreement, degrees, abs(drift))
+            print(f"# whole run {skew:+.0f} deg: result {result}, reading "
+                  f"{reading_deg(result):.3f} deg against {readings[(None, skew)]:.3f} split, "
+                  f"decisions {''.join(map(str, got))}, {runs} run(s)")
+            print(f"#   avg at the decisions {seen * 1e3:.2f} mV against {average * 1e3:.2f} mV "
+                  f"split ({drift:+.3f} deg), decisions {degrees:.3f} deg from the split model")
+    lap("whole")
+    print("# CPU by part: " + ", ".join(f"{part} {value:.0f} s" for part, value in spent.items()))
+
+    after = os.times()
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+    print(f"error_deg = {worst:.3f}")
+    print(f"skew_span_deg = {span:.2f}")
+    print(f"split_whole_deg = {agreement:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimError, ValueError) as exc:
+    except (sim.SimError, BenchError, ValueError) as exc:
         print(f"monitor_bench: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -676,6 +676,18 @@ into C1, not by the resistor, so the branch went back to 16 kohm and C1 was
 raised from 0.46 to 0.52 pF: 3.92, 3.78 and 7.73 MHz at tt, ss and ff, with
 at least 77.7 deg (model bench, schematic).
 
+10.9 Bandwidth after the ring deck's settling fix
+-------------------------------------------------
+
+With the ring deck reading a settled ring (8.6), Kv at lock fell to 3.72,
+2.50 and 4.57 GHz/V and the model put the LOCKED crossing at 3.61, 3.36 and
+7.51 MHz at tt, ss and ff (model bench, C1 0.52 pF), 0.3 % inside the tt
+window. The spread from tt to ff is 2.08 to 1, which leaves about 4 % for
+both the tt window's floor and the 8 MHz at ff. A sweep of C1 and the
+LOCKED resistor over the three measured corners (model/design.py) put the
+most slack at C1 x 0.96, so C1 is now 0.50 pF, for 3.75, 3.49 and 7.77 MHz
+in the model.
+
 11. Junction estimate
 =====================
 
@@ -744,3 +756,55 @@ cold slow corner. The divider bench's sweep stops at 10 GHz, while band 0
 runs at 10.8 GHz at ff, -40 C and RC 1.2 during the band search, so the
 divider is not shown at the ring's top speed there. The monitor and
 quadrature benches have not run at the crossings.
+
+13. Monitor
+===========
+
+13.1 XOR gain error from shared stack nodes
+-------------------------------------------
+
+The XOR's shared pull-up node and mirrored stacks made the delay from a
+falling I edge to the start of its output pulse fall by 2.7 ps from -30 to
++30 deg of skew at tt, so the old monitor read up to +3.1 deg on the nominal
+circuit. Each AOI term now has its own series pair, with the I device next
+to the output in the pull-down pairs and the Q device next to it in the
+pull-up pairs, and 6 and 8-fin gates. The delays then stay within 0.3 ps
+(trial decks at tt, schematic). At ss the reading still grows about 4 %
+faster than the skew (-0.6 deg at -20 deg, +1.0 deg at +20 deg); AOI pairs
+of up to 12 fins and a smaller output driver did not change that.
+
+13.2 Driver droop under the averaging resistor
+----------------------------------------------
+
+The XOR output levels droop under the 50 kohm averaging resistor, so the
+mean depends on where avg sits, and a run started with avg at 0 V read about
+4 deg away from one started near its settled value. The XOR runs start avg
+at its ideal value, and the zero-skew offset is set by the output driver's
+N to P ratio: 8:5 read -0.7 to -1.0 deg over the corners, 7:5 reads within
+0.4 deg.
+
+13.3 Comparator offset and the readout range
+--------------------------------------------
+
+Comparator trip points reach 23 mV, about 6 string steps. The swapped pass
+cancels them, but both passes must stay inside the string, so at ss three
+seeds clipped one pass at +-25 deg and the span read 19.97 deg with seven
+skews (monitor bench, ss). With +-22.5 deg added the span reads 22.44 deg.
+
+13.4 String settling at ss
+--------------------------
+
+An 8-step code change into the comparator's 10 fF hold capacitor is 2.4
+steps off after 1.5 ns and 0.2 step off after 5 ns at ss, so the whole
+transient keeps the readout's 5 ns slot; a 2.2 ns slot gave a wrong
+decision at +20 deg. A quarter of the string resistance, an slvt tree, a
+4-fin tree and 4-fin code inverters did not settle an 8-step change to half
+a step within 2 ns.
+
+13.5 Operating point with avg held at ff and -40 C
+--------------------------------------------------
+
+A few seeds found no operating point with ``.ic`` on avg (NaN on node en).
+The same deck converges with avg held 1 to 5 mV away or with the other
+solver, so the bench retries that way, and the held value sets only where
+avg starts.

@@ -102,7 +102,11 @@ so, and that part stands in ``signoff/pending``.
      - serious
      - Split the monitor bench into short XOR runs, DC comparator runs and
        one whole transient a corner.
-     - Monitor bench. Not built yet (pending ``monitor_bench``).
+     - Monitor bench at tt, ss and ff in CI (rows monitor and
+       monitor_range). The split and whole runs of one seed agreed within
+       0.10, 0.08 and 0.05 deg at tt, ss and ff (monitor bench,
+       split_whole_deg, schematic). It takes 873 to 1158 CPU-seconds a
+       corner against the 5 minutes planned (pending ``monitor_cpu_time``).
    * - R10
      - One corner's benches took 70 minutes in series.
      - minor

@@ -10,9 +10,10 @@
 * The TRACK zero sits near 1.9 MHz, well under the 10 to 13 MHz crossing of
 * the 1.6 uA pump, and C2 is small enough to keep its pole above 40 MHz.
 Rz      vctrl  zero   {160k*rscale}
-* 0.52 pF: the LOCKED crossing is set by the pump current into C1, and
-* 0.46 pF put it at 8.5 MHz at ff, where Kv at lock is 4.7 GHz/V
-C1      zero   vss    {0.52p*cscale}
+* The LOCKED crossing is set by the pump current into C1. Its spread over
+* corners is 2.1 to 1, so 0.50 pF sits it between the window at tt and the
+* 8 MHz at ff (3.75 and 7.77 MHz in the model at the measured corners)
+C1      zero   vss    {0.50p*cscale}
 C2      vctrl  vss    {0.025p*cscale}
 
 * R/10 in parallel gives R/11 when locked, 8-fin slvt switch about 1 kohm at ss

@@ -1,0 +1,272 @@
+# =============================================================================
+# test_monitor_bench.py    known answers for the monitor bench measurements
+# =============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import monitor_bench as mb
+import sim
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+PERIOD = mb.PERIOD
+
+
+def ideal_comparator(average, trip0=0.0, trip1=0.0):
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    return mb.comparator_model(average, taps, [0.3, 0.4], [[trip0, trip0], [trip1, trip1]])
+
+
+# -----------------------------------------------------------------------------
+# SAR readout
+# -----------------------------------------------------------------------------
+def test_sar_follows_rtl_order():
+    seen = []
+
+    def decide(code, swap):
+        seen.append((code, swap))
+        return 1
+    result, codes, trials = mb.sar_convert(decide)
+    assert codes == (63, 63) and result == 126
+    assert trials == seen
+    assert seen[:6] == [(32, 0), (48, 0), (56, 0), (60, 0), (62, 0), (63, 0)]
+    assert seen[6] == (32, 1)
+
+
+def test_sar_reads_known_skews_both_signs():
+    for skew in (12.3, -17.6, 4.0):
+        average = VDD * (90 + skew) / 180
+        result, _, _ = mb.sar_convert(ideal_comparator(average))
+        assert mb.reading_deg(result) == pytest.approx(skew, abs=0.52)
+    # a factor of 2 or a swapped sign would miss by 12 deg or more
+    result, _, _ = mb.sar_convert(ideal_comparator(VDD * (90 + 12.3) / 180))
+    assert mb.reading_deg(result) > 11
+
+
+def test_sar_cancels_offset_read_both_ways():
+    skew = 8.0
+    average = VDD * (90 + skew) / 180
+    # 6 mV of input offset: the trip moves one way with swap low, the other
+    # way with swap high
+    result, codes, _ = mb.sar_convert(ideal_comparator(average, 6e-3, -6e-3))
+    plain, plain_codes, _ = mb.sar_convert(ideal_comparator(average))
+    assert codes[0] < plain_codes[0] < codes[1]
+    assert codes[1] - codes[0] == pytest.approx(2 * 6e-3 / (mb.STEP * VDD), abs=1)
+    assert mb.reading_deg(result) == pytest.approx(skew, abs=0.52)
+    # one pass alone is off by the offset, about 1.5 deg
+    assert abs((codes[0] + 0.5 - mb.MID) * mb.STEP * 180 - skew) > 1.0
+
+
+def test_sar_rejects_bad_decision_and_result():
+    with pytest.raises(mb.BenchError):
+        mb.sar_convert(lambda code, swap: 0.5)
+    with pytest.raises(mb.BenchError):
+        mb.reading_deg(127)
+
+
+def test_reading_scale():
+    # the midpoint of taps 31 and 32 reads 0, each half step is 0.506 deg
+    assert mb.reading_deg(62) == pytest.approx(0.0)
+    assert mb.reading_deg(63) - mb.reading_deg(62) == pytest.approx(0.50625)
+
+
+def test_trip_interpolation():
+    assert mb.trip_at([0.3, 0.4], [1e-3, 3e-3], 0.35) == pytest.approx(2e-3)
+    assert mb.trip_at([0.3, 0.4], [1e-3, 3e-3], 0.45) == pytest.approx(4e-3)
+    with pytest.raises(mb.BenchError):
+        mb.trip_at([0.4, 0.3], [1e-3, 3e-3], 0.35)
+    with pytest.raises(mb.BenchError):
+        mb.trip_at([0.3, 0.4], [1e-3, np.nan], 0.35)
+
+
+def test_consistent_shift():
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    trips = [[0.0, 0.0], [0.0, 0.0]]
+    common = [0.3, 0.4]
+    average = taps[40] + 0.5e-3
+    _, _, trials = mb.sar_convert(mb.comparator_model(average, taps, common, trips))
+    decisions = [int(average > taps[c]) for c, _ in trials]
+    assert mb.consistent_shift(average, taps, common, trips, trials, decisions) == 0.0
+    # the same decisions judged from an average 2 mV lower or 4 mV higher
+    low = mb.consistent_shift(average - 2e-3, taps, common, trips, trials, decisions)
+    assert low == pytest.approx(1.5e-3)
+    high = mb.consistent_shift(average + 4e-3, taps, common, trips, trials, decisions)
+    assert high == pytest.approx(4e-3 - (taps[41] - average))
+    # contradictory decisions fit no level
+    bad = [(40, 0), (32, 1)]
+    assert mb.consistent_shift(average, taps, common, trips, bad, [1, 0]) == np.inf
+    with pytest.raises(mb.BenchError):
+        mb.consistent_shift(average, taps, common, trips, trials, decisions[:-1])
+
+
+# -----------------------------------------------------------------------------
+# Waveforms
+# -----------------------------------------------------------------------------
+def square(t, delay, duty=0.5, edge=10e-12):
+    """Clock with linear edges whose vdd/2 crossings sit at delay + k period
+    (rising) and delay + duty period + k period (falling)."""
+    phase = np.mod(t - delay + edge, PERIOD) - edge
+    wave = np.clip(phase / edge + 0.5, 0, 1) - np.clip((phase - duty * PERIOD) / edge + 0.5, 0, 1)
+    return VDD * wave
+
+
+def test_direct_skew_sign_and_size():
+    t = np.arange(0, 6 * PERIOD, 0.2e-12)
+    start, stop = PERIOD, 4 * PERIOD
+    for skew in (20.0, -20.0, 7.5):
+        q = square(t, 30e-12 + (90 + skew) / 360 * PERIOD)
+        i = square(t, 30e-12)
+        assert mb.direct_skew(t, i, q, VDD, start, stop) == pytest.approx(skew, abs=0.05)
+    # I and Q swapped: Q leads I by 250 deg, far from the 20 deg set
+    i = square(t, 30e-12)
+    q = square(t, 30e-12 + 110 / 360 * PERIOD)
+    assert mb.direct_skew(t, q, i, VDD, start, stop) == pytest.approx(160.0, abs=0.05)
+
+
+def test_direct_skew_averages_both_edges():
+    t = np.arange(0, 6 * PERIOD, 0.2e-12)
+    i = square(t, 30e-12)
+    # Q 10 deg late on its rise and 10 deg early on its fall: no net skew
+    q = square(t, 30e-12 + 100 / 360 * PERIOD, duty=0.5 - 20 / 360)
+    assert mb.direct_skew(t, i, q, VDD, PERIOD, 4 * PERIOD) == pytest.approx(0.0, abs=0.05)
+
+
+def test_direct_skew_missing_edge_fails():
+    t = np.arange(0, 6 * PERIOD, 0.2e-12)
+    with pytest.raises(mb.BenchError):
+        mb.direct_skew(t, square(t, 30e-12), np.zeros_like(t), VDD, PERIOD, 4 * PERIOD)
+    with pytest.raises((mb.BenchError, ValueError)):
+        mb.direct_skew(t, square(t, 30e-12), np.full_like(t, np.nan), VDD, PERIOD, 4 * PERIOD)
+
+
+def test_window_mean_of_pulse_train():
+    t = np.arange(0, 4 * PERIOD, 0.1e-12)
+    wave = square(t, 0.0, duty=110 / 180 / 2)
+    mean = mb.window_mean(t, wave, PERIOD, 3 * PERIOD)
+    assert mean == pytest.approx(VDD * 110 / 360, rel=2e-3)
+    with pytest.raises(mb.BenchError):
+        mb.window_mean(t, wave, PERIOD, 5 * PERIOD)
+    with pytest.raises(mb.BenchError):
+        mb.window_mean(t[:1], wave[:1], 0, 1e-12)
+
+
+def test_settled_average_sign():
+    # current leaving avg pulls it below the XOR mean
+    assert mb.settled_average(0.40, 2e-9, 50e3) == pytest.approx(0.40 - 1e-4)
+    assert mb.settled_average(0.40, -2e-9, 50e3) == pytest.approx(0.40 + 1e-4)
+
+
+def test_bisect():
+    assert mb.bisect(-8e-3, 8e-3, 1, 0.0) == (-8e-3, 0.0)
+    assert mb.bisect(-8e-3, 8e-3, 0, 0.0) == (0.0, 8e-3)
+    with pytest.raises(mb.BenchError):
+        mb.bisect(-8e-3, 8e-3, 1, 9e-3)
+
+
+def test_decisions_at():
+    t = np.linspace(0, 1e-9, 101)
+    out = np.where(t < 0.5e-9, 0.0, VDD)
+    assert mb.decisions_at(t, out, [0.2e-9, 0.8e-9], VDD) == [0, 1]
+    with pytest.raises(mb.BenchError):
+        mb.decisions_at(t, np.full_like(t, VDD / 2), [0.2e-9], VDD)
+    with pytest.raises(mb.BenchError):
+        mb.decisions_at(t, out, [2e-9], VDD)
+
+
+def test_worst_error_both_orders():
+    assert mb.worst_error({"a": 0.4, "b": -1.7}) == (1.7, "b")
+    assert mb.worst_error({"b": -1.7, "a": 0.4}) == (1.7, "b")
+    assert mb.worst_error({"a": 2.1, "b": -1.7}) == (2.1, "a")
+    with pytest.raises(mb.BenchError):
+        mb.worst_error({})
+    with pytest.raises(mb.BenchError):
+        mb.worst_error({"a": np.nan})
+
+
+def test_skew_span():
+    results = {10.0: (10.0, True), 20.0: (19.9, True), 30.0: (29.9, False),
+               -10.0: (10.0, True), -20.0: (20.1, True), -30.0: (30.0, True)}
+    assert mb.skew_span(results) == pytest.approx(19.9)
+    # the other sign smaller, in the other order of keys
+    flipped = {-k: v for k, v in reversed(list(results.items()))}
+    assert mb.skew_span(flipped) == pytest.approx(19.9)
+    # a skew that fails stops its side even if a larger one reads
+    gap = {**results, -20.0: (20.1, False)}
+    assert mb.skew_span(gap) == pytest.approx(10.0)
+    with pytest.raises(mb.BenchError):
+        mb.skew_span({10.0: (10.0, True)})
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def test_set_params_and_sources():
+    deck = "title\n.param skew=0 avg0=0.35\nvclk clk_src 0 0\n.tran 1p 1n 0 4p\n.end\n"
+    text = mb.set_params(deck, {"skew": -20.0, "avg0": 0.3})
+    assert ".param skew=-20 avg0=0.3" in text
+    with pytest.raises(mb.BenchError):
+        mb.set_params(deck, {"delay": 1.0})
+    text = mb.set_sources(deck, {"vclk": "PWL(0 0 1n 0.7)"})
+    assert "vclk clk_src 0 PWL(0 0 1n 0.7)" in text
+    with pytest.raises(mb.BenchError):
+        mb.set_sources(deck, {"vcode0": "0"})
+    assert ".tran 1p 3.000000e-08" in mb.set_stop(deck, 30e-9)
+    with pytest.raises(mb.BenchError):
+        mb.set_stop("title\n.end\n", 1e-9)
+
+
+def test_control_waveforms():
+    trials = [(32, 0), (48, 0), (32, 1)]
+    bodies, samples, stop = mb.control_waveforms(trials, VDD)
+    # one spare slot before the swapped pass
+    assert samples == pytest.approx([mb.LEAD + mb.SAMPLE, mb.LEAD + mb.SLOT + mb.SAMPLE,
+                                     mb.LEAD + 3 * mb.SLOT + mb.SAMPLE])
+    assert stop == pytest.approx(mb.LEAD + 4 * mb.SLOT)
+    # code bit 5 high from the first slot, bit 4 only in the second
+    assert bodies["vcode5"].startswith("PWL(0.000000e+00 0 ")
+    levels = [float(x) for x in bodies["vcode4"][4:-1].split()[1::2]]
+    assert max(levels) == pytest.approx(VDD) and levels[-1] == 0
+
+
+def test_templates_hold_their_params():
+    for name, params in (("xor", ("skew", "avg0")), ("cmp", ("vcm", "delta", "swap")),
+                         ("string", ("vin", "swap")), ("whole", ("skew", "avg0"))):
+        deck = mb.template(name)
+        assert deck.splitlines()[0].startswith("monitor")
+        mb.set_params(deck, {p: 0.1 for p in params})
+    deck = mb.template("whole")
+    mb.set_sources(deck, {f"vcode{k}": "0" for k in range(6)} | {"vswap": "0", "vclk": "0"})
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        sim.read_table(tmp_path / "missing.txt")
+    garbled = CASES / "monitor_xor_garbled.txt"
+    with pytest.raises(sim.SimError):
+        sim.read_table(garbled)
+
+
+def test_held_start_retried_only_on_a_failed_start(tmp_path, monkeypatch):
+    deck = "title\n.param skew=0 avg0=0.35\n.options method=trap klu\n.tran 1p 1n 0 4p\n.end\n"
+    held = []
+
+    def failing(folder, name, make, vectors, stop):
+        text = make("")
+        held.append((float(text.split("avg0=")[1].split()[0]), " klu" in text))
+        (tmp_path / f"{name}.log").write_text(log)
+        raise sim.SimError("ngspice exit 1")
+
+    monkeypatch.setattr(mb, "transient", failing)
+    log = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node"
+    with pytest.raises(mb.BenchError):
+        mb.held_transient(tmp_path, "case", deck, {"skew": 0.0, "avg0": 0.35}, "", [], 1e-9)
+    assert held == [(0.35, True), (0.351, True), (0.35, False), (0.351, False),
+                    (0.345, True), (0.345, False)]
+    # any other failure stops at once
+    held.clear()
+    log = "Error: unknown subckt"
+    with pytest.raises(sim.SimError):
+        mb.held_transient(tmp_path, "case", deck, {"skew": 0.0, "avg0": 0.35}, "", [], 1e-9)
+    assert len(held) == 1
