@@ -9,7 +9,7 @@ N       ?= 12
 CONFIG  := signoff/jacamar.toml
 STAMP   := build/.python-deps
 
-.PHONY: all check test signoff pending loop ring inject logic corners model bist wireload crossings datasheet plots clean
+.PHONY: all check test signoff pending loop ring inject logic corners model bist quadrature wireload crossings datasheet plots clean
 
 all: check
 
@@ -88,6 +88,11 @@ bist: $(STAMP)
 	  | tee build/monitor/$(CORNER).log
 	CORNER=$(CORNER) $(PYTHON) benches/bist.py --workdir build/bist/$(CORNER) \
 	  | tee build/bist/$(CORNER).log
+
+quadrature: $(STAMP)
+	@mkdir -p build/quad
+	CORNER=$(CORNER) $(PYTHON) benches/quadrature.py --workdir build/quad/$(CORNER) \
+	  | tee build/quad/$(CORNER).log
 
 datasheet:
 	@echo "make $@: not built yet, see signoff/pending" ; exit 1

@@ -808,3 +808,75 @@ A few seeds found no operating point with ``.ic`` on avg (NaN on node en).
 The same deck converges with avg held 1 to 5 mV away or with the other
 solver, so the bench retries that way, and the held value sets only where
 avg starts.
+
+14. Quadrature bench
+====================
+
+The quadrature bench (``make quadrature``, benches/quadrature.py with the
+deck benches/quadrature.sp) runs the ring, bias, crossing stages and output
+buffers with refbuf and the pulse generator, at N = 12, over 16 seeds of
+delvtrand drawn from a Gaussian of 12 mV / sqrt(nfin) on every device of
+those instances. Each seed is parked by free runs and a secant on vctrl,
+then injected for 12 reference edges and read over the last two reference
+periods. tap0 carries a 1.5 fF load equal to the divider's clock input, as
+the other taps do, rather than the divider itself, which cost 45 % more CPU.
+
+14.1 Crossing-stage mismatch sets the quadrature error
+-------------------------------------------------------
+
+At ss the worst seed (seed11) read 4.40 deg against 4 deg, with 2.96 deg
+at tt (quadrature bench, schematic). Split by block, that seed gives 4.27
+deg with mismatch on the crossing stages alone, 0.58 deg on the output
+buffers alone and 0.30 deg on the ring and bias alone. The error sits in
+the falling edges (rise +0.61 deg, fall +8.20 deg), so Q and Qb run at 52.0
+and 52.3 % duty. The largest shifts of that seed are on the small devices
+at the crossing stage's slow mirror node (4-fin mirror +12.4 mV, 1-fin first
+inverter PMOS +18.9 mV). R5 budgeted only the 16-fin input pair. A larger
+mirror and first inverter in tapstage.sp is the likely fix; it has not been
+applied, because the loop's replica path uses the same cell.
+
+14.2 Ring frequency spread from bias mismatch
+---------------------------------------------
+
+With 12 mV / sqrt(nfin) on every device, the free ring at the corner's band
+and locked control voltage spread 11.2 % rms over the 16 seeds at tt (-18.0
+to +18.5 %), and vtop moved by -38 to +39 mV with it, against the 1.1 % that
+R6 assumed. One seed ran at 5.43 GHz and 150 mV of vctrl brought it only to
+5.22 GHz. The ring current is mirrored through 1 and 2-fin bias devices,
+which is the likely cause (not checked device by device). The bench moves
+such a seed to the band that the start-up search would choose for it, as
+the chip would.
+
+14.3 Park secant across the steered pair's bend
+-----------------------------------------------
+
+A two-point secant on vctrl missed by about 0.19 % at 0.455 V (tt, seed11,
+residual correction 6.74 deg). A third free run at the secant's answer,
+wherever it lands more than 3 mV from the second point, brought it to 0.21
+deg.
+
+14.4 Operating point time and the replica supply
+------------------------------------------------
+
+gmin stepping took about 1200 Newton iterations a run, a third of a park
+run; a .nodeset from one nominal operating point cuts it to a few with
+identical results (seed00, tt). Each seed's first run starts vrep from the
+seed's held vtop plus the nominal rise on release, because 8.4 mV of error
+there moved the measured free frequency by 0.1 % (note 8.6).
+
+14.5 Time step stop at ff
+-------------------------
+
+At ff and -40 C the sixth seed's first free run stopped at 2.567 ns with a
+time step too small on ref_in, so ff has figures for seeds 0 to 4 only
+(errors -0.75 to 1.00 deg, duty 50.09 to 51.76 %). No fix has been tried.
+
+14.6 CPU
+--------
+
+Each injected run costs 56 to 58 CPU-seconds and the band search 82 to 124,
+25 and 26 CPU-minutes a corner at tt and ss on a loaded machine, twice the
+12 minutes aimed at. An 8 ps step saved 15 % and moved results by up to 1.5
+deg, and reltol and vntol did not reduce the Newton iterations. The bench is
+therefore not in the CI run, where it would take the benches' total over
+200 CPU-minutes.

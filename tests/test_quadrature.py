@@ -1,0 +1,467 @@
+# =============================================================================
+# test_quadrature.py       known answers for the quadrature bench
+# =============================================================================
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import quadrature
+import sim
+
+CASES = Path(__file__).resolve().parent / "cases"
+FOUT = 4.8e9
+TOUT = 1 / FOUT
+TREF = 1 / 400e6
+
+
+def clock(lag_deg=0.0, cycles=40, start=0.3e-9):
+    """Rising edges of a 4.8 GHz clock delayed by lag_deg of its period."""
+    return start + (np.arange(cycles) + lag_deg / 360) * TOUT
+
+
+# -----------------------------------------------------------------------------
+# I to Q error
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("lag, expected", [(93.0, 3.0), (86.5, -3.5), (100.0, 10.0)])
+def test_quadrature_error_known_answer(lag, expected):
+    error = quadrature.quadrature_error_deg(clock(), clock(lag), 0.0, 1e-8)
+    assert error == pytest.approx(expected, abs=1e-9)
+
+
+def test_quadrature_error_of_swapped_outputs():
+    # Q leads by 93 deg when I and Q are swapped, so I to Q reads 267 deg
+    error = quadrature.quadrature_error_deg(clock(93.0), clock(), 0.0, 1e-8)
+    assert error == pytest.approx(177.0, abs=1e-9)
+
+
+def test_quadrature_error_uses_the_window_only():
+    i_edges = clock(cycles=60)
+    q_edges = np.concatenate([clock(95.0, 30), clock(92.0, 60)[30:]])
+    middle = i_edges[30]
+    assert quadrature.quadrature_error_deg(i_edges, q_edges, middle, 1) == pytest.approx(2.0)
+    assert quadrature.quadrature_error_deg(i_edges, q_edges, 0, middle) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("fault", ["empty_q", "nan", "backwards", "no_window", "late_q"])
+def test_quadrature_error_rejects_bad_input(fault):
+    i_edges, q_edges, start, stop = clock(), clock(93.0), 0.0, 1e-8
+    if fault == "empty_q":
+        q_edges = np.array([])
+    elif fault == "nan":
+        q_edges = q_edges.copy()
+        q_edges[3] = np.nan
+    elif fault == "backwards":
+        i_edges = i_edges[::-1]
+    elif fault == "no_window":
+        start, stop = 1e-6, 2e-6
+    elif fault == "late_q":
+        q_edges = q_edges[:5]
+    with pytest.raises(ValueError):
+        quadrature.quadrature_error_deg(i_edges, q_edges, start, stop)
+
+
+# -----------------------------------------------------------------------------
+# Duty cycle
+# -----------------------------------------------------------------------------
+def test_duty_known_answer():
+    rises = clock()
+    falls = clock(0.4 * 360)
+    assert quadrature.duty_pct(rises, falls, 0.0, 1e-8) == pytest.approx(40.0)
+
+
+def test_duty_with_edges_swapped():
+    rises = clock()
+    falls = clock(0.4 * 360)
+    assert quadrature.duty_pct(falls, rises, 0.0, 1e-8) == pytest.approx(60.0)
+
+
+def test_duty_uses_whole_periods_in_the_window():
+    rises = clock(cycles=60)
+    falls = np.concatenate([clock(0.45 * 360, 60)[:30], clock(0.55 * 360, 60)[30:]])
+    assert quadrature.duty_pct(rises, falls, rises[30], rises[50]) == pytest.approx(55.0)
+    assert quadrature.duty_pct(rises, falls, rises[5], rises[30]) == pytest.approx(45.0)
+
+
+@pytest.mark.parametrize("fault", ["missing_fall", "extra_fall", "no_period", "nan"])
+def test_duty_rejects_bad_input(fault):
+    rises, falls, start, stop = clock(), clock(180.0), 0.0, 1e-8
+    if fault == "missing_fall":
+        falls = np.delete(falls, 7)
+    elif fault == "extra_fall":
+        falls = np.sort(np.append(falls, rises[7] + 0.1 * TOUT))
+    elif fault == "no_period":
+        start, stop = rises[3], rises[3] + 0.5 * TOUT
+    elif fault == "nan":
+        rises = rises.copy()
+        rises[2] = np.nan
+    with pytest.raises(ValueError):
+        quadrature.duty_pct(rises, falls, start, stop)
+
+
+# -----------------------------------------------------------------------------
+# Park
+# -----------------------------------------------------------------------------
+def test_window_frequency_known_answer():
+    edges = clock(cycles=40)
+    assert quadrature.window_frequency(edges, 1.03e-9, TREF) == pytest.approx(FOUT, rel=1e-9)
+    assert quadrature.window_frequency(edges[::2], 1.03e-9, TREF) == pytest.approx(FOUT / 2,
+                                                                                   rel=1e-9)
+
+
+def test_window_frequency_outside_the_train_fails():
+    with pytest.raises(ValueError):
+        quadrature.window_frequency(clock(cycles=10), 1e-9, TREF)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_secant_known_answer_in_both_orders(order):
+    points = [(0.35, 4.70e9), (0.40, 4.90e9)]
+    (v_a, f_a), (v_b, f_b) = points[order], points[1 - order]
+    assert quadrature.secant(v_a, f_a, v_b, f_b, 4.8e9) == pytest.approx(0.375)
+
+
+@pytest.mark.parametrize("points", [(0.35, 4.7e9, 0.35, 4.9e9), (0.35, 4.7e9, 0.4, 4.7e9),
+                                    (0.35, math.nan, 0.4, 4.9e9)])
+def test_secant_rejects_points_without_gain(points):
+    with pytest.raises(ValueError):
+        quadrature.secant(*points, 4.8e9)
+
+
+def test_predicted_edges_between_two_runs():
+    slow, fast = clock(cycles=8), clock(cycles=8) * 0.98
+    assert quadrature.predict_edges(slow, fast, 0.3, 0.4, 0.3) == pytest.approx(slow)
+    assert quadrature.predict_edges(slow, fast, 0.3, 0.4, 0.35) == pytest.approx(0.99 * slow)
+    # unequal lengths use the common edges
+    assert len(quadrature.predict_edges(slow, fast[:6], 0.3, 0.4, 0.35)) == 6
+
+
+def test_predicted_edges_need_edges():
+    with pytest.raises(ValueError):
+        quadrature.predict_edges(clock(cycles=3), clock(cycles=3), 0.3, 0.4, 0.35)
+
+
+def test_first_reference_lands_the_pulse_on_a_ring_edge():
+    edges = clock(cycles=5, start=0.2e-9)
+    delay = 80e-12
+    ref = quadrature.first_reference(edges, 1.2e-9, delay)
+    centre = ref + delay
+    phase = (centre - 0.2e-9) / TOUT
+    assert phase == pytest.approx(round(phase), abs=1e-9)
+    assert 1.2e-9 <= ref < 1.2e-9 + TOUT
+    # an aim inside the train takes the next known edge
+    assert quadrature.first_reference(edges, 0.5e-9, delay) == pytest.approx(
+        0.2e-9 + 2 * TOUT - delay)
+
+
+# -----------------------------------------------------------------------------
+# Corrections and worst seed
+# -----------------------------------------------------------------------------
+def jumping_ring(jumps, first=1.3e-9):
+    """Ring edges at 4.8 GHz that jump by jumps[k] cycles at each pulse."""
+    pulses = first + np.arange(len(jumps)) * TREF
+    t = np.arange(0.2e-9, pulses[-1] + 1.2e-9, TOUT / 64)
+    count = FOUT * t + np.array([np.sum(jumps[pulses <= x]) for x in t])
+    whole = np.floor(count)
+    index = np.nonzero(np.diff(whole) > 0)[0]
+    edges = t[index] + (whole[index + 1] - count[index]) / FOUT
+    return pulses, edges
+
+
+@pytest.mark.parametrize("jumps, expected", [
+    ([0.05, 0.01, 0.0, 0.004, -0.008, 0.002], 0.008 * 360),
+    ([0.05, 0.01, 0.0, 0.002, 0.004, -0.008], 0.008 * 360),
+    ([0.0, 0.0, 0.0, 0.01, 0.0, 0.0], 0.01 * 360),
+])
+def test_residual_is_largest_of_the_last_corrections(jumps, expected):
+    pulses, edges = jumping_ring(np.array(jumps))
+    assert quadrature.residual_deg(pulses, edges, 3) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, seed", [
+    ({"seed00": -3.0, "seed01": 2.0}, "seed00"),
+    ({"seed00": 2.0, "seed01": -3.0}, "seed01"),
+    ({"seed00": 1.0, "seed01": 3.5}, "seed01"),
+    ({"seed00": 3.5, "seed01": 1.0}, "seed00"),
+])
+def test_worst_seed_by_magnitude_in_both_orders(errors, seed):
+    assert quadrature.worst_seed(errors) == (seed, errors[seed])
+
+
+@pytest.mark.parametrize("errors", [{}, {"seed00": math.nan, "seed01": 1.0}])
+def test_worst_seed_rejects_bad_input(errors):
+    with pytest.raises(ValueError):
+        quadrature.worst_seed(errors)
+
+
+# -----------------------------------------------------------------------------
+# Injected run
+# -----------------------------------------------------------------------------
+def square(theta, duty, vdd=0.7):
+    """Clock that is high where sin(theta) exceeds cos(pi duty)."""
+    return vdd / 2 * (1 + np.tanh(20 * (np.sin(theta) - math.cos(math.pi * duty))))
+
+
+def injected_table(duty_i=0.51, duty_q=0.49, skew_deg=1.0, jump=0.004, vdd=0.7):
+    """Ring, replica and outputs of a locked run with known figures. Q lags
+    I by 90 + skew_deg, and the ring jumps by `jump` cycles at each pulse."""
+    first = 1.3e-9
+    t = np.arange(0.0, first + 11 * TREF + 1.2e-9, 2e-12)
+    pulses = first + np.arange(12) * TREF
+    count = FOUT * t + jump * np.searchsorted(pulses, t, side="right")
+    theta = 2 * np.pi * count
+    ring = 0.125 * np.sin(theta)
+    replica = 0.125 * np.sin(2 * np.pi * (t - first) / TREF)
+    lag = math.radians(90 + skew_deg)
+    return {"time": t,
+            "v(ph0)": 0.25 + ring, "v(ph4)": 0.25 - ring,
+            "v(rep)": 0.25 + replica, "v(repb)": 0.25 - replica,
+            "v(vtop)": np.full_like(t, 0.5),
+            "v(ck_i)": square(theta, duty_i, vdd),
+            "v(ck_q)": square(theta - lag, duty_q, vdd),
+            "v(ck_ib)": square(theta - np.pi, 0.50, vdd),
+            "v(ck_qb)": square(theta - np.pi - lag, 0.52, vdd)}
+
+
+def test_injected_figures_known_answer():
+    found = quadrature.injected_figures(injected_table(), 0.7, 1.2e-9)
+    # rising lag 90 + 180 (0.51 - 0.49) + 1, falling 90 - 3.6 + 1
+    assert found["rise_deg"] == pytest.approx(4.6, abs=0.1)
+    assert found["fall_deg"] == pytest.approx(-2.6, abs=0.1)
+    assert found["error_deg"] == pytest.approx(1.0, abs=0.1)
+    assert found["duty_ck_i"] == pytest.approx(51.0, abs=0.05)
+    assert found["duty_ck_q"] == pytest.approx(49.0, abs=0.05)
+    assert found["duty_ck_ib"] == pytest.approx(50.0, abs=0.05)
+    assert found["duty_ck_qb"] == pytest.approx(52.0, abs=0.05)
+    assert found["residual_deg"] == pytest.approx(0.004 * 360, abs=0.02)
+
+
+@pytest.mark.parametrize("skew", [-2.5, 3.0])
+def test_injected_error_is_the_skew_whatever_the_duty(skew):
+    for duty_i, duty_q in ((0.49, 0.51), (0.51, 0.49), (0.5, 0.5)):
+        found = quadrature.injected_figures(
+            injected_table(duty_i=duty_i, duty_q=duty_q, skew_deg=skew), 0.7, 1.2e-9)
+        assert found["error_deg"] == pytest.approx(skew, abs=0.1)
+        assert found["rise_deg"] - found["fall_deg"] == pytest.approx(
+            360 * (duty_i - duty_q), abs=0.1)
+
+
+@pytest.mark.parametrize("fault", ["missing_vector", "short_run", "nan", "dead_q"])
+def test_injected_figures_reject_bad_runs(fault):
+    table = injected_table()
+    if fault == "missing_vector":
+        del table["v(ck_qb)"]
+    elif fault == "short_run":
+        keep = table["time"] < 20e-9
+        table = {k: v[keep] for k, v in table.items()}
+    elif fault == "nan":
+        table["v(ck_i)"][5000] = np.nan
+    elif fault == "dead_q":
+        table["v(ck_q)"] = np.zeros_like(table["time"])
+    with pytest.raises((ValueError, sim.SimError)):
+        quadrature.injected_figures(table, 0.7, 1.2e-9)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch netlists
+# -----------------------------------------------------------------------------
+def cells_case(name="quadrature_cells.sp"):
+    return quadrature.subcircuits((CASES / name).read_text())
+
+
+def test_subcircuits_and_devices_of_a_case():
+    cells = cells_case()
+    assert sorted(cells) == ["inverter", "pair"]
+    assert quadrature.devices(cells["inverter"][1]) == [("Np1", 4), ("Nn1", 1)]
+
+
+@pytest.mark.parametrize("name", ["quadrature_cells_unended.sp", "quadrature_cells_nofin.sp"])
+def test_garbled_cells_fail(name):
+    with pytest.raises(ValueError):
+        quadrature.devices(cells_case(name)["inverter"][1])
+
+
+def test_device_with_delvtrand_already_fails():
+    body = ["Nn1 out in vss vss nmos_lvt l=21n nfin=2 delvtrand=0.01"]
+    with pytest.raises(ValueError):
+        quadrature.devices(body)
+
+
+def test_shift_sigma_scales_with_fins():
+    many = {"wide": (".subckt wide a", [f"Nw{k} a a 0 0 nmos_lvt nfin=4" for k in range(3000)]),
+            "thin": (".subckt thin a", [f"Nt{k} a a 0 0 nmos_lvt nfin=1" for k in range(3000)])}
+    shifts = quadrature.draw_shifts(many, 0, instances=[("xw", "wide"), ("xt", "thin")])
+    wide = np.std(list(shifts["xw"].values()))
+    thin = np.std(list(shifts["xt"].values()))
+    assert wide == pytest.approx(0.006, rel=0.05)
+    assert thin == pytest.approx(0.012, rel=0.05)
+
+
+def test_shifts_are_fixed_per_seed_index():
+    cells = cells_case()
+    instances = [("xa", "inverter"), ("xb", "inverter"), ("xp", "pair")]
+    first = quadrature.draw_shifts(cells, 3, instances=instances)
+    assert first == quadrature.draw_shifts(cells, 3, instances=instances)
+    assert first != quadrature.draw_shifts(cells, 4, instances=instances)
+    # every instance draws its own shifts
+    assert first["xa"] != first["xb"]
+
+
+def test_shifts_of_a_missing_cell_fail():
+    with pytest.raises(ValueError):
+        quadrature.draw_shifts(cells_case(), 0, instances=[("xr", "ring")])
+
+
+def test_one_side_keeps_its_shifts_and_zeroes_the_rest():
+    cells = cells_case()
+    instances = [("xa", "inverter"), ("xp", "pair")]
+    shifts = quadrature.draw_shifts(cells, 1, instances=instances)
+    side = quadrature.keep_side(shifts, ("pair",), instances=instances)
+    assert side["xp"] == shifts["xp"]
+    assert set(side["xa"].values()) == {0.0}
+
+
+def test_mismatch_netlist_renames_and_shifts_every_device():
+    cells = cells_case()
+    instances = [("xa", "inverter"), ("xp", "pair")]
+    shifts = quadrature.draw_shifts(cells, 2, instances=instances)
+    text, names = quadrature.mismatch_netlist(cells, shifts, instances=instances)
+    assert names == {"xa": "inverter_xa", "xp": "pair_xp"}
+    copies = quadrature.subcircuits(text)
+    assert sorted(copies) == ["inverter_xa", "pair_xp"]
+    body = copies["inverter_xa"][1]
+    assert f"delvtrand={shifts['xa']['Nn1']:.6f}" in body[1]
+    assert "nfin=1" in body[1] and "pdej=0.054u" in body[1]
+    assert copies["inverter_xa"][0].split()[2:] == ["in", "out", "vdd", "vss"]
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def test_deck_takes_corner_parameters_and_copies():
+    template = quadrature.TEMPLATE.read_text()
+    deck = quadrature.make_deck(template, "* corner here\n", {"vctrl": 0.3712, "inj_on": 0},
+                                ["v(ck_i)"], {"xring": "ring_xring", "xoutQ": "outbuf_xoutq"})
+    assert "* corner here" in deck and "pre_osdi" not in deck
+    assert ".param vctrl = 0.3712" in deck and ".param inj_on = 0" in deck
+    assert any(line.startswith("xring") and line.endswith("ring_xring")
+               for line in deck.splitlines())
+    assert any(line.startswith("xoutQ") and line.endswith("outbuf_xoutq")
+               for line in deck.splitlines())
+    assert "wrdata out.txt v(ck_i)" in deck and "plot" not in deck
+    assert deck.count(".control") == 1 and ".tran" in deck
+
+
+@pytest.mark.parametrize("fault", ["param", "instance", "marker"])
+def test_deck_rejects_what_the_template_lacks(fault):
+    template = quadrature.TEMPLATE.read_text()
+    params, copies = {"vctrl": 0.3}, {}
+    if fault == "param":
+        params = {"vtune": 0.3}
+    elif fault == "instance":
+        copies = {"xring9": "ring_x"}
+    elif fault == "marker":
+        template = template.replace("* end of corner and cells", "")
+    with pytest.raises(ValueError):
+        quadrature.make_deck(template, "", params, ["v(ck_i)"], copies)
+
+
+# -----------------------------------------------------------------------------
+# Operating point and park
+# -----------------------------------------------------------------------------
+def test_operating_point_gives_plain_nodes_as_nodeset():
+    point = quadrature.read_operating_point(CASES / "quadrature_op.txt")
+    assert point["vtop"] == pytest.approx(0.4496)
+    lines = quadrature.nodeset(point).splitlines()
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(vtop)=0.4496",
+                     ".nodeset v(xring.ph0)=0.012"]
+
+
+@pytest.mark.parametrize("name", ["quadrature_op_garbled.txt", "quadrature_op_truncated.txt",
+                                  "quadrature_op_missing.txt"])
+def test_bad_operating_point_fails(name):
+    with pytest.raises(sim.SimError):
+        quadrature.read_operating_point(CASES / name)
+
+
+def free_point(vctrl, freq, vtop, band=11):
+    return {"vctrl": vctrl, "freq": freq, "vtop": vtop, "centre_delay": 80e-12, "band": band,
+            "edges": clock(cycles=6, start=0.2e-9) * 4.8e9 / freq}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_park_point_on_the_secant_in_both_orders(order):
+    points = [free_point(0.35, 4.70e9, 0.49), free_point(0.40, 4.90e9, 0.51)]
+    found = quadrature.park_point(points[order], points[1 - order], 0.7, "case")
+    assert found["vctrl"] == pytest.approx(0.375)
+    assert found["kv"] == pytest.approx(4e9)
+    assert found["vtop"] == pytest.approx(0.50)
+    assert found["vtop_slope"] == pytest.approx(0.4)
+    assert found["edges"] == pytest.approx(0.5 * (points[0]["edges"] + points[1]["edges"]))
+
+
+@pytest.mark.parametrize("points", [
+    (free_point(0.35, 4.00e9, 0.49), free_point(0.40, 4.05e9, 0.51)),
+    # the secant lands at 0.19 V, under the pump's range
+    (free_point(0.25, 4.86e9, 0.49), free_point(0.30, 4.91e9, 0.51)),
+])
+def test_park_point_out_of_range_fails(points):
+    with pytest.raises(sim.SimError):
+        quadrature.park_point(points[0], points[1], 0.7, "case")
+
+
+def test_park_points_in_two_bands_fail():
+    with pytest.raises(ValueError):
+        quadrature.park_point(free_point(0.35, 4.7e9, 0.49),
+                              free_point(0.40, 4.9e9, 0.51, band=12), 0.7, "case")
+
+
+def nominal_band(code):
+    """Nominal ring at the preset: 6.0 GHz at band 0, 40 MHz less a code."""
+    return 6.0e9 - 0.04e9 * code
+
+
+@pytest.mark.parametrize("ratio, expected", [
+    (1.0, 30), (1.0001, 30), (1.13, 44), (0.9, 17), (1.5, 63), (0.5, 0)])
+def test_band_for_seed_as_the_search_chooses(ratio, expected):
+    # a fast seed (ratio above 1) needs more capacitance, a higher code
+    assert quadrature.band_for_seed(ratio, nominal_band, 30) == expected
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, math.nan])
+def test_band_for_seed_rejects_bad_ratio(ratio):
+    with pytest.raises(ValueError):
+        quadrature.band_for_seed(ratio, nominal_band, 30)
+
+
+# -----------------------------------------------------------------------------
+# Planted fault
+# -----------------------------------------------------------------------------
+LATCH_PATCH = Path(__file__).resolve().parent / "faults" / "ring_latch.patch"
+
+
+def test_ring_latch_patch_says_what_it_is():
+    assert "deliberate test bug" in LATCH_PATCH.read_text().splitlines()[0].lower()
+
+
+def test_ring_latch_patch_makes_latches_as_strong_as_the_main_inverter(tmp_path):
+    (tmp_path / "spice").mkdir()
+    shutil.copy(sim.ROOT / "spice" / "ring.sp", tmp_path / "spice" / "ring.sp")
+    proc = subprocess.run(["patch", "-p1", "-i", str(LATCH_PATCH)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "offset" not in proc.stdout and "fuzz" not in proc.stdout
+    body = quadrature.subcircuits((tmp_path / "spice" / "ring.sp").read_text())["ring"][1]
+    fins = dict(quadrature.devices(body))
+    latches = [fins[f"Nl{kind}{k}"] for kind in "pn" for k in range(8)]
+    mains = [fins[f"Nm{kind}{k}"] for kind in "pn" for k in range(8)]
+    assert latches == mains
+
+
+def test_design_latches_are_weaker_than_the_main_inverter():
+    body = quadrature.subcircuits((sim.ROOT / "spice" / "ring.sp").read_text())["ring"][1]
+    fins = dict(quadrature.devices(body))
+    assert all(fins[f"Nl{kind}{k}"] < fins[f"Nm{kind}{k}"] for kind in "pn" for k in range(8))

@@ -116,12 +116,14 @@ packages it needs (numpy, scipy, matplotlib, pytest, cocotb) on first call.
 | `make logic` | Yosys check, the cocotb bench around the model and the Icarus reset test |
 | `make ring CORNER=ss` | the ring band bench at one corner |
 | `make inject CORNER=tt N=12` | phase jump of the free ring against where one realign pulse lands |
+| `make bist CORNER=tt` | the monitor bench, then the production-test reading of the frequency monitor (COUNT) and of the quadrature error through the monitor chain |
 | `make corners` | every specification row at every corner |
-| `make wireload` | the rows with wire loads doubled |
+| `make wireload` | after `make corners`, every row again with wire loads doubled, and the margin of each row at both |
+| `make crossings` | the block benches at the crossings of the specification's ranges |
 | `make plots` | the tuning and lock plots in `doc/` from the last runs |
 
-`make bist` and `make datasheet` belong to parts that are not built yet and
-fail with a message.
+`make datasheet` belongs to a part that is not built yet and fails with a
+message.
 
 ## 4. Tools
 
