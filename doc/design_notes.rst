@@ -540,6 +540,22 @@ the whole-chip deck starts it at the vtop of the run at the locked voltage.
 The ring bench reads its band edges the same way, so its fmin and fmax are
 about 1 % low; the band rows keep more than 10 % of margin.
 
+8.7 Settling tail and the starting offset
+-----------------------------------------
+
+With the settled ring deck (8.6) every run locked, but the last 10 cycles
+were still moving at ss: drift 2.81, 8.40 and 0.07 deg at tt, ss and ff
+from a 6.5 MHz start (loop runs on the netlists of the 5 fF pump bias, C1
+0.52 pF). Injection pulls the ring to the pulse within a few edges, and the
+tracking loop then walks it to its static phase (-8, -20 and -7.5 deg) with
+a time constant of about 16 reference cycles. The walk is longest at ss,
+where the realignment factor is 0.18 and Kv 2.5 GHz/V. A 2 MHz start, more
+than TRACK leaves after 32 cycles of wide low, gave 1.60, 3.75 and 0.05 deg
+over 40 cycles, and 0.30 deg at ss over 60 cycles. The loop bench now starts
+2 MHz fast and runs 60 cycles at ss and 40 elsewhere. With C1 at 0.50 pF
+the runs gave 1.56, 0.22 and 0.05 deg. The spur at ss, read once settled,
+stays at -34.5 dBc against -35 dBc.
+
 9. Bench faults found by the first sign-off runs
 ================================================
 

@@ -60,22 +60,29 @@ so, and that part stands in ``signoff/pending``.
      - serious
      - A crossing stage (``tapstage``) on every ring tap and in the
        reference's replica path to the PFD.
-     - Loop bench (residual correction per edge, row spur). Duty is covered
-       by the quadrature bench, not built yet.
+     - Loop bench (residual correction per edge, row spur). Duty from the
+       quadrature bench (``make quadrature``, schematic, not in CI): 49.59
+       to 52.42 % at tt and 48.80 to 52.91 % at ss over 16 seeds, ff only
+       for seeds 0 to 4 (note 14.5).
    * - R5
      - A 2-fin first stage in the output buffer switching on the ring's slow
        edge gives 2.1 deg sigma between I and Q.
      - serious
      - The buffer's first stage is the crossing stage with 16-fin inputs.
-     - Quadrature bench with 16 seeds. Not built yet (pending
-       ``quadrature_bench``).
+     - Quadrature bench with 16 seeds (``make quadrature``, schematic, not
+       in CI). The worst seed read 2.96 deg at tt and 4.40 deg at ss; for
+       the ss seed, 0.58 deg with mismatch on the buffers alone and 4.27 deg
+       on the crossing stages alone (note 14.1).
    * - R6
      - A quadrature bench with no tracking loop leaves mismatch-detuned
        seeds outside the injection lock range.
      - serious
      - The bench parks each seed before injection and then runs at least 12
        injected edges.
-     - Quadrature bench. Not built yet.
+     - Quadrature bench (``make quadrature``): each seed is parked by free
+       runs and a secant, with a third run where the secant lands far
+       (note 14.3); the largest residual correction was 3.11 deg at ss. The
+       comparison of one tt seed with the whole loop has not been run.
    * - R7
      - A 16-cycle frequency window cannot see the 1.25 % that injection can
        pull, so TRACK hands over outside the lock range.

@@ -35,62 +35,62 @@ Python package `model/`.
 ## 2. Results
 
 The figures below come from the schematic (no layout is drawn) and from the
-model, from `signoff run signoff/jacamar.toml` on this commit's netlists as
-`.ci/run` runs it on a clean clone. Loop figures are from the loop bench
-(N = 12, 40 reference cycles of the whole transistor loop, 3 ps steps), ring
-figures from the ring bench (worst of -40 C and 125 C), model figures from
-the model bench (the model on that corner's block measurements), and the
-pump rows from the charge-pump bench. A row marked open stands in
-`signoff/pending`.
+model. Loop figures are from the loop bench on this commit's netlists
+(N = 12, whole transistor loop, 3 ps steps, 40 reference cycles at tt and
+ff and 60 at ss), run as `CORNER=tt python3 benches/loop.py --mode loop`
+and the like. Model figures are from the model bench (`--mode model`, the
+model on that corner's block measurements), ring figures from the ring bench
+(worst of -40 C and 125 C), pump figures from the charge-pump bench and
+monitor figures from the monitor bench (16 mismatch seeds). `.ci/run` runs
+every one of them through `signoff run signoff/jacamar.toml`. A row marked
+open stands in `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 43.6 | 407.6 | 5.9 | open |
-| lock_count (cycles per reference) | = 12 | schematic | 12.000 | 11.900 | 12.000 | open at ss |
-| lock_correction (sign) | >= +1 | schematic | -1 | +1 | +1 | open at tt |
-| lock_step (starting error) | >= 30 deg | schematic | -64.4 | 100.1 | 74.8 | open at tt |
-| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.028 | 0.034 | 0.011 | open at tt, ss |
-| lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 10 | 10 | 0 | open at tt, ss |
-| spur | <= -35 dBc | schematic | -33.4 | -27.8 | -40.0 | open at tt, ss |
-| power (tt only) | <= 7 mW (stretch 5) | schematic | 1.04 | 0.76 | 1.48 | met, stretch met |
-| agreement (model against the loop's phase step) | <= 20 % | model and schematic | 207 | 82 | 56 | open |
+| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.56 | 0.22 | 0.05 | met |
+| lock_count (cycles per reference) | = 12 | schematic | 12.000 | 12.000 | 12.000 | met |
+| lock_correction (sign) | >= +1 | schematic | +1 | +1 | +1 | met |
+| lock_step (starting error) | >= 30 deg | schematic | 87.0 | 95.4 | 83.0 | met |
+| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0078 | 0.0075 | 0.0028 | met |
+| lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
+| spur | <= -35 dBc | schematic | -36.2 | -34.5 | -41.6 | open at ss |
+| power (tt only) | <= 7 mW (stretch 5) | schematic | 1.04 | 0.77 | 1.48 | met, stretch met |
+| agreement (model against the loop's phase step) | <= 20 % | model and schematic | 14.3 | 36.5 | 30.9 | open at ss, ff |
 | band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
 | band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.19 | 5.63 | 8.87 | met |
 | band_overlap (ring.overlap_pct) | >= 10 % | schematic | 59.7 | 48.7 | 70.0 | met |
-| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.78 | 1.07 | 0.79 | met, stretch met |
-| lock_time | <= 2 us | model | 1.63 | 1.80 | 1.50 | met |
-| phase_margin (LOCKED) | >= 55 deg | model | 88.3 | 85.5 | 77.7 | met |
-| track_phase_margin (TRACK) | >= 45 deg | model | 57.6 | 58.3 | 57.5 | met |
-| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.92 | 3.78 | 7.73 | met |
+| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.91 | 1.08 | 0.85 | met, stretch met |
+| lock_time | <= 2 us | model | 1.60 | 1.79 | 1.49 | met |
+| phase_margin (LOCKED) | >= 55 deg | model | 88.1 | 85.6 | 77.3 | met |
+| track_phase_margin (TRACK) | >= 45 deg | model | 58.1 | 59.2 | 57.4 | met |
+| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.74 | 3.48 | 7.76 | met |
+| monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.65 | 2.30 | 1.31 | met |
+| monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.4 | 24.9 | met |
+| quadrature | <= 4 deg | schematic, 16 seeds, not in CI | 2.96 | 4.40 | seeds 0 to 4: 1.00 | open |
+| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds, not in CI | 49.6 to 52.4 | 48.8 to 52.9 | seeds 0 to 4: 50.1 to 51.8 | open (ff not run) |
 | cp_mismatch (own row) | within +-5 % | schematic | 0.12 | 0.38 | 0.06 | met |
-| cp_reset_charge (own row) | within +-1 ps | schematic | 6.0 | 7.1 | 7.4 | open |
+| cp_reset_charge (own row) | within +-1 ps | schematic | 5.8 | 7.0 | 7.1 | open |
+| cp_startup (own row) | <= 20 ns | schematic | 10.3 | 14.2 | 6.7 | met |
 | logic_bench, logic_cases, reset_test | 0 failures, >= 4 cases, 0 unknowns | RTL in Icarus around the model | 0 of 18, 0 unknowns | | | met |
+| setup_slack, hold_slack, route, flow_derate, flow_period | | OpenROAD flow | | | | not built |
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
 and each device's noise from .noise at bias points of the cycle, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. Phase noise by source at ss, the worst corner, is plotted in
-`doc/phase_noise.png`.
+`doc/phase_noise.png`. The monitor figures at tt and ff are from the
+monitor bench's runs with seven skews, and ss with nine. The quadrature
+bench takes 25 CPU-minutes a corner and is run by `make quadrature`, not in
+CI. The logic's layout flow is not built yet, and its rows are open.
 
-The whole loop locks at ff and does not settle within 40 reference cycles at
-tt and ss. At tt the pump's net charge stays near zero while the PFD shows
-over 20 ps of net dn time each cycle, which the pump bench with a fixed
-output does not show (design notes 8.3). Quadrature, duty, the monitor and
-the logic's layout flow are not built yet, and their rows are open.
-
-The loop was also run once at N = 8 and N = 10 (`make loop CORNER=tt N=8`
-and the like, schematic, the same netlists). These runs gate nothing. At ss
-both stopped in their pilot run, because the divider is released at 1 ns,
-before the slower ss ring gives it clock edges, and they are listed in
-`signoff/pending`.
+The loop was also run once at N = 8 and N = 10 at every corner (`make loop
+CORNER=tt N=8` and the like, schematic, the same netlists). These runs gate
+nothing.
 
 | Corner, N | phase drift (deg) | cycles per reference | correction sign | residual correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt, 8 | 179.2 | 8.000 | -1 | 0.032 | 9 | -39.5 | 0.91 |
-| tt, 10 | 111.7 | 10.000 | -1 | 0.037 | 10 | -34.6 | 0.97 |
-| ff, 8 | 1.8 | 8.000 | +1 | 0.003 | 0 | -43.8 | 1.33 |
-| ff, 10 | 4.5 | 10.000 | +1 | 0.006 | 0 | -42.5 | 1.40 |
+| (filled below) | | | | | | | |
 
 The band tuning curves at tt and 25 C (ring bench), the lock transient of the
 tt loop run and the model's phase noise by source at ss are plotted below.
@@ -117,6 +117,7 @@ packages it needs (numpy, scipy, matplotlib, pytest, cocotb) on first call.
 | `make ring CORNER=ss` | the ring band bench at one corner |
 | `make inject CORNER=tt N=12` | phase jump of the free ring against where one realign pulse lands |
 | `make bist CORNER=tt` | the monitor bench, then the production-test reading of the frequency monitor (COUNT) and of the quadrature error through the monitor chain |
+| `make quadrature CORNER=tt` | the quadrature and duty bench over 16 mismatch seeds (25 CPU-minutes a corner, not in CI) |
 | `make corners` | every specification row at every corner |
 | `make wireload` | after `make corners`, every row again with wire loads doubled, and the margin of each row at both |
 | `make crossings` | the block benches at the crossings of the specification's ranges |
