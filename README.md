@@ -79,18 +79,25 @@ noise: the ring's impulse sensitivity from charge kicks in one transient,
 and each device's noise from .noise at bias points of the cycle, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. Phase noise by source at ss, the worst corner, is plotted in
-`doc/phase_noise.png`. The monitor figures at tt and ff are from the
-monitor bench's runs with seven skews, and ss with nine. The quadrature
+`doc/phase_noise.png`. The quadrature
 bench takes 25 CPU-minutes a corner and is run by `make quadrature`, not in
 CI. The logic's layout flow is not built yet, and its rows are open.
 
 The loop was also run once at N = 8 and N = 10 at every corner (`make loop
-CORNER=tt N=8` and the like, schematic, the same netlists). These runs gate
-nothing.
+CORNER=tt N=8` and the like, schematic, the same netlists, 60 cycles at ss).
+These runs gate nothing. The model's step comparison read 9.8 % at tt and
+26.0 % at ss for N = 10 and 29.8 % and 28.7 % at ff for N = 8 and 10; at
+N = 8 at tt and ss the model's tuning measurement stopped, because ring
+runs 2 mV apart read a falling frequency.
 
 | Corner, N | phase drift (deg) | cycles per reference | correction sign | residual correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| (filled below) | | | | | | | |
+| tt, 8 | 0.81 | 8.000 | +1 | 0.0071 | 0 | -37.5 | 0.92 |
+| tt, 10 | 0.86 | 10.000 | +1 | 0.0086 | 0 | -36.1 | 0.97 |
+| ss, 8 | 0.51 | 8.000 | +1 | 0.0141 | 0 | -32.6 | 0.66 |
+| ss, 10 | 0.68 | 10.000 | +1 | 0.0109 | 0 | -33.3 | 0.72 |
+| ff, 8 | 0.43 | 8.000 | +1 | 0.0011 | 0 | -45.3 | 1.35 |
+| ff, 10 | 0.09 | 10.000 | +1 | 0.0022 | 0 | -42.9 | 1.42 |
 
 The band tuning curves at tt and 25 C (ring bench), the lock transient of the
 tt loop run and the model's phase noise by source at ss are plotted below.
