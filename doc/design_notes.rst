@@ -896,3 +896,17 @@ Each injected run costs 56 to 58 CPU-seconds and the band search 82 to 124,
 deg, and reltol and vntol did not reduce the Newton iterations. The bench is
 therefore not in the CI run, where it would take the benches' total over
 200 CPU-minutes.
+
+14.7 Ring-latch fault
+---------------------
+
+The planted fault tests/faults/ring_latch.patch makes the ring's
+cross-coupled latch devices as strong as its main inverters (20 to 48
+fins). On the patched ring the ring bench gave band_high 4.785 GHz at tt and
+125 C and 4.604 GHz at ss and -40 C, both under 4.8 GHz, and at ss and
+125 C it stopped in its calibration run, whose window saw only one cycle of
+the 0.82 GHz slowest band (ring bench on a patched copy, outside CI). In the
+clean-clone CI run of commit 36c887f signoff counted that stop as a run with
+no value, so no item of band_high went from pass to fail and the fault was
+not caught. The fault is out of the sign-off configuration until the ring
+bench measures a band that slow over a longer window.
