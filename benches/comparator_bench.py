@@ -7,6 +7,7 @@
 inp carries the monitor's 0.3 pF average capacitor and inn is fed like the
 string DAC at mid code (60 kohm into 5 fF), so kickback is seen as it will be.
 `--stiff` feeds inn through 1 kohm instead, which shows the latch alone.
+The deck is benches/comparator_ramps.sp.
 Run as `CORNER=tt python3 benches/comparator_bench.py [--stiff] [--temp T]`.
 """
 
@@ -21,10 +22,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
 WORK = sim.ROOT / "build" / "comparator"
+DECK = Path(__file__).resolve().parent / "comparator_ramps.sp"
+CELLS = ["comparator"]
 CLOCK = 1.25e-9
 EDGE = 20e-12
 SPAN = 3e-3             # ramp from -SPAN to +SPAN and back
-STEPS = 20              # comparisons per ramp direction
+STEPS = 20              # comparisons per ramp direction, as written in the deck
 COMMON = (0.32, 0.50, 0.68)
 SWAPS = (0, 1)
 
@@ -37,42 +40,16 @@ def differences():
     return np.concatenate([up, up[::-1]])
 
 
-def ramp(vcm):
-    """PWL of inp: each level is set in the clock's low phase before a decision."""
-    points = []
-    for n, delta in enumerate(differences()):
-        at = n * CLOCK + CLOCK / 2 + 0.1e-9
-        points.append(f"{at:.6e} {vcm + delta:.6f}")
-        points.append(f"{at + CLOCK - 1e-12:.6e} {vcm + delta:.6f}")
-    return "PWL(" + " ".join(points) + ")"
+def params(stiff):
+    stop = (len(differences()) + 0.75) * CLOCK
+    values = {"clock": CLOCK, "edge": EDGE, "span": SPAN, "stop": stop, "stiff": int(stiff)}
+    values.update({f"cm{a}": vcm for a, vcm in enumerate(COMMON)})
+    return values
 
 
-def deck(vdd, temp, source):
-    count = len(differences())
-    stop = (count + 0.75) * CLOCK
-    text = "comparator ramps\n" + sim.header(temp=temp) + sim.netlist(["comparator"])
-    text += "vsup vdd 0 {vdd}\n"
-    # clock rises at n x CLOCK + CLOCK, so decision n sees level n
-    text += (f"vclk clk_src 0 PULSE(0 {vdd} {CLOCK:.6e} {EDGE:.3e} {EDGE:.3e} "
-             f"{CLOCK / 2 - EDGE:.6e} {CLOCK:.6e})\nrclk clk_src clk 100\n")
-    vectors = ["v(clk)"]
-    for a, vcm in enumerate(COMMON):
-        level = vcm * vdd
-        text += f"vp{a} p{a}_src 0 {ramp(level)}\n"
-        text += f"vn{a} n{a}_src 0 {level:.6f}\n"
-        for swap in SWAPS:
-            name = f"{a}{swap}"
-            text += f"vs{name} s{name}_src 0 {vdd * swap}\nrs{name} s{name}_src s{name} 1k\n"
-            text += f"rp{name} p{a}_src p{name} 100\ncp{name} p{name} 0 0.3p\n"
-            text += f"rn{name} n{a}_src n{name} {source}\ncn{name} n{name} 0 5f\n"
-            text += f"Xcmp{name} p{name} n{name} s{name} clk out{name} vdd 0 comparator\n"
-            text += f"cout{name} out{name} 0 1f\n"
-            text += f".ic v(p{name})={level - SPAN:.6f} v(n{name})={level:.6f}\n"
-            vectors += [f"v(p{name})", f"v(n{name})", f"v(out{name})",
-                        f"v(xcmp{name}.outp)", f"v(xcmp{name}.outn)"]
-    text += ".options method=trap\n.save " + " ".join(vectors) + "\n"
-    text += sim.control(f"tran 0.5p {stop:.6e} 0 1p", vectors, "ramps.txt")
-    return text + ".end\n", stop
+def deck(temp, stiff):
+    values = params(stiff)
+    return sim.render(DECK, values, sim.netlist(CELLS), temp=temp), values["stop"]
 
 
 # -----------------------------------------------------------------------------
@@ -101,7 +78,7 @@ def main():
     temp = args.temp
     vdd = sim.supply()
     tag = f"{sim.corner()['name']}" + ("" if temp is None else f"_{temp:g}")
-    text, stop = deck(vdd, temp, "1k" if args.stiff else "60k")
+    text, stop = deck(temp, args.stiff)
     _, cpu = sim.run(text, work, f"ramps_{tag}")
     table = sim.read_table(work / "ramps.txt", stop=stop)
     print(f"# inn source {'1 kohm' if args.stiff else '60 kohm'}")

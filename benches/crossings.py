@@ -71,7 +71,7 @@ BENCHES = {
     "chargepump": ("charge pump", "chargepump_bench.py", "chargepump",
                    ["bias", "chargepump", "filter"], PASSIVE, 45),
     "pfd":        ("PFD", "pfd_bench.py", "pfd",
-                   ["tapstage", "outbuf", "divider", "pfd"], list(CROSSINGS), 30),
+                   ["tapstage", "outbuf", "divbuf", "divider", "pfd"], list(CROSSINGS), 30),
     "divider":    ("divider", "divider_bench.py", "divider",
                    ["divider"], list(CROSSINGS), 40),
     "pulsegen":   ("reference buffer and pulse generator", "pulsegen_bench.py", "pulsegen",

@@ -4,6 +4,8 @@
 # =============================================================================
 """DAC bench: all 64 codes on DC, INL and DNL, and settling after code steps.
 
+The decks are benches/dac_static.sp and benches/dac_settle.sp.
+
 Run as `CORNER=tt python3 benches/dac_bench.py [--temp T] [--workdir DIR]`.
 """
 
@@ -18,59 +20,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
 WORK = sim.ROOT / "build" / "dac"
+HERE = Path(__file__).resolve().parent
+STATIC = HERE / "dac_static.sp"
+SETTLE = HERE / "dac_settle.sp"
+CELLS = ["dac"]
 BITS = 6
 CODES = 1 << BITS
-LOAD = "1f"             # comparator input
 SLOT = 10e-9            # time per code in the settling run
 STEPS = ((0, 63), (63, 0), (31, 32), (32, 31), (15, 16), (47, 48))
 
 
-def bit_sources(vdd, values):
-    """One 1 kohm source per code bit. values[k] is a DC level or a PWL body."""
-    text = ""
-    for k in range(BITS):
-        text += f"vc{k} c{k}_src 0 {values[k]}\nrc{k} c{k}_src c{k} 1k\n"
-    return text
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def static_deck(temp):
+    return sim.render(STATIC, {}, sim.netlist(CELLS), temp=temp)
 
 
-def dut():
-    return "Xdac c0 c1 c2 c3 c4 c5 out vdd 0 dac\n" + f"Cload out 0 {LOAD}\n"
+def settling_params():
+    values = {"slot": SLOT, "stop": len(STEPS) * 2 * SLOT}
+    for n, (first, second) in enumerate(STEPS):
+        values.update({f"from{n}": first, f"to{n}": second})
+    return values
 
 
-def static_deck(vdd, temp):
-    deck = "dac static\n" + sim.header(temp=temp) + sim.netlist(["dac"])
-    deck += "vsup vdd 0 {vdd}\n" + bit_sources(vdd, ["dc 0"] * BITS) + dut()
-    deck += ".control\n"
-    for code in range(CODES):
-        for k in range(BITS):
-            deck += f"alter vc{k} dc = {vdd if code >> k & 1 else 0}\n"
-        deck += f"op\nlet level{code} = v(out)\nprint level{code}\n"
-        if code == 0:
-            deck += "let string = -i(vsup)\nprint string\n"
-    deck += "echo jacamar_done\n.endc\n.end\n"
-    return deck
-
-
-def settling_deck(vdd, temp):
-    edge = 20e-12
-    bodies = []
-    for k in range(BITS):
-        points = []
-        for slot, (first, second) in enumerate(STEPS):
-            begin = slot * 2 * SLOT
-            for part, code in enumerate((first, second)):
-                level = vdd if code >> k & 1 else 0
-                at = begin + part * SLOT
-                points.append(f"{at + (edge if at > 0 else 0):.6e} {level}")
-                points.append(f"{at + SLOT:.6e} {level}")
-        bodies.append("PWL(" + " ".join(points) + ")")
-    stop = len(STEPS) * 2 * SLOT
-    deck = "dac settling\n" + sim.header(temp=temp) + sim.netlist(["dac"])
-    deck += "vsup vdd 0 {vdd}\n" + bit_sources(vdd, bodies) + dut()
-    deck += ".options method=trap\n"
-    deck += sim.control(f"tran 2p {stop:.6e} 0 5p", ["v(out)"], "settle.txt")
-    deck += ".end\n"
-    return deck, stop
+def settling_deck(temp):
+    values = settling_params()
+    return sim.render(SETTLE, values, sim.netlist(CELLS), temp=temp), values["stop"]
 
 
 def main():
@@ -82,7 +58,7 @@ def main():
     temp = args.temp
     vdd = sim.supply()
     tag = f"{sim.corner()['name']}" + ("" if temp is None else f"_{temp:g}")
-    log, cpu_static = sim.run(static_deck(vdd, temp), work, f"static_{tag}")
+    log, cpu_static = sim.run(static_deck(temp), work, f"static_{tag}")
     names = [f"level{c}" for c in range(CODES)]
     values = sim.read_meas(log, names + ["string"])
     level = np.array([values[n] for n in names])
@@ -104,7 +80,7 @@ def main():
     print(f"inl_max_lsb = {np.abs(inl).max():.4f}")
     print(f"string_ua = {values['string'] * 1e6:.3f}")
 
-    deck, stop = settling_deck(vdd, temp)
+    deck, stop = settling_deck(temp)
     _, cpu_settle = sim.run(deck, work, f"settle_{tag}")
     table = sim.read_table(work / "settle.txt", stop=stop)
     time, out = table["time"], table["v(out)"]

@@ -8,7 +8,7 @@ Three dividers (N = 8, 10, 12) run side by side from their own 100 ohm clock
 sources. Each run releases rst at a set phase of the clk period (DIV_PHASE,
 0.75 is mid low phase) and checks that the first div_pfd rising edge comes on
 clk edge N after the release and every later one N edges on. DIV_FREQS lists
-the clock frequencies in GHz.
+the clock frequencies in GHz. The deck is benches/divider_tran.sp.
 """
 
 import argparse
@@ -21,47 +21,26 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-RATIOS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}
-EDGE = 15e-12
+DECK = Path(__file__).resolve().parent / "divider_tran.sp"
+CELLS = ["divider"]
+RATIOS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}     # sel0, sel1 as written in the deck
 DELAY = 50e-12
-LOAD_PFD = 1.0e-15
-LOAD_CLK = 5.0e-15
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def deck(freq, periods=2, phase=0.75):
+def params(freq, periods=2, phase=0.75):
     period = 1.0 / freq
     release = DELAY + 3 * period + phase * period
     stop = release + (periods * 12 + 2) * period
-    lines = ["* divider bench", sim.header(), sim.netlist(["divider"]),
-             ".options method=trap",
-             "vsup vdd 0 {vdd}",
-             f"vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)",
-             "rrst rst_src rst 1k"]
-    for ratio, (sel0, sel1) in RATIOS.items():
-        lines += [
-            f"vsup{ratio} vdd{ratio} 0 {{vdd}}",
-            f"vclk{ratio} clk_src{ratio} 0 pulse(0 {{vdd}} {DELAY:.6e} {EDGE:.3e} {EDGE:.3e}"
-            f" {period / 2 - EDGE:.6e} {period:.6e})",
-            f"rclk{ratio} clk_src{ratio} clk{ratio} 100",
-            f"vsel0_{ratio} sel0_src{ratio} 0 {{{sel0}*vdd}}",
-            f"vsel1_{ratio} sel1_src{ratio} 0 {{{sel1}*vdd}}",
-            f"rsel0_{ratio} sel0_src{ratio} sel0_{ratio} 1k",
-            f"rsel1_{ratio} sel1_src{ratio} sel1_{ratio} 1k",
-            f"xdiv{ratio} clk{ratio} sel0_{ratio} sel1_{ratio} rst div_pfd{ratio} div_clk{ratio}"
-            f" vdd{ratio} 0 divider",
-            f"cpfd{ratio} div_pfd{ratio} 0 {LOAD_PFD:.3e}",
-            f"cclk{ratio} div_clk{ratio} 0 {LOAD_CLK:.3e}",
-        ]
-    vectors = ["v(rst)"]
-    for ratio in RATIOS:
-        vectors += [f"v(clk{ratio})", f"v(div_pfd{ratio})", f"v(div_clk{ratio})",
-                    f"i(vsup{ratio})"]
-    lines.append(sim.control(f"tran 0.5p {stop:.6e} 0 1p uic", vectors))
-    lines.append(".end")
-    return "\n".join(lines), stop, release
+    return {"freq": freq, "phase": phase, "periods": periods, "delay": DELAY,
+            "release": release, "stop": stop}
+
+
+def deck(freq, periods=2, phase=0.75):
+    values = params(freq, periods, phase)
+    return sim.render(DECK, values, sim.netlist(CELLS)), values["stop"], values["release"]
 
 
 # -----------------------------------------------------------------------------

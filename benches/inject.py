@@ -15,6 +15,7 @@ pulse. Run as `CORNER=ss python3 benches/inject.py --n 12 --pw 01`.
 
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -34,76 +35,54 @@ SETTLE  = 2              # ring periods after the pulse before edges are read
 READ    = 4              # ring edges read after that
 EDGE    = 30e-12         # reference edge
 SPAN    = 0.4            # spread of the replica crossings, ring cycles
-VREP_DROP = 2e-3         # vrep below vtop at its mean current (bias block)
+VREP_DROP = loop.VREP_DROP
 
 
 # -----------------------------------------------------------------------------
-# Deck
+# Decks
 # -----------------------------------------------------------------------------
-def copy_lines(index, vdd, ref_at, enabled):
-    """One reference path and ring. ref_at None leaves the reference low."""
-    suffix = f"_{index}"
-    if ref_at is None:
-        source = f"vref{suffix} refs{suffix} 0 0"
-    else:
-        source = (f"vref{suffix} refs{suffix} 0 pwl(0 0 {ref_at:.6e} 0 "
-                  f"{ref_at + EDGE:.6e} {vdd})")
-    lines = [source,
-             f"rref{suffix} refs{suffix} ref{suffix} 50",
-             f"cref{suffix} ref{suffix} 0 20f",
-             f"xrefbuf{suffix} ref{suffix} rb{suffix} vdd 0 refbuf",
-             f"xpulse{suffix} rb{suffix} {'en' if enabled else 'dis'} pwa pwb vrep{suffix} "
-             f"inj{suffix} rep{suffix} repb{suffix} vdd 0 pulsegen",
-             f"xtapr{suffix} rep{suffix} repb{suffix} rt{suffix} vdd 0 tapstage",
-             f"crt{suffix} rt{suffix} 0 3f",
-             f"xring{suffix} vtop{suffix} inj{suffix} start "
-             + " ".join(f"band{b}" for b in range(6))
-             + " " + " ".join(f"ph{k}{suffix}" for k in range(8)) + " 0 ring",
-             f"xbias{suffix} vctrl ring_en vtop{suffix} vrep{suffix} vbp{suffix} "
-             f"vbn{suffix} vdd 0 bias"]
-    for k in (0, 2, 4, 6):
-        lines.append(f"xtap{k}{suffix} ph{k}{suffix} ph{(k + 4) % 8}{suffix} "
-                     f"tap{k}{suffix} vdd 0 tapstage")
-        lines.append(f"ct{k}{suffix} tap{k}{suffix} 0 3f")
-    return lines
+# the free copy alone, and the copies of the transfer runs
+PROBE_DECK    = "inject_probe.sp"
+TRANSFER_DECK = "inject_transfer.sp"
+REFERENCE     = re.compile(r"^ref\d+$")
 
 
-def deck(band, vctrl, vdd, pw, netlist, stop, ref_times, vtop=None, free_ref=None,
-         step=1e-12):
-    """Copies with their reference edges at ref_times, then the free copy.
+def vectors(copies):
+    """Ring, replica and pulse of every copy, with the free copy's vtop and
+    tap0. The free copy is the last."""
+    names = []
+    for j in range(copies + 1):
+        names += [f"v(ph0_{j})", f"v(ph4_{j})", f"v(rep_{j})", f"v(repb_{j})",
+                  f"v(inj_{j})", f"v(rt_{j})"]
+    return names + [f"v(vtop_{copies})", f"v(tap0_{copies})"]
 
-    The free copy (inj_en low) takes its reference edge at free_ref, so its
-    replica crossing gives the delay from the reference. With vtop given,
-    every vtop and vrep starts there, because vrep settles through 2 ns.
+
+def deck(name, band, vctrl, pw, stop, ref_times, vtop=None, free_ref=None, step=1e-12):
+    """One of the copy decks, with reference edges at ref_times, then the
+    free copy.
+
+    The probe deck holds the free copy alone, which takes its reference edge
+    at free_ref, so its replica crossing gives the delay from the reference.
+    Every other deck has one pulsed copy for each of its ref parameters.
+    With vtop given, every vtop and vrep starts there, because vrep settles
+    through 2 ns.
     """
     pw1, pw0 = pw
-    lines = ["* realign pulse phase transfer", sim.header(), netlist,
-             f"vsup vdd 0 {vdd}",
-             f"vctl vcs 0 {vctrl:.5f}", "rctl vcs vctrl 1k",
-             f"ven ens 0 {vdd}", "ren ens ring_en 1k",
-             f"vinj injs 0 {vdd}", "rinj injs en 1k", "rdis 0 dis 1k",
-             f"vst sts 0 pwl(0 {vdd} 100p {vdd} 120p 0)", "rst sts start 1k",
-             f"vpwa pwas 0 {vdd * pw0}", "rpwa pwas pwa 1k",
-             f"vpwb pwbs 0 {vdd * pw1}", "rpwb pwbs pwb 1k"]
-    for b in range(6):
-        lines += [f"vb{b} bs{b} 0 {vdd * ((band >> b) & 1)}", f"rb{b} bs{b} band{b} 1k"]
-    for j, at in enumerate(ref_times):
-        lines += copy_lines(j, vdd, at, True)
-    free = len(ref_times)
-    lines += copy_lines(free, vdd, free_ref, False)
+    pulsed = [n for n in sim.deck_params(sim.deck_text(name)) if REFERENCE.match(n)]
+    if len(pulsed) != len(ref_times):
+        raise sim.SimError(f"{name} holds {len(pulsed)} pulsed copies, {len(ref_times)} asked")
+    params = {"vctrl": f"{vctrl:.5f}", "pw0": pw0, "pw1": pw1, **loop.band_params(band)}
+    params.update({f"ref{j}": f"{at:.6e}" for j, at in enumerate(ref_times)})
+    if name == PROBE_DECK:
+        params["ref_free"] = 0 if free_ref is None else f"{free_ref:.6e}"
+        params["vtop_set"] = 0 if vtop is None else 1
+    elif free_ref is not None or vtop is None:
+        raise sim.SimError(f"{name}: the free copy takes no reference edge and vtop is needed")
     if vtop is not None:
-        lines.append(".ic " + " ".join(
-            f"v(vtop_{j})={vtop:.4f} v(vrep_{j})={vtop - VREP_DROP:.4f}"
-            for j in range(free + 1)))
-    vectors = []
-    for j in range(free + 1):
-        vectors += [f"v(ph0_{j})", f"v(ph4_{j})", f"v(rep_{j})", f"v(repb_{j})",
-                    f"v(inj_{j})", f"v(rt_{j})"]
-    vectors += [f"v(vtop_{free})", f"v(tap0_{free})"]
-    lines.append(".options method=trap rshunt=1e12")
-    lines.append(sim.control(f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic", vectors))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+        params.update({"vtop0": f"{vtop:.4f}", "vrep0": f"{vtop - VREP_DROP:.4f}"})
+    params.update({"edge": f"{EDGE:g}", "step": f"{step:.3e}", "stop": f"{stop:.4e}"})
+    return sim.render(name, params, sim.netlist(CELLS),
+                      sim.control("run", vectors(len(ref_times))))
 
 
 # -----------------------------------------------------------------------------
@@ -260,13 +239,12 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"free_ghz = {freq / 1e9:.4f}")
-    netlist = sim.netlist(CELLS)
     target = 1 / (args.n * FREF)
 
     # probe: the free copy alone, first to settle vtop, then with vtop and
     # vrep started there for the edges and the replica delay
-    _, used = sim.run(deck(band, vctrl, vdd, (0, 0), netlist, 2.5e-9, [], None, None),
-                        workdir / "probe_vtop", "probe_vtop")
+    _, used = sim.run(deck(PROBE_DECK, band, vctrl, (0, 0), 2.5e-9, []),
+                      workdir / "probe_vtop", "probe_vtop")
     cpu += used
     table = sim.read_table(workdir / "probe_vtop" / "out.txt", stop=2.5e-9)
     vtop = float(np.mean(table["v(vtop_0)"][table["time"] > 2.0e-9]))
@@ -276,7 +254,7 @@ def main():
         pw = (int(code[0]), int(code[1]))
         tag = f"pw{code}"
         probe_stop = FIRST + 0.4e-9 + 3 * target
-        _, used = sim.run(deck(band, vctrl, vdd, pw, netlist, probe_stop, [], vtop, FIRST),
+        _, used = sim.run(deck(PROBE_DECK, band, vctrl, pw, probe_stop, [], vtop, FIRST),
                           workdir / f"probe_{tag}", "probe")
         cpu += used
         table = sim.read_table(workdir / f"probe_{tag}" / "out.txt", stop=probe_stop)
@@ -290,8 +268,8 @@ def main():
         phases = args.centre + args.span * (np.arange(COPIES) / (COPIES - 1) - 0.5)
         times, period = placement(free, delay, phases, FIRST)
         stop = max(times) + delay + (SETTLE + READ + 2) * period + 0.2e-9
-        _, used = sim.run(deck(band, vctrl, vdd, pw, netlist, stop, times, vtop, None,
-                               args.step), workdir / tag, "inject")
+        _, used = sim.run(deck(TRANSFER_DECK, band, vctrl, pw, stop, times, vtop,
+                               step=args.step), workdir / tag, "inject")
         cpu += used
         table = sim.read_table(workdir / tag / "out.txt", stop=stop)
         rows = transfer(table, vdd, period, times)

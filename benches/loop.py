@@ -58,131 +58,71 @@ PILOT_RELEASE = 1.0e-9      # divider release, the same in both runs
 PUMP_ENABLE = 15e-9
 SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
 START_RELEASE = 300e-12     # ring start hold released after the ramp
+VREP_DROP   = 2e-3          # vrep below vtop at the replica's mean current
 EARLIEST_REF = 1.5e-9      # first reference edge, after the divider's release
 TAP_CELLS   = ["ring", "bias", "tapstage"]
 
 
 # -----------------------------------------------------------------------------
-# Deck pieces
+# Plain decks
 # -----------------------------------------------------------------------------
-def logic_source(node, level, vdd, pwl=None, ramp=None):
-    """A logic input driven through 1 kohm into 5 fF of route, static or as
-    (time, level) steps. Without the route capacitance the node is faster
-    than the time step and trap can lose convergence on it. With ramp, a
-    static high input rises with the supply."""
-    pwl = None if pwl is None else [(t, v) for t, v in pwl if t is not None]
-    if not pwl or len(pwl) == 1 and pwl[0][0] <= 0:
-        level = level if not pwl else pwl[0][1]
-        value = f"{vdd * level:.4f}"
-        if ramp and level:
-            value = f"pwl(0 0 {ramp:.3e} {vdd * level:.4f})"
-        return (f"v_{node} {node}_src 0 {value}\n"
-                f"r_{node} {node}_src {node} 1k\n"
-                f"c_{node} {node} 0 5f\n")
-    points = [(0.0, pwl[0][1])]
-    for t, value in pwl:
-        if t <= 0:
-            continue
-        points.append((t, points[-1][1]))
-        points.append((t + 20e-12, value))
-    text = " ".join(f"{t:.5e} {vdd * value:.4f}" for t, value in points)
-    return (f"v_{node} {node}_src 0 pwl({text})\n"
-            f"r_{node} {node}_src {node} 1k\n"
-            f"c_{node} {node} 0 5f\n")
+RING_VECTORS = ["v(ph0)", "v(ph4)", "v(vtop)"]
+TOP_VECTORS = ["v(xdut.ph0)", "v(xdut.ph4)", "v(xdut.rep)", "v(xdut.repb)",
+               "v(xdut.tap0)", "v(ck_i)", "v(ref_in)", "v(xdut.vctrl)",
+               "v(xdut.inj)", "v(wide)", "v(xdut.up)", "v(xdut.dn)",
+               "v(xdut.div_pfd)", "v(xdut.ref_tap)", "v(xdut.vtop)", "i(vsup)",
+               "v(ck_q)"]
+PILOT_VECTORS = TOP_VECTORS[:8] + ["v(xdut.div_pfd)"]
 
 
 def band_bits(band):
     return [(band >> bit) & 1 for bit in range(6)]
 
 
-def ring_deck(band, vctrl, vdd, stop, vrep=None):
-    """Ring, bias and the four crossing stages, free-running. vrep, when
-    given, starts the bias block's replica supply there."""
-    lines = ["* ring frequency at one band and control voltage",
-             sim.header(), sim.netlist(TAP_CELLS),
-             f"vsup vdd 0 {vdd}",
-             f"vctl vctrl_src 0 {vctrl:.5f}", "rctl vctrl_src vctrl 1k"]
-    # The replica supply charges from vtop through 2 kohm and 1 pF. From the
-    # operating point of the held ring it starts 50 mV low, and the 25 uA it
-    # draws holds vtop 2 mV low for several ns, the ring 0.8 % slow over the
-    # measured window at tt.
+def band_params(band):
+    return {f"band{bit}": value for bit, value in enumerate(band_bits(band))}
+
+
+def ring_params(band, vctrl, stop, vrep=None):
+    """loop_ring.sp at one band and control voltage. vrep None leaves the
+    replica supply at the held ring's operating point."""
+    params = {"vctrl": f"{vctrl:.5f}", **band_params(band), "stop": f"{stop:.4e}",
+              "vrep_set": 0 if vrep is None else 1}
     if vrep is not None:
-        lines.append(f".ic v(vrep)={vrep:.4f}")
-    lines.append(logic_source("ring_en", 1, vdd))
-    lines.append(logic_source("start", 1, vdd, [(0.0, 1), (100e-12, 0)]))
-    lines.append(logic_source("inj", 0, vdd))
-    for bit, value in enumerate(band_bits(band)):
-        lines.append(logic_source(f"band{bit}", value, vdd))
-    lines.append("xring vtop inj start band0 band1 band2 band3 band4 band5 "
-                 "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring")
-    lines.append("xbias vctrl ring_en vtop vrep vbp vbn vdd 0 bias")
-    for k in (0, 2, 4, 6):
-        lines.append(f"xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vdd 0 tapstage")
-        lines.append(f"cload{k} tap{k} 0 3f")
-    lines.append(".options method=trap")
-    lines.append(sim.control(f"tran 4p {stop:.4e} 0 4p", ["v(ph0)", "v(ph4)", "v(vtop)"]))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+        params["vrep0"] = f"{vrep:.4f}"
+    return params
 
 
-def top_deck(title, n, band, vctrl_start, vdd, stop, ref_first, rst_release,
-             cp_on, probe_only=False, step=1e-12, vrep_start=0.0):
-    """The whole multiplier with its logic inputs as the LOCKED mode sets them."""
+def ring_deck(band, vctrl, stop, vrep=None):
+    """Ring, bias and the four crossing stages, free-running."""
+    return sim.render("loop_ring.sp", ring_params(band, vctrl, stop, vrep),
+                      sim.netlist(TAP_CELLS), sim.control("run", RING_VECTORS))
+
+
+def top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step=1e-12,
+               vrep_start=0.0):
+    """loop_top.sp with the logic inputs of LOCKED at N. cp_on None keeps the
+    pump disabled."""
     n_sel0, n_sel1 = N_SELECT[n]
     pw0, pw1 = PULSE_WIDTH[n]
-    # The supply ramps up as the chip powers up. Stepped on at t = 0 with
-    # every node at 0 V, the ff run stopped on its first time steps.
-    lines = [f"* {title}", sim.header(), sim.netlist(),
-             sim.top_level(),
-             f"vsup vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})"]
+    return {"n_sel0": n_sel0, "n_sel1": n_sel1, "pw0": pw0, "pw1": pw1,
+            **band_params(band), "vctrl0": f"{vctrl_start:.5f}",
+            "vtop0": f"{vrep_start:.4f}", "vrep0": f"{vrep_start - VREP_DROP:.4f}",
+            "ref_first": f"{ref_first:.5e}",
+            "rst_release": f"{rst_release:.5e}",
+            "cp_on": 0 if cp_on is None else f"{cp_on:.5e}",
+            "ramp": f"{SUPPLY_RAMP:.3e}", "start_release": f"{START_RELEASE:.5e}",
+            "tref": f"{TREF:.5e}", "step": f"{step:.3e}", "stop": f"{stop:.5e}"}
 
-    # reference: 400 MHz, 30 ps edges through 50 ohm
-    lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first:.5e} 30p 30p "
-                 f"{TREF / 2 - 30e-12:.5e} {TREF:.5e})")
-    lines.append("rref ref_src ref_in 50")
-    # Pad and route. With much less the 50 ohm node is stiffer than the
-    # time step, and trap stopped on it at ff and -40 C.
-    lines.append("cref ref_in 0 200f")
 
-    # logic inputs in LOCKED
-    static = {"ring_en": 1, "n_sel0": n_sel0, "n_sel1": n_sel1, "pw0": pw0,
-              "pw1": pw1, "inj_en": 1, "cp_hi": 1, "locked": 1, "preset": 0,
-              "mon_en": 0, "swap": 0, "cmp_clk": 0}
-    static.update({f"band{bit}": v for bit, v in enumerate(band_bits(band))})
-    static.update({f"code{bit}": 0 for bit in range(6)})
-    for node, level in static.items():
-        lines.append(logic_source(node, level, vdd, ramp=SUPPLY_RAMP))
-    lines.append(logic_source("start", 1, vdd, [(0.0, 1), (START_RELEASE, 0)]))
-    lines.append(logic_source("div_rst", 1, vdd, [(0.0, 1), (rst_release, 0)]))
-    lines.append(logic_source("cp_en", 0, vdd, [(0.0, 0), (cp_on, 1)]))
-
-    # outputs into the PHY's 25 fF
-    for clock in ("ck_i", "ck_q", "ck_ib", "ck_qb"):
-        lines.append(f"cl_{clock} {clock} 0 25f")
-    lines.append("cl_div_clk div_clk 0 5f")
-    lines.append("cl_wide wide 0 1f")
-    lines.append("cl_cmp_out cmp_out 0 1f")
-
-    lines.append("xdut ref_in ck_i ck_q ck_ib ck_qb div_clk wide cmp_out "
-                 "ring_en start div_rst band0 band1 band2 band3 band4 band5 "
-                 "n_sel0 n_sel1 pw0 pw1 inj_en cp_en cp_hi locked preset "
-                 "mon_en swap cmp_clk code0 code1 code2 code3 code4 code5 "
-                 "vdd 0 jacamar")
-    # vrep settles through 2 ns, so it starts at the ring's vtop to have the
-    # replica edge in place by the first reference edges.
-    lines.append(f".ic v(xdut.vctrl)={vctrl_start:.5f} "
-                 f"v(xdut.xfilter.zero)={vctrl_start:.5f} "
-                 f"v(xdut.vrep)={vrep_start:.4f}")
-    lines.append(".options method=trap rshunt=1e12")
-    vectors = ["v(xdut.ph0)", "v(xdut.ph4)", "v(xdut.rep)", "v(xdut.repb)",
-               "v(xdut.tap0)", "v(ck_i)", "v(ref_in)", "v(xdut.vctrl)",
-               "v(xdut.inj)", "v(wide)", "v(xdut.up)", "v(xdut.dn)",
-               "v(xdut.div_pfd)", "v(xdut.ref_tap)", "v(xdut.vtop)", "i(vsup)"]
-    if probe_only:
-        vectors = vectors[:8] + ["v(xdut.div_pfd)"]
-    lines.append(sim.control(f"tran {step:.3e} {stop:.5e} 0 {step:.3e} uic", vectors))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+def top_deck(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, probe_only=False,
+             step=1e-12, vrep_start=0.0):
+    """The whole multiplier with its logic inputs as the LOCKED mode sets them."""
+    params = top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step,
+                        vrep_start)
+    vectors = PILOT_VECTORS if probe_only else TOP_VECTORS
+    return sim.render("loop_top.sp", params, sim.netlist() + sim.top_level(),
+                      sim.control("run", vectors))
 
 
 # -----------------------------------------------------------------------------
@@ -198,7 +138,7 @@ class Bench:
         self.runs = 0
         self.cache = {}
         self.vtop = {}
-        self.last_vtop = None
+        self.first_vtop = None
 
     def simulate(self, deck, name, stop):
         log, cpu = sim.run(deck, self.workdir / name, name)
@@ -206,14 +146,25 @@ class Bench:
         self.runs += 1
         return sim.read_table(self.workdir / name / "out.txt", stop=stop)
 
+    def start_vrep(self, band, vctrl):
+        """Start of vrep in a ring run: the vtop of the nearest earlier run of
+        the band, else that of the bench's first run, so that no run depends
+        on the band that ran before it. The first run starts from the held
+        ring's operating point."""
+        earlier = sorted((abs(volts - vctrl), volts) for code, volts in self.vtop if code == band)
+        if earlier:
+            return self.vtop[(band, earlier[0][1])]
+        return self.first_vtop
+
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in self.cache:
+            vrep = self.start_vrep(band, vctrl)
             # A slow band (about 1.7 GHz at ss) gives four edges in 3.6 ns,
             # so it is run again over twice the time before it counts as dead.
             for stop in (3.6e-9, 7.2e-9):
-                table = self.simulate(ring_deck(band, vctrl, self.vdd, stop, self.last_vtop),
-                                      f"ring_b{band:02d}_v{vctrl * 1e3:.1f}", stop)
+                table = self.simulate(ring_deck(band, vctrl, stop, vrep),
+                                      f"ring_b{band:02d}_v{vctrl * 1e3:.2f}", stop)
                 edges = measure.diff_crossings(table["time"], table["v(ph0)"],
                                                table["v(ph4)"])
                 edges = edges[edges > 1.0e-9]
@@ -223,17 +174,13 @@ class Bench:
                 raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
             self.cache[key] = measure.frequency(edges)
             self.vtop[key] = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
-            self.last_vtop = self.vtop[key]
+            if self.first_vtop is None:
+                self.first_vtop = self.vtop[key]
         return self.cache[key]
 
     def preset_voltage(self):
-        deck = "\n".join([
-            "* preset tap of the filter", sim.header(), sim.netlist(["filter"]),
-            f"vsup vdd 0 {self.vdd}",
-            logic_source("preset", 1, self.vdd), logic_source("locked", 0, self.vdd),
-            "xfilter vctrl preset locked vdd 0 filter",
-            ".options method=trap",
-            sim.control("tran 0.1n 60n", ["v(vctrl)"]), ".end"]) + "\n"
+        deck = sim.render("loop_preset.sp", {}, sim.netlist(["filter"]),
+                          sim.control("run", ["v(vctrl)"]))
         table = self.simulate(deck, "preset", 60e-9)
         return float(table["v(vctrl)"][-1])
 
@@ -318,9 +265,9 @@ def loop_run(args):
     probe_ref = 4.2e-9
     settle_at = 2.8e-9
     table = bench.simulate(
-        top_deck("pilot run for vctrl", n, band, vstart, vdd, settle_at + 0.05e-9,
-                 probe_ref, rst_release=PILOT_RELEASE, cp_on=None,
-                 probe_only=True, step=args.step, vrep_start=vrep),
+        top_deck(n, band, vstart, settle_at + 0.05e-9, probe_ref,
+                 rst_release=PILOT_RELEASE, cp_on=None, probe_only=True,
+                 step=args.step, vrep_start=vrep),
         "pilot_vctrl", settle_at + 0.05e-9)
     vinit = vstart + vstart - float(np.interp(settle_at, table["time"],
                                               table["v(xdut.vctrl)"]))
@@ -330,9 +277,8 @@ def loop_run(args):
     # reference edge, and the delay from the reference to the pulse centre
     pilot_stop = probe_ref + 0.4e-9
     table = bench.simulate(
-        top_deck("pilot run", n, band, vinit, vdd, pilot_stop, probe_ref,
-                 rst_release=PILOT_RELEASE, cp_on=None, probe_only=True,
-                 step=args.step, vrep_start=vrep),
+        top_deck(n, band, vinit, pilot_stop, probe_ref, rst_release=PILOT_RELEASE,
+                 cp_on=None, probe_only=True, step=args.step, vrep_start=vrep),
         "pilot", pilot_stop)
     t = table["time"]
     ring_edges = measure.diff_crossings(t, table["v(xdut.ph0)"], table["v(xdut.ph4)"])
@@ -375,9 +321,8 @@ def loop_run(args):
     stop = ref_first + cycles * TREF + 0.4e-9 + 6 / (n * FREF)
 
     table = bench.simulate(
-        top_deck(f"loop run N = {n}", n, band, vinit, vdd, stop, ref_first,
-                 rst_release=PILOT_RELEASE, cp_on=cp_on, step=args.step,
-                 vrep_start=vrep),
+        top_deck(n, band, vinit, stop, ref_first, rst_release=PILOT_RELEASE,
+                 cp_on=cp_on, step=args.step, vrep_start=vrep),
         "loop", stop)
     free = report(table, n, vdd, cycles, period)
 
@@ -438,6 +383,13 @@ def report(table, n, vdd, cycles, period):
     wide = np.interp(pulses - 0.2e-9, t, table["v(wide)"]) > vdd / 2
     vctrl = np.interp(pulses, t, table["v(xdut.vctrl)"])
 
+    # I to Q over the last two reference periods, rising edges, as the
+    # quadrature bench reads it
+    import quadrature
+    q_clock = measure.crossings(t, table["v(ck_q)"], vdd / 2, True)
+    i_rise = measure.crossings(t, table["v(ck_i)"], vdd / 2, True)
+    i_to_q = quadrature.quadrature_error_deg(i_rise, q_clock, pulses[-3], pulses[-1])
+
     print(f"phase_drift_deg = {drift:.3f}")
     print(f"cycles_per_ref = {count:.3f}")
     print(f"correction_sign = {sign}")
@@ -450,6 +402,7 @@ def report(table, n, vdd, cycles, period):
     print(f"vctrl_start_v = {vctrl[0]:.4f}")
     print(f"vctrl_end_v = {vctrl[-1]:.4f}")
     print(f"period_ps = {period * 1e12:.3f}")
+    print(f"quadrature_rise_deg = {i_to_q:.3f}")
     for k, (jump, phase, flag, v) in enumerate(zip(jumps, free, wide, vctrl)):
         print(f"# edge {k:2d}  phase {phase * 360:8.2f} deg  correction {jump:+.5f} cycle"
               f"  wide {int(flag)}  vctrl {v:.4f} V")

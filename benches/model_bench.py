@@ -35,7 +35,10 @@ from model import loop, noise, params as model_params, sequence   # noqa: E402
 
 # realignment: pulses either side of the replica crossing, ring cycles of lead
 REALIGN_PHASES  = (-0.1, 0.0, 0.1)
+# and well away from the zero-work phase, where the loop starts its step
+REALIGN_WIDE    = (-0.25, 0.2, 0.3)
 REALIGN_FIRST   = 0.9e-9
+REALIGN_DECK    = "model_realign.sp"
 
 # filter kick
 KICK_CURRENT    = 40e-6
@@ -67,42 +70,8 @@ RESET_PULSE     = 23e-12
 
 
 # -----------------------------------------------------------------------------
-# Deck helpers
+# Noise spectra
 # -----------------------------------------------------------------------------
-def level(node, value, vdd):
-    """A static logic input through 1 kohm into 5 fF of route."""
-    return (f"v_{node} {node}_src 0 {vdd * value:.4f}\n"
-            f"r_{node} {node}_src {node} 1k\n"
-            f"c_{node} {node} 0 5f\n")
-
-
-def band_levels(band, vdd):
-    return "".join(level(f"band{b}", (band >> b) & 1, vdd) for b in range(6))
-
-
-def hold(node, value, tag):
-    """Hold a node at a voltage through a zero-volt sense, and copy the sense
-    current, scaled by NOISE_GAIN, onto its own 1 ohm output."""
-    return (f"vh_{tag} hs_{tag} 0 {value:.6f}\n"
-            f"vs_{tag} {node} hs_{tag} 0\n"
-            f"f_{tag} 0 no_{tag} vs_{tag} {NOISE_GAIN:g}\n"
-            f"ro_{tag} no_{tag} 0 1\n")
-
-
-def noise_control(tags, start=1e3, stop=1e10, points=3, extra=""):
-    """One .noise per held node, each spectrum written to noise_<tag>.txt."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
-    if extra:
-        lines.append(extra)
-    for index, tag in enumerate(tags):
-        # each .noise makes two plots, the spectrum first
-        lines += [f"noise v(no_{tag}) vdummy dec {points} {start:g} {stop:g}",
-                  f"setplot noise{2 * index + 1}",
-                  f"wrdata noise_{tag}.txt onoise_spectrum"]
-    lines += ["echo jacamar_done", ".endc"]
-    return "\n".join(lines) + "\n"
-
-
 def read_spectrum(path):
     table = sim.read_table(path)
     names = list(table)
@@ -134,28 +103,20 @@ def white_flicker(freq, psd, low=1e4, high=1e9):
 # -----------------------------------------------------------------------------
 # Charge pump and filter
 # -----------------------------------------------------------------------------
-def pump_currents(workdir, vctrl, vdd):
+PUMP_CASES = ("up_hi", "dn_hi", "up_lo", "dn_lo")
+
+
+def pump_deck(vctrl):
+    return sim.render("model_pump.sp", {"vctrl": f"{vctrl:.5f}"},
+                      sim.netlist(["bias", "chargepump"]))
+
+
+def pump_currents(workdir, vctrl):
     """Up and down currents of both settings into vctrl held at the locked
     voltage, with the real bias block."""
-    cases = {"up_hi": (1, 0, 1), "dn_hi": (0, 1, 1), "up_lo": (1, 0, 0), "dn_lo": (0, 1, 0)}
-    lines = ["* charge-pump current at the locked control voltage", sim.header(),
-             sim.netlist(["bias", "chargepump"]), f"vsup vdd 0 {vdd}",
-             level("ring_en", 1, vdd), f"vbc vctrl_b 0 {vctrl:.5f}",
-             "xbias vctrl_b ring_en vtop vrep vbp vbn vdd 0 bias"]
-    for name, (up, dn, hi) in cases.items():
-        for node, value in ((f"up_{name}", up), (f"upb_{name}", 1 - up),
-                            (f"dn_{name}", dn), (f"dnb_{name}", 1 - dn),
-                            (f"hi_{name}", hi), (f"en_{name}", 1)):
-            lines.append(level(node, value, vdd))
-        lines.append(f"xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} en_{name} "
-                     f"hi_{name} vbp vbn out_{name} vdd 0 chargepump")
-        lines.append(f"vo_{name} out_{name} 0 {vctrl:.5f}")
-    lines.append(".options rshunt=1e12")
-    prints = "\n".join(f"print i(vo_{name})" for name in cases)
-    lines.append(f".control\nop\n{prints}\necho jacamar_done\n.endc\n.end")
-    log, cpu = sim.run("\n".join(lines) + "\n", workdir / "pump", "pump")
+    log, cpu = sim.run(pump_deck(vctrl), workdir / "pump", "pump")
     values = {}
-    for name in cases:
+    for name in PUMP_CASES:
         match = re.search(rf"i\(vo_{name}\)\s*=\s*([-+0-9.eE]+)", log)
         if not match:
             raise sim.SimError(f"pump: current of {name} not printed")
@@ -169,26 +130,20 @@ def pump_currents(workdir, vctrl, vdd):
     return track, locked, values, cpu
 
 
-def filter_values(workdir, vctrl, vdd):
+def filter_deck(vctrl):
+    """Twin filters in each mode, one of each pair kicked."""
+    params = {"vctrl": f"{vctrl:.5f}", "kick_i": f"{KICK_CURRENT:g}", "kick_at": f"{KICK_AT:g}",
+              "kick_edge": f"{KICK_EDGE:g}", "kick_width": f"{KICK_WIDTH:g}",
+              "stop": f"{FILTER_STOP:g}"}
+    nodes = [f"vc_{mode}_{copy}" for mode in ("track", "locked") for copy in ("kick", "still")]
+    return sim.render("model_filter.sp", params, sim.netlist(["filter"]),
+                      sim.control("run", [f"v({n})" for n in nodes]))
+
+
+def filter_values(workdir, vctrl):
     """R, C1 and C2 in both modes from the response to a charge kick, read
     against an unkicked copy so that the start-up drift drops out."""
-    lines = ["* loop filter charge kick", sim.header(), sim.netlist(["filter"]),
-             f"vsup vdd 0 {vdd}", level("preset", 0, vdd)]
-    nodes = []
-    for mode, locked in (("track", 0), ("locked", 1)):
-        lines.append(level(f"lk_{mode}", locked, vdd))
-        for copy in ("kick", "still"):
-            node = f"vc_{mode}_{copy}"
-            nodes.append(node)
-            lines.append(f"xf_{mode}_{copy} {node} preset lk_{mode} vdd 0 filter")
-        lines.append(f"ik_{mode} 0 vc_{mode}_kick pulse(0 {KICK_CURRENT:g} {KICK_AT:g} "
-                     f"{KICK_EDGE:g} {KICK_EDGE:g} {KICK_WIDTH:g} 1)")
-    lines.append(".ic " + " ".join(f"v({n})={vctrl:.5f} v(xf_{n[3:]}.zero)={vctrl:.5f}"
-                                   for n in nodes))
-    lines.append(".options method=trap rshunt=1e12")
-    lines.append(sim.control(f"tran 2p {FILTER_STOP:g} 0 20p uic", [f"v({n})" for n in nodes]))
-    lines.append(".end")
-    _, cpu = sim.run("\n".join(lines) + "\n", workdir / "filter", "filter")
+    _, cpu = sim.run(filter_deck(vctrl), workdir / "filter", "filter")
     table = sim.read_table(workdir / "filter" / "out.txt", stop=FILTER_STOP)
     charge = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
     found = {}
@@ -235,12 +190,12 @@ def kick_response(time, volts, charge, centre):
 def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
     """beta and the zero-work phase (cycles against the replica crossing)
     from the realignment transfer bench's decks, cut to three pulsed copies
-    and a free one to hold the CPU time.
+    and a free one to hold the CPU time, then the transfer well away from
+    the zero for the model's large-signal law.
 
     vtop starts where the ring's own run settled, which saves the transfer
     bench's first probe. When the zero lies outside the three pulses, one
     more run is centred on it."""
-    netlist = sim.netlist(inject.CELLS)
     pw0, pw1 = loop_bench.PULSE_WIDTH[n]
     pw = (pw1, pw0)
     target = 1 / (n * model_params.FREF)
@@ -248,7 +203,7 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
 
     # free copy: ring edges and the delay from the reference to the replica crossing
     probe_stop = REALIGN_FIRST + 0.4e-9 + 3 * target
-    deck = inject.deck(band, vctrl, vdd, pw, netlist, probe_stop, [], vtop, REALIGN_FIRST)
+    deck = inject.deck(inject.PROBE_DECK, band, vctrl, pw, probe_stop, [], vtop, REALIGN_FIRST)
     _, used = sim.run(deck, workdir / "realign_probe", "probe")
     cpu["realign"] += used
     table = sim.read_table(workdir / "realign_probe" / "out.txt", stop=probe_stop)
@@ -259,34 +214,40 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
         raise sim.SimError("realignment probe: no replica crossing")
     delay = float(cross[0] - REALIGN_FIRST)
 
-    rows, centre = [], 0.0
-    for attempt in range(2):
-        phases = [centre + p for p in REALIGN_PHASES]
+    def copies(phases, name):
         times, period = inject.placement(free, delay, phases, REALIGN_FIRST)
         stop = max(times) + delay + (inject.SETTLE + inject.READ + 2) * period + 0.2e-9
-        deck = inject.deck(band, vctrl, vdd, pw, netlist, stop, times, vtop, None)
-        name = f"realign_{attempt}"
+        deck = inject.deck(REALIGN_DECK, band, vctrl, pw, stop, times, vtop)
         _, used = sim.run(deck, workdir / name, name)
         cpu["realign"] += used
         table = sim.read_table(workdir / name / "out.txt", stop=stop)
-        rows = sorted(rows + inject.transfer(table, vdd, period, times))
+        return inject.transfer(table, vdd, period, times)
+
+    rows, centre, found = [], 0.0, None
+    for attempt in range(2):
+        rows = sorted(rows + copies([centre + p for p in REALIGN_PHASES], f"realign_{attempt}"))
         found = transfer_zero([r[0] for r in rows], [r[1] for r in rows])
         if found is not None:
-            beta, zero = found
-            return beta, zero, rows, "slope at the zero of the transfer"
+            break
         try:
             centre = chord_zero([r[0] for r in rows], [r[1] for r in rows])
         except sim.SimError:
             break
+    if found is not None:
+        beta, zero = found
+        how = "slope at the zero of the transfer"
+    else:
+        # No zero near the replica crossing: the loop still parks the ring
+        # on the PFD's zero, so the transfer is taken as its tangent there.
+        beta, zero = transfer_tangent([r[0] for r in rows], [r[1] for r in rows])
+        if beta <= 0:
+            points = ", ".join(f"{r[1] * 360:+.2f} deg at {r[0] * 360:+.1f} deg" for r in rows)
+            raise sim.SimError(f"realignment: the transfer rises through the replica "
+                               f"crossing (jumps {points})")
+        how = "no zero near the replica crossing; slope there, zero of the tangent"
 
-    # No zero near the replica crossing: the loop still parks the ring on
-    # the PFD's zero, so the transfer is taken as its tangent there.
-    beta, zero = transfer_tangent([r[0] for r in rows], [r[1] for r in rows])
-    if beta <= 0:
-        points = ", ".join(f"{r[1] * 360:+.2f} deg at {r[0] * 360:+.1f} deg" for r in rows)
-        raise sim.SimError(f"realignment: the transfer rises through the replica "
-                           f"crossing (jumps {points})")
-    return beta, zero, rows, "no zero near the replica crossing; slope there, zero of the tangent"
+    wide = sorted(copies([zero + p for p in REALIGN_WIDE], "realign_wide"))
+    return beta, zero, rows, wide, how
 
 
 def transfer_zero(phase, jump):
@@ -348,35 +309,20 @@ def kick_times(period):
     return ISF_FIRST + spacing * np.arange(ISF_KICKS)
 
 
-def isf_deck(band, vctrl, vdd, period):
+def isf_deck(band, vctrl, period):
     kicks = kick_times(period)
-    points = ["0 0"]
-    for t in kicks:
-        peak = 2 * ISF_CHARGE / ISF_BASE
-        points += [f"{t - ISF_BASE / 2:.6e} 0", f"{t:.6e} {peak:.6e}",
-                   f"{t + ISF_BASE / 2:.6e} 0"]
     stop = kicks[-1] + (ISF_GAP + 1) * period
-    lines = ["* ring ISF from charge kicks on ph0", sim.header(),
-             sim.netlist(["ring", "bias", "tapstage", "outbuf"]),
-             f"vsup vdd 0 {vdd}", f"vctl vctrl_src 0 {vctrl:.5f}",
-             "rctl vctrl_src vctrl 1k", level("ring_en", 1, vdd), level("inj", 0, vdd),
-             f"v_start start_src 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
-             "r_start start_src start 1k", "c_start start 0 5f",
-             band_levels(band, vdd),
-             "xring vtop inj start band0 band1 band2 band3 band4 band5 "
-             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring",
-             "xbias vctrl ring_en vtop vrep vbp vbn vdd 0 bias",
-             f"ikick 0 ph0 pwl({' '.join(points)})"]
-    for k in (0, 2, 4, 6):
-        lines.append(f"xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vdd 0 tapstage")
-    lines += ["xout tap0 ck vdd 0 outbuf", "cck ck 0 25f",
-              "ct2 tap2 0 3f", "ct4 tap4 0 3f", "ct6 tap6 0 3f"]
+    spacing = (ISF_GAP + 1.0 / ISF_KICKS) * period
+    params = {"vctrl": f"{vctrl:.5f}", **loop_bench.band_params(band),
+              "first": f"{ISF_FIRST:.17g}", "spacing": f"{spacing:.17g}",
+              "base": f"{ISF_BASE:g}", "charge": f"{ISF_CHARGE:g}",
+              "step": f"{ISF_STEP:g}", "stop": f"{stop:.5e}"}
     vectors = ([f"v(ph{k})" for k in range(8)] + ["v(vtop)"]
                + [f"v({node})" for node in PATH_NODES + PATH_FIXED])
-    lines.append(".options method=trap rshunt=1e12")
-    lines.append(sim.control(f"tran {ISF_STEP:g} {stop:.5e} 0 {ISF_STEP:g}", vectors))
-    lines.append(".end")
-    return "\n".join(lines) + "\n", kicks, stop
+    deck = sim.render("model_isf.sp", params,
+                      sim.netlist(["ring", "bias", "tapstage", "outbuf"]),
+                      sim.control("run", vectors))
+    return deck, kicks, stop
 
 
 def isf_from_edges(edges, kicks, period):
@@ -425,27 +371,19 @@ def fourier_value(coefficients, phase):
     return value
 
 
-def ring_noise_deck(band, vdd, voltages, vtop):
+def ring_noise_deck(band, voltages, vtop):
     """The ring with every phase and vtop held at one instant of the cycle,
     each phase behind its own current sense."""
-    lines = ["* ring device noise at one point of the cycle", sim.header(),
-             sim.netlist(["ring"]), band_levels(band, vdd), level("inj", 0, vdd),
-             level("start", 0, vdd), f"vtop vtop 0 {vtop:.6f}",
-             "vdummy dummy 0 dc 0 ac 1", "rdummy dummy 0 1k",
-             "xring vtop inj start band0 band1 band2 band3 band4 band5 "
-             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring"]
-    for k, value in enumerate(voltages):
-        lines.append(hold(f"ph{k}", value, f"ph{k}"))
-    lines.append(".options rshunt=1e12")
-    lines.append(noise_control([f"ph{k}" for k in range(8)]))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    params = {**loop_bench.band_params(band), "vtop_v": f"{vtop:.6f}",
+              "gain": f"{NOISE_GAIN:g}"}
+    params.update({f"ph{k}_v": f"{value:.6f}" for k, value in enumerate(voltages)})
+    return sim.render("model_ring_noise.sp", params, sim.netlist(["ring"]))
 
 
 def ring_noise(workdir, band, vctrl, vdd, period):
     """Ring phase-noise coefficients from the ISF and the device noise, the
     output path's white floor, and the ring's settled vtop."""
-    deck, kicks, stop = isf_deck(band, vctrl, vdd, period)
+    deck, kicks, stop = isf_deck(band, vctrl, period)
     _, cpu = sim.run(deck, workdir / "isf", "isf")
     table = sim.read_table(workdir / "isf" / "out.txt", stop=stop)
     t = table["time"]
@@ -483,7 +421,7 @@ def ring_noise(workdir, band, vctrl, vdd, period):
         voltages = [float(np.interp(at, t, table[f"v(ph{k})"])) for k in range(8)]
         vtop = float(np.interp(at, t, table["v(vtop)"]))
         name = f"ring_noise_{i}"
-        _, used = sim.run(ring_noise_deck(band, vdd, voltages, vtop), workdir / name, name)
+        _, used = sim.run(ring_noise_deck(band, voltages, vtop), workdir / name, name)
         cpu += used
         for k in range(8):
             freq, psd = read_spectrum(workdir / name / f"noise_ph{k}.txt")
@@ -505,24 +443,17 @@ def ring_noise(workdir, band, vctrl, vdd, period):
             "vtop": vtop_settled, "cpu": cpu}
 
 
-def pump_noise(workdir, vctrl, vdd):
+def pump_noise_deck(vctrl):
+    # vctrl to 10 uV on the bias and to 1 uV on the held output
+    params = {"vctrl": f"{vctrl:.5f}", "vhold": f"{vctrl:.6f}", "gain": f"{NOISE_GAIN:g}"}
+    return sim.render("model_pump_noise.sp", params,
+                      sim.netlist(["bias", "chargepump", "filter"]))
+
+
+def pump_noise(workdir, vctrl):
     """Current noise into vctrl with both pump switches on (the reset pulse),
     and the filter's own short-circuit noise, each with vctrl held."""
-    lines = ["* charge-pump and filter noise at the locked control voltage",
-             sim.header(), sim.netlist(["bias", "chargepump", "filter"]),
-             f"vsup vdd 0 {vdd}", level("ring_en", 1, vdd),
-             f"vbc vctrl_b 0 {vctrl:.5f}",
-             "xbias vctrl_b ring_en vtop vrep vbp vbn vdd 0 bias",
-             "vdummy dummy 0 dc 0 ac 1", "rdummy dummy 0 1k"]
-    for node, value in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0), ("hi", 1), ("en", 1),
-                        ("preset", 0), ("lk", 1)):
-        lines.append(level(node, value, vdd))
-    lines += ["xcp up upb dn dnb en hi vbp vbn cp_out vdd 0 chargepump",
-              hold("cp_out", vctrl, "cp"),
-              "xf fl_out preset lk vdd 0 filter",
-              hold("fl_out", vctrl, "fl"),
-              ".options rshunt=1e12", noise_control(["cp", "fl"]), ".end"]
-    _, cpu = sim.run("\n".join(lines) + "\n", workdir / "pump_noise", "pump_noise")
+    _, cpu = sim.run(pump_noise_deck(vctrl), workdir / "pump_noise", "pump_noise")
     freq, psd = read_spectrum(workdir / "pump_noise" / "noise_cp.txt")
     cp_white, cp_flicker = white_flicker(freq, psd)
     freq, psd = read_spectrum(workdir / "pump_noise" / "noise_fl.txt")
@@ -611,25 +542,26 @@ def path_node(name):
     return name.replace("xtap0.", "tp_").replace("xout.", "ob_")
 
 
-def output_path_deck(values, vdd):
+PATH_PARAMS = {"ph0": "ph0_v", "ph4": "ph4_v", "xtap0.swing": "swing_v",
+               "xtap0.mid": "mid_v", "tap0": "tap0_v", "xout.mid": "buffer_mid_v",
+               "ck": "ck_v", "xtap0.diode": "diode_v", "xtap0.tail": "tail_v"}
+
+
+def output_path_deck(values, folder):
+    """model_path.sp at one instant, on the crossing stage and buffer
+    flattened into folder/path_cells.sp. Returns the deck and the tags of
+    the held nodes."""
     tap, _ = flatten("tapstage", ["p0", "p4", "tap0", "vdd", "0"], "tp")
     buffer, _ = flatten("outbuf", ["tap0", "ck", "vdd", "0"], "ob")
-    lines = ["* crossing stage and output buffer held at one instant", sim.header(),
-             f"vsup vdd 0 {vdd}", f"vp0 p0 0 {values['ph0']:.6f}",
-             f"vp4 p4 0 {values['ph4']:.6f}", "vdummy dummy 0 dc 0 ac 1",
-             "rdummy dummy 0 1k", "cck ck 0 25f"] + tap + buffer
-    tags = []
-    for node in PATH_NODES:
-        tag = path_node(node).replace(".", "_")
-        lines.append(hold(path_node(node), values[node], tag))
-        tags.append(tag)
-    nodeset = " ".join(f"v({path_node(n)})={values[n]:.5f}" for n in PATH_FIXED)
-    lines.append(f".nodeset {nodeset}")
-    lines.append(".options rshunt=1e12")
-    prints = "\n".join(f"print i(vs_{tag})" for tag in tags)
-    lines.append(noise_control(tags, start=1e6, stop=1e10, points=2, extra=prints))
-    lines.append(".end")
-    return "\n".join(lines) + "\n", tags
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "path_cells.sp"
+    cells.write_text("* tapstage and outbuf, flattened\n" + "\n".join(tap + buffer) + "\n")
+    params = {label: f"{values[node]:.{5 if node in PATH_FIXED else 6}f}"
+              for node, label in PATH_PARAMS.items()}
+    params["gain"] = f"{NOISE_GAIN:g}"
+    deck = sim.render("model_path.sp", params, f".include {cells.resolve()}\n")
+    return deck, [path_node(node).replace(".", "_") for node in PATH_NODES]
 
 
 def output_path_noise(workdir, table, period, vdd):
@@ -661,9 +593,9 @@ def output_path_noise(workdir, table, period, vdd):
             span = 1.25 * (at - float(before[-1]))
             values = {name: float(np.interp(at, t, table[f"v({name})"]))
                       for name in PATH_NODES + PATH_FIXED + ["ph0", "ph4"]}
-            deck, tags = output_path_deck(values, vdd)
             tag = path_node(node).replace(".", "_")
             name = f"path_{tag}_{'rise' if rising else 'fall'}"
+            deck, tags = output_path_deck(values, workdir / name)
             log, used = sim.run(deck, workdir / name, name)
             cpu += used
             match = re.search(rf"i\(vs_{tag}\)\s*=\s*([-+0-9.eE]+)", log)
@@ -734,15 +666,15 @@ def measure_corner(workdir, n=12, bench=None):
         raise sim.SimError(f"tuning does not rise with vctrl: {tuning}")
 
     # charge pump and filter
-    icp_track, icp_locked, currents, cpu["pump"] = pump_currents(workdir, vlock, vdd)
-    filters, cpu["filter"] = filter_values(workdir, vlock, vdd)
+    icp_track, icp_locked, currents, cpu["pump"] = pump_currents(workdir, vlock)
+    filters, cpu["filter"] = filter_values(workdir, vlock)
     (r_track, c1, c2), (r_locked, c1_locked, c2_locked) = filters["track"], filters["locked"]
 
     # ring sensitivity and noise, pump and filter noise
     period = 1 / flock
     ring = ring_noise(workdir, band, vlock, vdd, period)
     cpu["isf"] = ring["cpu"]
-    (cp_white, cp_flicker), (freq, psd), cpu["pump_noise"] = pump_noise(workdir, vlock, vdd)
+    (cp_white, cp_flicker), (freq, psd), cpu["pump_noise"] = pump_noise(workdir, vlock)
     duty = RESET_PULSE * model_params.FREF
 
     result = model_params.Params(
@@ -762,11 +694,14 @@ def measure_corner(workdir, n=12, bench=None):
 
     # realignment, on the ring's own vtop
     try:
-        beta, zero_work, rows, how = realignment(workdir, n, band, vlock, ring["vtop"], vdd, cpu)
+        beta, zero_work, rows, wide, how = realignment(workdir, n, band, vlock, ring["vtop"],
+                                                       vdd, cpu)
     except sim.SimError as exc:
         raise Incomplete(str(exc), result) from exc
-    result = replace(result, beta=beta, zero_work=zero_work)
-    result.notes["realign"] = rows
+    result = replace(result, beta=beta, zero_work=zero_work,
+                     transfer_phase=tuple(float(r[0]) for r in wide),
+                     transfer_jump=tuple(float(r[1]) for r in wide))
+    result.notes["realign"] = rows + wide
     result.notes["realign_method"] = how
     return result.check()
 

@@ -24,9 +24,6 @@ RATIO = 8
 FREQ = 6.0e9
 EDGE = 15e-12
 DELAY = 50e-12
-LOAD_PUMP = 1.0e-15
-LOAD_CLK = 5.0e-15
-LOAD_WIDE = 1.0e-15
 SETTLE = 2
 TAP_FREQ = 4.8e9
 TAP_EDGE = 60e-12           # ring-like phase edges
@@ -45,41 +42,18 @@ def launch_edges(period):
 
 
 def deck():
+    """pfd_skew.sp with the sweep's timing, its stop time and the launch edges."""
     period = 1.0 / FREQ
-    release = DELAY + 3.75 * period
     launches = launch_edges(period)
     stop = launches[-1] + RATIO * period
-    points = ["0 0"]
-    for launch, skew in zip(launches, SKEWS_PS):
-        start = launch + skew * 1e-12
-        high = start + RATIO * period / 2
-        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}",
-                   f"{high:.6e} {{vdd}}", f"{high + EDGE:.6e} 0"]
-    lines = ["* pfd bench", sim.header(), sim.netlist(["divider", "pfd"]),
-             ".options method=trap",
-             "vsup vdd 0 {vdd}",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {DELAY:.6e} {EDGE:.3e} {EDGE:.3e}"
-             f" {period / 2 - EDGE:.6e} {period:.6e})",
-             "rclk clk_src clk 100",
-             "vref ref_src 0 pwl(" + " ".join(points) + ")",
-             "rref ref_src ref 100",
-             f"vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)",
-             "rrst rst_src rst 1k",
-             "rsel0 sel0 0 1k",
-             "rsel1 sel1 0 1k",
-             "xdiv clk sel0 sel1 rst div_pfd div_clk vdd 0 divider",
-             "xpfd ref div_pfd up up_b dn dn_b wide vdd 0 pfd",
-             f"cclk div_clk 0 {LOAD_CLK:.3e}",
-             f"cup up 0 {LOAD_PUMP:.3e}",
-             f"cupb up_b 0 {LOAD_PUMP:.3e}",
-             f"cdn dn 0 {LOAD_PUMP:.3e}",
-             f"cdnb dn_b 0 {LOAD_PUMP:.3e}",
-             f"cwide wide 0 {LOAD_WIDE:.3e}"]
+    params = {"period": f"{period:.17g}", "delay": f"{DELAY:g}", "edge": f"{EDGE:g}",
+              "release": f"{DELAY + 3.75 * period:.6e}", "stop": f"{stop:.6e}"}
+    params.update({f"skew{j}": f"{skew}p" for j, skew in enumerate(SKEWS_PS)})
     vectors = ["v(clk)", "v(ref)", "v(div_pfd)", "v(up)", "v(up_b)", "v(dn)", "v(dn_b)",
                "v(wide)", "v(xpfd.up_q)", "v(xpfd.dn_q)", "v(xpfd.rstb)"]
-    lines.append(sim.control(f"tran 0.5p {stop:.6e} 0 1p uic", vectors))
-    lines.append(".end")
-    return "\n".join(lines), stop, launches
+    text = sim.render("pfd_skew.sp", params, sim.netlist(["divider", "pfd"]),
+                      sim.control("run", vectors))
+    return text, stop, launches
 
 
 def tap_deck():
@@ -88,29 +62,11 @@ def tap_deck():
     reference and the buffer dummy), for the static skew of the two paths."""
     period = 1.0 / TAP_FREQ
     stop = TAP_CYCLES * period
-    swing = "{0.6*vdd}"
-    lines = ["* tap load match", sim.header(),
-             sim.netlist(["tapstage", "outbuf", "divider", "pfd"]),
-             ".options method=trap",
-             "vsup vdd 0 {vdd}",
-             f"vp p_src 0 pulse(0 {swing} 0 {TAP_EDGE:.3e} {TAP_EDGE:.3e} "
-             f"{period / 2 - TAP_EDGE:.6e} {period:.6e})",
-             f"vn n_src 0 pulse({swing} 0 0 {TAP_EDGE:.3e} {TAP_EDGE:.3e} "
-             f"{period / 2 - TAP_EDGE:.6e} {period:.6e})",
-             "rp p_src inp 100", "rn n_src inn 100",
-             "cp inp 0 20f", "cn inn 0 20f",
-             "xtap0 inp inn tap0 vdd 0 tapstage",
-             "xtapr inp inn tapr vdd 0 tapstage",
-             "rrst 0 rst 1k", "rsel0 0 sel0 1k", "rsel1 0 sel1 1k", "rfb 0 fb 1k",
-             "xdiv tap0 sel0 sel1 rst div_pfd div_clk vdd 0 divider",
-             f"cdivclk div_clk 0 {LOAD_CLK:.3e}",
-             "xbuf0 tap0 ck_i vdd 0 outbuf", "cck ck_i 0 25f",
-             "xpfd tapr fb up up_b dn dn_b wide vdd 0 pfd",
-             "xbufr tapr ref_dum vdd 0 outbuf"]
-    lines.append(sim.control(f"tran 0.5p {stop:.6e} 0 0.5p uic", ["v(tap0)", "v(tapr)"],
-                             "tap.txt"))
-    lines.append(".end")
-    return "\n".join(lines), stop
+    params = {"period": f"{period:.17g}", "edge": f"{TAP_EDGE:g}", "stop": f"{stop:.6e}"}
+    text = sim.render("pfd_tap.sp", params,
+                      sim.netlist(["tapstage", "outbuf", "divbuf", "divider", "pfd"]),
+                      sim.control("run", ["v(tap0)", "v(tapr)"], "tap.txt"))
+    return text, stop
 
 
 def tap_skew(table, vdd, settle):

@@ -4,8 +4,8 @@
 # =============================================================================
 """Reference buffer and injection pulse generator at the corner in CORNER.
 
-Each copy drives the ring's own realign switch (3 fins, l = 21n) between two
-nodes loaded like ring phases, and its replica edge drives a crossing stage.
+Nine copies run side by side in benches/pulsegen_tran.sp, one for each
+pulse width code, vtop and inj_en in CASES.
 Run as `CORNER=tt python3 benches/pulsegen_bench.py`.
 """
 
@@ -15,21 +15,20 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim      # noqa: E402
 
+DECK    = Path(__file__).resolve().parent / "pulsegen_tran.sp"
+CELLS   = ["refbuf", "pulsegen", "tapstage", "outbuf"]
+
 FREF    = 400e6
 PERIOD  = 1 / FREF
-EDGE    = 30e-12
 START   = 0.2e-9
 STOP    = START + PERIOD + 0.45e-9
 AFTER   = START + PERIOD - 0.1e-9     # second reference edge, settled
-RING_C  = 20e-15                      # ring node, main and latch drains and bank
 
-# (pw1, pw0, vtop, inj_en)
+# (pw1, pw0, vtop, inj_en), one copy each in the deck
 CASES = [
     (0, 0, 0.45, 1),
     (0, 1, 0.45, 1),
@@ -41,54 +40,21 @@ CASES = [
     (0, 1, 0.55, 1),
     (0, 1, 0.45, 0),
 ]
-METERED = 1
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def instance(index, pw1, pw0, vtop, enable):
-    """One refbuf and pulsegen with the ring's realign switch and a crossing
-    stage as loads. vrep is vtop behind the bias block's 2 kohm and 1 pF."""
-    i = index
-    level = {0: "0", 1: "vdd"}
-    supply = "vddmeter" if i == METERED else "vdd"
-    return f"""
-rref{i}  refsrc ref_in{i} 50
-xrefbuf{i} ref_in{i} ref_buf{i} {supply} 0 refbuf
-xpulse{i}  ref_buf{i} en{i} pw0_{i} pw1_{i} vrep{i} inj{i} rep{i} repb{i} {supply} 0 pulsegen
-ren{i}   {level[enable]} en{i} 1k
-rpw0_{i} {level[pw0]} pw0_{i} 1k
-rpw1_{i} {level[pw1]} pw1_{i} 1k
-vtop{i}  vtop{i} 0 {vtop}
-rrep{i}  vtop{i} vrep{i} {{2k*rscale}}
-crep{i}  vrep{i} 0 {{1p*cscale}}
-Nsw{i}   ph0_{i} inj{i} ph4_{i} 0 nmos_lvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
-rph0_{i} ph0_{i} 0 10k
-rph4_{i} ph4_{i} vtop{i} 10k
-cph0_{i} ph0_{i} 0 {{{RING_C:.3e}*cscale}}
-cph4_{i} ph4_{i} 0 {{{RING_C:.3e}*cscale}}
-xtap{i}  rep{i} repb{i} tap{i} vdd 0 tapstage
-xbuf{i}  tap{i} tapo{i} vdd 0 outbuf
-ctap{i}  tap{i} 0 {{1.5f*cscale}}
-"""
+def params():
+    values = {"fref": FREF, "start": START, "stop": STOP}
+    for index, (pw1, pw0, vtop, enable) in enumerate(CASES):
+        values.update({f"c{index}_pw1": pw1, f"c{index}_pw0": pw0,
+                       f"c{index}_vtop": vtop, f"c{index}_en": enable})
+    return values
 
 
-def deck(vdd):
-    lines = ["* pulsegen bench", sim.header(),
-             sim.netlist(["refbuf", "pulsegen", "tapstage", "outbuf"]),
-             ".options method=trap",
-             f"vsup vdd 0 {vdd}",
-             f"vmeter vddmeter 0 {vdd}",
-             f"vref refsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} "
-             f"{PERIOD / 2 - EDGE} {PERIOD})"]
-    vectors = ["v(ref_buf0)", "i(vmeter)"]
-    for index, case in enumerate(CASES):
-        lines.append(instance(index, *case))
-        vectors += [f"v(inj{index})", f"v(rep{index})", f"v(repb{index})"]
-    lines.append(sim.control(f"tran 0.5p {STOP:.5e} 0 0.5p", vectors))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+def deck():
+    return sim.render(DECK, params(), sim.netlist(CELLS))
 
 
 # -----------------------------------------------------------------------------
@@ -139,7 +105,7 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
                    or sim.ROOT / "build" / "pulsegen" / name)
     wall = time.time()
-    _, cpu = sim.run(deck(vdd), workdir, "pulsegen")
+    _, cpu = sim.run(deck(), workdir, "pulsegen")
     table = sim.read_table(workdir / "out.txt", stop=STOP)
     t = table["time"]
 

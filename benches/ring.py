@@ -20,8 +20,9 @@ SETTLE          = 0.06e-9   # s, plus half a cycle, vtop settles from its guess
 MEASURED_CYCLES = 1.5
 PRESET_CYCLES   = 1         # the drift check rests on the vctrl ends
 WINDOW_MARGIN   = 1.03      # on the estimated period
+RERUNS          = 2         # wider windows for a band slower than its estimate
+RERUN_MARGIN    = 1.25      # on the period seen in the short window
 VTOP_GUESS      = 0.42      # V, initial condition of the calibration runs
-TAP_LOAD        = 2.5e-15   # F, outbuf input, divider or its dummy, wire
 PRESET_STOP     = 60e-9     # s, filter settles on its preset tap
 PRESET_STEP     = 50e-12    # s
 TARGET_GHZ      = 4.8
@@ -31,8 +32,16 @@ TARGET_CYCLES   = 3         # run at the target's vctrl, taps judged
 TAPS            = (0, 2, 4, 6)
 
 # Calibration runs span the corners: the step suits the fastest ring and the
-# window the slowest one.
+# window the slowest one. A ring slower than that is rerun over a window
+# sized from what it did.
 CALIBRATION = {0: (10e9, 3.5e9), BANDS - 1: (3.4e9, 0.9e9)}
+
+BENCHES      = Path(__file__).resolve().parent
+PRESET_DECK  = BENCHES / "ring_preset.sp"
+BAND_DECK    = BENCHES / "ring_band.sp"
+PRESET_CELLS = ["filter", "bias"]
+BAND_CELLS   = ["ring", "bias", "tapstage"]
+CP_BIAS      = "@n.xbias.nvbn[ids]"     # charge-pump diode current
 
 
 # -----------------------------------------------------------------------------
@@ -59,24 +68,33 @@ def rising_crossings(time, signal):
     return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
+class ShortWindow(ValueError):
+    pass
+
+
+def zero_crossings(time, signal):
+    """Crossings of zero in both directions, in time order."""
+    return np.sort(np.concatenate([rising_crossings(time, signal),
+                                   rising_crossings(time, -np.asarray(signal))]))
+
+
 def frequency(time, signal, start, cycles):
     """Mean frequency over the first `cycles` periods after `start`.
 
     Crossings of both signs count, so the window opens at most half a period
     after `start` and `cycles` may be a whole or a half number, at least 1.
     Returns (frequency, drift), where drift is the relative difference of
-    the last full period against the first. Raises if the window holds too
-    few cycles.
+    the last full period against the first. Raises ShortWindow if the
+    window holds too few cycles.
     """
     crossings = round(2 * cycles)
     if crossings < 2 or abs(crossings - 2 * cycles) > 1e-9:
         raise ValueError("cycles must be a whole or half number, at least 1")
-    edges = np.sort(np.concatenate([rising_crossings(time, signal),
-                                    rising_crossings(time, -np.asarray(signal))]))
+    edges = zero_crossings(time, signal)
     edges = edges[edges >= start]
     if len(edges) < crossings + 1:
-        raise ValueError(f"{(len(edges) - 1) / 2:g} cycles after {start:.3g} s, "
-                         f"{cycles:g} needed")
+        raise ShortWindow(f"{max(len(edges) - 1, 0) / 2:g} cycles after "
+                          f"{start:.3g} s, {cycles:g} needed")
     edges = edges[:crossings + 1]
     first = edges[2] - edges[0]
     last = edges[-1] - edges[-3]
@@ -148,6 +166,29 @@ def band_periods(fast, slow, bands=BANDS):
     if not (np.isfinite(fast) and np.isfinite(slow)) or not 0 < fast < slow:
         raise ValueError("need 0 < fast period < slow period")
     return fast + (slow - fast) * np.arange(bands) / (bands - 1)
+
+
+def wider_window(time, signal, after, window_period, margin=RERUN_MARGIN):
+    """Window period for the rerun of a run whose window held too few cycles.
+
+    The period is read from the crossings after `after` and the larger of it
+    and the old window gets the margin. Where fewer than two half periods
+    were seen the window doubles. Raises when the ring has not crossed for a
+    whole period before the run ended, because it then stopped rather than
+    ran slow.
+    """
+    time, signal = waveform(time, signal)
+    if not (np.isfinite(window_period) and window_period > 0):
+        raise ValueError("need a positive window period")
+    crossings = zero_crossings(time, signal)
+    crossings = crossings[crossings >= after]
+    if len(crossings) < 3:
+        return 2 * window_period
+    seen = 2 * float(np.median(np.diff(crossings)))
+    if time[-1] - crossings[-1] > seen:
+        raise ValueError(f"ring stopped at {crossings[-1]:.3g} s after "
+                         f"{len(crossings) - 1} half periods of {seen / 2:.3g} s")
+    return margin * max(seen, window_period)
 
 
 def settled_value(time, value, stop, window=5e-9, tolerance=1e-3):
@@ -222,140 +263,26 @@ def tap_delays(time, ring_diff, tap, level, start):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def preset_deck(temp):
-    """Filter in preset with the bias on its vctrl, settled, and the
-    operating point of the bias for the charge-pump diode current."""
-    return f"""* jacamar ring bench, preset voltage
-{sim.header(temp=temp)}
-{sim.netlist(['filter', 'bias'])}
-.options method=trap
-
-vsup  vdd 0 {{vdd}}
-vgnd  vss 0 0
-
-* controls through a source resistance
-vpre  presetsrc 0 {{vdd}}
-Rpre  presetsrc preset 1k
-Cpre  preset 0 20f
-vlock locksrc 0 0
-Rlock locksrc locked 1k
-Clock locked 0 20f
-ven   ensrc 0 {{vdd}}
-Ren   ensrc ring_en 1k
-Cen   ring_en 0 20f
-
-Xfilter vctrl preset locked vdd vss filter
-Xbias   vctrl ring_en vtop vrep vbp vbn vdd vss bias
-Cvbp  vbp 0 {{2f*cscale}}
-Cvbn  vbn 0 {{2f*cscale}}
-Cvtop vtop 0 {{20f*cscale}}
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let cp_bias = @n.xbias.nvbn[ids]
-print cp_bias
-tran {PRESET_STEP:.4g} {PRESET_STOP:.4g} 0 {PRESET_STEP:.4g}
-wrdata preset.txt v(vctrl)
-echo jacamar_done
-.endc
-.end
-"""
-
-
-def bench_deck(temp, body, vtop_guess):
-    bits = "\n".join(f"vband{b} bandsrc{b} 0 0\nRband{b} bandsrc{b} band{b} 1k"
-                     for b in range(6))
-    caps = "\n".join(f"Cband{b} band{b} 0 20f" for b in range(6))
-    taps = "\n".join(f"Xtap{k} ph{k} ph{(k + 4) % 8} tap{k} vddt vss tapstage\n"
-                     f"Ctap{k} tap{k} 0 {{{TAP_LOAD * 1e15:g}f*cscale}}"
-                     for k in TAPS)
-    guess = f"{vtop_guess:.4f}"
-    return f"""* jacamar ring band bench
-{sim.header(temp=temp)}
-{sim.netlist(['ring', 'bias', 'tapstage'])}
-* The loose tolerances save a quarter of the run time and move the
-* frequency by under 1e-4. rshunt gives the floating bottom plates of the
-* open band switches a DC path. Without it the operating point falls back
-* to source stepping at tt and 125 C and the bench runs 50 % longer.
-* noopiter skips the plain Newton try, which always fails on the ring's
-* initial condition before gmin stepping finds the point.
-.options method=trap klu reltol=2e-3 abstol=1e-10 rshunt=1e12 noopiter
-
-* supplies
-vsup  vdd  0 {{vdd}}
-vtap  vddt 0 {{vdd}}
-vgnd  vss  0 0
-
-* controls through a source resistance
-ven   ring_en_src 0 {{vdd}}
-Ren   ring_en_src ring_en 1k
-vvc   vcsrc 0 0.2
-Rvc   vcsrc vctrl 1k
-vinj  injsrc 0 0
-Rinj  injsrc inj 1k
-vstart startsrc 0 0
-Rstart startsrc start 1k
-{bits}
-* Routed control lines. Below about 20 fF the 1 kohm sources leave nodes
-* faster than the time step, and trap loses convergence on them.
-Cen   ring_en 0 20f
-Cvc   vctrl   0 20f
-Cinj  inj     0 20f
-Cst   start   0 20f
-{caps}
-
-* bias and ring
-Xbias vctrl ring_en vtop vrep vbp vbn vdd vss bias
-Cvbp  vbp 0 {{2f*cscale}}
-Cvbn  vbn 0 {{2f*cscale}}
-* the meter splits the ring's own current from the bias
-vring vtop vtopr 0
-Xring vtopr inj start band0 band1 band2 band3 band4 band5
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
-
-* crossing stages as at the top level, even phases only
-{taps}
-
-* a state that oscillates at once
-.ic v(vtop)={guess} v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0
-+ v(ph4)={guess} v(ph5)={guess} v(ph6)={guess} v(ph7)={guess}
-
-.control
-set wr_singlescale
-set wr_vecnames
-{body}
-echo jacamar_done
-.endc
-.end
-"""
-
-
-def run_block(name, band, vctrl, step_period, window_period, cycles,
-              taps=False):
-    """Control lines for one transient of one band at one vctrl.
-
-    Returns the lines and the start and stop of the measured window.
-    """
+def window(step_period, window_period, cycles):
+    """Time step, start and stop of the measured window of one run."""
     step = min(step_period / STEPS_PER_CYCLE, MAX_STEP)
     start = SETTLE + 0.5 * window_period
     stop = start + window_period * (cycles + 0.5) * WINDOW_MARGIN
-    lines = [f"alter vband{b} dc={sim.supply() if (band >> b) & 1 else 0}"
-             for b in range(6)]
-    lines += [f"alter vvc dc={vctrl:.5f}",
-              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              "let vdiff = v(ph0) - v(ph4)"]
-    vectors = "vdiff v(vtop) v(ph0) i(vsup) i(vring)"
-    if taps:
-        lines.append("let vdiff2 = v(ph2) - v(ph6)")
-        vectors += " vdiff2 " + " ".join(f"v(tap{k})" for k in TAPS)
-    lines.append(f"wrdata {name}.txt {vectors}")
-    return "\n".join(lines), start, stop
+    return step, start, stop
 
 
-def measure_run(workdir, name, start, stop, cycles):
-    table = sim.read_table(Path(workdir) / f"{name}.txt", stop=stop)
+def preset_values():
+    return {"step": f"{PRESET_STEP:.4g}", "stop": f"{PRESET_STOP:.4g}"}
+
+
+def band_values(band, vctrl, vtop_guess, step, stop):
+    values = {f"band{b}": (band >> b) & 1 for b in range(6)}
+    values.update(vctrl=f"{vctrl:.5f}", vtop0=f"{vtop_guess:.4f}",
+                  step=f"{step:.4g}", stop=f"{stop:.4g}")
+    return values
+
+
+def measure_run(table, start, cycles, taps=False):
     time = table["time"]
     freq, drift = frequency(time, table["vdiff"], start, cycles)
     window = time >= start
@@ -364,7 +291,7 @@ def measure_run(workdir, name, start, stop, cycles):
              "swing": float(np.ptp(table["v(ph0)"][window])),
              "current": float(-np.mean(table["i(vsup)"][window])),
              "ring_current": float(np.mean(table["i(vring)"][window]))}
-    if "vdiff2" in table:
+    if taps:
         level = sim.supply() / 2
         diffs = {0: table["vdiff"], 2: table["vdiff2"],
                  4: -table["vdiff"], 6: -table["vdiff2"]}
@@ -376,19 +303,39 @@ def measure_run(workdir, name, start, stop, cycles):
     return found
 
 
-def run_deck(temp, runs, vtop_guess, workdir, name, cycles=MEASURED_CYCLES,
-             taps=False):
-    """One deck for a list of (name, band, vctrl, step_period,
-    window_period). Returns the results by name and the CPU seconds."""
-    blocks, windows = [], {}
-    for run_name, band, vctrl, step_period, window_period in runs:
-        lines, start, stop = run_block(run_name, band, vctrl, step_period,
-                                       window_period, cycles, taps)
-        blocks.append(lines)
-        windows[run_name] = (start, stop, cycles)
-    _, cpu = sim.run(bench_deck(temp, "\n".join(blocks), vtop_guess),
-                     workdir, name)
-    return {n: measure_run(workdir, n, *w) for n, w in windows.items()}, cpu
+def band_run(temp, workdir, name, band, vctrl, vtop_guess, step_period,
+             window_period, cycles=MEASURED_CYCLES, taps=False):
+    """One band at one vctrl. A window that held too few cycles is run again
+    over a wider one, at most RERUNS times. Returns the measurements and the
+    CPU seconds."""
+    vectors = ["vdiff", "v(vtop)", "v(ph0)", "i(vsup)", "i(vring)"]
+    lets = ["let vdiff = v(ph0) - v(ph4)"]
+    if taps:
+        vectors += ["vdiff2"] + [f"v(tap{k})" for k in TAPS]
+        lets.append("let vdiff2 = v(ph2) - v(ph6)")
+    cpu = 0.0
+    for attempt in range(RERUNS + 1):
+        run_name = name if not attempt else f"{name}_rerun{attempt}"
+        step, start, stop = window(step_period, window_period, cycles)
+        control = sim.control("run", vectors, f"{run_name}.txt", "\n".join(lets))
+        text = sim.render(BAND_DECK, band_values(band, vctrl, vtop_guess, step, stop),
+                          sim.netlist(BAND_CELLS), control, temp)
+        _, seconds = sim.run(text, workdir, run_name)
+        cpu += seconds
+        table = sim.read_table(Path(workdir) / f"{run_name}.txt", stop=stop)
+        try:
+            return measure_run(table, start, cycles, taps), cpu
+        except ShortWindow as short:
+            if attempt == RERUNS:
+                raise sim.SimError(f"{run_name}: {short}, window sized for "
+                                   f"{1 / window_period / 1e9:.3g} GHz") from None
+            try:
+                wider = wider_window(table["time"], table["vdiff"], SETTLE, window_period)
+            except ValueError as stopped:
+                raise sim.SimError(f"{run_name}: {stopped}") from None
+            print(f"# {name}: {short} in a window for {1 / window_period / 1e9:.3g} GHz, "
+                  f"rerun for {1 / wider / 1e9:.3g} GHz")
+            window_period = wider
 
 
 # -----------------------------------------------------------------------------
@@ -415,11 +362,15 @@ def main():
     cpu = 0.0
     vdd = sim.supply()
 
-    # preset voltage from the filter
-    log, seconds = sim.run(preset_deck(temp), workdir, "preset_filter")
+    # preset voltage from the filter, pump bias at the operating point
+    control = sim.control("run", ["v(vctrl)", CP_BIAS], "preset_filter.txt")
+    text = sim.render(PRESET_DECK, preset_values(), sim.netlist(PRESET_CELLS), control, temp)
+    _, seconds = sim.run(text, workdir, "preset_filter")
     cpu += seconds
-    cp_bias = sim.read_meas(log, ["cp_bias"])["cp_bias"]
-    table = sim.read_table(workdir / "preset.txt", stop=PRESET_STOP)
+    table = sim.read_table(workdir / "preset_filter.txt", stop=PRESET_STOP)
+    if table["time"][0] != 0:
+        raise sim.SimError("preset run has no point at t = 0")
+    cp_bias = float(table[CP_BIAS][0])
     preset = settled_value(table["time"], table["v(vctrl)"], PRESET_STOP)
     vctrls = {"low": VCTRL_MARGIN, "preset": preset, "high": vdd - VCTRL_MARGIN}
     if not vctrls["low"] < preset < vctrls["high"]:
@@ -428,11 +379,14 @@ def main():
     # Both end bands at both vctrl ends set the windows and the vtop guess
     # of the band runs. They start from a rough vtop, which leaves band 0
     # about 1 % fast at ss, so they are not reused as results.
-    runs = [(f"{key}{band:02d}", band, vctrls[key], 1 / fast, 1 / slow)
-            for key in ("low", "high")
-            for band, (fast, slow) in CALIBRATION.items()]
-    calibration, seconds = run_deck(temp, runs, VTOP_GUESS, workdir, "ring_cal")
-    cpu += seconds
+    calibration = {}
+    for key in ("low", "high"):
+        for band, (fast, slow) in CALIBRATION.items():
+            name = f"{key}{band:02d}"
+            calibration[name], seconds = band_run(
+                temp, workdir, f"cal_{name}", band, vctrls[key], VTOP_GUESS,
+                1 / fast, 1 / slow)
+            cpu += seconds
 
     bands = (range(BANDS) if args.bands is None
              else [int(b) for b in args.bands.split(",")])
@@ -446,16 +400,16 @@ def main():
     periods["preset"] = (periods["low"] + periods["high"]) / 2
     guesses["preset"] = (guesses["low"] + guesses["high"]) / 2
 
-    # every band at both vctrl ends and the preset, one deck a vctrl
+    # every band at both vctrl ends and the preset
     results = {}
     for key in ("low", "high", "preset"):
-        runs = [(f"{key}{band:02d}", band, vctrls[key],
-                 periods[key][band], periods[key][band]) for band in bands]
-        found, seconds = run_deck(
-            temp, runs, guesses[key], workdir, f"ring_{key}",
-            PRESET_CYCLES if key == "preset" else MEASURED_CYCLES)
-        results.update(found)
-        cpu += seconds
+        cycles = PRESET_CYCLES if key == "preset" else MEASURED_CYCLES
+        for band in bands:
+            name = f"{key}{band:02d}"
+            results[name], seconds = band_run(
+                temp, workdir, name, band, vctrls[key], guesses[key],
+                periods[key][band], periods[key][band], cycles)
+            cpu += seconds
 
     drift = max(abs(r["drift"]) for n, r in results.items()
                 if not n.startswith("preset")) * 100
@@ -491,13 +445,11 @@ def main():
 
     # the chosen band at the target's vctrl, with the crossing stages
     period = 1 / middle[nearest]
-    found, seconds = run_deck(
-        temp, [("target", nearest,
-                vctrls["preset"] if vctrl_target is None else vctrl_target,
-                period, period)],
-        guesses["preset"], workdir, "ring_target", TARGET_CYCLES, taps=True)
+    at_target, seconds = band_run(
+        temp, workdir, "target", nearest,
+        vctrls["preset"] if vctrl_target is None else vctrl_target,
+        guesses["preset"], period, period, TARGET_CYCLES, taps=True)
     cpu += seconds
-    at_target = found["target"]
     rise = [at_target[f"rise{k}"] for k in TAPS]
     fall = [at_target[f"fall{k}"] for k in TAPS]
     duty = [at_target[f"duty{k}"] for k in TAPS]

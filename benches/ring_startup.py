@@ -16,8 +16,6 @@ import sim   # noqa: E402
 
 SEEDS        = range(8)
 SIGMA_VT     = 0.012        # V for one fin, scaled by 1/sqrt(nfin)
-BAND         = 32           # band held while the bias starts
-ENABLE_AT    = 0.2e-9       # s
 RELEASE_AT   = 3.0e-9       # s, start falls
 STOP         = 8.0e-9       # s, band 32 runs at about 1.8 GHz at ss and 125 C
 WINDOW       = 4.0e-9       # s, oscillation is judged after this
@@ -26,8 +24,8 @@ MIN_SWING    = 0.4          # V, peak to peak of ph0 - ph4
 HOLD_FROM    = 2.5e-9       # s, the held ring must be still from here to release
 MAX_RIPPLE   = 0.1          # V, peak to peak of ph0 - ph4 while held
 STEP         = 2e-12        # s
-EDGE         = 20e-12       # s, control edges
-TAP_LOAD     = 2.5e-15      # F, outbuf input, divider or its dummy, wire
+DECK         = Path(__file__).resolve().parent / "ring_startup_tran.sp"
+VECTORS      = ["held", "free", "v(hvtop)", "v(fvtop)"]
 
 DEVICE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*(\d+))(.*)$", re.IGNORECASE)
 
@@ -96,60 +94,16 @@ def still(time, signal, start=HOLD_FROM, stop=RELEASE_AT, ripple=MAX_RIPPLE):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def copy_lines(tag, start_source, vdd):
-    bits = " ".join(f"{tag}b{b}" for b in range(6))
-    ties = "\n".join(f"Rb{b}{tag} {'vdd' if (BAND >> b) & 1 else 'vss'} {tag}b{b} 1k"
-                     for b in range(6))
-    taps = "\n".join(f"Xtap{k}{tag} {tag}p{k} {tag}p{(k + 4) % 8} {tag}t{k} vdd vss "
-                     f"tapstage\nCt{k}{tag} {tag}t{k} 0 {{{TAP_LOAD * 1e15:g}f*cscale}}"
-                     for k in (0, 2, 4, 6))
-    return f"""
-* {tag}
-Rst{tag} {start_source} {tag}st 1k
-Cst{tag} {tag}st 0 1f
-{ties}
-Xbias{tag} vc ring_en {tag}vtop {tag}vrep {tag}vbp {tag}vbn vdd vss bias
-Cvbp{tag} {tag}vbp 0 {{2f*cscale}}
-Cvbn{tag} {tag}vbn 0 {{2f*cscale}}
-Xring{tag} {tag}vtop injoff {tag}st {bits}
-+ {tag}p0 {tag}p1 {tag}p2 {tag}p3 {tag}p4 {tag}p5 {tag}p6 {tag}p7 vss ring
-{taps}
-"""
+def deck_values():
+    return {"release": f"{RELEASE_AT:.4g}", "step": f"{STEP:.4g}",
+            "stop": f"{STOP:.4g}"}
 
 
-def startup_deck(temp, netlist_path, vdd):
-    rise = f"{ENABLE_AT:.4g} 0 {ENABLE_AT + EDGE:.4g} {vdd}"
-    fall = f"0 {vdd} {RELEASE_AT:.4g} {vdd} {RELEASE_AT + EDGE:.4g} 0"
-    return f"""* jacamar ring start-up bench
-{sim.header(temp=temp)}
-.include {netlist_path}
-.options method=trap
-
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-
-* controls through a source resistance
-ven  ensrc 0 pwl(0 0 {rise})
-Ren  ensrc ring_en 1k
-Cen  ring_en 0 1f
-vst  stsrc 0 pwl({fall})
-vvc  vcsrc 0 {{0.5*vdd}}
-Rvc  vcsrc vc 1k
-Cvc  vc 0 1f
-Rinj vss injoff 1k
-{copy_lines('h', 'stsrc', vdd)}
-{copy_lines('f', 'vss', vdd)}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}
-let held = v(hp0) - v(hp4)
-let free = v(fp0) - v(fp4)
-wrdata startup.txt held free v(hvtop) v(fvtop)
-echo jacamar_done
-.endc
-.end
-"""
+def startup_deck(temp, netlist_path):
+    """The start-up deck of one seed, on that seed's cells."""
+    control = sim.control("run", VECTORS, "startup.txt",
+                          "let held = v(hp0) - v(hp4)\nlet free = v(fp0) - v(fp4)")
+    return sim.render(DECK, deck_values(), f".include {netlist_path}\n", control, temp)
 
 
 # -----------------------------------------------------------------------------
@@ -171,7 +125,6 @@ def main():
     root = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
                 or sim.ROOT / "build" / "ring" / f"startup_{label}").resolve()
     start_cpu = os.times()
-    vdd = sim.supply()
     text = source_netlist()
 
     failures_held, failures_free, cpu = 0, 0, 0.0
@@ -180,7 +133,7 @@ def main():
         workdir.mkdir(parents=True, exist_ok=True)
         netlist_path = workdir / "cells_mismatch.sp"
         netlist_path.write_text(with_mismatch(text, seed))
-        _, seconds = sim.run(startup_deck(temp, netlist_path, vdd), workdir, "startup")
+        _, seconds = sim.run(startup_deck(temp, netlist_path), workdir, "startup")
         cpu += seconds
         table = sim.read_table(workdir / "startup.txt", stop=STOP)
         holds = still(table["time"], table["held"])

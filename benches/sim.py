@@ -23,7 +23,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
-LEAF_CELLS = ["refbuf", "pulsegen", "ring", "bias", "tapstage", "outbuf",
+LEAF_CELLS = ["refbuf", "pulsegen", "ring", "bias", "tapstage", "outbuf", "divbuf",
               "divider", "pfd", "chargepump", "filter", "monitor", "dac",
               "comparator"]
 
@@ -125,6 +125,71 @@ def top_level():
 
 def supply():
     return float(corner()["vdd"])
+
+
+# -----------------------------------------------------------------------------
+# Plain decks
+# -----------------------------------------------------------------------------
+DECK_DIR = ROOT / "benches"
+PARAM_NAME = re.compile(r"([A-Za-z_]\w*)\s*=(?!=)")
+
+
+def statements(text):
+    """Lines of a SPICE text as ngspice reads them: blank and comment lines
+    dropped, '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_text(path):
+    """A deck's text. A relative path is taken in benches/."""
+    path = DECK_DIR / path
+    if not path.exists():
+        raise SimError(f"missing deck {path}")
+    return path.read_text()
+
+
+def deck_params(text):
+    """Lower-case names that the .param lines of a deck define."""
+    names = set()
+    for line in statements(text):
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".param":
+            names.update(n.lower() for n in PARAM_NAME.findall(words[1]))
+    return names
+
+
+def render(path, params, cells, control="", temp=None):
+    """A deck ready to run: its title, the corner's header, the cells, its
+    body, one .param line for each of params and the control block.
+
+    ngspice takes the last value of a .param, so the deck's own defaults give
+    way. A string value is written as given, a number to 12 digits. A name
+    that no .param of the deck defines raises, and so does a deck that does
+    not end in its one .end.
+    """
+    name = Path(path).name
+    text = deck_text(path)
+    unknown = sorted(set(key.lower() for key in params) - deck_params(text))
+    if unknown:
+        raise SimError(f"{name}: no .param for {unknown}")
+    lines = text.rstrip().splitlines()
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if len(lines) < 2 or ends != [len(lines) - 1]:
+        raise SimError(f"{name}: deck does not end in its one .end")
+    values = {key: value if isinstance(value, str) else f"{value:.12g}"
+              for key, value in params.items()}
+    settings = "".join(f".param {key} = {value}\n" for key, value in values.items())
+    return (lines[0] + "\n" + header(temp=temp) + cells + "\n".join(lines[1:-1]) + "\n"
+            + settings + control + ".end\n")
 
 
 # -----------------------------------------------------------------------------

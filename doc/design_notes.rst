@@ -535,7 +535,7 @@ window that the deck measures (1 to 3.6 ns), so every locked control voltage
 and gain came out about 9 mV high at tt. A 30 ns run at tt settled to
 4.838 GHz at the voltage the bench had taken for 4.800 GHz, and with vrep
 started at the running vtop the same deck read 4.834 GHz from 1 ns on. The
-ring deck now starts vrep at the vtop of the bench's previous ring run, and
+ring deck now starts vrep at the vtop of an earlier ring run (8.8), and
 the whole-chip deck starts it at the vtop of the run at the locked voltage.
 The ring bench reads its band edges the same way, so its fmin and fmax are
 about 1 % low; the band rows keep more than 10 % of margin.
@@ -555,6 +555,23 @@ over 40 cycles, and 0.30 deg at ss over 60 cycles. The loop bench now starts
 2 MHz fast and runs 60 cycles at ss and 40 elsewhere. With C1 at 0.50 pF
 the runs gave 1.56, 0.22 and 0.05 deg. The spur at ss, read once settled,
 stays at -34.5 dBc against -35 dBc.
+
+8.8 Ring runs started from another run's supply
+-----------------------------------------------
+
+The loop bench's ring deck started vrep at the vtop of whichever ring run
+came before. After the secant's run at 0.2 V the next run of the band
+started vrep about 12 mV low and read slow: at tt and N = 8, band 26 read
+3.17460 GHz at 0.33167 V and 3.17404 GHz at 0.33379 V, which stopped the
+model's tuning measurement. At N = 12 such a point put the tuning slope at
+lock at 5.41 GHz/V instead of 3.72, and the jitter estimate rose with it.
+Each ring run now starts vrep at the vtop of the nearest earlier run of its
+band, and a band's first run at the vtop of the bench's first run, which
+alone starts from the held ring's operating point. Band 26 at 0.33379 V
+reads 3.174044 GHz from 0.4915 V and 3.178333 GHz from 0.5010 V (loop ring
+deck, tt, schematic). The tt model at N = 8 now completes (jitter 0.79 ps,
+bandwidth 4.13 MHz), and at N = 12 it gives jitter 0.76 ps, bandwidth
+3.83 MHz and 57.9 deg in TRACK (model bench, tt, schematic).
 
 9. Bench faults found by the first sign-off runs
 ================================================
@@ -902,11 +919,51 @@ therefore not in the CI run, where it would take the benches' total over
 
 The planted fault tests/faults/ring_latch.patch makes the ring's
 cross-coupled latch devices as strong as its main inverters (20 to 48
-fins). On the patched ring the ring bench gave band_high 4.785 GHz at tt and
-125 C and 4.604 GHz at ss and -40 C, both under 4.8 GHz, and at ss and
-125 C it stopped in its calibration run, whose window saw only one cycle of
-the 0.82 GHz slowest band (ring bench on a patched copy, outside CI). In the
-clean-clone CI run of commit 36c887f signoff counted that stop as a run with
-no value, so no item of band_high went from pass to fail and the fault was
-not caught. The fault is out of the sign-off configuration until the ring
-bench measures a band that slow over a longer window.
+fins). The ring bench first stopped on the patched ring at ss and 125 C.
+Its calibration run of band 0 at the low end of vctrl ran at 3.37 GHz in a
+window sized for 3.5 GHz and held one cycle where 1.5 are needed. The
+slowest band, at 0.83 GHz, still fitted its 0.9 GHz window.
+
+The ring bench now reruns any run whose window holds too few cycles, at
+most twice, over a window of 1.25 times the larger of the period seen and
+the old window (twice the old window where fewer than two half periods
+were seen). A ring that has not crossed for a whole period before the run
+ends, or that still shows too few cycles after the second rerun, stops the
+bench. The clean ring reruns nothing.
+
+The following table lists the patched ring's figures on the ring bench
+(schematic, one run a corner and temperature, no run stopped).
+
+=========  =========  =========  ===========  ===========================
+Corner     fmin GHz   fmax GHz   overlap %    Row failed
+=========  =========  =========  ===========  ===========================
+tt, -40    1.467      5.888      75.7         none
+tt, 125    1.299      4.785      68.2         band_high
+ss, -40    0.933      4.604      68.8         band_high
+ss, 125    0.839      3.788      58.8         band_high (after one rerun)
+ff, -40    2.302      7.270      81.9         none
+ff, 125    2.002      5.856      76.6         none
+=========  =========  =========  ===========  ===========================
+
+15. Quadrature in the whole chip
+================================
+
+15.1 Divider clock load on tap0
+-------------------------------
+
+The loop bench now reads the I to Q error of the nominal chip over its last
+two reference periods. The first runs gave 12.4 deg at ss and 2.2 deg at ff
+(loop runs on the netlists of this section's start, schematic), where the
+quadrature bench's seeds centre on zero. Whole-chip runs of 12 ns without
+injection showed the ring's phases 90 deg apart within 0.02 deg and tap0
+leading tap2 by 8.5 deg at ss, 3.9 deg at tt and 1.3 deg at ff, while tap4
+to tap6 stayed within 0.05 deg. The divider's clock input on tap0 loads it
+like 0.5 fF at ss, 0.7 fF at tt and 1.0 fF at ff, against the 1.5 fF
+capacitors that stood for it on taps 2, 4 and 6. With 0.5 fF dummies the
+error was -0.2, -1.3 and -2.0 deg at ss, tt and ff, so no capacitor matches
+it over the corners. The divider now takes its clock through a two-stage
+buffer (spice/divbuf.sp), and taps 2, 4 and 6 and the replica tap drive the
+same buffer, so every tap sees one small gate. The PFD's reference passes
+the same buffer, which keeps the delay from the replica tap to the PFD
+equal to the one from tap0. The same 12 ns runs then gave I to Q errors of
+0.02, 0.08 and 0.06 deg at ss, tt and ff.

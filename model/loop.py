@@ -13,12 +13,16 @@ phase it sees, and the charge-pump charge onto C2.
 Injection follows e+ = e- - beta (e- - zero_work), which with zero_work = 0
 is e[k+1] = (1 - beta) (e[k] + df Tref). The PFD sees the phase after the
 pulse, the form whose continuous equivalent is the plan's injection plant.
+Further than LINEAR_SPAN from zero_work the jump follows the measured
+transfer instead, straight between its points and flat beyond the last.
 Every function takes floats or NumPy arrays, so sweeps run side by side.
 """
 
 from dataclasses import dataclass
 
 import numpy as np
+
+from .params import LINEAR_SPAN
 
 TRACK = "track"
 LOCKED = "locked"
@@ -136,6 +140,20 @@ def period_phase(params, state, mode):
     return gained - params.n
 
 
+def realign_jump(params, phase):
+    """Cycles that one pulse moves the ring at a phase before the pulse."""
+    offset = np.asarray(phase, dtype=float) - params.zero_work
+    linear = -params.beta * offset
+    if not len(params.transfer_phase):
+        return linear
+    span = LINEAR_SPAN * np.array([-1.0, 1.0])
+    points = np.concatenate([np.asarray(params.transfer_phase) - params.zero_work, span])
+    jumps = np.concatenate([params.transfer_jump, -params.beta * span])
+    order = np.argsort(points)
+    wide = np.interp(offset, points[order], jumps[order])
+    return np.where(np.abs(offset) <= LINEAR_SPAN, linear, wide)
+
+
 def step(params, state, mode, pump=True):
     """Advance the state by one reference period in mode and return what the
     edge at its end shows. With pump False the PFD's pulse moves no charge."""
@@ -154,7 +172,7 @@ def step(params, state, mode, pump=True):
     # realign pulse
     after = before
     if mode == LOCKED:
-        after = before - params.beta * (before - params.zero_work)
+        after = before + realign_jump(params, before)
 
     # PFD and charge pump
     limit = PFD_LIMIT * params.tref

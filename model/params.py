@@ -15,6 +15,7 @@ import numpy as np
 
 FREF = 400e6
 BANDS = 64
+LINEAR_SPAN = 0.1       # cycles either side of zero_work over which beta is measured
 
 
 @dataclass
@@ -28,6 +29,9 @@ class Params:
     # realignment
     beta:           float = 0.34        # fraction of the phase error removed per pulse
     zero_work:      float = 0.0         # cycles, ring phase at which a pulse does no work
+    # measured jump of one pulse (cycles) at phases well away from zero_work
+    transfer_phase: tuple = ()
+    transfer_jump:  tuple = ()
 
     # ring: band law at the preset voltage and tuning of the chosen band
     band:           int = 8
@@ -89,6 +93,14 @@ class Params:
                 raise ValueError(f"{name} must be positive")
         if not 0 < self.beta < 1:
             raise ValueError("beta must lie between 0 and 1")
+        phase = np.asarray(self.transfer_phase, dtype=float)
+        jump = np.asarray(self.transfer_jump, dtype=float)
+        if phase.shape != jump.shape or phase.ndim != 1:
+            raise ValueError("transfer needs one jump for each phase")
+        if np.any(np.diff(phase) <= 0) or not np.all(np.isfinite(jump)):
+            raise ValueError("transfer phases must rise and jumps be finite")
+        if np.any(np.abs(phase - self.zero_work) <= LINEAR_SPAN):
+            raise ValueError("transfer points must lie outside the linear span")
         if self.n not in (8, 10, 12):
             raise ValueError("n must be 8, 10 or 12")
         if not 0 <= self.band < BANDS:

@@ -25,11 +25,14 @@ xtap4    ph4 ph0 tap4 vdd vss tapstage
 xtap6    ph6 ph2 tap6 vdd vss tapstage
 xtapref  rep repb ref_tap vdd vss tapstage
 
-* The divider hangs on tap0 alone. Taps 2, 4 and 6 carry a capacitor equal
-* to its clock input so the four used taps are loaded alike.
-cdivdum2 tap2 vss {1.5f*cscale}
-cdivdum4 tap4 vss {1.5f*cscale}
-cdivdum6 tap6 vss {1.5f*cscale}
+* The divider takes its clock from tap0 through a buffer, and every other
+* tap drives the same buffer unloaded, so the four taps and the replica tap
+* are loaded alike. Straight on tap0 the divider's clock input moved ck_i
+* 12 deg early at ss and 2 deg at ff against a 1.5 fF dummy on each tap.
+xdivb0   tap0    div_ck   vdd vss divbuf
+xdivb2   tap2    div_dum2 vdd vss divbuf
+xdivb4   tap4    div_dum4 vdd vss divbuf
+xdivb6   tap6    div_dum6 vdd vss divbuf
 
 * output buffers
 xoutI    tap0 ck_i  vdd vss outbuf
@@ -38,14 +41,16 @@ xoutIb   tap4 ck_ib vdd vss outbuf
 xoutQb   tap6 ck_qb vdd vss outbuf
 
 * outbuf input on ref_tap
-* tap0 drives the I buffer besides the divider, so the replica tap carries
-* a whole buffer as well (about 0.8 fF, 1.5 ps of static skew at tt
-* without it). Its output has no load beyond its own wire.
+* tap0 drives the I buffer, so the replica tap carries a whole buffer as
+* well (about 0.8 fF, 1.5 ps of static skew at tt without it). Its output
+* has no load beyond its own wire.
 xoutref  ref_tap ref_dum vdd vss outbuf
+* The PFD's reference passes the same buffer as the divider's clock.
+xdivbref ref_tap ref_pfd vdd vss divbuf
 
 * tracking loop
-xdiv     tap0 n_sel0 n_sel1 div_rst div_pfd div_clk vdd vss divider
-xpfd     ref_tap div_pfd up up_b dn dn_b wide vdd vss pfd
+xdiv     div_ck n_sel0 n_sel1 div_rst div_pfd div_clk vdd vss divider
+xpfd     ref_pfd div_pfd up up_b dn dn_b wide vdd vss pfd
 xcp      up up_b dn dn_b cp_en cp_hi vbp vbn vctrl vdd vss chargepump
 xfilter  vctrl preset locked vdd vss filter
 

@@ -61,7 +61,30 @@ def test_captured_edge_fails_without_divided_edge():
         loop.captured_edge(clocks, np.array([]), 0.0)
 
 
-def test_logic_source_steps_after_its_time():
-    text = loop.logic_source("cp_en", 0, 0.7, [(0.0, 0), (2e-9, 1)])
-    assert "pwl(0.00000e+00 0.0000 2.00000e-09 0.0000 2.02000e-09 0.7000)" in text
-    assert loop.logic_source("rst", 1, 0.7, [(0.0, 1), (None, 0)]).startswith("v_rst rst_src 0 0.7000")
+
+# -----------------------------------------------------------------------------
+# Start of the replica supply in ring runs
+# -----------------------------------------------------------------------------
+def vrep_bench(runs):
+    bench = FakeBench()
+    bench.vtop, bench.first_vtop = {}, None
+    for key, value in runs:
+        bench.vtop[key] = value
+        if bench.first_vtop is None:
+            bench.first_vtop = value
+    return bench
+
+
+def test_vrep_starts_at_the_nearest_run_of_the_band():
+    runs = [((32, 0.35010), 0.5030), ((11, 0.20000), 0.4915), ((11, 0.35010), 0.5039),
+            ((12, 0.33500), 0.4990)]
+    for order in (runs, runs[:1] + runs[:0:-1]):
+        bench = vrep_bench(order)
+        assert bench.start_vrep(11, 0.3338) == 0.5039
+        assert bench.start_vrep(11, 0.2500) == 0.4915
+        # a band with no run of its own starts at the bench's first run
+        assert bench.start_vrep(16, 0.3501) == 0.5030
+
+
+def test_vrep_of_the_first_run_is_left_to_the_operating_point():
+    assert vrep_bench([]).start_vrep(32, 0.35) is None

@@ -105,6 +105,46 @@ def test_injection_pulls_toward_the_zero_work_point():
     assert result.correction[0] > 0
 
 
+def wide_transfer(**changes):
+    values = dict(beta=0.3, zero_work=0.02, transfer_phase=(-0.23, 0.22, 0.32),
+                  transfer_jump=(0.05, -0.09, -0.02))
+    values.update(changes)
+    return params.typical().with_values(**values)
+
+
+def test_realign_jump_is_linear_near_the_zero():
+    p = wide_transfer()
+    jumps = loop.realign_jump(p, np.array([0.02, 0.07, -0.06]))
+    assert np.allclose(jumps, [0.0, -0.015, 0.024])
+
+
+def test_realign_jump_follows_the_measured_transfer_away_from_the_zero():
+    p = wide_transfer()
+    # halfway from the linear span's end (+0.1, -0.03) to (+0.2, -0.09)
+    assert loop.realign_jump(p, 0.17) == pytest.approx(-0.06)
+    # halfway from (+0.2, -0.09) to (+0.3, -0.02), then flat beyond
+    assert loop.realign_jump(p, 0.27) == pytest.approx(-0.055)
+    assert loop.realign_jump(p, 0.45) == pytest.approx(-0.02)
+    # below: from (-0.25, +0.05) to the span's end (-0.1, +0.03)
+    assert loop.realign_jump(p, -0.155) == pytest.approx(0.04)
+
+
+def test_realign_jump_without_transfer_is_the_linear_law():
+    p = params.typical().with_values(beta=0.25, zero_work=0.0)
+    assert loop.realign_jump(p, 0.3) == pytest.approx(-0.075)
+
+
+def test_injection_with_a_weak_transfer_pulls_in_slower():
+    linear = params.typical().with_values(icp_locked=1e-18, zero_work=0.0, beta=0.3)
+    weak = linear.with_values(transfer_phase=(-0.3, 0.2, 0.3), transfer_jump=(0.03, -0.02, -0.01))
+    strong = linear.with_values(transfer_phase=(-0.3, 0.2, 0.3), transfer_jump=(0.09, -0.12, -0.15))
+    ends = []
+    for p in (strong, linear, weak):
+        state = loop.LoopState.start(p, phase=0.3, vctrl=p.vlock)
+        ends.append(loop.run(p, state, loop.LOCKED, 3).phase_after[-1])
+    assert ends[0] < ends[1] < ends[2]
+
+
 def test_free_mode_drifts_at_the_preset_frequency():
     p = params.typical()
     state = loop.LoopState.start(p, phase=0.0, vctrl=0.5)
@@ -155,7 +195,12 @@ def test_unknown_mode_fails():
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("change", [dict(beta=1.2), dict(beta=float("nan")), dict(kv=-1.0),
                                    dict(n=11), dict(band_freqs=(2e9, 6e9)),
-                                   dict(tuning_f=(5e9, 4e9))])
+                                   dict(tuning_f=(5e9, 4e9)),
+                                   dict(transfer_phase=(0.2, 0.3), transfer_jump=(-0.1,)),
+                                   dict(transfer_phase=(0.3, 0.2), transfer_jump=(-0.1, -0.2)),
+                                   dict(transfer_phase=(0.05, 0.3), transfer_jump=(-0.1, -0.2)),
+                                   dict(transfer_phase=(0.2, 0.3),
+                                        transfer_jump=(-0.1, float("nan")))])
 def test_garbled_parameters_fail(change):
     with pytest.raises(ValueError):
         params.typical().with_values(**change)

@@ -1,6 +1,7 @@
 # =============================================================================
 # test_ring_bench.py       known answers for the ring bench measurements
 # =============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ring  # noqa: E402
 import ring_startup  # noqa: E402
+import sim  # noqa: E402
 
 
 def sine(freq, stop=5e-9, step=1e-12, phase=0.0, amplitude=0.4):
@@ -379,3 +381,114 @@ def test_still_allows_one_settling_step_before_the_window():
     held = np.where(time < 2.1e-9, -0.15, 0.06)
     assert ring_startup.still(time, held)
     assert not ring_startup.still(time, held, start=2.0e-9)
+
+
+# -----------------------------------------------------------------------------
+# Reruns of a band slower than its window
+# -----------------------------------------------------------------------------
+def test_short_window_is_its_own_error():
+    time, signal = sine(1e9, stop=2e-9)
+    with pytest.raises(ring.ShortWindow):
+        ring.frequency(time, signal, start=1e-9, cycles=3)
+    assert issubclass(ring.ShortWindow, ValueError)
+
+
+def test_wider_window_reads_the_slow_period():
+    # 0.82 GHz seen in a window sized for 0.9 GHz
+    time, signal = sine(0.82e9, stop=2.9e-9)
+    wider = ring.wider_window(time, signal, 0.06e-9, 1 / 0.9e9)
+    assert wider == pytest.approx(1.25 / 0.82e9, rel=2e-3)
+
+
+def test_wider_window_takes_the_larger_period_in_either_order():
+    time, fast = sine(4e9, stop=2e-9)
+    _, slow = sine(1e9, stop=2e-9)
+    # a period under the old window keeps the old window, with margin
+    assert ring.wider_window(time, fast, 0.06e-9, 1 / 2e9) == pytest.approx(1.25 / 2e9)
+    assert ring.wider_window(time, slow, 0.06e-9, 1 / 2e9) == \
+        pytest.approx(1.25 / 1e9, rel=2e-3)
+
+
+def test_wider_window_doubles_when_too_few_crossings():
+    time, signal = sine(0.3e9, stop=2e-9, phase=0.5)
+    assert ring.wider_window(time, signal, 0.06e-9, 1e-9) == pytest.approx(2e-9)
+
+
+def test_wider_window_fails_on_a_ring_that_stopped():
+    time, signal = sine(2e9, stop=4e-9)
+    stopped = np.where(time < 1.3e-9, signal, 0.3)
+    with pytest.raises(ValueError):
+        ring.wider_window(time, stopped, 0.06e-9, 1 / 2.2e9)
+    with pytest.raises(ValueError):
+        ring.wider_window(time, signal, 0.06e-9, 0.0)
+    signal[7] = np.nan
+    with pytest.raises(ValueError):
+        ring.wider_window(time, signal, 0.06e-9, 1e-9)
+
+
+class FakeRing:
+    """Stands in for ngspice: writes the deck's wrdata table for a ring of
+    `freq` (0 for one that does not run), up to the deck's stop time."""
+
+    def __init__(self, freq, stops_at=None):
+        self.freq = freq
+        self.stops_at = stops_at
+        self.runs = []
+
+    def __call__(self, deck, workdir, name, timeout=3600):
+        values = dict(re.findall(r"(?m)^\.param (\w+) = (\S+)$", deck))
+        step, stop = float(values["step"]), float(values["stop"])
+        outfile, *vectors = re.search(r"(?m)^wrdata (.*)$", deck).group(1).split()
+        time = np.append(np.arange(0.0, stop - step / 2, step), stop)
+        if self.freq:
+            vdiff = 0.4 * np.sin(2 * np.pi * self.freq * time)
+        else:
+            vdiff = np.full_like(time, -0.3)
+        if self.stops_at is not None:
+            vdiff = np.where(time < self.stops_at, vdiff, 0.3)
+        columns = {"vdiff": vdiff, "v(vtop)": np.full_like(time, 0.45),
+                   "v(ph0)": 0.2 + vdiff / 2, "i(vsup)": np.full_like(time, -1e-3),
+                   "i(vring)": np.full_like(time, 0.9e-3)}
+        rows = [" time " + " ".join(vectors)]
+        rows += [" ".join(f"{x:.12e}" for x in [t] + [columns[v][k] for v in vectors])
+                 for k, t in enumerate(time)]
+        Path(workdir, outfile).write_text("\n".join(rows) + "\n")
+        self.runs.append((name, stop))
+        return "jacamar_done", 0.5
+
+
+def slow_band_run(monkeypatch, tmp_path, fake):
+    monkeypatch.setattr(ring.sim, "run", fake)
+    # the slowest calibration run: step of 3.4 GHz, window of 0.9 GHz
+    return ring.band_run(None, tmp_path, "cal_low63", 63, 0.2, 0.42,
+                         1 / 3.4e9, 1 / 0.9e9)
+
+
+def test_band_run_reruns_a_slow_band_and_reads_it(monkeypatch, tmp_path):
+    fake = FakeRing(0.82e9)
+    found, cpu = slow_band_run(monkeypatch, tmp_path, fake)
+    assert [name for name, _ in fake.runs] == ["cal_low63", "cal_low63_rerun1"]
+    assert fake.runs[1][1] > fake.runs[0][1]
+    assert found["freq"] == pytest.approx(0.82e9, rel=1e-3)
+    assert cpu == pytest.approx(1.0)
+
+
+def test_band_run_runs_once_where_the_window_holds(monkeypatch, tmp_path):
+    fake = FakeRing(0.95e9)
+    found, _ = slow_band_run(monkeypatch, tmp_path, fake)
+    assert [name for name, _ in fake.runs] == ["cal_low63"]
+    assert found["freq"] == pytest.approx(0.95e9, rel=1e-3)
+
+
+def test_band_run_fails_on_a_ring_that_does_not_run(monkeypatch, tmp_path):
+    fake = FakeRing(0.0)
+    with pytest.raises(sim.SimError):
+        slow_band_run(monkeypatch, tmp_path, fake)
+    assert len(fake.runs) == ring.RERUNS + 1
+
+
+def test_band_run_fails_on_a_ring_that_stops(monkeypatch, tmp_path):
+    fake = FakeRing(1.0e9, stops_at=1.7e-9)
+    with pytest.raises(sim.SimError):
+        slow_band_run(monkeypatch, tmp_path, fake)
+    assert len(fake.runs) == 1

@@ -1,0 +1,105 @@
+# =============================================================================
+# test_loop_deck.py      plain decks of the loop bench
+# =============================================================================
+import pytest
+
+import loop
+import sim
+from deck_checks import check_deck, settings, without_param
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def test_ring_deck():
+    text = check_deck("loop_ring.sp", "loop bench free ring at one band and control voltage",
+                      ["tran"])
+    declared = sim.deck_params(text)
+    assert set(loop.ring_params(11, 0.35, 3.6e-9, 0.5)) <= declared
+    assert set(loop.ring_params(11, 0.35, 3.6e-9)) <= declared
+
+
+def test_top_deck():
+    text = check_deck("loop_top.sp", "loop bench whole multiplier with its logic inputs in LOCKED",
+                      ["tran"])
+    params = loop.top_params(8, 26, 0.34, 10e-9, 3e-9, 1e-9, 15e-9, 3e-12, 0.5)
+    assert set(params) <= sim.deck_params(text)
+
+
+def test_preset_deck():
+    check_deck("loop_preset.sp", "loop bench preset tap of the filter", ["tran"])
+
+
+def test_ring_params_of_a_band():
+    params = loop.ring_params(11, 0.347254, 7.2e-9, 0.50312)
+    assert [params[f"band{bit}"] for bit in range(6)] == [1, 1, 0, 1, 0, 0]
+    assert (params["vctrl"], params["stop"], params["vrep0"]) == ("0.34725", "7.2000e-09", "0.5031")
+    assert params["vrep_set"] == 1
+    # no vrep: the replica supply starts at the held ring's operating point
+    assert loop.ring_params(11, 0.35, 3.6e-9)["vrep_set"] == 0
+
+
+def test_top_params_enable_the_pump_after_its_time():
+    params = loop.top_params(12, 11, 0.35, 10e-9, 3e-9, 1e-9, 2e-9)
+    assert params["cp_on"] == "2.00000e-09"
+    assert (params["n_sel0"], params["n_sel1"]) == (0, 1)
+    # the pilots keep the pump off, which the deck takes from cp_on = 0
+    assert loop.top_params(12, 11, 0.35, 10e-9, 3e-9, 1e-9, None)["cp_on"] == 0
+    text = sim.deck_text("loop_top.sp")
+    assert ".if (cp_on > 0)" in text
+    assert "pwl(0 0 {cp_on} 0 {cp_on+20p} {vdd})" in text
+
+
+def test_render_sets_params_after_the_deck():
+    deck = loop.ring_deck(11, 0.35, 3.6e-9, 0.5031)
+    lines = deck.splitlines()
+    assert lines[0] == "loop bench free ring at one band and control voltage"
+    assert lines[-1] == ".end"
+    default = lines.index(".param vrep0    = 0.5031")
+    assert lines.index(".param vrep0 = 0.5031") > default
+    first = lines.index(".param vrep_set = 1")
+    assert lines.index(".param vrep_set = 1", first + 1) > first
+    assert "wrdata out.txt v(ph0) v(ph4) v(vtop)" in deck
+    assert "jacamar_done" in deck
+
+
+def test_missing_param_fails(tmp_path, monkeypatch):
+    without_param(tmp_path, monkeypatch, "loop_ring.sp", "vrep0")
+    with pytest.raises(sim.SimError, match="vrep0"):
+        loop.ring_deck(11, 0.35, 3.6e-9, 0.5031)
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "DECK_DIR", tmp_path)
+    with pytest.raises(sim.SimError, match="missing deck"):
+        loop.ring_deck(11, 0.35, 3.6e-9)
+
+
+# -----------------------------------------------------------------------------
+# Renderer
+# -----------------------------------------------------------------------------
+def test_deck_params_reads_every_name():
+    text = "title\n.param a=1 b = {a*2}\n.param  c_d   = 3p\nv1 a 0 {a}\n.if (a == 1)\n.endif\n"
+    assert sim.deck_params(text) == {"a", "b", "c_d"}
+    # continuations join, comments and names inside expressions do not count
+    text = "title\n.PARAM a=1\n* .param b=2\n+ c = 3\n.param d={a==1 ? e : 2}\n"
+    assert sim.deck_params(text) == {"a", "c", "d"}
+
+
+def test_render_writes_numbers_to_12_digits_and_strings_as_given(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param a=1 b=2 c=3\nr1 x 0 {a}\n.op\n.end\n")
+    text = sim.render(deck, {"a": 1 / 3, "B": "0.5000", "c": 7}, "")
+    assert settings(text) == {"a": "0.333333333333", "B": "0.5000", "c": "7"}
+
+
+@pytest.mark.parametrize("text", [
+    "title\n.param a=1\n.op\n",
+    "title\n.param a=1\n.end\n.op\n.end\n",
+    ".end\n",
+])
+def test_render_needs_one_end_at_the_end(tmp_path, text):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(sim.SimError, match=".end"):
+        sim.render(deck, {}, "")

@@ -1,0 +1,104 @@
+# =============================================================================
+# test_model_bench_deck.py  plain decks of the model bench
+# =============================================================================
+import re
+
+import pytest
+
+import model_bench
+import sim
+from deck_checks import check_deck, settings, statements, without_param
+
+VOLTAGES = [0.216, -0.006, 0.003, 0.013, 0.216, 0.509, 0.496, 0.468]
+PATH_VALUES = {"ph0": 0.466, "ph4": 0.016, "xtap0.swing": 0.489, "xtap0.mid": 0.074,
+               "tap0": 0.351, "xout.mid": 0.708, "ck": 0.0002, "xtap0.diode": 0.272,
+               "xtap0.tail": 0.502}
+
+
+def test_pump_deck():
+    check_deck("model_pump.sp", "model bench charge-pump currents at the locked control voltage",
+               ["op"])
+    deck = model_bench.pump_deck(0.3472537)
+    assert settings(deck)["vctrl"] == "0.34725"
+    for case in model_bench.PUMP_CASES:
+        assert f"print i(vo_{case})" in deck
+
+
+def test_filter_deck():
+    check_deck("model_filter.sp", "model bench loop filter charge kick in both modes", ["tran"])
+    found = settings(model_bench.filter_deck(0.35))
+    assert found["kick_i"] == "4e-05" and found["stop"] == "4.5e-08"
+
+
+def test_isf_deck_kicks():
+    text = check_deck("model_isf.sp", "model bench ring ISF from charge kicks on ph0", ["tran"])
+    period = 1 / 4.8e9
+    deck, kicks, stop = model_bench.isf_deck(11, 0.35, period)
+    found = settings(deck)
+    assert float(found["spacing"]) == pytest.approx((model_bench.ISF_GAP + 1 / 24) * period,
+                                                     rel=1e-15)
+    assert stop == pytest.approx(kicks[-1] + 4 * period)
+    # one triangle for every kick the bench reads
+    source = [line for line in statements(text) if line.lower().startswith("ikick")][0]
+    assert len(re.findall(r"\{2\*charge/base\}", source)) == model_bench.ISF_KICKS == len(kicks)
+
+
+def test_ring_noise_deck():
+    check_deck("model_ring_noise.sp", "model bench ring device noise at one point of the cycle",
+               ["op"] + ["noise"] * 8)
+    found = settings(model_bench.ring_noise_deck(11, VOLTAGES, 0.5012))
+    assert found["ph5_v"] == "0.509000" and found["gain"] == "1e+06"
+
+
+def test_pump_noise_deck():
+    check_deck("model_pump_noise.sp",
+               "model bench charge-pump and filter noise at the locked control voltage",
+               ["op", "noise", "noise"])
+    found = settings(model_bench.pump_noise_deck(0.3472537))
+    assert (found["vctrl"], found["vhold"]) == ("0.34725", "0.347254")
+
+
+def test_path_deck(tmp_path):
+    check_deck("model_path.sp", "model bench crossing stage and output buffer held at one instant",
+               ["op"] + ["noise"] * 5)
+    deck, tags = model_bench.output_path_deck(PATH_VALUES, tmp_path)
+    assert tags == ["tp_swing", "tp_mid", "tap0", "ob_mid", "ck"]
+    assert settings(deck)["diode_v"] == "0.27200"
+    cells = (tmp_path / "path_cells.sp").read_text()
+    assert "tp_swing" in cells and "ob_mid" in cells
+    for tag in tags:
+        assert f"noise v(no_{tag})" in deck
+
+
+def test_realign_deck():
+    check_deck("model_realign.sp",
+               "model bench realignment transfer of three pulsed copies and a free one", ["tran"])
+    times = [1.14e-9, 1.16e-9, 1.18e-9]
+    deck = model_bench.inject.deck(model_bench.REALIGN_DECK, 11, 0.35, (0, 0), 3e-9, times, 0.5)
+    assert settings(deck)["ref2"] == "1.180000e-09"
+    # one pulsed copy for each phase the bench places
+    assert len(times) == len(model_bench.REALIGN_PHASES)
+    with pytest.raises(sim.SimError, match="pulsed copies"):
+        model_bench.inject.deck(model_bench.REALIGN_DECK, 11, 0.35, (0, 0), 3e-9, times[:2], 0.5)
+
+
+@pytest.mark.parametrize("name, param, build", [
+    ("model_pump.sp", "vctrl", lambda: model_bench.pump_deck(0.35)),
+    ("model_filter.sp", "kick_width", lambda: model_bench.filter_deck(0.35)),
+    ("model_isf.sp", "spacing", lambda: model_bench.isf_deck(11, 0.35, 2e-10)),
+    ("model_ring_noise.sp", "ph7_v", lambda: model_bench.ring_noise_deck(11, VOLTAGES, 0.5)),
+    ("model_pump_noise.sp", "vhold", lambda: model_bench.pump_noise_deck(0.35)),
+])
+def test_missing_param_fails(tmp_path, monkeypatch, name, param, build):
+    without_param(tmp_path, monkeypatch, name, param)
+    with pytest.raises(sim.SimError, match=param):
+        build()
+
+
+def test_path_deck_missing_param_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    deck_dir = tmp_path / "decks"
+    deck_dir.mkdir()
+    without_param(deck_dir, monkeypatch, "model_path.sp", "tail_v")
+    with pytest.raises(sim.SimError, match="tail_v"):
+        model_bench.output_path_deck(PATH_VALUES, folder)
