@@ -9,7 +9,7 @@ N       ?= 12
 CONFIG  := signoff/jacamar.toml
 STAMP   := build/.python-deps
 
-.PHONY: all check test signoff pending loop ring inject logic corners model bist quadrature wireload crossings datasheet plots clean
+.PHONY: all check test signoff pending loop ring inject logic corners model bist quadrature quadrature-loop wireload crossings datasheet plots clean
 
 all: check
 
@@ -93,6 +93,13 @@ quadrature: $(STAMP)
 	@mkdir -p build/quad
 	CORNER=$(CORNER) $(PYTHON) benches/quadrature.py --workdir build/quad/$(CORNER) \
 	  | tee build/quad/$(CORNER).log
+
+# One quadrature seed in the whole loop bench (about 30 CPU-minutes at tt)
+SEED    ?= 0
+quadrature-loop: $(STAMP)
+	@mkdir -p build/quadloop
+	CORNER=$(CORNER) $(PYTHON) benches/quadrature_loop.py --seed $(SEED) \
+	  | tee build/quadloop/$(CORNER)_seed$(SEED).log
 
 datasheet:
 	@echo "make $@: not built yet, see signoff/pending" ; exit 1

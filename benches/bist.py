@@ -127,8 +127,8 @@ def quadrature(workdir, vdd):
     trip = {swap: [trips[(None, swap, c)] for c in mb.COMMON] for swap in (0, 1)}
     levels = [c * vdd for c in mb.COMMON]
     average = mb.settled_average(xor_mean, leak, resistance)
-    predict = mb.comparator_model(average, taps, levels, trip)
-    result, trials, decisions, runs, _, _ = mb.whole_run(workdir, INPUT_SKEW, average, predict, vdd)
+    model = (taps, levels, trip)
+    result, trials, decisions, runs, _, _ = mb.whole_run(workdir, INPUT_SKEW, average, model, vdd)
     first = sum(1 << (5 - k) for k in range(6) if decisions[k])
     return result, (first, result - first), mb.reading_deg(result), runs
 

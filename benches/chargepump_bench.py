@@ -6,6 +6,7 @@
 
 Run as `CORNER=ss python3 benches/chargepump_bench.py`. `--filter` adds the
 loop filter's switch, preset and leakage tables, which print no figures.
+The decks are benches/chargepump_*.sp and benches/filter_*.sp.
 """
 
 import argparse
@@ -18,9 +19,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
-CP_BODY = (HERE / "chargepump_tb.sp").read_text()
-FILTER_BODY = (HERE / "filter_tb.sp").read_text()
+PUMP_CELLS   = ["bias", "chargepump"]
+START_CELLS  = ["bias", "chargepump", "filter"]
+FILTER_CELLS = ["filter"]
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -54,7 +55,7 @@ STEP_AT      = 1e-9        # s
 STEP_STOP    = 9e-9        # s
 STEP_SAMPLE  = 2e-12       # s
 
-OPTIONS = ".options method=trap rshunt=1e12\n"
+LEAK_STOP    = 100e-9      # s
 
 
 class MeasureError(ValueError):
@@ -189,16 +190,24 @@ def settle_time(time, out, followers, tol):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def deck(title, body, params, cells, analysis):
-    lines = [f"* {title}", sim.header(), sim.netlist(cells), OPTIONS, body]
-    lines += [f".param {k}={v}" for k, v in params.items()]
-    lines.append(analysis)
-    return "\n".join(lines) + "\n.end\n"
+def run_deck(workdir, deck, name, params, cells, output=None):
+    """Render one deck and run it as name. The deck's wrdata table output is
+    kept as name.txt. Returns the log, the CPU seconds and that path."""
+    workdir = Path(workdir)
+    kept = workdir / f"{name}.txt"
+    written = workdir / output if output else None
 
-
-def control(commands):
-    return (".control\nset wr_singlescale\nset wr_vecnames\n" + commands
-            + "\necho jacamar_done\n.endc\n")
+    # stale tables from an earlier run must never be read as this run's
+    for path in (kept, written):
+        if path is not None and path.exists():
+            path.unlink()
+    log, cpu = sim.run(sim.render(deck, params, sim.netlist(cells)), workdir, name)
+    if written is None:
+        return log, cpu, None
+    if not written.exists():
+        raise sim.SimError(f"{name}: no {output} written")
+    written.replace(kept)
+    return log, cpu, kept
 
 
 def pump_sweep(workdir, direction, hi):
@@ -206,13 +215,10 @@ def pump_sweep(workdir, direction, hi):
     positive when the pump sources into out."""
     vdd = sim.supply()
     params = {"up_on": int(direction == "up"), "dn_on": int(direction == "dn"),
-              "hi_on": hi}
+              "hi_on": hi, "sweep_stop": f"{vdd - 0.1:.4f}", "sweep_step": SWEEP_STEP}
     name = f"cp_dc_{direction}_{hi}"
-    analysis = control(f"dc vout 0.1 {vdd - 0.1:.4f} {SWEEP_STEP}\n"
-                       f"wrdata {name}.txt i(vout)")
-    _, cpu = sim.run(deck(name, CP_BODY, params, ["bias", "chargepump"], analysis),
-                     workdir, name)
-    table = sim.read_table(Path(workdir) / f"{name}.txt")
+    _, cpu, path = run_deck(workdir, "chargepump_dc.sp", name, params, PUMP_CELLS, "cp_dc.txt")
+    table = sim.read_table(path)
     names = list(table)
     if len(names) != 2:
         raise sim.SimError(f"{name}: expected two columns, found {names}")
@@ -220,19 +226,16 @@ def pump_sweep(workdir, direction, hi):
 
 
 def reset_runs(workdir, hi, levels):
-    """One deck per setting: a reset pulse on both switches at each level."""
-    params = {"up_pulse": 1, "dn_pulse": 1, "hi_on": hi, "vout": levels[0],
-              "t_pulse": PULSE_AT, "width": PULSE_WIDTH, "edge": PULSE_EDGE}
-    name = f"cp_reset_{hi}"
-    steps = []
+    """One run per output level, a reset pulse on both switches."""
+    charges, cpu = [], 0.0
     for k, level in enumerate(levels):
-        steps += [f"alter vout dc={level:.4f}",
-                  f"tran {RESET_STEP} {RESET_STOP} 0 {RESET_STEP}",
-                  f"wrdata {name}_{k}.txt i(vout)"]
-    _, cpu = sim.run(deck(name, CP_BODY, params, ["bias", "chargepump"],
-                          control("\n".join(steps))), workdir, name)
-    charges = [reset_charge_file(Path(workdir) / f"{name}_{k}.txt")
-               for k in range(len(levels))]
+        params = {"up_pulse": 1, "dn_pulse": 1, "hi_on": hi, "vout": f"{level:.4f}",
+                  "t_pulse": PULSE_AT, "width": PULSE_WIDTH, "edge": PULSE_EDGE,
+                  "tstep": RESET_STEP, "tstop": RESET_STOP}
+        _, run_cpu, path = run_deck(workdir, "chargepump_reset.sp", f"cp_reset_{hi}_{k}",
+                                    params, PUMP_CELLS, "cp_reset.txt")
+        charges.append(reset_charge_file(path))
+        cpu += run_cpu
     return charges, cpu
 
 
@@ -249,22 +252,11 @@ def startup(workdir, vstart):
     """Time after the supply starts to ramp until the replica node and the
     dummy node follow out within STARTUP_TOL, the pump enabled and LOCKED
     from the start, the filter on out and no pulses."""
-    held = "vout    out_s 0   {vout}\nRout    out_s out 1\n"
-    supply = "vsup    vdd  0    {vdd}\n"
-    if held not in CP_BODY or supply not in CP_BODY:
-        raise sim.SimError("chargepump_tb.sp: supply or held output lines not found")
-    body = CP_BODY.replace(supply, f"vsup    vdd  0    pwl(0 0 {STARTUP_RAMP} {{vdd}})\n")
-    body = body.replace(held, "Xflt out pre locked vdd 0 filter\n"
-                              "vpre pre 0 0\nvlk lkd 0 {vdd}\nRlk lkd locked 1k\n"
-                              f"vhold hold 0 {vstart}\nRhold hold out 1g\n")
-    params = {"hi_on": 1}
-    name = "cp_startup"
-    analysis = (f".ic v(out)={vstart} v(xflt.zero)={vstart}\n"
-                + control(f"tran {STARTUP_STEP} {STARTUP_STOP} 0 {STARTUP_STEP} uic\n"
-                          f"wrdata {name}.txt v(out) v(xcp.rep) v(xcp.dum)"))
-    _, cpu = sim.run(deck(name, body, params, ["bias", "chargepump", "filter"], analysis),
-                     workdir, name)
-    return startup_file(Path(workdir) / f"{name}.txt"), cpu
+    params = {"hi_on": 1, "vstart": vstart, "ramp": STARTUP_RAMP,
+              "tstep": STARTUP_STEP, "tstop": STARTUP_STOP}
+    _, cpu, path = run_deck(workdir, "chargepump_startup.sp", "cp_startup", params,
+                            START_CELLS, "cp_startup.txt")
+    return startup_file(path), cpu
 
 
 def startup_file(path):
@@ -283,12 +275,10 @@ def startup_file(path):
 def lock_switch(workdir, vbias):
     """Series resistance with locked high, from the impedance at 100 MHz."""
     freq = 100e6
-    params = {"preset_on": 0, "locked_on": 1, "vbias": vbias}
+    params = {"preset_on": 0, "locked_on": 1, "vbias": vbias, "freq": freq}
     name = f"flt_lock_{int(vbias * 1000)}"
-    analysis = control(f"ac lin 5 {freq} {2 * freq}\n"
-                       f"wrdata {name}.txt real(v(vctrl)) imag(v(vctrl))")
-    sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), workdir, name)
-    table = sim.read_table(Path(workdir) / f"{name}.txt")
+    _, _, path = run_deck(workdir, "filter_ac.sp", name, params, FILTER_CELLS, "filter_ac.txt")
+    table = sim.read_table(path)
     names = list(table)
     z = table[names[1]][0] + 1j * table[names[2]][0]
     entry = sim.corner()
@@ -304,12 +294,11 @@ def lock_switch(workdir, vbias):
 def lock_resistance(workdir, vbias):
     """LOCKED series resistance (ohm) of the filter at vctrl = vbias."""
     params = {"preset_on": 0, "locked_on": 1, "vbias": vbias,
-              "istep": STEP_CURRENT, "t_step": STEP_AT}
-    name = "flt_step"
-    analysis = control(f"tran {STEP_SAMPLE} {STEP_STOP} 0 {STEP_SAMPLE}\n"
-                       f"wrdata {name}.txt v(vctrl) v(xflt.zero)")
-    _, cpu = sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), workdir, name)
-    resistance, _, _ = step_filter_file(Path(workdir) / f"{name}.txt")
+              "istep": STEP_CURRENT, "t_step": STEP_AT,
+              "tstep": STEP_SAMPLE, "tstop": STEP_STOP}
+    _, cpu, path = run_deck(workdir, "filter_step.sp", "flt_step", params, FILTER_CELLS,
+                            "filter_step.txt")
+    resistance, _, _ = step_filter_file(path)
     return resistance, cpu
 
 
@@ -326,8 +315,7 @@ def step_filter_file(path):
 def preset_hold(workdir, iload):
     params = {"preset_dc": 1, "preset_on": 1, "locked_on": 0, "iload": iload}
     name = f"flt_hold_{int(iload * 1e6)}"
-    analysis = control("op\nprint v(vctrl) v(xflt.tap)")
-    log, _ = sim.run(deck(name, FILTER_BODY, params, ["filter"], analysis), workdir, name)
+    log, _, _ = run_deck(workdir, "filter_hold.sp", name, params, FILTER_CELLS)
     values = {}
     for line in log.splitlines():
         for key in ("v(vctrl)", "v(xflt.tap)"):
@@ -339,22 +327,12 @@ def preset_hold(workdir, iload):
 
 
 def leakage_drift(workdir, start):
-    """vctrl drift over 100 ns with the pump disabled and the filter idle."""
-    held = "vout    out_s 0   {vout}\nRout    out_s out 1\n"
-    if held not in CP_BODY:
-        raise sim.SimError("chargepump_tb.sp: held output lines not found")
-    # A 1 Gohm feed at the start voltage gives out a DC path with the pump
-    # disabled, and it moves the drift by pA only.
-    body = CP_BODY.replace(held, "Xflt out pre locked vdd 0 filter\n"
-                                 "vpre pre 0 0\nvlk locked 0 0\n"
-                                 f"vhold hold 0 {start}\nRhold hold out 1g\n")
-    params = {"en_on": 0, "hi_on": 1}
+    """vctrl drift over LEAK_STOP with the pump disabled and the filter idle."""
+    params = {"en_on": 0, "hi_on": 1, "vstart": start, "tstop": LEAK_STOP}
     name = f"leak_{int(start * 1000)}"
-    analysis = (f".ic v(out)={start} v(xflt.zero)={start}\n"
-                + control(f"tran 5p 100n 0 50p\nwrdata {name}.txt v(out)"))
-    sim.run(deck(name, body, params, ["bias", "chargepump", "filter"], analysis),
-            workdir, name)
-    table = sim.read_table(Path(workdir) / f"{name}.txt", stop=100e-9)
+    _, _, path = run_deck(workdir, "chargepump_leak.sp", name, params, START_CELLS,
+                          "cp_leak.txt")
+    table = sim.read_table(path, stop=LEAK_STOP)
     out = table[list(table)[1]]
     return out[-1] - out[0]
 
@@ -384,7 +362,7 @@ def main():
     entry = sim.corner()
     vdd = sim.supply()
     workdir = Path(os.environ.get("SIGNOFF_DIR")
-                   or sim.ROOT / "build" / "gain_part" / f"{entry['name']}_{int(entry['temp'])}")
+                   or sim.ROOT / "build" / "chargepump" / f"{entry['name']}_{int(entry['temp'])}")
     workdir.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SIGNOFF_NETLIST"):
         sim.snapshot(workdir)

@@ -48,16 +48,19 @@ BRACKET = 0.008             # V, first bracket of the trip point
 GUESSED = 0.002             # V, half bracket about a guessed trip point
 RESOLUTION = 0.5e-3         # V, bisection stops here
 DECIDED = 0.2               # out within this fraction of a rail
+NUDGE = 0.05e-3             # V, a replay's level inside its decisions' range
 
-# whole-run slot of one decision: code, clock up, clock down, sample
-# The string gets the readout's two reference cycles to settle. At ss an
-# 8-step code change is still 2.4 steps off after 1.5 ns and 0.2 off after
-# 5 ns. The clock's high time is cut to 0.35 ns, since the latch decides in
-# under 0.2 ns and holds.
-SLOT = 5.6e-9
-CLOCK_UP = 5.0e-9
-CLOCK_DOWN = 5.35e-9
-SAMPLE = 5.55e-9
+# whole-run readout timing
+# Every trial waits from its code change to the comparator clock exactly as
+# rtl/sar_readout.sv does, since the string settles for all of that wait. The
+# clock's high time and the time from its fall to the next code are cut to
+# 0.35 and 0.25 ns, since the latch decides in under 0.2 ns and holds.
+RTL = sim.ROOT / "rtl" / "sar_readout.sv"
+FREF = 400e6                # Hz, readout clock
+READOUT_PARAMS = ("CLOCK_ON", "CLOCK_OFF", "SAMPLE", "SWAP_CYCLES")
+CLOCK_HIGH = 0.35e-9
+DECIDE = 0.2e-9             # s, clock fall to sample
+RELEASE = 0.05e-9           # s, sample to the next code
 LEAD = 0.5e-9               # s, clocks run before the first code
 CONTROL_EDGE = 20e-12
 # starts after a failed one: avg held this much away (V), KLU or not
@@ -103,6 +106,32 @@ def reading_deg(result):
     return (result / 2 + 0.5 - MID) * STEP * 180
 
 
+def readout_waits(text):
+    """Reference cycles from a code change to the rise of cmp_clk in the
+    readout RTL: (within a pass, at the swap). The code is set on the edge
+    that clears the timer, and cmp_clk rises on the edge that finds the timer
+    at CLOCK_ON, so the wait is CLOCK_ON + 1 cycles, and SWAP_CYCLES more
+    for the first trial after the swap."""
+    values = {}
+    for name in READOUT_PARAMS:
+        found = re.findall(rf"\blocalparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise BenchError(f"readout RTL: {len(found)} values of {name}")
+        values[name] = int(found[0])
+    if not values["CLOCK_ON"] < values["CLOCK_OFF"] < values["SAMPLE"]:
+        raise BenchError(f"readout RTL: clock on, off and sample out of order: {values}")
+    wait = values["CLOCK_ON"] + 1
+    return wait, wait + values["SWAP_CYCLES"]
+
+
+def rtl_waits(path=RTL):
+    """readout_waits() of the RTL file, in seconds."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"missing readout RTL {path}")
+    return tuple(cycles / FREF for cycles in readout_waits(path.read_text()))
+
+
 def tap_voltage(code, vdd):
     return vdd / 2 + (code - MID) * STEP * vdd
 
@@ -134,10 +163,9 @@ def comparator_model(average, taps, common, trips):
     return decide
 
 
-def consistent_shift(average, taps, common, trips, trials, decisions):
-    """Smallest change of the average (V) for which the comparator model gives
-    every decision of a run. Zero when it gives them already, infinite when
-    no level does."""
+def consistent_interval(taps, common, trips, trials, decisions):
+    """Range (low, high) of averages (V) for which the comparator model gives
+    every decision of a run. low > high when no level does."""
     if len(trials) != len(decisions) or not trials:
         raise BenchError("trials and decisions differ in number")
     low, high = -np.inf, np.inf
@@ -147,6 +175,14 @@ def consistent_shift(average, taps, common, trips, trials, decisions):
             low = max(low, edge)
         else:
             high = min(high, edge)
+    return low, high
+
+
+def consistent_shift(average, taps, common, trips, trials, decisions):
+    """Smallest change of the average (V) for which the comparator model gives
+    every decision of a run. Zero when it gives them already, infinite when
+    no level does."""
+    low, high = consistent_interval(taps, common, trips, trials, decisions)
     if low > high:
         return np.inf
     if average < low:
@@ -154,6 +190,17 @@ def consistent_shift(average, taps, common, trips, trials, decisions):
     if average > high:
         return average - high
     return 0.0
+
+
+def consistent_level(average, taps, common, trips, trials, decisions, margin=NUDGE):
+    """The level nearest the average for which the comparator model gives
+    every decision so far, margin inside the range (or at its middle if it
+    is narrower). None when no level does."""
+    low, high = consistent_interval(taps, common, trips, trials, decisions)
+    if low > high:
+        return None
+    inside = min(margin, (high - low) / 2)
+    return float(np.clip(average, low + inside, high - inside))
 
 
 # -----------------------------------------------------------------------------
@@ -360,14 +407,55 @@ def held_transient(folder, name, deck, values, cells, vectors, stop):
     raise BenchError(f"{name}: no operating point with avg held")
 
 
+def operating_point(path):
+    """Node voltages of an op written by wrdata: {name: volts}."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimError(f"missing output {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) != 2:
+        raise sim.SimError(f"{path}: expected a header and one row")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values):
+        raise sim.SimError(f"{path}: {len(names)} names, {len(values)} values")
+    try:
+        point = {name: float(value) for name, value in zip(names, values)}
+    except ValueError as exc:
+        raise sim.SimError(f"{path}: unparsed value") from exc
+    if not all(np.isfinite(value) for value in point.values()):
+        raise sim.SimError(f"{path}: NaN or infinite value")
+    return point
+
+
+def nodeset(point, held=("avg",)):
+    """.nodeset lines for the plain nodes of an operating point, without
+    branch currents, device-internal nodes and the nodes a deck holds."""
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in point.items()
+             if "#" not in name and not name.startswith("i(") and name not in held]
+    if not lines:
+        raise sim.SimError("operating point without node voltages")
+    return "\n".join(lines) + "\n"
+
+
 # -----------------------------------------------------------------------------
 # Part 1: XOR and RC per seed and skew
 # -----------------------------------------------------------------------------
-def xor_case(work, seed, skew, vdd):
+def xor_guess(work, vdd):
+    """.nodeset of the XOR deck's operating point without mismatch. With all
+    clocks low at t = 0 every seed and skew starts near it, and the op then
+    takes a few Newton iterations instead of about 280 of gmin stepping."""
+    deck = set_params(template("xor"), {"skew": 0.0, "avg0": vdd / 2})
+    control = sim.control("op", ["all"], "op.txt")
+    folder = Path(work) / "runs" / "xor_op"
+    sim.run(assemble(deck, seed_cells(work, None), control), folder, "xor_op")
+    return nodeset(operating_point(folder / "op.txt"))
+
+
+def xor_case(work, seed, skew, vdd, guess=""):
     window = START + SETTLE_PERIODS * PERIOD
     stop = window + WINDOW_PERIODS * PERIOD + 10e-12
     deck = set_stop(template("xor"), stop)
-    cells = seed_cells(work, seed)
+    cells = seed_cells(work, seed) + guess
     tag = f"xor_{seed if seed is not None else 'none'}_{skew:+g}"
     vectors = ["v(ck_i)", "v(ck_q)", "v(xmon.xor_out)", "v(avg)"]
     table = held_transient(Path(work) / "runs" / tag, tag, deck,
@@ -461,17 +549,17 @@ def comparator_trips(work, seeds, vdd, pool):
 # -----------------------------------------------------------------------------
 # Part 3 check: the whole chain in one transient
 # -----------------------------------------------------------------------------
-def control_waveforms(trials, vdd):
+def control_waveforms(trials, vdd, waits):
     """PWL bodies of code bits, swap and comparator clock for a list of
-    (code, swap) trials, one slot each, plus one spare slot before the swapped
-    pass. Returns the bodies, the sample times and the stop time."""
+    (code, swap) trials. waits is the wait from a code change to the clock
+    (within a pass, at the swap) in seconds. Returns the bodies, the sample
+    times and the stop time."""
     slots = []
     at = LEAD
     for n, (code, swap) in enumerate(trials):
-        if n and swap != trials[n - 1][1]:
-            at += SLOT
-        slots.append((at, code, swap))
-        at += SLOT
+        wait = waits[1] if n and swap != trials[n - 1][1] else waits[0]
+        slots.append((at, code, swap, wait))
+        at += wait + CLOCK_HIGH + DECIDE + RELEASE
     stop = at
     bodies = {}
 
@@ -485,25 +573,33 @@ def control_waveforms(trials, vdd):
         return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
     for bit in range(BITS):
-        levels = [(0.0, 0.0)] + [(t, vdd * (code >> bit & 1)) for t, code, _ in slots]
+        levels = [(0.0, 0.0)] + [(t, vdd * (code >> bit & 1)) for t, code, _, _ in slots]
         bodies[f"vcode{bit}"] = pwl(levels)
-    bodies["vswap"] = pwl([(0.0, 0.0)] + [(t, vdd * swap) for t, _, swap in slots])
+    bodies["vswap"] = pwl([(0.0, 0.0)] + [(t, vdd * swap) for t, _, swap, _ in slots])
     clock = [(0.0, 0.0)]
-    for t, _, _ in slots:
-        clock += [(t + CLOCK_UP, vdd), (t + CLOCK_DOWN, 0.0)]
+    for t, _, _, wait in slots:
+        clock += [(t + wait, vdd), (t + wait + CLOCK_HIGH, 0.0)]
     bodies["vclk"] = pwl(clock)
-    samples = [t + SAMPLE for t, _, _ in slots]
+    samples = [t + wait + CLOCK_HIGH + DECIDE for t, _, _, wait in slots]
     return bodies, samples, stop
 
 
-def whole_run(work, skew, average, predict, vdd, limit=4):
+def whole_run(work, skew, average, model, vdd, limit=4):
     """The chain at one skew, without mismatch, with the readout replayed:
-    the codes follow the decisions that the split model predicts, and where
-    the comparator decides otherwise the run is repeated with that decision
-    kept. Returns (result, trials, decisions, runs, table, sample times)."""
+    the codes follow the decisions that the split model (taps, common modes,
+    trip points) predicts at the average. Where the comparator decides
+    otherwise, the run is repeated with the decisions up to that one kept and
+    the rest predicted at the level nearest the average that gives them, so
+    that the string's residual after a code step, which the model leaves out,
+    costs one repeat rather than one for each pass. Returns (result, trials,
+    decisions, runs, table, sample times)."""
     cells = seed_cells(work, None)
+    waits = rtl_waits()
     forced = []
+    level = average
     for attempt in range(1, limit + 1):
+        predict = comparator_model(level, *model)
+
         def decide(code, swap, _forced=list(forced)):
             index = len(sequence)
             bit = _forced[index] if index < len(_forced) else predict(code, swap)
@@ -511,7 +607,7 @@ def whole_run(work, skew, average, predict, vdd, limit=4):
             return bit
         sequence = []
         result, _, trials = sar_convert(decide)
-        bodies, samples, stop = control_waveforms(trials, vdd)
+        bodies, samples, stop = control_waveforms(trials, vdd, waits)
         deck = set_sources(set_stop(template("whole"), stop), bodies)
         tag = f"whole_{skew:+.0f}_{attempt}"
         table = held_transient(Path(work) / "runs" / tag, tag, deck,
@@ -522,12 +618,18 @@ def whole_run(work, skew, average, predict, vdd, limit=4):
         if not differ:
             return result, trials, got, attempt, table, samples
         forced = got[:differ[0] + 1]
+        fitted = consistent_level(average, *model, trials[:len(forced)], forced)
+        level = average if fitted is None else fitted
     raise BenchError(f"whole run at {skew:+g} deg: decisions still moving after {limit} runs")
 
 
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+def skews_of(seed):
+    return SKEWS if seed is not None else WHOLE_SKEWS
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default=None)
@@ -566,15 +668,20 @@ def main():
         levels = [c * vdd for c in COMMON]
         lap("comparator")
 
-        # part 1, XOR per seed and skew
-        jobs = {(seed, skew): pool.submit(xor_case, work, seed, skew, vdd)
-                for seed in seeds for skew in SKEWS}
+        # part 1, XOR per seed and skew, the circuit without mismatch only
+        # where the whole runs need its prediction
+        guess = xor_guess(work, vdd)
+        jobs = {(seed, skew): pool.submit(xor_case, work, seed, skew, vdd, guess)
+                for seed in seeds for skew in skews_of(seed)}
         xor = {key: job.result() for key, job in jobs.items()}
         lap("xor")
 
     # part 3, SAR in Python on each seed and skew
     print(f"# corner {corner['name']}, vdd {vdd} V, schematic, mismatch sigma "
           f"{SIGMA_VT * 1e3:.0f} mV / sqrt(nfin) on every device, seeds {SEEDS[0]} to {SEEDS[-1]}")
+    waits = rtl_waits()
+    print(f"# whole runs wait {waits[0] * 1e9:.1f} ns from a code change to the comparator "
+          f"clock and {waits[1] * 1e9:.1f} ns after the swap, as {RTL.name}")
     print(f"# {'seed':>4} {'skew':>6} {'direct':>8} {'avg':>8} {'result':>6} "
           f"{'codes':>7} {'reading':>8} {'error':>7}   trips at swap 0 and 1 (mV)")
     errors = {}
@@ -582,7 +689,7 @@ def main():
     settled = {}
     readings = {}
     for seed in seeds:
-        for skew in SKEWS:
+        for skew in skews_of(seed):
             direct, xor_mean = xor[(seed, skew)]
             average = settled_average(xor_mean, leak[seed], resistance)
             settled[(seed, skew)] = average
@@ -613,13 +720,13 @@ def main():
         jobs = {}
         for skew in WHOLE_SKEWS:
             average = settled[(None, skew)]
-            predict = comparator_model(average, taps[None], levels, trip[None])
-            jobs[skew] = pool.submit(whole_run, work, skew, average, predict, vdd)
+            model = (taps[None], levels, trip[None])
+            jobs[skew] = pool.submit(whole_run, work, skew, average, model, vdd)
         for skew, job in jobs.items():
             result, trials, got, runs, table, samples = job.result()
             average = settled[(None, skew)]
             shift = consistent_shift(average, taps[None], levels, trip[None], trials, got)
-            instants = [t - SAMPLE + CLOCK_UP for t in samples]
+            instants = [t - DECIDE - CLOCK_HIGH for t in samples]
             seen = float(np.mean(np.interp(instants, table["time"], table["v(avg)"])))
             drift = (seen - average) / vdd * 180
             degrees = shift / vdd * 180

@@ -11,10 +11,15 @@ ren     en_src  en      1k
 * -----------------------------------------------------------------------------
 * Clocks behind 100 ohm, Q and its complement delayed by the skew
 * -----------------------------------------------------------------------------
-vi      i_src   0       PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
-vq      q_src   0       PULSE(0 {vdd} {start+(90+skew)/360*period} {edge} {edge} {period/2-edge} {period})
-vib     ib_src  0       PULSE(0 {vdd} {start+period/2} {edge} {edge} {period/2-edge} {period})
-vqb     qb_src  0       PULSE(0 {vdd} {start+(270+skew)/360*period} {edge} {edge} {period/2-edge} {period})
+* The trapezoid that PULSE would give, from behavioral sources. ngspice
+* makes every PULSE corner a breakpoint and takes a first-order step after
+* each one, which moved the XOR mean by up to 0.8 deg at a 4 ps step.
+.func phase(t, d) {t-d-period*floor((t-d)/period)}
+.func clock(t, d) {t < d ? 0 : vdd*max(0, min(1, min(phase(t, d), period/2+edge-phase(t, d))/edge))}
+bi      i_src   0       v=clock(time, {start})
+bq      q_src   0       v=clock(time, {start+(90+skew)/360*period})
+bib     ib_src  0       v=clock(time, {start+period/2})
+bqb     qb_src  0       v=clock(time, {start+(270+skew)/360*period})
 ri      i_src   in_i    100
 rq      q_src   in_q    100
 rib     ib_src  in_ib   100
@@ -59,6 +64,7 @@ rclk    clk_src   cmp_clk 100
 
 * avg starts at the split run's settled value
 .ic v(avg)={avg0}
-.options method=trap klu reltol=1e-4
-.tran 1p 74n 0 4p
+* 1.5 ps steps hold the XOR mean within 0.06 deg of a 0.25 ps run
+.options method=trap klu
+.tran 1p 74n 0 1.5p
 .end

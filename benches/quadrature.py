@@ -25,7 +25,8 @@ import measure  # noqa: E402
 import sim      # noqa: E402
 
 TEMPLATE    = Path(__file__).resolve().parent / "quadrature.sp"
-CELLS       = ["refbuf", "pulsegen", "ring", "bias", "tapstage", "outbuf", "filter"]
+CELLS       = ["refbuf", "pulsegen", "ring", "bias", "tapstage", "outbuf", "divbuf",
+               "filter"]
 N           = 12
 FREF        = 400e6
 TREF        = 1 / FREF
@@ -61,8 +62,11 @@ BUFFER_SIDE = ("tapstage", "outbuf")
 STEP          = 6e-12
 PARK_REF      = 1.2e-9      # first reference edge of the park runs
 PARK_SPAN     = TREF        # frequency averaged over one reference period
+PARK_TAIL     = 1.5         # ring cycles after the window, one edge for a seed 20 % slow
 PARK_STEP_V   = 10e-3       # second point of the nominal park, toward target
-PARK_CHECK_V  = 3e-3        # a secant further than this from the second run is rerun
+PARK_CHECK_V  = 3e-3        # a secant further than this from the last run is rerun
+PARK_RERUNS   = 2           # reruns at most, in one band
+BAND_TRIES    = 3           # bands at most for one seed
 VCTRL_MARGIN  = 0.2         # V, the pump holds vctrl from this to vdd less this
 BANDS         = 64
 EDGES         = 12          # injected reference edges
@@ -71,6 +75,8 @@ PULSE_FIT     = 60e-12      # ring edges this close to a pulse are not fitted
 TAIL_CYCLES   = 4           # ring cycles after the last pulse
 CORRECTION_LIMIT_DEG = 6.0  # residual correction per edge of a parked seed
 VREP_DROP     = 2e-3        # vrep below vtop at the replica's mean current
+
+RUN_KINDS = ["operating point", "held", "park", "inject", "split"]
 
 PARK_VECTORS = ["v(ph0)", "v(ph4)", "v(rep)", "v(repb)", "v(vtop)"]
 INJECT_VECTORS = PARK_VECTORS + ["v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)"]
@@ -228,7 +234,10 @@ def make_deck(template, cells_text, params, vectors, copies, analysis="run"):
         words = lines[hits[0]].split()
         lines[hits[0]] = " ".join(words[:-1] + [name])
     deck = "\n".join(lines) + "\n"
-    control = (f".control\nset wr_singlescale\nset wr_vecnames\n{analysis}\n"
+    # Only the written vectors are kept in memory, except for an op, whose
+    # every node becomes the later runs' .nodeset.
+    keep = "" if vectors == ["all"] else f"save {' '.join(vectors)}\n"
+    control = (f".control\nset wr_singlescale\nset wr_vecnames\n{keep}{analysis}\n"
                f"wrdata out.txt {' '.join(vectors)}\necho jacamar_done\n.endc\n")
     deck, count = CONTROL_BLOCK.subn(lambda _: control, deck)
     if count != 1:
@@ -394,6 +403,23 @@ def nodeset(point, skip=("vrep",)):
     return "\n".join(lines) + "\n"
 
 
+def with_supplies(deck):
+    """The deck with vtop held beside vrep in its initial op."""
+    deck, count = re.subn(r"^(\.ic v\(vrep\)=\{vrep0\})\s*$",
+                          rf"\1 v(vtop)={{vrep0+{VREP_DROP * 1e3:g}m}}", deck,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError("deck has no single .ic on vrep")
+    return deck
+
+
+def start_failed(log):
+    """True where an ngspice log shows that the run's operating point, not
+    its transient, failed."""
+    low = log.lower()
+    return "operating point could not be simulated" in low or "initial timepoint" in low
+
+
 def worst_seed(errors):
     """The seed of the largest |error|, and that error."""
     if not errors:
@@ -412,49 +438,79 @@ class Quadrature:
         self.vdd = sim.supply()
         self.template = TEMPLATE.read_text()
         self.cells = source_cells()
-        self.cpu = {"park": 0.0, "inject": 0.0}
-        self.runs = 0
-        self.guess = ""
+        self.cpu = {kind: 0.0 for kind in RUN_KINDS}
+        self.runs = {kind: 0 for kind in RUN_KINDS}
+        self.guess = {}
+        self.restarts = [0, 0, 0]
 
-    def deck(self, folder, params, stop, vectors, shifts, analysis="run"):
+    def deck(self, folder, params, stop, vectors, shifts, analysis="run", guess=True,
+             supplies=False):
         folder.mkdir(parents=True, exist_ok=True)
         copies = {}
-        cells_text = sim.header() + sim.netlist(CELLS) + self.guess
+        cells_text = sim.header() + sim.netlist(CELLS)
+        if guess:
+            cells_text += self.guess.get(int(params.get("inj_on", 0)), "")
         if shifts is not None:
             text, copies = mismatch_netlist(self.cells, shifts)
             (folder / "mismatch.sp").write_text(text)
             cells_text += f".include {folder / 'mismatch.sp'}\n"
         values = dict(step=f"{self.step:.4g}", stop=f"{stop:.6g}", **params)
-        return make_deck(self.template, cells_text, values, vectors, copies, analysis)
+        deck = make_deck(self.template, cells_text, values, vectors, copies, analysis)
+        return with_supplies(deck) if supplies else deck
 
-    def simulate(self, name, params, stop, vectors, shifts):
+    def simulate(self, name, params, stop, vectors, shifts, kind):
         folder = self.workdir / name
-        deck = self.deck(folder, params, stop, vectors, shifts)
-        _, cpu = sim.run(deck, folder, "quadrature")
-        self.cpu["inject" if params.get("inj_on") else "park"] += cpu
-        self.runs += 1
+        before = os.times()
+        # From the nominal op's nodes, the op of a run in another band went
+        # to NaN at ff. Such a run starts again from the default op. A seed
+        # whose vtop rises 90 mV on release failed there too, with vrep held
+        # far above the held vtop, and starts with vtop held beside vrep.
+        # That start moved seed11's error at ss by 0.08 deg, so it is kept
+        # for runs that need it.
+        tries = [dict(), dict(guess=False), dict(guess=False, supplies=True)]
+        try:
+            for count, options in enumerate(tries):
+                try:
+                    sim.run(self.deck(folder, params, stop, vectors, shifts, **options),
+                            folder, "quadrature")
+                    break
+                except sim.SimError:
+                    log = folder / "quadrature.log"
+                    if (count == len(tries) - 1 or not log.exists()
+                            or not start_failed(log.read_text())):
+                        raise
+            self.restarts[count] += 1
+        finally:
+            after = os.times()
+            self.cpu[kind] += (after.children_user - before.children_user
+                               + after.children_system - before.children_system)
+        self.runs[kind] += 1
         return sim.read_table(folder / "out.txt", stop=stop)
 
     def first_guess(self, vctrl, vtop):
-        """Operating point of the nominal deck, given to every later run as
-        .nodeset. From the default start the op takes about 1200 Newton
-        iterations of gmin stepping, a third of a park run."""
-        folder = self.workdir / "operating_point"
-        deck = self.deck(folder, {"vctrl": f"{vctrl:.6f}", "inj_on": 0,
-                                  "vrep0": f"{vtop - VREP_DROP:.5f}",
-                                  **band_params(self.band)},
-                         1e-9, ["all"], None, analysis="op")
-        _, cpu = sim.run(deck, folder, "quadrature")
-        self.cpu["park"] += cpu
-        self.runs += 1
-        self.guess = nodeset(read_operating_point(folder / "out.txt"))
+        """Operating points of the nominal deck with injection off and on,
+        given to every later run in the same state as .nodeset. From the
+        default start the op takes about 1200 Newton iterations of gmin
+        stepping, a third of a park run. The pulse generator's gate sits in
+        another state with injection on, and from the other state's nodes the
+        op of an ff injected run went to NaN."""
+        for inj_on in (0, 1):
+            folder = self.workdir / f"operating_point_inj{inj_on}"
+            deck = self.deck(folder, {"vctrl": f"{vctrl:.6f}", "inj_on": inj_on,
+                                      "vrep0": f"{vtop - VREP_DROP:.5f}",
+                                      **band_params(self.band)},
+                             1e-9, ["all"], None, analysis="op")
+            _, cpu = sim.run(deck, folder, "quadrature")
+            self.cpu["operating point"] += cpu
+            self.runs["operating point"] += 1
+            self.guess[inj_on] = nodeset(read_operating_point(folder / "out.txt"))
 
     def held_vtop(self, name, vctrl, vrep, shifts):
         """vtop at the start of a run, the ring held by start and vrep at vrep."""
         stop = 3 * self.step
         table = self.simulate(name, {"vctrl": f"{vctrl:.6f}", "inj_on": 0,
                                      "vrep0": f"{vrep:.5f}", **band_params(self.band)},
-                              stop, ["v(vtop)"], shifts)
+                              stop, ["v(vtop)"], shifts, "held")
         return float(table["v(vtop)"][0])
 
     def set_corner(self, search, preset, band):
@@ -465,19 +521,20 @@ class Quadrature:
         """Free ring with the reference running from PARK_REF: frequency over
         one reference period, the edges before it, the pulse centre delay
         and vtop. vtop is the guess that vrep starts from."""
-        stop = PARK_REF + PARK_SPAN + 2 / TARGET
+        stop = PARK_REF + PARK_SPAN + PARK_TAIL / TARGET
         table = self.simulate(name, {"vctrl": f"{vctrl:.6f}", "inj_on": 0,
                                      "ref_first": f"{PARK_REF:.6g}",
                                      "vrep0": f"{vtop - VREP_DROP:.5f}",
                                      **band_params(band)},
-                              stop, PARK_VECTORS, shifts)
+                              stop, PARK_VECTORS, shifts, "park")
         t = table["time"]
         edges = measure.diff_crossings(t, table["v(ph0)"], table["v(ph4)"])
         centres = measure.diff_crossings(t, table["v(rep)"], table["v(repb)"])
         centres = centres[centres > PARK_REF]
         if not len(centres):
             raise sim.SimError(f"{name}: no replica crossing")
-        vtop = float(np.mean(table["v(vtop)"][t > PARK_REF]))
+        window = (t > PARK_REF) & (t < PARK_REF + PARK_SPAN)
+        vtop = float(np.mean(table["v(vtop)"][window]))
         return {"vctrl": vctrl, "band": band, "held": float(table["v(vtop)"][0]),
                 "freq": window_frequency(edges, PARK_REF, PARK_SPAN),
                 "edges": edges[edges < PARK_REF],
@@ -486,8 +543,8 @@ class Quadrature:
 
     def park(self, name, shifts, v_first, nominal):
         """Two free runs, the second a Newton step on the nominal gain from
-        the first, and the control voltage on their secant, checked by a
-        third run where the secant lands far from the second.
+        the first, and the control voltage on their secant, checked by
+        further runs where the secant lands far from the last (settle).
 
         Bias mismatch moves a seed's ring by several per cent, more than
         vctrl can take up. Such a seed moves to the band that the start-up
@@ -511,12 +568,19 @@ class Quadrature:
             bands.append(other)
 
         # The corner's band first, unless the Newton step already leaves
-        # the pump's range, then the band that the search would choose.
+        # the pump's range, then the band that the search would choose. A
+        # band whose secant leaves the range gives way to the next in the
+        # list, and the last to its neighbour on the side of the miss: the
+        # search scales the nominal curve by the seed's ratio, and at ss one
+        # seed's chosen band ran 3 % fast at the preset and bent flat before
+        # the bottom of the range.
         aim = v_first + (TARGET - first["freq"]) / nominal["kv"]
         if len(bands) > 1 and not low <= aim <= high:
             bands = bands[1:]
-        for band in bands:
-            if band != self.band:
+        tried = []
+        while True:
+            band = bands.pop(0)
+            if band != first["band"]:
                 first = self.free_run(f"{name}_band{band:02d}_park_a", band, v_first,
                                       first["vtop"], shifts)
                 aim = v_first + (TARGET - first["freq"]) / nominal["kv"]
@@ -526,22 +590,32 @@ class Quadrature:
             second = self.free_run(f"{name}_band{band:02d}_park_b", band, v_first + move,
                                    first["vtop"] + nominal["vtop_slope"] * move, shifts)
             try:
-                point = park_point(first, second, self.vdd, name)
-                break
-            except sim.SimError:
-                if band == bands[-1]:
+                return self.settle(name, band, first, second, shifts)
+            except OutOfRange as miss:
+                tried.append(band)
+                if bands:
+                    continue
+                neighbour = band + miss.step
+                if neighbour in tried or not 0 <= neighbour < BANDS or len(tried) >= BAND_TRIES:
                     raise
+                bands = [neighbour]
 
-        # The steered pair bends the tuning curve within about 0.1 V of
-        # vmid, so a long secant can miss by 0.2 %. A third run at its
-        # answer and the secant of the last two then park the seed.
-        if abs(point["vctrl"] - second["vctrl"]) > PARK_CHECK_V:
-            third = self.free_run(f"{name}_band{band:02d}_park_c", band, point["vctrl"],
-                                  point["vtop"], shifts)
-            point = park_point(second, third, self.vdd, name)
+    def settle(self, name, band, first, second, shifts):
+        """Secant of the last two runs, with a further run at its answer
+        while that lies more than PARK_CHECK_V from the last, at most
+        PARK_RERUNS of them. The steered pair bends the tuning curve within
+        about 0.1 V of vmid, so a long secant can miss by 0.2 %."""
+        runs = [first, second]
+        point = park_point(first, second, self.vdd, name)
+        for label in "cd"[:PARK_RERUNS]:
+            if abs(point["vctrl"] - runs[-1]["vctrl"]) <= PARK_CHECK_V:
+                break
+            runs.append(self.free_run(f"{name}_band{band:02d}_park_{label}", band,
+                                      point["vctrl"], point["vtop"], shifts))
+            point = park_point(runs[-2], runs[-1], self.vdd, name)
         return point
 
-    def inject(self, name, parked, shifts):
+    def inject(self, name, parked, shifts, kind="inject"):
         ref_first = first_reference(parked["edges"], PARK_REF, parked["centre_delay"])
         stop = (ref_first + parked["centre_delay"] + (EDGES - 1) * TREF
                 + PULSE_FIT + TAIL_CYCLES / TARGET)
@@ -549,8 +623,32 @@ class Quadrature:
                                      "ref_first": f"{ref_first:.6g}",
                                      "vrep0": f"{parked['vtop'] - VREP_DROP:.5f}",
                                      **band_params(parked["band"])},
-                              stop, INJECT_VECTORS, shifts)
+                              stop, INJECT_VECTORS, shifts, kind)
         return injected_figures(table, self.vdd, ref_first)
+
+
+def seed_list(only, count=len(SEEDS)):
+    """The seeds to run: the names in `only` (comma-separated), else the
+    first `count`."""
+    if only is None:
+        if not 0 < count <= len(SEEDS):
+            raise ValueError(f"--seeds {count}: 1 to {len(SEEDS)}")
+        return SEEDS[:count]
+    names = [name.strip() for name in only.split(",") if name.strip()]
+    unknown = [name for name in names if name not in SEEDS]
+    if unknown or not names:
+        raise ValueError(f"--only {only!r}: unknown seeds {unknown}")
+    return sorted(set(names), key=SEEDS.index)
+
+
+class OutOfRange(sim.SimError):
+    """A secant outside the pump's range. step is the band move that brings
+    the ring nearer: +1 (more capacitance) where even the lowest vctrl is
+    too fast, -1 where the highest is too slow."""
+
+    def __init__(self, message, step):
+        super().__init__(message)
+        self.step = step
 
 
 def band_params(band):
@@ -582,7 +680,8 @@ def park_point(first, second, vdd, name):
     vpark = secant(first["vctrl"], first["freq"], second["vctrl"],
                    second["freq"], TARGET)
     if not VCTRL_MARGIN <= vpark <= vdd - VCTRL_MARGIN:
-        raise sim.SimError(f"{name}: parked vctrl {vpark:.4f} V out of range")
+        raise OutOfRange(f"{name}: parked vctrl {vpark:.4f} V out of range",
+                         1 if vpark < VCTRL_MARGIN else -1)
     span = second["vctrl"] - first["vctrl"]
     weight = (vpark - first["vctrl"]) / span
     return {"vctrl": vpark, "band": first["band"], "free": first["freq"],
@@ -602,7 +701,10 @@ def main():
                         help="largest time step of every run")
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help="first seeds only, for development")
+    parser.add_argument("--only", default=None,
+                        help="these seeds only, for development (seed11,seed05)")
     args = parser.parse_args()
+    chosen = seed_list(args.only, args.seeds)
     corner = sim.corner()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
                    or sim.ROOT / "build" / "quad" / corner["name"]).resolve()
@@ -638,17 +740,17 @@ def main():
 
     # seeds
     results, parks, draws = {}, {}, {}
-    for index, seed in enumerate(SEEDS[:args.seeds]):
-        draws[seed] = draw_shifts(bench.cells, index)
+    for seed in chosen:
+        draws[seed] = draw_shifts(bench.cells, SEEDS.index(seed))
         parks[seed] = bench.park(seed, draws[seed], vlock, nominal)
         results[seed] = bench.inject(f"{seed}_inject", parks[seed], draws[seed])
 
     # worst seed with mismatch on one side only
     worst, error = worst_seed({s: r["error_deg"] for s, r in results.items()})
     ring_only = bench.inject("ring_only_inject", parks[worst],
-                             keep_side(draws[worst], RING_SIDE))
+                             keep_side(draws[worst], RING_SIDE), "split")
     buffer_only = bench.inject("buffer_only_inject", nominal,
-                               keep_side(draws[worst], BUFFER_SIDE))
+                               keep_side(draws[worst], BUFFER_SIDE), "split")
 
     duties = {f"{s} {k}": r[f"duty_{k}"] for s, r in results.items() for k in OUTPUTS}
     duty_min, duty_min_at = measure.worst(duties, "min")
@@ -666,12 +768,18 @@ def main():
     print(f"buffer_only_error_deg = {abs(buffer_only['error_deg']):.3f}")
     print(f"ring_only_error_deg = {abs(ring_only['error_deg']):.3f}")
     print(f"step_ps = {args.step * 1e12:.1f}")
-    print(f"runs = {bench.runs + search.runs}")
+    print(f"runs = {sum(bench.runs.values()) + search.runs}")
     used = os.times()
     print(f"cpu_s = {used.children_user + used.children_system + used.user + used.system:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
-    print(f"# cpu: search {search.cpu:.1f} s, park runs {bench.cpu['park']:.1f} s, "
-          f"injected runs {bench.cpu['inject']:.1f} s")
+    print(f"# cpu: search {search.cpu:.1f} s in {search.runs} runs, "
+          + ", ".join(f"{kind} {bench.cpu[kind]:.1f} s in {bench.runs[kind]} runs"
+                      for kind in RUN_KINDS))
+    if bench.restarts[1] or bench.restarts[2]:
+        print(f"# op failed from the nominal nodes: {bench.restarts[1]} runs started from "
+              f"the default op, {bench.restarts[2]} with vtop held beside vrep")
+    if len(chosen) < len(SEEDS):
+        print(f"# seeds {', '.join(chosen)} only")
 
     print(f"# sigma {SIGMA_VT * 1e3:.0f} mV / sqrt(nfin) on every device of "
           f"ring, bias, tapstage and outbuf; worst seed {worst}")

@@ -116,13 +116,17 @@ xtap4   ph4 ph0 tap4 vdd 0 tapstage
 xtap6   ph6 ph2 tap6 vdd 0 tapstage
 xtapref rep repb ref_tap vdd 0 tapstage
 
-* divider clock input on tap0 and its dummies on the other taps
-* tap0 carries a capacitor of the divider's clock input, the value of the
-* dummies, because the TSPC divider itself added 45 % to the CPU of a run.
-cdiv0   tap0    0       {1.5f*cscale}
-cdum2   tap2    0       {1.5f*cscale}
-cdum4   tap4    0       {1.5f*cscale}
-cdum6   tap6    0       {1.5f*cscale}
+* divider clock buffer on tap0, the same buffer unloaded on the other taps
+* and on ref_tap, as in the chip. The divider's clock input and the PFD's
+* reference input are capacitors behind their buffers, because the TSPC
+* divider itself added 45 % to the CPU of a run.
+xdivb0  tap0    div_ck  vdd 0 divbuf
+xdivb2  tap2    div_d2  vdd 0 divbuf
+xdivb4  tap4    div_d4  vdd 0 divbuf
+xdivb6  tap6    div_d6  vdd 0 divbuf
+xdivbr  ref_tap ref_pfd vdd 0 divbuf
+cdiv    div_ck  0       1f
+cpfd    ref_pfd 0       1.5f
 
 * -----------------------------------------------------------------------------
 * Output buffers
@@ -132,12 +136,12 @@ xoutQ   tap2    ck_q    vdd 0 outbuf
 xoutIb  tap4    ck_ib   vdd 0 outbuf
 xoutQb  tap6    ck_qb   vdd 0 outbuf
 xoutref ref_tap ref_dum vdd 0 outbuf
-* PHY loads, and the PFD's reference input on ref_tap
+* PHY loads, and the dummy buffer's load as in the chip
 cli     ck_i    0       25f
 clq     ck_q    0       25f
 clib    ck_ib   0       25f
 clqb    ck_qb   0       25f
-cpfd    ref_tap 0       1.5f
+clref   ref_dum 0       {25f*cscale}
 
 * vrep settles through 2 ns, so it starts at the running ring's vtop
 .ic v(vrep)={vrep0}

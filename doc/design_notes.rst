@@ -573,6 +573,27 @@ deck, tt, schematic). The tt model at N = 8 now completes (jitter 0.79 ps,
 bandwidth 4.13 MHz), and at N = 12 it gives jitter 0.76 ps, bandwidth
 3.83 MHz and 57.9 deg in TRACK (model bench, tt, schematic).
 
+8.9 Step comparison on an unsettled ring and a linear law
+---------------------------------------------------------
+
+The model's step comparison read 36.5 % at ss and 30.9 % at ff against
+20 % (loop runs of commit 36c887f). Two causes were found in the runs.
+First, the whole-chip deck started vtop from 0 V and vrep at the running
+vtop, so vrep fell by 65 mV as vtop charged and recharged through Crep for
+8 ns. Over the first three reference edges the ring ran 1 % slow at ss,
+and the loop's first phase steps were 33 deg larger than its corrections
+(pilot run at ss). vtop now starts at its running value and vrep 2 mV
+below it, and the same run then reads within 0.2 % from 2.5 ns on. This
+alone gave 25.6 % at ss and 39.1 % at ff (loop runs, schematic). Second, the
+model applied beta, the slope measured within 0.1 cycle of the zero-work
+phase, to the whole step. The free ring's transfer at +50 to +100 deg
+gives half that slope at ff and a flatter curve at ss (realignment decks,
+schematic). The model bench now also measures the transfer at -0.25, +0.2
+and +0.3 cycle from the zero, and the model follows those points further
+than 0.1 cycle from the zero, straight between them and flat beyond. With
+both changes the comparison read 16.2 % at tt (19.4 % with the linear law)
+on the loop run of this note.
+
 9. Bench faults found by the first sign-off runs
 ================================================
 

@@ -43,8 +43,10 @@ xoutQb   tap6 ck_qb vdd vss outbuf
 * outbuf input on ref_tap
 * tap0 drives the I buffer, so the replica tap carries a whole buffer as
 * well (about 0.8 fF, 1.5 ps of static skew at tt without it). Its output
-* has no load beyond its own wire.
+* carries 25 fF like ck_i, so both buffers load their taps alike, and the
+* node is no stiffer than the time step of the benches.
 xoutref  ref_tap ref_dum vdd vss outbuf
+cref_dum ref_dum vss {25f*cscale}
 * The PFD's reference passes the same buffer as the divider's clock.
 xdivbref ref_tap ref_pfd vdd vss divbuf
 

@@ -1,11 +1,14 @@
 # =============================================================================
 # test_monitor_bench.py    known answers for the monitor bench measurements
 # =============================================================================
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import measure
 import monitor_bench as mb
 import sim
 
@@ -99,6 +102,64 @@ def test_consistent_shift():
     assert mb.consistent_shift(average, taps, common, trips, bad, [1, 0]) == np.inf
     with pytest.raises(mb.BenchError):
         mb.consistent_shift(average, taps, common, trips, trials, decisions[:-1])
+
+
+def test_consistent_level():
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    trips = [[0.0, 0.0], [0.0, 0.0]]
+    common = [0.3, 0.4]
+    trials = [(32, 0), (16, 0), (8, 0), (12, 0)]
+    # avg above tap 8 and 12, below 16 and 32
+    decisions = [0, 0, 1, 1]
+    inside = taps[14]
+    assert mb.consistent_level(inside, taps, common, trips, trials, decisions) == inside
+    below = mb.consistent_level(taps[12] - 2e-3, taps, common, trips, trials, decisions)
+    assert below == pytest.approx(taps[12] + mb.NUDGE)
+    above = mb.consistent_level(taps[16] + 2e-3, taps, common, trips, trials, decisions)
+    assert above == pytest.approx(taps[16] - mb.NUDGE)
+    # a range narrower than twice the margin gives its middle
+    narrow = mb.consistent_level(0.0, taps, common, trips, trials, decisions, margin=10e-3)
+    assert narrow == pytest.approx((taps[12] + taps[16]) / 2)
+    assert mb.consistent_level(inside, taps, common, trips, [(40, 0), (32, 1)], [1, 0]) is None
+
+
+def replay(monkeypatch, true_level, average):
+    """whole_run() against a chain whose comparator sees true_level, with the
+    transient replaced by out at each sample time."""
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    model = (taps, [0.3, 0.4], [[0.0, 0.0], [0.0, 0.0]])
+    truth = mb.comparator_model(true_level, *model)
+    seen = {}
+    waveforms = mb.control_waveforms
+
+    def capture(trials, vdd, waits):
+        bodies, samples, stop = waveforms(trials, vdd, waits)
+        seen.update(trials=trials, samples=samples)
+        return bodies, samples, stop
+
+    def chain(folder, name, deck, values, cells, vectors, stop):
+        time = np.concatenate([[0.0], np.ravel([(t - 1e-12, t + 1e-12) for t in seen["samples"]]),
+                               [stop]])
+        bits = [truth(code, swap) for code, swap in seen["trials"]]
+        out = np.concatenate([[0.0], np.repeat(bits, 2) * VDD, [0.0]])
+        return {"time": time, "v(cmp_out)": out}
+
+    monkeypatch.setattr(mb, "control_waveforms", capture)
+    monkeypatch.setattr(mb, "held_transient", chain)
+    monkeypatch.setattr(mb, "seed_cells", lambda work, seed: "")
+    return mb.whole_run("unused", -20.0, average, model, VDD)
+
+
+def test_replay_keeps_the_level_that_fits(monkeypatch):
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    # the model reads just below tap 12, the chain just above: one repeat
+    # puts both passes right
+    result, trials, got, runs, _, _ = replay(monkeypatch, taps[12] + 0.1e-3, taps[12] - 0.2e-3)
+    assert runs == 2
+    assert result == 24 and got == [0, 0, 1, 1, 0, 0] * 2
+    # the chain on the model's level needs no repeat, in either direction
+    for level in (taps[12] - 0.2e-3, taps[20] + 0.3e-3):
+        assert replay(monkeypatch, level, level)[3] == 1
 
 
 # -----------------------------------------------------------------------------
@@ -217,17 +278,96 @@ def test_set_params_and_sources():
         mb.set_stop("title\n.end\n", 1e-9)
 
 
+def pwl_points(body):
+    values = [float(x) for x in body[4:-1].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def rises(body, level=VDD / 2):
+    points = pwl_points(body)
+    return [t1 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 < level <= v1]
+
+
 def test_control_waveforms():
     trials = [(32, 0), (48, 0), (32, 1)]
-    bodies, samples, stop = mb.control_waveforms(trials, VDD)
-    # one spare slot before the swapped pass
-    assert samples == pytest.approx([mb.LEAD + mb.SAMPLE, mb.LEAD + mb.SLOT + mb.SAMPLE,
-                                     mb.LEAD + 3 * mb.SLOT + mb.SAMPLE])
-    assert stop == pytest.approx(mb.LEAD + 4 * mb.SLOT)
-    # code bit 5 high from the first slot, bit 4 only in the second
+    waits = (7.5e-9, 17.5e-9)
+    bodies, samples, stop = mb.control_waveforms(trials, VDD, waits)
+    slot = 7.5e-9 + mb.CLOCK_HIGH + mb.DECIDE + mb.RELEASE
+    after = mb.CLOCK_HIGH + mb.DECIDE
+    # the first swapped trial waits the longer time from its code change
+    starts = [mb.LEAD, mb.LEAD + slot, mb.LEAD + 2 * slot]
+    assert samples == pytest.approx([starts[0] + 7.5e-9 + after, starts[1] + 7.5e-9 + after,
+                                     starts[2] + 17.5e-9 + after])
+    assert stop == pytest.approx(starts[2] + 17.5e-9 + after + mb.RELEASE)
+    clock = rises(bodies["vclk"])
+    assert clock == pytest.approx([starts[0] + 7.5e-9 + mb.CONTROL_EDGE,
+                                   starts[1] + 7.5e-9 + mb.CONTROL_EDGE,
+                                   starts[2] + 17.5e-9 + mb.CONTROL_EDGE])
+    # code bit 5 high from the first slot, bit 4 only in the second, swap
+    # from the third
     assert bodies["vcode5"].startswith("PWL(0.000000e+00 0 ")
-    levels = [float(x) for x in bodies["vcode4"][4:-1].split()[1::2]]
-    assert max(levels) == pytest.approx(VDD) and levels[-1] == 0
+    assert rises(bodies["vcode4"]) == pytest.approx([starts[1] + mb.CONTROL_EDGE])
+    assert pwl_points(bodies["vcode4"])[-1][1] == 0
+    assert rises(bodies["vswap"]) == pytest.approx([starts[2] + mb.CONTROL_EDGE])
+
+
+def test_control_waveforms_waits_in_both_orders():
+    trials = [(32, 0), (16, 0), (32, 1), (16, 1)]
+    _, short_first, _ = mb.control_waveforms(trials, VDD, (5e-9, 12.5e-9))
+    _, long_first, _ = mb.control_waveforms(trials, VDD, (12.5e-9, 5e-9))
+    gaps = np.diff([mb.LEAD] + short_first)
+    assert gaps[2] - gaps[1] == pytest.approx(7.5e-9)
+    gaps = np.diff([mb.LEAD] + long_first)
+    assert gaps[2] - gaps[1] == pytest.approx(-7.5e-9)
+
+
+# -----------------------------------------------------------------------------
+# Readout timing
+# -----------------------------------------------------------------------------
+READOUT = """
+    localparam int SETTLE_CYCLES = 64;
+    localparam int SWAP_CYCLES   = 4;
+    localparam int CLOCK_ON  = 2;
+    localparam int CLOCK_OFF = 4;
+    localparam int SAMPLE    = 6;
+"""
+
+
+def test_readout_waits_known_answers():
+    assert mb.readout_waits(READOUT) == (3, 7)
+    assert mb.readout_waits(READOUT.replace("CLOCK_ON  = 2", "CLOCK_ON  = 1")) == (2, 6)
+    assert mb.readout_waits(READOUT.replace("SWAP_CYCLES   = 4", "SWAP_CYCLES   = 1")) == (3, 4)
+
+
+def test_readout_waits_bad_text_fails():
+    with pytest.raises(mb.BenchError):
+        mb.readout_waits(READOUT.replace("CLOCK_ON", "CLOCK_UP"))
+    with pytest.raises(mb.BenchError):
+        mb.readout_waits(READOUT + "    localparam int CLOCK_ON = 3;\n")
+    with pytest.raises(mb.BenchError):
+        mb.readout_waits(READOUT.replace("CLOCK_OFF = 4", "CLOCK_OFF = 2"))
+    with pytest.raises(mb.BenchError):
+        mb.readout_waits("")
+    with pytest.raises(mb.BenchError):
+        mb.rtl_waits(CASES / "missing_readout.sv")
+
+
+def test_waits_are_those_of_the_rtl(tmp_path):
+    # the readout RTL in Icarus, every trial's wait from its code change
+    binary = tmp_path / "readout"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                            str(CASES / "monitor_readout_tb.sv"), str(mb.RTL)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    found = re.findall(r"trial (\d+) swap (\d) wait (\d+)", run.stdout)
+    assert len(found) == 2 * mb.BITS
+    waits = mb.rtl_waits()
+    for trial, swap, wait in found:
+        expected = waits[1] if int(trial) == mb.BITS else waits[0]
+        assert int(wait) * 1e-12 == pytest.approx(expected)
+        assert int(swap) == (int(trial) >= mb.BITS)
 
 
 def test_templates_hold_their_params():
@@ -240,12 +380,67 @@ def test_templates_hold_their_params():
     mb.set_sources(deck, {f"vcode{k}": "0" for k in range(6)} | {"vswap": "0", "vclk": "0"})
 
 
+def test_deck_clocks_are_the_pulse_trapezoid(tmp_path):
+    # the clock sources of the XOR deck alone, each into 1 kohm
+    deck = mb.template("xor")
+    lines = [line for line in deck.splitlines()
+             if line.startswith((".param", ".func")) or re.match(r"b(i|q|ib|qb)\s", line)]
+    assert len(lines) == 7
+    # the whole chain runs from the same clocks
+    whole = [line for line in mb.template("whole").splitlines()
+             if line.startswith(".func") or re.match(r"b(i|q|ib|qb)\s", line)]
+    assert whole == lines[1:]
+    body = "\n".join(lines).replace("skew=0", "skew=-20")
+    loads = "".join(f"r{n} {n}_src 0 1k\n" for n in ("i", "q", "ib", "qb"))
+    vectors = ["v(i_src)", "v(q_src)", "v(ib_src)", "v(qb_src)"]
+    text = (f"clocks\n.param vdd={VDD}\n{body}\n{loads}.options method=trap\n"
+            + sim.control("tran 0.1p 0.7n 0 0.1p", vectors, "clocks.txt") + ".end\n")
+    sim.run(text, tmp_path, "clocks")
+    table = sim.read_table(tmp_path / "clocks.txt", stop=0.7e-9)
+    t = table["time"]
+    start, edge = 20e-12, 15e-12
+    delays = {"i": 0.0, "q": 70 / 360, "ib": 0.5, "qb": 250 / 360}
+    for name, delay in delays.items():
+        wave = table[f"v({name}_src)"]
+        first = start + delay * PERIOD
+        up = measure.crossings(t, wave, VDD / 2, True)
+        down = measure.crossings(t, wave, VDD / 2, False)
+        assert up[:2] == pytest.approx(first + edge / 2 + np.arange(2) * PERIOD, abs=0.05e-12)
+        assert down[0] == pytest.approx(first + PERIOD / 2 + edge / 2, abs=0.05e-12)
+        # low until its first edge, full swing, 10 to 90 % in 0.8 edge
+        assert np.all(wave[t < first] < 1e-6)
+        assert wave.max() == pytest.approx(VDD, abs=1e-6)
+        upper = measure.crossings(t, wave, 0.9 * VDD, True)
+        lower = measure.crossings(t, wave, 0.1 * VDD, True)
+        assert upper[0] - lower[0] == pytest.approx(0.8 * edge, abs=0.05e-12)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(sim.SimError):
         sim.read_table(tmp_path / "missing.txt")
     garbled = CASES / "monitor_xor_garbled.txt"
     with pytest.raises(sim.SimError):
         sim.read_table(garbled)
+
+
+def test_operating_point_and_nodeset():
+    point = mb.operating_point(CASES / "monitor_op.txt")
+    assert point["xmon.mx"] == pytest.approx(0.69999998107)
+    lines = mb.nodeset(point).splitlines()
+    # held avg, branch currents and device-internal nodes are left out
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(ck_i)=1.04344e-06",
+                     ".nodeset v(xmon.mx)=0.7"]
+    assert ".nodeset v(avg)=0.35" in mb.nodeset(point, held=())
+    with pytest.raises(sim.SimError):
+        mb.nodeset({"avg": 0.35, "bi#branch": 1e-12})
+
+
+def test_operating_point_bad_files_fail(tmp_path):
+    for name in ("monitor_op_nan.txt", "monitor_op_short.txt", "monitor_xor_garbled.txt"):
+        with pytest.raises(sim.SimError):
+            mb.operating_point(CASES / name)
+    with pytest.raises(sim.SimError):
+        mb.operating_point(tmp_path / "missing.txt")
 
 
 def test_held_start_retried_only_on_a_failed_start(tmp_path, monkeypatch):

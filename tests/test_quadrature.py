@@ -353,6 +353,32 @@ def test_deck_takes_corner_parameters_and_copies():
                for line in deck.splitlines())
     assert "wrdata out.txt v(ck_i)" in deck and "plot" not in deck
     assert deck.count(".control") == 1 and ".tran" in deck
+    # only the written vectors are kept, and the save comes before the run
+    control = deck[deck.index(".control"):]
+    assert control.index("save v(ck_i)\n") < control.index("\nrun\n")
+
+
+def test_operating_point_deck_keeps_every_node():
+    template = quadrature.TEMPLATE.read_text()
+    deck = quadrature.make_deck(template, "", {}, ["all"], {}, analysis="op")
+    control = deck[deck.index(".control"):]
+    assert "\nop\n" in control and "wrdata out.txt all" in control
+    assert "save" not in control
+
+
+def test_dummy_buffer_output_is_loaded():
+    # a bare ref_dum rang under trap and stopped the ff free runs
+    lines = [line.split() for line in quadrature.TEMPLATE.read_text().splitlines()]
+    loads = [words for words in lines if len(words) == 4 and words[1] == "ref_dum"
+             and words[0].lower().startswith("c")]
+    assert len(loads) == 1 and loads[0][2] == "0" and loads[0][3] == "{25f*cscale}"
+
+
+def test_every_tap_drives_the_divider_clock_buffer():
+    # the divider's clock input on tap0 alone left ck_i 12 deg early at ss
+    lines = [line.split() for line in quadrature.TEMPLATE.read_text().splitlines()]
+    buffered = sorted(words[1] for words in lines if words and words[-1] == "divbuf")
+    assert buffered == ["ref_tap", "tap0", "tap2", "tap4", "tap6"]
 
 
 @pytest.mark.parametrize("fault", ["param", "instance", "marker"])
@@ -367,6 +393,27 @@ def test_deck_rejects_what_the_template_lacks(fault):
         template = template.replace("* end of corner and cells", "")
     with pytest.raises(ValueError):
         quadrature.make_deck(template, "", params, ["v(ck_i)"], copies)
+
+
+# -----------------------------------------------------------------------------
+# Seed selection
+# -----------------------------------------------------------------------------
+def test_only_takes_named_seeds_in_seed_order():
+    assert quadrature.seed_list("seed11,seed05") == ["seed05", "seed11"]
+    assert quadrature.seed_list(" seed05 , seed05,seed15") == ["seed05", "seed15"]
+
+
+def test_first_seeds_without_only():
+    assert quadrature.seed_list(None) == quadrature.SEEDS
+    assert quadrature.seed_list(None, 3) == ["seed00", "seed01", "seed02"]
+
+
+@pytest.mark.parametrize("only, count", [("seed16", 16), ("seed1", 16), ("", 16),
+                                         (",", 16), ("seed05;seed11", 16),
+                                         (None, 0), (None, 17)])
+def test_bad_seed_selection_fails(only, count):
+    with pytest.raises(ValueError):
+        quadrature.seed_list(only, count)
 
 
 # -----------------------------------------------------------------------------
@@ -417,6 +464,150 @@ def test_park_points_in_two_bands_fail():
     with pytest.raises(ValueError):
         quadrature.park_point(free_point(0.35, 4.7e9, 0.49),
                               free_point(0.40, 4.9e9, 0.51, band=12), 0.7, "case")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("freqs, step", [((4.86e9, 4.91e9), 1), ((4.60e9, 4.62e9), -1)])
+def test_park_point_out_of_range_says_which_band_to_try(order, freqs, step):
+    # fast at the bottom of the range: more capacitance (+1); slow at the top: less
+    points = [free_point(0.25, freqs[0], 0.49), free_point(0.30, freqs[1], 0.51)]
+    with pytest.raises(quadrature.OutOfRange) as miss:
+        quadrature.park_point(points[order], points[1 - order], 0.7, "case")
+    assert miss.value.step == step
+
+
+class FakeSearch:
+    """Nominal ring at the preset: the target at band 30, 2 % slower a code."""
+
+    def frequency(self, code, preset):
+        return 4.8e9 * (1 - 0.02 * (code - 30))
+
+
+def fake_bench(curve, runs):
+    """A bench whose free runs follow curve(band, vctrl) without ngspice,
+    logging every run's name into runs."""
+    bench = object.__new__(quadrature.Quadrature)
+    bench.vdd, bench.band, bench.preset, bench.search = 0.7, 30, 0.35, FakeSearch()
+    bench.held_vtop = lambda name, vctrl, vrep, shifts: 0.49
+
+    def free_run(name, band, vctrl, vtop, shifts):
+        runs.append(name)
+        point = free_point(vctrl, curve(band, vctrl), 0.49 + 0.4 * (vctrl - 0.35), band)
+        point["held"] = 0.49
+        return point
+    bench.free_run = free_run
+    return bench
+
+
+NOMINAL = {"free": 4.8e9 * 1.15, "kv": 0.8 * 4.8e9, "vtop_slope": 0.4,
+           "vrep_start": 0.5, "release": 0.0}
+
+
+def test_park_moves_to_the_neighbour_band_when_the_secant_leaves_the_range():
+    # band 30 is 3 % fast even at 0.2 V, band 31 is 5 % slower and parks at 0.2293 V
+    def curve(band, vctrl):
+        return 4.8e9 * (1.03 + 0.8 * (vctrl - 0.2)) * (0.95 if band == 31 else 1.0)
+    runs = []
+    parked = fake_bench(curve, runs).park("seed", None, 0.35, NOMINAL)
+    assert parked["band"] == 31
+    assert parked["vctrl"] == pytest.approx(0.2 + (1 / 0.95 - 1.03) / 0.8, abs=1e-6)
+    assert runs == ["seed_park_a", "seed_band30_park_b", "seed_band31_park_a",
+                    "seed_band31_park_b", "seed_band31_park_c"]
+
+
+def test_park_gives_up_when_no_band_parks():
+    def curve(band, vctrl):
+        return 4.8e9 * (1.2 + 0.8 * (vctrl - 0.2))
+    runs = []
+    with pytest.raises(quadrature.OutOfRange):
+        fake_bench(curve, runs).park("seed", None, 0.35, NOMINAL)
+    # the corner band's first run, then three bands tried from the search's choice
+    assert runs[:2] == ["seed_park_a", "seed_band36_park_a"]
+    assert [name for name in runs if name.endswith("park_b")] == [
+        "seed_band36_park_b", "seed_band37_park_b", "seed_band38_park_b"]
+
+
+def test_park_reruns_a_bent_curve_at_most_twice():
+    # gain falls to a tenth below 0.3 V, so every secant lands far from its last run
+    def curve(band, vctrl):
+        knee = min(vctrl, 0.3) - 0.3
+        return 4.8e9 * (1.0 + 0.8 * (vctrl - 0.3) - 0.72 * knee + 0.1 * (0.35 - 0.3))
+    runs = []
+    fake_bench(curve, runs).park("seed", None, 0.35, {**NOMINAL, "free": 4.8e9 * 1.08})
+    assert runs[-2:] == ["seed_band30_park_c", "seed_band30_park_d"]
+    assert len(runs) == 4
+
+
+def test_park_in_the_corner_band_needs_no_rerun_on_a_straight_curve():
+    def curve(band, vctrl):
+        return 4.8e9 * (1.0 + 0.8 * (vctrl - 0.34))
+    runs = []
+    parked = fake_bench(curve, runs).park("seed", None, 0.35, {**NOMINAL, "free": 4.8e9 * 1.008})
+    assert parked["band"] == 30 and parked["vctrl"] == pytest.approx(0.34, abs=1e-6)
+    assert runs == ["seed_park_a", "seed_band30_park_b"]
+
+
+@pytest.mark.parametrize("name, expected", [("quadrature_log_opfail.txt", True),
+                                            ("quadrature_log_stepfail.txt", False)])
+def test_start_failed_tells_the_op_from_the_transient(name, expected):
+    assert quadrature.start_failed((CASES / name).read_text()) is expected
+
+
+def test_start_failed_on_an_empty_log_is_false():
+    assert quadrature.start_failed("") is False
+
+
+def test_with_supplies_holds_vtop_beside_vrep():
+    deck = quadrature.make_deck(quadrature.TEMPLATE.read_text(), "", {}, ["v(ck_i)"], {})
+    held = quadrature.with_supplies(deck)
+    assert ".ic v(vrep)={vrep0} v(vtop)={vrep0+2m}" in held.splitlines()
+    assert held.replace(" v(vtop)={vrep0+2m}", "") == deck
+
+
+def test_with_supplies_needs_the_vrep_ic():
+    with pytest.raises(ValueError):
+        quadrature.with_supplies(".options method=trap\n.end\n")
+
+
+def fake_run(outcomes, decks):
+    """Stands in for sim.run: each call takes the next outcome, 'op' (a
+    failed op), 'tran' (a failed transient) or 'ok' (a table to 1 ns)."""
+    def run(deck, workdir, name, timeout=3600):
+        decks.append(deck)
+        outcome = outcomes.pop(0)
+        log = {"op": (CASES / "quadrature_log_opfail.txt").read_text(),
+               "tran": (CASES / "quadrature_log_stepfail.txt").read_text(),
+               "ok": "jacamar_done\n"}[outcome]
+        (Path(workdir) / f"{name}.log").write_text(log)
+        if outcome != "ok":
+            raise sim.SimError(f"{name}: {outcome}")
+        (Path(workdir) / "out.txt").write_text("time v(vtop)\n0 0.5\n5e-10 0.5\n1e-9 0.5\n")
+        return log, 1.0
+    return run
+
+
+@pytest.mark.parametrize("outcomes, restarts", [(["ok"], [1, 0, 0]),
+                                                (["op", "ok"], [0, 1, 0]),
+                                                (["op", "op", "ok"], [0, 0, 1])])
+def test_a_failed_op_starts_again(tmp_path, monkeypatch, outcomes, restarts):
+    decks = []
+    monkeypatch.setattr(sim, "run", fake_run(list(outcomes), decks))
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    bench.guess = {0: ".nodeset v(vtop)=0.5\n"}
+    bench.simulate("case", {"inj_on": 0}, 1e-9, ["v(vtop)"], None, "park")
+    assert bench.restarts == restarts and bench.runs["park"] == 1
+    assert ".nodeset" in decks[0] and all(".nodeset" not in deck for deck in decks[1:])
+    assert all("v(vtop)={vrep0+2m}" in deck for deck in decks[2:])
+    assert all("v(vtop)" not in deck.split(".ic", 1)[1].splitlines()[0] for deck in decks[:2])
+
+
+@pytest.mark.parametrize("outcomes", [["tran"], ["op", "tran"], ["op", "op", "op"]])
+def test_a_failed_transient_or_a_third_failed_op_stops(tmp_path, monkeypatch, outcomes):
+    monkeypatch.setattr(sim, "run", fake_run(list(outcomes), []))
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    bench.guess = {0: ".nodeset v(vtop)=0.5\n"}
+    with pytest.raises(sim.SimError):
+        bench.simulate("case", {"inj_on": 0}, 1e-9, ["v(vtop)"], None, "park")
 
 
 def nominal_band(code):

@@ -1,8 +1,22 @@
+charge pump bench: pump current against held output voltage
 * =============================================================================
-* chargepump_tb.sp         charge pump on the bias block with PFD-like drivers
+* chargepump_dc.sp         pump current over the output range
 * =============================================================================
-.param up_on=0 dn_on=0 up_pulse=0 dn_pulse=0 en_on=1 hi_on=1 vout=0.35
-.param vctrl_mid=0.35 t_pulse=1n width=30p edge=15p
+.param up_on      = 0
+.param dn_on      = 0
+.param up_pulse   = 0
+.param dn_pulse   = 0
+.param en_on      = 1
+.param hi_on      = 1
+.param vout       = 0.35
+.param vctrl_mid  = 0.35
+.param t_pulse    = 1n
+.param width      = 30p
+.param edge       = 15p
+.param sweep_stop = 0.6
+.param sweep_step = 0.005
+
+.options method=trap rshunt=1e12
 
 vsup    vdd  0    {vdd}
 
@@ -77,3 +91,14 @@ vout    out_s 0   {vout}
 Rout    out_s out 1
 
 Xcp     up up_b dn dn_b en hi vbp vbn out vdd 0 chargepump
+
+.dc vout 0.1 {sweep_stop} {sweep_step}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata cp_dc.txt i(vout)
+echo jacamar_done
+.endc
+.end

@@ -1,8 +1,17 @@
+filter bench: preset hold under a load current
 * =============================================================================
-* filter_tb.sp             loop filter driven by a test current and mode inputs
+* filter_hold.sp           preset hold operating point
 * =============================================================================
-.param preset_dc=0 preset_on=0 locked_on=0 vbias=0.35 iload=0 t_preset=0.5n
-.param istep=0 t_step=1n
+.param preset_dc = 0
+.param preset_on = 0
+.param locked_on = 0
+.param vbias     = 0.35
+.param iload     = 0
+.param t_preset  = 0.5n
+.param istep     = 0
+.param t_step    = 1n
+
+.options method=trap rshunt=1e12
 
 vsup    vdd  0    {vdd}
 
@@ -25,3 +34,14 @@ itest   0     vctrl dc {iload} ac 1
 istep   0     vctrl pulse(0 {istep} {t_step} 1p 1p 1 2)
 
 Xflt    vctrl preset locked vdd 0 filter
+
+.op
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+print v(vctrl) v(xflt.tap)
+echo jacamar_done
+.endc
+.end

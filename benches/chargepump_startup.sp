@@ -1,0 +1,110 @@
+charge pump bench: start-up from a supply ramp with the filter on out
+* =============================================================================
+* chargepump_startup.sp    pump start-up on a supply ramp
+* =============================================================================
+.param up_on     = 0
+.param dn_on     = 0
+.param up_pulse  = 0
+.param dn_pulse  = 0
+.param en_on     = 1
+.param hi_on     = 1
+.param vctrl_mid = 0.35
+.param t_pulse   = 1n
+.param width     = 30p
+.param edge      = 15p
+.param vstart    = 0.35
+.param ramp      = 0.2n
+.param tstep     = 5p
+.param tstop     = 30n
+
+.options method=trap rshunt=1e12
+
+vsup    vdd  0    pwl(0 0 {ramp} {vdd})
+
+* -----------------------------------------------------------------------------
+* Bias block
+* -----------------------------------------------------------------------------
+* The ring is replaced by a self-biased inverter on vtop, which sits at the
+* crossing of a ring stage and draws a ring-like current from the header
+* (0.6 mA, vtop 0.61 V at tt). The charge-pump bias does not depend on it.
+vring   ring_s 0  {vdd}
+Rring   ring_s ring_en 1k
+vvc     vc_s 0    {vctrl_mid}
+Rvc     vc_s vctrl 1k
+Xbias   vctrl ring_en vtop vrep vbp vbn vdd 0 bias
+Nld_p   vload vload vtop vtop pmos_lvt l=42n nfin=384 asej=0.279936p adej=0.279936p psej=20.74u pdej=20.74u
+Nld_n   vload vload 0    0    nmos_lvt l=42n nfin=384 asej=0.279936p adej=0.279936p psej=20.74u pdej=20.74u
+Cw_vload vload 0  {0.15f*wire*cscale}
+
+* -----------------------------------------------------------------------------
+* PFD-like drivers
+* -----------------------------------------------------------------------------
+* Each source feeds a kit inverter that stands in for the PFD flop output
+* (up_q, dn_q). The output stage is a copy of the PFD's: two inverters for
+* up and dn, a pass gate and one inverter for up_b and dn_b.
+vuq     uq_s 0    pulse({(1-up_on)*vdd} {(1-up_on-up_pulse)*vdd} {t_pulse} {edge} {edge} {width} 1)
+Ruq     uq_s uq_in 1k
+Nuq_p   up_q  uq_in vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nuq_n   up_q  uq_in 0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nu1_p   up_m  up_q  vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nu1_n   up_m  up_q  0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nu2_p   up    up_m  vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nu2_n   up    up_m  0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nut_n   up_t  vdd   up_q 0   nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nut_p   up_t  0     up_q vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nu3_p   up_b  up_t  vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nu3_n   up_b  up_t  0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+
+vdq     dq_s 0    pulse({(1-dn_on)*vdd} {(1-dn_on-dn_pulse)*vdd} {t_pulse} {edge} {edge} {width} 1)
+Rdq     dq_s dq_in 1k
+Ndq_p   dn_q  dq_in vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndq_n   dn_q  dq_in 0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nd1_p   dn_m  dn_q  vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nd1_n   dn_m  dn_q  0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nd2_p   dn    dn_m  vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nd2_n   dn    dn_m  0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Ndt_n   dn_t  vdd   dn_q 0   nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Ndt_p   dn_t  0     dn_q vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
+Nd3_p   dn_b  dn_t  vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+Nd3_n   dn_b  dn_t  0   0   nmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+
+Cw_up_q  up_q  0 {0.15f*wire*cscale}
+Cw_up_m  up_m  0 {0.15f*wire*cscale}
+Cw_up_t  up_t  0 {0.15f*wire*cscale}
+Cw_up    up    0 {0.15f*wire*cscale}
+Cw_up_b  up_b  0 {0.15f*wire*cscale}
+Cw_dn_q  dn_q  0 {0.15f*wire*cscale}
+Cw_dn_m  dn_m  0 {0.15f*wire*cscale}
+Cw_dn_t  dn_t  0 {0.15f*wire*cscale}
+Cw_dn    dn    0 {0.15f*wire*cscale}
+Cw_dn_b  dn_b  0 {0.15f*wire*cscale}
+
+* -----------------------------------------------------------------------------
+* Mode inputs and filter
+* -----------------------------------------------------------------------------
+* The filter sits on out with LOCKED high. The 1 Gohm feed at vstart gives
+* out a DC path and leaves the start-up transient to the pump.
+ven     en_s 0    {en_on*vdd}
+Ren     en_s en   1k
+vhi     hi_s 0    {hi_on*vdd}
+Rhi     hi_s hi   1k
+Xflt    out pre locked vdd 0 filter
+vpre    pre 0 0
+vlk     lkd 0 {vdd}
+Rlk     lkd locked 1k
+vhold   hold 0 {vstart}
+Rhold   hold out 1g
+
+Xcp     up up_b dn dn_b en hi vbp vbn out vdd 0 chargepump
+
+.ic v(out)={vstart} v(xflt.zero)={vstart}
+.tran {tstep} {tstop} 0 {tstep} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata cp_startup.txt v(out) v(xcp.rep) v(xcp.dum)
+echo jacamar_done
+.endc
+.end
