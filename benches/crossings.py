@@ -78,6 +78,8 @@ BENCHES = {
                    ["refbuf", "pulsegen", "tapstage", "outbuf"], list(CROSSINGS), 30),
     "outbuf":     ("output buffer", "outbuf_bench.py", "outbuf",
                    ["outbuf"], list(CROSSINGS), 10),
+    "monitor":    ("quadrature monitor", "monitor_bench.py", "monitor",
+                   ["outbuf", "monitor", "dac", "comparator"], list(CROSSINGS), 60),
 }
 REFERENCE_BENCHES = ["pfd", "divider", "pulsegen", "outbuf"]
 

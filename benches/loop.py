@@ -59,6 +59,7 @@ PUMP_ENABLE = 15e-9
 SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
 START_RELEASE = 300e-12     # ring start hold released after the ramp
 VREP_DROP   = 2e-3          # vrep below vtop at the replica's mean current
+RUN_LIMIT   = 3 * 3600      # s, wall time of one ngspice run
 EARLIEST_REF = 1.5e-9      # first reference edge, after the divider's release
 TAP_CELLS   = ["ring", "bias", "tapstage"]
 
@@ -141,7 +142,10 @@ class Bench:
         self.first_vtop = None
 
     def simulate(self, deck, name, stop):
-        log, cpu = sim.run(deck, self.workdir / name, name)
+        # The whole loop at ss is 35 CPU-minutes, and on a machine shared
+        # with the other benches it ran past sim.run's one hour. The
+        # bench's own limit in the sign-off configuration still holds.
+        log, cpu = sim.run(deck, self.workdir / name, name, timeout=RUN_LIMIT)
         self.cpu += cpu
         self.runs += 1
         return sim.read_table(self.workdir / name / "out.txt", stop=stop)

@@ -588,21 +588,26 @@ def whole_run(work, skew, average, model, vdd, limit=4):
     """The chain at one skew, without mismatch, with the readout replayed:
     the codes follow the decisions that the split model (taps, common modes,
     trip points) predicts at the average. Where the comparator decides
-    otherwise, the run is repeated with the decisions up to that one kept and
-    the rest predicted at the level nearest the average that gives them, so
-    that the string's residual after a code step, which the model leaves out,
-    costs one repeat rather than one for each pass. Returns (result, trials,
-    decisions, runs, table, sample times)."""
+    otherwise, the run is repeated with the decisions up to that one kept.
+    In the repeat a code that the chain has already decided keeps the chain's
+    decision, since the string's residual after a code step, which the model
+    leaves out, comes back in the swapped pass. Other codes are predicted at
+    the level nearest the average that fits the kept decisions. Returns
+    (result, trials, decisions, runs, table, sample times)."""
     cells = seed_cells(work, None)
     waits = rtl_waits()
     forced = []
+    known = {}
     level = average
     for attempt in range(1, limit + 1):
         predict = comparator_model(level, *model)
 
-        def decide(code, swap, _forced=list(forced)):
+        def decide(code, swap, _forced=list(forced), _known=dict(known)):
             index = len(sequence)
-            bit = _forced[index] if index < len(_forced) else predict(code, swap)
+            if index < len(_forced):
+                bit = _forced[index]
+            else:
+                bit = _known.get(code, predict(code, swap))
             sequence.append(bit)
             return bit
         sequence = []
@@ -618,6 +623,7 @@ def whole_run(work, skew, average, model, vdd, limit=4):
         if not differ:
             return result, trials, got, attempt, table, samples
         forced = got[:differ[0] + 1]
+        known.update((code, bit) for (code, _), bit in zip(trials, forced))
         fitted = consistent_level(average, *model, trials[:len(forced)], forced)
         level = average if fitted is None else fitted
     raise BenchError(f"whole run at {skew:+g} deg: decisions still moving after {limit} runs")

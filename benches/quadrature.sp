@@ -21,6 +21,7 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 .include ../spice/bias.sp
 .include ../spice/tapstage.sp
 .include ../spice/outbuf.sp
+.include ../spice/divbuf.sp
 * end of corner and cells
 
 * -----------------------------------------------------------------------------
@@ -28,8 +29,8 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 * -----------------------------------------------------------------------------
 * tt, nominal: band 11 from the loop bench's search, vctrl parked on
 * 4.8 GHz in this deck at its 6 ps step
-.param vctrl     = 0.3509
-.param vrep0     = 0.5023
+.param vctrl     = 0.3523
+.param vrep0     = 0.5017
 .param band0     = 1
 .param band1     = 1
 .param band2     = 0

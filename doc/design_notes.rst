@@ -591,8 +591,10 @@ gives half that slope at ff and a flatter curve at ss (realignment decks,
 schematic). The model bench now also measures the transfer at -0.25, +0.2
 and +0.3 cycle from the zero, and the model follows those points further
 than 0.1 cycle from the zero, straight between them and flat beyond. With
-both changes the comparison read 16.2 % at tt (19.4 % with the linear law)
-on the loop run of this note.
+both changes the comparison read 18.0 % at tt and 14.0 % at ff (clean-clone
+CI run of commit 34df9be) and 25.8 % at ss (loop run before the crossing
+stage of 14.8, 25.6 % with the linear law), where the transistors hold the
+phase 20 to 40 deg above the model for the 15 edges after the pump starts.
 
 9. Bench faults found by the first sign-off runs
 ================================================
@@ -808,8 +810,24 @@ offset at ss and -40 C is +12.0 ps at vtop 0.45 V and +30.8 ps at 0.35 V,
 against +10.3 and +19.5 ps at ss, the offset of note 3.4 made worse by the
 cold slow corner. The divider bench's sweep stops at 10 GHz, while band 0
 runs at 10.8 GHz at ff, -40 C and RC 1.2 during the band search, so the
-divider is not shown at the ring's top speed there. The monitor and
-quadrature benches have not run at the crossings.
+divider is not shown at the ring's top speed there.
+
+The monitor bench ran once at each crossing (benches/monitor_bench.py with
+the crossing's environment, schematic). The quadrature bench has not run
+there.
+
+==================  ==========================  =============  =====  =======  ======
+block               crossing                    row            value  limit    status
+==================  ==========================  =============  =====  =======  ======
+quadrature monitor  ss, -40 C, 0.665 V, RC 1.2  monitor        1.777  <= 2.5   met
+quadrature monitor  ss, -40 C, 0.665 V, RC 1.2  monitor_range  24.99  >= 20    met
+quadrature monitor  ff, 125 C, 0.665 V, RC 0.8  monitor        2.287  <= 2.5   met
+quadrature monitor  ff, 125 C, 0.665 V, RC 0.8  monitor_range  22.49  >= 20    met
+quadrature monitor  ss, 125 C, 0.665 V, RC 0.8  monitor        2.283  <= 2.5   met
+quadrature monitor  ss, 125 C, 0.665 V, RC 0.8  monitor_range  19.99  >= 20    missed
+quadrature monitor  ff, -40 C, 0.735 V, RC 1.2  monitor        1.269  <= 2.5   met
+quadrature monitor  ff, -40 C, 0.735 V, RC 1.2  monitor_range  24.99  >= 20    met
+==================  ==========================  =============  =====  =======  ======
 
 13. Monitor
 ===========
@@ -863,6 +881,119 @@ The same deck converges with avg held 1 to 5 mV away or with the other
 solver, so the bench retries that way, and the held value sets only where
 avg starts.
 
+13.6 Time step of the XOR runs
+------------------------------
+
+The XOR runs and the whole transient drove the buffers from PULSE sources
+with a 4 ps step limit and reltol 1e-4. ngspice makes every PULSE corner a
+breakpoint, 16 in each clock period here, and takes a first-order step after
+each one. Against runs with a 0.25 ps limit, the XOR mean of the nominal
+circuit was off by -0.76 to +0.26 deg at tt, -0.27 to +0.28 deg at ss and
+-0.32 to +0.49 deg at ff over skews of -25 to +25 deg, and at tt and +20 deg
+the XOR's rising edges came 0.5 ps late. Both decks now draw the same
+trapezoid from behavioral sources, which set no breakpoints, with a 1.5 ps
+limit and the default reltol. The XOR mean is then within 0.06 deg of the
+0.25 ps runs at every corner, for 1.4 times the Newton iterations a run.
+The settled averages moved by -0.6 to +1.0 deg and single readings by up to
+one code, and the worst errors went from 1.65, 2.30 and 1.31 deg to 1.54,
+2.28 and 1.27 deg at tt, ss and ff (monitor bench, schematic).
+
+13.7 Readout wait and string settling
+-------------------------------------
+
+The readout raises cmp_clk three reference cycles (7.5 ns) after it sets a
+code, not the two that its comment gives, because the code is set on the
+edge that clears the timer. The first trial after the swap waits seven
+cycles (17.5 ns). The whole transients had waited 5 ns. They now read both
+waits from rtl/sar_readout.sv, and a test checks them against an Icarus run
+of it.
+
+The string settles more slowly than that. The table below gives the
+comparator's hold node after a 16-step code change, the largest inside a
+pass, against its value 19.9 ns after the change (DAC and comparator, code
+sources behind 1 kohm, clock low, schematic).
+
+================================  ==============  ============  ===========
+run                               left at 7.5 ns  to 0.25 step  to 0.1 step
+================================  ==============  ============  ===========
+tt                                0.29 step       7.9 ns        10.1 ns
+ss                                0.77 step       11.1 ns       13.8 ns
+ff                                0.07 step       5.3 ns        7.0 ns
+ss, -40 C, 0.665 V, RC 1.2        0.73 step       10.9 ns       13.6 ns
+ff, 125 C, 0.665 V, RC 0.8        0.09 step       5.6 ns        7.3 ns
+ss, 125 C, 0.665 V, RC 0.8        0.13 step       6.3 ns        8.0 ns
+ff, -40 C, 0.735 V, RC 1.2        0.53 step       9.9 ns        12.7 ns
+================================  ==============  ============  ===========
+
+The passives set it: ff with RC 1.2 settles almost as slowly as ss, and ss
+with RC 0.8 almost as fast as ff. The first trial's change from code 0 to
+32 is still 2.2 steps off at 7.5 ns at ss (3.2 at ss and -40 C). The split
+model takes the string as settled. Where avg lies within the residual of a
+trial's tap, the readout decides that bit the other way and the pass ends
+up to the residual from its settled code. At ss, -40 C and -20 deg the
+whole run read 24 (-19.24 deg) where the split model reads 22 (-20.25 deg),
+because the trial at code 12, four steps after code 8, decided high 0.57 mV
+below the model's trip (monitor bench at that crossing). The monitor rows
+do not include this error. Six cycles settle a 16-step change to 0.1 step
+at every corner and crossing, and setting code 32 when the readout starts
+lets the first trial settle during the 64-cycle wait. Neither is applied.
+
+13.8 Monitor bench CPU
+----------------------
+
+The whole transients take 80 % of the bench. At a 1.5 ps limit a whole run
+has 72 000 points over its 108 ns, with about 3.3 Newton iterations a point,
+and loading the 237 BSIM-CMG instances is 87 % of an iteration (rusage of a
+15 ns piece at tt). The attempts below were timed on that 15 ns piece of the
++20 deg run at tt, whose old setting (PULSE, 4 ps, reltol 1e-4) took 24 571
+iterations. The XOR means are against 0.25 ps runs of the XOR deck at tt, ss
+and ff.
+
+=====================================  ==============  ======================================
+setting                                iterations      accuracy
+=====================================  ==============  ======================================
+reltol 1e-3                            20 333          avg within 0.03 deg of the old setting
+reltol 1e-3, 10 ps limit               17 935          avg 0.8 deg from the old setting
+minbreak 20 ps                         stopped         time step too small
+behavioral clocks, 4 ps, reltol 1e-3   16 076          XOR mean up to 0.41 deg off
+behavioral clocks, 2 ps, reltol 1e-3   27 185          XOR mean up to 0.22 deg off (ff)
+behavioral clocks, 1.5 ps, reltol 1e-3 33 563          XOR mean within 0.06 deg (kept)
+gear, behavioral clocks, 2 or 3 ps     XOR deck only   XOR mean 0.1 to 0.4 deg off
+chgtol 1e-17, 10 ps limit              XOR deck, 1.3x  XOR mean up to 0.09 deg off
+=====================================  ==============  ======================================
+
+A .nodeset from the XOR deck's operating point without mismatch cuts each
+XOR run's op from about 280 Newton iterations to 5 with the same results,
+and the circuit without mismatch now runs only at the whole runs' skews.
+When a whole run decides a trial unlike the split model, its repeat keeps
+the chain's own decision for every code the chain has already decided, and
+predicts the others at the level nearest the split average that fits the
+kept decisions. The string's residual comes back in the swapped pass, so
+the old repeat found the same miss again there: at ss, -40 C and -20 deg it
+took three whole runs and 3178 CPU-seconds for the bench, the new one two
+and 1978 (same figures). The bench took 1777, 1642 and 1648 CPU-seconds at
+tt, ss and ff (monitor bench runs outside CI) against 952, 851 and 1237 in
+the clean-clone CI run of commit 36c887f. The split parts took 288, 281 and
+340 s of it and the two whole runs, at the readout's 7.5 ns wait and 1.5 ps
+steps, 1307 to 1489 s.
+
+13.9 Range at ss with RC 0.8
+----------------------------
+
+At ss, 125 C and RC 0.8 the monitor range read 19.99 deg against 20 deg
+(monitor bench at the crossing). Seed 14 read -25.31 deg at -22.5 deg
+(error -2.81 deg), one code lower than at ss, so the negative side stopped
+at -20 deg, whose direct skews read down to 19.99 deg. The XOR mean of the
+nominal circuit is 1.4 to 1.7 mV lower there than at ss because the XOR
+driver droops more under the 40 kohm resistor (-0.31 deg of offset against
++0.11 deg with RC 1.2, XOR runs at ss with rscale and cscale set apart),
+and seed 14 already reads -1.8 deg at ss from the 4 % gain of note 13.1 and
+its own offset. A 10:14-fin driver cut the difference between RC 0.8 and
+RC 1.2 only from 0.42 to 0.30 deg and moved the offset to +1.09 and
++1.39 deg (gain 1.067 and 1.073). 100 kohm with 0.15 pF halved it (offset
++0.28 and +0.51 deg, gain 1.033) but moves the zero-skew offset of note
+13.2 at every corner. Neither is applied.
+
 14. Quadrature bench
 ====================
 
@@ -872,8 +1003,9 @@ buffers with refbuf and the pulse generator, at N = 12, over 16 seeds of
 delvtrand drawn from a Gaussian of 12 mV / sqrt(nfin) on every device of
 those instances. Each seed is parked by free runs and a secant on vctrl,
 then injected for 12 reference edges and read over the last two reference
-periods. tap0 carries a 1.5 fF load equal to the divider's clock input, as
-the other taps do, rather than the divider itself, which cost 45 % more CPU.
+periods. Every tap drives the divider clock buffer as in the chip (15.1),
+and the divider's clock input behind tap0's buffer is a 1 fF capacitor
+rather than the divider itself, which cost 45 % more CPU.
 
 14.1 Crossing-stage mismatch sets the quadrature error
 -------------------------------------------------------
@@ -885,9 +1017,8 @@ buffers alone and 0.30 deg on the ring and bias alone. The error sits in
 the falling edges (rise +0.61 deg, fall +8.20 deg), so Q and Qb run at 52.0
 and 52.3 % duty. The largest shifts of that seed are on the small devices
 at the crossing stage's slow mirror node (4-fin mirror +12.4 mV, 1-fin first
-inverter PMOS +18.9 mV). R5 budgeted only the 16-fin input pair. A larger
-mirror and first inverter in tapstage.sp is the likely fix; it has not been
-applied, because the loop's replica path uses the same cell.
+inverter PMOS +18.9 mV). R5 budgeted only the 16-fin input pair. The cell
+was resized from each device's share of the error (14.8).
 
 14.2 Ring frequency spread from bias mismatch
 ---------------------------------------------
@@ -923,7 +1054,8 @@ there moved the measured free frequency by 0.1 % (note 8.6).
 
 At ff and -40 C the sixth seed's first free run stopped at 2.567 ns with a
 time step too small on ref_in, so ff has figures for seeds 0 to 4 only
-(errors -0.75 to 1.00 deg, duty 50.09 to 51.76 %). No fix has been tried.
+(errors -0.75 to 1.00 deg, duty 50.09 to 51.76 %). The cause and fix are
+in 14.9.
 
 14.6 CPU
 --------
@@ -931,9 +1063,9 @@ time step too small on ref_in, so ff has figures for seeds 0 to 4 only
 Each injected run costs 56 to 58 CPU-seconds and the band search 82 to 124,
 25 and 26 CPU-minutes a corner at tt and ss on a loaded machine, twice the
 12 minutes aimed at. An 8 ps step saved 15 % and moved results by up to 1.5
-deg, and reltol and vntol did not reduce the Newton iterations. The bench is
-therefore not in the CI run, where it would take the benches' total over
-200 CPU-minutes.
+deg, and reltol and vntol did not reduce the Newton iterations. The bench
+runs in the CI run all the same, because the quadrature rows have no other
+bench (14.11).
 
 14.7 Ring-latch fault
 ---------------------
@@ -965,6 +1097,85 @@ ss, 125    0.839      3.788      58.8         band_high (after one rerun)
 ff, -40    2.302      7.270      81.9         none
 ff, 125    2.002      5.856      76.6         none
 =========  =========  =========  ===========  ===========================
+
+14.8 Crossing-stage sizes from each device's share of the error
+----------------------------------------------------------------
+
+One threshold shift at a time (10 mV on one device of each crossing stage,
+free ring at the corner's band and locked vctrl, schematic) gave each
+device's pull on the rising and falling output edges. Scaled by its sigma of
+12 mV / sqrt(nfin), the old cell's I to Q sigma at ss was 1.36 deg from the
+crossing stages alone. Per stage, the first inverter's NMOS and PMOS gave
+0.55 and 0.49 deg, the 2-fin tail 0.48 deg and the second inverter 0.25
+and 0.21 deg. The mirror pair moves the two edges in opposite directions,
+so it sets most of the duty spread and little of the error, which is the
+mean of the rising and falling lags. The same sensitivities, applied to the
+16 seeds, predicted seed11 at 3.62 deg against the 4.27 deg that the bench
+measured with mismatch on the crossing stages alone.
+
+The bench draws sigma per fin whatever the length, so a longer device of the
+same current only raises its gm/I. A 4-fin tail at 115 nm gave the same
+0.5 deg as the 2-fin tail at 42 nm. Only more current in more fins cut the
+tail's share, and that speeds the whole stage. The new cell therefore has a
+6-fin tail (about 75 uA at the crossing at tt, 30 uA before), a 12-fin mirror
+and a 7:17 first inverter, and buys the delay back with a second inverter of
+10 fins at 84 nm and 9 fins at 105 nm, whose long gates load mid. Its I to Q
+sigma at ss is 0.63 deg. At tt its delay moved by +0.23 ps (rising) and
++0.57 ps (falling) and its output edges by +0.02 ps and -0.66 ps; at ss
+and ff the delay moved by -1.5 to +2.3 ps (table in the report of the run).
+The input pair is unchanged, and the free ring's period at tt moved by
++0.1 %.
+
+14.9 Dummy buffer output at ff
+------------------------------
+
+At ff and -40 C seed05's first free run stopped at 2.567 ns with a time step
+too small on ref_in. The solution had gone to NaN, and ref_in is only the
+first node of the deck that no source sets (ngspice's debug output names it
+for every NaN). Runs that changed the loads of ref_tap or ref_dum alone
+(1.6 fF for 1.5 fF on ref_tap, 2 fF or 25 fF on ref_dum, or no dummy buffer)
+went through, while 0.1 fF more on ck_i or ck_qb stopped at the same time
+point. ref_dum, the output of the replica's dummy buffer, carries only its
+own wire, 0.12 fF at ff, behind a 55-fin output stage, so its time
+constant is far under the 6 ps step. Trap rang on it, 15 to 19 mV past the
+rails. Over 48 free runs (16 seeds at 5, 6 and 7 ps) the bare ref_dum
+stopped once and one loaded with 25 fF never. The chip now loads ref_dum
+with 25 fF, as the I buffer is loaded, so that both buffers load their taps
+alike (spice/jacamar.sp), and the bench deck does the same.
+
+With the new crossing stage, two ff runs then stopped in their operating
+point (NaN through gmin and source stepping): seed05's injected run, from
+the .nodeset of the nominal op taken with injection off, and seed13's first
+run in band 43, from the op of band 30. The bench now takes the nominal op
+with injection off and on and gives each run the one of its state, and a run
+whose op fails starts again from the default op.
+
+14.10 Park in a band the search chose badly
+-------------------------------------------
+
+With the new crossing stage seed13 at ss went to band 4, where its ring ran
+3.3 % fast at the first control voltage. The tuning curve flattens below
+about 0.24 V, the secant parked it at 0.204 V, and the injected run still
+corrected 9.0 deg an edge, over the 6 deg that marks a parked seed. The
+search scales the nominal curve by the seed's ratio from the corner band,
+which missed this seed's band by about 3 %. A secant that lands more than
+3 mV from its last run now gets a further run, twice at most, and a band
+whose secant leaves the pump's range gives way to its neighbour on the side
+of the miss.
+
+14.11 CPU
+---------
+
+Every run spends about 95 % of its time in the BSIM-CMG evaluation: 243
+devices at about 4 Newton iterations a time point, whatever reltol, vntol,
+abstol, chgtol, bypass, KLU or the integration method (park run, ss). An
+injected run is 12 reference periods at the 6 ps step and costs 50 to 60
+CPU-seconds on this machine, so the 16 seeds and the two split runs take
+15 to 18 CPU-minutes before any park. A 12 ps step for the first nine
+periods and a restart at 6 ps from the node voltages saved 26 % of a run
+and moved seed11's error at ss by -0.14 to +0.05 deg, because the ring's
+phase had not settled again within the remaining periods. Saving only the
+written vectors cut memory from 41 to 16 MB and CPU by about 2 %.
 
 15. Quadrature in the whole chip
 ================================

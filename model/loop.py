@@ -14,7 +14,8 @@ Injection follows e+ = e- - beta (e- - zero_work), which with zero_work = 0
 is e[k+1] = (1 - beta) (e[k] + df Tref). The PFD sees the phase after the
 pulse, the form whose continuous equivalent is the plan's injection plant.
 Further than LINEAR_SPAN from zero_work the jump follows the measured
-transfer instead, straight between its points and flat beyond the last.
+transfer instead, straight between its points and periodic in one output
+cycle.
 Every function takes floats or NumPy arrays, so sweeps run side by side.
 """
 
@@ -146,11 +147,14 @@ def realign_jump(params, phase):
     linear = -params.beta * offset
     if not len(params.transfer_phase):
         return linear
+    # The transfer repeats every output cycle: a ring a cycle off looks the
+    # same to the pulse, and past the measured points it slips a cycle.
     span = LINEAR_SPAN * np.array([-1.0, 1.0])
     points = np.concatenate([np.asarray(params.transfer_phase) - params.zero_work, span])
     jumps = np.concatenate([params.transfer_jump, -params.beta * span])
     order = np.argsort(points)
-    wide = np.interp(offset, points[order], jumps[order])
+    wrapped = offset - np.round(offset)
+    wide = np.interp(wrapped, points[order], jumps[order], period=1.0)
     return np.where(np.abs(offset) <= LINEAR_SPAN, linear, wide)
 
 

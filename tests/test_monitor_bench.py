@@ -123,12 +123,16 @@ def test_consistent_level():
     assert mb.consistent_level(inside, taps, common, trips, [(40, 0), (32, 1)], [1, 0]) is None
 
 
-def replay(monkeypatch, true_level, average):
-    """whole_run() against a chain whose comparator sees true_level, with the
-    transient replaced by out at each sample time."""
+def replay(monkeypatch, true_level, average, trips=(0.0, 0.0), high=()):
+    """whole_run() against a chain whose comparator sees true_level and
+    decides high at the codes in high, with the transient replaced by out at
+    each sample time."""
     taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
-    model = (taps, [0.3, 0.4], [[0.0, 0.0], [0.0, 0.0]])
-    truth = mb.comparator_model(true_level, *model)
+    model = (taps, [0.3, 0.4], [[trips[0]] * 2, [trips[1]] * 2])
+    level = mb.comparator_model(true_level, *model)
+
+    def truth(code, swap):
+        return 1 if code in high else level(code, swap)
     seen = {}
     waveforms = mb.control_waveforms
 
@@ -160,6 +164,13 @@ def test_replay_keeps_the_level_that_fits(monkeypatch):
     # the chain on the model's level needs no repeat, in either direction
     for level in (taps[12] - 0.2e-3, taps[20] + 0.3e-3):
         assert replay(monkeypatch, level, level)[3] == 1
+    # a chain that decides code 12 high in both passes, as a string still
+    # settling from code 8 does, against trips 0.25 mV apart: the swapped
+    # pass takes the first pass's decision rather than the fitted level's
+    result, trials, got, runs, _, _ = replay(monkeypatch, taps[12] - 0.6e-3, taps[12] - 0.6e-3,
+                                             trips=(-0.25e-3, 0.0), high=(12,))
+    assert runs == 2
+    assert got == [0, 0, 1, 1, 0, 0] * 2
 
 
 # -----------------------------------------------------------------------------

@@ -358,6 +358,16 @@ def test_deck_takes_corner_parameters_and_copies():
     assert control.index("save v(ck_i)\n") < control.index("\nrun\n")
 
 
+def test_deck_by_hand_includes_every_cell_it_instantiates():
+    template = quadrature.TEMPLATE.read_text()
+    block = template[:template.index("* end of corner and cells")]
+    included = {Path(line.split()[1]).stem for line in block.splitlines()
+                if line.lower().startswith(".include ../spice/")}
+    used = {words[-1] for words in map(str.split, quadrature.statements(template))
+            if words and words[0].lower().startswith("x")}
+    assert used and used <= included
+
+
 def test_operating_point_deck_keeps_every_node():
     template = quadrature.TEMPLATE.read_text()
     deck = quadrature.make_deck(template, "", {}, ["all"], {}, analysis="op")

@@ -15,11 +15,12 @@ watches lock.
 
 ```
 ref_in -> refbuf -> pulsegen --inj---------------------------------> ring stage 0 switch (5 fins)
-                       '--rep/repb on vrep -> tapstage -> ref_tap -> pfd.ref (retime replica)
-                                                          '-> outbuf dummy
+                       '--rep/repb on vrep -> tapstage -> ref_tap -> divbuf -> pfd.ref (retime replica)
+                                                          '-> outbuf dummy (25 fF)
 ring ph0 ph2 ph4 ph6 -> tapstage x4 -> outbuf x4 -> ck_i ck_q ck_ib ck_qb (25 fF each)
                            |      '-> monitor (XOR, RC) -> avg -> comparator <- dac
-                           '- tap0 -> divider (TSPC /2 then /4 /5 /6, retime on ph0)
+                           '- tap0 -> divbuf -> divider (TSPC /2 then /4 /5 /6, retime on ph0)
+                              (taps 2, 4 and 6 drive the same divbuf, unloaded)
                                         -> div_pfd -> pfd.fb, div_clk -> logic
 pfd -> chargepump (1.6 or 6.5 uA, own reference) -> filter (160 kohm or R/11) -> vctrl
 vctrl -> bias (steered pair) -> vtop -> ring;  vtop -> 2 kohm, 1 pF -> vrep
@@ -35,56 +36,61 @@ Python package `model/`.
 ## 2. Results
 
 The figures below come from the schematic (no layout is drawn) and from the
-model. Loop figures are from the loop bench on this commit's netlists
-(N = 12, whole transistor loop, 3 ps steps, 40 reference cycles at tt and
-ff and 60 at ss), run as `CORNER=tt python3 benches/loop.py --mode loop`
-and the like. Model figures are from the model bench (`--mode model`, the
-model on that corner's block measurements), ring figures from the ring bench
-(worst of -40 C and 125 C), pump figures from the charge-pump bench and
-monitor figures from the monitor bench (16 mismatch seeds). `.ci/run` runs
-every one of them through `signoff run signoff/jacamar.toml`. A row marked
-open stands in `signoff/pending`.
+model. Unless a row says otherwise they are from the clean-clone CI run of
+commit 34df9be (`HOME=$(mktemp -d) bash .ci/run`, every bench through
+`signoff run signoff/jacamar.toml`). In that run the loop bench at ss stopped
+on its one-hour run limit, because a second sign-off run and helper runs
+shared the machine; the ss loop figures are therefore from the loop run of
+the same netlists but the previous crossing stage (`CORNER=ss python3
+benches/loop.py --mode loop`, section 15.1 of doc/design_notes.rst), and the
+quadrature bench at ff, stopped the same way, is from `make quadrature
+CORNER=ff` on this commit's cells. Ring figures are the worst of -40 C and
+125 C. A row marked open stands in `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.56 | 0.22 | 0.05 | met |
+| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 2.24 | 0.24 | 0.10 | met |
 | lock_count (cycles per reference) | = 12 | schematic | 12.000 | 12.000 | 12.000 | met |
 | lock_correction (sign) | >= +1 | schematic | +1 | +1 | +1 | met |
-| lock_step (starting error) | >= 30 deg | schematic | 87.0 | 95.4 | 83.0 | met |
-| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0078 | 0.0075 | 0.0028 | met |
+| lock_step (starting error) | >= 30 deg | schematic | 89.4 | 96.4 | 84.1 | met |
+| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0106 | 0.0080 | 0.0043 | met |
 | lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
-| spur | <= -35 dBc | schematic | -36.2 | -34.5 | -41.6 | open at ss |
-| power (tt only) | <= 7 mW (stretch 5) | schematic | 1.04 | 0.77 | 1.48 | met, stretch met |
-| agreement (model against the loop's phase step) | <= 20 % | model and schematic | 14.3 | 36.5 | 30.9 | open at ss, ff |
+| spur | <= -35 dBc | schematic | -37.2 | -35.4 | -43.1 | met |
+| power (tt only) | <= 7 mW (stretch 5) | schematic | 1.22 | 0.77 | 1.76 | met, stretch met |
+| agreement (model against the loop's phase step) | <= 20 % | model and schematic | 18.0 | 25.8 | 14.0 | open at ss |
 | band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
-| band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.19 | 5.63 | 8.87 | met |
+| band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.17 | 5.62 | 8.84 | met |
 | band_overlap (ring.overlap_pct) | >= 10 % | schematic | 59.7 | 48.7 | 70.0 | met |
-| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.91 | 1.08 | 0.85 | met, stretch met |
-| lock_time | <= 2 us | model | 1.60 | 1.79 | 1.49 | met |
-| phase_margin (LOCKED) | >= 55 deg | model | 88.1 | 85.6 | 77.3 | met |
-| track_phase_margin (TRACK) | >= 45 deg | model | 58.1 | 59.2 | 57.4 | met |
-| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.74 | 3.48 | 7.76 | met |
-| monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.65 | 2.30 | 1.31 | met |
-| monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.4 | 24.9 | met |
-| quadrature | <= 4 deg | schematic, 16 seeds, not in CI | 2.96 | 4.40 | seeds 0 to 4: 1.00 | open |
-| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds, not in CI | 49.6 to 52.4 | 48.8 to 52.9 | seeds 0 to 4: 50.1 to 51.8 | open (ff not run) |
+| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.77 | 1.10 | 0.78 | met, stretch met |
+| lock_time | <= 2 us | model | 1.61 | 2.40 | 1.49 | open at ss |
+| phase_margin (LOCKED) | >= 55 deg | model | 88.0 | 85.1 | 77.0 | met |
+| track_phase_margin (TRACK) | >= 45 deg | model | 57.9 | 58.6 | 57.3 | met |
+| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.84 | 3.71 | 7.87 | met |
+| monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.54 | 2.28 | 1.27 | met |
+| monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.5 | 25.0 | met |
+| quadrature | <= 4 deg | schematic, 16 seeds | 1.49 | 2.07 | 1.08 | met |
+| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.4 | 50.0 to 52.5 | 50.6 to 52.2 | met |
 | cp_mismatch (own row) | within +-5 % | schematic | 0.12 | 0.38 | 0.06 | met |
 | cp_reset_charge (own row) | within +-1 ps | schematic | 5.8 | 7.0 | 7.1 | open |
 | cp_startup (own row) | <= 20 ns | schematic | 10.3 | 14.2 | 6.7 | met |
-| logic_bench, logic_cases, reset_test | 0 failures, >= 4 cases, 0 unknowns | RTL in Icarus around the model | 0 of 18, 0 unknowns | | | met |
+| logic_bench, logic_cases, reset_test | 0 failures, >= 4 cases, 0 unknowns | RTL in Icarus around the model | 0 failures, 0 unknowns | | | met |
 | setup_slack, hold_slack, route, flow_derate, flow_period | | OpenROAD flow | | | | not built |
+
+The loop bench also reads the nominal chip's I to Q error over its last two
+reference periods: 0.49, 0.62 and 0.33 deg at tt, ss and ff (same runs).
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
 and each device's noise from .noise at bias points of the cycle, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. Phase noise by source at ss, the worst corner, is plotted in
-`doc/phase_noise.png`. The quadrature
-bench takes 25 CPU-minutes a corner and is run by `make quadrature`, not in
-CI. The logic's layout flow is not built yet, and its rows are open.
+`doc/phase_noise.png`. The logic's layout flow is not built yet, and its
+rows are open.
 
 The loop was also run once at N = 8 and N = 10 at every corner (`make loop
-CORNER=tt N=8` and the like, schematic, the same netlists, 60 cycles at ss).
+CORNER=tt N=8` and the like, schematic, 60 cycles at ss), on the netlists of
+commit 36c887f, before the divider clock buffer and the present crossing
+stage; they have not been rerun.
 These runs gate nothing. The model's step comparison read 9.8 % at tt and
 26.0 % at ss for N = 10 and 29.8 % and 28.7 % at ff for N = 8 and 10; at
 N = 8 at tt and ss the model's tuning measurement stopped, because ring
@@ -124,7 +130,8 @@ packages it needs (numpy, scipy, matplotlib, pytest, cocotb) on first call.
 | `make ring CORNER=ss` | the ring band bench at one corner |
 | `make inject CORNER=tt N=12` | phase jump of the free ring against where one realign pulse lands |
 | `make bist CORNER=tt` | the monitor bench, then the production-test reading of the frequency monitor (COUNT) and of the quadrature error through the monitor chain |
-| `make quadrature CORNER=tt` | the quadrature and duty bench over 16 mismatch seeds (25 CPU-minutes a corner, not in CI) |
+| `make quadrature CORNER=tt` | the quadrature and duty bench over 16 mismatch seeds |
+| `make quadrature-loop CORNER=tt SEED=0` | the whole loop bench with one quadrature seed's mismatch, for comparison with that seed's bench figure |
 | `make corners` | every specification row at every corner |
 | `make wireload` | after `make corners`, every row again with wire loads doubled, and the margin of each row at both |
 | `make crossings` | the block benches at the crossings of the specification's ranges |
