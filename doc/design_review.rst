@@ -68,11 +68,14 @@ so, and that part stands in ``signoff/pending``.
      - A 2-fin first stage in the output buffer switching on the ring's slow
        edge gives 2.1 deg sigma between I and Q.
      - serious
-     - The buffer's first stage is the crossing stage with 16-fin inputs.
-     - Quadrature bench with 16 seeds (``make quadrature``, schematic, not
-       in CI). The worst seed read 2.96 deg at tt and 4.40 deg at ss; for
-       the ss seed, 0.58 deg with mismatch on the buffers alone and 4.27 deg
-       on the crossing stages alone (note 14.1).
+     - The buffer's first stage is the crossing stage with 16-fin inputs,
+       and its tail, mirror and inverters are sized from each device's
+       share of the error (note 14.8).
+     - Quadrature bench with 16 seeds, in CI. The first cell read 2.96 deg
+       at tt and 4.40 deg at ss, 4.27 deg of it from the crossing stages
+       (note 14.1). The resized cell read 1.49 and 2.07 deg at tt and ss
+       (clean-clone CI run of commit 34df9be) and 1.08 deg at ff
+       (``make quadrature``).
    * - R6
      - A quadrature bench with no tracking loop leaves mismatch-detuned
        seeds outside the injection lock range.
