@@ -1122,7 +1122,12 @@ and a 7:17 first inverter, and buys the delay back with a second inverter of
 10 fins at 84 nm and 9 fins at 105 nm, whose long gates load mid. Its I to Q
 sigma at ss is 0.63 deg. At tt its delay moved by +0.23 ps (rising) and
 +0.57 ps (falling) and its output edges by +0.02 ps and -0.66 ps; at ss
-and ff the delay moved by -1.5 to +2.3 ps (table in the report of the run).
+and ff the delay moved by -1.9 to +2.3 ps. The replica tap, driven by the
+slower rep/repb edges, got later by 2.5, 2.1 and 2.3 ps at tt, ss and ff
+against the ring taps' +0.5, -1.9 and +1.6 ps (rising edges, quadrature
+deck with the divider clock buffer on every tap). The gap grows with tail
+current: a 4-fin tail with an 8-fin mirror gave half the shift, at a
+predicted 2.9 deg at ss.
 The input pair is unchanged, and the free ring's period at tt moved by
 +0.1 %.
 
@@ -1136,8 +1141,8 @@ for every NaN). Runs that changed the loads of ref_tap or ref_dum alone
 (1.6 fF for 1.5 fF on ref_tap, 2 fF or 25 fF on ref_dum, or no dummy buffer)
 went through, while 0.1 fF more on ck_i or ck_qb stopped at the same time
 point. ref_dum, the output of the replica's dummy buffer, carries only its
-own wire, 0.12 fF at ff, behind a 55-fin output stage, so its time
-constant is far under the 6 ps step. Trap rang on it, 15 to 19 mV past the
+own wire and the stage's own drains, behind a 55-fin output stage, so its time
+constant is far under the 6 ps step. Trap rang on it, 12 to 19 mV past the
 rails. Over 48 free runs (16 seeds at 5, 6 and 7 ps) the bare ref_dum
 stopped once and one loaded with 25 fF never. The chip now loads ref_dum
 with 25 fF, as the I buffer is loaded, so that both buffers load their taps

@@ -74,8 +74,8 @@ so, and that part stands in ``signoff/pending``.
      - Quadrature bench with 16 seeds, in CI. The first cell read 2.96 deg
        at tt and 4.40 deg at ss, 4.27 deg of it from the crossing stages
        (note 14.1). The resized cell read 1.49 and 2.07 deg at tt and ss
-       (clean-clone CI run of commit 34df9be) and 1.08 deg at ff
-       (``make quadrature``).
+       (clean-clone CI run of commit 34df9be) and 1.01 deg at ff
+       (``make quadrature`` on the same netlists).
    * - R6
      - A quadrature bench with no tracking loop leaves mismatch-detuned
        seeds outside the injection lock range.

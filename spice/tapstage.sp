@@ -33,7 +33,7 @@ Nip1 mid   swing vdd vdd pmos_lvt l=21n nfin=7 asej=0.005103p adej=0.005103p pse
 Nin1 mid   swing vss vss nmos_lvt l=21n nfin=17 asej=0.01239p adej=0.01239p psej=0.918u pdej=0.918u
 * 10 and 9 fins: under 4 mV of sigma. The long gates load mid, so the stage
 * keeps its 31 and 33 ps of delay at tt and 10 to 11 ps edges into the
-* outbuf input and the divider clock (2.5 fF).
+* outbuf and divbuf inputs.
 Nip2 out   mid   vdd vdd pmos_lvt l=84n nfin=10 asej=0.00729p adej=0.00729p psej=0.54u pdej=0.54u
 Nin2 out   mid   vss vss nmos_lvt l=105n nfin=9 asej=0.006561p adej=0.006561p psej=0.486u pdej=0.486u
 

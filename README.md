@@ -68,8 +68,8 @@ CORNER=ff` on this commit's cells. Ring figures are the worst of -40 C and
 | bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.84 | 3.71 | 7.87 | met |
 | monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.54 | 2.28 | 1.27 | met |
 | monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.5 | 25.0 | met |
-| quadrature | <= 4 deg | schematic, 16 seeds | 1.49 | 2.07 | 1.08 | met |
-| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.4 | 50.0 to 52.5 | 50.6 to 52.2 | met |
+| quadrature | <= 4 deg | schematic, 16 seeds | 1.49 | 2.07 | 1.01 | met |
+| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.4 | 50.0 to 52.5 | 50.8 to 52.3 | met |
 | cp_mismatch (own row) | within +-5 % | schematic | 0.12 | 0.38 | 0.06 | met |
 | cp_reset_charge (own row) | within +-1 ps | schematic | 5.8 | 7.0 | 7.1 | open |
 | cp_startup (own row) | <= 20 ns | schematic | 10.3 | 14.2 | 6.7 | met |
