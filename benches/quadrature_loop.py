@@ -43,10 +43,10 @@ def retarget(top, copies):
 
 
 def mismatched_tree(root, target, index):
-    """A copy of benches/, spice/ and signoff/ under target in which the ring and bias
-    cells are the seed's and every crossing stage and output buffer of the
-    top level has its own copy of the seed's cell."""
-    for folder in ("benches", "spice", "signoff"):
+    """A copy of benches/, spice/, signoff/ and model/ under target in which
+    the ring and bias cells are the seed's and every crossing stage and
+    output buffer of the top level has its own copy of the seed's cell."""
+    for folder in ("benches", "spice", "signoff", "model"):
         shutil.copytree(root / folder, target / folder, dirs_exist_ok=True,
                         ignore=shutil.ignore_patterns("__pycache__"))
     cells = quadrature.subcircuits("".join(

@@ -1204,3 +1204,17 @@ same buffer, so every tap sees one small gate. The PFD's reference passes
 the same buffer, which keeps the delay from the replica tap to the PFD
 equal to the one from tap0. The same 12 ns runs then gave I to Q errors of
 0.02, 0.08 and 0.06 deg at ss, tt and ff.
+
+15.2 One mismatch seed in the whole loop
+----------------------------------------
+
+``make quadrature-loop CORNER=tt SEED=0`` runs the whole loop bench on a copy
+of the project whose ring, bias, crossing stages and output buffers carry
+seed00's threshold shifts, each instance its own, as the quadrature bench
+draws them. The loop chose band 10 and locked (drift 1.83 deg, spur
+-35.8 dBc, static phase -17.7 deg), and its I to Q error over the last two
+reference periods was +1.99 deg on the rising edges. The quadrature bench
+parked the same seed in band 11 and read +2.11 deg on the rising edges
+(schematic, both on the netlists of commit 34df9be). The loop run stopped
+after its lock figures, at the model's step comparison, because the copy
+lacked the model package; the script now copies it.

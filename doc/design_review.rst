@@ -84,8 +84,9 @@ so, and that part stands in ``signoff/pending``.
        injected edges.
      - Quadrature bench (``make quadrature``): each seed is parked by free
        runs and a secant, with a third run where the secant lands far
-       (note 14.3); the largest residual correction was 3.11 deg at ss. The
-       comparison of one tt seed with the whole loop has not been run.
+       (note 14.3); the largest residual correction was 3.11 deg at ss.
+       Seed00 at tt in the whole loop read +1.99 deg of rising-edge I to Q
+       error against +2.11 deg in the bench (note 15.2).
    * - R7
      - A 16-cycle frequency window cannot see the 1.25 % that injection can
        pull, so TRACK hands over outside the lock range.
