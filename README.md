@@ -40,22 +40,23 @@ model. Unless a row says otherwise they are from the clean-clone CI run of
 commit 34df9be (`HOME=$(mktemp -d) bash .ci/run`, every bench through
 `signoff run signoff/jacamar.toml`). In that run the loop bench at ss stopped
 on its one-hour run limit, because a second sign-off run and helper runs
-shared the machine; the ss loop figures are therefore from the loop run of
-the same netlists but the previous crossing stage (`CORNER=ss python3
-benches/loop.py --mode loop`, section 15.1 of doc/design_notes.rst), and the
+shared the machine; the ss lock and spur figures are therefore from a loop
+run of this commit's netlists after the CI run (`CORNER=ss python3
+benches/loop.py --mode loop`), the ss agreement figure from the loop run on
+the previous crossing stage (section 8.9 of doc/design_notes.rst), and the
 quadrature bench at ff, stopped the same way, is from `make quadrature
 CORNER=ff` on this commit's cells. Ring figures are the worst of -40 C and
 125 C. A row marked open stands in `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 2.24 | 0.24 | 0.10 | met |
+| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 2.24 | 0.28 | 0.10 | met |
 | lock_count (cycles per reference) | = 12 | schematic | 12.000 | 12.000 | 12.000 | met |
 | lock_correction (sign) | >= +1 | schematic | +1 | +1 | +1 | met |
-| lock_step (starting error) | >= 30 deg | schematic | 89.4 | 96.4 | 84.1 | met |
-| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0106 | 0.0080 | 0.0043 | met |
+| lock_step (starting error) | >= 30 deg | schematic | 89.4 | 102.5 | 84.1 | met |
+| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0106 | 0.0121 | 0.0043 | met |
 | lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
-| spur | <= -35 dBc | schematic | -37.2 | -35.4 | -43.1 | met |
+| spur | <= -35 dBc | schematic | -37.2 | -35.6 | -43.1 | met |
 | power (tt only) | <= 7 mW (stretch 5) | schematic | 1.22 | 0.77 | 1.76 | met, stretch met |
 | agreement (model against the loop's phase step) | <= 20 % | model and schematic | 18.0 | 25.8 | 14.0 | open at ss |
 | band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
@@ -77,7 +78,7 @@ CORNER=ff` on this commit's cells. Ring figures are the worst of -40 C and
 | setup_slack, hold_slack, route, flow_derate, flow_period | | OpenROAD flow | | | | not built |
 
 The loop bench also reads the nominal chip's I to Q error over its last two
-reference periods: 0.49, 0.62 and 0.33 deg at tt, ss and ff (same runs).
+reference periods: 0.49, 0.48 and 0.33 deg at tt, ss and ff (same runs).
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
