@@ -407,24 +407,7 @@ def held_transient(folder, name, deck, values, cells, vectors, stop):
     raise BenchError(f"{name}: no operating point with avg held")
 
 
-def operating_point(path):
-    """Node voltages of an op written by wrdata: {name: volts}."""
-    path = Path(path)
-    if not path.exists():
-        raise sim.SimError(f"missing output {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) != 2:
-        raise sim.SimError(f"{path}: expected a header and one row")
-    names, values = lines[0].split(), lines[1].split()
-    if len(names) != len(values):
-        raise sim.SimError(f"{path}: {len(names)} names, {len(values)} values")
-    try:
-        point = {name: float(value) for name, value in zip(names, values)}
-    except ValueError as exc:
-        raise sim.SimError(f"{path}: unparsed value") from exc
-    if not all(np.isfinite(value) for value in point.values()):
-        raise sim.SimError(f"{path}: NaN or infinite value")
-    return point
+operating_point = sim.read_operating_point
 
 
 def nodeset(point, held=("avg",)):

@@ -372,24 +372,7 @@ def injected_figures(table, vdd, ref_first):
     return found
 
 
-def read_operating_point(path):
-    """Node voltages of an op written by wrdata: {name: volts}."""
-    path = Path(path)
-    if not path.exists():
-        raise sim.SimError(f"missing output {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) != 2:
-        raise sim.SimError(f"{path}: expected a header and one row")
-    names, values = lines[0].split(), lines[1].split()
-    if len(names) != len(values):
-        raise sim.SimError(f"{path}: {len(names)} names, {len(values)} values")
-    try:
-        point = {name: float(value) for name, value in zip(names, values)}
-    except ValueError as exc:
-        raise sim.SimError(f"{path}: unparsed value") from exc
-    if not all(math.isfinite(v) for v in point.values()):
-        raise sim.SimError(f"{path}: NaN or infinite value")
-    return point
+read_operating_point = sim.read_operating_point
 
 
 def nodeset(point, skip=("vrep",)):

@@ -9,6 +9,7 @@ built from the corners of signoff/jacamar.limits.toml and the cells are read
 from spice/.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -234,6 +235,26 @@ def run(deck, workdir, name, timeout=3600):
     if "jacamar_done" not in log:
         raise SimError(f"{name}: run did not reach its end marker\n{log[-2000:]}")
     return log, cpu
+
+
+def read_operating_point(path):
+    """Node voltages of an op written by wrdata: {name: volts}."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"missing output {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) != 2:
+        raise SimError(f"{path}: expected a header and one row")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values):
+        raise SimError(f"{path}: {len(names)} names, {len(values)} values")
+    try:
+        point = {name: float(value) for name, value in zip(names, values)}
+    except ValueError as exc:
+        raise SimError(f"{path}: unparsed value") from exc
+    if not all(math.isfinite(value) for value in point.values()):
+        raise SimError(f"{path}: NaN or infinite value")
+    return point
 
 
 def control(analysis, vectors, outfile="out.txt", extra=""):
