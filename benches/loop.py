@@ -20,8 +20,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim      # noqa: E402
+from freering import (FREF, KV_STEP, RING_VECTORS, TAP_CELLS, Bench,  # noqa: E402,F401
+                      band_bits, band_params, ring_deck, ring_params)
 
-FREF        = 400e6
 TREF        = 1 / FREF
 CYCLES      = 40            # reference cycles of the loop run
 # At ss the LOCKED loop is slowest (realignment factor 0.18, Kv 2.5 GHz/V),
@@ -36,7 +37,6 @@ START_DEG   = 60.0          # starting phase error, output leading
 # reference cycles, so a larger offset is still settling in the judged
 # cycles: 6.5 MHz left 8.4 deg of drift over the last 10 at ss.
 FREQ_STEP   = 2e6           # Hz, free ring above N x fref at the start
-KV_STEP     = 10e-3         # V, either side of lock for the ring's gain
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
 
 # 3 ps is 69 steps an output cycle, more than the 50 that frequency needs.
@@ -61,43 +61,17 @@ START_RELEASE = 300e-12     # ring start hold released after the ramp
 VREP_DROP   = 2e-3          # vrep below vtop at the replica's mean current
 RUN_LIMIT   = 3 * 3600      # s, wall time of one ngspice run
 EARLIEST_REF = 1.5e-9      # first reference edge, after the divider's release
-TAP_CELLS   = ["ring", "bias", "tapstage"]
 
 
 # -----------------------------------------------------------------------------
 # Plain decks
 # -----------------------------------------------------------------------------
-RING_VECTORS = ["v(ph0)", "v(ph4)", "v(vtop)"]
 TOP_VECTORS = ["v(xdut.ph0)", "v(xdut.ph4)", "v(xdut.rep)", "v(xdut.repb)",
                "v(xdut.tap0)", "v(ck_i)", "v(ref_in)", "v(xdut.vctrl)",
                "v(xdut.inj)", "v(wide)", "v(xdut.up)", "v(xdut.dn)",
                "v(xdut.div_pfd)", "v(xdut.ref_tap)", "v(xdut.vtop)", "i(vsup)",
                "v(ck_q)"]
 PILOT_VECTORS = TOP_VECTORS[:8] + ["v(xdut.div_pfd)"]
-
-
-def band_bits(band):
-    return [(band >> bit) & 1 for bit in range(6)]
-
-
-def band_params(band):
-    return {f"band{bit}": value for bit, value in enumerate(band_bits(band))}
-
-
-def ring_params(band, vctrl, stop, vrep=None):
-    """loop_ring.sp at one band and control voltage. vrep None leaves the
-    replica supply at the held ring's operating point."""
-    params = {"vctrl": f"{vctrl:.5f}", **band_params(band), "stop": f"{stop:.4e}",
-              "vrep_set": 0 if vrep is None else 1}
-    if vrep is not None:
-        params["vrep0"] = f"{vrep:.4f}"
-    return params
-
-
-def ring_deck(band, vctrl, stop, vrep=None):
-    """Ring, bias and the four crossing stages, free-running."""
-    return sim.render("loop_ring.sp", ring_params(band, vctrl, stop, vrep),
-                      sim.netlist(TAP_CELLS), sim.control("run", RING_VECTORS))
 
 
 def top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step=1e-12,
@@ -124,102 +98,6 @@ def top_deck(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, probe_on
     vectors = PILOT_VECTORS if probe_only else TOP_VECTORS
     return sim.render("loop_top.sp", params, sim.netlist() + sim.top_level(),
                       sim.control("run", vectors))
-
-
-# -----------------------------------------------------------------------------
-# Measurements on short runs
-# -----------------------------------------------------------------------------
-class Bench:
-    def __init__(self, workdir, n):
-        self.workdir = Path(workdir)
-        self.n = n
-        self.vdd = sim.supply()
-        self.target = n * FREF
-        self.cpu = 0.0
-        self.runs = 0
-        self.cache = {}
-        self.vtop = {}
-        self.first_vtop = None
-
-    def simulate(self, deck, name, stop):
-        # The whole loop at ss is 35 CPU-minutes, and on a machine shared
-        # with the other benches it ran past sim.run's one hour. The
-        # bench's own limit in the sign-off configuration still holds.
-        log, cpu = sim.run(deck, self.workdir / name, name, timeout=RUN_LIMIT)
-        self.cpu += cpu
-        self.runs += 1
-        return sim.read_table(self.workdir / name / "out.txt", stop=stop)
-
-    def start_vrep(self, band, vctrl):
-        """Start of vrep in a ring run: the vtop of the nearest earlier run of
-        the band, else that of the bench's first run, so that no run depends
-        on the band that ran before it. The first run starts from the held
-        ring's operating point."""
-        earlier = sorted((abs(volts - vctrl), volts) for code, volts in self.vtop if code == band)
-        if earlier:
-            return self.vtop[(band, earlier[0][1])]
-        return self.first_vtop
-
-    def frequency(self, band, vctrl):
-        key = (band, round(vctrl, 5))
-        if key not in self.cache:
-            vrep = self.start_vrep(band, vctrl)
-            # A slow band (about 1.7 GHz at ss) gives four edges in 3.6 ns,
-            # so it is run again over twice the time before it counts as dead.
-            for stop in (3.6e-9, 7.2e-9):
-                table = self.simulate(ring_deck(band, vctrl, stop, vrep),
-                                      f"ring_b{band:02d}_v{vctrl * 1e3:.2f}", stop)
-                edges = measure.diff_crossings(table["time"], table["v(ph0)"],
-                                               table["v(ph4)"])
-                edges = edges[edges > 1.0e-9]
-                if len(edges) >= 5:
-                    break
-            else:
-                raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
-            self.cache[key] = measure.frequency(edges)
-            self.vtop[key] = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
-            if self.first_vtop is None:
-                self.first_vtop = self.vtop[key]
-        return self.cache[key]
-
-    def preset_voltage(self):
-        deck = sim.render("loop_preset.sp", {}, sim.netlist(["filter"]),
-                          sim.control("run", ["v(vctrl)"]))
-        table = self.simulate(deck, "preset", 60e-9)
-        return float(table["v(vctrl)"][-1])
-
-    def search(self, preset):
-        """Binary search as the sequencer does it, then the neighbour check."""
-        code = 0
-        for bit in range(5, -1, -1):
-            trial = code | (1 << bit)
-            if self.frequency(trial, preset) > self.target:
-                code = trial
-        if code < 63:
-            here = abs(self.frequency(code, preset) - self.target)
-            above = abs(self.frequency(code + 1, preset) - self.target)
-            if above < here:
-                code += 1
-        return code
-
-    def locked_vctrl(self, band, preset):
-        """Control voltage at which the band runs at N x fref, by secant steps."""
-        low, high = 0.2, self.vdd - 0.2
-        points = [(preset, self.frequency(band, preset))]
-        other = high if points[0][1] < self.target else low
-        points.append((other, self.frequency(band, other)))
-        for _ in range(4):
-            (v0, f0), (v1, f1) = points[-2], points[-1]
-            if f1 == f0:
-                break
-            guess = v1 + (self.target - f1) * (v1 - v0) / (f1 - f0)
-            guess = min(max(guess, 0.05), self.vdd - 0.05)
-            points.append((guess, self.frequency(band, guess)))
-            if abs(points[-1][1] / self.target - 1) < 2e-4:
-                break
-        v, f = points[-1]
-        kv = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-        return v, f, kv
 
 
 def captured_edge(clock_edges, divided_edges, after):

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# =============================================================================
+# freering.py              free-ring runs, band search and lock voltage
+# =============================================================================
+"""The free ring with its bias and crossing stages at one band and control
+voltage, the sequencer's band search on it, and the control voltage at which
+the chosen band runs at N x fref. The loop, model, realignment and
+quadrature benches each run their own copy."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import sim      # noqa: E402
+
+FREF        = 400e6
+KV_STEP     = 10e-3         # V, either side of lock for the ring's gain
+RING_VECTORS = ["v(ph0)", "v(ph4)", "v(vtop)"]
+TAP_CELLS   = ["ring", "bias", "tapstage"]
+
+
+# -----------------------------------------------------------------------------
+# Plain decks
+# -----------------------------------------------------------------------------
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(6)]
+
+
+def band_params(band):
+    return {f"band{bit}": value for bit, value in enumerate(band_bits(band))}
+
+
+def ring_params(band, vctrl, stop, vrep=None):
+    """loop_ring.sp at one band and control voltage. vrep None leaves the
+    replica supply at the held ring's operating point."""
+    params = {"vctrl": f"{vctrl:.5f}", **band_params(band), "stop": f"{stop:.4e}",
+              "vrep_set": 0 if vrep is None else 1}
+    if vrep is not None:
+        params["vrep0"] = f"{vrep:.4f}"
+    return params
+
+
+def ring_deck(band, vctrl, stop, vrep=None):
+    """Ring, bias and the four crossing stages, free-running."""
+    return sim.render("loop_ring.sp", ring_params(band, vctrl, stop, vrep),
+                      sim.netlist(TAP_CELLS), sim.control("run", RING_VECTORS))
+
+
+# -----------------------------------------------------------------------------
+# Free-ring runs
+# -----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, workdir, n):
+        self.workdir = Path(workdir)
+        self.n = n
+        self.vdd = sim.supply()
+        self.target = n * FREF
+        self.cpu = 0.0
+        self.runs = 0
+        self.cache = {}
+        self.vtop = {}
+        self.first_vtop = None
+
+    def simulate(self, deck, name, stop):
+        # The whole loop at ss is 35 CPU-minutes, and on a machine shared
+        # with the other benches it ran past sim.run's one hour. The
+        # bench's own limit in the sign-off configuration still holds.
+        log, cpu = sim.run(deck, self.workdir / name, name, timeout=RUN_LIMIT)
+        self.cpu += cpu
+        self.runs += 1
+        return sim.read_table(self.workdir / name / "out.txt", stop=stop)
+
+    def start_vrep(self, band, vctrl):
+        """Start of vrep in a ring run: the vtop of the nearest earlier run of
+        the band, else that of the bench's first run, so that no run depends
+        on the band that ran before it. The first run starts from the held
+        ring's operating point."""
+        earlier = sorted((abs(volts - vctrl), volts) for code, volts in self.vtop if code == band)
+        if earlier:
+            return self.vtop[(band, earlier[0][1])]
+        return self.first_vtop
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in self.cache:
+            vrep = self.start_vrep(band, vctrl)
+            # A slow band (about 1.7 GHz at ss) gives four edges in 3.6 ns,
+            # so it is run again over twice the time before it counts as dead.
+            for stop in (3.6e-9, 7.2e-9):
+                table = self.simulate(ring_deck(band, vctrl, stop, vrep),
+                                      f"ring_b{band:02d}_v{vctrl * 1e3:.2f}", stop)
+                edges = measure.diff_crossings(table["time"], table["v(ph0)"],
+                                               table["v(ph4)"])
+                edges = edges[edges > 1.0e-9]
+                if len(edges) >= 5:
+                    break
+            else:
+                raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
+            self.cache[key] = measure.frequency(edges)
+            self.vtop[key] = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
+            if self.first_vtop is None:
+                self.first_vtop = self.vtop[key]
+        return self.cache[key]
+
+    def preset_voltage(self):
+        deck = sim.render("loop_preset.sp", {}, sim.netlist(["filter"]),
+                          sim.control("run", ["v(vctrl)"]))
+        table = self.simulate(deck, "preset", 60e-9)
+        return float(table["v(vctrl)"][-1])
+
+    def search(self, preset):
+        """Binary search as the sequencer does it, then the neighbour check."""
+        code = 0
+        for bit in range(5, -1, -1):
+            trial = code | (1 << bit)
+            if self.frequency(trial, preset) > self.target:
+                code = trial
+        if code < 63:
+            here = abs(self.frequency(code, preset) - self.target)
+            above = abs(self.frequency(code + 1, preset) - self.target)
+            if above < here:
+                code += 1
+        return code
+
+    def locked_vctrl(self, band, preset):
+        """Control voltage at which the band runs at N x fref, by secant steps."""
+        low, high = 0.2, self.vdd - 0.2
+        points = [(preset, self.frequency(band, preset))]
+        other = high if points[0][1] < self.target else low
+        points.append((other, self.frequency(band, other)))
+        for _ in range(4):
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            if f1 == f0:
+                break
+            guess = v1 + (self.target - f1) * (v1 - v0) / (f1 - f0)
+            guess = min(max(guess, 0.05), self.vdd - 0.05)
+            points.append((guess, self.frequency(band, guess)))
+            if abs(points[-1][1] / self.target - 1) < 2e-4:
+                break
+        v, f = points[-1]
+        kv = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        return v, f, kv
