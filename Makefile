@@ -23,7 +23,9 @@ $(STAMP):
 check: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) ; status=$$? ; \
-	  echo "---- signoff/pending ----" ; cat signoff/pending ; exit $$status
+	  echo "---- signoff/pending ----" ; cat signoff/pending ; \
+	  echo "---- CPU of the bench runs ----" ; \
+	  $(PYTHON) benches/cpu_report.py build/signoff/jacamar || status=1 ; exit $$status
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
