@@ -3,9 +3,10 @@
 # monitor_bench.py         quadrature monitor over mismatch, split and whole
 # =============================================================================
 """Monitor bench: the reading of the quadrature monitor against the direct
-skew, worst of 16 mismatch seeds, and one whole transient of the chain.
+skew, worst of 16 mismatch seeds, and at ss one whole transient of the chain.
 
-Run as `CORNER=tt python3 benches/monitor_bench.py [--workdir DIR]`.
+Run as `CORNER=tt python3 benches/monitor_bench.py [--workdir DIR]`. With
+--rest it makes only the whole transients that it leaves to make bist.
 """
 
 import argparse
@@ -30,7 +31,7 @@ FOUT = 4.8e9
 PERIOD = 1 / FOUT
 START = 20e-12              # s, first I edge
 SETTLE_PERIODS = 1          # periods before the XOR window
-WINDOW_PERIODS = 2          # periods averaged
+WINDOW_PERIODS = 1          # periods averaged, as steady as two
 
 SEEDS = tuple(range(1, 17))
 SIGMA_VT = 0.012            # V for one fin, scaled by 1/sqrt(nfin)
@@ -38,13 +39,16 @@ SKEWS = (-25.0, -22.5, -20.0, -10.0, 0.0, 10.0, 20.0, 22.5, 25.0)
 JUDGED = 20.0               # deg, error_deg covers skews up to this size
 LIMIT = 2.5                 # deg, a skew reads when every seed is this close
 WHOLE_SKEWS = (20.0, -20.0)
+# The bench makes one whole run, at ss, the corner with the least margin on
+# both rows and the slowest string; make bist makes the others.
+BENCH_WHOLE = {"ss": (-20.0,)}
 
 BITS = 6
 STEP = 0.005625             # string step over vdd
 MID = 31.5                  # tap at vdd/2
 
 COMMON = (0.39, 0.61)       # comparator common modes over vdd (+-20 deg)
-BRACKET = 0.008             # V, first bracket of the trip point
+BRACKET = 0.032             # V, first bracket of the trip point
 GUESSED = 0.002             # V, half bracket about a guessed trip point
 RESOLUTION = 0.5e-3         # V, bisection stops here
 DECIDED = 0.2               # out within this fraction of a rail
@@ -479,45 +483,68 @@ def decision(work, seed, swap, common, delta, vdd, label):
 def trip_points(work, cases, vdd, pool, guesses=None):
     """Trip point (inp - inn where out flips) of each (seed, swap, common) by
     bisection, every open case one step at a time. guesses, where given,
-    centre a narrower first bracket."""
+    centre a narrower first bracket. An end of a bracket is run only when
+    every decision inside it came out alike, since a flip inside brackets the
+    trip already. Where an end does not hold, the bracket is widened about
+    its middle to twice its width and searched again, and a level that was
+    decided before is not run again."""
     guesses = guesses or {}
-    state = {case: ([guesses[case] - GUESSED, guesses[case] + GUESSED] if case in guesses
+    outer = {case: ([guesses[case] - GUESSED, guesses[case] + GUESSED] if case in guesses
                     else [-BRACKET, BRACKET]) for case in cases}
     count = 0
+    decided = {}
 
     def submit(case, delta, label):
-        seed, swap, common = case
-        return pool.submit(decision, work, seed, swap, common * vdd, delta, vdd, label)
+        # the deck holds delta to 9 digits
+        key = (case, f"{delta:.9g}")
+        if key not in decided:
+            seed, swap, common = case
+            decided[key] = pool.submit(decision, work, seed, swap, common * vdd, delta, vdd,
+                                       label)
+        return decided[key]
 
-    # both ends of each bracket, widened where out does not flip inside it
-    check = list(cases)
+    search = list(cases)
+    state = {}
     for widen in range(5):
-        jobs = {case: (submit(case, state[case][0], f"{count}low"),
-                       submit(case, state[case][1], f"{count}high"))
-                for case in check}
+        # bisection, (low, high) with flags for the ends a decision confirmed
+        for case in search:
+            state[case] = [*outer[case], False, False]
+        while True:
+            open_cases = [case for case in search
+                          if state[case][1] - state[case][0] > RESOLUTION * 1.001]
+            if not open_cases:
+                break
+            jobs = {case: submit(case, (state[case][0] + state[case][1]) / 2, f"{count}")
+                    for case in open_cases}
+            count += 1
+            for case, job in jobs.items():
+                low, high, low_held, high_held = state[case]
+                middle = (low + high) / 2
+                if bisect(low, high, job.result(), middle) == (low, middle):
+                    state[case] = [low, middle, low_held, True]
+                else:
+                    state[case] = [middle, high, True, high_held]
+
+        # an end no decision confirmed
+        jobs = {}
+        for case in search:
+            low, high, low_held, high_held = state[case]
+            if not low_held:
+                jobs[case] = (submit(case, low, f"{count}low"), 0)
+            elif not high_held:
+                jobs[case] = (submit(case, high, f"{count}high"), 1)
         count += 1
-        check = [case for case, (low, high) in jobs.items()
-                 if low.result() != 0 or high.result() != 1]
-        if not check:
+        search = [case for case, (job, expected) in jobs.items() if job.result() != expected]
+        if not search:
             break
         if widen == 4:
-            raise BenchError(f"no trip point within {state[check[0]][1] * 1e3:.0f} mV: {check[0]}")
-        for case in check:
-            low, high = state[case]
+            raise BenchError(f"no trip point within {outer[search[0]][1] * 1e3:.0f} mV: "
+                             f"{search[0]}")
+        for case in search:
+            low, high = outer[case]
             middle, half = (low + high) / 2, high - low
-            state[case] = [middle - half, middle + half]
-
-    while True:
-        open_cases = [case for case, (low, high) in state.items()
-                      if high - low > RESOLUTION * 1.001]
-        if not open_cases:
-            break
-        jobs = {case: submit(case, sum(state[case]) / 2, f"{count}") for case in open_cases}
-        count += 1
-        for case, job in jobs.items():
-            low, high = state[case]
-            state[case] = list(bisect(low, high, job.result(), (low + high) / 2))
-    return {case: (low + high) / 2 for case, (low, high) in state.items()}
+            outer[case] = [middle - half, middle + half]
+    return {case: (low + high) / 2 for case, (low, high, _, _) in state.items()}
 
 
 def comparator_trips(work, seeds, vdd, pool):
@@ -600,7 +627,7 @@ def whole_run(work, skew, average, model, vdd, limit=4):
         tag = f"whole_{skew:+.0f}_{attempt}"
         table = held_transient(Path(work) / "runs" / tag, tag, deck,
                                {"skew": skew, "avg0": average}, cells,
-                               ["v(cmp_out)", "v(avg)", "v(ck_i)", "v(ck_q)"], stop)
+                               ["v(cmp_out)", "v(avg)"], stop)
         got = decisions_at(table["time"], table["v(cmp_out)"], samples, vdd)
         differ = [n for n, (a, b) in enumerate(zip(got, sequence)) if a != b]
         if not differ:
@@ -615,13 +642,22 @@ def whole_run(work, skew, average, model, vdd, limit=4):
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
-def skews_of(seed):
-    return SKEWS if seed is not None else WHOLE_SKEWS
+def whole_skews(corner, rest=False, table=None):
+    """Skews of the whole runs at a corner: those of the bench, or with rest
+    the others, which make bist runs."""
+    table = BENCH_WHOLE if table is None else table
+    own = tuple(table.get(corner, ()))
+    stray = [skew for skew in own if skew not in WHOLE_SKEWS]
+    if stray:
+        raise BenchError(f"whole-run skews {stray} at {corner} are not in {WHOLE_SKEWS}")
+    return tuple(skew for skew in WHOLE_SKEWS if (skew in own) != rest)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--rest", action="store_true",
+                        help="only the whole runs that the bench leaves to make bist")
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORK).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -631,10 +667,14 @@ def main():
     vdd = sim.supply()
     corner = sim.corner()
     resistance = 50e3 * float(corner.get("params", {}).get("rscale", 1.0))
-    seeds = [None] + list(SEEDS)
+    whole = whole_skews(corner["name"], args.rest)
+    if args.rest and not whole:
+        raise BenchError(f"no whole runs left for make bist at {corner['name']}")
+    seeds = ([None] if whole else []) + ([] if args.rest else list(SEEDS))
     for seed in seeds:
         seed_cells(work, seed)
     name = lambda seed: "none" if seed is None else f"{seed:2d}"  # noqa: E731
+    skews_of = lambda seed: whole if seed is None else SKEWS  # noqa: E731
 
     spent = {}
     mark = [os.times()]
@@ -666,11 +706,17 @@ def main():
         lap("xor")
 
     # part 3, SAR in Python on each seed and skew
-    print(f"# corner {corner['name']}, vdd {vdd} V, schematic, mismatch sigma "
-          f"{SIGMA_VT * 1e3:.0f} mV / sqrt(nfin) on every device, seeds {SEEDS[0]} to {SEEDS[-1]}")
+    if args.rest:
+        print(f"# corner {corner['name']}, vdd {vdd} V, schematic, no mismatch, the whole "
+              f"runs that the bench leaves to make bist")
+    else:
+        print(f"# corner {corner['name']}, vdd {vdd} V, schematic, mismatch sigma "
+              f"{SIGMA_VT * 1e3:.0f} mV / sqrt(nfin) on every device, seeds {SEEDS[0]} to "
+              f"{SEEDS[-1]}")
     waits = rtl_waits()
-    print(f"# whole runs wait {waits[0] * 1e9:.1f} ns from a code change to the comparator "
-          f"clock and {waits[1] * 1e9:.1f} ns after the swap, as {RTL.name}")
+    if whole:
+        print(f"# whole runs wait {waits[0] * 1e9:.1f} ns from a code change to the "
+              f"comparator clock and {waits[1] * 1e9:.1f} ns after the swap, as {RTL.name}")
     print(f"# {'seed':>4} {'skew':>6} {'direct':>8} {'avg':>8} {'result':>6} "
           f"{'codes':>7} {'reading':>8} {'error':>7}   trips at swap 0 and 1 (mV)")
     errors = {}
@@ -699,15 +745,20 @@ def main():
                   f"   {' '.join(f'{t * 1e3:6.2f}' for t in trip[seed][0])}"
                   f"  {' '.join(f'{t * 1e3:6.2f}' for t in trip[seed][1])}")
 
-    worst, key = worst_error(errors)
-    span = skew_span(read)
-    print(f"# worst error at seed {key[0]}, skew {key[1]:+.0f} deg")
+    if not args.rest:
+        worst, key = worst_error(errors)
+        span = skew_span(read)
+        print(f"# worst error at seed {key[0]}, skew {key[1]:+.0f} deg")
 
     # whole chain, no mismatch
     agreement = 0.0
+    if not whole:
+        left = whole_skews(corner["name"], rest=True)
+        print(f"# no whole run at {corner['name']} in the bench: make bist runs them at "
+              f"{' and '.join(f'{skew:+.0f}' for skew in left)} deg")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {}
-        for skew in WHOLE_SKEWS:
+        for skew in whole:
             average = settled[(None, skew)]
             model = (taps[None], levels, trip[None])
             jobs[skew] = pool.submit(whole_run, work, skew, average, model, vdd)
@@ -731,9 +782,11 @@ def main():
     after = os.times()
     cpu = (after.children_user - before.children_user
            + after.children_system - before.children_system)
-    print(f"error_deg = {worst:.3f}")
-    print(f"skew_span_deg = {span:.2f}")
-    print(f"split_whole_deg = {agreement:.3f}")
+    if not args.rest:
+        print(f"error_deg = {worst:.3f}")
+        print(f"skew_span_deg = {span:.2f}")
+    if whole:
+        print(f"split_whole_deg = {agreement:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -45,5 +45,5 @@ xmon    ck_i ck_q ck_ib ck_qb en avg vdd 0 monitor
 .ic v(avg)={avg0}
 * 1.5 ps steps hold the XOR mean within 0.06 deg of a 0.25 ps run
 .options method=trap klu
-.tran 1p 0.66n 0 1.5p
+.tran 1p 0.45n 0 1.5p
 .end

@@ -3,6 +3,7 @@
 # =============================================================================
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -235,6 +236,91 @@ def test_bisect():
     assert mb.bisect(-8e-3, 8e-3, 0, 0.0) == (0.0, 8e-3)
     with pytest.raises(mb.BenchError):
         mb.bisect(-8e-3, 8e-3, 1, 9e-3)
+
+
+def search_trips(monkeypatch, trips, guesses=None, vdd=VDD):
+    """trip_points() against comparators that flip at known inp - inn.
+    Returns the trips found and the levels run for each case."""
+    runs = {}
+
+    def decision(work, seed, swap, common, delta, vdd, label):
+        case = (seed, swap, round(common / VDD, 6))
+        runs.setdefault(case, []).append(delta)
+        return int(delta > trips[case])
+    monkeypatch.setattr(mb, "decision", decision)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = mb.trip_points("unused", list(trips), vdd, pool, guesses)
+    return found, runs
+
+
+def halvings(width):
+    return int(np.ceil(np.log2(width / mb.RESOLUTION)))
+
+
+def test_trip_points_known_answers(monkeypatch):
+    trips = {(1, 0, 0.39): 3.1e-3, (1, 0, 0.61): -5.7e-3, (2, 0, 0.39): 21.2e-3}
+    found, runs = search_trips(monkeypatch, trips)
+    for case, trip in trips.items():
+        assert found[case] == pytest.approx(trip, abs=mb.RESOLUTION / 2)
+        # a flip inside the bracket needs no end run
+        assert len(runs[case]) == halvings(2 * mb.BRACKET)
+        assert abs(runs[case][0]) < 1e-12
+
+
+def test_trip_points_beyond_the_bracket_both_sides(monkeypatch):
+    beyond = mb.BRACKET + 5.2e-3
+    inside = mb.BRACKET - 0.4e-3
+    trips = {(1, 0, 0.39): beyond, (1, 0, 0.61): -beyond, (2, 1, 0.39): inside}
+    found, runs = search_trips(monkeypatch, trips)
+    for case, trip in trips.items():
+        assert found[case] == pytest.approx(trip, abs=mb.RESOLUTION / 2)
+        assert len(set(runs[case])) == len(runs[case])
+    # the end that no decision confirmed is run, and holds
+    assert any(abs(level - mb.BRACKET) < 1e-12 for level in runs[(2, 1, 0.39)])
+    assert len(runs[(2, 1, 0.39)]) == halvings(2 * mb.BRACKET) + 1
+
+
+def test_trip_points_about_a_guess(monkeypatch):
+    trips = {(1, 1, 0.39): -6.4e-3, (1, 1, 0.61): 2.9e-3}
+    guesses = {(1, 1, 0.39): -6.0e-3, (1, 1, 0.61): 5.5e-3}
+    found, runs = search_trips(monkeypatch, trips, guesses)
+    for case, trip in trips.items():
+        assert found[case] == pytest.approx(trip, abs=mb.RESOLUTION / 2)
+    assert len(runs[(1, 1, 0.39)]) == halvings(2 * mb.GUESSED)
+    assert abs(runs[(1, 1, 0.39)][0] + 6.0e-3) < 1e-12
+
+
+def test_trip_points_without_a_flip_fail(monkeypatch):
+    with pytest.raises(mb.BenchError):
+        search_trips(monkeypatch, {(1, 0, 0.39): 5.0})
+    with pytest.raises(mb.BenchError):
+        search_trips(monkeypatch, {(1, 0, 0.61): -5.0})
+
+
+def test_whole_skews():
+    assert mb.whole_skews("ss") == (-20.0,)
+    assert mb.whole_skews("ss", rest=True) == (20.0,)
+    assert mb.whole_skews("tt") == ()
+    assert set(mb.whole_skews("ff", rest=True)) == set(mb.WHOLE_SKEWS)
+    table = {"tt": (20.0,), "ff": (-20.0, 20.0)}
+    assert mb.whole_skews("tt", table=table) == (20.0,)
+    assert mb.whole_skews("tt", rest=True, table=table) == (-20.0,)
+    assert mb.whole_skews("ff", rest=True, table=table) == ()
+    # a skew that no whole run is made at
+    with pytest.raises(mb.BenchError):
+        mb.whole_skews("ss", table={"ss": (15.0,)})
+
+
+def test_rest_without_whole_runs_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.setattr(mb, "BENCH_WHOLE", {"tt": mb.WHOLE_SKEWS})
+    monkeypatch.setattr(mb.sys, "argv", ["monitor_bench.py", "--rest", "--workdir",
+                                         str(tmp_path)])
+    monkeypatch.setattr(mb, "string_case", lambda *args: pytest.fail("simulated"))
+    with pytest.raises(mb.BenchError):
+        mb.main()
 
 
 def test_decisions_at():
