@@ -4,6 +4,7 @@
 # =============================================================================
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,11 +16,13 @@ import sim  # noqa: E402
 VCTRL_MARGIN    = 0.2       # V, vctrl runs from this to vdd minus this
 BANDS           = 64
 STEPS_PER_CYCLE = 50
-MAX_STEP        = 10e-12    # s
+MAX_STEP        = 10e-12    # s, longer steps stop ngspice on ring_en
 SETTLE          = 0.06e-9   # s, plus half a cycle, vtop settles from its guess
-MEASURED_CYCLES = 1.5
-PRESET_CYCLES   = 1         # the drift check rests on the vctrl ends
+MEASURED_CYCLES = 1
+DRIFT_CYCLES    = 1.5       # end bands only, the drift check rests on them
+PRESET_CYCLES   = 1
 WINDOW_MARGIN   = 1.03      # on the estimated period
+END_MARGIN      = 1.03      # on the window end read from the neighbour bands
 RERUNS          = 2         # wider windows for a band slower than its estimate
 RERUN_MARGIN    = 1.25      # on the period seen in the short window
 VTOP_GUESS      = 0.42      # V, initial condition of the calibration runs
@@ -29,12 +32,16 @@ TARGET_GHZ      = 4.8
 OUTPUT_GHZ      = (3.2, 4.0, 4.8)
 DRIFT_LIMIT_PCT = 1.0       # first against last period of a window
 TARGET_CYCLES   = 3         # run at the target's vctrl, taps judged
+STOPPED_PERIODS = 0.75      # a running ring crosses zero every half period
 TAPS            = (0, 2, 4, 6)
 
-# Calibration runs span the corners: the step suits the fastest ring and the
-# window the slowest one. A ring slower than that is rerun over a window
-# sized from what it did.
-CALIBRATION = {0: (10e9, 3.5e9), BANDS - 1: (3.4e9, 0.9e9)}
+# Calibration runs set the windows of the end bands and the vtop guess, and
+# are not reused as results. The one of band 0 spans the corners: its step
+# suits the fastest ring and its window the slowest. The slowest band runs
+# 3 to 6 times the period of band 0. A ring slower than its window is rerun
+# over a window sized from what it did.
+CALIBRATION = (10e9, 3.5e9)
+BANK_SPAN   = (3.0, 6.0)
 
 BENCHES      = Path(__file__).resolve().parent
 PRESET_DECK  = BENCHES / "ring_preset.sp"
@@ -101,6 +108,18 @@ def frequency(time, signal, start, cycles):
     return cycles / (edges[-1] - edges[0]), (last - first) / first
 
 
+def window_end(time, signal, start, cycles):
+    """Time of the last crossing that frequency() reads over `cycles` from
+    `start`."""
+    edges = zero_crossings(time, signal)
+    edges = edges[edges >= start]
+    crossings = round(2 * cycles)
+    if len(edges) < crossings + 1:
+        raise ShortWindow(f"{max(len(edges) - 1, 0) / 2:g} cycles after "
+                          f"{start:.3g} s, {cycles:g} needed")
+    return float(edges[crossings])
+
+
 def overlap_pct(low, high):
     """Smallest overlap of adjacent bands, in % of the band range.
 
@@ -159,13 +178,47 @@ def band_for(target, low, middle, high):
     return int(candidates[np.argmin(np.abs(middle[candidates] - target))])
 
 
-def band_periods(fast, slow, bands=BANDS):
-    """Period estimate of every band, linear in the code between band 0
-    (fast) and the last band (slow). The bank is binary, so the period is
-    nearly linear in the code."""
-    if not (np.isfinite(fast) and np.isfinite(slow)) or not 0 < fast < slow:
-        raise ValueError("need 0 < fast period < slow period")
-    return fast + (slow - fast) * np.arange(bands) / (bands - 1)
+def measuring_order(bands=BANDS):
+    """Band codes in the order they are measured: both end bands, then the
+    midpoint of every span between measured bands, halving until every band
+    is in."""
+    if bands < 2:
+        raise ValueError("need at least two bands")
+    order = [0, bands - 1]
+    spans = [(0, bands - 1)]
+    while spans:
+        halves = []
+        for first, last in spans:
+            if last - first > 1:
+                middle = (first + last) // 2
+                order.append(middle)
+                halves += [(first, middle), (middle, last)]
+        spans = halves
+    return order
+
+
+def neighbours(band, measured):
+    """Nearest measured bands at or below and at or above `band`. Raises
+    unless there is one on each side."""
+    below = [b for b in measured if b <= band]
+    above = [b for b in measured if b >= band]
+    if not below or not above:
+        raise ValueError(f"band {band} has no measured band on one side")
+    return max(below), min(above)
+
+
+def between(band, measured):
+    """Value at `band` on the straight line between the nearest measured
+    bands on either side. The period is convex in the code, so the chord
+    between neighbours sits at or just above it. Raises unless a finite
+    value lies on each side."""
+    first, last = neighbours(band, measured)
+    values = (float(measured[first]), float(measured[last]))
+    if not all(np.isfinite(values)):
+        raise ValueError("non-finite measured value")
+    if first == last:
+        return values[0]
+    return values[0] + (values[1] - values[0]) * (band - first) / (last - first)
 
 
 def wider_window(time, signal, after, window_period, margin=RERUN_MARGIN):
@@ -282,11 +335,58 @@ def band_values(band, vctrl, vtop_guess, step, stop):
     return values
 
 
-def measure_run(table, start, cycles, taps=False):
+def read_first_point(path):
+    """Node voltages at the first point of an ASCII raw file: {node: volts},
+    the node named without its v( ). Device-internal nodes (names with #)
+    are left out. Raises on a missing file, a garbled header or a value that
+    is not a finite number."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimError(f"missing output {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines
+                         if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        variables = [line.split() for line in lines[first:first + count]]
+        values = lines.index("Values:") + 1
+        numbers = [float(line.split()[-1]) for line in lines[values:values + count]]
+    except (StopIteration, ValueError, IndexError):
+        raise sim.SimError(f"{path}: garbled raw file") from None
+    if (count < 2 or len(numbers) != count
+            or any(len(v) != 3 or v[0] != str(k) for k, v in enumerate(variables))
+            or lines[values].split()[0] != "0" or variables[0][1] != "time"):
+        raise sim.SimError(f"{path}: garbled raw file")
+    if not all(np.isfinite(numbers)) or numbers[0] != 0:
+        raise sim.SimError(f"{path}: first point not a finite one at t = 0")
+    return {re.sub(r"^v\((.*)\)$", r"\1", name): value
+            for (_, name, kind), value in zip(variables, numbers)
+            if kind == "voltage" and "#" not in name}
+
+
+def start_point_lines(point, per_line=6):
+    """A .nodeset of every node in `point`, and the option that lets the
+    operating point try Newton from it."""
+    if not point:
+        raise ValueError("no node voltages")
+    items = [f"v({name})={value:.10g}" for name, value in point.items()]
+    rows = [" ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+    return ".nodeset " + "\n+ ".join(rows) + "\n.options noopiter=0\n"
+
+
+def measure_run(table, start, cycles, drift=False, taps=False):
+    """Frequency over `cycles` from start, drift over DRIFT_CYCLES where
+    asked (None otherwise), and the mean supply, swing and currents. Raises
+    where the ring stopped crossing zero after the window."""
     time = table["time"]
-    freq, drift = frequency(time, table["vdiff"], start, cycles)
+    freq, _ = frequency(time, table["vdiff"], start, cycles)
+    change = frequency(time, table["vdiff"], start, DRIFT_CYCLES)[1] if drift else None
+    tail = time[-1] - zero_crossings(time, table["vdiff"])[-1]
+    if tail > STOPPED_PERIODS / freq:
+        raise sim.SimError(f"ring stopped {tail:.3g} s before the end of its run")
     window = time >= start
-    found = {"freq": freq, "drift": drift,
+    found = {"freq": freq, "drift": change,
+             "end": window_end(time, table["vdiff"], start, cycles),
              "vtop": float(np.mean(table["v(vtop)"][window])),
              "swing": float(np.ptp(table["v(ph0)"][window])),
              "current": float(-np.mean(table["i(vsup)"][window])),
@@ -304,29 +404,44 @@ def measure_run(table, start, cycles, taps=False):
 
 
 def band_run(temp, workdir, name, band, vctrl, vtop_guess, step_period,
-             window_period, cycles=MEASURED_CYCLES, taps=False):
-    """One band at one vctrl. A window that held too few cycles is run again
-    over a wider one, at most RERUNS times. Returns the measurements and the
-    CPU seconds."""
+             window_period, cycles=MEASURED_CYCLES, drift=False, taps=False,
+             start_point="", end=None):
+    """One band at one vctrl, its operating point started from the
+    `start_point` lines where given. A run stops at `end` where that comes
+    before the end of its window. A window that held too few cycles is run
+    again, first to its own end where it stopped at `end`, then over a wider
+    window, at most RERUNS times. Returns the measurements and the CPU
+    seconds."""
     vectors = ["vdiff", "v(vtop)", "v(ph0)", "i(vsup)", "i(vring)"]
     lets = ["let vdiff = v(ph0) - v(ph4)"]
     if taps:
         vectors += ["vdiff2"] + [f"v(tap{k})" for k in TAPS]
         lets.append("let vdiff2 = v(ph2) - v(ph6)")
     cpu = 0.0
-    for attempt in range(RERUNS + 1):
+    wider_runs = 0
+    for attempt in range(RERUNS + 2):
         run_name = name if not attempt else f"{name}_rerun{attempt}"
-        step, start, stop = window(step_period, window_period, cycles)
-        control = sim.control("run", vectors, f"{run_name}.txt", "\n".join(lets))
+        step, start, stop = window(step_period, window_period,
+                                   max(cycles, DRIFT_CYCLES) if drift else cycles)
+        early = end is not None and start < end < stop
+        if early:
+            stop = end
+        control = start_point + sim.control("run", vectors, f"{run_name}.txt",
+                                            "\n".join(lets))
         text = sim.render(BAND_DECK, band_values(band, vctrl, vtop_guess, step, stop),
                           sim.netlist(BAND_CELLS), control, temp)
         _, seconds = sim.run(text, workdir, run_name)
         cpu += seconds
         table = sim.read_table(Path(workdir) / f"{run_name}.txt", stop=stop)
         try:
-            return measure_run(table, start, cycles, taps), cpu
+            return measure_run(table, start, cycles, drift, taps), cpu
         except ShortWindow as short:
-            if attempt == RERUNS:
+            if early:
+                print(f"# {name}: {short} before the neighbours' window end, "
+                      f"rerun to its own")
+                end = None
+                continue
+            if wider_runs == RERUNS:
                 raise sim.SimError(f"{run_name}: {short}, window sized for "
                                    f"{1 / window_period / 1e9:.3g} GHz") from None
             try:
@@ -336,6 +451,89 @@ def band_run(temp, workdir, name, band, vctrl, vtop_guess, step_period,
             print(f"# {name}: {short} in a window for {1 / window_period / 1e9:.3g} GHz, "
                   f"rerun for {1 / wider / 1e9:.3g} GHz")
             window_period = wider
+            wider_runs += 1
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def measure_end(temp, workdir, key, vctrl, bands, start_point=""):
+    """Every band of `bands` and both end bands at one vctrl end. Returns
+    {band: measurements} and the CPU seconds.
+
+    Every band starts from one vtop guess, the mean vtop of a calibration
+    run of band 0 over CALIBRATION, which also gives band 0 its window. A
+    second calibration run over BANK_SPAN of band 0 gives the last band its
+    window. The end bands are judged for drift. Every other band takes the
+    chord of its measured neighbours' periods, in measuring order.
+    """
+    last = BANDS - 1
+    results, cpu = {}, 0.0
+
+    def run(name, band, step_period, window_period, drift=False, end=None):
+        nonlocal cpu
+        found, seconds = band_run(temp, workdir, name, band, vctrl, vtop_guess,
+                                  step_period, window_period, drift=drift,
+                                  start_point=start_point, end=end)
+        cpu += seconds
+        found["end_periods"] = found["end"] * found["freq"]
+        found["guess"] = vtop_guess
+        return found
+
+    vtop_guess = VTOP_GUESS
+    calibration = run(f"cal_{key}00", 0, 1 / CALIBRATION[0], 1 / CALIBRATION[1])
+    vtop_guess = calibration["vtop"]
+    period = 1 / calibration["freq"]
+    results[0] = run(f"{key}00", 0, period, period, drift=True)
+
+    period = 1 / results[0]["freq"]
+    calibration = run(f"cal_{key}{last:02d}", last,
+                      BANK_SPAN[0] * period, BANK_SPAN[1] * period)
+    period = 1 / calibration["freq"]
+    results[last] = run(f"{key}{last:02d}", last, period, period, drift=True)
+
+    # The window ends where the later of the two neighbours' ended, in
+    # periods. Every run starts from the same state, so its crossings fall
+    # at nearly the same fractions of the period, and the half period that
+    # the window otherwise waits for its first crossing is saved. The chord
+    # estimate sits at or above the period, which keeps the end on the safe
+    # side.
+    for band in measuring_order():
+        if band in results or band not in bands:
+            continue
+        period = between(band, {b: 1 / r["freq"] for b, r in results.items()})
+        end = END_MARGIN * period * max(results[b]["end_periods"]
+                                        for b in neighbours(band, results))
+        results[band] = run(f"{key}{band:02d}", band, period, period, end=end)
+    return results, cpu
+
+
+def operating_point(temp, workdir, vctrl):
+    """Node voltages of band 0 at vctrl and t = 0, vtop held at VTOP_GUESS,
+    from a run of two steps. Returns them and the CPU seconds."""
+    step, _, _ = window(1 / CALIBRATION[0], 1 / CALIBRATION[1], MEASURED_CYCLES)
+    stop = 2 * step
+    control = sim.control("run", ["v(vtop)"], "operating_point.txt",
+                          "set filetype=ascii\nwrite operating_point.raw")
+    text = sim.render(BAND_DECK, band_values(0, vctrl, VTOP_GUESS, step, stop),
+                      sim.netlist(BAND_CELLS), control, temp)
+    _, seconds = sim.run(text, workdir, "operating_point")
+    sim.read_table(Path(workdir) / "operating_point.txt", stop=stop)
+    return read_first_point(Path(workdir) / "operating_point.raw"), seconds
+
+
+def preset_point(temp, workdir):
+    """Settled preset voltage of the filter and the pump bias at t = 0.
+    Returns both and the CPU seconds."""
+    control = sim.control("run", ["v(vctrl)", CP_BIAS], "preset_filter.txt")
+    text = sim.render(PRESET_DECK, preset_values(), sim.netlist(PRESET_CELLS), control, temp)
+    _, seconds = sim.run(text, workdir, "preset_filter")
+    table = sim.read_table(Path(workdir) / "preset_filter.txt", stop=PRESET_STOP)
+    if table["time"][0] != 0:
+        raise sim.SimError("preset run has no point at t = 0")
+    cp_bias = float(table[CP_BIAS][0])
+    preset = settled_value(table["time"], table["v(vctrl)"], PRESET_STOP)
+    return preset, cp_bias, seconds
 
 
 # -----------------------------------------------------------------------------
@@ -347,6 +545,9 @@ def main():
                         help="temperature override in C")
     parser.add_argument("--bands", default=None,
                         help="comma-separated subset of bands, table only")
+    parser.add_argument("--detail", action="store_true",
+                        help="also the preset in every band and the 4.8 GHz "
+                             "band with its taps, which no row reads")
     parser.add_argument("--workdir", default=None,
                         help="run folder, default build/ring/<corner>_<temp>")
     args = parser.parse_args()
@@ -361,76 +562,109 @@ def main():
     start_cpu = os.times()
     cpu = 0.0
     vdd = sim.supply()
+    vctrls = {"low": VCTRL_MARGIN, "high": vdd - VCTRL_MARGIN}
+    bands = (list(range(BANDS)) if args.bands is None
+             else [int(b) for b in args.bands.split(",")])
+    if any(not 0 <= b < BANDS for b in bands):
+        raise ValueError(f"bands run from 0 to {BANDS - 1}")
 
     # preset voltage from the filter, pump bias at the operating point
-    control = sim.control("run", ["v(vctrl)", CP_BIAS], "preset_filter.txt")
-    text = sim.render(PRESET_DECK, preset_values(), sim.netlist(PRESET_CELLS), control, temp)
-    _, seconds = sim.run(text, workdir, "preset_filter")
+    if args.detail:
+        preset, cp_bias, seconds = preset_point(temp, workdir)
+        cpu += seconds
+        if not vctrls["low"] < preset < vctrls["high"]:
+            raise sim.SimError(f"preset {preset:.3f} V outside the vctrl range")
+        vctrls["preset"] = preset
+
+    # Every band run starts its operating point from that of one held ring.
+    # Source stepping from scratch took about 70 Newton iterations, 13 % of
+    # a band run, and a start from this point takes under 10.
+    point, seconds = operating_point(temp, workdir, vctrls["low"])
     cpu += seconds
-    table = sim.read_table(workdir / "preset_filter.txt", stop=PRESET_STOP)
-    if table["time"][0] != 0:
-        raise sim.SimError("preset run has no point at t = 0")
-    cp_bias = float(table[CP_BIAS][0])
-    preset = settled_value(table["time"], table["v(vctrl)"], PRESET_STOP)
-    vctrls = {"low": VCTRL_MARGIN, "preset": preset, "high": vdd - VCTRL_MARGIN}
-    if not vctrls["low"] < preset < vctrls["high"]:
-        raise sim.SimError(f"preset {preset:.3f} V outside the vctrl range")
+    start_point = start_point_lines(point)
 
-    # Both end bands at both vctrl ends set the windows and the vtop guess
-    # of the band runs. They start from a rough vtop, which leaves band 0
-    # about 1 % fast at ss, so they are not reused as results.
-    calibration = {}
-    for key in ("low", "high"):
-        for band, (fast, slow) in CALIBRATION.items():
-            name = f"{key}{band:02d}"
-            calibration[name], seconds = band_run(
-                temp, workdir, f"cal_{name}", band, vctrls[key], VTOP_GUESS,
-                1 / fast, 1 / slow)
-            cpu += seconds
-
-    bands = (range(BANDS) if args.bands is None
-             else [int(b) for b in args.bands.split(",")])
-    periods, guesses = {}, {}
-    for key in ("low", "high"):
-        periods[key] = band_periods(
-            1 / calibration[f"{key}00"]["freq"],
-            1 / calibration[f"{key}{BANDS - 1:02d}"]["freq"])
-        guesses[key] = np.mean([calibration[f"{key}{b:02d}"]["vtop"]
-                                for b in CALIBRATION])
-    periods["preset"] = (periods["low"] + periods["high"]) / 2
-    guesses["preset"] = (guesses["low"] + guesses["high"]) / 2
-
-    # every band at both vctrl ends and the preset
+    # every band at both vctrl ends
     results = {}
-    for key in ("low", "high", "preset"):
-        cycles = PRESET_CYCLES if key == "preset" else MEASURED_CYCLES
+    for key in ("low", "high"):
+        results[key], seconds = measure_end(temp, workdir, key, vctrls[key], bands,
+                                            start_point)
+        cpu += seconds
+
+    # every band at the preset, from the mean of its two ends
+    if args.detail:
+        results["preset"] = {}
         for band in bands:
-            name = f"{key}{band:02d}"
-            results[name], seconds = band_run(
-                temp, workdir, name, band, vctrls[key], guesses[key],
-                periods[key][band], periods[key][band], cycles)
+            ends = [results[key][band] for key in ("low", "high")]
+            period = np.mean([1 / r["freq"] for r in ends])
+            guess = np.mean([r["guess"] for r in ends])
+            results["preset"][band], seconds = band_run(
+                temp, workdir, f"preset{band:02d}", band, vctrls["preset"], guess,
+                period, period, PRESET_CYCLES, start_point=start_point)
+            results["preset"][band]["guess"] = guess
             cpu += seconds
 
-    drift = max(abs(r["drift"]) for n, r in results.items()
-                if not n.startswith("preset")) * 100
+    drift = max(abs(r["drift"]) for key in ("low", "high")
+                for r in results[key].values() if r["drift"] is not None) * 100
     if drift > DRIFT_LIMIT_PCT:
         raise sim.SimError(f"frequency still settling: {drift:.2f} % drift")
 
     def column(key, field="freq"):
-        return np.array([results[f"{key}{b:02d}"][field] for b in bands])
+        return np.array([results[key][b][field] for b in bands])
+
+    low, high = column("low"), column("high")
+    kv = (high - low) / (vctrls["high"] - vctrls["low"]) / 1e9
+    if args.bands is not None:
+        print(f"# cpu {cpu:.1f} s  drift {drift:.3f} %")
+        for index, band in enumerate(bands):
+            line = f"# band {band:2d}  {low[index] / 1e9:7.4f} {high[index] / 1e9:7.4f} GHz"
+            if args.detail:
+                middle = results["preset"][band]
+                line += (f"  preset {middle['freq'] / 1e9:7.4f} GHz  pos "
+                         f"{preset_position(low[index], middle['freq'], high[index]):.3f}  "
+                         f"{middle['current'] * 1e3:.3f} mA")
+            print(line)
+        return
+
+    figures = {
+        "fmin_ghz": float(np.min(low)) / 1e9,
+        "fmax_ghz": float(np.max(high)) / 1e9,
+        "overlap_pct": overlap_pct(low, high),
+        "drift_pct": drift,
+    }
+    for b in range(BANDS):
+        figures[f"kv_band{b:02d}"] = kv[b]
+    if args.detail:
+        cpu_detail, found = detail_figures(temp, workdir, results, vctrls, kv, vdd,
+                                           start_point)
+        cpu += cpu_detail
+        figures.update(found)
+        figures["cp_bias_ua"] = cp_bias * 1e6
+
+    end_cpu = os.times()
+    cpu += (end_cpu.user - start_cpu.user + end_cpu.system - start_cpu.system)
+    figures["cpu_s"] = cpu
+
+    missing = [k for k, v in figures.items() if not np.isfinite(v)]
+    if missing:
+        raise sim.SimError(f"figures missing: {missing}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    for b in range(BANDS):
+        line = f"# band {b:2d}  {low[b] / 1e9:7.4f} "
+        if args.detail:
+            line += f"{results['preset'][b]['freq'] / 1e9:7.4f} "
+        print(line + f"{high[b] / 1e9:7.4f} GHz")
+
+
+def detail_figures(temp, workdir, results, vctrls, kv, vdd, start_point):
+    """Preset position in every band, the band for each output frequency,
+    and the 4.8 GHz band at the target's vctrl with its crossing stages.
+    Returns the CPU seconds and the figures."""
+    def column(key):
+        return np.array([results[key][b]["freq"] for b in range(BANDS)])
 
     low, middle, high = column("low"), column("preset"), column("high")
-    kv = (high - low) / (vctrls["high"] - vctrls["low"]) / 1e9
     position = preset_position(low, middle, high)
-    if args.bands is not None:
-        print(f"# preset {preset:.4f} V  cp bias {cp_bias * 1e6:.3f} uA  "
-              f"cpu {cpu:.1f} s  drift {drift:.3f} %")
-        for index, band in enumerate(bands):
-            print(f"# band {band:2d}  {low[index] / 1e9:7.4f} "
-                  f"{middle[index] / 1e9:7.4f} {high[index] / 1e9:7.4f} GHz  "
-                  f"pos {position[index]:.3f}  "
-                  f"{column('preset', 'current')[index] * 1e3:.3f} mA")
-        return
 
     # band for each output frequency, and where the target sits in it
     chosen = {}
@@ -440,27 +674,21 @@ def main():
             low[band], ghz * 1e9, high[band])))
     nearest = chosen[TARGET_GHZ][0]
     target = TARGET_GHZ * 1e9
-    vctrl_target = vctrl_for(target, list(vctrls.values()),
+    vctrl_target = vctrl_for(target, [vctrls[k] for k in ("low", "preset", "high")],
                              [low[nearest], middle[nearest], high[nearest]])
 
     # the chosen band at the target's vctrl, with the crossing stages
     period = 1 / middle[nearest]
-    at_target, seconds = band_run(
+    at_target, cpu = band_run(
         temp, workdir, "target", nearest,
         vctrls["preset"] if vctrl_target is None else vctrl_target,
-        guesses["preset"], period, period, TARGET_CYCLES, taps=True)
-    cpu += seconds
+        results["preset"][nearest]["guess"], period, period, TARGET_CYCLES, taps=True,
+        start_point=start_point)
     rise = [at_target[f"rise{k}"] for k in TAPS]
     fall = [at_target[f"fall{k}"] for k in TAPS]
     duty = [at_target[f"duty{k}"] for k in TAPS]
 
-    end_cpu = os.times()
-    cpu += (end_cpu.user - start_cpu.user + end_cpu.system - start_cpu.system)
-
     figures = {
-        "fmin_ghz": float(np.min(low)) / 1e9,
-        "fmax_ghz": float(np.max(high)) / 1e9,
-        "overlap_pct": overlap_pct(low, high),
         "band_4g8": nearest,
         "kv_4g8_ghz_per_v": kv[nearest],
         "freq_4g8_ghz": at_target["freq"] / 1e9,
@@ -473,11 +701,9 @@ def main():
         "tap_skew_ps": float(max(abs(r - f) for r, f in zip(rise, fall))) * 1e12,
         "tap_duty_min_pct": min(duty),
         "tap_duty_max_pct": max(duty),
-        "drift_pct": drift,
-        "preset_v": preset,
+        "preset_v": vctrls["preset"],
         "preset_pos_min": float(np.min(position)),
         "preset_pos_max": float(np.max(position)),
-        "cp_bias_ua": cp_bias * 1e6,
     }
     for ghz, (band, place) in chosen.items():
         name = f"{ghz:.1f}".replace(".", "g")
@@ -485,22 +711,12 @@ def main():
         figures[f"target_pos_{name}"] = place
         figures[f"preset_pos_{name}"] = position[band]
     for b in range(BANDS):
-        figures[f"kv_band{b:02d}"] = kv[b]
-    for b in range(BANDS):
         figures[f"preset_pos_band{b:02d}"] = position[b]
-    figures["cpu_s"] = cpu
 
     # vctrl for the target exists only where a band reaches it
     if vctrl_target is not None:
         figures["vctrl_4g8"] = vctrl_target
-    missing = [k for k, v in figures.items() if not np.isfinite(v)]
-    if missing:
-        raise sim.SimError(f"figures missing: {missing}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    for b in range(BANDS):
-        print(f"# band {b:2d}  {low[b] / 1e9:7.4f} {middle[b] / 1e9:7.4f} "
-              f"{high[b] / 1e9:7.4f} GHz")
+    return cpu, figures
 
 
 if __name__ == "__main__":

@@ -19,8 +19,9 @@ ring bench: free ring at one band and one control voltage
 * open band switches a DC path. Without it the operating point falls back
 * to source stepping at tt and 125 C and the bench runs 50 % longer.
 * noopiter skips the plain Newton try, which always fails on the ring's
-* initial condition before gmin stepping finds the point.
-.options method=trap klu reltol=2e-3 abstol=1e-10 rshunt=1e12 noopiter
+* initial condition. gminsteps=0 leaves the point to source stepping, which
+* finds it in about 70 iterations where gmin stepping took up to 390 at ff.
+.options method=trap klu reltol=2e-3 abstol=1e-10 rshunt=1e12 noopiter gminsteps=0
 
 * -----------------------------------------------------------------------------
 * Supplies

@@ -108,20 +108,56 @@ def test_frequency_rejects_a_bad_cycle_count():
 # -----------------------------------------------------------------------------
 # Period estimate and settled preset
 # -----------------------------------------------------------------------------
-def test_band_periods_known_answer():
-    periods = ring.band_periods(100e-12, 163e-12, bands=64)
-    assert periods[0] == pytest.approx(100e-12)
-    assert periods[63] == pytest.approx(163e-12)
-    assert periods[21] == pytest.approx(121e-12)
+def test_measuring_order_known_answer():
+    assert ring.measuring_order(5) == [0, 4, 2, 1, 3]
+    order = ring.measuring_order(64)
+    assert order[:5] == [0, 63, 31, 15, 47]
+    assert sorted(order) == list(range(64))
 
 
-def test_band_periods_reject_swapped_or_missing_ends():
+def test_measuring_order_rejects_one_band():
     with pytest.raises(ValueError):
-        ring.band_periods(163e-12, 100e-12)
+        ring.measuring_order(1)
+
+
+def test_between_known_answer_and_neighbours():
+    measured = {0: 100e-12, 63: 163e-12, 31: 125e-12}
+    assert ring.neighbours(21, measured) == (0, 31)
+    assert ring.neighbours(40, measured) == (31, 63)
+    assert ring.between(21, measured) == pytest.approx(100e-12 + 25e-12 * 21 / 31)
+    assert ring.between(40, measured) == pytest.approx(125e-12 + 38e-12 * 9 / 32)
+    # a measured band reads its own value
+    assert ring.between(31, measured) == pytest.approx(125e-12)
+
+
+def test_between_rejects_one_sided_or_garbled():
     with pytest.raises(ValueError):
-        ring.band_periods(np.nan, 100e-12)
+        ring.between(40, {0: 100e-12, 31: 125e-12})
     with pytest.raises(ValueError):
-        ring.band_periods(0.0, 100e-12)
+        ring.between(10, {0: 100e-12, 31: np.nan})
+
+
+def test_window_step_and_ends_known_answers():
+    # 50 steps a cycle at 4 GHz, and the 10 ps cap on a 1 GHz band
+    assert ring.window(0.25e-9, 0.25e-9, 1)[0] == pytest.approx(5e-12)
+    step, start, stop = ring.window(1e-9, 1e-9, 1)
+    assert step == pytest.approx(10e-12)
+    assert start == pytest.approx(ring.SETTLE + 0.5e-9)
+    assert stop == pytest.approx(start + 1.5e-9 * ring.WINDOW_MARGIN)
+
+
+def test_window_end_known_answer():
+    # crossings of a 2 GHz sine every 0.25 ns: one cycle from 1.1 ns runs
+    # from the crossing at 1.25 ns to the one at 1.75 ns
+    time, signal = sine(2e9, stop=4e-9)
+    assert ring.window_end(time, signal, 1.1e-9, 1) == pytest.approx(1.75e-9, abs=1e-13)
+    assert ring.window_end(time, signal, 1.1e-9, 1.5) == pytest.approx(2.0e-9, abs=1e-13)
+
+
+def test_window_end_short_window_fails():
+    time, signal = sine(2e9, stop=1.6e-9)
+    with pytest.raises(ring.ShortWindow):
+        ring.window_end(time, signal, 1.1e-9, 1)
 
 
 def test_settled_value_known_answer():
@@ -492,3 +528,110 @@ def test_band_run_fails_on_a_ring_that_stops(monkeypatch, tmp_path):
     with pytest.raises(sim.SimError):
         slow_band_run(monkeypatch, tmp_path, fake)
     assert len(fake.runs) == 1
+
+
+# -----------------------------------------------------------------------------
+# Drift, early window ends and a whole vctrl end
+# -----------------------------------------------------------------------------
+def test_drift_only_where_asked(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring.sim, "run", FakeRing(0.95e9))
+    plain, _ = ring.band_run(None, tmp_path, "plain", 63, 0.2, 0.42, 1 / 0.95e9, 1 / 0.95e9)
+    judged, _ = ring.band_run(None, tmp_path, "judged", 63, 0.2, 0.42, 1 / 0.95e9,
+                              1 / 0.95e9, drift=True)
+    assert plain["drift"] is None
+    assert abs(judged["drift"]) < 1e-3
+    assert judged["freq"] == pytest.approx(0.95e9, rel=1e-3)
+
+
+def test_early_end_that_holds_the_window_runs_once(monkeypatch, tmp_path):
+    fake = FakeRing(2e9)
+    monkeypatch.setattr(ring.sim, "run", fake)
+    _, _, stop = ring.window(0.5e-9, 0.5e-9, 1)
+    # from 0.31 ns the window runs from the crossing at 0.5 ns to 1.0 ns
+    found, _ = ring.band_run(None, tmp_path, "low10", 10, 0.2, 0.42, 0.5e-9, 0.5e-9,
+                             end=1.05e-9)
+    assert [name for name, _ in fake.runs] == ["low10"]
+    assert fake.runs[0][1] == pytest.approx(1.05e-9, rel=1e-3) and 1.05e-9 < stop
+    assert found["end"] == pytest.approx(1.0e-9, abs=1e-12)
+
+
+def test_early_end_too_soon_reruns_to_the_window_end(monkeypatch, tmp_path):
+    fake = FakeRing(2e9)
+    monkeypatch.setattr(ring.sim, "run", fake)
+    _, _, stop = ring.window(0.5e-9, 0.5e-9, 1)
+    found, _ = ring.band_run(None, tmp_path, "low10", 10, 0.2, 0.42, 0.5e-9, 0.5e-9,
+                             end=0.6e-9)
+    assert [name for name, _ in fake.runs] == ["low10", "low10_rerun1"]
+    assert fake.runs[1][1] == pytest.approx(stop, rel=1e-3)
+    assert found["freq"] == pytest.approx(2e9, rel=1e-3)
+
+
+class BankRing(FakeRing):
+    """A ring whose period rises with the band code, convex, and 20 % with
+    the low vctrl end."""
+
+    def __call__(self, deck, workdir, name, timeout=3600):
+        values = dict(re.findall(r"(?m)^\.param (\w+) = (\S+)$", deck))
+        code = sum(int(values[f"band{b}"]) << b for b in range(6))
+        slow = 1.2 if float(values["vctrl"]) < 0.3 else 1.0
+        self.freq = 1 / (100e-12 * slow * (1 + 0.04 * code + 0.0004 * code ** 2))
+        return super().__call__(deck, workdir, name, timeout)
+
+
+def test_measure_end_reads_every_band_once(monkeypatch, tmp_path):
+    fake = BankRing(0.0)
+    monkeypatch.setattr(ring.sim, "run", fake)
+    results, cpu = ring.measure_end(None, tmp_path, "low", 0.2, range(64))
+    names = [name for name, _ in fake.runs]
+    assert names[:4] == ["cal_low00", "low00", "cal_low63", "low63"]
+    # two calibration runs, one run a band and no rerun
+    assert len(names) == 66 and not any("rerun" in n for n in names)
+    for code in (0, 5, 32, 63):
+        law = 1 / (120e-12 * (1 + 0.04 * code + 0.0004 * code ** 2))
+        assert results[code]["freq"] == pytest.approx(law, rel=2e-3)
+    assert results[0]["drift"] is not None and results[31]["drift"] is None
+    assert cpu == pytest.approx(0.5 * 66)
+
+
+def test_measure_end_keeps_the_calibrated_vtop_guess(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring.sim, "run", BankRing(0.0))
+    results, _ = ring.measure_end(None, tmp_path, "high", 0.5, [0, 17, 63])
+    assert sorted(results) == [0, 17, 63]
+    # the fake's vtop is 0.45 V, which the calibration run hands on
+    assert [r["guess"] for r in results.values()] == pytest.approx([0.45] * 3)
+
+
+# -----------------------------------------------------------------------------
+# Operating point of the held ring
+# -----------------------------------------------------------------------------
+RAW = Path(__file__).resolve().parent / "cases" / "ring_operating_point_raw.txt"
+
+
+def test_first_point_known_answer():
+    point = ring.read_first_point(RAW)
+    # device-internal nodes and branch currents are left out
+    assert point == {"vtop": pytest.approx(0.42), "xbias.vbr": pytest.approx(0.271)}
+
+
+@pytest.mark.parametrize("damage", [
+    ("\t2.710000000000000e-01\n", "\tnan\n"),
+    ("Values:\n", "Value:\n"),
+    ("No. Variables: 5", "No. Variables: 6"),
+    ("\t3\tv(xbias.vbr)\tvoltage\n", "\tv(xbias.vbr)\tvoltage\n"),
+])
+def test_first_point_garbled_fails(tmp_path, damage):
+    broken = tmp_path / "broken.raw"
+    broken.write_text(RAW.read_text().replace(*damage, 1))
+    with pytest.raises(sim.SimError):
+        ring.read_first_point(broken)
+    with pytest.raises(sim.SimError):
+        ring.read_first_point(tmp_path / "missing.raw")
+
+
+def test_start_point_lines_known_answer():
+    text = ring.start_point_lines({"vtop": 0.42, "xbias.vbr": 0.271, "ph4": 0.42},
+                                  per_line=2)
+    assert text == (".nodeset v(vtop)=0.42 v(xbias.vbr)=0.271\n+ v(ph4)=0.42\n"
+                    ".options noopiter=0\n")
+    with pytest.raises(ValueError):
+        ring.start_point_lines({})

@@ -64,6 +64,16 @@ def test_deck_takes_the_corner_from_the_header(name):
     assert not re.search(r"(?im)^\.(include|lib|temp)\b", text)
 
 
+def test_band_deck_operating_point_options():
+    # source stepping alone, unless a run's start point turns Newton back on
+    options = [line.lower().split() for line in sim.statements(ring.BAND_DECK.read_text())
+               if line.lower().startswith(".options")]
+    assert len(options) == 1
+    assert "noopiter" in options[0] and "gminsteps=0" in options[0]
+    lines = ring.start_point_lines({"vtop": 0.42}).splitlines()
+    assert lines == [".nodeset v(vtop)=0.42", ".options noopiter=0"]
+
+
 def test_band_values_known_answer():
     values = ring.band_values(37, 0.35, 0.47, 3.1e-12, 6.2e-10)
     # 37 = 100101b
