@@ -7,6 +7,7 @@ voltage, the sequencer's band search on it, and the control voltage at which
 the chosen band runs at N x fref. The loop, model, realignment and
 quadrature benches each run their own copy."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -18,6 +19,16 @@ import sim      # noqa: E402
 
 FREF        = 400e6
 KV_STEP     = 10e-3         # V, either side of lock for the ring's gain
+RUN_LIMIT   = 3 * 3600      # s, wall time of one ngspice run
+# A ring run's vrep must start within this of the vtop that the run itself
+# settles to, else the run is repeated from that vtop. A 3.1 mV start error
+# read the preset band at ss 0.058 % slow, so 0.3 mV is under 0.006 %. A
+# band further than NEAR_SPAN from the target only decides a search bit,
+# which 3 mV (0.06 %) cannot flip.
+VTOP_TOLERANCE = 0.3e-3     # V
+VTOP_FAR    = 3e-3          # V
+NEAR_SPAN   = 0.08          # of the target
+VTOP_RUNS   = 3             # runs of one point before it counts as unsettled
 RING_VECTORS = ["v(ph0)", "v(ph4)", "v(vtop)"]
 TAP_CELLS   = ["ring", "bias", "tapstage"]
 
@@ -74,36 +85,67 @@ class Bench:
         return sim.read_table(self.workdir / name / "out.txt", stop=stop)
 
     def start_vrep(self, band, vctrl):
-        """Start of vrep in a ring run: the vtop of the nearest earlier run of
-        the band, else that of the bench's first run, so that no run depends
-        on the band that ran before it. The first run starts from the held
-        ring's operating point."""
+        """First guess of vrep's start in a ring run: the vtop of the nearest
+        run of the band, else that of the bench's first run, else None, the
+        held ring's operating point."""
         earlier = sorted((abs(volts - vctrl), volts) for code, volts in self.vtop if code == band)
         if earlier:
             return self.vtop[(band, earlier[0][1])]
         return self.first_vtop
 
+    def guess_vrep(self, band, vctrl):
+        """Start of vrep in a ring run: on the line through the band's two
+        nearest runs, else start_vrep's guess."""
+        nearest = sorted((abs(volts - vctrl), volts) for code, volts in self.vtop
+                         if code == band)[:2]
+        if len(nearest) < 2:
+            return self.start_vrep(band, vctrl)
+        (_, v0), (_, v1) = nearest
+        t0, t1 = self.vtop[(band, v0)], self.vtop[(band, v1)]
+        return t0 + (t1 - t0) * (vctrl - v0) / (v1 - v0)
+
     def frequency(self, band, vctrl):
+        """Free-running frequency at a band and control voltage. The run is
+        repeated from its own settled vtop until vrep started within
+        VTOP_TOLERANCE of it (VTOP_FAR for a band far from the target), so
+        that the figure belongs to the point alone and not to the run
+        before it."""
         key = (band, round(vctrl, 5))
-        if key not in self.cache:
-            vrep = self.start_vrep(band, vctrl)
-            # A slow band (about 1.7 GHz at ss) gives four edges in 3.6 ns,
-            # so it is run again over twice the time before it counts as dead.
-            for stop in (3.6e-9, 7.2e-9):
-                table = self.simulate(ring_deck(band, vctrl, stop, vrep),
-                                      f"ring_b{band:02d}_v{vctrl * 1e3:.2f}", stop)
-                edges = measure.diff_crossings(table["time"], table["v(ph0)"],
-                                               table["v(ph4)"])
-                edges = edges[edges > 1.0e-9]
-                if len(edges) >= 5:
-                    break
-            else:
-                raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
-            self.cache[key] = measure.frequency(edges)
-            self.vtop[key] = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
-            if self.first_vtop is None:
-                self.first_vtop = self.vtop[key]
-        return self.cache[key]
+        if key in self.cache:
+            return self.cache[key]
+        vrep = self.guess_vrep(band, vctrl)
+        name = f"ring_b{band:02d}_v{vctrl * 1e3:.2f}"
+        for attempt in range(VTOP_RUNS):
+            frequency, vtop = self.ring_run(band, vctrl, vrep,
+                                            name if attempt == 0 else f"{name}_{attempt}")
+            moved = math.inf if vrep is None else abs(vtop - vrep)
+            near = abs(frequency / self.target - 1) < NEAR_SPAN
+            if moved <= (VTOP_TOLERANCE if near else VTOP_FAR):
+                break
+            vrep = vtop
+        else:
+            raise sim.SimError(f"band {band} at {vctrl:.3f} V: vtop still {moved * 1e3:.2f} mV "
+                               f"from the start of vrep after {VTOP_RUNS} runs")
+        self.cache[key] = frequency
+        self.vtop[key] = vtop
+        if self.first_vtop is None:
+            self.first_vtop = vtop
+        return frequency
+
+    def ring_run(self, band, vctrl, vrep, name):
+        """Frequency and mean vtop of one ring run with vrep started at vrep."""
+        # A slow band (about 1.7 GHz at ss) gives four edges in 3.6 ns, so
+        # it is run again over twice the time before it counts as dead.
+        for stop in (3.6e-9, 7.2e-9):
+            table = self.simulate(ring_deck(band, vctrl, stop, vrep), name, stop)
+            edges = measure.diff_crossings(table["time"], table["v(ph0)"], table["v(ph4)"])
+            edges = edges[edges > 1.0e-9]
+            if len(edges) >= 5:
+                break
+        else:
+            raise sim.SimError(f"band {band} at {vctrl:.3f} V: ring did not oscillate")
+        vtop = float(np.mean(table["v(vtop)"][table["time"] > 1.0e-9]))
+        return measure.frequency(edges), vtop
 
     def preset_voltage(self):
         deck = sim.render("loop_preset.sp", {}, sim.netlist(["filter"]),

@@ -132,10 +132,9 @@ def transfer(table, vdd, period, ref_times):
         edges = ring_edges(table, j)
         late = edges[edges > fall + SETTLE * period]
         late_free = free[free > fall + SETTLE * period]
-        count = min(len(late), len(late_free), READ)
-        if count < 2:
-            raise sim.SimError(f"copy {j}: too few ring edges after the pulse")
-        shift = np.mean(late_free[:count] - late[:count]) / period
+        if min(len(late), len(late_free)) < READ:
+            raise sim.SimError(f"copy {j}: fewer than {READ} ring edges after the pulse")
+        shift = np.mean(late_free[:READ] - late[:READ]) / period
         shift = shift - np.round(shift)
         index = np.interp(cross, free, np.arange(len(free)))
         phase = index - np.round(index)

@@ -35,10 +35,17 @@ from model import loop, noise, params as model_params, sequence   # noqa: E402
 
 # realignment: pulses either side of the replica crossing, ring cycles of lead
 REALIGN_PHASES  = (-0.1, 0.0, 0.1)
-# and well away from the zero-work phase, where the loop starts its step
-REALIGN_WIDE    = (-0.25, 0.2, 0.3)
 REALIGN_FIRST   = 0.9e-9
 REALIGN_DECK    = "model_realign.sp"
+# The whole cycle away from the zero-work phase, both sides out to 0.45
+# cycle, closer where the advance side turns over. The three points above
+# add their own where they lie outside the linear span.
+REALIGN_WIDE    = (-0.45, -0.35, -0.25, -0.12, 0.15, 0.25, 0.35, 0.45)
+WIDE_DECK       = inject.TRANSFER_DECK
+# 2 ps moved beta by 0.002 and the zero by 0.1 deg against 1 ps (transfer
+# bench, tt). The probe runs at the same step as the copies, because the
+# free ring's phase at each pulse is placed from the probe's edges.
+REALIGN_STEP    = 2e-12
 
 # filter kick
 KICK_CURRENT    = 40e-6
@@ -189,13 +196,14 @@ def kick_response(time, volts, charge, centre):
 # -----------------------------------------------------------------------------
 def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
     """beta and the zero-work phase (cycles against the replica crossing)
-    from the realignment transfer bench's decks, cut to three pulsed copies
-    and a free one to hold the CPU time, then the transfer well away from
-    the zero for the model's large-signal law.
+    from three pulsed copies and a free one, then the transfer over the
+    whole cycle for the model's large-signal law.
 
     vtop starts where the ring's own run settled, which saves the transfer
     bench's first probe. When the zero lies outside the three pulses, one
-    more run is centred on it."""
+    more run is centred on it. Returns beta, the zero, the rows near it, the
+    rows away from it, the law's rows (every row outside the linear span,
+    wrapped about the zero) and how beta was read."""
     pw0, pw1 = loop_bench.PULSE_WIDTH[n]
     pw = (pw1, pw0)
     target = 1 / (n * model_params.FREF)
@@ -203,7 +211,8 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
 
     # free copy: ring edges and the delay from the reference to the replica crossing
     probe_stop = REALIGN_FIRST + 0.4e-9 + 3 * target
-    deck = inject.deck(inject.PROBE_DECK, band, vctrl, pw, probe_stop, [], vtop, REALIGN_FIRST)
+    deck = inject.deck(inject.PROBE_DECK, band, vctrl, pw, probe_stop, [], vtop, REALIGN_FIRST,
+                       step=REALIGN_STEP)
     _, used = sim.run(deck, workdir / "realign_probe", "probe")
     cpu["realign"] += used
     table = sim.read_table(workdir / "realign_probe" / "out.txt", stop=probe_stop)
@@ -214,10 +223,11 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
         raise sim.SimError("realignment probe: no replica crossing")
     delay = float(cross[0] - REALIGN_FIRST)
 
-    def copies(phases, name):
+    def copies(phases, name, deck_name=REALIGN_DECK):
         times, period = inject.placement(free, delay, phases, REALIGN_FIRST)
-        stop = max(times) + delay + (inject.SETTLE + inject.READ + 2) * period + 0.2e-9
-        deck = inject.deck(REALIGN_DECK, band, vctrl, pw, stop, times, vtop)
+        # the last pulse, the settling and the edges read, with a period to spare
+        stop = max(times) + delay + (inject.SETTLE + inject.READ + 1) * period + 0.1e-9
+        deck = inject.deck(deck_name, band, vctrl, pw, stop, times, vtop, step=REALIGN_STEP)
         _, used = sim.run(deck, workdir / name, name)
         cpu["realign"] += used
         table = sim.read_table(workdir / name / "out.txt", stop=stop)
@@ -246,8 +256,28 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
                                f"crossing (jumps {points})")
         how = "no zero near the replica crossing; slope there, zero of the tangent"
 
-    wide = sorted(copies([zero + p for p in REALIGN_WIDE], "realign_wide"))
-    return beta, zero, rows, wide, how
+    wide = copies([zero + p for p in REALIGN_WIDE], "realign_wide", WIDE_DECK)
+    return beta, zero, rows, wide, whole_cycle(wide + law_rows(rows, wide, zero), zero), how
+
+
+def law_rows(near, wide, zero, apart=0.02):
+    """Rows near the zero that the law takes besides the wide ones: those
+    outside the linear span and further than `apart` (cycles) from every
+    wide row, so that no two law points share a phase."""
+    def distance(a, b):
+        return abs((a - b) - round(a - b))
+    return [r for r in near if distance(r[0], zero) > model_params.LINEAR_SPAN
+            and all(distance(r[0], w[0]) > apart for w in wide)]
+
+
+def whole_cycle(rows, zero):
+    """Transfer rows with each phase wrapped to within half a cycle of the
+    zero, in phase order, as the model's periodic law takes them."""
+    wrapped = []
+    for phase, jump, *rest in rows:
+        offset = phase - zero
+        wrapped.append((zero + offset - round(offset), jump, *rest))
+    return sorted(wrapped)
 
 
 def transfer_zero(phase, jump):
@@ -628,10 +658,15 @@ def tuning_points(points, vlock, spacing=2e-3):
     return sorted(kept)
 
 
-def measure_corner(workdir, n=12, bench=None):
+def measure_corner(workdir, n=12, bench=None, noise=True):
     """Measure every parameter of the model at the corner of this run. The
     loop bench passes its own ring bench, so that the band search and the
-    netlist snapshot are shared and not run twice."""
+    netlist snapshot are shared and not run twice.
+
+    With noise False the ring ISF, the .noise runs and the output path are
+    skipped: the noise fields come back NaN, so any jitter read from them
+    fails, and the realignment starts from the vtop of the band's ring run
+    at the locked control voltage."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if bench is None and not os.environ.get("SIGNOFF_NETLIST"):
@@ -671,11 +706,22 @@ def measure_corner(workdir, n=12, bench=None):
     (r_track, c1, c2), (r_locked, c1_locked, c2_locked) = filters["track"], filters["locked"]
 
     # ring sensitivity and noise, pump and filter noise
-    period = 1 / flock
-    ring = ring_noise(workdir, band, vlock, vdd, period)
-    cpu["isf"] = ring["cpu"]
-    (cp_white, cp_flicker), (freq, psd), cpu["pump_noise"] = pump_noise(workdir, vlock)
-    duty = RESET_PULSE * model_params.FREF
+    if noise:
+        ring = ring_noise(workdir, band, vlock, vdd, 1 / flock)
+        cpu["isf"] = ring["cpu"]
+        (cp_white, cp_flicker), (freq, psd), cpu["pump_noise"] = pump_noise(workdir, vlock)
+        duty = RESET_PULSE * model_params.FREF
+        sources = dict(ring_white=ring["white"], ring_flicker=ring["flicker"],
+                       cp_white=duty * cp_white, cp_flicker=duty ** 2 * cp_flicker,
+                       filter_white=filter_series_noise(freq, psd, r_locked, c1_locked),
+                       buffer_floor=ring["floor"])
+        vtop, ring_detail = ring["vtop"], ring["detail"]
+    else:
+        key = (band, round(vlock, 5))
+        if key not in bench.vtop:
+            raise sim.SimError(f"no ring run of band {band} at {vlock:.5f} V for its vtop")
+        sources = {name: math.nan for name in model_params.NOISE_FIELDS}
+        vtop, ring_detail = bench.vtop[key], {}
 
     result = model_params.Params(
         n=n, vdd=vdd, temp=float(entry["temp"]), beta=math.nan, zero_work=math.nan,
@@ -684,23 +730,20 @@ def measure_corner(workdir, n=12, bench=None):
         tuning_v=tuple(tuning_v), tuning_f=tuple(tuning_f), kv=kv, preset=preset,
         vlock=vlock, icp_track=icp_track, icp_locked=icp_locked, r_track=r_track,
         r_locked=r_locked, c1=0.5 * (c1 + c1_locked), c2=0.5 * (c2 + c2_locked),
-        ring_white=ring["white"], ring_flicker=ring["flicker"],
-        cp_white=duty * cp_white, cp_flicker=duty ** 2 * cp_flicker,
-        filter_white=filter_series_noise(freq, psd, r_locked, c1_locked),
-        buffer_floor=ring["floor"], source=f"model_bench {entry['name']}")
+        **sources, source=f"model_bench {entry['name']}")
     result.notes.update({"currents": currents, "filters": filters, "flock": flock,
-                         "corner": entry["name"], "ring": ring["detail"],
-                         "vtop": ring["vtop"], "cpu": cpu})
+                         "corner": entry["name"], "ring": ring_detail,
+                         "vtop": vtop, "noise": noise, "cpu": cpu})
 
     # realignment, on the ring's own vtop
     try:
-        beta, zero_work, rows, wide, how = realignment(workdir, n, band, vlock, ring["vtop"],
-                                                       vdd, cpu)
+        beta, zero_work, rows, wide, law, how = realignment(workdir, n, band, vlock, vtop,
+                                                            vdd, cpu)
     except sim.SimError as exc:
         raise Incomplete(str(exc), result) from exc
     result = replace(result, beta=beta, zero_work=zero_work,
-                     transfer_phase=tuple(float(r[0]) for r in wide),
-                     transfer_jump=tuple(float(r[1]) for r in wide))
+                     transfer_phase=tuple(float(r[0]) for r in law),
+                     transfer_jump=tuple(float(r[1]) for r in law))
     result.notes["realign"] = rows + wide
     result.notes["realign_method"] = how
     return result.check()
@@ -714,9 +757,10 @@ class Incomplete(sim.SimError):
         self.partial = partial
 
 
-def measure(workdir, n=12, bench=None):
-    """The corner's block measurements as a Params (interface of the loop mode)."""
-    return measure_corner(workdir, n, bench)
+def measure(workdir, n=12, bench=None, noise=True):
+    """The corner's block measurements as a Params (interface of the loop
+    bench, which asks for noise=False: the step comparison needs no noise)."""
+    return measure_corner(workdir, n, bench, noise)
 
 
 # -----------------------------------------------------------------------------
@@ -731,6 +775,26 @@ def figures(params):
     return {"jitter_ps": jitter * 1e12, "lock_time_us": lock * 1e6,
             "phase_margin_deg": margin, "track_phase_margin_deg": track_margin,
             "bandwidth_mhz": bandwidth / 1e6}
+
+
+def large_signal(params):
+    """Hold ranges of the whole-cycle law against the worst errors that TRACK
+    hands over, with the phase where the law slips a cycle."""
+    advance, retard = loop.hold_range(params)
+    found = sequence.handover(params)
+    lag_slip, lead_slip = loop.slip_phases(params)
+    # handover phases against the PFD's zero, margins against the law's
+    lag = found.phase_lag - params.zero_work
+    lead = found.phase_lead - params.zero_work
+    return {"hold_advance_mhz": advance / 1e6, "hold_retard_mhz": retard / 1e6,
+            "slip_lag_deg": lag_slip * 360, "slip_lead_deg": lead_slip * 360,
+            "handover_lead_deg": found.phase_lead * 360,
+            "handover_lag_deg": found.phase_lag * 360,
+            "handover_slow_mhz": found.slow / 1e6, "handover_fast_mhz": found.fast / 1e6,
+            "handover_slow_margin_mhz": (advance - found.slow) / 1e6,
+            "handover_fast_margin_mhz": (retard - found.fast) / 1e6,
+            "handover_lag_margin_deg": (lag - lag_slip) * 360,
+            "handover_lead_margin_deg": (lead_slip - lead) * 360}
 
 
 def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0):
@@ -795,6 +859,9 @@ def print_details(params, shares=True):
     for phase, jump, offset, width in notes.get("realign", []):
         print(f"# realign phase {phase * 360:+7.2f} deg  jump {jump * 360:+7.2f} deg"
               f"  width {width * 1e12:6.2f} ps")
+    for phase, jump in zip(params.transfer_phase, params.transfer_jump):
+        print(f"# transfer {(phase - params.zero_work) * 360:+7.1f} deg from the zero"
+              f"  jump {jump * 360:+7.2f} deg")
     for mode, (resistor, c1, c2) in notes.get("filters", {}).items():
         print(f"# filter {mode:6s} R {resistor / 1e3:8.3f} kohm  C1 {c1 * 1e12:.4f} pF"
               f"  C2 {c2 * 1e12:.4f} pF")
@@ -873,6 +940,10 @@ def main(argv=None):
         print(f"model_bench: {exc}", file=sys.stderr)
         return 1
     for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    print("# hold ranges from the whole-cycle law; handover worst over the target's"
+          " band position and the divider's phase")
+    for name, value in large_signal(params).items():
         print(f"{name} = {value:.4g}")
     print_params(params)
     print_details(params)

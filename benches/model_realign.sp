@@ -33,9 +33,8 @@ ren       ens     ring_en 1k
 vinj      injs    0       {vdd}
 rinj      injs    en      1k
 rdis      0       dis     1k
-* start holds every ring for 100 ps
+* start holds every ring for 100 ps, through its own 1 kohm as in the probe
 vst       sts     0       pwl(0 {vdd} 100p {vdd} 120p 0)
-rst       sts     start   1k
 vpwa      pwas    0       {vdd*pw0}
 rpwa      pwas    pwa     1k
 vpwb      pwbs    0       {vdd*pw1}
@@ -63,7 +62,8 @@ xrefbuf_0 ref_0 rb_0 vdd 0 refbuf
 xpulse_0 rb_0 en pwa pwb vrep_0 inj_0 rep_0 repb_0 vdd 0 pulsegen
 xtapr_0 rep_0 repb_0 rt_0 vdd 0 tapstage
 crt_0    rt_0    0        3f
-xring_0 vtop_0 inj_0 start band0 band1 band2 band3 band4 band5
+rst_0    sts     start_0 1k
+xring_0 vtop_0 inj_0 start_0 band0 band1 band2 band3 band4 band5
 + ph0_0 ph1_0 ph2_0 ph3_0 ph4_0 ph5_0 ph6_0 ph7_0 0 ring
 xbias_0 vctrl ring_en vtop_0 vrep_0 vbp_0 vbn_0 vdd 0 bias
 xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
@@ -85,7 +85,8 @@ xrefbuf_1 ref_1 rb_1 vdd 0 refbuf
 xpulse_1 rb_1 en pwa pwb vrep_1 inj_1 rep_1 repb_1 vdd 0 pulsegen
 xtapr_1 rep_1 repb_1 rt_1 vdd 0 tapstage
 crt_1    rt_1    0        3f
-xring_1 vtop_1 inj_1 start band0 band1 band2 band3 band4 band5
+rst_1    sts     start_1 1k
+xring_1 vtop_1 inj_1 start_1 band0 band1 band2 band3 band4 band5
 + ph0_1 ph1_1 ph2_1 ph3_1 ph4_1 ph5_1 ph6_1 ph7_1 0 ring
 xbias_1 vctrl ring_en vtop_1 vrep_1 vbp_1 vbn_1 vdd 0 bias
 xtap0_1 ph0_1 ph4_1 tap0_1 vdd 0 tapstage
@@ -107,7 +108,8 @@ xrefbuf_2 ref_2 rb_2 vdd 0 refbuf
 xpulse_2 rb_2 en pwa pwb vrep_2 inj_2 rep_2 repb_2 vdd 0 pulsegen
 xtapr_2 rep_2 repb_2 rt_2 vdd 0 tapstage
 crt_2    rt_2    0        3f
-xring_2 vtop_2 inj_2 start band0 band1 band2 band3 band4 band5
+rst_2    sts     start_2 1k
+xring_2 vtop_2 inj_2 start_2 band0 band1 band2 band3 band4 band5
 + ph0_2 ph1_2 ph2_2 ph3_2 ph4_2 ph5_2 ph6_2 ph7_2 0 ring
 xbias_2 vctrl ring_en vtop_2 vrep_2 vbp_2 vbn_2 vdd 0 bias
 xtap0_2 ph0_2 ph4_2 tap0_2 vdd 0 tapstage
@@ -129,7 +131,8 @@ xrefbuf_3 ref_3 rb_3 vdd 0 refbuf
 xpulse_3 rb_3 dis pwa pwb vrep_3 inj_3 rep_3 repb_3 vdd 0 pulsegen
 xtapr_3 rep_3 repb_3 rt_3 vdd 0 tapstage
 crt_3    rt_3    0        3f
-xring_3 vtop_3 inj_3 start band0 band1 band2 band3 band4 band5
+rst_3    sts     start_3 1k
+xring_3 vtop_3 inj_3 start_3 band0 band1 band2 band3 band4 band5
 + ph0_3 ph1_3 ph2_3 ph3_3 ph4_3 ph5_3 ph6_3 ph7_3 0 ring
 xbias_3 vctrl ring_en vtop_3 vrep_3 vbp_3 vbn_3 vdd 0 bias
 xtap0_3 ph0_3 ph4_3 tap0_3 vdd 0 tapstage

@@ -13,9 +13,9 @@ phase it sees, and the charge-pump charge onto C2.
 Injection follows e+ = e- - beta (e- - zero_work), which with zero_work = 0
 is e[k+1] = (1 - beta) (e[k] + df Tref). The PFD sees the phase after the
 pulse, the form whose continuous equivalent is the plan's injection plant.
-Further than LINEAR_SPAN from zero_work the jump follows the measured
-transfer instead, straight between its points and periodic in one output
-cycle.
+Further than LINEAR_SPAN from zero_work the jump follows the transfer
+measured over the whole cycle instead, straight between its points, and the
+law repeats every output cycle.
 Every function takes floats or NumPy arrays, so sweeps run side by side.
 """
 
@@ -142,20 +142,56 @@ def period_phase(params, state, mode):
 
 
 def realign_jump(params, phase):
-    """Cycles that one pulse moves the ring at a phase before the pulse."""
+    """Cycles that one pulse moves the ring at a phase before the pulse.
+
+    The law repeats every output cycle: a ring a cycle off looks the same to
+    the pulse. Within LINEAR_SPAN of zero_work it is -beta times the offset,
+    further out straight between the measured points, and without measured
+    points the linear law runs to half a cycle either side, where the ring
+    slips a cycle."""
     offset = np.asarray(phase, dtype=float) - params.zero_work
-    linear = -params.beta * offset
+    wrapped = offset - np.round(offset)
+    linear = -params.beta * wrapped
     if not len(params.transfer_phase):
         return linear
-    # The transfer repeats every output cycle: a ring a cycle off looks the
-    # same to the pulse, and past the measured points it slips a cycle.
     span = LINEAR_SPAN * np.array([-1.0, 1.0])
     points = np.concatenate([np.asarray(params.transfer_phase) - params.zero_work, span])
     jumps = np.concatenate([params.transfer_jump, -params.beta * span])
     order = np.argsort(points)
-    wrapped = offset - np.round(offset)
     wide = np.interp(wrapped, points[order], jumps[order], period=1.0)
-    return np.where(np.abs(offset) <= LINEAR_SPAN, linear, wide)
+    return np.where(np.abs(wrapped) <= LINEAR_SPAN, linear, wide)
+
+
+def transfer_cycle(params, points=2000):
+    """The realignment law over one output cycle centred on zero_work:
+    phases before the pulse and the jump at each."""
+    phase = params.zero_work + np.linspace(-0.5, 0.5, points, endpoint=False)
+    return phase, realign_jump(params, phase)
+
+
+def hold_range(params, points=2000):
+    """Largest free-ring frequency errors (Hz) that the pulse alone holds:
+    below N x fref, where it must advance the ring by the error each edge,
+    and above it, where it must retard it. Each is the largest jump of its
+    sign over the whole cycle."""
+    _, jump = transfer_cycle(params, points)
+    return (float(max(jump.max(), 0.0)) * params.fref,
+            float(max(-jump.min(), 0.0)) * params.fref)
+
+
+def slip_phases(params, points=2000):
+    """Unstable points of the law either side of zero_work, in cycles from
+    it: the first phase below the zero (lag, between -1 and 0) and the
+    first above it (lead, between 0 and 1) where the jump rises through
+    zero. A ring beyond either is pushed away from the zero and slips a
+    cycle. With beta above zero the law rises through zero somewhere in
+    every cycle."""
+    offset = np.linspace(0.0, 1.0, points, endpoint=False)
+    jump = realign_jump(params, params.zero_work + offset)
+    following = np.roll(jump, -1)
+    rising = np.nonzero((jump < 0) & (following >= 0))[0]
+    where = offset[rising] + jump[rising] / (jump[rising] - following[rising]) / points
+    return float(where.max() - 1.0), float(where.min())
 
 
 def step(params, state, mode, pump=True):

@@ -98,6 +98,8 @@ def current_psd(params, freq):
 
 def phase_noise(params, freq):
     """Single-sideband phase noise (dBc/Hz) at the output, by source."""
+    if not params.has_noise:
+        raise ValueError(f"{params.source}: noise not measured, no phase noise or jitter")
     freq = np.asarray(freq, dtype=float)
     gain = np.abs(transfers(params, freq)) ** 2
     z = np.exp(2j * np.pi * freq * params.tref)

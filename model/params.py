@@ -15,7 +15,12 @@ import numpy as np
 
 FREF = 400e6
 BANDS = 64
-LINEAR_SPAN = 0.1       # cycles either side of zero_work over which beta is measured
+# cycles either side of zero_work where the law is beta's line; further out
+# the measured points, which at 0.1 cycle read 15 to 20 % off the line
+LINEAR_SPAN = 0.05
+# NaN in every one of these marks a corner measured without its noise runs
+NOISE_FIELDS = ("ring_white", "ring_flicker", "cp_white", "cp_flicker", "filter_white",
+                "filter_flicker", "buffer_floor")
 
 
 @dataclass
@@ -80,10 +85,19 @@ class Params:
     def tref(self):
         return 1.0 / self.fref
 
+    @property
+    def has_noise(self):
+        return not any(np.isnan(getattr(self, name)) for name in NOISE_FIELDS)
+
     def check(self):
         """Raise ValueError on a value the model cannot use."""
+        unmeasured = [name for name in NOISE_FIELDS if np.isnan(getattr(self, name))]
+        if unmeasured and len(unmeasured) < len(NOISE_FIELDS):
+            raise ValueError(f"noise measured in part: {', '.join(unmeasured)} missing")
         for item in fields(self):
             value = getattr(self, item.name)
+            if item.name in unmeasured:
+                continue
             if isinstance(value, float) and not np.isfinite(value):
                 raise ValueError(f"{item.name} is not finite")
         positive = ["fref", "kv", "icp_track", "icp_locked", "r_track",
@@ -121,6 +135,10 @@ class Params:
 
     def with_values(self, **changes):
         return replace(self, **changes).check()
+
+    def without_noise(self):
+        """The same corner with its noise marked as not measured."""
+        return replace(self, **{name: float("nan") for name in NOISE_FIELDS})
 
 
 def typical(n=12):

@@ -141,10 +141,10 @@ def locked(params, state):
     return done
 
 
-def lock_cycles(params, scales, phases=12):
-    """Reference cycles from reset to the lock flag for each ring speed in
-    scales and each of `phases` starting phases of the divider, as an array
-    of shape (len(scales), phases)."""
+def to_handover(params, scales, phases=12):
+    """Reference cycles from reset to the TRACK to LOCKED handover, and the
+    loop state there, one column a case: ring speed in scales, the divider's
+    starting phase fastest."""
     scales = np.atleast_1d(np.asarray(scales, dtype=float))
     bands, before = [], []
     for scale in scales:
@@ -184,27 +184,66 @@ def lock_cycles(params, scales, phases=12):
     if pending.any():
         raise LockFailure(f"TRACK timed out {TRACK_TRIES} times in "
                           f"{int(pending.sum())} cases")
+    return total, state
 
+
+def lock_cycles(params, scales, phases=12):
+    """Reference cycles from reset to the lock flag for each ring speed in
+    scales and each of `phases` starting phases of the divider, as an array
+    of shape (len(scales), phases)."""
+    scales = np.atleast_1d(np.asarray(scales, dtype=float))
+    total, state = to_handover(params, scales, phases)
     to_flag = locked(params, state)
     if np.any(to_flag < 0):
         raise LockFailure(f"no lock window passed in {int((to_flag < 0).sum())} cases")
     return (total + to_flag + RETURN_CYCLES).reshape(len(scales), phases)
 
 
-def lock_time(params, positions=21, phases=12):
-    """Worst reset-to-lock time (s) over the target's position across one
-    band step around the chosen band and over the divider's starting phase.
-
-    The target is moved by scaling every ring frequency, so that it runs
-    from halfway to the faster neighbour band to halfway to the slower one.
-    """
+def target_scales(params, positions=21):
+    """Ring speeds that move the target across one band step around the
+    chosen band, from halfway to the faster neighbour to halfway to the
+    slower one."""
     here = loop.band_frequency(params, params.band)
     faster = loop.band_frequency(params, max(params.band - 1, 0))
     slower = loop.band_frequency(params, min(params.band + 1, 63))
     u = np.linspace(0, 1, positions)
-    # target from the midpoint towards the faster band to the one towards the slower
     low, high = np.sqrt(here * faster), np.sqrt(here * slower)
     targets = low * (high / low) ** u
-    scales = params.fout / targets
-    cycles = lock_cycles(params, scales, phases)
+    return params.fout / targets
+
+
+def lock_time(params, positions=21, phases=12):
+    """Worst reset-to-lock time (s) over the target's position across one
+    band step around the chosen band and over the divider's starting phase.
+    The target is moved by scaling every ring frequency."""
+    cycles = lock_cycles(params, target_scales(params, positions), phases)
     return float(cycles.max() * params.tref), cycles
+
+
+# -----------------------------------------------------------------------------
+# Handover
+# -----------------------------------------------------------------------------
+def handover_errors(params, scales, phases=12):
+    """Phase (cycles after the last TRACK edge, positive leading) and free
+    ring frequency error (Hz, positive fast) at the handover, one column a
+    case. The frequency error is the mean over the first LOCKED period on
+    the filter as TRACK left it, before any pulse or pump charge."""
+    _, state = to_handover(params, scales, phases)
+    frequency = loop.period_phase(params, state, loop.LOCKED) * params.fref
+    return np.asarray(state.phase, dtype=float), np.asarray(frequency, dtype=float)
+
+
+@dataclass
+class Handover:
+    phase_lead: float        # cycles, most leading phase at handover
+    phase_lag: float         # cycles, most lagging (negative) phase
+    slow: float              # Hz, largest error with the free ring below N x fref
+    fast: float              # Hz, largest error with the free ring above it
+
+
+def handover(params, positions=21, phases=12):
+    """Worst phase and frequency errors at the TRACK to LOCKED handover over
+    the target's position across one band step and the divider's phase."""
+    phase, frequency = handover_errors(params, target_scales(params, positions), phases)
+    return Handover(float(max(phase.max(), 0.0)), float(min(phase.min(), 0.0)),
+                    float(max(-frequency.min(), 0.0)), float(max(frequency.max(), 0.0)))

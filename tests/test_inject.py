@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import inject
+import sim
 
 
 def rows_for(beta, zero, count=8, span=0.5):
@@ -87,6 +88,17 @@ def test_transfer_fails_without_ring_edges():
     table["v(ph4_0)"] = np.ones_like(table["time"])
     with pytest.raises(Exception):
         inject.transfer(table, 0.7, 1 / 4.8e9, times)
+
+
+def test_transfer_fails_on_a_run_cut_before_its_edges():
+    # the last copy's pulse ends at 1.48 ns; settling and four edges reach
+    # about 1.48 + 6 x 0.208 = 2.73 ns, so a run stopped at 2.6 ns is short
+    table, times = synthetic_table(np.zeros(inject.COPIES))
+    keep = table["time"] < 2.6e-9
+    short = {name: values[keep] for name, values in table.items()}
+    with pytest.raises(sim.SimError, match="fewer than"):
+        inject.transfer(short, 0.7, 1 / 4.8e9, times)
+    assert len(inject.transfer(table, 0.7, 1 / 4.8e9, times)) == inject.COPIES
 
 
 def test_transfer_fails_without_a_pulse():

@@ -114,22 +114,22 @@ def wide_transfer(**changes):
 
 def test_realign_jump_is_linear_near_the_zero():
     p = wide_transfer()
-    jumps = loop.realign_jump(p, np.array([0.02, 0.07, -0.06]))
-    assert np.allclose(jumps, [0.0, -0.015, 0.024])
+    jumps = loop.realign_jump(p, np.array([0.02, 0.07, -0.01]))
+    assert np.allclose(jumps, [0.0, -0.015, 0.009])
 
 
 def test_realign_jump_follows_the_measured_transfer_away_from_the_zero():
     p = wide_transfer()
-    # halfway from the linear span's end (+0.1, -0.03) to (+0.2, -0.09)
-    assert loop.realign_jump(p, 0.17) == pytest.approx(-0.06)
+    # halfway from the linear span's end (+0.05, -0.015) to (+0.2, -0.09)
+    assert loop.realign_jump(p, 0.145) == pytest.approx(-0.0525)
     # halfway from (+0.2, -0.09) to (+0.3, -0.02)
     assert loop.realign_jump(p, 0.27) == pytest.approx(-0.055)
     # a cycle repeats: halfway from (+0.3, -0.02) to (-0.25 + 1, +0.05),
     # reached from either side
     assert loop.realign_jump(p, 0.545) == pytest.approx(0.015)
     assert loop.realign_jump(p, -0.455) == pytest.approx(0.015)
-    # below: from (-0.25, +0.05) to the span's end (-0.1, +0.03)
-    assert loop.realign_jump(p, -0.155) == pytest.approx(0.04)
+    # below: halfway from (-0.25, +0.05) to the span's end (-0.05, +0.015)
+    assert loop.realign_jump(p, -0.13) == pytest.approx(0.0325)
 
 
 def test_realign_jump_without_transfer_is_the_linear_law():

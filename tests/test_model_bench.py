@@ -275,3 +275,95 @@ def test_transfer_tangent_sign_of_a_rising_transfer():
     phase = np.array([-0.1, 0.0, 0.1])
     beta, _ = model_bench.transfer_tangent(phase, 0.05 * phase - 0.01)
     assert beta < 0
+
+
+# -----------------------------------------------------------------------------
+# Block measurements without the noise runs
+# -----------------------------------------------------------------------------
+class FakeRing:
+    """A ring bench whose band 11 runs 4.8 GHz at 0.35 V with 2.5 GHz/V."""
+
+    def __init__(self):
+        self.cpu, self.cache, self.vtop = 0.0, {}, {}
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 5))
+        self.cache[key] = 4.8e9 * (1 + 0.03 * (11 - band)) + 2.5e9 * (vctrl - 0.35)
+        self.vtop[key] = 0.45 + 0.1 * vctrl
+        return self.cache[key]
+
+    def preset_voltage(self):
+        return 0.34
+
+    def search(self, preset):
+        for band in (10, 11, 12):
+            self.frequency(band, preset)
+        return 11
+
+    def locked_vctrl(self, band, preset):
+        self.frequency(band, preset)
+        return 0.35, self.frequency(band, 0.35), 2.5e9
+
+
+@pytest.fixture
+def blocks(monkeypatch, tmp_path):
+    """measure() with every simulation replaced; the realignment records the
+    vtop it is given, and a noise run fails the test."""
+    seen = {}
+
+    def no_noise_run(*args, **kwargs):
+        raise AssertionError("a noise run was started")
+
+    def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
+        seen["vtop"] = vtop
+        rows = [(-0.1, 0.03, 0, 0), (0.0, 0.0, 0, 0), (0.1, -0.03, 0, 0)]
+        wide = [(-0.3, 0.05, 0, 0), (0.3, -0.06, 0, 0)]
+        return 0.3, 0.0, rows, wide, wide, "slope at the zero of the transfer"
+
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.setattr(model_bench, "ring_noise", no_noise_run)
+    monkeypatch.setattr(model_bench, "pump_noise", no_noise_run)
+    monkeypatch.setattr(model_bench, "pump_currents",
+                        lambda workdir, v: (5e-6, 22e-6, {}, 1.0))
+    monkeypatch.setattr(model_bench, "filter_values",
+                        lambda workdir, v: ({"track": (115e3, 0.46e-12, 0.05e-12),
+                                             "locked": (14.4e3, 0.46e-12, 0.05e-12)}, 1.0))
+    monkeypatch.setattr(model_bench, "realignment", realignment)
+    return seen, tmp_path
+
+
+def test_measure_without_noise_skips_the_noise_runs(blocks):
+    seen, workdir = blocks
+    ring = FakeRing()
+    found = model_bench.measure(workdir, 12, bench=ring, noise=False)
+    # realignment from the band's own ring run at the locked voltage
+    assert seen["vtop"] == pytest.approx(0.45 + 0.1 * 0.35)
+    assert found.beta == pytest.approx(0.3)
+    assert found.kv == pytest.approx(2.5e9, rel=1e-6)
+    assert not found.has_noise
+    assert all(np.isnan(getattr(found, name)) for name in params.NOISE_FIELDS)
+    assert model_bench.step_error_pct(found, [0.1, 0.07, 0.05], 0.0) >= 0
+
+
+def test_unmeasured_noise_is_no_jitter(blocks):
+    _, workdir = blocks
+    found = model_bench.measure(workdir, 12, bench=FakeRing(), noise=False)
+    with pytest.raises(ValueError, match="noise not measured"):
+        model_bench.figures(found)
+    with pytest.raises(ValueError, match="noise not measured"):
+        model_bench.noise.jitter(found)
+
+
+def test_measure_without_noise_needs_the_locked_ring_run(blocks):
+    _, workdir = blocks
+    ring = FakeRing()
+    ring.locked_vctrl = lambda band, preset: (0.35, 4.8e9, 2.5e9)
+    with pytest.raises(sim.SimError, match="vtop"):
+        model_bench.measure(workdir, 12, bench=ring, noise=False)
+
+
+def test_noise_measured_in_part_fails():
+    with pytest.raises(ValueError, match="in part"):
+        params.typical().with_values(ring_white=np.nan)
+    assert not params.typical().without_noise().check().has_noise
+    assert params.typical().has_noise

@@ -82,6 +82,30 @@ def test_realign_deck():
         model_bench.inject.deck(model_bench.REALIGN_DECK, 11, 0.35, (0, 0), 3e-9, times[:2], 0.5)
 
 
+def test_whole_cycle_deck():
+    times = [1.2e-9 + 0.02e-9 * k for k in range(len(model_bench.REALIGN_WIDE))]
+    deck = model_bench.inject.deck(model_bench.WIDE_DECK, 11, 0.35, (0, 0), 3e-9, times, 0.5,
+                                   step=model_bench.REALIGN_STEP)
+    found = settings(deck)
+    assert found["ref7"] == "1.340000e-09" and found["step"] == "2.000e-12"
+    # the free copy is the last, and every copy starts at the ring's vtop
+    assert "v(ph0_8)" in deck and "v(vtop_8)" in deck
+    assert deck.count("{vtop0}") == len(times) + 1
+    with pytest.raises(sim.SimError, match="pulsed copies"):
+        model_bench.inject.deck(model_bench.WIDE_DECK, 11, 0.35, (0, 0), 3e-9, times[:7], 0.5)
+
+
+@pytest.mark.parametrize("start_deck", ["model_realign.sp", "inject_transfer.sp"])
+def test_every_copy_starts_through_its_own_resistor(start_deck):
+    # a shared 1 kohm into every ring's start input delays the release with
+    # the number of copies, and the pulses then land off their aimed phases
+    text = sim.deck_text(start_deck)
+    rings = re.findall(r"^xring_(\d+) \S+ \S+ (\S+) ", text, re.M)
+    assert rings and all(node == f"start_{j}" for j, node in rings)
+    for j, _ in rings:
+        assert re.search(rf"^rst_{j}\s+sts\s+start_{j}\s+1k$", text, re.M)
+
+
 @pytest.mark.parametrize("name, param, build", [
     ("model_pump.sp", "vctrl", lambda: model_bench.pump_deck(0.35)),
     ("model_filter.sp", "kick_width", lambda: model_bench.filter_deck(0.35)),
