@@ -69,7 +69,13 @@ PARK_RERUNS   = 2           # reruns at most, in one band
 BAND_TRIES    = 3           # bands at most for one seed
 VCTRL_MARGIN  = 0.2         # V, the pump holds vctrl from this to vdd less this
 BANDS         = 64
-EDGES         = 12          # injected reference edges
+# The first correction is the largest. A slow drift follows, up to 0.4 deg
+# an edge at ss and 0.9 deg at ff, which moves the error little. Against 12
+# edges (seeds 0, 5, 11 and 13 at ff, 11, 13 and 14 at ss), 5 moved the I to
+# Q error by 0.02 to 0.03 deg at ss and 0.07 to 0.18 deg at ff, where
+# windows of one 12-edge run differ by up to 0.54 deg, and left the
+# correction under 2.7 deg.
+EDGES         = 5           # injected reference edges
 MEASURED      = 2           # last reference periods measured
 PULSE_FIT     = 60e-12      # ring edges this close to a pulse are not fitted
 TAIL_CYCLES   = 4           # ring cycles after the last pulse
@@ -372,7 +378,12 @@ def injected_figures(table, vdd, ref_first):
     return found
 
 
-read_operating_point = sim.read_operating_point
+def first_point(table):
+    """Node voltages at the first time point of a run: {name: volts}."""
+    point = {name: float(values[0]) for name, values in table.items() if name != "time"}
+    if not point:
+        raise sim.SimError("run without node voltages")
+    return point
 
 
 def nodeset(point, skip=("vrep",)):
@@ -425,6 +436,7 @@ class Quadrature:
         self.runs = {kind: 0 for kind in RUN_KINDS}
         self.guess = {}
         self.restarts = [0, 0, 0]
+        self.start = {}
 
     def deck(self, folder, params, stop, vectors, shifts, analysis="run", guess=True,
              supplies=False):
@@ -449,10 +461,18 @@ class Quadrature:
         # whose vtop rises 90 mV on release failed there too, with vrep held
         # far above the held vtop, and starts with vtop held beside vrep.
         # That start moved seed11's error at ss by 0.08 deg, so it is kept
-        # for runs that need it.
+        # for runs that need it. Each failed op cost about 16 CPU-seconds at
+        # ff, so the later runs of one seed in one band (the name's first
+        # word and the band bits) begin where its last run succeeded.
         tries = [dict(), dict(guess=False), dict(guess=False, supplies=True)]
+        family = self.family(name, params)
+        first = self.start.get(family, 0)
+        guessed = bool(self.guess.get(int(params.get("inj_on", 0))))
         try:
             for count, options in enumerate(tries):
+                # without a guess the second start repeats the first
+                if count < first or (count == 1 and not guessed):
+                    continue
                 try:
                     sim.run(self.deck(folder, params, stop, vectors, shifts, **options),
                             folder, "quadrature")
@@ -463,6 +483,7 @@ class Quadrature:
                             or not start_failed(log.read_text())):
                         raise
             self.restarts[count] += 1
+            self.start[family] = count
         finally:
             after = os.times()
             self.cpu[kind] += (after.children_user - before.children_user
@@ -470,23 +491,41 @@ class Quadrature:
         self.runs[kind] += 1
         return sim.read_table(folder / "out.txt", stop=stop)
 
+    @staticmethod
+    def family(name, params):
+        """Runs that share their start: one seed (the name's first word) in
+        one band."""
+        return (name.split("_")[0],) + tuple(params.get(f"band{bit}") for bit in range(6))
+
     def first_guess(self, vctrl, vtop):
-        """Operating points of the nominal deck with injection off and on,
+        """Starting points of the nominal deck with injection off and on,
         given to every later run in the same state as .nodeset. From the
         default start the op takes about 1200 Newton iterations of gmin
         stepping, a third of a park run. The pulse generator's gate sits in
         another state with injection on, and from the other state's nodes the
-        op of an ff injected run went to NaN."""
+        op of an ff injected run went to NaN.
+
+        Each point is the first time point of a short run, whose op holds vrep
+        as every later run does, with simulate's restarts. A plain op, with
+        vrep floating, failed at ff from the default start and even from the
+        nodes of a run with vtop held. A point found with vtop held is found
+        again from its own nodes with vtop free: from the held point, 49 of
+        the 124 runs at ff failed their first op. The point with injection on
+        is found from the nodes of the one without."""
         for inj_on in (0, 1):
-            folder = self.workdir / f"operating_point_inj{inj_on}"
-            deck = self.deck(folder, {"vctrl": f"{vctrl:.6f}", "inj_on": inj_on,
-                                      "vrep0": f"{vtop - VREP_DROP:.5f}",
-                                      **band_params(self.band)},
-                             1e-9, ["all"], None, analysis="op")
-            _, cpu = sim.run(deck, folder, "quadrature")
-            self.cpu["operating point"] += cpu
-            self.runs["operating point"] += 1
-            self.guess[inj_on] = nodeset(read_operating_point(folder / "out.txt"))
+            if inj_on:
+                self.guess[inj_on] = self.guess[0]
+            name = f"inj{inj_on}_start"
+            params = {"vctrl": f"{vctrl:.6f}", "inj_on": inj_on,
+                      "vrep0": f"{vtop - VREP_DROP:.5f}", **band_params(self.band)}
+            for again in (False, True):
+                held = self.restarts[2]
+                table = self.simulate(name, params, 3 * self.step, ["all"], None,
+                                      "operating point")
+                self.guess[inj_on] = nodeset(first_point(table))
+                if again or self.restarts[2] == held:
+                    break
+                self.start.pop(self.family(name, params), None)
 
     def held_vtop(self, name, vctrl, vrep, shifts):
         """vtop at the start of a run, the ring held by start and vrep at vrep."""
@@ -545,8 +584,7 @@ class Quadrature:
         first = self.free_run(f"{name}_park_a", self.band, v_first, guess, shifts)
         ratio = first["freq"] / nominal["free"]
         bands = [self.band]
-        other = band_for_seed(ratio, lambda b: self.search.frequency(b, self.preset),
-                              self.band)
+        other = band_for_seed(ratio, lambda b: self.search.frequency(b, self.preset))
         if other != self.band:
             bands.append(other)
 
@@ -638,21 +676,26 @@ def band_params(band):
     return {f"band{bit}": value for bit, value in enumerate(loop.band_bits(band))}
 
 
-def band_for_seed(ratio, frequency, band, bands=BANDS):
+def band_for_seed(ratio, frequency, bands=BANDS):
     """Band that the start-up search would choose for a ring running ratio
-    times the nominal one: from band, step while ratio x frequency(code)
-    comes nearer the target. frequency(code) is the nominal ring at the
-    preset, falling as the code rises."""
+    times the nominal one: the binary search on ratio x frequency(code), then
+    the neighbour check, as the sequencer does it. frequency(code) is the
+    nominal ring at the preset, falling as the code rises. Each new code
+    costs a ring run, and the first codes are the corner search's own."""
     if not math.isfinite(ratio) or ratio <= 0:
         raise ValueError(f"ring ratio {ratio}")
 
     def miss(code):
         return abs(ratio * frequency(code) - TARGET)
 
-    step = 1 if ratio * frequency(band) > TARGET else -1
-    while 0 <= band + step < bands and miss(band + step) < miss(band):
-        band += step
-    return band
+    code = 0
+    for bit in reversed(range(bands.bit_length() - 1)):
+        trial = code | (1 << bit)
+        if ratio * frequency(trial) > TARGET:
+            code = trial
+    if code < bands - 1 and miss(code + 1) < miss(code):
+        code += 1
+    return code
 
 
 def park_point(first, second, vdd, name):
@@ -686,6 +729,8 @@ def main():
                         help="first seeds only, for development")
     parser.add_argument("--only", default=None,
                         help="these seeds only, for development (seed11,seed05)")
+    parser.add_argument("--split", action="store_true",
+                        help="also inject the worst seed with mismatch on one side only")
     args = parser.parse_args()
     chosen = seed_list(args.only, args.seeds)
     corner = sim.corner()
@@ -728,12 +773,14 @@ def main():
         parks[seed] = bench.park(seed, draws[seed], vlock, nominal)
         results[seed] = bench.inject(f"{seed}_inject", parks[seed], draws[seed])
 
-    # worst seed with mismatch on one side only
+    # worst seed with mismatch on one side only, for diagnosis
     worst, error = worst_seed({s: r["error_deg"] for s, r in results.items()})
-    ring_only = bench.inject("ring_only_inject", parks[worst],
-                             keep_side(draws[worst], RING_SIDE), "split")
-    buffer_only = bench.inject("buffer_only_inject", nominal,
-                               keep_side(draws[worst], BUFFER_SIDE), "split")
+    sides = {}
+    if args.split:
+        sides["ring only"] = bench.inject("ring_only_inject", parks[worst],
+                                          keep_side(draws[worst], RING_SIDE), "split")
+        sides["buffers only"] = bench.inject("buffer_only_inject", nominal,
+                                             keep_side(draws[worst], BUFFER_SIDE), "split")
 
     duties = {f"{s} {k}": r[f"duty_{k}"] for s, r in results.items() for k in OUTPUTS}
     duty_min, duty_min_at = measure.worst(duties, "min")
@@ -748,8 +795,8 @@ def main():
     print(f"duty_min_pct = {duty_min:.3f}")
     print(f"duty_max_pct = {duty_max:.3f}")
     print(f"correction_max_deg = {correction:.3f}")
-    print(f"buffer_only_error_deg = {abs(buffer_only['error_deg']):.3f}")
-    print(f"ring_only_error_deg = {abs(ring_only['error_deg']):.3f}")
+    for label, found in sides.items():
+        print(f"{label.replace(' ', '_')}_error_deg = {abs(found['error_deg']):.3f}")
     print(f"step_ps = {args.step * 1e12:.1f}")
     print(f"runs = {sum(bench.runs.values()) + search.runs}")
     used = os.times()
@@ -776,7 +823,7 @@ def main():
               f"{found['rise_deg']:+7.3f}  {found['fall_deg']:+7.3f}  "
               + "  ".join(f"{found[f'duty_{k}']:6.2f}" for k in OUTPUTS)
               + f"  {found['residual_deg']:8.3f}")
-    for label, found in (("ring only", ring_only), ("buffers only", buffer_only)):
+    for label, found in sides.items():
         print(f"# {worst} {label}: I-Q {found['error_deg']:+.3f}  rise {found['rise_deg']:+.3f}"
               f"  fall {found['fall_deg']:+.3f}  correction {found['residual_deg']:.3f} deg")
 

@@ -117,8 +117,8 @@ xtap4   ph4 ph0 tap4 vdd 0 tapstage
 xtap6   ph6 ph2 tap6 vdd 0 tapstage
 xtapref rep repb ref_tap vdd 0 tapstage
 
-* divider clock buffer on tap0, the same buffer unloaded on the other taps
-* and on ref_tap, as in the chip. The divider's clock input and the PFD's
+* divider clock buffer on tap0, the same buffer on the other taps and on
+* ref_tap, as in the chip. The divider's clock input and the PFD's
 * reference input are capacitors behind their buffers, because the TSPC
 * divider itself added 45 % to the CPU of a run.
 xdivb0  tap0    div_ck  vdd 0 divbuf
@@ -128,6 +128,12 @@ xdivb6  tap6    div_d6  vdd 0 divbuf
 xdivbr  ref_tap ref_pfd vdd 0 divbuf
 cdiv    div_ck  0       1f
 cpfd    ref_pfd 0       1.5f
+* The dummies carry the divider's 1 fF too. Bare, their outputs rang under
+* trap from step to step at ff and -40 C, 66 mV past the rails, and the
+* runs there took 8.2 Newton iterations a time point instead of 4.9.
+cdum2   div_d2  0       1f
+cdum4   div_d4  0       1f
+cdum6   div_d6  0       1f
 
 * -----------------------------------------------------------------------------
 * Output buffers

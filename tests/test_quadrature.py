@@ -208,7 +208,9 @@ def square(theta, duty, vdd=0.7):
 def injected_table(duty_i=0.51, duty_q=0.49, skew_deg=1.0, jump=0.004, vdd=0.7):
     """Ring, replica and outputs of a locked run with known figures. Q lags
     I by 90 + skew_deg, and the ring jumps by `jump` cycles at each pulse."""
-    first = 1.3e-9
+    # The pulses fall between the Q rise and the I fall, where a jump moves
+    # neither lag.
+    first = 1.328125e-9
     t = np.arange(0.0, first + 11 * TREF + 1.2e-9, 2e-12)
     pulses = first + np.arange(12) * TREF
     count = FOUT * t + jump * np.searchsorted(pulses, t, side="right")
@@ -255,7 +257,7 @@ def test_injected_figures_reject_bad_runs(fault):
     if fault == "missing_vector":
         del table["v(ck_qb)"]
     elif fault == "short_run":
-        keep = table["time"] < 20e-9
+        keep = table["time"] < 1.33e-9 + (quadrature.EDGES - 1.5) * TREF
         table = {k: v[keep] for k, v in table.items()}
     elif fault == "nan":
         table["v(ck_i)"][5000] = np.nan
@@ -384,6 +386,17 @@ def test_dummy_buffer_output_is_loaded():
     assert len(loads) == 1 and loads[0][2] == "0" and loads[0][3] == "{25f*cscale}"
 
 
+def test_every_divider_buffer_output_carries_the_divider_load():
+    # bare dummy outputs rang under trap at ff and nearly doubled the iterations
+    lines = [line.split() for line in quadrature.TEMPLATE.read_text().splitlines()]
+    outputs = [words[2] for words in lines if words and words[-1] == "divbuf"
+               and words[1] != "ref_tap"]
+    loads = {words[1]: words[3] for words in lines if len(words) == 4
+             and words[0].lower().startswith("c") and words[2] == "0"}
+    assert sorted(outputs) == ["div_ck", "div_d2", "div_d4", "div_d6"]
+    assert [loads.get(node) for node in outputs] == ["1f"] * 4
+
+
 def test_every_tap_drives_the_divider_clock_buffer():
     # the divider's clock input on tap0 alone left ck_i 12 deg early at ss
     lines = [line.split() for line in quadrature.TEMPLATE.read_text().splitlines()]
@@ -429,8 +442,25 @@ def test_bad_seed_selection_fails(only, count):
 # -----------------------------------------------------------------------------
 # Operating point and park
 # -----------------------------------------------------------------------------
+def test_start_point_is_the_first_time_point_as_nodeset():
+    table = sim.read_table(CASES / "quadrature_startpoint.txt", stop=18e-12)
+    point = quadrature.first_point(table)
+    assert point["vtop"] == pytest.approx(0.4496) and point["xring.ph0"] == pytest.approx(0.012)
+    assert "time" not in point
+    lines = quadrature.nodeset(point).splitlines()
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(vtop)=0.4496",
+                     ".nodeset v(xring.ph0)=0.012"]
+
+
+def test_start_point_of_a_garbled_or_empty_run_fails():
+    with pytest.raises(sim.SimError):
+        sim.read_table(CASES / "quadrature_startpoint_garbled.txt")
+    with pytest.raises(sim.SimError):
+        quadrature.first_point({"time": np.array([0.0, 6e-12])})
+
+
 def test_operating_point_gives_plain_nodes_as_nodeset():
-    point = quadrature.read_operating_point(CASES / "quadrature_op.txt")
+    point = sim.read_operating_point(CASES / "quadrature_op.txt")
     assert point["vtop"] == pytest.approx(0.4496)
     lines = quadrature.nodeset(point).splitlines()
     assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(vtop)=0.4496",
@@ -441,7 +471,7 @@ def test_operating_point_gives_plain_nodes_as_nodeset():
                                   "quadrature_op_missing.txt"])
 def test_bad_operating_point_fails(name):
     with pytest.raises(sim.SimError):
-        quadrature.read_operating_point(CASES / name)
+        sim.read_operating_point(CASES / name)
 
 
 def free_point(vctrl, freq, vtop, band=11):
@@ -611,6 +641,57 @@ def test_a_failed_op_starts_again(tmp_path, monkeypatch, outcomes, restarts):
     assert all("v(vtop)" not in deck.split(".ic", 1)[1].splitlines()[0] for deck in decks[:2])
 
 
+def test_later_runs_of_a_seed_and_band_begin_where_the_last_succeeded(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(sim, "run", fake_run(["op", "op", "ok", "ok", "ok", "ok"], decks))
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    bench.guess = {0: ".nodeset v(vtop)=0.5\n"}
+    band30, band43 = quadrature.band_params(30), quadrature.band_params(43)
+    for name, band in (("seed13_band43_park_a", band43), ("seed13_band43_park_b", band43),
+                       ("seed13_park_a", band30), ("seed14_band43_park_a", band43)):
+        bench.simulate(name, {"inj_on": 0, **band}, 1e-9, ["v(vtop)"], None, "park")
+    assert bench.restarts == [2, 0, 2]
+    # the seed's second run in band 43 starts with vtop held, the others from the op
+    assert "v(vtop)={vrep0+2m}" in decks[3] and ".nodeset" not in decks[3]
+    assert ".nodeset" in decks[4] and ".nodeset" in decks[5]
+
+
+def test_the_start_with_injection_begins_from_the_one_without(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, workdir, name, timeout=3600):
+        decks.append(deck)
+        vtop = 0.5 + 0.01 * len(decks)
+        rows = "".join(f"{k * 6e-12} {vtop + k * 0.1} 0.1\n" for k in range(4))
+        (Path(workdir) / "out.txt").write_text("time vtop ph0\n" + rows)
+        return "jacamar_done\n", 1.0
+    monkeypatch.setattr(sim, "run", run)
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    bench.band = 30
+    bench.first_guess(0.35, 0.5)
+    # short runs that keep every node, the second from the first's start
+    assert all("\nrun\n" in deck and "wrdata out.txt all" in deck for deck in decks)
+    assert ".nodeset" not in decks[0]
+    assert ".nodeset v(vtop)=0.51\n" in decks[1]
+    assert bench.guess == {0: ".nodeset v(vtop)=0.51\n.nodeset v(ph0)=0.1\n",
+                           1: ".nodeset v(vtop)=0.52\n.nodeset v(ph0)=0.1\n"}
+
+
+def test_a_failed_start_point_starts_again_with_vtop_held(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(sim, "run", fake_run(["op", "ok", "ok", "ok"], decks))
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    bench.band = 30
+    bench.first_guess(0.35, 0.5)
+    # with no guess yet the default start is tried once, then vtop held, then
+    # the point again from the held point's nodes with vtop free
+    assert ".nodeset" not in decks[0] and "v(vtop)" not in decks[0].split(".ic", 1)[1][:40]
+    assert "v(vtop)={vrep0+2m}" in decks[1] and ".nodeset" not in decks[1]
+    assert ".nodeset" in decks[2] and "v(vtop)={vrep0+2m}" not in decks[2]
+    assert ".nodeset" in decks[3]
+    assert bench.restarts == [2, 0, 1] and bench.runs["operating point"] == 3
+
+
 @pytest.mark.parametrize("outcomes", [["tran"], ["op", "tran"], ["op", "op", "op"]])
 def test_a_failed_transient_or_a_third_failed_op_stops(tmp_path, monkeypatch, outcomes):
     monkeypatch.setattr(sim, "run", fake_run(list(outcomes), []))
@@ -629,13 +710,35 @@ def nominal_band(code):
     (1.0, 30), (1.0001, 30), (1.13, 44), (0.9, 17), (1.5, 63), (0.5, 0)])
 def test_band_for_seed_as_the_search_chooses(ratio, expected):
     # a fast seed (ratio above 1) needs more capacitance, a higher code
-    assert quadrature.band_for_seed(ratio, nominal_band, 30) == expected
+    assert quadrature.band_for_seed(ratio, nominal_band) == expected
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.13, 44), (0.9, 17)])
+def test_band_for_seed_reuses_the_search_path(ratio, expected):
+    # the corner's search tried 32, 16, 24, 28, 30 and 29; a seed walked
+    # from band 30 would take 14 or 13 new codes
+    asked = []
+
+    def frequency(code):
+        asked.append(code)
+        return nominal_band(code)
+    assert quadrature.band_for_seed(ratio, frequency) == expected
+    new = set(asked) - {32, 16, 24, 28, 30, 29}
+    assert len(new) <= 6 and len(set(asked)) <= 8
+
+
+def test_band_for_seed_takes_the_nearer_neighbour():
+    # 4.81 GHz to code 29, 4.77 GHz from 30: the nearer of the two is kept
+    def frequency(code):
+        return 4.81e9 if code <= 29 else 4.77e9
+    assert quadrature.band_for_seed(1.0, frequency) == 29
+    assert quadrature.band_for_seed(1.005, frequency) == 30
 
 
 @pytest.mark.parametrize("ratio", [0.0, -1.0, math.nan])
 def test_band_for_seed_rejects_bad_ratio(ratio):
     with pytest.raises(ValueError):
-        quadrature.band_for_seed(ratio, nominal_band, 30)
+        quadrature.band_for_seed(ratio, nominal_band)
 
 
 # -----------------------------------------------------------------------------
