@@ -34,14 +34,17 @@ pending:
 	@cat signoff/pending
 
 # Benches
+# Whole loop bench: band search, model blocks, pilots and the transistor
+# run with its reference step (about 27 CPU-minutes a corner at N = 12)
 loop: $(STAMP)
 	@mkdir -p build/loop/$(CORNER)_n$(N)
 	CORNER=$(CORNER) JACAMAR_N=$(N) $(PYTHON) benches/loop.py --mode loop \
 	  --workdir build/loop/$(CORNER)_n$(N) | tee build/loop/$(CORNER)_n$(N)/loop.log
 
+# Band rows, and the preset and tap figures that sign-off leaves out
 ring: $(STAMP)
 	@mkdir -p build/ring
-	CORNER=$(CORNER) $(PYTHON) benches/ring.py | tee build/ring/$(CORNER).log
+	CORNER=$(CORNER) $(PYTHON) benches/ring.py --detail | tee build/ring/$(CORNER).log
 
 inject: $(STAMP)
 	@mkdir -p build/inject
@@ -78,18 +81,21 @@ crossings: $(STAMP)
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py
 
+MODEL_OUT ?= build/model
 model: $(STAMP)
-	@mkdir -p build/model/$(CORNER)_n$(N)
+	@mkdir -p $(MODEL_OUT)/$(CORNER)_n$(N)
 	CORNER=$(CORNER) JACAMAR_N=$(N) $(PYTHON) benches/model_bench.py \
-	  --workdir build/model/$(CORNER)_n$(N) --plot build/model/$(CORNER)_n$(N)/phase_noise.png \
-	  | tee build/model/$(CORNER)_n$(N)/model.log
+	  --workdir $(MODEL_OUT)/$(CORNER)_n$(N) --plot $(MODEL_OUT)/$(CORNER)_n$(N)/phase_noise.png \
+	  | tee $(MODEL_OUT)/$(CORNER)_n$(N)/model.log
 
+# Self-test reading, and the monitor's whole transients that sign-off leaves out
+BIST_OUT ?= build
 bist: $(STAMP)
-	@mkdir -p build/monitor build/bist
-	CORNER=$(CORNER) $(PYTHON) benches/monitor_bench.py --workdir build/monitor/$(CORNER) \
-	  | tee build/monitor/$(CORNER).log
-	CORNER=$(CORNER) $(PYTHON) benches/bist.py --workdir build/bist/$(CORNER) \
-	  | tee build/bist/$(CORNER).log
+	@mkdir -p $(BIST_OUT)/monitor $(BIST_OUT)/bist
+	CORNER=$(CORNER) $(PYTHON) benches/monitor_bench.py --rest \
+	  --workdir $(BIST_OUT)/monitor/$(CORNER)_rest | tee $(BIST_OUT)/monitor/$(CORNER)_rest.log
+	CORNER=$(CORNER) $(PYTHON) benches/bist.py --workdir $(BIST_OUT)/bist/$(CORNER) \
+	  | tee $(BIST_OUT)/bist/$(CORNER).log
 
 quadrature: $(STAMP)
 	@mkdir -p build/quad
@@ -102,6 +108,14 @@ quadrature-loop: $(STAMP)
 	@mkdir -p build/quadloop
 	CORNER=$(CORNER) $(PYTHON) benches/quadrature_loop.py --seed $(SEED) \
 	  | tee build/quadloop/$(CORNER)_seed$(SEED).log
+
+# One seed's I to Q error with mismatch on the ring side or the buffers
+# alone, a diagnosis that no row reads
+.PHONY: quadrature-split
+quadrature-split: $(STAMP)
+	@mkdir -p build/quad
+	CORNER=$(CORNER) $(PYTHON) benches/quadrature.py --split --only $(shell printf 'seed%02d' $(SEED)) \
+	  --workdir build/quad/split_$(CORNER)_seed$(SEED) | tee build/quad/split_$(CORNER)_seed$(SEED).log
 
 datasheet:
 	@echo "make $@: not built yet, see signoff/pending" ; exit 1

@@ -25,25 +25,36 @@ from freering import (FREF, KV_STEP, RING_VECTORS, TAP_CELLS, Bench,  # noqa: E4
 
 TREF        = 1 / FREF
 CYCLES      = 40            # reference cycles of the loop run
-# At ss the LOCKED loop is slowest (realignment factor 0.18, Kv 2.5 GHz/V),
-# and its tail from the pulse's zero-work phase to the static phase, about
-# 30 deg, left 3.75 deg of drift over cycles 30 to 40.
-CYCLES_AT   = {"ss": 60}
+# At ss the LOCKED loop is slowest (realignment factor 0.14, Kv 2.7 GHz/V).
+# With the reference step on edge 20 of 40 the phase still moved 10.4 deg
+# over the last 10 cycles, and 10 cycles more settle it.
+CYCLES_AT   = {"ss": 50}
 SETTLE      = 10            # last cycles judged
-STEP_EDGES  = 20            # first edges compared with the model
+STEP_EDGES  = 20            # edges of each step compared with the model
 START_DEG   = 60.0          # starting phase error, output leading
-# The run starts with the free ring 2 MHz fast, more than TRACK leaves after
-# 32 cycles of wide low. The LOCKED loop's time constant is about 16
-# reference cycles, so a larger offset is still settling in the judged
-# cycles: 6.5 MHz left 8.4 deg of drift over the last 10 at ss.
-FREQ_STEP   = 2e6           # Hz, free ring above N x fref at the start
+# After the start has settled the reference steps early, so the ring lags
+# and the advance side of the realignment pulls it in. The step lands on
+# LATE_EDGE, which leaves STEP_EDGES edges for each comparison.
+LATE_DEG    = -45.0         # phase error after the reference step
+LATE_EDGE   = 20            # first reference edge of the step
+# The model bench prints the worst frequency error at the TRACK to LOCKED
+# handover: 0.74 / 0.99, 0.80 / 0.90 and 0.59 / 0.79 MHz slow / fast at tt,
+# ss and ff, so the start is twice the largest of them. The LOCKED loop's
+# time constant is about 16 reference cycles, so a larger offset is still
+# settling in the judged cycles: 6.5 MHz left 8.4 deg of drift over the last
+# 10 at ss.
+FREQ_STEP   = 2e6           # Hz, free ring off N x fref at the start
+# The free ring starts slow at ss, where the realignment advances least, and
+# fast at the other corners.
+SLOW_START  = ("ss",)
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
+REF_EDGE    = 30e-12        # reference source rise and fall
 
-# 3 ps is 69 steps an output cycle, more than the 50 that frequency needs.
-# Against 1 ps it moved ring edges by 1.6 ps over 3.8 ns (a 0.06 % frequency
-# offset, which the loop takes up), and at 1 ps the loop run alone takes
-# over 45 CPU-minutes a corner.
-STEP        = 3e-12
+# 4 ps is 52 steps an output cycle, over the 50 that frequency and phase
+# need. Against 1 ps it moved the tt pilot's ring edges by 4.0 ps over
+# 3.3 ns and 3 ps by 2.2 ps, a 0.12 % frequency offset that the loop takes
+# up, as the free-ring deck runs at the same step.
+STEP        = 4e-12
 N_SELECT    = {8: (0, 0), 10: (1, 0), 12: (0, 1)}    # n_sel0, n_sel1
 PULSE_WIDTH = {8: (0, 0), 10: (0, 0), 12: (0, 0)}    # pw0, pw1 for each N
 # The divider must see the running ring's edges while in reset, else it
@@ -59,7 +70,6 @@ PUMP_ENABLE = 15e-9
 SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
 START_RELEASE = 300e-12     # ring start hold released after the ramp
 VREP_DROP   = 2e-3          # vrep below vtop at the replica's mean current
-RUN_LIMIT   = 3 * 3600      # s, wall time of one ngspice run
 EARLIEST_REF = 1.5e-9      # first reference edge, after the divider's release
 
 
@@ -75,15 +85,22 @@ PILOT_VECTORS = TOP_VECTORS[:8] + ["v(xdut.div_pfd)"]
 
 
 def top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step=1e-12,
-               vrep_start=0.0):
+               vrep_start=0.0, late_edge=None, late_early=0.0):
     """loop_top.sp with the logic inputs of LOCKED at N. cp_on None keeps the
-    pump disabled."""
+    pump disabled. The reference edges from late_edge on come late_early
+    sooner; late_edge None keeps every edge on time."""
     n_sel0, n_sel1 = N_SELECT[n]
     pw0, pw1 = PULSE_WIDTH[n]
+    if late_edge is None:
+        # the step then lies past the stop time
+        late_edge, late_early = math.ceil((stop - ref_first) / TREF) + 2, 0.0
+    if late_edge < 1 or not 0 <= late_early < TREF / 2 - 2 * REF_EDGE:
+        raise ValueError(f"reference step of {late_early:.3e} s at edge {late_edge}")
     return {"n_sel0": n_sel0, "n_sel1": n_sel1, "pw0": pw0, "pw1": pw1,
             **band_params(band), "vctrl0": f"{vctrl_start:.5f}",
             "vtop0": f"{vrep_start:.4f}", "vrep0": f"{vrep_start - VREP_DROP:.4f}",
-            "ref_first": f"{ref_first:.5e}",
+            "ref_first": f"{ref_first:.5e}", "ref_steps": late_edge,
+            "ref_late": f"{ref_first + late_edge * TREF - late_early:.7e}",
             "rst_release": f"{rst_release:.5e}",
             "cp_on": 0 if cp_on is None else f"{cp_on:.5e}",
             "ramp": f"{SUPPLY_RAMP:.3e}", "start_release": f"{START_RELEASE:.5e}",
@@ -91,15 +108,26 @@ def top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step=1
 
 
 def top_deck(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, probe_only=False,
-             step=1e-12, vrep_start=0.0):
+             step=1e-12, vrep_start=0.0, late_edge=None, late_early=0.0):
     """The whole multiplier with its logic inputs as the LOCKED mode sets them."""
     params = top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step,
-                        vrep_start)
+                        vrep_start, late_edge, late_early)
     vectors = PILOT_VECTORS if probe_only else TOP_VECTORS
     return sim.render("loop_top.sp", params, sim.netlist() + sim.top_level(),
                       sim.control("run", vectors))
 
 
+def reference_edges(ref_first, count, late_edge=None, late_early=0.0):
+    """Rising reference edges (start of each 30 ps ramp) of the loop deck."""
+    edges = ref_first + TREF * np.arange(count)
+    if late_edge is not None:
+        edges[late_edge:] -= late_early
+    return edges
+
+
+# -----------------------------------------------------------------------------
+# Start placement
+# -----------------------------------------------------------------------------
 def captured_edge(clock_edges, divided_edges, after):
     """The clock edge that the divider's retime flop turned into its first
     output edge after `after`: the last clock edge before that output edge."""
@@ -112,6 +140,35 @@ def captured_edge(clock_edges, divided_edges, after):
     return float(captured[-1])
 
 
+def first_reference(ring_edge, period, aim_cycles, centre_delay):
+    """Start of the reference ramp that puts the replica crossing aim_cycles
+    of ring phase after ring_edge (positive: the ring leads). centre_delay
+    runs from the start of the ramp to the replica crossing."""
+    return ring_edge + aim_cycles * period - centre_delay
+
+
+def late_step(aim_deg, period):
+    """How much sooner the stepped reference edges come so that a settled
+    ring lags them by -aim_deg."""
+    if not aim_deg < 0:
+        raise ValueError(f"a late start needs a negative phase, not {aim_deg} deg")
+    return -aim_deg / 360 * period
+
+
+def step_index(pulses, late_edge, late_early, tolerance=5e-12):
+    """Index of the first pulse of the stepped reference. The gap before it
+    must be a reference period less the step, else the run does not match
+    its deck."""
+    gaps = np.diff(pulses)
+    if len(gaps) < late_edge or abs(gaps[late_edge - 1] - (TREF - late_early)) > tolerance:
+        raise sim.SimError(f"pulse {late_edge} does not follow the reference step "
+                           f"of {late_early * 1e12:.1f} ps")
+    others = np.delete(gaps, late_edge - 1)
+    if np.any(np.abs(others - TREF) > tolerance):
+        raise sim.SimError("pulse spacing off the reference period away from the step")
+    return late_edge
+
+
 # -----------------------------------------------------------------------------
 # Loop run
 # -----------------------------------------------------------------------------
@@ -122,6 +179,7 @@ def loop_run(args):
     sim.snapshot(workdir)
     bench = Bench(workdir, n)
     vdd = bench.vdd
+    corner = sim.corner()["name"]
     wall = time.time()
 
     # band and locked control voltage on the free ring
@@ -132,14 +190,33 @@ def loop_run(args):
     # central difference, the same runs that the model bench reuses.
     kv = (bench.frequency(band, vlock + KV_STEP)
           - bench.frequency(band, vlock - KV_STEP)) / (2 * KV_STEP)
-    vstart = vlock + FREQ_STEP / kv
+    side = -1 if corner in SLOW_START else 1
+    vstart = vlock + side * FREQ_STEP / kv
     vrep = bench.vtop[(band, round(vlock, 5))]
     print(f"band = {band}")
     print(f"preset_v = {preset:.4f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kv_ghz_per_v = {kv / 1e9:.3f}")
     print(f"vtop_v = {vrep:.4f}")
+    print(f"free_ring_start = {'slow' if side < 0 else 'fast'}")
     print(f"search_runs = {bench.runs}")
+
+    # The model's block measurements come first, because the start is
+    # aimed from the zero-work phase. A failed measurement leaves the step
+    # comparison out, so the agreement row fails rather than the lock rows.
+    import model_bench
+    try:
+        params = model_bench.measure(workdir / "model", n, bench=bench, noise=False)
+    except sim.SimError as exc:
+        params = None
+        print(f"# step comparison not made: {exc}")
+        print(f"loop.py: model measurement failed: {exc}", file=sys.stderr)
+    zero = 0.0 if params is None else params.zero_work
+    if params is not None:
+        print(f"model_zero_work_deg = {zero * 360:.2f}")
+        print(f"model_beta = {params.beta:.4f}")
+        print(f"model_kv_ghz_per_v = {params.kv / 1e9:.3f}")
+        print(f"model_cpu_s = {sum(params.notes['cpu'].values()):.1f}")
 
     # The start from uic disturbs vctrl by some millivolts before the first
     # reference edge. A first pilot measures that, and its initial condition
@@ -167,10 +244,13 @@ def loop_run(args):
     ring_edges = ring_edges[(ring_edges > 1.0e-9) & (ring_edges < probe_ref)]
     clock_edges = measure.crossings(t, table["v(xdut.tap0)"], vdd / 2)
     clock_edges = clock_edges[(clock_edges > 0.2e-9) & (clock_edges < probe_ref)]
-    ref_edge = measure.crossings(t, table["v(ref_in)"], vdd / 2)[0]
+    # The delay runs from the start of the source's ramp, so it holds the
+    # ramp and the 50 ohm into the pad as well as the chip's own path.
     centre = measure.diff_crossings(t, table["v(xdut.rep)"], table["v(xdut.repb)"])
-    centre = centre[centre > ref_edge][0]
-    centre_delay = centre - ref_edge
+    centre = centre[centre > probe_ref]
+    if len(centre) == 0:
+        raise sim.SimError("pilot: no replica crossing after the reference edge")
+    centre_delay = float(centre[0] - probe_ref)
     if len(ring_edges) < 4 or len(clock_edges) < 4:
         raise sim.SimError("pilot: ring not running before the reference")
     period = float(np.mean(np.diff(ring_edges[-6:])))
@@ -182,15 +262,16 @@ def loop_run(args):
     print(f"centre_delay_ps = {centre_delay * 1e12:.2f}")
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
-    # first reference edge: its pulse centre falls START_DEG after the ring
-    # edge that the divider captures, so the ring leads by START_DEG and the
-    # PFD sees the same error. At N = 8 and 10 on a slow ring the divider's
-    # first edge after release comes too early for a reference edge, so the
-    # next divided edge is taken.
+    # First reference edge: its replica crossing falls START_DEG after the
+    # zero-work phase of the ring edge that the divider captures, so the
+    # ring leads its settled phase by START_DEG and the PFD sees the same
+    # error. At N = 8 and 10 on a slow ring the divider's first edge after
+    # release comes too early for a reference edge, so the next divided
+    # edge is taken.
+    aim = START_DEG / 360 + zero
     for after in [PILOT_RELEASE] + list(divided[divided > PILOT_RELEASE]):
         captured = captured_edge(clock_edges, divided, after) - tap_delay
-        pulse_centre = captured + START_DEG / 360 * period
-        ref_first = pulse_centre - centre_delay - 15e-12    # 50 % of a 30 ps edge
+        ref_first = first_reference(captured, period, aim, centre_delay)
         if ref_first >= EARLIEST_REF:
             break
     if not EARLIEST_REF <= ref_first <= probe_ref - 0.1e-9:
@@ -198,41 +279,70 @@ def loop_run(args):
     pump_start = max(0, math.ceil((PUMP_ENABLE - ref_first) / TREF))
     cp_on = ref_first + pump_start * TREF - 0.3e-9
     print(f"pump_start_edge = {pump_start}")
-    cycles = args.cycles or CYCLES_AT.get(sim.corner()["name"], CYCLES)
+    cycles = args.cycles or CYCLES_AT.get(corner, CYCLES)
+    late_edge = args.late_edge
+    if not pump_start < late_edge < cycles - SETTLE:
+        raise sim.SimError(f"reference step at edge {late_edge} outside the run's "
+                           f"{cycles} cycles")
+    early = late_step(LATE_DEG, 1 / (n * FREF))
     print(f"loop_cycles = {cycles}")
-    stop = ref_first + cycles * TREF + 0.4e-9 + 6 / (n * FREF)
+    print(f"late_edge = {late_edge}")
+    print(f"late_step_ps = {early * 1e12:.2f}")
+    stop = ref_first + cycles * TREF - early + 0.4e-9 + 6 / (n * FREF)
 
     table = bench.simulate(
         top_deck(n, band, vinit, stop, ref_first, rst_release=PILOT_RELEASE,
-                 cp_on=cp_on, step=args.step, vrep_start=vrep),
-        "loop", stop)
-    free = report(table, n, vdd, cycles, period)
+                 cp_on=cp_on, step=args.step, vrep_start=vrep, late_edge=late_edge,
+                 late_early=early), "loop", stop)
+    run = report(table, n, vdd, cycles, late_edge, early,
+                 None if params is None else params.beta)
+    print(f"initial_error_aimed_deg = {START_DEG:.2f}")
+    print(f"late_error_aimed_deg = {LATE_DEG:.2f}")
 
-    # The run's own start is the reference phase step that the model is
-    # compared on. A failed block measurement leaves the figure out, so the
-    # agreement row fails rather than the lock rows.
-    import model_bench
-    try:
-        params = model_bench.measure(workdir / "model", n, bench=bench)
-    except sim.SimError as exc:
-        print(f"# step comparison not made: {exc}")
-        print(f"loop.py: model measurement failed: {exc}", file=sys.stderr)
-    else:
-        phase = np.unwrap(2 * np.pi * free) / (2 * np.pi)
-        errors = phase - np.mean(phase[-SETTLE:])
-        error = model_bench.step_error_pct(params, errors[:STEP_EDGES], vstart - vlock,
-                                           pump_start)
-        print(f"step_error_pct = {error:.2f}")
-        print(f"model_beta = {params.beta:.4f}")
-        print(f"model_kv_ghz_per_v = {params.kv / 1e9:.3f}")
-        print(f"model_cpu_s = {sum(params.notes['cpu'].values()):.1f}")
+    # Both starts are the steps that the model is compared on: the run's own
+    # start and the reference step.
+    if params is not None:
+        errors = run["errors"]
+        lead = model_bench.step_error_pct(params, errors[:STEP_EDGES], vstart - vlock,
+                                          pump_start)
+        late = errors[late_edge:late_edge + STEP_EDGES]
+        offset = run["vctrl"][late_edge] - run["vctrl"][-1]
+        lag = model_bench.step_error_pct(params, late, offset)
+        print(f"step_error_lead_pct = {lead:.2f}")
+        print(f"step_error_late_pct = {lag:.2f}")
+        print(f"step_error_pct = {max(lead, lag):.2f}")
+        print(f"replica_offset_ps = {run['offset'] * 1e12:.2f}")
     used = os.times()
     print(f"runs = {bench.runs}")
     print(f"cpu_s = {used.children_user + used.children_system + used.user + used.system:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
 
 
-def report(table, n, vdd, cycles, period):
+def replica_offset(residual, beta, period):
+    """Time by which the PFD parks the ring after its zero-work phase. A
+    settled ring takes the residual correction (cycles) at each pulse, which
+    the transfer's slope beta puts at residual / beta before the pulse from
+    the zero-work phase, and the pulse leaves it (1 - beta) of that after."""
+    if not 0 < beta < 1:
+        raise ValueError(f"realignment slope {beta} outside 0 to 1")
+    return residual * (1 - beta) / beta * period
+
+
+def stage_skew(t, table, vdd, pulses, ring):
+    """Crossing-stage delay of the replica (rep over repb to ref_tap) less
+    that of the ring (ph0 over ph4 to tap0), both on rising outputs. Ring
+    edges near a pulse are left out, because the pulse bends them."""
+    taps = measure.crossings(t, table["v(xdut.tap0)"], vdd / 2)
+    refs = measure.crossings(t, table["v(xdut.ref_tap)"], vdd / 2)
+    replica = [refs[refs > p][0] - p for p in pulses if np.any(refs > p)]
+    quiet = [e for e in ring if np.min(np.abs(pulses - e)) > 0.3e-9 and np.any(taps > e)]
+    delays = [taps[taps > e][0] - e for e in quiet]
+    if len(replica) < 3 or len(delays) < 3:
+        raise sim.SimError("too few crossing-stage edges for the replica skew")
+    return float(np.mean(replica)) - float(np.median(delays))
+
+
+def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     t = table["time"]
     pulses = measure.diff_crossings(t, table["v(xdut.rep)"], table["v(xdut.repb)"])
     pulses = pulses[pulses > 1e-9]
@@ -242,6 +352,7 @@ def report(table, n, vdd, cycles, period):
     if len(pulses) < cycles + 1:
         raise sim.SimError(f"{len(pulses)} pulse centres, {cycles + 1} expected")
     pulses = pulses[:cycles + 1]
+    step_index(pulses, late_edge, late_early)
 
     # lock: phase sampled midway between pulses
     middle = pulses[:-1] + TREF / 2
@@ -251,9 +362,13 @@ def report(table, n, vdd, cycles, period):
     # injection at each edge
     free = measure.phase_before(pulses, ring, PULSE_FIT)
     jumps = measure.corrections(pulses, ring, PULSE_FIT)
+    errors = np.unwrap(2 * np.pi * free) / (2 * np.pi)
+    errors = errors - np.mean(errors[-SETTLE:])
     settled = float(np.mean(free[-SETTLE:]))
-    start = float(free[0] - settled)
+    start = float(errors[0])
     sign = measure.correction_sign(start, jumps)
+    late = float(errors[late_edge])
+    late_sign = measure.correction_sign(late, jumps[late_edge:])
 
     # spur on the output clock over the last cycles
     spur = measure.spur_dbc(clock[clock < pulses[-1]], FREF, n, periods=SETTLE)
@@ -264,6 +379,15 @@ def report(table, n, vdd, cycles, period):
     # wide flag sampled before each pulse
     wide = np.interp(pulses - 0.2e-9, t, table["v(wide)"]) > vdd / 2
     vctrl = np.interp(pulses, t, table["v(xdut.vctrl)"])
+
+    # The pump balances with the ring's phase after the pulse at the PFD's
+    # zero, so the replica's offset is that phase's distance from the
+    # zero-work phase (positive: the PFD parks the ring late and the pulse
+    # keeps advancing it). The stage skew is the crossing stages' share.
+    residual = float(np.mean(jumps[-SETTLE:]))
+    offset = None if beta is None else replica_offset(residual, beta, 1 / (n * FREF))
+    last = pulses[-SETTLE - 1:]
+    skew = stage_skew(t, table, vdd, last, ring[(ring > last[0]) & (ring < last[-1])])
 
     # I to Q over the last two reference periods, rising edges, as the
     # quadrature bench reads it
@@ -276,19 +400,22 @@ def report(table, n, vdd, cycles, period):
     print(f"cycles_per_ref = {count:.3f}")
     print(f"correction_sign = {sign}")
     print(f"initial_error_deg = {start * 360:.2f}")
+    print(f"late_error_deg = {late * 360:.2f}")
+    print(f"late_correction_sign = {late_sign}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"wide_last = {int(wide[-SETTLE:].sum())}")
     print(f"correction_last_cycles = {np.max(np.abs(jumps[-SETTLE:])):.5f}")
+    print(f"correction_mean_last = {residual:+.5f}")
     print(f"static_phase_deg = {settled * 360:.2f}")
+    print(f"stage_skew_ps = {skew * 1e12:.2f}")
     print(f"vctrl_start_v = {vctrl[0]:.4f}")
     print(f"vctrl_end_v = {vctrl[-1]:.4f}")
-    print(f"period_ps = {period * 1e12:.3f}")
     print(f"quadrature_rise_deg = {i_to_q:.3f}")
     for k, (jump, phase, flag, v) in enumerate(zip(jumps, free, wide, vctrl)):
         print(f"# edge {k:2d}  phase {phase * 360:8.2f} deg  correction {jump:+.5f} cycle"
               f"  wide {int(flag)}  vctrl {v:.4f} V")
-    return free
+    return {"errors": errors, "vctrl": vctrl, "offset": offset}
 
 
 def main():
@@ -298,7 +425,10 @@ def main():
     parser.add_argument("--step", type=float, default=STEP,
                         help="largest time step of the pilot and loop runs")
     parser.add_argument("--cycles", type=int, default=None,
-                        help="reference cycles of the loop run (default 40, 60 at ss)")
+                        help=f"reference cycles of the loop run (default {CYCLES}, "
+                             f"{CYCLES_AT['ss']} at ss)")
+    parser.add_argument("--late-edge", type=int, default=LATE_EDGE,
+                        help=f"first reference edge of the early step (default {LATE_EDGE})")
     args = parser.parse_args()
     if args.mode == "model":
         import model_bench

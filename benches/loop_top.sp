@@ -3,7 +3,7 @@ loop bench whole multiplier with its logic inputs in LOCKED
 * loop_top.sp              whole multiplier from power-up, pilots and loop
 * =============================================================================
 * tt defaults: the N = 12 loop run from band 11, pump enabled on the sixth
-* reference edge
+* reference edge, the reference 45 deg early from its 21st edge
 .param n_sel0        = 0
 .param n_sel1        = 1
 .param pw0           = 0
@@ -18,10 +18,12 @@ loop bench whole multiplier with its logic inputs in LOCKED
 .param vtop0         = 0.5048
 .param vrep0         = 0.5028
 .param ref_first     = 3.05608n
+.param ref_steps     = 20
+.param ref_late      = 53.03004n
 .param rst_release   = 1n
 .param cp_on         = 15.2561n
-.param step          = 3p
-.param stop          = 104.706n
+.param step          = 4p
+.param stop          = 104.680n
 .param ramp          = 200p
 .param start_release = 300p
 .param tref          = 2.5n
@@ -34,7 +36,10 @@ loop bench whole multiplier with its logic inputs in LOCKED
 vsup        vdd          0        pwl(0 0 {ramp} {vdd})
 
 * 400 MHz, 30 ps edges through 50 ohm
-vref        ref_src      0        pulse(0 {vdd} {ref_first} 30p 30p {tref/2-30p} {tref})
+* The first source gives ref_steps edges from ref_first, the second the
+* rest from ref_late, so the reference phase steps with real edges.
+vref        ref_src      ref_mid  pulse(0 {vdd} {ref_first} 30p 30p {tref/2-30p} {tref} {ref_steps})
+vref_late   ref_mid      0        pulse(0 {vdd} {ref_late} 30p 30p {tref/2-30p} {tref})
 rref        ref_src      ref_in   50
 * Pad and route. With much less the 50 ohm node is stiffer than the time
 * step, and trap stopped on it at ff and -40 C.

@@ -113,14 +113,18 @@ Ntgp  split vss    grepb vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p
 
 * ring-like output stages on vrep
 * vrep is vtop filtered in the bias block, so these stages see the ring's
-* supply level without kicking it at each reference edge. A 4-fin pull-up
-* into 3 fF plus the crossing stage's input gives the ring's 6 to 7 mV/ps.
+* supply level without kicking it at each reference edge. The load sets
+* where the PFD parks the ring against the pulse's zero-work phase: with
+* 3 fF each pulse still advanced the locked ring by 0.011 and 0.012 cycle
+* at tt and ss. 2 fF moves the reference-to-ref_tap delay 6.6, 11.2 and
+* 3.8 ps earlier at tt, ss and ff, which leaves -0.005, -0.001 and -0.011
+* cycle, so the ff shift is too large for this load alone.
 Nprep rep   grep   vrep vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nnrep rep   grep   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Npreb repb  grepb  vrep vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nnreb repb  grepb  vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Crep  rep   vss    {3f*cscale}
-Creb  repb  vss    {3f*cscale}
+Crep  rep   vss    {2f*cscale}
+Creb  repb  vss    {2f*cscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import loop
+import measure
 import sim
 
 
@@ -88,3 +89,66 @@ def test_vrep_starts_at_the_nearest_run_of_the_band():
 
 def test_vrep_of_the_first_run_is_left_to_the_operating_point():
     assert vrep_bench([]).start_vrep(32, 0.35) is None
+
+
+# -----------------------------------------------------------------------------
+# Start placement and the reference step
+# -----------------------------------------------------------------------------
+PERIOD = 1 / (12 * loop.FREF)
+
+
+@pytest.mark.parametrize("aim_deg, crossing", [(-60.0, 2.0e-9 - PERIOD / 6),
+                                                (60.0, 2.0e-9 + PERIOD / 6)])
+def test_first_reference_places_the_crossing_on_the_aim(aim_deg, crossing):
+    # the replica crossing lands aim after the ring edge, 92 ps after the
+    # reference's ramp starts
+    ref = loop.first_reference(2.0e-9, PERIOD, aim_deg / 360, 92e-12)
+    assert ref + 92e-12 == pytest.approx(crossing, abs=1e-16)
+
+
+def test_late_step_of_45_deg():
+    assert loop.late_step(-45.0, PERIOD) == pytest.approx(PERIOD / 8)
+    with pytest.raises(ValueError):
+        loop.late_step(45.0, PERIOD)
+
+
+def stepped_run(late_edge=20, aim_deg=-45.0, count=41, lead_deg=10.0):
+    """Ring locked at N x fref, leading each replica crossing by lead_deg,
+    and replica crossings on a reference that steps early at late_edge."""
+    early = loop.late_step(aim_deg, PERIOD)
+    pulses = loop.reference_edges(3e-9, count, late_edge, early) + 77e-12
+    ring = pulses[0] - lead_deg / 360 * PERIOD + PERIOD * np.arange(-20, 12 * count + 20)
+    return pulses, ring, early
+
+
+def test_late_start_lands_where_aimed():
+    pulses, ring, early = stepped_run()
+    free = measure.phase_before(pulses, ring, loop.PULSE_FIT)
+    assert free[:20] * 360 == pytest.approx(np.full(20, 10.0), abs=1e-6)
+    # the step takes 45 deg off the lead, so the ring lags by 35 deg
+    assert free[20:] * 360 == pytest.approx(np.full(21, -35.0), abs=1e-6)
+    assert loop.step_index(pulses, 20, early) == 20
+
+
+def test_step_index_rejects_a_run_off_its_deck():
+    pulses, _, early = stepped_run()
+    with pytest.raises(sim.SimError):
+        loop.step_index(pulses, 19, early)
+    with pytest.raises(sim.SimError):
+        loop.step_index(pulses, 20, early / 2)
+    steady = loop.reference_edges(3e-9, 41)
+    with pytest.raises(sim.SimError):
+        loop.step_index(steady, 20, early)
+    with pytest.raises(sim.SimError):
+        loop.step_index(pulses[:15], 20, early)
+
+
+def test_replica_offset_from_the_residual():
+    # beta 0.25: a ring taking +0.01 cycle at each pulse sits 0.04 cycle
+    # before the zero-work phase, and 0.03 cycle late after the pulse
+    assert loop.replica_offset(0.01, 0.25, PERIOD) == pytest.approx(0.03 * PERIOD)
+    # parked early, the pulse retards the ring and the offset is negative
+    assert loop.replica_offset(-0.004, 0.2, PERIOD) == pytest.approx(-0.016 * PERIOD)
+    for beta in (0.0, 1.0, float("nan")):
+        with pytest.raises(ValueError):
+            loop.replica_offset(0.01, beta, PERIOD)

@@ -103,3 +103,44 @@ def test_render_needs_one_end_at_the_end(tmp_path, text):
     deck.write_text(text)
     with pytest.raises(sim.SimError, match=".end"):
         sim.render(deck, {}, "")
+
+
+# -----------------------------------------------------------------------------
+# Reference step
+# -----------------------------------------------------------------------------
+def test_reference_steps_early_from_its_edge():
+    early = loop.late_step(-45.0, 1 / 4.8e9)
+    params = loop.top_params(12, 11, 0.35, 110e-9, 3e-9, 1e-9, 15e-9, 4e-12, 0.5,
+                             late_edge=20, late_early=early)
+    assert params["ref_steps"] == 20
+    assert float(params["ref_late"]) == pytest.approx(3e-9 + 20 * loop.TREF - early, abs=1e-15)
+    edges = loop.reference_edges(3e-9, 22, 20, early)
+    assert edges[19] == pytest.approx(3e-9 + 19 * loop.TREF)
+    assert edges[20] == pytest.approx(float(params["ref_late"]), abs=1e-15)
+    assert edges[21] - edges[20] == pytest.approx(loop.TREF)
+
+
+def test_pilot_reference_has_no_step_before_its_stop():
+    params = loop.top_params(12, 11, 0.35, 4.6e-9, 4.2e-9, 1e-9, None)
+    assert float(params["ref_late"]) > 4.6e-9 + loop.TREF
+
+
+def test_reference_step_too_large_fails():
+    with pytest.raises(ValueError):
+        loop.top_params(12, 11, 0.35, 110e-9, 3e-9, 1e-9, 15e-9, late_edge=20,
+                        late_early=loop.TREF / 2)
+    with pytest.raises(ValueError):
+        loop.top_params(12, 11, 0.35, 110e-9, 3e-9, 1e-9, 15e-9, late_edge=0,
+                        late_early=20e-12)
+
+
+def test_reference_source_is_split_at_the_step():
+    text = sim.deck_text("loop_top.sp")
+    assert "pulse(0 {vdd} {ref_first} 30p 30p {tref/2-30p} {tref} {ref_steps})" in text
+    assert "pulse(0 {vdd} {ref_late} 30p 30p {tref/2-30p} {tref})" in text
+    # both sources in series between ref_src and ground, then 50 ohm
+    lines = [line.split() for line in text.splitlines() if line.startswith(("vref", "rref"))]
+    nodes = {line[0]: (line[1], line[2]) for line in lines}
+    assert nodes["vref"] == ("ref_src", "ref_mid")
+    assert nodes["vref_late"] == ("ref_mid", "0")
+    assert nodes["rref"] == ("ref_src", "ref_in")
