@@ -26,13 +26,18 @@ xtap6    ph6 ph2 tap6 vdd vss tapstage
 xtapref  rep repb ref_tap vdd vss tapstage
 
 * The divider takes its clock from tap0 through a buffer, and every other
-* tap drives the same buffer unloaded, so the four taps and the replica tap
-* are loaded alike. Straight on tap0 the divider's clock input moved ck_i
+* tap drives the same buffer, so the four taps and the replica tap are
+* loaded alike. Straight on tap0 the divider's clock input moved ck_i
 * 12 deg early at ss and 2 deg at ff against a 1.5 fF dummy on each tap.
 xdivb0   tap0    div_ck   vdd vss divbuf
 xdivb2   tap2    div_dum2 vdd vss divbuf
 xdivb4   tap4    div_dum4 vdd vss divbuf
 xdivb6   tap6    div_dum6 vdd vss divbuf
+* The dummy outputs carry the divider's clock load. Bare, they rang under
+* trap from step to step, and the whole loop took 17 % more CPU at ff.
+cdum2    div_dum2 vss {1f*cscale}
+cdum4    div_dum4 vss {1f*cscale}
+cdum6    div_dum6 vss {1f*cscale}
 
 * output buffers
 xoutI    tap0 ck_i  vdd vss outbuf
