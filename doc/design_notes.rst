@@ -196,6 +196,23 @@ realignment bench now starts vtop and vrep at the vtop of a short
 free-running probe, and the loop bench starts vrep at the vtop of its
 locked free-ring run.
 
+3.10 Replica path against the PFD's zero
+----------------------------------------
+
+With 3 fF on each replica output the PFD parked the ring after the pulse's
+zero-work phase, so each pulse still advanced the locked ring by 0.0106,
+0.0121 and 0.0043 cycle at tt, ss and ff, and the phase was still walking at
+the end of the tt run. A smaller load moves the reference-to-ref_tap delay
+earlier: 2 fF by 6.6, 11.2 and 3.8 ps and 2.5 fF by 3.3, 5.6 and 1.9 ps at
+tt, ss and ff (small deck of reference buffer, pulse generator, crossing
+stage and its loads, schematic). The corners do not need shifts in those
+ratios, so one capacitor cannot centre all three. With 2 fF the mean
+correction over the last 10 edges was -0.0053, -0.0007 and -0.0109 cycle,
+and the largest 0.0061, 0.0008 and 0.0125 cycle (loop runs of the working
+tree of 21 Dec before commit c879c67, schematic). The ss spur stayed at
+-35.4 dBc with the residual near zero, so that spur does not come from the
+residual.
+
 4. Divider and PFD
 ==================
 
@@ -235,6 +252,16 @@ rail, which left the model's internal drain node undetermined and stopped
 the ff loop run at 28.1 ns after singular-matrix warnings. They are now two
 inverters with their own outputs. The PFD bench runs to its end at tt, ss
 and ff.
+
+4.5 Dummy buffer outputs ringing
+--------------------------------
+
+The divider-buffer dummies on taps 2, 4 and 6 had bare outputs, which rang
+under trap from step to step, 66 mV past the rails at ff. The dummies now
+carry the divider's 1 fF clock load, as in the quadrature bench. On the
+first 12 ns of the ff loop deck this cut the CPU from 171 s to 147 s
+(whole-chip deck of the ff loop run, schematic), and it loads the four
+divider buffers alike.
 
 5. Ring and bias
 ================
@@ -337,6 +364,30 @@ bent so far that the search's band at ss locked 72 mV below the preset,
 where the loop model measured only 0.84 GHz/V, and TRACK timed out in the
 model's lock-time sweep. The 4-fin pair was kept.
 
+5.12 Ring bench CPU
+-------------------
+
+The ring bench took 232 to 289 CPU-seconds at each corner and temperature,
+and the ring-latch fault reran all six. Its rows read only the band edges at
+both vctrl ends. The preset runs of every band, the filter's preset run and
+the 4.8 GHz band with its taps now run only with ``--detail`` (make ring).
+Each band is measured over one cycle, and the end bands over 1.5, because
+the drift check rests on them. The operating point took up to 390 Newton
+iterations of gmin stepping at ff and -40 C. Source stepping finds it in
+about 70, and every band run now starts Newton from the operating point of
+one held ring, in under 10. The bands run in halving order with the chord
+of their measured neighbours as the period estimate, and each run stops 3 %
+after the point, in periods, where its neighbours' windows ended. Without
+the 10 ps cap, a step of 50 a cycle stopped ngspice on ring_en at ss and
+-40 C (band 46, 14.3 ps), as in 5.4, so the cap stays. The six runs took 102
+to 118 CPU-seconds, 669 in all, against 1535 before on the same machine.
+fmin moved by at most -0.09 %, fmax by at most +0.23 % and the smallest
+overlap by at most 0.8 points. The latch fault still fails band_high at ss
+and 125 C (fmax 3.786 GHz, 109 CPU-seconds). Each band's figure reads about
+0.1 % per mV of error in its vtop guess, because vrep starts at the guess
+and settles over about 2.9 ns at ss (ring bench at every corner and both
+temperatures, schematic).
+
 6. Realignment
 ==============
 
@@ -419,6 +470,16 @@ same figures as at 2 ps within 0.3 dB of spur and 0.7 deg of starting error.
 A pilot deck moved ring edges by 0.6 ps at 2 ps and 1.6 ps at 3 ps against
 1 ps after 3.8 ns, a frequency offset of 0.02 % and 0.06 % that the loop
 takes up.
+
+7.1 Time step of the loop run
+-----------------------------
+
+The loop run now takes 4 ps steps, 52 an output cycle. Against 1 ps, the tt
+pilot's ring edges moved by +4.0 ps over 3.3 ns at 4 ps and +2.2 ps at 3 ps,
+a frequency offset of 0.12 % and 0.066 % that the loop takes up. The
+free-ring deck already ran at 4 ps. The transistor loop costs about 44 ms of
+CPU a time point, so 40 reference cycles take 1165 CPU-seconds at tt and 50
+at ss take 1319 (loop runs of the working tree of 21 Dec, schematic).
 
 8. First lock at tt
 ===================
@@ -596,6 +657,31 @@ CI run of commit 34df9be) and 25.8 % at ss (loop run before the crossing
 stage of 14.8, 25.6 % with the linear law), where the transistors hold the
 phase 20 to 40 deg above the model for the 15 edges after the pump starts.
 
+8.10 Both sides of the realignment in the loop run
+--------------------------------------------------
+
+Every loop run started with the ring 60 deg early and its free frequency
+2 MHz fast, which the retarding side of the realignment corrects best. The
+run now steps the reference 45 deg early from edge 20, through a second
+pulse source in series with the first (30 ps edges, 50 ohm), so the ring
+lags and the advance side pulls it in, and it settles again before the
+judged last 10 cycles. The model's step comparison is made on the first 20
+edges of each step, and loop.step_error_pct is the worse of the two. The
+free ring starts slow at ss, where the advance is weakest, and fast at tt
+and ff. The first start landed about 15 deg past its aim, because the delay
+from the reference to the replica was read from ref_in's 50 % point, which
+leaves out the 50 ohm source into 200 fF. It is now taken from the start of
+the source's ramp. At ss a run of 40 cycles still drifted 10.4 deg over its
+last 10, so ss runs 50. The chip's ring at ss locks at vctrl 0.3433 V where
+the free-ring deck puts lock at 0.3408 V, so the slow start at ss is about
+9 MHz slow in the chip rather than 2 MHz. With the late step the comparison
+read 32.2, 36.3 and 30.3 % at tt, ss and ff, and 22.8, 22.9 and 17.6 % on
+the lead step alone (loop runs of the working tree of 21 Dec, model before
+commit edbc45a). The model puts the PFD's zero at the replica crossing where
+the aligned transistor loop parks at the zero-work phase, its zero-work
+phase sits 3 to 8 deg from where the loop's own corrections cross zero, and
+at ss the lead start has not settled when the step lands.
+
 9. Bench faults found by the first sign-off runs
 ================================================
 
@@ -743,6 +829,56 @@ both the tt window's floor and the 8 MHz at ff. A sweep of C1 and the
 LOCKED resistor over the three measured corners (model/design.py) put the
 most slack at C1 x 0.96, so C1 is now 0.50 pF, for 3.75, 3.49 and 7.77 MHz
 in the model.
+
+10.10 Whole-cycle realignment law
+---------------------------------
+
+The model's law rested on three points near the zero and three away from
+it, so on the lag side it reached only -0.25 cycle. The model bench now
+measures the jump at eight points from -0.45 to +0.45 cycle of the
+zero-work phase in an eight-copy transfer deck, beside the three points
+that give beta. Beyond 0.05 cycle from the zero the model follows the
+measured points, straight between them and repeating every output cycle,
+because at 0.1 cycle they read 11 to 19 % off the beta line. The transfer
+nearly repeats every half cycle (at tt -16.1 deg at -130 deg and at +50 deg
+from the zero), since the pulse acts on both crossings of the differential
+ring. The advance side is narrow. The jump rises through zero at -61, -52
+and -60 deg from the zero at tt, ss and ff, and a ring lagging beyond that
+point is retarded further and slips. Through one shared 1 kohm the copies'
+start release came later as copies were added, and pulses landed up to
+13 deg before their aimed phase. Each copy now has its own resistor, as in
+the probe. The realignment decks run at 2 ps: at ss that gave beta 0.1431
+against 0.1416 at 1 ps, and the zero -28.31 deg against -28.38 deg (model
+bench, schematic).
+
+10.11 Hold range and the TRACK handover
+---------------------------------------
+
+The model prints the largest free-ring error that the pulse alone holds on
+each side: advance 6.96, 3.82 and 8.61 MHz and retard 17.86, 19.48 and
+12.89 MHz at tt, ss and ff. It also prints the worst handover error over 21
+target positions across one band step and 12 divider starting phases. The
+phase lands within +9.6 and -8.2 deg of the PFD's zero, and the frequency
+error is 0.74 and 0.99, 0.80 and 0.90, and 0.59 and 0.79 MHz (slow and fast)
+at tt, ss and ff. The handover cannot land beyond the advance side's hold
+range, and the smallest margin is 3.0 MHz at ss (model bench runs of the
+working tree of 21 Dec, schematic block measurements).
+
+10.12 Ring runs from their own settled supply
+---------------------------------------------
+
+A ring run started vrep from the nearest earlier run of its band, or from
+the bench's first run. At ss the preset band's first run started 3.1 mV
+from its own vtop and read 4.77734 GHz instead of 4.78009 GHz (0.058 %).
+That flattened the tuning law below the preset, and TRACK timed out and
+stepped the band (lock_time 2.40 us). Each run is now repeated from its own
+settled vtop until vrep starts within 0.3 mV of it, or within 3 mV for a
+band more than 8 % from the target. The ss tuning law is then 2.6 to
+2.7 GHz/V from 0.331 V to 0.351 V, and lock_time reads 1.78 us on the
+netlists of commit 631cdbc and 1.91 us with the 2 fF replica load. N = 8
+then completes at ss and ff (make model N=8: jitter 0.79 and 0.71 ps, lock
+time 1.75 and 1.50 us, bandwidth 2.06 and 6.46 MHz, phase margin 91.7 and
+82.6 deg; schematic block measurements).
 
 11. Junction estimate
 =====================
@@ -994,6 +1130,30 @@ RC 1.2 only from 0.42 to 0.30 deg and moved the offset to +1.09 and
 +0.28 and +0.51 deg, gain 1.033) but moves the zero-skew offset of note
 13.2 at every corner. Neither is applied.
 
+13.10 Whole runs and split parts
+--------------------------------
+
+The split parts judge both monitor rows at every corner, and the whole
+transient checks the split model against the chain. The bench makes one
+whole run in sign-off, at ss and -20 deg. ss has the least margin on both
+rows and the slowest string (13.7), and -20 deg is the skew at which the
+split model missed a decision at the ss, -40 C crossing. make bist makes
+the other whole runs (+20 deg at ss, both skews at tt and ff). The trip
+search now starts from a 32 mV bracket each side, which holds the largest
+trip (23 mV), and runs a bracket's end only when no decision inside it
+flipped. It halves to the same 0.5 mV grid, so every trip point is
+unchanged, and a corner takes 320 to 340 comparator runs instead of 444 to
+474. The XOR runs average one period after the settling period instead of
+two. The two periods' means differed by at most 0.017 deg over 16 seeds and
+five skews at ss. The worst error moved from 1.536 to 1.543 deg at tt and
+not at ss. The bench then took 220, 827 and 249 CPU-seconds at tt, ss and
+ff (1295 in all, against 5078), with errors of 1.543, 2.280 and 1.269 deg,
+spans of 24.99, 22.50 and 24.99 deg and the whole run within 0.051 deg of
+the split reading at ss. The whole runs of make bist agreed within 0.028,
+0.007 and 0.025 deg at tt, ss and ff, and the self-test reading at ss gave
+COUNT 64 and MON 63 (+0.51 deg) (monitor bench and make bist, schematic,
+runs of the working tree of 21 Dec).
+
 14. Quadrature bench
 ====================
 
@@ -1181,6 +1341,28 @@ periods and a restart at 6 ps from the node voltages saved 26 % of a run
 and moved seed11's error at ss by -0.14 to +0.05 deg, because the ring's
 phase had not settled again within the remaining periods. Saving only the
 written vectors cut memory from 41 to 16 MB and CPU by about 2 %.
+
+14.12 CPU in sign-off, first attempt
+------------------------------------
+
+In the clean-clone CI run of commit 631cdbc the bench took 2045, 1708 and
+3773 CPU-seconds at tt, ss and ff. At ff a run took twice its tt CPU on
+about the same time points, at 8.4 Newton iterations a point against 5.0.
+The dummy divider buffers on taps 2, 4 and 6 had bare outputs, which rang
+under trap from step to step, 66 mV past the rails. With the divider's 1 fF
+on each, a 10 ns part of seed00's injected run took 4.9 iterations a point
+at ff instead of 8.2, and 4.4 at tt instead of 5.1. The injected run is 5
+reference edges instead of 12. Against 12, the I to Q error moved by 0.02
+to 0.18 deg, and the residual correction stayed under 2.7 deg. The two
+split runs, which no row reads, moved to make quadrature-split; at ss
+seed11 read +0.30 deg with mismatch on the ring alone and +2.22 deg on the
+buffers alone, against +2.12 deg with both. Later runs of a seed in one
+band start where its last run succeeded, the nominal start points come
+from the first time point of a short run with vrep held, and a mismatched
+seed's band comes from the sequencer's binary search. The bench then took
+1148, 915 and 1590 CPU-seconds (3653 in all), with errors of 1.515, 2.120
+and 1.248 deg and duty from 50.09 to 52.50 % (quadrature bench, schematic,
+runs of the working tree of 21 Dec). Park runs took 45 % of it.
 
 15. Quadrature in the whole chip
 ================================

@@ -261,3 +261,83 @@ below.
        the run it cites.
      - The ff loop run at the 3 ps step (design notes 9.5), the PFD bench at
        every corner, and the pending list read against the CI log.
+
+4. Review of the loop, the model and the corners
+================================================
+
+The landed loop was read again with its runs, the model and the sign-off
+log at hand. Loop runs started from the weak side on copies of the landed
+design gave the cases below. M1 and M2 are repaired here. M3 to M6 belong to
+the noise and mismatch work that follows, and their rows say so until it is
+built.
+
+.. list-table:: Findings from the review of the loop, the model and the corners
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every loop run started on the retarding side of the realignment, and
+       the model's law rested on two points on the lag side. A start with
+       the ring late locked, but the model's step comparison read 55.4 % at
+       tt and 132 % at ss, and the late start aimed at -60 deg began at
+       -31 deg.
+     - serious
+     - The model bench measures the transfer at eight points out to
+       0.45 cycle each side of the zero, and the model follows that law over
+       the whole cycle (design notes 10.10). The loop run steps the
+       reference 45 deg early on edge 20, so the ring lags, and compares the
+       model on both steps. The free ring starts slow at ss and fast at tt
+       and ff. Starts are placed from the reference source's ramp. The model
+       prints both hold ranges and the worst TRACK handover, which cannot
+       land beyond the advance side's hold range (10.11).
+     - Loop bench at every corner (step_error_lead_pct,
+       step_error_late_pct, aimed and reached errors of both steps,
+       late_correction_sign), model bench at every corner (hold ranges,
+       handover), tests/test_model_transfer.py and tests/test_loop.py.
+       The comparison itself stays open (row agreement).
+   * - M2
+     - The tracking loop parked the ring where each pulse still advanced it
+       by 0.0106 cycle at tt and 0.0121 at ss, and the phase reached its
+       static value with a time constant of about 15 reference cycles.
+     - serious (margin)
+     - The replica outputs carry 2 fF instead of 3 fF, which moves the
+       PFD's zero 6.6, 11.2 and 3.8 ps earlier at tt, ss and ff. One load
+       cannot centre every corner, so ff now parks early by about 0.011
+       cycle (design notes 3.10).
+     - Loop bench at every corner (correction_last_cycles,
+       correction_mean_last, replica_offset_ps, phase_drift_deg,
+       spur_dbc).
+   * - M3
+     - The ring's flicker was weighted after the NMOS and PMOS noise of a
+       node were pooled, so terms of opposite ISF sign cancelled, and the
+       bias block's noise on vtop was no source of the model.
+     - serious (correctness)
+     - Not built yet: per-device weighting and the bias noise through the
+       ring's supply gain belong to the noise work that follows.
+     - Not covered yet.
+   * - M4
+     - The monitor bench wrote its mismatch into the subcircuit
+       definitions, so the four output buffers carried identical draws.
+     - serious
+     - Not built yet: one mismatch function with one draw per device
+       instance belongs to the mismatch work that follows.
+     - Not covered yet.
+   * - M5
+     - doc/phase_noise.png was drawn from a run that no longer exists and
+       disagrees with the results table.
+     - serious (documentation)
+     - Not built yet: the plot is to be drawn by make plots from the
+       sign-off run's model bench, with its run in the title.
+     - Not covered yet.
+   * - M6
+     - The noise model sees the output only at reference edges and reads
+       the ring's increment spectrum up to 3.9 dB low near fref/2.
+     - moderate
+     - Not built yet: the exact sampled increment spectrum and the
+       within-period term belong to the noise work that follows.
+     - Not covered yet.
