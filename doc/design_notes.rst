@@ -568,7 +568,7 @@ dummy capacitor). The pump bench now runs this start-up from zero and
 prints chargepump.startup_ns, held to 20 ns by the own row cp_startup.
 
 8.5 Pump enabled before its bias settled
----------------------------------------
+----------------------------------------
 
 With the 5 fF bias nodes the ff run locked (0.9 deg of drift, correction
 0.0013 cycle), but the tt and ss runs slipped within their first four edges
