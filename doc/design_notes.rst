@@ -1085,20 +1085,20 @@ and loading the 237 BSIM-CMG instances is 87 % of an iteration (rusage of a
 iterations. The XOR means are against 0.25 ps runs of the XOR deck at tt, ss
 and ff.
 
-=====================================  ==============  ======================================
-setting                                iterations      accuracy
-=====================================  ==============  ======================================
-reltol 1e-3                            20 333          avg within 0.03 deg of the old setting
-reltol 1e-3, 10 ps limit               17 935          avg 0.8 deg from the old setting
-minbreak 20 ps                         stopped         time step too small
-behavioral clocks, 4 ps, reltol 1e-3   16 076          XOR mean up to 0.41 deg off
-behavioral clocks, 2 ps, reltol 1e-3   27 185          XOR mean up to 0.22 deg off (ff)
-behavioral clocks, 1.5 ps, reltol 1e-3 33 563          XOR mean within 0.06 deg (kept)
-gear, behavioral clocks, 2 or 3 ps     XOR deck only   XOR mean 0.1 to 0.4 deg off
-chgtol 1e-17, 10 ps limit              XOR deck, 1.3x  XOR mean up to 0.09 deg off
-=====================================  ==============  ======================================
-
-A .nodeset from the XOR deck's operating point without mismatch cuts each
+======================================  ==============  ======================================
+setting                                 iterations      accuracy
+======================================  ==============  ======================================
+reltol 1e-3                             20 333          avg within 0.03 deg of the old setting
+reltol 1e-3, 10 ps limit                17 935          avg 0.8 deg from the old setting
+minbreak 20 ps                          stopped         time step too small
+behavioral clocks, 4 ps, reltol 1e-3    16 076          XOR mean up to 0.41 deg off
+behavioral clocks, 2 ps, reltol 1e-3    27 185          XOR mean up to 0.22 deg off (ff)
+behavioral clocks, 1.5 ps, reltol 1e-3  33 563          XOR mean within 0.06 deg (kept)
+gear, behavioral clocks, 2 or 3 ps      XOR deck only   XOR mean 0.1 to 0.4 deg off
+chgtol 1e-17, 10 ps limit               XOR deck, 1.3x  XOR mean up to 0.09 deg off
+======================================  ==============  ======================================
+ 
+A .nodeset from the XOR deck's operati ng point without mismatch cuts each
 XOR run's op from about 280 Newton iterations to 5 with the same results,
 and the circuit without mismatch now runs only at the whole runs' skews.
 When a whole run decides a trial unlike the split model, its repeat keeps
