@@ -209,9 +209,13 @@ stage and its loads, schematic). The corners do not need shifts in those
 ratios, so one capacitor cannot centre all three. With 2 fF the mean
 correction over the last 10 edges was -0.0053, -0.0007 and -0.0109 cycle,
 and the largest 0.0061, 0.0008 and 0.0125 cycle (loop runs of the working
-tree of 21 Dec before commit c879c67, schematic). The ss spur stayed at
--35.4 dBc with the residual near zero, so that spur does not come from the
-residual.
+tree of 21 Dec before commit c879c67, schematic). 2.25 fF, with the dummy
+loads of 4.5, leaves a mean of -0.0016, -0.0001 and -0.0097 cycle and a
+largest correction of 0.0028, 0.0004 and 0.0107 cycle, with drifts of 1.96,
+1.29 and 1.21 deg against 3.6 (loop runs of commit 76896cf with 2.25 fF,
+schematic), so the replica carries 2.25 fF. ff still parks about 4.5 ps
+early. The ss spur stayed at -35.4 dBc with the residual near zero, so that
+spur does not come from the residual.
 
 4. Divider and PFD
 ==================

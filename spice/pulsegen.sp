@@ -116,15 +116,15 @@ Ntgp  split vss    grepb vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p
 * supply level without kicking it at each reference edge. The load sets
 * where the PFD parks the ring against the pulse's zero-work phase: with
 * 3 fF each pulse still advanced the locked ring by 0.011 and 0.012 cycle
-* at tt and ss. 2 fF moves the reference-to-ref_tap delay 6.6, 11.2 and
-* 3.8 ps earlier at tt, ss and ff, which leaves -0.005, -0.001 and -0.011
-* cycle, so the ff shift is too large for this load alone.
+* at tt and ss, and 2 fF left -0.005, -0.001 and -0.011 cycle at tt, ss
+* and ff. 2.25 fF leaves -0.002, -0.000 and -0.010, because the delay moves
+* about twice as far at ss as at ff for the same load.
 Nprep rep   grep   vrep vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nnrep rep   grep   vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Npreb repb  grepb  vrep vdd  pmos_lvt l=21n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nnreb repb  grepb  vss  vss  nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Crep  rep   vss    {2f*cscale}
-Creb  repb  vss    {2f*cscale}
+Crep  rep   vss    {2.25f*cscale}
+Creb  repb  vss    {2.25f*cscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads
