@@ -681,7 +681,11 @@ the free-ring deck puts lock at 0.3408 V, so the slow start at ss is about
 9 MHz slow in the chip rather than 2 MHz. With the late step the comparison
 read 32.2, 36.3 and 30.3 % at tt, ss and ff, and 22.8, 22.9 and 17.6 % on
 the lead step alone (loop runs of the working tree of 21 Dec, model before
-commit edbc45a). The model puts the PFD's zero at the replica crossing where
+commit edbc45a). With the whole-cycle law of 10.10, the dummy loads of 4.5
+and the 2.25 fF replica load it read 24.8, 26.4 and 25.5 %, and 19.7, 17.6
+and 18.7 % on the lead step (loop runs of commit 76896cf with 2.25 fF,
+schematic). This is the second recorded attempt on the agreement row. The
+model puts the PFD's zero at the replica crossing where
 the aligned transistor loop parks at the zero-work phase, its zero-work
 phase sits 3 to 8 deg from where the loop's own corrections cross zero, and
 at ss the lead start has not settled when the step lands.

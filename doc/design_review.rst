@@ -305,10 +305,11 @@ built.
        by 0.0106 cycle at tt and 0.0121 at ss, and the phase reached its
        static value with a time constant of about 15 reference cycles.
      - serious (margin)
-     - The replica outputs carry 2 fF instead of 3 fF, which moves the
-       PFD's zero 6.6, 11.2 and 3.8 ps earlier at tt, ss and ff. One load
-       cannot centre every corner, so ff now parks early by about 0.011
-       cycle (design notes 3.10).
+     - The replica outputs carry 2.25 fF instead of 3 fF, which moves the
+       PFD's zero earlier, about twice as far at ss as at ff. The largest
+       correction over the last 10 edges is 0.0028, 0.0004 and 0.0107 cycle
+       at tt, ss and ff. One load cannot centre every corner, so ff still
+       parks about 4.5 ps early (design notes 3.10).
      - Loop bench at every corner (correction_last_cycles,
        correction_mean_last, replica_offset_ps, phase_drift_deg,
        spur_dbc).
