@@ -61,12 +61,27 @@ BUFFER_SIDE = ("tapstage", "outbuf")
 # lag by 1.5 deg.
 STEP          = 6e-12
 PARK_REF      = 1.2e-9      # first reference edge of the park runs
-PARK_SPAN     = TREF        # frequency averaged over one reference period
+# Half a reference period, six output cycles. Against a whole period it
+# moved the parked frequency by -0.019 to +0.019 % over the 48 seeds and
+# corners (re-read from the same runs), which moves the residual correction
+# by about 0.6 deg and the error by less than the park's own spread.
+PARK_SPAN     = TREF / 2    # frequency averaged over this window
 PARK_TAIL     = 1.5         # ring cycles after the window, one edge for a seed 20 % slow
 PARK_STEP_V   = 10e-3       # second point of the nominal park, toward target
-PARK_CHECK_V  = 3e-3        # a secant further than this from the last run is rerun
+# A secant whose last run missed the target by more than this gets a run of
+# its own. Twelve secants from a last run within 0.25 % missed by 0.042 % at
+# most (read by the run at their answer), fifteen from 0.27 to 0.88 % by
+# 0.010 to 0.17 %, eight of them by more than 0.05 %, which moves the
+# residual correction by 1.0 to 1.6 deg. The old check, 3 mV from the last
+# run, was 0.29 % at ff and 0.16 % at ss.
+PARK_CHECK    = 0.0025
 PARK_RERUNS   = 2           # reruns at most, in one band
 BAND_TRIES    = 3           # bands at most for one seed
+# A seed this far from the target at the corner's band skips that band when
+# the search chooses another. Seeds up to 9.5 % off parked in the corner's
+# band, and every seed 12 % or more off left it, five at ff only after a
+# second run there whose secant left the pump's range.
+BAND_FAR      = 0.12
 VCTRL_MARGIN  = 0.2         # V, the pump holds vctrl from this to vdd less this
 BANDS         = 64
 # The first correction is the largest. A slow drift follows, up to 0.4 deg
@@ -272,13 +287,17 @@ def secant(v_a, f_a, v_b, f_b, target):
 
 def predict_edges(edges_a, edges_b, v_a, v_b, v):
     """Free ring edges at v, interpolated index by index between two runs
-    that start alike at v_a and v_b."""
+    that start alike at v_a and v_b, and the nearer run's edges outside
+    them. The start-up phase differs from run to run by up to 14 ps (seed13
+    at ff), and extrapolated 1.78 spans beyond the runs it placed the first
+    reference edge 12 ps late, which left 5.65 deg of correction at the
+    third edge against 2.11 deg."""
     edges_a = measure._times(edges_a, "edges_a")
     edges_b = measure._times(edges_b, "edges_b")
     count = min(len(edges_a), len(edges_b))
     if count < 4 or v_a == v_b:
         raise ValueError("too few edges or equal control voltages")
-    weight = (v - v_a) / (v_b - v_a)
+    weight = min(max((v - v_a) / (v_b - v_a), 0.0), 1.0)
     return edges_a[:count] + weight * (edges_b[:count] - edges_a[:count])
 
 
@@ -566,7 +585,8 @@ class Quadrature:
     def park(self, name, shifts, v_first, nominal):
         """Two free runs, the second a Newton step on the nominal gain from
         the first, and the control voltage on their secant, checked by
-        further runs where the secant lands far from the last (settle).
+        a further run while the last run missed by more than PARK_CHECK
+        (settle).
 
         Bias mismatch moves a seed's ring by several per cent, more than
         vctrl can take up. Such a seed moves to the band that the start-up
@@ -588,15 +608,17 @@ class Quadrature:
         if other != self.band:
             bands.append(other)
 
-        # The corner's band first, unless the Newton step already leaves
-        # the pump's range, then the band that the search would choose. A
+        # The corner's band first, unless the seed runs more than BAND_FAR
+        # off or the Newton step already leaves the pump's range, then the
+        # band that the search would choose. A
         # band whose secant leaves the range gives way to the next in the
         # list, and the last to its neighbour on the side of the miss: the
         # search scales the nominal curve by the seed's ratio, and at ss one
         # seed's chosen band ran 3 % fast at the preset and bent flat before
         # the bottom of the range.
         aim = v_first + (TARGET - first["freq"]) / nominal["kv"]
-        if len(bands) > 1 and not low <= aim <= high:
+        far = abs(first["freq"] / TARGET - 1) > BAND_FAR
+        if len(bands) > 1 and (far or not low <= aim <= high):
             bands = bands[1:]
         tried = []
         while True:
@@ -623,13 +645,13 @@ class Quadrature:
 
     def settle(self, name, band, first, second, shifts):
         """Secant of the last two runs, with a further run at its answer
-        while that lies more than PARK_CHECK_V from the last, at most
+        while the last run missed the target by more than PARK_CHECK, at most
         PARK_RERUNS of them. The steered pair bends the tuning curve within
         about 0.1 V of vmid, so a long secant can miss by 0.2 %."""
         runs = [first, second]
         point = park_point(first, second, self.vdd, name)
         for label in "cd"[:PARK_RERUNS]:
-            if abs(point["vctrl"] - runs[-1]["vctrl"]) <= PARK_CHECK_V:
+            if abs(runs[-1]["freq"] / TARGET - 1) <= PARK_CHECK:
                 break
             runs.append(self.free_run(f"{name}_band{band:02d}_park_{label}", band,
                                       point["vctrl"], point["vtop"], shifts))

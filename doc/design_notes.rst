@@ -1372,6 +1372,30 @@ seed's band comes from the sequencer's binary search. The bench then took
 and 1.248 deg and duty from 50.09 to 52.50 % (quadrature bench, schematic,
 runs of the working tree of 21 Dec). Park runs took 45 % of it.
 
+14.13 CPU in sign-off, second attempt
+-------------------------------------
+
+Park runs were 45 % of the bench's CPU, at 3.3 to 3.75 runs a seed.
+Injecting seeds 0, 5 and 11 at ff with vctrl moved by 0.05 % in frequency
+either way moved the residual correction by 1.0 to 1.6 deg, the I to Q
+error by up to 0.23 deg with no steady direction, and duty by under 0.1 %,
+so a park needs to be within about 0.03 %. The park window is now half a
+reference period, which moved the parked frequency by -0.019 to +0.019 %. A
+further park run follows only while the last run missed N x fref by more
+than 0.25 %, in place of 3 mV, which was 0.29 % at ff and 0.16 % at ss.
+Twelve secants from within 0.25 % missed by 0.042 % at most, and fifteen
+from 0.27 to 0.88 % missed by up to 0.17 %. A seed more than 12 % off at the
+corner's band goes straight to the band the search chooses. Ring edges
+before the first reference edge vary by up to 14 ps between runs, so the
+injected run takes the nearer park run's edges instead of extrapolating
+them, which at ff read 5.65 deg of correction for seed13 against 2.53. The
+bench then took 922, 857 and 1306 CPU-seconds at tt, ss and ff (3085 in
+all), with 49 to 54 park runs a corner, errors of 1.512, 2.124 and
+1.152 deg, duty from 50.08 to 52.50 % and a correction of at most 3.70 deg
+(quadrature bench, schematic, runs of the working tree of 21 Dec with the
+2 fF replica load). Four injected edges instead of five moved the error by
+0.034 deg or less but the correction by up to 1.4 deg, and were not taken.
+
 15. Quadrature in the whole chip
 ================================
 

@@ -112,6 +112,22 @@ def test_window_frequency_known_answer():
                                                                                    rel=1e-9)
 
 
+@pytest.mark.parametrize("speed", [1.0, 1.01, 0.5])
+def test_park_window_reads_the_ring_frequency(speed):
+    # the park window alone: a ring 1 % fast or at half speed reads so
+    edges = clock(cycles=40) / speed
+    found = quadrature.window_frequency(edges, quadrature.PARK_REF, quadrature.PARK_SPAN)
+    assert found == pytest.approx(FOUT * speed, rel=1e-9)
+
+
+def test_park_run_ends_one_slow_edge_after_its_window():
+    # a seed 20 % slow still has an edge between the window's end and the stop
+    period = 1.2 * TOUT
+    end = quadrature.PARK_REF + quadrature.PARK_SPAN
+    stop = end + quadrature.PARK_TAIL / quadrature.TARGET
+    assert stop - end > period and quadrature.PARK_SPAN >= 6 * TOUT
+
+
 def test_window_frequency_outside_the_train_fails():
     with pytest.raises(ValueError):
         quadrature.window_frequency(clock(cycles=10), 1e-9, TREF)
@@ -137,6 +153,15 @@ def test_predicted_edges_between_two_runs():
     assert quadrature.predict_edges(slow, fast, 0.3, 0.4, 0.35) == pytest.approx(0.99 * slow)
     # unequal lengths use the common edges
     assert len(quadrature.predict_edges(slow, fast[:6], 0.3, 0.4, 0.35)) == 6
+
+
+@pytest.mark.parametrize("v, nearer", [(0.45, "fast"), (0.25, "slow")])
+def test_predicted_edges_outside_the_runs_are_the_nearer_runs(v, nearer):
+    slow, fast = clock(cycles=8), clock(cycles=8) * 0.98
+    runs = {"slow": slow, "fast": fast}
+    assert quadrature.predict_edges(slow, fast, 0.3, 0.4, v) == pytest.approx(runs[nearer])
+    # the same with the runs given in the other order
+    assert quadrature.predict_edges(fast, slow, 0.4, 0.3, v) == pytest.approx(runs[nearer])
 
 
 def test_predicted_edges_need_edges():
@@ -585,6 +610,50 @@ def test_park_in_the_corner_band_needs_no_rerun_on_a_straight_curve():
     parked = fake_bench(curve, runs).park("seed", None, 0.35, {**NOMINAL, "free": 4.8e9 * 1.008})
     assert parked["band"] == 30 and parked["vctrl"] == pytest.approx(0.34, abs=1e-6)
     assert runs == ["seed_park_a", "seed_band30_park_b"]
+
+
+@pytest.mark.parametrize("gain", [0.4, 2.0])
+@pytest.mark.parametrize("miss, runs_expected", [(0.002, 2), (-0.002, 2), (0.003, 3),
+                                                  (-0.003, 3)])
+def test_park_reruns_only_a_secant_from_a_run_off_by_over_the_check(gain, miss,
+                                                                    runs_expected):
+    # a straight curve, first run 1 % fast, and a nominal gain that lands the
+    # second run `miss` off the target: the check is in frequency, whatever
+    # the gain (0.2 % is 5 mV at the low gain, 0.3 % is 1.5 mV at the high)
+    def curve(band, vctrl):
+        return 4.8e9 * (1.01 + gain * (vctrl - 0.35))
+    runs = []
+    nominal = {**NOMINAL, "free": 4.8e9 * 1.01, "kv": 4.8e9 * gain / (1 - miss / 0.01)}
+    parked = fake_bench(curve, runs).park("seed", None, 0.35, nominal)
+    assert len(runs) == runs_expected
+    assert parked["vctrl"] == pytest.approx(0.35 - 0.01 / gain, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [0.15, -0.15])
+def test_park_skips_the_corner_band_for_a_seed_far_off(offset):
+    # the Newton step lands in range on a steep curve, but a seed 15 % off goes
+    # straight to the band that the search chooses
+    def curve(band, vctrl):
+        return 4.8e9 * (1 + offset) * (1 - 0.02 * (band - 30)) * (1 + 2.0 * (vctrl - 0.35))
+    runs = []
+    bench = fake_bench(curve, runs)
+    parked = bench.park("seed", None, 0.35, {**NOMINAL, "free": 4.8e9, "kv": 2.0 * 4.8e9})
+    band = quadrature.band_for_seed(1 + offset, lambda code: FakeSearch().frequency(code, 0.35))
+    assert band != 30 and parked["band"] == band
+    assert runs == ["seed_park_a", f"seed_band{band:02d}_park_a", f"seed_band{band:02d}_park_b"]
+
+
+@pytest.mark.parametrize("offset", [0.10, -0.10])
+def test_park_tries_the_corner_band_for_a_seed_near(offset):
+    # 10 % off with the Newton step in range: the corner's band first
+    def curve(band, vctrl):
+        return 4.8e9 * (1 + offset) * (1 - 0.02 * (band - 30)) * (1 + 2.0 * (vctrl - 0.35))
+    runs = []
+    parked = fake_bench(curve, runs).park("seed", None, 0.35,
+                                          {**NOMINAL, "free": 4.8e9, "kv": 2.0 * 4.8e9})
+    assert parked["band"] == 30
+    assert runs[:2] == ["seed_park_a", "seed_band30_park_b"]
+    assert parked["vctrl"] == pytest.approx(0.35 + (1 / (1 + offset) - 1) / 2.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("name, expected", [("quadrature_log_opfail.txt", True),
