@@ -53,7 +53,7 @@ def tuning(log, out):
     fig.savefig(out)
 
 
-def lock(workdir, log, out):
+def lock(workdir, log, out, run):
     table = sim.read_table(workdir / "loop" / "out.txt")
     edges = [tuple(float(x) for x in m.groups()) for m in map(EDGE.match, log.read_text().splitlines()) if m]
     if not edges:
@@ -69,7 +69,7 @@ def lock(workdir, log, out):
     bottom.axhline(0, color="0.5", lw=0.5)
     bottom.set_xlabel("reference edge")
     bottom.legend(fontsize=8)
-    top.set_title("Lock transient, tt, N = 12, schematic (loop run)")
+    top.set_title(f"Lock transient, tt, N = 12, schematic ({run})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -81,6 +81,10 @@ def main():
     parser.add_argument("--ring-log", type=Path,
                         default=ROOT / "build" / "ring" / "tt.log",
                         help="ring bench output at tt and 25 C")
+    parser.add_argument("--loop-dir", type=Path, default=None,
+                        help="loop bench run folder at tt (with loop/out.txt)")
+    parser.add_argument("--run", default="loop run",
+                        help="the run named in the lock plot's title")
     args = parser.parse_args()
     doc = ROOT / "doc"
     if args.only != "lock":
@@ -88,13 +92,14 @@ def main():
     if args.only == "tuning":
         return
 
-    # the loop run of make loop, else the one of the last signoff run
-    loop_dir = ROOT / "build" / "loop" / "tt_n12"
+    # the given run, else that of make loop, else that of the last signoff run
+    loop_dir = args.loop_dir or ROOT / "build" / "loop" / "tt_n12"
     log = loop_dir / "loop.log"
     if not log.exists():
-        loop_dir = ROOT / "build" / "signoff" / "jacamar" / "spec" / "loop" / "tt"
+        if args.loop_dir is None:
+            loop_dir = ROOT / "build" / "signoff" / "jacamar" / "spec" / "loop" / "tt"
         log = loop_dir / "command.log"
-    lock(loop_dir, log, doc / "lock_tt.png")
+    lock(loop_dir, log, doc / "lock_tt.png", args.run)
 
 
 if __name__ == "__main__":

@@ -37,56 +37,73 @@ Python package `model/`.
 
 The figures below come from the schematic (no layout is drawn) and from the
 model. Unless a row says otherwise they are from the clean-clone CI run of
-commit 34df9be (`HOME=$(mktemp -d) bash .ci/run`, every bench through
-`signoff run signoff/jacamar.toml`). In that run the loop bench at ss stopped
-on its one-hour run limit, because a second sign-off run and helper runs
-shared the machine; the ss lock and spur figures are therefore from a loop
-run of this commit's netlists after the CI run (`CORNER=ss python3
-benches/loop.py --mode loop`), the ss agreement figure from the loop run on
-the previous crossing stage (section 8.9 of doc/design_notes.rst), and the
-quadrature bench at ff, stopped the same way, is from `make quadrature
-CORNER=ff` on this commit's cells. Ring figures are the worst of -40 C and
-125 C. A row marked open stands in `signoff/pending`.
+commit 589b1b6 (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
+machine, every bench through `signoff run signoff/jacamar.toml`), which
+ended SIGNOFF OPEN with exit 0: 28 of 35 rows met, the seven others in
+`signoff/pending`, and all three planted faults caught. Ring figures are the
+worst of -40 C and 125 C. A row marked open stands in `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 2.24 | 0.28 | 0.10 | met |
+| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.96 | 1.29 | 1.21 | met |
 | lock_count (cycles per reference) | = 12 | schematic | 12.000 | 12.000 | 12.000 | met |
 | lock_correction (sign) | >= +1 | schematic | +1 | +1 | +1 | met |
-| lock_step (starting error) | >= 30 deg | schematic | 89.4 | 102.5 | 84.1 | met |
-| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0106 | 0.0121 | 0.0043 | met |
+| lock_step (starting error) | >= 30 deg | schematic | 54.6 | 52.1 | 47.2 | met |
+| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0028 | 0.0004 | 0.0107 | met |
 | lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
-| spur | <= -35 dBc | schematic | -37.2 | -35.6 | -43.1 | met |
-| power (tt only) | <= 7 mW (stretch 5) | schematic | 1.22 | 0.77 | 1.76 | met, stretch met |
-| agreement (model against the loop's phase step) | <= 20 % | model and schematic | 18.0 | 25.8 | 14.0 | open at ss |
+| spur | <= -35 dBc | schematic | -38.4 | -35.4 | -38.8 | met |
+| power (tt only) | <= 7 mW (stretch 5) | schematic | 1.23 | 0.90 | 1.77 | met, stretch met |
+| agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 24.8 | 26.4 | 25.5 | open |
 | band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
-| band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.17 | 5.62 | 8.84 | met |
-| band_overlap (ring.overlap_pct) | >= 10 % | schematic | 59.7 | 48.7 | 70.0 | met |
-| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.77 | 1.10 | 0.78 | met, stretch met |
-| lock_time | <= 2 us | model | 1.61 | 2.40 | 1.49 | open at ss |
-| phase_margin (LOCKED) | >= 55 deg | model | 88.0 | 85.1 | 77.0 | met |
-| track_phase_margin (TRACK) | >= 45 deg | model | 57.9 | 58.6 | 57.3 | met |
-| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.84 | 3.71 | 7.87 | met |
+| band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.18 | 5.63 | 8.86 | met |
+| band_overlap (ring.overlap_pct) | >= 10 % | schematic | 60.0 | 48.6 | 70.1 | met |
+| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.77 | 1.14 | 0.71 | met, stretch met |
+| lock_time | <= 2 us | model | 1.61 | 1.91 | 1.49 | met |
+| phase_margin (LOCKED) | >= 55 deg | model | 88.2 | 82.6 | 82.4 | met |
+| track_phase_margin (TRACK) | >= 45 deg | model | 57.6 | 58.4 | 57.2 | met |
+| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.86 | 4.17 | 6.44 | met |
 | monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.54 | 2.28 | 1.27 | met |
 | monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.5 | 25.0 | met |
-| quadrature | <= 4 deg | schematic, 16 seeds | 1.49 | 2.07 | 1.01 | met |
-| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.4 | 50.0 to 52.5 | 50.8 to 52.3 | met |
+| quadrature | <= 4 deg | schematic, 16 seeds | 1.51 | 2.13 | 1.18 | met |
+| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.4 | 50.1 to 52.5 | 50.5 to 52.2 | met |
 | cp_mismatch (own row) | within +-5 % | schematic | 0.12 | 0.38 | 0.06 | met |
 | cp_reset_charge (own row) | within +-1 ps | schematic | 5.8 | 7.0 | 7.1 | open |
 | cp_startup (own row) | <= 20 ns | schematic | 10.3 | 14.2 | 6.7 | met |
-| logic_bench, logic_cases, reset_test | 0 failures, >= 4 cases, 0 unknowns | RTL in Icarus around the model | 0 failures, 0 unknowns | | | met |
+| logic_bench, logic_cases, reset_test | 0 failures, >= 4 cases, 0 unknowns | RTL in Icarus around the model | 0 failures, 18 cases, 0 unknowns | | | met |
 | setup_slack, hold_slack, route, flow_derate, flow_period | | OpenROAD flow | | | | not built |
 
-The loop bench also reads the nominal chip's I to Q error over its last two
-reference periods: 0.49, 0.48 and 0.33 deg at tt, ss and ff (same runs).
+Each loop run starts with the ring 60 deg early, settles, and then sees the
+reference stepped 45 deg early from edge 20, so the ring lags and the
+advance side of the realignment pulls it in. The free ring starts 2 MHz slow
+at ss and 2 MHz fast at tt and ff. The model's step comparison reads 19.7,
+17.6 and 18.7 % on the first step and 24.8, 26.4 and 25.5 % on the late
+step at tt, ss and ff, and the row takes the worse. The late step reached
+-46.9, -63.7 and -50.2 deg against the -45 deg aimed at. The locked loop's
+mean correction over the last 10 edges is -0.0016, -0.0001 and -0.0097
+cycle, so the PFD parks the ring within 0.8 ps of the pulse's zero-work
+point at tt and ss and 4.5 ps early at ff. The model prints the advance
+side's hold range (7.05, 3.83 and 8.69 MHz) against the worst frequency error
+at the TRACK to LOCKED handover (0.99, 0.90 and 0.79 MHz). The loop bench also
+reads the nominal chip's I to Q error over its last two reference periods:
+0.62, 0.72 and 0.38 deg at tt, ss and ff (same runs).
+
+That run took 36 minutes of wall time and 217 CPU-minutes (bash's time over
+`make check`), against CI's budget of 45 minutes and 200 CPU-minutes, so
+the CPU stays open in `signoff/pending` (ci_wall_time). By bench, in
+CPU-seconds at tt, ss and ff: loop 1522, 1712 and 1599, quadrature 1048, 932
+and 1334, monitor 230, 883 and 265, model 425, 387 and 436, charge pump 149,
+143 and 155, ring 499 over its six runs and logic 61. The faults took 1171
+(ring_latch 746, cp_ratio 371, search_sign 53) and pytest 16 s. The CI log
+prints this table after the pending list.
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
 and each device's noise from .noise at bias points of the cycle, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient. Phase noise by source at ss, the worst corner, is plotted in
-`doc/phase_noise.png`. The logic's layout flow is not built yet, and its
-rows are open.
+transient. `doc/phase_noise.png` was drawn from an earlier run that no longer
+exists and does not match these figures; redrawing it from the sign-off
+run's model bench is open (signoff/pending, review_m5_noise_plot). The
+logic's layout flow is not built yet, and its rows are open.
 
 The loop was also run once at N = 8 and N = 10 at every corner (`make loop
 CORNER=tt N=8` and the like, schematic, 60 cycles at ss), on the netlists of
@@ -95,7 +112,11 @@ stage; they have not been rerun.
 These runs gate nothing. The model's step comparison read 9.8 % at tt and
 26.0 % at ss for N = 10 and 29.8 % and 28.7 % at ff for N = 8 and 10; at
 N = 8 at tt and ss the model's tuning measurement stopped, because ring
-runs 2 mV apart read a falling frequency.
+runs 2 mV apart read a falling frequency. Since each ring run starts from
+its own settled supply, the model bench completes at N = 8 (`make model
+CORNER=ss N=8` and `CORNER=ff`, runs of 21 Dec on the 2 fF replica load):
+jitter 0.79 and 0.71 ps, lock time 1.75 and 1.50 us, bandwidth 2.06 and
+6.46 MHz, phase margin 91.7 and 82.6 deg at ss and ff.
 
 | Corner, N | phase drift (deg) | cycles per reference | correction sign | residual correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
 |---|---|---|---|---|---|---|---|
@@ -107,9 +128,9 @@ runs 2 mV apart read a falling frequency.
 | ff, 10 | 0.09 | 10.000 | +1 | 0.0022 | 0 | -42.9 | 1.42 |
 
 The band tuning curves at tt and 25 C (ring bench), the lock transient of the
-tt loop run and the model's phase noise by source at ss are plotted below.
-The first two are written by `doc/plots.py` and the third by
-`doc/plots_noise.py`.
+tt loop run of the CI run above and the model's phase noise by source at ss
+are plotted below. The first two are written by `doc/plots.py` and the third
+by `doc/plots_noise.py`.
 
 ![Band tuning curves at tt](doc/tuning_tt.png)
 
@@ -124,15 +145,16 @@ packages it needs (numpy, scipy, matplotlib, pytest, cocotb) on first call.
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt N=12` | band search, locked control voltage, the whole transistor loop for 40 reference cycles, then the model's step comparison |
+| `make loop CORNER=tt N=12` | band search, locked control voltage, the model's block measurements, then the whole transistor loop for 40 reference cycles (50 at ss) with the reference stepped 45 deg early on edge 20, and the model's step comparison on both steps |
 | `make check` | pytest, then `signoff run signoff/jacamar.toml`, then the pending list |
 | `make model CORNER=ss` | the block measurements of one corner and the model's lock time, jitter, margins and bandwidth |
 | `make logic` | Yosys check, the cocotb bench around the model and the Icarus reset test |
-| `make ring CORNER=ss` | the ring band bench at one corner |
+| `make ring CORNER=ss` | the ring band bench at one corner, with the preset position of every band and the 4.8 GHz band's taps, which sign-off leaves out |
 | `make inject CORNER=tt N=12` | phase jump of the free ring against where one realign pulse lands |
-| `make bist CORNER=tt` | the monitor bench, then the production-test reading of the frequency monitor (COUNT) and of the quadrature error through the monitor chain |
+| `make bist CORNER=tt` | the monitor's whole end-to-end transients that sign-off leaves out (+20 deg at ss, both skews at tt and ff), then the production-test reading of the frequency monitor (COUNT) and of the quadrature error through the monitor chain |
 | `make quadrature CORNER=tt` | the quadrature and duty bench over 16 mismatch seeds |
 | `make quadrature-loop CORNER=tt SEED=0` | the whole loop bench with one quadrature seed's mismatch, for comparison with that seed's bench figure |
+| `make quadrature-split CORNER=ss SEED=11` | one seed's I to Q error with mismatch on the ring side alone and on the buffers alone |
 | `make corners` | every specification row at every corner |
 | `make wireload` | after `make corners`, every row again with wire loads doubled, and the margin of each row at both |
 | `make crossings` | the block benches at the crossings of the specification's ranges |
