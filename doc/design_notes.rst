@@ -485,6 +485,28 @@ free-ring deck already ran at 4 ps. The transistor loop costs about 44 ms of
 CPU a time point, so 40 reference cycles take 1165 CPU-seconds at tt and 50
 at ss take 1319 (loop runs of the working tree of 21 Dec, schematic).
 
+7.2 CI inside its CPU budget, first attempt
+-------------------------------------------
+
+The clean-clone CI run of commit 631cdbc took 406 CPU-minutes and 96
+minutes of wall time, against 200 CPU-minutes and 45 minutes. The benches
+now print their CPU-seconds, make check lists them by bench and corner after
+the pending list, and .ci/run adds the whole CPU and wall time that bash's
+time gives for make check. sign-off starts up to eight bench and corner runs
+at once in the order of signoff/jacamar.toml, so the longest benches come
+first. The cuts were made bench by bench without easing a row or a corner:
+the ring bench's runs that no row reads (5.12), the monitor's whole
+transients at other corners than ss (13.10), the quadrature bench's split
+runs, injected edges and park runs (14.12 and 14.13), the loop bench's noise
+measurements, which the step comparison does not read, and its 4 ps step
+(7.1), and the dummy loads that stopped trap from ringing (4.5). The loop
+bench gained the late step of 8.10 and the model its whole-cycle law of
+10.10, both of which cost CPU. The clean-clone CI run of commit 589b1b6 then
+took 217 CPU-minutes and 36 minutes: loop 4833 CPU-seconds, quadrature 3315,
+monitor 1377, model 1248, ring 499, charge pump 448, logic 61 and the
+faults 1171. The CPU is 17 minutes over its budget, and the loop bench is
+37 % of it.
+
 8. First lock at tt
 ===================
 
