@@ -78,8 +78,14 @@ crossings: $(STAMP)
 	@mkdir -p build/crossings
 	$(PYTHON) benches/crossings.py --corners | tee build/crossings/run.log
 
+# Phase noise by source from the last sign-off run's model bench at the
+# worst corner; RUN names that run in the plot's title.
+NOISE_CORNER ?= ss
+RUN          ?= last sign-off run
 plots: $(STAMP)
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --run "$(RUN)"
+	$(PYTHON) doc/plots_noise.py build/signoff/jacamar/spec/model/$(NOISE_CORNER)/params.json \
+	  --title "Phase noise by source at $(NOISE_CORNER), model ($(RUN))"
 
 MODEL_OUT ?= build/model
 model: $(STAMP)

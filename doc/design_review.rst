@@ -332,9 +332,11 @@ built.
      - doc/phase_noise.png was drawn from a run that no longer exists and
        disagrees with the results table.
      - serious (documentation)
-     - Not built yet: the plot is to be drawn by make plots from the
-       sign-off run's model bench, with its run in the title.
-     - Not covered yet.
+     - make plots draws the plot from the saved parameters of the last
+       sign-off run's model bench at ss, the worst corner, with the run
+       named in its title (RUN).
+     - doc/phase_noise.png from the clean-clone CI run of commit 589b1b6,
+       1.14 ps at ss in its legend and in the README's table.
    * - M6
      - The noise model sees the output only at reference edges and reads
        the ring's increment spectrum up to 3.9 dB low near fref/2.

@@ -100,9 +100,10 @@ The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
 and each device's noise from .noise at bias points of the cycle, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient. `doc/phase_noise.png` was drawn from an earlier run that no longer
-exists and does not match these figures; redrawing it from the sign-off
-run's model bench is open (signoff/pending, review_m5_noise_plot). The
+transient. `doc/phase_noise.png` is drawn by `make plots` from the saved
+parameters of the model bench at ss in the CI run above, and names that run
+in its title. The per-device weighting of the ring's flicker and the bias
+block's noise are still open (signoff/pending, review_m3_ring_noise). The
 logic's layout flow is not built yet, and its rows are open.
 
 The loop was also run once at N = 8 and N = 10 at every corner (`make loop
@@ -158,7 +159,7 @@ packages it needs (numpy, scipy, matplotlib, pytest, cocotb) on first call.
 | `make corners` | every specification row at every corner |
 | `make wireload` | after `make corners`, every row again with wire loads doubled, and the margin of each row at both |
 | `make crossings` | the block benches at the crossings of the specification's ranges |
-| `make plots` | the tuning and lock plots in `doc/` from the last runs |
+| `make plots RUN="..."` | the tuning and lock plots in `doc/` from the last runs, and the phase noise by source from the last sign-off run's model bench at ss, with RUN in the lock and phase-noise titles |
 
 `make datasheet` belongs to a part that is not built yet and fails with a
 message.
