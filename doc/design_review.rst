@@ -267,9 +267,9 @@ below.
 
 The landed loop was read again with its runs, the model and the sign-off
 log at hand. Loop runs started from the weak side on copies of the landed
-design gave the cases below. M1 and M2 are repaired here. M3 to M6 belong to
-the noise and mismatch work that follows, and their rows say so until it is
-built.
+design gave the cases below. M1, M2 and M5 are repaired here. M3, M4 and M6
+belong to the noise and mismatch work that follows, and their rows say so
+until it is built.
 
 .. list-table:: Findings from the review of the loop, the model and the corners
    :header-rows: 1
