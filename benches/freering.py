@@ -60,6 +60,22 @@ def ring_deck(band, vctrl, stop, vrep=None):
                       sim.netlist(TAP_CELLS), sim.control("run", RING_VECTORS))
 
 
+def search_code(frequency, target, bands=64):
+    """Binary search as the sequencer does it, then the neighbour check.
+    frequency(code) falls as the code rises."""
+    code = 0
+    for bit in reversed(range(bands.bit_length() - 1)):
+        trial = code | (1 << bit)
+        if frequency(trial) > target:
+            code = trial
+    if code < bands - 1:
+        here = abs(frequency(code) - target)
+        above = abs(frequency(code + 1) - target)
+        if above < here:
+            code += 1
+    return code
+
+
 # -----------------------------------------------------------------------------
 # Free-ring runs
 # -----------------------------------------------------------------------------
@@ -154,18 +170,8 @@ class Bench:
         return float(table["v(vctrl)"][-1])
 
     def search(self, preset):
-        """Binary search as the sequencer does it, then the neighbour check."""
-        code = 0
-        for bit in range(5, -1, -1):
-            trial = code | (1 << bit)
-            if self.frequency(trial, preset) > self.target:
-                code = trial
-        if code < 63:
-            here = abs(self.frequency(code, preset) - self.target)
-            above = abs(self.frequency(code + 1, preset) - self.target)
-            if above < here:
-                code += 1
-        return code
+        """The sequencer's band search on this ring at the preset voltage."""
+        return search_code(lambda code: self.frequency(code, preset), self.target)
 
     def locked_vctrl(self, band, preset):
         """Control voltage at which the band runs at N x fref, by secant steps."""

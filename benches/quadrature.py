@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import freering  # noqa: E402
 import loop     # noqa: E402
 import measure  # noqa: E402
 import sim      # noqa: E402
@@ -706,18 +707,7 @@ def band_for_seed(ratio, frequency, bands=BANDS):
     costs a ring run, and the first codes are the corner search's own."""
     if not math.isfinite(ratio) or ratio <= 0:
         raise ValueError(f"ring ratio {ratio}")
-
-    def miss(code):
-        return abs(ratio * frequency(code) - TARGET)
-
-    code = 0
-    for bit in reversed(range(bands.bit_length() - 1)):
-        trial = code | (1 << bit)
-        if ratio * frequency(trial) > TARGET:
-            code = trial
-    if code < bands - 1 and miss(code + 1) < miss(code):
-        code += 1
-    return code
+    return freering.search_code(lambda code: ratio * frequency(code), TARGET, bands)
 
 
 def park_point(first, second, vdd, name):
