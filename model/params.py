@@ -16,7 +16,7 @@ import numpy as np
 FREF = 400e6
 BANDS = 64
 # cycles either side of zero_work where the law is beta's line; further out
-# the measured points, which at 0.1 cycle read 15 to 20 % off the line
+# the measured points, which at 0.1 cycle read 11 to 19 % off the line
 LINEAR_SPAN = 0.05
 # NaN in every one of these marks a corner measured without its noise runs
 NOISE_FIELDS = ("ring_white", "ring_flicker", "cp_white", "cp_flicker", "filter_white",
