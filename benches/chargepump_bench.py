@@ -35,7 +35,10 @@ PULSE_WIDTH  = 30e-12      # s, about the PFD's reset pulse at zero skew
 PULSE_EDGE   = 15e-12      # s
 WINDOW       = 0.3e-9      # s, charge and baseline windows
 RESET_STOP   = 0.7e-9      # s
-RESET_STEP   = 0.2e-12     # s
+# Against 0.2 ps, 0.5 ps moved the net charge of the six ss runs at levels
+# 0, 2 and 4 by at most 0.06 aC (0.03 ps of the figure) and took 4.2 CPU-s
+# a run instead of 10.6 (reset decks of the clean-clone CI run of 589b1b6).
+RESET_STEP   = 0.5e-12     # s
 
 # filter design values, before rscale and cscale
 R_TRACK      = 160e3       # ohm

@@ -28,6 +28,11 @@ RUN_LIMIT   = 3 * 3600      # s, wall time of one ngspice run
 VTOP_TOLERANCE = 0.3e-3     # V
 VTOP_FAR    = 3e-3          # V
 NEAR_SPAN   = 0.08          # of the target
+# The searched band runs within about 2 % of the target at the preset, some
+# 25 mV of tuning. The secant's second point used to sit 150 mV away, at
+# 0.2 V or vdd - 0.2 V, where vrep started far from its vtop and the point
+# took three runs.
+SECANT_STEP = 20e-3         # V
 VTOP_RUNS   = 3             # runs of one point before it counts as unsettled
 RING_VECTORS = ["v(ph0)", "v(ph4)", "v(vtop)"]
 TAP_CELLS   = ["ring", "bias", "tapstage"]
@@ -174,10 +179,11 @@ class Bench:
         return search_code(lambda code: self.frequency(code, preset), self.target)
 
     def locked_vctrl(self, band, preset):
-        """Control voltage at which the band runs at N x fref, by secant steps."""
-        low, high = 0.2, self.vdd - 0.2
+        """Control voltage at which the band runs at N x fref, by secant steps
+        from the preset and a point SECANT_STEP from it towards the target
+        (the frequency rises with vctrl)."""
         points = [(preset, self.frequency(band, preset))]
-        other = high if points[0][1] < self.target else low
+        other = preset + (SECANT_STEP if points[0][1] < self.target else -SECANT_STEP)
         points.append((other, self.frequency(band, other)))
         for _ in range(4):
             (v0, f0), (v1, f1) = points[-2], points[-1]

@@ -108,12 +108,13 @@ def placement(free_edges, rep_delay, phases, earliest):
     return [base + p * period - rep_delay for p in phases], period
 
 
-def transfer(table, vdd, period, ref_times):
+def transfer(table, vdd, period, ref_times, settle=SETTLE):
     """Per copy: phase of the free ring at the replica crossing, the jump,
     the replica crossing minus the pulse centre, and the pulse width.
 
     Phase and jump are in ring cycles, positive when the ring leads or was
-    advanced. Rows are sorted by phase."""
+    advanced. The jump is read on READ ring edges from settle ring periods
+    after the pulse. Rows are sorted by phase."""
     t = table["time"]
     free = ring_edges(table, len(ref_times))
     rows = []
@@ -130,8 +131,8 @@ def transfer(table, vdd, period, ref_times):
             raise sim.SimError(f"copy {j}: pulse does not end")
         cross, rise, fall = cross[0], rise[0], fall[0]
         edges = ring_edges(table, j)
-        late = edges[edges > fall + SETTLE * period]
-        late_free = free[free > fall + SETTLE * period]
+        late = edges[edges > fall + settle * period]
+        late_free = free[free > fall + settle * period]
         if min(len(late), len(late_free)) < READ:
             raise sim.SimError(f"copy {j}: fewer than {READ} ring edges after the pulse")
         shift = np.mean(late_free[:READ] - late[:READ]) / period

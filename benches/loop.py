@@ -57,6 +57,13 @@ REF_EDGE    = 30e-12        # reference source rise and fall
 STEP        = 4e-12
 N_SELECT    = {8: (0, 0), 10: (1, 0), 12: (0, 1)}    # n_sel0, n_sel1
 PULSE_WIDTH = {8: (0, 0), 10: (0, 0), 12: (0, 0)}    # pw0, pw1 for each N
+# The monitor's readout, 177 of the chip's 781 devices, sits idle in LOCKED:
+# its only tie to the loop is the monitor's average, which stays low with
+# the monitor off. It is left out of the loop runs; the monitor bench runs
+# the whole chip. The power figure then leaves out the DAC string's static
+# 3.15 uA (2.2 uW at 0.7 V).
+READOUT     = ("xdac", "xcmp")
+READOUT_CELLS = ("dac", "comparator")
 # The divider must see the running ring's edges while in reset, else it
 # leaves reset in an arbitrary state. After the supply ramp the ring's first
 # edges come near 0.6 ns, so it is released at 1 ns.
@@ -113,7 +120,8 @@ def top_deck(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, probe_on
     params = top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step,
                         vrep_start, late_edge, late_early)
     vectors = PILOT_VECTORS if probe_only else TOP_VECTORS
-    return sim.render("loop_top.sp", params, sim.netlist() + sim.top_level(),
+    cells = [cell for cell in sim.LEAF_CELLS if cell not in READOUT_CELLS]
+    return sim.render("loop_top.sp", params, sim.netlist(cells) + sim.top_level(READOUT),
                       sim.control("run", vectors))
 
 
@@ -201,19 +209,23 @@ def loop_run(args):
     print(f"free_ring_start = {'slow' if side < 0 else 'fast'}")
     print(f"search_runs = {bench.runs}")
 
-    # The model's block measurements come first, because the start is
-    # aimed from the zero-work phase. A failed measurement leaves the step
+    # The model's block measurements come first, because the start is aimed
+    # from the model's settled phase. A failed measurement leaves the step
     # comparison out, so the agreement row fails rather than the lock rows.
     import model_bench
+    settled = 0.0
     try:
-        params = model_bench.measure(workdir / "model", n, bench=bench, noise=False)
-    except sim.SimError as exc:
+        params = model_bench.measure(workdir / "model", n, bench=bench, noise=False,
+                                     whole=False)
+        settled = model_bench.settled_phase(params)
+    except (sim.SimError, ValueError) as exc:
         params = None
         print(f"# step comparison not made: {exc}")
         print(f"loop.py: model measurement failed: {exc}", file=sys.stderr)
-    zero = 0.0 if params is None else params.zero_work
     if params is not None:
-        print(f"model_zero_work_deg = {zero * 360:.2f}")
+        print(f"model_zero_work_deg = {params.zero_work * 360:.2f}")
+        print(f"model_pfd_zero_deg = {params.pfd_zero * 360:.2f}")
+        print(f"model_settled_deg = {settled * 360:.2f}")
         print(f"model_beta = {params.beta:.4f}")
         print(f"model_kv_ghz_per_v = {params.kv / 1e9:.3f}")
         print(f"model_cpu_s = {sum(params.notes['cpu'].values()):.1f}")
@@ -263,12 +275,11 @@ def loop_run(args):
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
     # First reference edge: its replica crossing falls START_DEG after the
-    # zero-work phase of the ring edge that the divider captures, so the
-    # ring leads its settled phase by START_DEG and the PFD sees the same
-    # error. At N = 8 and 10 on a slow ring the divider's first edge after
+    # model's settled phase of the ring edge that the divider captures, so
+    # the ring leads its settled phase by START_DEG. At N = 8 and 10 on a slow ring the divider's first edge after
     # release comes too early for a reference edge, so the next divided
     # edge is taken.
-    aim = START_DEG / 360 + zero
+    aim = START_DEG / 360 + settled
     for after in [PILOT_RELEASE] + list(divided[divided > PILOT_RELEASE]):
         captured = captured_edge(clock_edges, divided, after) - tap_delay
         ref_first = first_reference(captured, period, aim, centre_delay)
@@ -307,7 +318,7 @@ def loop_run(args):
                                           pump_start)
         late = errors[late_edge:late_edge + STEP_EDGES]
         offset = run["vctrl"][late_edge] - run["vctrl"][-1]
-        lag = model_bench.step_error_pct(params, late, offset)
+        lag = model_bench.step_error_pct(params, late, offset, settled=True)
         print(f"step_error_lead_pct = {lead:.2f}")
         print(f"step_error_late_pct = {lag:.2f}")
         print(f"step_error_pct = {max(lead, lag):.2f}")

@@ -39,13 +39,43 @@ REALIGN_FIRST   = 0.9e-9
 REALIGN_DECK    = "model_realign.sp"
 # The whole cycle away from the zero-work phase, both sides out to 0.45
 # cycle, closer where the advance side turns over. The three points above
-# add their own where they lie outside the linear span.
-REALIGN_WIDE    = (-0.45, -0.35, -0.25, -0.12, 0.15, 0.25, 0.35, 0.45)
+# add their own on the lead side, where they lie outside the linear span.
+REALIGN_WIDE    = (-0.45, -0.35, -0.25, -0.18, -0.12, 0.25, 0.35, 0.45)
 WIDE_DECK       = inject.TRANSFER_DECK
-# 2 ps moved beta by 0.002 and the zero by 0.1 deg against 1 ps (transfer
-# bench, tt). The probe runs at the same step as the copies, because the
-# free ring's phase at each pulse is placed from the probe's edges.
-REALIGN_STEP    = 2e-12
+# The loop's steps stay within 0.2 cycle of the zero-work phase, so its
+# comparison takes the points out to 0.25 cycle, which set the law there
+# alone, in a deck of four copies. On the lead side the law leaves beta's
+# line before 0.1 cycle, where the near points leave a gap (without 0.1 the
+# lead step read 22.7 % at ff instead of 19.7 %). A fifth copy at -0.18,
+# where the lag side turns over (at ss the jump falls from +1 deg to -9 deg
+# between 42 and 60 deg behind the zero), moved neither step at tt or ff
+# and took about 20 s at tt, over the loop bench's share.
+STEP_WIDE       = (-0.25, -0.12, 0.1, 0.25)
+STEP_DECK       = "model_realign_step.sp"
+# The loop runs at 4 ps, and so do these decks. Against 2 ps, with the jump
+# read 2 periods after the pulse, beta moved by at most 0.003 (ff), the zero
+# by 0.54 deg (tt), each law point by at most 0.5 deg and each model figure
+# by under 1.5 %, except the advance hold range at ss (3.83 to 4.09 MHz);
+# the decks took 0.6 of the Newton iterations (model bench at tt, ss and
+# ff), which pays for the later read below. The probe runs at the same step
+# as the copies, because the free ring's phase at each pulse is placed from
+# the probe's edges.
+REALIGN_STEP    = 4e-12
+# The jump keeps growing after the pulse, by a further -1.1, -1.2 and
+# -0.6 deg from 2 to 12 ring periods at tt, ss and ff, and the loop reads
+# the phase just before its next pulse. The copies' jump is therefore read
+# on the last inject.READ ring edges before their next reference edge.
+
+# PFD zero: one copy behind the top level's tap loads, the divider, the PFD
+# and the pump, its pulse aimed at the zero of the transfer. The pump only
+# loads the PFD here, because its first pulses after rest are not yet in
+# their periodic state (-240 aC, then +850 aC, then +15 aC at tt), so its
+# reset charge (about -1 ps of LOCKED current at tt) is left out.
+PFD_DECK        = "model_realign_pfd.sp"
+PFD_CELLS       = ["refbuf", "pulsegen", "ring", "bias", "tapstage", "outbuf", "divbuf",
+                   "divider", "pfd", "chargepump"]
+PFD_RELEASE     = 0.55e-9       # divider released after the first ring edge past this
+PFD_READ        = 0.4e-9        # after the replica crossing, both PFD pulses over
 
 # filter kick
 KICK_CURRENT    = 40e-6
@@ -53,6 +83,10 @@ KICK_WIDTH      = 50e-12
 KICK_EDGE       = 1e-12
 KICK_AT         = 1e-9
 FILTER_STOP     = 45e-9
+
+# The tuning law's far point, this far inside either rail, on the side of
+# the target. The loop bench's locked control voltage needs no such point.
+TUNING_FAR      = 0.2
 
 # ring ISF
 ISF_KICKS       = 24
@@ -194,16 +228,18 @@ def kick_response(time, volts, charge, centre):
 # -----------------------------------------------------------------------------
 # Realignment
 # -----------------------------------------------------------------------------
-def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
+def realignment(workdir, n, band, vctrl, vtop, vdd, cpu, away=REALIGN_WIDE,
+                away_deck=WIDE_DECK):
     """beta and the zero-work phase (cycles against the replica crossing)
-    from three pulsed copies and a free one, then the transfer over the
-    whole cycle for the model's large-signal law.
+    from three pulsed copies and a free one, then the transfer away from
+    the zero for the model's large-signal law, then the PFD's zero.
 
     vtop starts where the ring's own run settled, which saves the transfer
     bench's first probe. When the zero lies outside the three pulses, one
     more run is centred on it. Returns beta, the zero, the rows near it, the
     rows away from it, the law's rows (every row outside the linear span,
-    wrapped about the zero) and how beta was read."""
+    wrapped about the zero), how beta was read, and the PFD zero with its
+    run's figures."""
     pw0, pw1 = loop_bench.PULSE_WIDTH[n]
     pw = (pw1, pw0)
     target = 1 / (n * model_params.FREF)
@@ -215,23 +251,24 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
                        step=REALIGN_STEP)
     _, used = sim.run(deck, workdir / "realign_probe", "probe")
     cpu["realign"] += used
-    table = sim.read_table(workdir / "realign_probe" / "out.txt", stop=probe_stop)
-    free = inject.ring_edges(table, 0)
-    cross = wave.diff_crossings(table["time"], table["v(rep_0)"], table["v(repb_0)"])
+    probe = sim.read_table(workdir / "realign_probe" / "out.txt", stop=probe_stop)
+    free = inject.ring_edges(probe, 0)
+    cross = wave.diff_crossings(probe["time"], probe["v(rep_0)"], probe["v(repb_0)"])
     cross = cross[cross > REALIGN_FIRST]
     if len(cross) == 0:
         raise sim.SimError("realignment probe: no replica crossing")
     delay = float(cross[0] - REALIGN_FIRST)
+    settle = n - inject.READ
 
     def copies(phases, name, deck_name=REALIGN_DECK):
         times, period = inject.placement(free, delay, phases, REALIGN_FIRST)
-        # the last pulse, the settling and the edges read, with a period to spare
-        stop = max(times) + delay + (inject.SETTLE + inject.READ + 1) * period + 0.1e-9
+        # up to the copies' next reference edge, with a period to spare
+        stop = max(times) + delay + (settle + inject.READ + 1) * period + 0.1e-9
         deck = inject.deck(deck_name, band, vctrl, pw, stop, times, vtop, step=REALIGN_STEP)
         _, used = sim.run(deck, workdir / name, name)
         cpu["realign"] += used
         table = sim.read_table(workdir / name / "out.txt", stop=stop)
-        return inject.transfer(table, vdd, period, times)
+        return inject.transfer(table, vdd, period, times, settle)
 
     rows, centre, found = [], 0.0, None
     for attempt in range(2):
@@ -256,8 +293,115 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
                                f"crossing (jumps {points})")
         how = "no zero near the replica crossing; slope there, zero of the tangent"
 
-    wide = copies([zero + p for p in REALIGN_WIDE], "realign_wide", WIDE_DECK)
-    return beta, zero, rows, wide, whole_cycle(wide + law_rows(rows, wide, zero), zero), how
+    wide = copies([zero + p for p in away], "realign_wide", away_deck)
+    law = whole_cycle(wide + law_rows(rows, wide, zero), zero)
+    pfd = pfd_zero(workdir, n, band, vctrl, vtop, vdd, probe, delay, beta, zero, cpu)
+    return beta, zero, rows, wide, law, how, pfd
+
+
+def pfd_deck(n, band, vctrl, vtop, ref_at, release, stop):
+    """model_realign_pfd.sp with its reference edge at ref_at and the
+    divider released at release."""
+    pw0, pw1 = loop_bench.PULSE_WIDTH[n]
+    n_sel0, n_sel1 = loop_bench.N_SELECT[n]
+    params = {"vctrl": f"{vctrl:.5f}", "pw0": pw0, "pw1": pw1, **loop_bench.band_params(band),
+              "n_sel0": n_sel0, "n_sel1": n_sel1, "ref_at": f"{ref_at:.6e}",
+              "release": f"{release:.6e}", "edge": f"{inject.EDGE:g}",
+              "vtop0": f"{vtop:.4f}", "vrep0": f"{vtop - inject.VREP_DROP:.4f}",
+              "step": f"{REALIGN_STEP:.3e}", "stop": f"{stop:.4e}"}
+    vectors = ["v(ph0)", "v(ph4)", "v(rep)", "v(repb)", "v(up)", "v(dn)"]
+    return sim.render(PFD_DECK, params, sim.netlist(PFD_CELLS), sim.control("run", vectors))
+
+
+def pfd_placement(free, taps, delay, n, aim, release_after=PFD_RELEASE):
+    """Divider release and reference edge for the PFD zero run, from the
+    probe's ring edges and tap0 edges: the release falls midway between two
+    tap0 edges, the divider's first output comes from the n-th ring edge
+    after it, and the replica crossing lands aim cycles after that edge
+    (positive: the ring leads)."""
+    free = np.asarray(free, dtype=float)
+    taps = np.asarray(taps, dtype=float)
+    if len(free) < 4:
+        raise sim.SimError("PFD zero run: too few probe ring edges to place the pulse")
+    period = float(np.mean(np.diff(free[-3:])))
+    first = free[free > release_after]
+    if len(first) == 0:
+        raise sim.SimError("PFD zero run: the probe's ring does not run past the release")
+    following = [taps[taps > e][0] - e for e in free[:-1] if np.any(taps > e)]
+    if not following:
+        raise sim.SimError("PFD zero run: no tap0 edge in the probe")
+    tap_delay = float(np.median(following))
+    if not 0 < tap_delay < period / 2:
+        raise sim.SimError(f"PFD zero run: crossing-stage delay {tap_delay:.3e} s")
+    release = float(first[0]) + tap_delay + period / 2
+    if len(first) > n:
+        captured = float(first[n])
+    else:
+        # the ring still speeds up as vtop settles, so this lands late
+        captured = float(free[-1] + period * (n - len(first) + 1))
+    return release, captured + aim * period - delay, captured, period
+
+
+def pfd_balance(table, ref_at, vdd, beta, zero, pulse_fit=loop_bench.PULSE_FIT):
+    """PFD zero (cycles, ring phase after the pulse) from one reference edge.
+
+    The up pulse's excess width over the down pulse follows the ring's phase
+    before the pulse one for one, because the divider takes its edge before
+    the pulse has moved the ring: four runs at tt from 10 deg before to 13
+    deg after the zero put the balance within 0.2 deg of each other, where
+    the phase after the pulse read 1 / (1 - beta) times too steep. The
+    balance's phase before the pulse is moved by the linear law. Returns the
+    zero and the run's phase, width difference and the balance before the
+    pulse."""
+    t = table["time"]
+    ring = wave.diff_crossings(t, table["v(ph0)"], table["v(ph4)"])
+    cross = wave.diff_crossings(t, table["v(rep)"], table["v(repb)"])
+    cross = cross[cross > ref_at]
+    if len(cross) == 0:
+        raise sim.SimError("PFD zero run: no replica crossing")
+    cross = float(cross[0])
+    before = ring[ring < cross - pulse_fit]
+    if len(before) < 4:
+        raise sim.SimError("PFD zero run: too few ring edges before the pulse")
+    period = float(np.mean(np.diff(before[-4:])))
+    phase = float(wave.phase_before(np.array([cross]), ring, pulse_fit)[0])
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rise = wave.crossings(t, table[name], vdd / 2, True)
+        rise = rise[rise > cross]
+        if len(rise) == 0:
+            raise sim.SimError(f"PFD zero run: no {name[2:-1]} pulse after the replica crossing")
+        fall = wave.crossings(t, table[name], vdd / 2, False)
+        fall = fall[fall > rise[0]]
+        if len(fall) == 0:
+            raise sim.SimError(f"PFD zero run: {name[2:-1]} pulse does not end")
+        widths.append(float(fall[0] - rise[0]))
+    excess = widths[0] - widths[1]
+    if abs(excess) > period / 2:
+        raise sim.SimError(f"PFD zero run: up and down pulses {excess * 1e12:+.1f} ps apart, "
+                           f"the divider took another ring edge")
+    balance = phase + excess / period
+    if abs(balance - zero) > model_params.LINEAR_SPAN:
+        raise sim.SimError(f"PFD zero run: balance at {balance * 360:+.1f} deg, over "
+                           f"{model_params.LINEAR_SPAN * 360:.0f} deg from the zero at "
+                           f"{zero * 360:+.1f} deg")
+    return balance - beta * (balance - zero), {"phase": phase, "excess": excess,
+                                               "balance": balance}
+
+
+def pfd_zero(workdir, n, band, vctrl, vtop, vdd, probe, delay, beta, zero, cpu):
+    """Ring phase after the pulse at which the PFD's up and down pulses are
+    equal, from one copy behind the top level's PFD paths and pump, with
+    injection on as in LOCKED and its pulse aimed at the zero."""
+    free = inject.ring_edges(probe, 0)
+    taps = wave.crossings(probe["time"], probe["v(tap0_0)"], vdd / 2, True)
+    release, ref_at, _, _ = pfd_placement(free, taps, delay, n, zero)
+    stop = ref_at + delay + PFD_READ
+    _, used = sim.run(pfd_deck(n, band, vctrl, vtop, ref_at, release, stop),
+                      workdir / "realign_pfd", "pfd")
+    cpu["realign"] += used
+    table = sim.read_table(workdir / "realign_pfd" / "out.txt", stop=stop)
+    return pfd_balance(table, ref_at, vdd, beta, zero)
 
 
 def law_rows(near, wide, zero, apart=0.02):
@@ -658,7 +802,7 @@ def tuning_points(points, vlock, spacing=2e-3):
     return sorted(kept)
 
 
-def measure_corner(workdir, n=12, bench=None, noise=True):
+def measure_corner(workdir, n=12, bench=None, noise=True, whole=True):
     """Measure every parameter of the model at the corner of this run. The
     loop bench passes its own ring bench, so that the band search and the
     netlist snapshot are shared and not run twice.
@@ -666,7 +810,11 @@ def measure_corner(workdir, n=12, bench=None, noise=True):
     With noise False the ring ISF, the .noise runs and the output path are
     skipped: the noise fields come back NaN, so any jitter read from them
     fails, and the realignment starts from the vtop of the band's ring run
-    at the locked control voltage."""
+    at the locked control voltage.
+
+    With whole False (the loop bench's step comparison) the tuning law
+    takes no point out at TUNING_FAR, and the transfer away from the zero
+    only the points of STEP_WIDE, as far as a step reaches."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if bench is None and not os.environ.get("SIGNOFF_NETLIST"):
@@ -681,6 +829,9 @@ def measure_corner(workdir, n=12, bench=None, noise=True):
     preset = bench.preset_voltage()
     band = bench.search(preset)
     vlock, flock, _ = bench.locked_vctrl(band, preset)
+    if whole:
+        beyond = bench.frequency(band, preset) < bench.target
+        bench.frequency(band, bench.vdd - TUNING_FAR if beyond else TUNING_FAR)
     # The secant's last two points can sit microvolts apart on one side of
     # lock, and the curve bends there, so the gain is a central difference.
     above = bench.frequency(band, vlock + KV_STEP)
@@ -737,15 +888,17 @@ def measure_corner(workdir, n=12, bench=None, noise=True):
 
     # realignment, on the ring's own vtop
     try:
-        beta, zero_work, rows, wide, law, how = realignment(workdir, n, band, vlock, vtop,
-                                                            vdd, cpu)
+        beta, zero_work, rows, wide, law, how, (pfd, run) = realignment(
+            workdir, n, band, vlock, vtop, vdd, cpu, *((REALIGN_WIDE, WIDE_DECK) if whole
+                                                        else (STEP_WIDE, STEP_DECK)))
     except sim.SimError as exc:
         raise Incomplete(str(exc), result) from exc
-    result = replace(result, beta=beta, zero_work=zero_work,
+    result = replace(result, beta=beta, zero_work=zero_work, pfd_zero=pfd,
                      transfer_phase=tuple(float(r[0]) for r in law),
                      transfer_jump=tuple(float(r[1]) for r in law))
     result.notes["realign"] = rows + wide
     result.notes["realign_method"] = how
+    result.notes["pfd_run"] = run
     return result.check()
 
 
@@ -757,10 +910,11 @@ class Incomplete(sim.SimError):
         self.partial = partial
 
 
-def measure(workdir, n=12, bench=None, noise=True):
+def measure(workdir, n=12, bench=None, noise=True, whole=True):
     """The corner's block measurements as a Params (interface of the loop
-    bench, which asks for noise=False: the step comparison needs no noise)."""
-    return measure_corner(workdir, n, bench, noise)
+    bench, which asks for noise=False and whole=False: the step comparison
+    needs no noise and no law beyond the step)."""
+    return measure_corner(workdir, n, bench, noise, whole)
 
 
 # -----------------------------------------------------------------------------
@@ -783,7 +937,7 @@ def large_signal(params):
     advance, retard = loop.hold_range(params)
     found = sequence.handover(params)
     lag_slip, lead_slip = loop.slip_phases(params)
-    # handover phases against the PFD's zero, margins against the law's
+    # handover phases against the zero-work phase, margins against the law's
     lag = found.phase_lag - params.zero_work
     lead = found.phase_lead - params.zero_work
     return {"hold_advance_mhz": advance / 1e6, "hold_retard_mhz": retard / 1e6,
@@ -797,14 +951,17 @@ def large_signal(params):
             "handover_lead_margin_deg": (lead_slip - lead) * 360}
 
 
-def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0):
+def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0, settled=False):
     """Largest difference between model and transistor phase over the first
     edges of the loop run, in percent of the starting error.
 
     errors_cycles holds the transistor run's phase before each pulse,
     relative to its settled phase. The model starts from the same error and
     control-voltage offset, with the pump enabled from the same edge, and is
-    read the same way."""
+    read the same way. The offset is taken from the locked control voltage
+    of the free ring, or with settled True from the control voltage at which
+    the loop settles (a step from lock, whose offset the run reads against
+    its own last edges)."""
     errors = np.asarray(errors_cycles, dtype=float)
     if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
         raise ValueError("errors_cycles must be a finite 1-D array of two or more edges")
@@ -814,36 +971,77 @@ def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0):
         raise ValueError("a zero starting error cannot scale the comparison")
     if not 0 <= pump_start < len(errors):
         raise ValueError("the pump must start within the compared edges")
-    modelled = step_response(params, errors[0], vctrl_offset_v, len(errors), pump_start)
+    modelled = step_response(params, errors[0], vctrl_offset_v, len(errors), pump_start,
+                             settled)
     return float(np.max(np.abs(modelled - errors)) / abs(errors[0]) * 100)
 
 
-def step_response(params, start_error, vctrl_offset, edges, pump_start=0):
+def step_response(params, start_error, vctrl_offset, edges, pump_start=0, settled=False):
     """Model phase before each pulse, relative to its settled value, from a
     starting error and control-voltage offset in LOCKED."""
-    state = loop.LoopState.start(params, phase=0.0, vctrl=params.vlock + vctrl_offset)
-    settled = settled_phase(params)
+    phase, vctrl = settled_state(params)
+    base = vctrl if settled else params.vlock
+    state = loop.LoopState.start(params, phase=0.0, vctrl=base + vctrl_offset)
     # the first edge's phase before its pulse is the starting error
-    state.phase = np.asarray(start_error + settled - loop.period_phase(params, state, loop.LOCKED))
+    state.phase = np.asarray(start_error + phase - loop.period_phase(params, state, loop.LOCKED))
     result = loop.run(params, state, loop.LOCKED, edges, pump_start)
-    return np.asarray(result.phase, dtype=float) - settled
+    return np.asarray(result.phase, dtype=float) - phase
 
 
 def settled_phase(params):
     """Phase before the pulse in lock. The pump's mean current is zero only
-    with the PFD's phase, taken after the pulse, at zero, so the pulse moves
-    the phase from -beta z / (1 - beta) to zero."""
-    return -params.beta * params.zero_work / (1 - params.beta)
+    with the PFD's phase, taken after the pulse, at pfd_zero, so the settled
+    phase is where the pulse moves the ring onto pfd_zero."""
+    return settled_state(params)[0]
+
+
+def settled_state(params, grid=2000):
+    """Phase before the pulse and control voltage in lock. The phase is the
+    stable solution of phase + jump(phase) = pfd_zero nearest pfd_zero, and
+    the ring then runs off N x fref by the jump it takes every period."""
+    offset = np.linspace(-0.5, 0.5, grid + 1)
+    before = params.pfd_zero + offset
+    residual = before + loop.realign_jump(params, before) - params.pfd_zero
+    rising = np.nonzero((residual[:-1] <= 0) & (residual[1:] > 0))[0]
+    if len(rising) == 0:
+        raise ValueError("no settled phase: the pulse never leaves the PFD at its zero")
+    k = rising[np.argmin(np.abs(offset[rising]))]
+    low, high = float(before[k]), float(before[k + 1])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if middle + float(loop.realign_jump(params, middle)) - params.pfd_zero > 0:
+            high = middle
+        else:
+            low = middle
+    phase = 0.5 * (low + high)
+
+    # the free ring's frequency that cancels the jump of each period, on the
+    # tuning law as the model extends it past its points
+    target = params.fout - float(loop.realign_jump(params, phase)) * params.fref
+    volts = np.asarray(params.tuning_v, dtype=float)
+    span = (volts[0] - 0.1, volts[-1] + 0.1)
+    if not (loop.ring_frequency(params, params.band, span[0]) < target
+            < loop.ring_frequency(params, params.band, span[1])):
+        raise ValueError("no settled control voltage within the tuning law")
+    low, high = span
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if loop.ring_frequency(params, params.band, middle) > target:
+            high = middle
+        else:
+            low = middle
+    return phase, 0.5 * (low + high)
 
 
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 def print_params(params):
-    names = ["beta", "zero_work", "band", "kv", "preset", "vlock", "icp_track",
+    names = ["beta", "zero_work", "pfd_zero", "band", "kv", "preset", "vlock", "icp_track",
              "icp_locked", "r_track", "r_locked", "c1", "c2", "ring_white",
              "ring_flicker", "cp_white", "cp_flicker", "filter_white", "buffer_floor"]
-    units = {"zero_work": ("zero_work_deg", 360.0), "kv": ("kv_ghz_per_v", 1e-9),
+    units = {"zero_work": ("zero_work_deg", 360.0), "pfd_zero": ("pfd_zero_deg", 360.0),
+             "kv": ("kv_ghz_per_v", 1e-9),
              "icp_track": ("icp_track_ua", 1e6), "icp_locked": ("icp_locked_ua", 1e6),
              "r_track": ("r_track_kohm", 1e-3), "r_locked": ("r_locked_kohm", 1e-3),
              "c1": ("c1_pf", 1e12), "c2": ("c2_pf", 1e12)}
@@ -859,6 +1057,11 @@ def print_details(params, shares=True):
     for phase, jump, offset, width in notes.get("realign", []):
         print(f"# realign phase {phase * 360:+7.2f} deg  jump {jump * 360:+7.2f} deg"
               f"  width {width * 1e12:6.2f} ps")
+    run = notes.get("pfd_run")
+    if run:
+        print(f"# pfd zero run: ring {run['phase'] * 360:+.2f} deg before the pulse, up"
+              f" {run['excess'] * 1e12:+.2f} ps wider than down, balance"
+              f" {run['balance'] * 360:+.2f} deg before the pulse")
     for phase, jump in zip(params.transfer_phase, params.transfer_jump):
         print(f"# transfer {(phase - params.zero_work) * 360:+7.1f} deg from the zero"
               f"  jump {jump * 360:+7.2f} deg")

@@ -120,8 +120,30 @@ def netlist(cells=None):
     return "".join(f".include {CELL_DIR / (c + '.sp')}\n" for c in cells)
 
 
-def top_level():
-    return f".include {CELL_DIR / 'jacamar.sp'}\n"
+def top_level(idle=()):
+    """The top level as an include, or, with instance names in idle, as text
+    without those instances (with their continuation lines)."""
+    path = CELL_DIR / "jacamar.sp"
+    if not idle:
+        return f".include {path}\n"
+    wanted = {name.lower() for name in idle}
+    kept, found, dropping = [], set(), False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = bool(words) and words[0].lower() in wanted
+        if dropping:
+            found.add(words[0].lower())
+        else:
+            kept.append(line)
+    missing = wanted - found
+    if missing:
+        raise SimError(f"jacamar.sp holds no instance {', '.join(sorted(missing))}")
+    return (f"* jacamar.sp without {', '.join(sorted(wanted))}\n"
+            + "\n".join(kept) + "\n")
 
 
 def supply():

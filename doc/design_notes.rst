@@ -507,6 +507,33 @@ monitor 1377, model 1248, ring 499, charge pump 448, logic 61 and the
 faults 1171. The CPU is 17 minutes over its budget, and the loop bench is
 37 % of it.
 
+7.3 CI inside its CPU budget, second attempt
+--------------------------------------------
+
+The tool notes put almost all of a run's CPU into BSIM-CMG evaluation, so
+the second attempt cut idle devices and time points. The monitor's readout,
+the DAC string and the comparator, is 177 of the chip's 781 devices and sits
+idle in LOCKED with the monitor off; its only tie to the loop is the
+monitor's average, which stays low. The loop bench's runs now leave it out
+(the monitor bench still runs the whole chain), which moved the tt loop's
+phase drift from 1.955 to 1.938 deg, its spur from -38.41 to -38.42 dBc and
+its power from 1.228 to 1.226 mW: the power figure now leaves out the DAC
+string's static 3.15 uA (2.2 uW). The transistor loop at tt took 960 instead
+of 1178 CPU-seconds. The ring runs' secant for the locked control voltage
+took its second point 150 mV away at 0.2 V or vdd - 0.2 V, where vrep
+started far from its vtop and the point took three runs; it now steps
+20 mV from the preset, and the model bench alone runs the far point for its
+tuning law. The realignment decks run at the loop's 4 ps (10.13), and the
+loop bench's model part takes only the transfer points that a step reaches,
+in a deck of four copies (8.11). The charge pump's reset runs take 0.5 ps
+steps instead of 0.2 ps: the net charge of the six ss runs at levels 0, 2
+and 4 moved by at most 0.06 aC (0.03 ps of the figure), at 4.2 instead of
+10.6 CPU-seconds a run. The loop bench then took 1153, 1201 and 1203
+CPU-seconds at tt, ss and ff (loop runs of the working tree of 21 Dec,
+16:00, schematic), against 1522, 1712 and 1599 in the CI run of commit
+589b1b6, and the charge pump bench 82 CPU-seconds at ss against 143. No row,
+corner or seed was dropped and no gate eased.
+
 8. First lock at tt
 ===================
 
@@ -712,6 +739,66 @@ the aligned transistor loop parks at the zero-work phase, its zero-work
 phase sits 3 to 8 deg from where the loop's own corrections cross zero, and
 at ss the lead start has not settled when the step lands.
 
+8.11 Step comparison, third attempt
+-----------------------------------
+
+Read against the transistor runs of the clean-clone CI run of commit
+589b1b6, the model had three faults. It put the PFD's zero at the replica
+crossing, so it settled 5.7 deg ahead of that crossing at every corner with
+its free ring about 5 MHz fast, while the transistor loop settled at -8.6,
+-16.6 and -0.7 deg at tt, ss and ff: each step ran over another part of the
+law. The transfer bench read a copy's jump 2 ring periods after its pulse,
+and the jump kept moving by a further -1.1, -1.2 and -0.6 deg up to 12
+periods (transfer decks run to 5 ns), while the loop sees its next pulse
+N periods later. And at ss the lag side of the law turns over between -72
+and -90 deg from the replica crossing (+0.95 to -9.3 deg, a dense run of
+eight copies), where the whole-cycle law had no point.
+
+The model now has a PFD zero, the ring's phase after the pulse at which the
+PFD's up and down pulses are equal. The model bench measures it on one copy
+of the realignment probe behind the top level's tap loads, divider, PFD and
+pump, with the pulse on and aimed at the zero of the transfer; the pump's
+unused bias inputs take their own bias block there, because on the copy's
+bias they delayed the ring's start by 7 ps. The up pulse's excess width
+follows the ring's phase before the pulse one for one: four tt runs landing
+from 10 deg before to 13 deg after the zero gave the same balance within
+0.2 deg. The pump's own balance is left out, because its first pulses after
+rest are not periodic. The copies' jump is read on the last four ring edges
+before their next reference edge, at the loop's 4 ps step (10.13). The
+whole-cycle law gained a point at -0.18 cycle, and the loop bench's model
+part takes the points -0.25, -0.12, +0.1 and +0.25 cycle in a deck of four
+copies (without +0.1 the ff lead step read 22.7 % instead of 19.7 %). The
+late step starts the model from its own settled control voltage, and the
+start is aimed from the model's settled phase instead of the zero-work
+phase.
+
+The PFD zero reads -16.1, -23.1 and -10.0 deg against zero-work phases of
+-16.7, -30.1 and -14.5 deg, and the model settles at -15.8, -21.9 and
+-7.9 deg, still 7 deg ahead of the transistor loop at every corner. The
+comparison reads 15.1, 24.2 and 19.4 % on the lead step and 13.5, 44.2 and
+12.0 % on the late step at tt, ss and ff (loop runs of the working tree of
+21 Dec, 16:00, schematic), against 19.7, 17.6 and 18.7 % and 24.8, 26.4 and
+25.5 % before. This is the third recorded attempt: tt and ff are inside
+20 %, ss is not. At ss the chip's ring runs 3 to 5 MHz below the free-ring
+law at the same control voltage and starts with vtop 0.6 mV low, 12, 7 and
+5 MHz slow over its first three edges; adding that deficit to the model
+gave 7.7 % on the lead step (offline). The ss late step lands at -60 deg
+from a loop still 19 deg from its settled phase at edge 20, past the law's
+turn near -74 deg, where the model slips and the transistor loop is pulled
+in by the pump's proportional kick.
+
+The same PFD runs show the model's LOCKED loop gain possibly low by
+1 / (1 - beta): the PFD follows the phase before the pulse, while the model
+and its open-loop gain take the phase after it. Taken on the phase before,
+the model's LOCKED crossing would read 5.54, 5.27 and 8.99 MHz at tt, ss and
+ff instead of 3.96, 4.58 and 6.20 MHz (model bench parameters of the same
+working tree), past the 4.4 MHz of bandwidth_tt and the 8 MHz of bandwidth.
+The step comparison does not tell the two apart (15.1 % at tt either way),
+and fits to the CI loop runs read the PFD's gain as 1.18 / (1 - beta) and
+the pump's charge into C1 and C2 as 0.86 of the LOCKED current times the
+width, so the point is left open in signoff/pending (model_pfd_phase) and
+the model's gain is unchanged.
+
 9. Bench faults found by the first sign-off runs
 ================================================
 
@@ -909,6 +996,23 @@ netlists of commit 631cdbc and 1.91 us with the 2 fF replica load. N = 8
 then completes at ss and ff (make model N=8: jitter 0.79 and 0.71 ps, lock
 time 1.75 and 1.50 us, bandwidth 2.06 and 6.46 MHz, phase margin 91.7 and
 82.6 deg; schematic block measurements).
+
+10.13 Realignment decks at the loop's step
+------------------------------------------
+
+The realignment decks ran at 2 ps while the transistor loop runs at 4 ps,
+and took about 200 CPU-seconds a corner in the model bench and again in the
+loop bench's model part (clean-clone CI run of commit 589b1b6). They now run
+at 4 ps. With the jump still read 2 periods after the pulse, beta read
+0.2910, 0.1577 and 0.3079 at tt, ss and ff against 0.2906, 0.1584 and 0.3109
+at 2 ps, and the zero-work phase -14.25, -24.04 and -13.45 deg against
+-13.71, -24.23 and -13.29 deg; a 3 ps run at tt lay between them
+(-13.94 deg). No law point moved by more than 0.5 deg, and the model
+figures by under 1.5 %, except the advance hold range at ss, 3.83 to
+4.09 MHz, as its peak went from 3.45 to 3.68 deg. The decks took 0.59, 0.62
+and 0.59 of the Newton iterations: the time points halve, but each needs
+more iterations. The 2 ps reruns matched the CI run's model bench on every
+figure (model bench runs of the working tree of 21 Dec, schematic).
 
 11. Junction estimate
 =====================

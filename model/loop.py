@@ -12,7 +12,9 @@ phase it sees, and the charge-pump charge onto C2.
 
 Injection follows e+ = e- - beta (e- - zero_work), which with zero_work = 0
 is e[k+1] = (1 - beta) (e[k] + df Tref). The PFD sees the phase after the
-pulse, the form whose continuous equivalent is the plan's injection plant.
+pulse, the form whose continuous equivalent is the plan's injection plant,
+and its up and down pulses are equal at pfd_zero rather than at the replica
+crossing, because its two input paths are not matched.
 Further than LINEAR_SPAN from zero_work the jump follows the transfer
 measured over the whole cycle instead, straight between its points, and the
 law repeats every output cycle.
@@ -216,7 +218,7 @@ def step(params, state, mode, pump=True):
 
     # PFD and charge pump
     limit = PFD_LIMIT * params.tref
-    width = np.clip(-after / params.fout, -limit, limit)
+    width = np.clip(-(after - params.pfd_zero) / params.fout, -limit, limit)
     if mode != FREE:
         vctrl = state.vctrl + icp * width / params.c2
         state.vctrl = np.clip(vctrl, params.vctrl_min, params.vctrl_max)

@@ -60,6 +60,8 @@ class Params:
 
     # PFD
     wide_threshold: float = 10e-12      # s, design value of the wide flag
+    # cycles, ring phase after the pulse at which the PFD's pulses are equal
+    pfd_zero:       float = 0.0
 
     # noise: ring phase noise S(f) = ring_white / f^2 + ring_flicker / f^3 (rad^2/Hz)
     ref_floor_dbc:  float = -150.0

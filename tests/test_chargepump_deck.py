@@ -75,7 +75,7 @@ def test_values_reach_the_deck(tmp_path, monkeypatch):
     assert found["sweep_stop"] == f"{vdd - 0.1:.4f}"
 
     found = settings(capture(monkeypatch, lambda w: bench.reset_runs(w, 1, [0.275]), tmp_path)[0])
-    assert (found["vout"], found["tstop"], found["tstep"]) == ("0.2750", "7e-10", "2e-13")
+    assert (found["vout"], found["tstop"], found["tstep"]) == ("0.2750", "7e-10", "5e-13")
     assert float(found["t_pulse"]) == bench.PULSE_AT
 
     found = settings(capture(monkeypatch, lambda w: bench.leakage_drift(w, 0.5), tmp_path)[0])

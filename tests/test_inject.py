@@ -35,10 +35,10 @@ def test_zero_work_picks_the_crossing_nearest_zero():
     assert found[1] > 0
 
 
-def synthetic_table(shift_cycles, period=1 / 4.8e9, copies=inject.COPIES):
+def synthetic_table(shift_cycles, period=1 / 4.8e9, copies=inject.COPIES, stop=3.4e-9):
     """Free and injected rings as sine pairs; copy j jumps by shift_cycles[j]
     200 ps after its reference edge, and its replica crosses 80 ps after it."""
-    t = np.arange(0, 3.4e-9, 0.5e-12)
+    t = np.arange(0, stop, 0.5e-12)
     table = {"time": t}
     times = [inject.FIRST + period * j / copies for j in range(copies)]
     for j in range(copies + 1):
@@ -82,6 +82,22 @@ def test_transfer_reads_phase_at_the_replica_crossing():
     assert all(r[3] == pytest.approx(44e-12, abs=1e-12) for r in rows)
 
 
+def test_transfer_reads_the_jump_where_asked():
+    # every copy jumps 0.02 cycle at 200 ps and a further 0.01 at 1.6 ns
+    # after its edge, so two periods after the pulse read 0.02 and eight
+    # periods read 0.03
+    period = 1 / 4.8e9
+    table, times = synthetic_table(np.full(inject.COPIES, 0.02), period, stop=5.2e-9)
+    for j, at in enumerate(times):
+        t = table["time"]
+        phase = 2 * np.pi * (t / period + 0.02 * (t > at + 200e-12) + 0.01 * (t > at + 1.6e-9))
+        table[f"v(ph0_{j})"], table[f"v(ph4_{j})"] = np.sin(phase), -np.sin(phase)
+    early = inject.transfer(table, 0.7, period, times)
+    later = inject.transfer(table, 0.7, period, times, settle=8)
+    assert [r[1] for r in early] == pytest.approx([0.02] * inject.COPIES, abs=2e-3)
+    assert [r[1] for r in later] == pytest.approx([0.03] * inject.COPIES, abs=2e-3)
+
+
 def test_transfer_fails_without_ring_edges():
     table, times = synthetic_table(np.zeros(inject.COPIES))
     table["v(ph0_0)"] = np.zeros_like(table["time"])
@@ -99,6 +115,9 @@ def test_transfer_fails_on_a_run_cut_before_its_edges():
     with pytest.raises(sim.SimError, match="fewer than"):
         inject.transfer(short, 0.7, 1 / 4.8e9, times)
     assert len(inject.transfer(table, 0.7, 1 / 4.8e9, times)) == inject.COPIES
+    # read before the next reference edge, the whole run is short
+    with pytest.raises(sim.SimError, match="fewer than"):
+        inject.transfer(table, 0.7, 1 / 4.8e9, times, settle=8)
 
 
 def test_transfer_fails_without_a_pulse():

@@ -49,6 +49,26 @@ def test_locked_vctrl_by_secant():
     assert kv == pytest.approx(1e9, rel=1e-6)
 
 
+class CurvedBench(FakeBench):
+    """Tuning that bends, frequency rising with vctrl; records each run."""
+
+    def frequency(self, band, vctrl):
+        self.asked = getattr(self, "asked", []) + [vctrl]
+        return 4.7e9 + 3.9e9 * (vctrl - 0.35) - 6e9 * (vctrl - 0.35) ** 2
+
+
+@pytest.mark.parametrize("preset, direction", [(0.35, 1), (0.40, -1)])
+def test_locked_vctrl_steps_from_the_preset_towards_the_target(preset, direction):
+    bench = CurvedBench()
+    bench.vdd = 0.7
+    v, f, _ = bench.locked_vctrl(30, preset)
+    assert f == pytest.approx(4.8e9, rel=2e-4)
+    assert bench.asked[0] == preset
+    assert bench.asked[1] == pytest.approx(preset + direction * 20e-3)
+    # no run out at the rails
+    assert max(abs(x - preset) for x in bench.asked) < 0.06
+
+
 def test_captured_edge_is_last_clock_before_divided_edge():
     clocks = np.arange(0, 40) * 208e-12 + 5e-12
     divided = np.array([clocks[20] + 30e-12, clocks[32] + 30e-12])

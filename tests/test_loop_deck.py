@@ -144,3 +144,26 @@ def test_reference_source_is_split_at_the_step():
     assert nodes["vref"] == ("ref_src", "ref_mid")
     assert nodes["vref_late"] == ("ref_mid", "0")
     assert nodes["rref"] == ("ref_src", "ref_in")
+
+
+def test_top_deck_leaves_out_the_idle_readout():
+    deck = loop.top_deck(12, 11, 0.35, 10e-9, 3e-9, 1e-9, 2e-9, step=4e-12)
+    instances = [line.split()[0].lower() for line in sim.statements(deck)]
+    assert "xdac" not in instances and "xcmp" not in instances
+    for kept in ("xring", "xpulse", "xdiv", "xpfd", "xcp", "xfilter", "xmon"):
+        assert kept in instances
+    assert "dac.sp" not in deck and "comparator.sp" not in deck
+
+
+def test_top_level_without_an_unknown_instance_fails():
+    with pytest.raises(sim.SimError, match="xnone"):
+        sim.top_level(("xnone",))
+
+
+def test_top_level_drops_continuation_lines():
+    text = sim.top_level(("xring",))
+    lines = sim.statements(text)
+    assert not any(line.lower().startswith("xring") for line in lines)
+    # the ring instance's continuation carried its phase nodes
+    assert not any("ph5 ph6 ph7 vss ring" in line for line in lines)
+    assert any(line.lower().startswith("xbias") for line in lines)

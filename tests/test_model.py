@@ -105,6 +105,23 @@ def test_injection_pulls_toward_the_zero_work_point():
     assert result.correction[0] > 0
 
 
+@pytest.mark.parametrize("pfd", [0.03, -0.02])
+def test_pfd_pulse_is_zero_at_the_pfd_zero(pfd):
+    p = params.typical().with_values(zero_work=0.0, pfd_zero=pfd)
+    # a ring that the pulse leaves at pfd_zero: before - beta before = pfd
+    before = pfd / (1 - p.beta)
+    state = loop.LoopState.start(p, vctrl=p.vlock)
+    state.phase = np.asarray(before - loop.period_phase(p, state, loop.LOCKED))
+    result = loop.step(p, state, loop.LOCKED)
+    assert result.phase_after == pytest.approx(pfd, abs=1e-12)
+    assert result.pulse_width == pytest.approx(0.0, abs=1e-18)
+    # a ring left later than the zero gets a down pulse of the time it is late
+    state = loop.LoopState.start(p, vctrl=p.vlock)
+    state.phase = np.asarray(before + 0.01 - loop.period_phase(p, state, loop.LOCKED))
+    result = loop.step(p, state, loop.LOCKED)
+    assert result.pulse_width == pytest.approx(-0.01 * (1 - p.beta) / p.fout, rel=1e-9)
+
+
 def wide_transfer(**changes):
     values = dict(beta=0.3, zero_work=0.02, transfer_phase=(-0.23, 0.22, 0.32),
                   transfer_jump=(0.05, -0.09, -0.02))

@@ -285,6 +285,7 @@ class FakeRing:
 
     def __init__(self):
         self.cpu, self.cache, self.vtop = 0.0, {}, {}
+        self.target, self.vdd = 4.8e9, 0.7
 
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 5))
@@ -314,11 +315,12 @@ def blocks(monkeypatch, tmp_path):
     def no_noise_run(*args, **kwargs):
         raise AssertionError("a noise run was started")
 
-    def realignment(workdir, n, band, vctrl, vtop, vdd, cpu):
-        seen["vtop"] = vtop
+    def realignment(workdir, n, band, vctrl, vtop, vdd, cpu, away, away_deck):
+        seen["vtop"], seen["away"], seen["deck"] = vtop, away, away_deck
         rows = [(-0.1, 0.03, 0, 0), (0.0, 0.0, 0, 0), (0.1, -0.03, 0, 0)]
         wide = [(-0.3, 0.05, 0, 0), (0.3, -0.06, 0, 0)]
-        return 0.3, 0.0, rows, wide, wide, "slope at the zero of the transfer"
+        run = {"phase": 0.01, "excess": 1e-12, "balance": 0.0148}
+        return 0.3, 0.0, rows, wide, wide, "slope at the zero of the transfer", (-0.02, run)
 
     monkeypatch.setenv("CORNER", "tt")
     monkeypatch.setattr(model_bench, "ring_noise", no_noise_run)
@@ -345,6 +347,21 @@ def test_measure_without_noise_skips_the_noise_runs(blocks):
     assert model_bench.step_error_pct(found, [0.1, 0.07, 0.05], 0.0) >= 0
 
 
+@pytest.mark.parametrize("whole", [True, False])
+def test_measure_takes_the_pfd_zero_and_the_points_asked(blocks, whole):
+    seen, workdir = blocks
+    ring = FakeRing()
+    found = model_bench.measure(workdir, 12, bench=ring, noise=False, whole=whole)
+    assert found.pfd_zero == pytest.approx(-0.02)
+    assert found.notes["pfd_run"]["excess"] == pytest.approx(1e-12)
+    wanted = ((model_bench.REALIGN_WIDE, model_bench.WIDE_DECK) if whole
+              else (model_bench.STEP_WIDE, model_bench.STEP_DECK))
+    assert (seen["away"], seen["deck"]) == wanted
+    # the far tuning point only for the model bench's own figures
+    far = {v for (b, v) in ring.cache if b == 11 and abs(v - 0.35) > 0.1}
+    assert far == ({round(0.7 - model_bench.TUNING_FAR, 5)} if whole else set())
+
+
 def test_unmeasured_noise_is_no_jitter(blocks):
     _, workdir = blocks
     found = model_bench.measure(workdir, 12, bench=FakeRing(), noise=False)
@@ -367,3 +384,139 @@ def test_noise_measured_in_part_fails():
         params.typical().with_values(ring_white=np.nan)
     assert not params.typical().without_noise().check().has_noise
     assert params.typical().has_noise
+
+
+# -----------------------------------------------------------------------------
+# Settled state and the PFD zero
+# -----------------------------------------------------------------------------
+def linear(**values):
+    """The first cut with a linear law and the pump's zero where asked."""
+    return params.typical().with_values(beta=0.3, zero_work=-0.04, **values)
+
+
+@pytest.mark.parametrize("pfd", [-0.04, -0.01, -0.07])
+def test_settled_state_of_a_linear_law(pfd):
+    p = linear(pfd_zero=pfd)
+    phase, vctrl = model_bench.settled_state(p)
+    # phase - beta (phase - zero) = pfd, and the ring runs off N x fref by
+    # the jump it takes at every pulse
+    expected = (pfd - 0.3 * -0.04) / (1 - 0.3)
+    assert phase == pytest.approx(expected, abs=1e-9)
+    jump = -0.3 * (expected + 0.04)
+    assert loop.ring_frequency(p, p.band, vctrl) == pytest.approx(p.fout - jump * p.fref,
+                                                                  rel=1e-9)
+    # the pump's zero on the zero-work phase: no jump, the ring at N x fref
+    if pfd == -0.04:
+        assert vctrl == pytest.approx(p.vlock, abs=1e-9)
+    else:
+        assert (vctrl - p.vlock) * (pfd + 0.04) > 0
+
+
+def test_settled_state_holds_in_the_loop():
+    p = linear(pfd_zero=-0.07)
+    phase, vctrl = model_bench.settled_state(p)
+    own = model_bench.step_response(p, 1e-9, 0.0, 30, settled=True)
+    assert np.max(np.abs(own)) < 1e-6
+    # from the free ring's locked voltage the same start walks away
+    assert np.max(np.abs(model_bench.step_response(p, 1e-9, 0.0, 30))) > 1e-3
+
+
+def test_step_error_reads_the_offset_from_the_settled_voltage():
+    p = linear(pfd_zero=-0.07)
+    own = model_bench.step_response(p, -0.125, 0.5e-3, 20, settled=True)
+    assert model_bench.step_error_pct(p, own, 0.5e-3, settled=True) == pytest.approx(0, abs=1e-9)
+    assert model_bench.step_error_pct(p, own, 0.5e-3) > 1
+
+
+def test_settled_state_without_a_tuning_solution_fails():
+    # a tuning law of 1 MHz/V cannot make up the 5 MHz that the jump asks
+    p = linear(pfd_zero=-0.07)
+    flat = (p.tuning_f[0], p.tuning_f[0] + 1e6 * (p.tuning_v[1] - p.tuning_v[0]))
+    far = p.with_values(tuning_f=flat)
+    with pytest.raises(ValueError, match="control voltage"):
+        model_bench.settled_state(far)
+
+
+def pfd_table(phase, up_width, down_width, period=1 / 4.8e9, cross=3.1e-9, vdd=0.7):
+    """A free ring whose phase at the replica crossing is phase, then up and
+    down pulses 85 ps after the crossing, ending together."""
+    t = np.arange(0, 3.6e-9, 0.25e-12)
+    ring = np.sin(2 * np.pi * ((t - cross) / period + phase))
+    ramp = np.clip((t - cross) / 20e-12 + 0.5, 0, 1)
+    end = cross + 85e-12 + max(up_width, down_width)
+    table = {"time": t, "v(ph0)": ring, "v(ph4)": -ring, "v(rep)": ramp, "v(repb)": 1 - ramp}
+    for name, width in (("v(up)", up_width), ("v(dn)", down_width)):
+        table[name] = vdd * ((t > end - width) & (t < end)).astype(float)
+    return table
+
+
+@pytest.mark.parametrize("phase, up, down", [(-0.03, 60e-12, 52e-12), (-0.05, 52e-12, 60e-12),
+                                             (-0.02, 55e-12, 55e-12)])
+def test_pfd_balance_known_answer(phase, up, down):
+    period = 1 / 4.8e9
+    table = pfd_table(phase, up, down, period)
+    zero, run = model_bench.pfd_balance(table, 3.0e-9, 0.7, 0.3, -0.04)
+    assert run["phase"] == pytest.approx(phase, abs=2e-4)
+    assert run["excess"] == pytest.approx(up - down, abs=0.5e-12)
+    # a wider up pulse: the ring lags the PFD's zero, which lies later
+    balance = phase + (up - down) / period
+    assert run["balance"] == pytest.approx(balance, abs=4e-4)
+    assert zero == pytest.approx(balance - 0.3 * (balance + 0.04), abs=4e-4)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"v(up)": 0.0}, "no up pulse"),
+    ({"v(rep)": 0.0, "v(repb)": 1.0}, "no replica crossing"),
+])
+def test_pfd_balance_missing_signal_fails(change, match):
+    table = pfd_table(-0.03, 60e-12, 52e-12)
+    for name, value in change.items():
+        table[name] = np.full_like(table["time"], value)
+    with pytest.raises(sim.SimError, match=match):
+        model_bench.pfd_balance(table, 3.0e-9, 0.7, 0.3, -0.04)
+
+
+def test_pfd_balance_far_from_the_zero_fails():
+    with pytest.raises(sim.SimError, match="from the zero"):
+        model_bench.pfd_balance(pfd_table(0.05, 55e-12, 55e-12), 3.0e-9, 0.7, 0.3, -0.04)
+    # the same ring with a down pulse 18 ps wider balances near the zero
+    period = 1 / 4.8e9
+    zero, _ = model_bench.pfd_balance(pfd_table(0.05, 55e-12, 73e-12), 3.0e-9, 0.7, 0.3, -0.04)
+    balance = 0.05 - 18e-12 / period
+    assert zero == pytest.approx(balance - 0.3 * (balance + 0.04), abs=4e-4)
+
+
+def test_pfd_balance_pulses_a_ring_edge_apart_fail():
+    with pytest.raises(sim.SimError, match="another ring edge"):
+        model_bench.pfd_balance(pfd_table(-0.03, 180e-12, 55e-12), 3.0e-9, 0.7, 0.3, -0.04)
+
+
+def test_pfd_placement_known_answer():
+    period = 208e-12
+    free = 0.63e-9 + period * np.arange(7)
+    taps = free + 27e-12
+    release, ref_at, captured, found = model_bench.pfd_placement(free, taps, 90e-12, 12, -0.05)
+    assert found == pytest.approx(period)
+    # midway between the tap edges of the first ring edge past 0.55 ns
+    assert release == pytest.approx(0.63e-9 + 27e-12 + period / 2)
+    # the twelfth ring edge after it, and the crossing 0.05 cycle after that edge
+    assert captured == pytest.approx(0.63e-9 + 12 * period)
+    assert ref_at + 90e-12 == pytest.approx(captured - 0.05 * period)
+
+
+def test_pfd_placement_takes_the_probe_edge_where_it_has_one():
+    # a ring that speeds up: the twelfth edge comes earlier than the first
+    # period would put it
+    gaps = np.linspace(212e-12, 206e-12, 16)
+    free = 0.63e-9 + np.concatenate([[0.0], np.cumsum(gaps)])
+    _, ref_at, captured, _ = model_bench.pfd_placement(free, free + 27e-12, 90e-12, 12, 0.0)
+    assert captured == pytest.approx(free[12])
+    assert captured < free[0] + 12 * gaps[0] - 20e-12
+    assert ref_at == pytest.approx(free[12] - 90e-12)
+
+
+def test_pfd_placement_without_edges_fails():
+    with pytest.raises(sim.SimError):
+        model_bench.pfd_placement([0.6e-9, 0.8e-9], [0.63e-9], 90e-12, 12, 0.0)
+    with pytest.raises(sim.SimError, match="tap0"):
+        model_bench.pfd_placement(0.63e-9 + 208e-12 * np.arange(7), [], 90e-12, 12, 0.0)

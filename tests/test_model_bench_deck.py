@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+import inject
 import model_bench
 import sim
 from deck_checks import check_deck, settings, statements, without_param
@@ -87,7 +88,7 @@ def test_whole_cycle_deck():
     deck = model_bench.inject.deck(model_bench.WIDE_DECK, 11, 0.35, (0, 0), 3e-9, times, 0.5,
                                    step=model_bench.REALIGN_STEP)
     found = settings(deck)
-    assert found["ref7"] == "1.340000e-09" and found["step"] == "2.000e-12"
+    assert found["ref7"] == "1.340000e-09" and found["step"] == "4.000e-12"
     # the free copy is the last, and every copy starts at the ring's vtop
     assert "v(ph0_8)" in deck and "v(vtop_8)" in deck
     assert deck.count("{vtop0}") == len(times) + 1
@@ -95,7 +96,8 @@ def test_whole_cycle_deck():
         model_bench.inject.deck(model_bench.WIDE_DECK, 11, 0.35, (0, 0), 3e-9, times[:7], 0.5)
 
 
-@pytest.mark.parametrize("start_deck", ["model_realign.sp", "inject_transfer.sp"])
+@pytest.mark.parametrize("start_deck", ["model_realign.sp", "inject_transfer.sp",
+                                        "model_realign_step.sp"])
 def test_every_copy_starts_through_its_own_resistor(start_deck):
     # a shared 1 kohm into every ring's start input delays the release with
     # the number of copies, and the pulses then land off their aimed phases
@@ -126,3 +128,34 @@ def test_path_deck_missing_param_fails(tmp_path, monkeypatch):
     without_param(deck_dir, monkeypatch, "model_path.sp", "tail_v")
     with pytest.raises(sim.SimError, match="tail_v"):
         model_bench.output_path_deck(PATH_VALUES, folder)
+
+
+def test_step_deck_holds_a_pulsed_copy_for_each_step_point():
+    check_deck("model_realign_step.sp",
+               "model bench realignment transfer of four pulsed copies and a free one", ["tran"])
+    times = [1.0e-9 + 50e-12 * j for j in range(len(model_bench.STEP_WIDE))]
+    deck = inject.deck(model_bench.STEP_DECK, 11, 0.35, (0, 0), 4e-9, times, 0.5, step=4e-12)
+    found = settings(deck)
+    assert found["ref3"] == "1.150000e-09" and found["step"] == "4.000e-12"
+    assert "v(tap0_4)" in deck and deck.count("{vtop0}") == len(times) + 1
+    with pytest.raises(sim.SimError, match="pulsed copies"):
+        inject.deck(model_bench.STEP_DECK, 11, 0.35, (0, 0), 4e-9, times * 2, 0.5)
+
+
+def test_pfd_deck():
+    check_deck("model_realign_pfd.sp",
+               "model bench PFD zero of one pulsed copy behind the divider and pump", ["tran"])
+    deck = model_bench.pfd_deck(12, 11, 0.3472537, 0.5012, 3.05e-9, 0.76e-9, 3.5e-9)
+    found = settings(deck)
+    assert (found["n_sel0"], found["n_sel1"]) == ("0", "1")
+    assert (found["ref_at"], found["release"], found["stop"]) == ("3.050000e-09",
+                                                                 "7.600000e-10", "3.5000e-09")
+    assert (found["vtop0"], found["vrep0"], found["vctrl"]) == ("0.5012", "0.4992", "0.34725")
+    for name in ("v(up)", "v(dn)", "v(rep)", "v(repb)", "v(ph0)", "v(ph4)"):
+        assert name in deck
+
+
+def test_pfd_deck_missing_param_fails(tmp_path, monkeypatch):
+    without_param(tmp_path, monkeypatch, "model_realign_pfd.sp", "release")
+    with pytest.raises(sim.SimError, match="release"):
+        model_bench.pfd_deck(12, 11, 0.35, 0.5, 3.05e-9, 0.76e-9, 3.5e-9)

@@ -1,0 +1,181 @@
+model bench realignment transfer of four pulsed copies and a free one
+* =============================================================================
+* model_realign_step.sp    ring jump at the phases a loop step reaches
+* =============================================================================
+* tt defaults: band 11 near lock at N = 12, pw = 00
+.param vctrl  = 0.34725
+.param pw0    = 0
+.param pw1    = 0
+.param band0  = 1
+.param band1  = 1
+.param band2  = 0
+.param band3  = 1
+.param band4  = 0
+.param band5  = 0
+.param ref0   = 1.3514n
+.param ref1   = 1.3811n
+.param ref2   = 1.4108n
+.param ref3   = 1.4405n
+.param edge   = 30p
+.param vtop0  = 0.5011
+.param vrep0  = 0.4991
+.param step   = 2p
+.param stop   = 4.5n
+
+* -----------------------------------------------------------------------------
+* Supply, control voltage and shared inputs
+* -----------------------------------------------------------------------------
+vsup      vdd     0       {vdd}
+vctl      vcs     0       {vctrl}
+rctl      vcs     vctrl   1k
+ven       ens     0       {vdd}
+ren       ens     ring_en 1k
+* pulse enable of the injected copies, and its grounded twin for the free one
+vinj      injs    0       {vdd}
+rinj      injs    en      1k
+rdis      0       dis     1k
+* start holds every ring for 100 ps, through its own 1 kohm as in the probe
+vst       sts     0       pwl(0 {vdd} 100p {vdd} 120p 0)
+vpwa      pwas    0       {vdd*pw0}
+rpwa      pwas    pwa     1k
+vpwb      pwbs    0       {vdd*pw1}
+rpwb      pwbs    pwb     1k
+vb0       bs0     0       {vdd*band0}
+rb0       bs0     band0   1k
+vb1       bs1     0       {vdd*band1}
+rb1       bs1     band1   1k
+vb2       bs2     0       {vdd*band2}
+rb2       bs2     band2   1k
+vb3       bs3     0       {vdd*band3}
+rb3       bs3     band3   1k
+vb4       bs4     0       {vdd*band4}
+rb4       bs4     band4   1k
+vb5       bs5     0       {vdd*band5}
+rb5       bs5     band5   1k
+
+* -----------------------------------------------------------------------------
+* Copy 0, its reference edge at ref0
+* -----------------------------------------------------------------------------
+vref_0   refs_0  0        pwl(0 0 {ref0} 0 {ref0+edge} {vdd})
+rref_0   refs_0  ref_0    50
+cref_0   ref_0   0        20f
+xrefbuf_0 ref_0 rb_0 vdd 0 refbuf
+xpulse_0 rb_0 en pwa pwb vrep_0 inj_0 rep_0 repb_0 vdd 0 pulsegen
+xtapr_0 rep_0 repb_0 rt_0 vdd 0 tapstage
+crt_0    rt_0    0        3f
+rst_0    sts     start_0 1k
+xring_0 vtop_0 inj_0 start_0 band0 band1 band2 band3 band4 band5
++ ph0_0 ph1_0 ph2_0 ph3_0 ph4_0 ph5_0 ph6_0 ph7_0 0 ring
+xbias_0 vctrl ring_en vtop_0 vrep_0 vbp_0 vbn_0 vdd 0 bias
+xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
+ct0_0    tap0_0  0        3f
+xtap2_0 ph2_0 ph6_0 tap2_0 vdd 0 tapstage
+ct2_0    tap2_0  0        3f
+xtap4_0 ph4_0 ph0_0 tap4_0 vdd 0 tapstage
+ct4_0    tap4_0  0        3f
+xtap6_0 ph6_0 ph2_0 tap6_0 vdd 0 tapstage
+ct6_0    tap6_0  0        3f
+
+* -----------------------------------------------------------------------------
+* Copy 1, its reference edge at ref1
+* -----------------------------------------------------------------------------
+vref_1   refs_1  0        pwl(0 0 {ref1} 0 {ref1+edge} {vdd})
+rref_1   refs_1  ref_1    50
+cref_1   ref_1   0        20f
+xrefbuf_1 ref_1 rb_1 vdd 0 refbuf
+xpulse_1 rb_1 en pwa pwb vrep_1 inj_1 rep_1 repb_1 vdd 0 pulsegen
+xtapr_1 rep_1 repb_1 rt_1 vdd 0 tapstage
+crt_1    rt_1    0        3f
+rst_1    sts     start_1 1k
+xring_1 vtop_1 inj_1 start_1 band0 band1 band2 band3 band4 band5
++ ph0_1 ph1_1 ph2_1 ph3_1 ph4_1 ph5_1 ph6_1 ph7_1 0 ring
+xbias_1 vctrl ring_en vtop_1 vrep_1 vbp_1 vbn_1 vdd 0 bias
+xtap0_1 ph0_1 ph4_1 tap0_1 vdd 0 tapstage
+ct0_1    tap0_1  0        3f
+xtap2_1 ph2_1 ph6_1 tap2_1 vdd 0 tapstage
+ct2_1    tap2_1  0        3f
+xtap4_1 ph4_1 ph0_1 tap4_1 vdd 0 tapstage
+ct4_1    tap4_1  0        3f
+xtap6_1 ph6_1 ph2_1 tap6_1 vdd 0 tapstage
+ct6_1    tap6_1  0        3f
+
+* -----------------------------------------------------------------------------
+* Copy 2, its reference edge at ref2
+* -----------------------------------------------------------------------------
+vref_2   refs_2  0        pwl(0 0 {ref2} 0 {ref2+edge} {vdd})
+rref_2   refs_2  ref_2    50
+cref_2   ref_2   0        20f
+xrefbuf_2 ref_2 rb_2 vdd 0 refbuf
+xpulse_2 rb_2 en pwa pwb vrep_2 inj_2 rep_2 repb_2 vdd 0 pulsegen
+xtapr_2 rep_2 repb_2 rt_2 vdd 0 tapstage
+crt_2    rt_2    0        3f
+rst_2    sts     start_2 1k
+xring_2 vtop_2 inj_2 start_2 band0 band1 band2 band3 band4 band5
++ ph0_2 ph1_2 ph2_2 ph3_2 ph4_2 ph5_2 ph6_2 ph7_2 0 ring
+xbias_2 vctrl ring_en vtop_2 vrep_2 vbp_2 vbn_2 vdd 0 bias
+xtap0_2 ph0_2 ph4_2 tap0_2 vdd 0 tapstage
+ct0_2    tap0_2  0        3f
+xtap2_2 ph2_2 ph6_2 tap2_2 vdd 0 tapstage
+ct2_2    tap2_2  0        3f
+xtap4_2 ph4_2 ph0_2 tap4_2 vdd 0 tapstage
+ct4_2    tap4_2  0        3f
+xtap6_2 ph6_2 ph2_2 tap6_2 vdd 0 tapstage
+ct6_2    tap6_2  0        3f
+
+* -----------------------------------------------------------------------------
+* Copy 3, its reference edge at ref3
+* -----------------------------------------------------------------------------
+vref_3   refs_3  0        pwl(0 0 {ref3} 0 {ref3+edge} {vdd})
+rref_3   refs_3  ref_3    50
+cref_3   ref_3   0        20f
+xrefbuf_3 ref_3 rb_3 vdd 0 refbuf
+xpulse_3 rb_3 en pwa pwb vrep_3 inj_3 rep_3 repb_3 vdd 0 pulsegen
+xtapr_3 rep_3 repb_3 rt_3 vdd 0 tapstage
+crt_3    rt_3    0        3f
+rst_3    sts     start_3 1k
+xring_3 vtop_3 inj_3 start_3 band0 band1 band2 band3 band4 band5
++ ph0_3 ph1_3 ph2_3 ph3_3 ph4_3 ph5_3 ph6_3 ph7_3 0 ring
+xbias_3 vctrl ring_en vtop_3 vrep_3 vbp_3 vbn_3 vdd 0 bias
+xtap0_3 ph0_3 ph4_3 tap0_3 vdd 0 tapstage
+ct0_3    tap0_3  0        3f
+xtap2_3 ph2_3 ph6_3 tap2_3 vdd 0 tapstage
+ct2_3    tap2_3  0        3f
+xtap4_3 ph4_3 ph0_3 tap4_3 vdd 0 tapstage
+ct4_3    tap4_3  0        3f
+xtap6_3 ph6_3 ph2_3 tap6_3 vdd 0 tapstage
+ct6_3    tap6_3  0        3f
+
+* -----------------------------------------------------------------------------
+* Copy 4, free: pulse disabled, reference held low
+* -----------------------------------------------------------------------------
+vref_4   refs_4  0        0
+rref_4   refs_4  ref_4    50
+cref_4   ref_4   0        20f
+xrefbuf_4 ref_4 rb_4 vdd 0 refbuf
+xpulse_4 rb_4 dis pwa pwb vrep_4 inj_4 rep_4 repb_4 vdd 0 pulsegen
+xtapr_4 rep_4 repb_4 rt_4 vdd 0 tapstage
+crt_4    rt_4    0        3f
+rst_4    sts     start_4 1k
+xring_4 vtop_4 inj_4 start_4 band0 band1 band2 band3 band4 band5
++ ph0_4 ph1_4 ph2_4 ph3_4 ph4_4 ph5_4 ph6_4 ph7_4 0 ring
+xbias_4 vctrl ring_en vtop_4 vrep_4 vbp_4 vbn_4 vdd 0 bias
+xtap0_4 ph0_4 ph4_4 tap0_4 vdd 0 tapstage
+ct0_4    tap0_4  0        3f
+xtap2_4 ph2_4 ph6_4 tap2_4 vdd 0 tapstage
+ct2_4    tap2_4  0        3f
+xtap4_4 ph4_4 ph0_4 tap4_4 vdd 0 tapstage
+ct4_4    tap4_4  0        3f
+xtap6_4 ph6_4 ph2_4 tap6_4 vdd 0 tapstage
+ct6_4    tap6_4  0        3f
+
+* vtop and vrep start at the free ring's settled vtop, because vrep
+* settles through 2 ns
+.ic v(vtop_0)={vtop0} v(vrep_0)={vrep0}
++   v(vtop_1)={vtop0} v(vrep_1)={vrep0}
++   v(vtop_2)={vtop0} v(vrep_2)={vrep0}
++   v(vtop_3)={vtop0} v(vrep_3)={vrep0}
++   v(vtop_4)={vtop0} v(vrep_4)={vrep0}
+
+.options method=trap rshunt=1e12
+.tran {step} {stop} 0 {step} uic
+.end
