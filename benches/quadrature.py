@@ -97,6 +97,12 @@ PULSE_FIT     = 60e-12      # ring edges this close to a pulse are not fitted
 TAIL_CYCLES   = 4           # ring cycles after the last pulse
 CORRECTION_LIMIT_DEG = 6.0  # residual correction per edge of a parked seed
 VREP_DROP     = 2e-3        # vrep below vtop at the replica's mean current
+# A last start shunts every node by 10 Gohm (70 pA at 0.7 V, against the
+# ring's 0.6 mA). seed13's first park in band 43 at ff failed its op from
+# all three starts at vctrl 0.365678 V and passed from the nominal guess at
+# 0.365733 V; with the shunt it passed from the held start (quadrature
+# decks of the clean-clone CI run of commit 31b074a).
+RETRY_SHUNT   = "1e10"
 
 RUN_KINDS = ["operating point", "held", "park", "inject", "split"]
 
@@ -427,6 +433,15 @@ def with_supplies(deck):
     return deck
 
 
+def with_shunt(deck):
+    """The deck with every node shunted by RETRY_SHUNT ohm to ground."""
+    deck, count = re.subn(r"^(\.options .*\brshunt=)\S+", rf"\g<1>{RETRY_SHUNT}", deck,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError("deck has no single .options line with rshunt")
+    return deck
+
+
 def start_failed(log):
     """True where an ngspice log shows that the run's operating point, not
     its transient, failed."""
@@ -455,11 +470,11 @@ class Quadrature:
         self.cpu = {kind: 0.0 for kind in RUN_KINDS}
         self.runs = {kind: 0 for kind in RUN_KINDS}
         self.guess = {}
-        self.restarts = [0, 0, 0]
+        self.restarts = [0, 0, 0, 0]
         self.start = {}
 
     def deck(self, folder, params, stop, vectors, shifts, analysis="run", guess=True,
-             supplies=False):
+             supplies=False, shunt=False):
         folder.mkdir(parents=True, exist_ok=True)
         copies = {}
         cells_text = sim.header() + sim.netlist(CELLS)
@@ -471,7 +486,8 @@ class Quadrature:
             cells_text += f".include {folder / 'mismatch.sp'}\n"
         values = dict(step=f"{self.step:.4g}", stop=f"{stop:.6g}", **params)
         deck = make_deck(self.template, cells_text, values, vectors, copies, analysis)
-        return with_supplies(deck) if supplies else deck
+        deck = with_supplies(deck) if supplies else deck
+        return with_shunt(deck) if shunt else deck
 
     def simulate(self, name, params, stop, vectors, shifts, kind):
         folder = self.workdir / name
@@ -481,10 +497,12 @@ class Quadrature:
         # whose vtop rises 90 mV on release failed there too, with vrep held
         # far above the held vtop, and starts with vtop held beside vrep.
         # That start moved seed11's error at ss by 0.08 deg, so it is kept
-        # for runs that need it. Each failed op cost about 16 CPU-seconds at
+        # for runs that need it, and a run that fails there too takes the
+        # shunt of RETRY_SHUNT. Each failed op cost about 16 CPU-seconds at
         # ff, so the later runs of one seed in one band (the name's first
         # word and the band bits) begin where its last run succeeded.
-        tries = [dict(), dict(guess=False), dict(guess=False, supplies=True)]
+        tries = [dict(), dict(guess=False), dict(guess=False, supplies=True),
+                 dict(guess=False, supplies=True, shunt=True)]
         family = self.family(name, params)
         first = self.start.get(family, 0)
         guessed = bool(self.guess.get(int(params.get("inj_on", 0))))
@@ -539,11 +557,11 @@ class Quadrature:
             params = {"vctrl": f"{vctrl:.6f}", "inj_on": inj_on,
                       "vrep0": f"{vtop - VREP_DROP:.5f}", **band_params(self.band)}
             for again in (False, True):
-                held = self.restarts[2]
+                held = self.restarts[2] + self.restarts[3]
                 table = self.simulate(name, params, 3 * self.step, ["all"], None,
                                       "operating point")
                 self.guess[inj_on] = nodeset(first_point(table))
-                if again or self.restarts[2] == held:
+                if again or self.restarts[2] + self.restarts[3] == held:
                     break
                 self.start.pop(self.family(name, params), None)
 
@@ -817,9 +835,10 @@ def main():
     print(f"# cpu: search {search.cpu:.1f} s in {search.runs} runs, "
           + ", ".join(f"{kind} {bench.cpu[kind]:.1f} s in {bench.runs[kind]} runs"
                       for kind in RUN_KINDS))
-    if bench.restarts[1] or bench.restarts[2]:
+    if any(bench.restarts[1:]):
         print(f"# op failed from the nominal nodes: {bench.restarts[1]} runs started from "
-              f"the default op, {bench.restarts[2]} with vtop held beside vrep")
+              f"the default op, {bench.restarts[2]} with vtop held beside vrep, "
+              f"{bench.restarts[3]} with that and every node shunted")
     if len(chosen) < len(SEEDS):
         print(f"# seeds {', '.join(chosen)} only")
 

@@ -289,7 +289,10 @@ until it is built.
      - serious
      - The model bench measures the transfer at eight points out to
        0.45 cycle each side of the zero, and the model follows that law over
-       the whole cycle (design notes 10.10). The loop run steps the
+       the whole cycle (design notes 10.10); the jump is read at the next
+       reference edge, a point at -0.18 cycle resolves the lag side's turn,
+       and the PFD's zero is measured behind the divider and pump (8.11).
+       The loop run steps the
        reference 45 deg early on edge 20, so the ring lags, and compares the
        model on both steps. The free ring starts slow at ss and fast at tt
        and ff. Starts are placed from the reference source's ramp. The model
@@ -298,8 +301,10 @@ until it is built.
      - Loop bench at every corner (step_error_lead_pct,
        step_error_late_pct, aimed and reached errors of both steps,
        late_correction_sign), model bench at every corner (hold ranges,
-       handover), tests/test_model_transfer.py and tests/test_loop.py.
-       The comparison itself stays open (row agreement).
+       handover, pfd_zero_deg), tests/test_model_transfer.py,
+       tests/test_model_bench.py and tests/test_loop.py. The comparison
+       meets 20 % at tt and ff and stays open at ss (row agreement); the
+       PFD's phase before or after the pulse is open (model_pfd_phase).
    * - M2
      - The tracking loop parked the ring where each pulse still advanced it
        by 0.0106 cycle at tt and 0.0121 at ss, and the phase reached its

@@ -695,9 +695,10 @@ def fake_run(outcomes, decks):
     return run
 
 
-@pytest.mark.parametrize("outcomes, restarts", [(["ok"], [1, 0, 0]),
-                                                (["op", "ok"], [0, 1, 0]),
-                                                (["op", "op", "ok"], [0, 0, 1])])
+@pytest.mark.parametrize("outcomes, restarts", [(["ok"], [1, 0, 0, 0]),
+                                                (["op", "ok"], [0, 1, 0, 0]),
+                                                (["op", "op", "ok"], [0, 0, 1, 0]),
+                                                (["op", "op", "op", "ok"], [0, 0, 0, 1])])
 def test_a_failed_op_starts_again(tmp_path, monkeypatch, outcomes, restarts):
     decks = []
     monkeypatch.setattr(sim, "run", fake_run(list(outcomes), decks))
@@ -708,6 +709,9 @@ def test_a_failed_op_starts_again(tmp_path, monkeypatch, outcomes, restarts):
     assert ".nodeset" in decks[0] and all(".nodeset" not in deck for deck in decks[1:])
     assert all("v(vtop)={vrep0+2m}" in deck for deck in decks[2:])
     assert all("v(vtop)" not in deck.split(".ic", 1)[1].splitlines()[0] for deck in decks[:2])
+    # only the last start shunts the nodes
+    assert all("rshunt=1e12" in deck for deck in decks[:3])
+    assert all("rshunt=1e10" in deck for deck in decks[3:])
 
 
 def test_later_runs_of_a_seed_and_band_begin_where_the_last_succeeded(tmp_path, monkeypatch):
@@ -719,7 +723,7 @@ def test_later_runs_of_a_seed_and_band_begin_where_the_last_succeeded(tmp_path, 
     for name, band in (("seed13_band43_park_a", band43), ("seed13_band43_park_b", band43),
                        ("seed13_park_a", band30), ("seed14_band43_park_a", band43)):
         bench.simulate(name, {"inj_on": 0, **band}, 1e-9, ["v(vtop)"], None, "park")
-    assert bench.restarts == [2, 0, 2]
+    assert bench.restarts == [2, 0, 2, 0]
     # the seed's second run in band 43 starts with vtop held, the others from the op
     assert "v(vtop)={vrep0+2m}" in decks[3] and ".nodeset" not in decks[3]
     assert ".nodeset" in decks[4] and ".nodeset" in decks[5]
@@ -758,11 +762,11 @@ def test_a_failed_start_point_starts_again_with_vtop_held(tmp_path, monkeypatch)
     assert "v(vtop)={vrep0+2m}" in decks[1] and ".nodeset" not in decks[1]
     assert ".nodeset" in decks[2] and "v(vtop)={vrep0+2m}" not in decks[2]
     assert ".nodeset" in decks[3]
-    assert bench.restarts == [2, 0, 1] and bench.runs["operating point"] == 3
+    assert bench.restarts == [2, 0, 1, 0] and bench.runs["operating point"] == 3
 
 
-@pytest.mark.parametrize("outcomes", [["tran"], ["op", "tran"], ["op", "op", "op"]])
-def test_a_failed_transient_or_a_third_failed_op_stops(tmp_path, monkeypatch, outcomes):
+@pytest.mark.parametrize("outcomes", [["tran"], ["op", "tran"], ["op", "op", "op", "op"]])
+def test_a_failed_transient_or_a_fourth_failed_op_stops(tmp_path, monkeypatch, outcomes):
     monkeypatch.setattr(sim, "run", fake_run(list(outcomes), []))
     bench = quadrature.Quadrature(tmp_path, 6e-12)
     bench.guess = {0: ".nodeset v(vtop)=0.5\n"}
@@ -838,3 +842,15 @@ def test_design_latches_are_weaker_than_the_main_inverter():
     body = quadrature.subcircuits((sim.ROOT / "spice" / "ring.sp").read_text())["ring"][1]
     fins = dict(quadrature.devices(body))
     assert all(fins[f"Nl{kind}{k}"] < fins[f"Nm{kind}{k}"] for kind in "pn" for k in range(8))
+
+
+def test_with_shunt_replaces_the_shunt_alone():
+    deck = quadrature.make_deck(quadrature.TEMPLATE.read_text(), "", {}, ["v(ck_i)"], {})
+    shunted = quadrature.with_shunt(deck)
+    assert ".options method=trap rshunt=1e10" in shunted.splitlines()
+    assert shunted.replace("rshunt=1e10", "rshunt=1e12") == deck
+
+
+def test_with_shunt_needs_the_options_line():
+    with pytest.raises(ValueError):
+        quadrature.with_shunt(".tran 1p 1n\n.end\n")
