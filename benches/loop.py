@@ -38,8 +38,9 @@ START_DEG   = 60.0          # starting phase error, output leading
 LATE_DEG    = -45.0         # phase error after the reference step
 LATE_EDGE   = 20            # first reference edge of the step
 # The model bench prints the worst frequency error at the TRACK to LOCKED
-# handover: 0.74 / 0.99, 0.80 / 0.90 and 0.59 / 0.79 MHz slow / fast at tt,
-# ss and ff, so the start is twice the largest of them. The LOCKED loop's
+# handover: 0.76 / 0.90, 0.81 / 0.93 and 0.69 / 0.80 MHz slow / fast at tt,
+# ss and ff (clean-clone CI run of commit 3855971), so the start is about
+# twice the largest of them. The LOCKED loop's
 # time constant is about 16 reference cycles, so a larger offset is still
 # settling in the judged cycles: 6.5 MHz left 8.4 deg of drift over the last
 # 10 at ss.

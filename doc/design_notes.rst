@@ -532,7 +532,20 @@ and 4 moved by at most 0.06 aC (0.03 ps of the figure), at 4.2 instead of
 CPU-seconds at tt, ss and ff (loop runs of the working tree of 21 Dec,
 16:00, schematic), against 1522, 1712 and 1599 in the CI run of commit
 589b1b6, and the charge pump bench 82 CPU-seconds at ss against 143. No row,
-corner or seed was dropped and no gate eased.
+corner or seed was dropped and no gate eased. The clean-clone CI run of
+commit 31b074a then took 185 CPU-minutes and 31 minutes, but its quadrature
+bench stopped at ff on a failed op (14.14), about 200 CPU-seconds short of
+its whole run. With that mended, the clean-clone CI run of commit 3855971
+took 211 CPU-minutes and 35 minutes: loop 1259, 1430 and 1360 CPU-seconds,
+quadrature 1050, 942 and 1481, monitor 227, 952 and 268, model 438, 384 and
+440, charge pump 88, 87 and 89, ring 784, logic 62 and faults 1281. The
+loop read 1131, 1275 and 1200 in the first of the two runs on the same code,
+and every bench moved alike, so the same runs' CPU moves by 10 to 15 % from
+one run to the next on this machine, and the budget is still missed. This
+is the second recorded attempt. Levers not taken yet, for a third: the loop run's
+gated monitor block, which only loads the output buffers; four injected
+edges in the quadrature bench, once its correction is shown settled; the
+ISF and pilot runs.
 
 8. First lock at tt
 ===================
@@ -777,7 +790,8 @@ The PFD zero reads -16.1, -23.1 and -10.0 deg against zero-work phases of
 -7.9 deg, still 7 deg ahead of the transistor loop at every corner. The
 comparison reads 15.1, 24.2 and 19.4 % on the lead step and 13.5, 44.2 and
 12.0 % on the late step at tt, ss and ff (loop runs of the working tree of
-21 Dec, 16:00, schematic), against 19.7, 17.6 and 18.7 % and 24.8, 26.4 and
+21 Dec, 16:00, schematic, and the same in the clean-clone CI run of commit
+3855971), against 19.7, 17.6 and 18.7 % and 24.8, 26.4 and
 25.5 % before. This is the third recorded attempt: tt and ff are inside
 20 %, ss is not. At ss the chip's ring runs 3 to 5 MHz below the free-ring
 law at the same control voltage and starts with vtop 0.6 mV low, 12, 7 and
@@ -1521,6 +1535,22 @@ all), with 49 to 54 park runs a corner, errors of 1.512, 2.124 and
 (quadrature bench, schematic, runs of the working tree of 21 Dec with the
 2 fF replica load). Four injected edges instead of five moved the error by
 0.034 deg or less but the correction by up to 1.4 deg, and were not taken.
+
+14.14 Operating point of a far band at ff
+-----------------------------------------
+
+In the clean-clone CI run of commit 31b074a the bench stopped at ff on
+seed13's first park run in band 43: its op failed from all three starts
+(the nominal nodes, the default op, vtop held beside vrep), with "timestep
+too small" on ref_in. The same deck had passed from the nominal nodes in the
+CI run of commit 589b1b6, where the locked control voltage read 0.365733 V
+instead of 0.365678 V (the secant of 7.3), and it failed again at the old
+voltage from the held start, so the op of that seed and band is marginal
+rather than moved. Shunting every node by 10 Gohm or 1 Gohm to ground let it
+pass from the held start. A fourth start now adds a 10 Gohm shunt, 70 pA at
+0.7 V against the ring's 0.6 mA, and the seed's later runs in that band keep
+it. seed13 then read +0.37 deg against +0.24 deg in the earlier CI run, at a
+park point 1 mV lower (quadrature bench at ff, seed13 alone, schematic).
 
 15. Quadrature in the whole chip
 ================================

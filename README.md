@@ -37,7 +37,7 @@ Python package `model/`.
 
 The figures below come from the schematic (no layout is drawn) and from the
 model. Unless a row says otherwise they are from the clean-clone CI run of
-commit 589b1b6 (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
+commit 3855971 (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
 machine, every bench through `signoff run signoff/jacamar.toml`), which
 ended SIGNOFF OPEN with exit 0: 28 of 35 rows met, the seven others in
 `signoff/pending`, and all three planted faults caught. Ring figures are the
@@ -45,23 +45,23 @@ worst of -40 C and 125 C. A row marked open stands in `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.96 | 1.29 | 1.21 | met |
+| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.94 | 0.98 | 0.86 | met |
 | lock_count (cycles per reference) | = 12 | schematic | 12.000 | 12.000 | 12.000 | met |
 | lock_correction (sign) | >= +1 | schematic | +1 | +1 | +1 | met |
-| lock_step (starting error) | >= 30 deg | schematic | 54.6 | 52.1 | 47.2 | met |
-| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0028 | 0.0004 | 0.0107 | met |
+| lock_step (starting error) | >= 30 deg | schematic | 52.7 | 56.6 | 52.9 | met |
+| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0028 | 0.0012 | 0.0102 | met |
 | lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
-| spur | <= -35 dBc | schematic | -38.4 | -35.4 | -38.8 | met |
-| power (tt only) | <= 7 mW (stretch 5) | schematic | 1.23 | 0.90 | 1.77 | met, stretch met |
-| agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 24.8 | 26.4 | 25.5 | open |
+| spur | <= -35 dBc | schematic | -38.4 | -35.6 | -38.8 | met |
+| power (tt only; the DAC string's 2.2 uW left out) | <= 7 mW (stretch 5) | schematic | 1.23 | 0.90 | 1.77 | met, stretch met |
+| agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 15.1 | 44.2 | 19.4 | open at ss |
 | band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
 | band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.18 | 5.63 | 8.86 | met |
 | band_overlap (ring.overlap_pct) | >= 10 % | schematic | 60.0 | 48.6 | 70.1 | met |
-| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.77 | 1.14 | 0.71 | met, stretch met |
-| lock_time | <= 2 us | model | 1.61 | 1.91 | 1.49 | met |
-| phase_margin (LOCKED) | >= 55 deg | model | 88.2 | 82.6 | 82.4 | met |
+| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.78 | 1.20 | 0.69 | met, stretch met |
+| lock_time | <= 2 us | model | 1.59 | 1.78 | 1.50 | met |
+| phase_margin (LOCKED) | >= 55 deg | model | 87.9 | 79.8 | 83.1 | met |
 | track_phase_margin (TRACK) | >= 45 deg | model | 57.6 | 58.4 | 57.2 | met |
-| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.86 | 4.17 | 6.44 | met |
+| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.96 | 4.58 | 6.20 | met; see model_pfd_phase |
 | monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.54 | 2.28 | 1.27 | met |
 | monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.5 | 25.0 | met |
 | quadrature | <= 4 deg | schematic, 16 seeds | 1.51 | 2.13 | 1.18 | met |
@@ -75,26 +75,38 @@ worst of -40 C and 125 C. A row marked open stands in `signoff/pending`.
 Each loop run starts with the ring 60 deg early, settles, and then sees the
 reference stepped 45 deg early from edge 20, so the ring lags and the
 advance side of the realignment pulls it in. The free ring starts 2 MHz slow
-at ss and 2 MHz fast at tt and ff. The model's step comparison reads 19.7,
-17.6 and 18.7 % on the first step and 24.8, 26.4 and 25.5 % on the late
-step at tt, ss and ff, and the row takes the worse. The late step reached
--46.9, -63.7 and -50.2 deg against the -45 deg aimed at. The locked loop's
-mean correction over the last 10 edges is -0.0016, -0.0001 and -0.0097
-cycle, so the PFD parks the ring within 0.8 ps of the pulse's zero-work
-point at tt and ss and 4.5 ps early at ff. The model prints the advance
-side's hold range (7.05, 3.83 and 8.69 MHz) against the worst frequency error
-at the TRACK to LOCKED handover (0.99, 0.90 and 0.79 MHz). The loop bench also
-reads the nominal chip's I to Q error over its last two reference periods:
-0.62, 0.72 and 0.38 deg at tt, ss and ff (same runs).
+at ss and 2 MHz fast at tt and ff. The loop runs leave out the monitor's
+idle readout (DAC string and comparator), whose only tie to the loop is the
+monitor's average, low with the monitor off; the monitor bench runs the
+whole chain. The model's step comparison reads 15.1, 24.2 and 19.4 % on the
+first step and 13.5, 44.2 and 12.0 % on the late step at tt, ss and ff, and
+the row takes the worse; at ss the lead start has not settled when the step
+lands (design notes 8.11). The late step reached -46.7, -60.4 and -52.4 deg
+against the -45 deg aimed at. The locked loop's mean correction over the
+last 10 edges is -0.0015, +0.0008 and -0.0095 cycle, so the PFD parks the
+ring within 1.1 ps of the pulse's zero-work point at tt and ss and 4.2 ps
+early at ff. The model prints the advance side's hold range (6.37, 3.51 and
+8.77 MHz) against the worst frequency error at the TRACK to LOCKED handover
+(0.90, 0.93 and 0.80 MHz). The loop bench also reads the nominal chip's I to
+Q error over its last two reference periods: 0.62, 0.70 and 0.38 deg at tt,
+ss and ff (same runs). The PFD follows the ring's phase before the pulse,
+while the model takes the phase after it; taken before, the model's LOCKED
+crossing would read 5.54, 5.27 and 8.99 MHz, past the bandwidth rows, so
+this stays open in `signoff/pending` (model_pfd_phase).
 
-That run took 36 minutes of wall time and 217 CPU-minutes (bash's time over
+That run took 35 minutes of wall time and 211 CPU-minutes (bash's time over
 `make check`), against CI's budget of 45 minutes and 200 CPU-minutes, so
 the CPU stays open in `signoff/pending` (ci_wall_time). By bench, in
-CPU-seconds at tt, ss and ff: loop 1522, 1712 and 1599, quadrature 1048, 932
-and 1334, monitor 230, 883 and 265, model 425, 387 and 436, charge pump 149,
-143 and 155, ring 499 over its six runs and logic 61. The faults took 1171
-(ring_latch 746, cp_ratio 371, search_sign 53) and pytest 16 s. The CI log
-prints this table after the pending list.
+CPU-seconds at tt, ss and ff: loop 1259, 1430 and 1360, quadrature 1050, 942
+and 1481, monitor 227, 952 and 268, model 438, 384 and 440, charge pump 88,
+87 and 89, ring 784 over its six runs and logic 62. The faults took 1281
+(ring_latch 808, cp_ratio 419, search_sign 54). The CI run of commit 31b074a,
+made just before with the same benches but for the quadrature bench's op
+fix, read 1131, 1275 and 1200 for
+the loop and 185 CPU-minutes in all, with the quadrature bench at ff stopped
+on a failed op (design notes 14.14): the same runs' CPU moves by 10 to 15 %
+from one run to the next on this machine. The CI log prints this table after
+the pending list.
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
