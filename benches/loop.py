@@ -40,10 +40,9 @@ LATE_EDGE   = 20            # first reference edge of the step
 # The model bench prints the worst frequency error at the TRACK to LOCKED
 # handover: 0.76 / 0.90, 0.81 / 0.93 and 0.69 / 0.80 MHz slow / fast at tt,
 # ss and ff (clean-clone CI run of commit 3855971), so the start is about
-# twice the largest of them. The LOCKED loop's
-# time constant is about 16 reference cycles, so a larger offset is still
-# settling in the judged cycles: 6.5 MHz left 8.4 deg of drift over the last
-# 10 at ss.
+# twice the largest of them. The LOCKED loop's time constant is about 16
+# reference cycles, so a larger offset is still settling in the judged
+# cycles: 6.5 MHz left 8.4 deg of drift over the last 10 at ss.
 FREQ_STEP   = 2e6           # Hz, free ring off N x fref at the start
 # The free ring starts slow at ss, where the realignment advances least, and
 # fast at the other corners.
@@ -277,9 +276,9 @@ def loop_run(args):
 
     # First reference edge: its replica crossing falls START_DEG after the
     # model's settled phase of the ring edge that the divider captures, so
-    # the ring leads its settled phase by START_DEG. At N = 8 and 10 on a slow ring the divider's first edge after
-    # release comes too early for a reference edge, so the next divided
-    # edge is taken.
+    # the ring leads its settled phase by START_DEG. At N = 8 and 10 on a
+    # slow ring the divider's first edge after release comes too early for
+    # a reference edge, so the next divided edge is taken.
     aim = START_DEG / 360 + settled
     for after in [PILOT_RELEASE] + list(divided[divided > PILOT_RELEASE]):
         captured = captured_edge(clock_edges, divided, after) - tap_delay

@@ -888,9 +888,9 @@ def measure_corner(workdir, n=12, bench=None, noise=True, whole=True):
 
     # realignment, on the ring's own vtop
     try:
+        away, away_deck = (REALIGN_WIDE, WIDE_DECK) if whole else (STEP_WIDE, STEP_DECK)
         beta, zero_work, rows, wide, law, how, (pfd, run) = realignment(
-            workdir, n, band, vlock, vtop, vdd, cpu, *((REALIGN_WIDE, WIDE_DECK) if whole
-                                                        else (STEP_WIDE, STEP_DECK)))
+            workdir, n, band, vlock, vtop, vdd, cpu, away, away_deck)
     except sim.SimError as exc:
         raise Incomplete(str(exc), result) from exc
     result = replace(result, beta=beta, zero_work=zero_work, pfd_zero=pfd,
@@ -1006,14 +1006,9 @@ def settled_state(params, grid=2000):
     if len(rising) == 0:
         raise ValueError("no settled phase: the pulse never leaves the PFD at its zero")
     k = rising[np.argmin(np.abs(offset[rising]))]
-    low, high = float(before[k]), float(before[k + 1])
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if middle + float(loop.realign_jump(params, middle)) - params.pfd_zero > 0:
-            high = middle
-        else:
-            low = middle
-    phase = 0.5 * (low + high)
+    phase = loop.bisect(
+        lambda x: x + float(loop.realign_jump(params, x)) - params.pfd_zero > 0,
+        float(before[k]), float(before[k + 1]))
 
     # the free ring's frequency that cancels the jump of each period, on the
     # tuning law as the model extends it past its points
@@ -1023,14 +1018,8 @@ def settled_state(params, grid=2000):
     if not (loop.ring_frequency(params, params.band, span[0]) < target
             < loop.ring_frequency(params, params.band, span[1])):
         raise ValueError("no settled control voltage within the tuning law")
-    low, high = span
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if loop.ring_frequency(params, params.band, middle) > target:
-            high = middle
-        else:
-            low = middle
-    return phase, 0.5 * (low + high)
+    return phase, loop.bisect(
+        lambda x: loop.ring_frequency(params, params.band, x) > target, *span)
 
 
 # -----------------------------------------------------------------------------

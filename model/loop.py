@@ -275,6 +275,18 @@ def open_loop(params, mode, freq, kv=None, delay=True):
     return icp * params.fref * filter_impedance(params, resistor, s) * kv * plant * sampling
 
 
+def bisect(beyond, low, high, steps=60):
+    """Middle of the last bracket of a halving search between low and high,
+    where beyond(x) is True past the crossing and False before it."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if beyond(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
 def crossover(params, mode, kv=None, delay=True):
     """Unity-gain frequency (Hz) and phase margin (deg) of the open loop.
 
@@ -286,14 +298,9 @@ def crossover(params, mode, kv=None, delay=True):
     if len(above) == 0 or above[-1] == len(grid) - 1 or gain[0] < 1:
         raise ValueError(f"{mode}: open-loop gain does not cross unity below fref/2")
     k = above[-1]
-    low, high = np.log(grid[k]), np.log(grid[k + 1])
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if abs(open_loop(params, mode, np.exp(middle), kv, delay)) >= 1:
-            low = middle
-        else:
-            high = middle
-    freq = float(np.exp(0.5 * (low + high)))
+    freq = float(np.exp(bisect(
+        lambda x: abs(open_loop(params, mode, np.exp(x), kv, delay)) < 1,
+        np.log(grid[k]), np.log(grid[k + 1]))))
     phase = np.degrees(np.angle(open_loop(params, mode, freq, kv, delay)))
     margin = 180.0 + float(phase)
     return freq, (margin + 180.0) % 360.0 - 180.0

@@ -240,3 +240,9 @@ def test_design_passes_the_plan_and_fails_the_measured_gain():
     best = design.search(measured, {"icp_locked": [0.4, 0.5, 0.6], "icp_track": [0.5, 1.0]})
     assert best[0][0]
     assert best[1] == {"icp_locked": 0.5, "icp_track": 0.5}
+
+
+def test_bisect_finds_the_crossing_from_either_side():
+    assert loop.bisect(lambda x: x > 0.3, 0.0, 1.0) == pytest.approx(0.3, abs=1e-12)
+    # a falling function: beyond is where it has dropped below the level
+    assert loop.bisect(lambda x: 2.0 - x < 1.25, 0.0, 2.0) == pytest.approx(0.75, abs=1e-12)
