@@ -64,6 +64,14 @@ PULSE_WIDTH = {8: (0, 0), 10: (0, 0), 12: (0, 0)}    # pw0, pw1 for each N
 # 3.15 uA (2.2 uW at 0.7 V).
 READOUT     = ("xdac", "xcmp")
 READOUT_CELLS = ("dac", "comparator")
+# The gated monitor is idle too: with mon_en low only its input gates
+# switch, on the output clocks outside the loop. The loop runs load each
+# clock with a capacitor that takes the same charge at the corner (deck
+# monitor_load.sp), 44 devices fewer. The power figure then also leaves out
+# the monitor's own supply, which that deck prints (0.05 uW at tt).
+MONITOR        = "xmon"
+MONITOR_PINS   = ("ck_i", "ck_q", "ck_ib", "ck_qb")
+MONITOR_PROBES = {"ck_i": "vpi", "ck_q": "vpq", "ck_ib": "vpib", "ck_qb": "vpqb"}
 # The divider must see the running ring's edges while in reset, else it
 # leaves reset in an arbitrary state. After the supply ramp the ring's first
 # edges come near 0.6 ns, so it is released at 1 ns.
@@ -115,14 +123,50 @@ def top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step=1
 
 
 def top_deck(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, probe_only=False,
-             step=1e-12, vrep_start=0.0, late_edge=None, late_early=0.0):
-    """The whole multiplier with its logic inputs as the LOCKED mode sets them."""
+             step=1e-12, vrep_start=0.0, late_edge=None, late_early=0.0, monitor_load=None):
+    """The whole multiplier with its logic inputs as the LOCKED mode sets them.
+    monitor_load, farads for each of MONITOR_PINS, puts capacitors in place
+    of the idle monitor; None keeps the monitor."""
     params = top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step,
                         vrep_start, late_edge, late_early)
     vectors = PILOT_VECTORS if probe_only else TOP_VECTORS
-    cells = [cell for cell in sim.LEAF_CELLS if cell not in READOUT_CELLS]
-    return sim.render("loop_top.sp", params, sim.netlist(cells) + sim.top_level(READOUT),
+    idle, dropped, stand_in = READOUT, READOUT_CELLS, None
+    if monitor_load is not None:
+        idle, dropped = READOUT + (MONITOR,), READOUT_CELLS + ("monitor",)
+        stand_in = {MONITOR: monitor_stand_in(monitor_load)}
+    cells = [cell for cell in sim.LEAF_CELLS if cell not in dropped]
+    return sim.render("loop_top.sp", params,
+                      sim.netlist(cells) + sim.top_level(idle, stand_in),
                       sim.control("run", vectors))
+
+
+def monitor_stand_in(load):
+    """Capacitor lines for the idle monitor, one on each clock pin."""
+    if set(load) != set(MONITOR_PINS):
+        raise ValueError(f"monitor load needs the pins {MONITOR_PINS}, not {sorted(load)}")
+    for pin, farads in load.items():
+        if not 0 < farads < 10e-15:
+            raise ValueError(f"monitor load of {farads:.3e} F on {pin}")
+    return "* idle monitor: each pin's charge at the corner\n" + "".join(
+        f"Cmon_{pin} {pin} vss {load[pin]:.4e}\n" for pin in MONITOR_PINS)
+
+
+def monitor_load(bench):
+    """Each clock pin's load of the idle monitor, as the capacitance that
+    takes the same charge, and the monitor's own supply power in W."""
+    vectors = (["v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "i(vmon)"]
+               + [f"i({probe})" for probe in MONITOR_PROBES.values()])
+    period = 1 / (bench.n * FREF)
+    deck = sim.render("monitor_load.sp", {"fout": f"{1 / period:.6g}"},
+                      sim.netlist(["outbuf", "monitor"]), sim.control("run", vectors))
+    stop = 6.5 * period
+    table = bench.simulate(deck, "monitor_load", stop)
+    load = {pin: measure.pin_capacitance(table["time"], table[f"v({pin})"],
+                                         table[f"i({probe})"], bench.vdd, period / 4)
+            for pin, probe in MONITOR_PROBES.items()}
+    power = measure.power_mw(table["time"], table["i(vmon)"], bench.vdd,
+                             stop - 2 * period, stop) * 1e-3
+    return load, power
 
 
 def reference_edges(ref_first, count, late_edge=None, late_early=0.0):
@@ -209,6 +253,11 @@ def loop_run(args):
     print(f"free_ring_start = {'slow' if side < 0 else 'fast'}")
     print(f"search_runs = {bench.runs}")
 
+    load, idle_power = monitor_load(bench)
+    for pin in MONITOR_PINS:
+        print(f"monitor_load_{pin}_ff = {load[pin] * 1e15:.4f}")
+    print(f"monitor_idle_uw = {idle_power * 1e6:.4f}")
+
     # The model's block measurements come first, because the start is aimed
     # from the model's settled phase. A failed measurement leaves the step
     # comparison out, so the agreement row fails rather than the lock rows.
@@ -238,7 +287,7 @@ def loop_run(args):
     table = bench.simulate(
         top_deck(n, band, vstart, settle_at + 0.05e-9, probe_ref,
                  rst_release=PILOT_RELEASE, cp_on=None, probe_only=True,
-                 step=args.step, vrep_start=vrep),
+                 step=args.step, vrep_start=vrep, monitor_load=load),
         "pilot_vctrl", settle_at + 0.05e-9)
     vinit = vstart + vstart - float(np.interp(settle_at, table["time"],
                                               table["v(xdut.vctrl)"]))
@@ -249,7 +298,8 @@ def loop_run(args):
     pilot_stop = probe_ref + 0.4e-9
     table = bench.simulate(
         top_deck(n, band, vinit, pilot_stop, probe_ref, rst_release=PILOT_RELEASE,
-                 cp_on=None, probe_only=True, step=args.step, vrep_start=vrep),
+                 cp_on=None, probe_only=True, step=args.step, vrep_start=vrep,
+                 monitor_load=load),
         "pilot", pilot_stop)
     t = table["time"]
     ring_edges = measure.diff_crossings(t, table["v(xdut.ph0)"], table["v(xdut.ph4)"])
@@ -303,8 +353,8 @@ def loop_run(args):
 
     table = bench.simulate(
         top_deck(n, band, vinit, stop, ref_first, rst_release=PILOT_RELEASE,
-                 cp_on=cp_on, step=args.step, vrep_start=vrep, late_edge=late_edge,
-                 late_early=early), "loop", stop)
+                 cp_on=cp_on, step=args.step, vrep_start=vrep, monitor_load=load,
+                 late_edge=late_edge, late_early=early), "loop", stop)
     run = report(table, n, vdd, cycles, late_edge, early,
                  None if params is None else params.beta)
     print(f"initial_error_aimed_deg = {START_DEG:.2f}")

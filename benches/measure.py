@@ -283,6 +283,39 @@ def power_mw(t, i, vdd, t_start, t_stop):
     return -vdd * charge / (t_stop - t_start) * 1e3
 
 
+def _charge(t, i, t_start, t_stop):
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate(([t_start], t[inside], [t_stop]))
+    current = np.interp(grid, t, i)
+    return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid)))
+
+
+def pin_capacitance(t, v, i, vdd, half_window, edges=2):
+    """Capacitance that takes the same charge as a gate pin on its clock's
+    swing: the charge into the pin (i positive into it) over half_window
+    either side of each of the last `edges` rising and falling crossings of
+    vdd / 2, rising minus falling, over twice the swing. Raises unless every
+    rise charges the pin and every fall discharges it."""
+    t = _times(t, "t")
+    v = _finite(v, "v")
+    i = _finite(i, "i")
+    _same_length(t=t, v=v, i=i)
+    if not vdd > 0 or not half_window > 0:
+        raise ValueError("vdd and half_window must be positive")
+    charges = {}
+    for rising in (True, False):
+        times = crossings(t, v, vdd / 2, rising)
+        times = times[(times - half_window >= t[0]) & (times + half_window <= t[-1])]
+        if len(times) < edges:
+            raise ValueError(f"{len(times)} whole {'rising' if rising else 'falling'} "
+                             f"edges, {edges} needed")
+        charges[rising] = np.array([_charge(t, i, c - half_window, c + half_window)
+                                    for c in times[-edges:]])
+    if np.any(charges[True] <= 0) or np.any(charges[False] >= 0):
+        raise ValueError("pin charge of the wrong sign on a rising or falling edge")
+    return float(np.mean(charges[True]) - np.mean(charges[False])) / (2 * vdd)
+
+
 # -----------------------------------------------------------------------------
 # Corner summary
 # -----------------------------------------------------------------------------

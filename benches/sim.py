@@ -120,13 +120,17 @@ def netlist(cells=None):
     return "".join(f".include {CELL_DIR / (c + '.sp')}\n" for c in cells)
 
 
-def top_level(idle=()):
+def top_level(idle=(), stand_in=None):
     """The top level as an include, or, with instance names in idle, as text
-    without those instances (with their continuation lines)."""
+    without those instances (with their continuation lines). stand_in maps
+    a dropped instance to the lines that take its place."""
     path = CELL_DIR / "jacamar.sp"
+    stand_in = {name.lower(): text for name, text in (stand_in or {}).items()}
+    wanted = {name.lower() for name in idle}
+    if set(stand_in) - wanted:
+        raise SimError(f"stand-in for an instance that is kept: {sorted(set(stand_in) - wanted)}")
     if not idle:
         return f".include {path}\n"
-    wanted = {name.lower() for name in idle}
     kept, found, dropping = [], set(), False
     for line in path.read_text().splitlines():
         words = line.split()
@@ -137,6 +141,8 @@ def top_level(idle=()):
         dropping = bool(words) and words[0].lower() in wanted
         if dropping:
             found.add(words[0].lower())
+            if words[0].lower() in stand_in:
+                kept.extend(stand_in[words[0].lower()].rstrip().splitlines())
         else:
             kept.append(line)
     missing = wanted - found

@@ -155,6 +155,49 @@ def test_top_deck_leaves_out_the_idle_readout():
     assert "dac.sp" not in deck and "comparator.sp" not in deck
 
 
+def test_monitor_load_deck():
+    text = check_deck("monitor_load.sp",
+                      "monitor load bench: idle monitor on the four output clocks", ["tran"])
+    lines = [line.split() for line in sim.statements(text)]
+    # gated off, on its own supply, each pin behind a 0 V probe from its clock
+    assert ["ven", "mon_en", "0", "0"] in lines
+    monitor = next(words for words in lines if words[0] == "xmon")
+    assert monitor[1:] == ["pin_i", "pin_q", "pin_ib", "pin_qb", "mon_en", "avg", "vddmon",
+                           "0", "monitor"]
+    for pin, probe in loop.MONITOR_PROBES.items():
+        assert [probe, pin, "pin_" + pin[3:], "0"] in lines
+        assert any(words[0].startswith("xbuf") and words[2] == pin for words in lines)
+    assert set(loop.MONITOR_PROBES) == set(loop.MONITOR_PINS)
+
+
+def test_top_deck_puts_capacitors_in_place_of_the_idle_monitor():
+    load = {"ck_i": 0.42e-15, "ck_q": 0.43e-15, "ck_ib": 0.44e-15, "ck_qb": 0.45e-15}
+    deck = loop.top_deck(12, 11, 0.35, 10e-9, 3e-9, 1e-9, 2e-9, step=4e-12,
+                         monitor_load=load)
+    lines = [line.split() for line in sim.statements(deck)]
+    instances = [words[0].lower() for words in lines]
+    assert "xmon" not in instances and "monitor.sp" not in deck
+    caps = {words[1]: float(words[3]) for words in lines if words[0].startswith("Cmon_")}
+    assert caps == pytest.approx(load, rel=1e-4)
+    # inside the top level, on its vss
+    top = deck.index(".subckt jacamar")
+    assert top < deck.index("Cmon_ck_i") < deck.index(".ends", top)
+
+
+def test_monitor_stand_in_needs_every_pin_and_a_gate_sized_value():
+    with pytest.raises(ValueError, match="pins"):
+        loop.monitor_stand_in({"ck_i": 0.4e-15})
+    with pytest.raises(ValueError):
+        loop.monitor_stand_in({pin: 4e-12 for pin in loop.MONITOR_PINS})
+    with pytest.raises(ValueError):
+        loop.monitor_stand_in({pin: -0.4e-15 for pin in loop.MONITOR_PINS})
+
+
+def test_stand_in_for_a_kept_instance_fails():
+    with pytest.raises(sim.SimError, match="kept"):
+        sim.top_level(("xdac",), {"xmon": "Cx ck_i vss 1f"})
+
+
 def test_top_level_without_an_unknown_instance_fails():
     with pytest.raises(sim.SimError, match="xnone"):
         sim.top_level(("xnone",))

@@ -304,6 +304,51 @@ def test_power_of_pulsed_current():
 
 
 # -----------------------------------------------------------------------------
+# Pin capacitance
+# -----------------------------------------------------------------------------
+def clock_into(capacitance, vdd=0.7, period=208e-12, cycles=6, edge=20e-12):
+    """A trapezoid clock and the current i = C dv/dt that it drives into a
+    capacitor, on a 0.25 ps grid."""
+    t = np.arange(0, cycles * period, 0.25e-12)
+    phase = t % period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    v = vdd * (rise - fall)
+    return t, v, capacitance * np.gradient(v, t)
+
+
+def test_pin_capacitance_of_a_capacitor():
+    t, v, i = clock_into(0.42e-15)
+    assert measure.pin_capacitance(t, v, i, 0.7, 52e-12) == pytest.approx(0.42e-15, rel=1e-3)
+    t, v, i = clock_into(0.84e-15)
+    assert measure.pin_capacitance(t, v, i, 0.7, 52e-12) == pytest.approx(0.84e-15, rel=1e-3)
+
+
+def test_pin_capacitance_averages_unequal_edges():
+    t, v, i = clock_into(0.4e-15)
+    slower_fall = np.where(np.gradient(v, t) < 0, 1.5 * i, i)
+    assert measure.pin_capacitance(t, v, slower_fall, 0.7, 52e-12) == pytest.approx(0.5e-15, rel=1e-3)
+
+
+def test_pin_capacitance_of_a_reversed_current_fails():
+    t, v, i = clock_into(0.42e-15)
+    with pytest.raises(ValueError, match="wrong sign"):
+        measure.pin_capacitance(t, v, -i, 0.7, 52e-12)
+
+
+def test_pin_capacitance_needs_whole_edges():
+    t, v, i = clock_into(0.42e-15, cycles=1)
+    with pytest.raises(ValueError, match="edges"):
+        measure.pin_capacitance(t, v, i, 0.7, 52e-12)
+    t, v, i = clock_into(0.42e-15)
+    i[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.pin_capacitance(t, v, i, 0.7, 52e-12)
+    with pytest.raises(ValueError):
+        measure.pin_capacitance(t, v, i[:-1], 0.7, 52e-12)
+
+
+# -----------------------------------------------------------------------------
 # Worst of corners
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [["tt", "ss", "ff"], ["ff", "ss", "tt"], ["ss", "ff", "tt"]])
