@@ -547,6 +547,50 @@ gated monitor block, which only loads the output buffers; four injected
 edges in the quadrature bench, once its correction is shown settled; the
 ISF and pilot runs.
 
+7.4 CI inside its CPU budget, third attempt
+-------------------------------------------
+
+With mon_en low the monitor's gate, driver and RC average hold still, and
+only its input gates switch, on the output clocks that the loop never reads
+back. The loop runs now put a capacitor on each clock in place of the
+monitor, sized to take the same charge as the monitor's pin at the corner:
+0.420, 0.382 and 0.481 fF at tt, ss and ff (deck benches/monitor_load.sp,
+which the loop bench runs first). The loop deck then holds 564 of the
+chip's 781 devices. Against the monitor itself, the tt loop's ck_i and ck_q
+edges moved by -0.03 ps over the last 100 cycles and tap0's not at all, and
+every loop figure at tt, ss and ff was unchanged to its printed digits
+except the ff lead comparison (19.41 to 19.40 %) and the ss spur (-35.62 to
+-35.63 dBc). The power figure also leaves out the monitor's own supply,
+0.045, 0.240 and 0.029 uW. The loop bench took 994, 1238 and 1177
+CPU-seconds at tt, ss and ff (loop runs of the working tree that became
+commit ed33c9a, schematic).
+
+On this machine the same short deck read 3.6 to 7.9 CPU-seconds from one
+run to the next, so the other levers were compared by ngspice's count of
+Newton iterations (rusage), which does not move, or by their figures. None
+of the following was taken (loop and quadrature runs of 21 Dec, schematic):
+
+- ss at 40 and 45 reference cycles instead of 50 drifted 12.5 and 2.86 deg
+  over the last 10, and the late comparison read 35.6 and 50.7 %.
+- tt and ff at 35 cycles with the step on edge 15 drifted 2.10 and 0.75 deg
+  against 1.94 and 0.86 deg, and would leave 15 edges for each comparison.
+- gminsteps=0 saved 100 to 500 of about 4000 iterations a free-ring run
+  with the frequency unchanged within 2e-7, but the quadrature deck's op at
+  ff then failed from the nominal start.
+- reltol 2e-3 took 1.7 % fewer iterations on a 6 ns piece of the tt loop.
+
+The clean-clone CI run of commit ed33c9a then took 174 CPU-minutes and
+29 minutes of wall time: loop 1021, 1127 and 1108 CPU-seconds at tt, ss and
+ff, quadrature 860, 751 and 1207, monitor 201, 780 and 233, model 353, 321
+and 369, charge pump 198, ring 712, logic 53 and faults 1124 (ring_latch
+736, cp_ratio 344, search_sign 44), with every figure as in the run of
+commit 3855971 but the two above. The benches whose code did not change
+read 13 to 21 % less than in that run (quadrature 2817 against 3473
+CPU-seconds, monitor 1214 against 1447, ring 712 against 784), so most of
+the drop from 211 CPU-minutes is this machine's spread from run to run, and
+the 26 CPU-minutes left under the budget are about that spread. This is the
+third recorded attempt, and the budget is met in its run.
+
 8. First lock at tt
 ===================
 

@@ -37,7 +37,7 @@ Python package `model/`.
 
 The figures below come from the schematic (no layout is drawn) and from the
 model. Unless a row says otherwise they are from the clean-clone CI run of
-commit 3855971 (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
+commit ed33c9a (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
 machine, every bench through `signoff run signoff/jacamar.toml`), which
 ended SIGNOFF OPEN with exit 0: 28 of 35 rows met, the seven others in
 `signoff/pending`, and all three planted faults caught. Ring figures are the
@@ -52,7 +52,7 @@ worst of -40 C and 125 C. A row marked open stands in `signoff/pending`.
 | lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0028 | 0.0012 | 0.0102 | met |
 | lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
 | spur | <= -35 dBc | schematic | -38.4 | -35.6 | -38.8 | met |
-| power (tt only; the DAC string's 2.2 uW left out) | <= 7 mW (stretch 5) | schematic | 1.23 | 0.90 | 1.77 | met, stretch met |
+| power (tt only; the DAC string's 2.2 uW and the idle monitor's 0.05 uW left out) | <= 7 mW (stretch 5) | schematic | 1.23 | 0.90 | 1.77 | met, stretch met |
 | agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 15.1 | 44.2 | 19.4 | open at ss |
 | band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
 | band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.18 | 5.63 | 8.86 | met |
@@ -77,7 +77,9 @@ reference stepped 45 deg early from edge 20, so the ring lags and the
 advance side of the realignment pulls it in. The free ring starts 2 MHz slow
 at ss and 2 MHz fast at tt and ff. The loop runs leave out the monitor's
 idle readout (DAC string and comparator), whose only tie to the loop is the
-monitor's average, low with the monitor off; the monitor bench runs the
+monitor's average, low with the monitor off, and put in place of the gated
+monitor a capacitor on each output clock that takes the same charge as its
+pin at the corner (0.42, 0.38 and 0.48 fF); the monitor bench runs the
 whole chain. The model's step comparison reads 15.1, 24.2 and 19.4 % on the
 first step and 13.5, 44.2 and 12.0 % on the late step at tt, ss and ff, and
 the row takes the worse; at ss the lead start has not settled when the step
@@ -94,19 +96,18 @@ while the model takes the phase after it; taken before, the model's LOCKED
 crossing would read 5.54, 5.27 and 8.99 MHz, past the bandwidth rows, so
 this stays open in `signoff/pending` (model_pfd_phase).
 
-That run took 35 minutes of wall time and 211 CPU-minutes (bash's time over
-`make check`), against CI's budget of 45 minutes and 200 CPU-minutes, so
-the CPU stays open in `signoff/pending` (ci_wall_time). By bench, in
-CPU-seconds at tt, ss and ff: loop 1259, 1430 and 1360, quadrature 1050, 942
-and 1481, monitor 227, 952 and 268, model 438, 384 and 440, charge pump 88,
-87 and 89, ring 784 over its six runs and logic 62. The faults took 1281
-(ring_latch 808, cp_ratio 419, search_sign 54). The CI run of commit 31b074a,
-made just before with the same benches but for the quadrature bench's op
-fix, read 1131, 1275 and 1200 for
-the loop and 185 CPU-minutes in all, with the quadrature bench at ff stopped
-on a failed op (design notes 14.14): the same runs' CPU moves by 10 to 15 %
-from one run to the next on this machine. The CI log prints this table after
-the pending list.
+That run took 29 minutes of wall time and 174 CPU-minutes (bash's time over
+`make check`), inside CI's budget of 45 minutes and 200 CPU-minutes. By
+bench, in CPU-seconds at tt, ss and ff: loop 1021, 1127 and 1108,
+quadrature 860, 751 and 1207, monitor 201, 780 and 233, model 353, 321 and
+369, charge pump 198 and ring 712 over their runs, and logic 53. The faults
+took 1124 (ring_latch 736, cp_ratio 344, search_sign 44). The CI run of
+commit 3855971, with the same code but for the loop's monitor, took 211
+CPU-minutes, and its benches whose code has not changed since read 13 to
+21 % more (quadrature 3473, monitor 1447, ring 784), so the same runs' CPU
+moves by about that much from one run to the next on this machine, and the
+26 CPU-minutes left under the budget are about that spread (design notes
+7.4). The CI log prints this table after the pending list.
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
