@@ -70,8 +70,8 @@ READOUT_CELLS = ("dac", "comparator")
 # monitor_load.sp), 44 devices fewer. The power figure then also leaves out
 # the monitor's own supply, which that deck prints (0.05 uW at tt).
 MONITOR        = "xmon"
-MONITOR_PINS   = ("ck_i", "ck_q", "ck_ib", "ck_qb")
 MONITOR_PROBES = {"ck_i": "vpi", "ck_q": "vpq", "ck_ib": "vpib", "ck_qb": "vpqb"}
+MONITOR_PINS   = tuple(MONITOR_PROBES)
 # The divider must see the running ring's edges while in reset, else it
 # leaves reset in an arbitrary state. After the supply ramp the ring's first
 # edges come near 0.6 ns, so it is released at 1 ns.
@@ -154,7 +154,7 @@ def monitor_stand_in(load):
 def monitor_load(bench):
     """Each clock pin's load of the idle monitor, as the capacitance that
     takes the same charge, and the monitor's own supply power in W."""
-    vectors = (["v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "i(vmon)"]
+    vectors = ([f"v({pin})" for pin in MONITOR_PINS] + ["i(vmon)"]
                + [f"i({probe})" for probe in MONITOR_PROBES.values()])
     period = 1 / (bench.n * FREF)
     deck = sim.render("monitor_load.sp", {"fout": f"{1 / period:.6g}"},

@@ -276,11 +276,7 @@ def power_mw(t, i, vdd, t_start, t_stop):
     _same_length(t=t, i=i)
     if not t[0] <= t_start < t_stop <= t[-1]:
         raise ValueError(f"window {t_start:.4g} to {t_stop:.4g} s outside the waveform")
-    inside = (t > t_start) & (t < t_stop)
-    grid = np.concatenate(([t_start], t[inside], [t_stop]))
-    current = np.interp(grid, t, i)
-    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))
-    return -vdd * charge / (t_stop - t_start) * 1e3
+    return -vdd * _charge(t, i, t_start, t_stop) / (t_stop - t_start) * 1e3
 
 
 def _charge(t, i, t_start, t_stop):
