@@ -589,7 +589,9 @@ read 13 to 21 % less than in that run (quadrature 2817 against 3473
 CPU-seconds, monitor 1214 against 1447, ring 712 against 784), so most of
 the drop from 211 CPU-minutes is this machine's spread from run to run, and
 the 26 CPU-minutes left under the budget are about that spread. This is the
-third recorded attempt, and the budget is met in its run.
+third recorded attempt, and the budget is met in its run. The clean-clone
+CI run of commit 82fa25b, which changes no figure, took 170 CPU-minutes
+and 28 minutes with every row's figure as in the run of ed33c9a.
 
 8. First lock at tt
 ===================

@@ -107,7 +107,9 @@ CPU-minutes, and its benches whose code has not changed since read 13 to
 21 % more (quadrature 3473, monitor 1447, ring 784), so the same runs' CPU
 moves by about that much from one run to the next on this machine, and the
 26 CPU-minutes left under the budget are about that spread (design notes
-7.4). The CI log prints this table after the pending list.
+7.4). The clean-clone CI run of commit 82fa25b, which changes no figure,
+took 170 CPU-minutes and 28 minutes with the same figures. The CI log
+prints this table after the pending list.
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
