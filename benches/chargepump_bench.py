@@ -26,7 +26,7 @@ FILTER_CELLS = ["filter"]
 # -----------------------------------------------------------------------------
 # Settings
 # -----------------------------------------------------------------------------
-SETTINGS     = {"locked": (1, 6.4e-6), "track": (0, 1.6e-6)}    # cp_hi, nominal A
+SETTINGS     = {"locked": (1, 4.8e-6), "track": (0, 1.6e-6)}    # cp_hi, nominal A
 EDGE_MARGIN  = 0.2         # V, output range is this far from either rail
 SWEEP_STEP   = 0.005       # V
 RESET_POINTS = 5           # output voltages of the reset-charge runs
@@ -360,11 +360,12 @@ def filter_tables(workdir, vdd):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--filter", action="store_true", help="add the filter tables")
+    parser.add_argument("--workdir", help="run folder, unless signoff names one")
     args = parser.parse_args()
 
     entry = sim.corner()
     vdd = sim.supply()
-    workdir = Path(os.environ.get("SIGNOFF_DIR")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
                    or sim.ROOT / "build" / "chargepump" / f"{entry['name']}_{int(entry['temp'])}")
     workdir.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SIGNOFF_NETLIST"):

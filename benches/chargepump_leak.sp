@@ -29,7 +29,7 @@ vring   ring_s 0  {vdd}
 Rring   ring_s ring_en 1k
 vvc     vc_s 0    {vctrl_mid}
 Rvc     vc_s vctrl 1k
-Xbias   vctrl ring_en vtop vrep vbp vbn vdd 0 bias
+Xbias   vctrl ring_en vtop vrep vdd 0 bias
 Nld_p   vload vload vtop vtop pmos_lvt l=42n nfin=384 asej=0.279936p adej=0.279936p psej=20.74u pdej=20.74u
 Nld_n   vload vload 0    0    nmos_lvt l=42n nfin=384 asej=0.279936p adej=0.279936p psej=20.74u pdej=20.74u
 Cw_vload vload 0  {0.15f*wire*cscale}
@@ -92,7 +92,7 @@ vlk     locked 0 0
 vhold   hold 0 {vstart}
 Rhold   hold out 1g
 
-Xcp     up up_b dn dn_b en hi vbp vbn out vdd 0 chargepump
+Xcp     up up_b dn dn_b en hi out vdd 0 chargepump
 
 .ic v(out)={vstart} v(xflt.zero)={vstart}
 .tran 5p {tstop} 0 50p

@@ -69,7 +69,7 @@ xtapr_0 rep_0 repb_0 rt_0 vdd 0 tapstage
 crt_0    rt_0    0        3f
 xring_0 vtop_0 inj_0 start band0 band1 band2 band3 band4 band5
 + ph0_0 ph1_0 ph2_0 ph3_0 ph4_0 ph5_0 ph6_0 ph7_0 0 ring
-xbias_0 vctrl ring_en vtop_0 vrep_0 vbp_0 vbn_0 vdd 0 bias
+xbias_0 vctrl ring_en vtop_0 vrep_0 vdd 0 bias
 xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
 ct0_0    tap0_0  0        3f
 xtap2_0 ph2_0 ph6_0 tap2_0 vdd 0 tapstage

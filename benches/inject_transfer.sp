@@ -70,7 +70,7 @@ crt_0    rt_0    0        3f
 rst_0    sts     start_0 1k
 xring_0 vtop_0 inj_0 start_0 band0 band1 band2 band3 band4 band5
 + ph0_0 ph1_0 ph2_0 ph3_0 ph4_0 ph5_0 ph6_0 ph7_0 0 ring
-xbias_0 vctrl ring_en vtop_0 vrep_0 vbp_0 vbn_0 vdd 0 bias
+xbias_0 vctrl ring_en vtop_0 vrep_0 vdd 0 bias
 xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
 ct0_0    tap0_0  0        3f
 xtap2_0 ph2_0 ph6_0 tap2_0 vdd 0 tapstage
@@ -93,7 +93,7 @@ crt_1    rt_1    0        3f
 rst_1    sts     start_1 1k
 xring_1 vtop_1 inj_1 start_1 band0 band1 band2 band3 band4 band5
 + ph0_1 ph1_1 ph2_1 ph3_1 ph4_1 ph5_1 ph6_1 ph7_1 0 ring
-xbias_1 vctrl ring_en vtop_1 vrep_1 vbp_1 vbn_1 vdd 0 bias
+xbias_1 vctrl ring_en vtop_1 vrep_1 vdd 0 bias
 xtap0_1 ph0_1 ph4_1 tap0_1 vdd 0 tapstage
 ct0_1    tap0_1  0        3f
 xtap2_1 ph2_1 ph6_1 tap2_1 vdd 0 tapstage
@@ -116,7 +116,7 @@ crt_2    rt_2    0        3f
 rst_2    sts     start_2 1k
 xring_2 vtop_2 inj_2 start_2 band0 band1 band2 band3 band4 band5
 + ph0_2 ph1_2 ph2_2 ph3_2 ph4_2 ph5_2 ph6_2 ph7_2 0 ring
-xbias_2 vctrl ring_en vtop_2 vrep_2 vbp_2 vbn_2 vdd 0 bias
+xbias_2 vctrl ring_en vtop_2 vrep_2 vdd 0 bias
 xtap0_2 ph0_2 ph4_2 tap0_2 vdd 0 tapstage
 ct0_2    tap0_2  0        3f
 xtap2_2 ph2_2 ph6_2 tap2_2 vdd 0 tapstage
@@ -139,7 +139,7 @@ crt_3    rt_3    0        3f
 rst_3    sts     start_3 1k
 xring_3 vtop_3 inj_3 start_3 band0 band1 band2 band3 band4 band5
 + ph0_3 ph1_3 ph2_3 ph3_3 ph4_3 ph5_3 ph6_3 ph7_3 0 ring
-xbias_3 vctrl ring_en vtop_3 vrep_3 vbp_3 vbn_3 vdd 0 bias
+xbias_3 vctrl ring_en vtop_3 vrep_3 vdd 0 bias
 xtap0_3 ph0_3 ph4_3 tap0_3 vdd 0 tapstage
 ct0_3    tap0_3  0        3f
 xtap2_3 ph2_3 ph6_3 tap2_3 vdd 0 tapstage
@@ -162,7 +162,7 @@ crt_4    rt_4    0        3f
 rst_4    sts     start_4 1k
 xring_4 vtop_4 inj_4 start_4 band0 band1 band2 band3 band4 band5
 + ph0_4 ph1_4 ph2_4 ph3_4 ph4_4 ph5_4 ph6_4 ph7_4 0 ring
-xbias_4 vctrl ring_en vtop_4 vrep_4 vbp_4 vbn_4 vdd 0 bias
+xbias_4 vctrl ring_en vtop_4 vrep_4 vdd 0 bias
 xtap0_4 ph0_4 ph4_4 tap0_4 vdd 0 tapstage
 ct0_4    tap0_4  0        3f
 xtap2_4 ph2_4 ph6_4 tap2_4 vdd 0 tapstage
@@ -185,7 +185,7 @@ crt_5    rt_5    0        3f
 rst_5    sts     start_5 1k
 xring_5 vtop_5 inj_5 start_5 band0 band1 band2 band3 band4 band5
 + ph0_5 ph1_5 ph2_5 ph3_5 ph4_5 ph5_5 ph6_5 ph7_5 0 ring
-xbias_5 vctrl ring_en vtop_5 vrep_5 vbp_5 vbn_5 vdd 0 bias
+xbias_5 vctrl ring_en vtop_5 vrep_5 vdd 0 bias
 xtap0_5 ph0_5 ph4_5 tap0_5 vdd 0 tapstage
 ct0_5    tap0_5  0        3f
 xtap2_5 ph2_5 ph6_5 tap2_5 vdd 0 tapstage
@@ -208,7 +208,7 @@ crt_6    rt_6    0        3f
 rst_6    sts     start_6 1k
 xring_6 vtop_6 inj_6 start_6 band0 band1 band2 band3 band4 band5
 + ph0_6 ph1_6 ph2_6 ph3_6 ph4_6 ph5_6 ph6_6 ph7_6 0 ring
-xbias_6 vctrl ring_en vtop_6 vrep_6 vbp_6 vbn_6 vdd 0 bias
+xbias_6 vctrl ring_en vtop_6 vrep_6 vdd 0 bias
 xtap0_6 ph0_6 ph4_6 tap0_6 vdd 0 tapstage
 ct0_6    tap0_6  0        3f
 xtap2_6 ph2_6 ph6_6 tap2_6 vdd 0 tapstage
@@ -231,7 +231,7 @@ crt_7    rt_7    0        3f
 rst_7    sts     start_7 1k
 xring_7 vtop_7 inj_7 start_7 band0 band1 band2 band3 band4 band5
 + ph0_7 ph1_7 ph2_7 ph3_7 ph4_7 ph5_7 ph6_7 ph7_7 0 ring
-xbias_7 vctrl ring_en vtop_7 vrep_7 vbp_7 vbn_7 vdd 0 bias
+xbias_7 vctrl ring_en vtop_7 vrep_7 vdd 0 bias
 xtap0_7 ph0_7 ph4_7 tap0_7 vdd 0 tapstage
 ct0_7    tap0_7  0        3f
 xtap2_7 ph2_7 ph6_7 tap2_7 vdd 0 tapstage
@@ -254,7 +254,7 @@ crt_8    rt_8    0        3f
 rst_8    sts     start_8 1k
 xring_8 vtop_8 inj_8 start_8 band0 band1 band2 band3 band4 band5
 + ph0_8 ph1_8 ph2_8 ph3_8 ph4_8 ph5_8 ph6_8 ph7_8 0 ring
-xbias_8 vctrl ring_en vtop_8 vrep_8 vbp_8 vbn_8 vdd 0 bias
+xbias_8 vctrl ring_en vtop_8 vrep_8 vdd 0 bias
 xtap0_8 ph0_8 ph4_8 tap0_8 vdd 0 tapstage
 ct0_8    tap0_8  0        3f
 xtap2_8 ph2_8 ph6_8 tap2_8 vdd 0 tapstage

@@ -66,7 +66,7 @@ c_band5   band5       0        5f
 * -----------------------------------------------------------------------------
 xring     vtop inj start band0 band1 band2 band3 band4 band5
 +         ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
-xbias     vctrl ring_en vtop vrep vbp vbn vdd 0 bias
+xbias     vctrl ring_en vtop vrep vdd 0 bias
 * each tap into 3 fF, its next stage's input
 xtap0     ph0 ph4 tap0 vdd 0 tapstage
 cload0    tap0        0        3f

@@ -57,7 +57,7 @@ c_band5   band5       0        5f
 * -----------------------------------------------------------------------------
 xring     vtop inj start band0 band1 band2 band3 band4 band5
 +         ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
-xbias     vctrl ring_en vtop vrep vbp vbn vdd 0 bias
+xbias     vctrl ring_en vtop vrep vdd 0 bias
 * 24 triangles of charge on ph0, each 1/24 of a cycle later in the ring's
 * phase than the one before
 ikick     0 ph0 pwl(0 0

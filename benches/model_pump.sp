@@ -12,7 +12,7 @@ c_ring_en    ring_en        0 5f
 
 * bias block at the locked control voltage
 vbc          vctrl_b        0 {vctrl}
-xbias        vctrl_b ring_en vtop vrep vbp vbn vdd 0 bias
+xbias        vctrl_b ring_en vtop vrep vdd 0 bias
 
 * One pump for each case, its output held at vctrl. Current into out
 * flows into the + end of the holding source.
@@ -36,7 +36,7 @@ c_hi_up_hi   hi_up_hi       0 5f
 v_en_up_hi   en_up_hi_src   0 {vdd}
 r_en_up_hi   en_up_hi_src   en_up_hi 1k
 c_en_up_hi   en_up_hi       0 5f
-xcp_up_hi up_up_hi upb_up_hi dn_up_hi dnb_up_hi en_up_hi hi_up_hi vbp vbn out_up_hi vdd 0 chargepump
+xcp_up_hi up_up_hi upb_up_hi dn_up_hi dnb_up_hi en_up_hi hi_up_hi out_up_hi vdd 0 chargepump
 vo_up_hi      out_up_hi      0 {vctrl}
 
 * down alone, LOCKED current
@@ -58,7 +58,7 @@ c_hi_dn_hi   hi_dn_hi       0 5f
 v_en_dn_hi   en_dn_hi_src   0 {vdd}
 r_en_dn_hi   en_dn_hi_src   en_dn_hi 1k
 c_en_dn_hi   en_dn_hi       0 5f
-xcp_dn_hi up_dn_hi upb_dn_hi dn_dn_hi dnb_dn_hi en_dn_hi hi_dn_hi vbp vbn out_dn_hi vdd 0 chargepump
+xcp_dn_hi up_dn_hi upb_dn_hi dn_dn_hi dnb_dn_hi en_dn_hi hi_dn_hi out_dn_hi vdd 0 chargepump
 vo_dn_hi      out_dn_hi      0 {vctrl}
 
 * up alone, TRACK current
@@ -80,7 +80,7 @@ c_hi_up_lo   hi_up_lo       0 5f
 v_en_up_lo   en_up_lo_src   0 {vdd}
 r_en_up_lo   en_up_lo_src   en_up_lo 1k
 c_en_up_lo   en_up_lo       0 5f
-xcp_up_lo up_up_lo upb_up_lo dn_up_lo dnb_up_lo en_up_lo hi_up_lo vbp vbn out_up_lo vdd 0 chargepump
+xcp_up_lo up_up_lo upb_up_lo dn_up_lo dnb_up_lo en_up_lo hi_up_lo out_up_lo vdd 0 chargepump
 vo_up_lo      out_up_lo      0 {vctrl}
 
 * down alone, TRACK current
@@ -102,7 +102,7 @@ c_hi_dn_lo   hi_dn_lo       0 5f
 v_en_dn_lo   en_dn_lo_src   0 {vdd}
 r_en_dn_lo   en_dn_lo_src   en_dn_lo 1k
 c_en_dn_lo   en_dn_lo       0 5f
-xcp_dn_lo up_dn_lo upb_dn_lo dn_dn_lo dnb_dn_lo en_dn_lo hi_dn_lo vbp vbn out_dn_lo vdd 0 chargepump
+xcp_dn_lo up_dn_lo upb_dn_lo dn_dn_lo dnb_dn_lo en_dn_lo hi_dn_lo out_dn_lo vdd 0 chargepump
 vo_dn_lo      out_dn_lo      0 {vctrl}
 
 .options rshunt=1e12

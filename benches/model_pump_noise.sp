@@ -13,7 +13,7 @@ v_ring_en ring_en_src 0 {vdd}
 r_ring_en ring_en_src ring_en 1k
 c_ring_en ring_en     0 5f
 vbc       vctrl_b     0 {vctrl}
-xbias     vctrl_b ring_en vtop vrep vbp vbn vdd 0 bias
+xbias     vctrl_b ring_en vtop vrep vdd 0 bias
 * input of every .noise, which reads the output noise only
 vdummy    dummy       0 dc 0 ac 1
 rdummy    dummy       0 1k
@@ -43,7 +43,7 @@ c_preset   preset      0 5f
 v_lk       lk_src      0 {vdd}
 r_lk       lk_src      lk 1k
 c_lk       lk          0 5f
-xcp       up upb dn dnb en hi vbp vbn cp_out vdd 0 chargepump
+xcp       up upb dn dnb en hi cp_out vdd 0 chargepump
 vh_cp        hs_cp        0 {vhold}
 vs_cp        cp_out       hs_cp 0
 f_cp         0 no_cp        vs_cp {gain}

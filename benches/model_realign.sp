@@ -65,7 +65,7 @@ crt_0    rt_0    0        3f
 rst_0    sts     start_0 1k
 xring_0 vtop_0 inj_0 start_0 band0 band1 band2 band3 band4 band5
 + ph0_0 ph1_0 ph2_0 ph3_0 ph4_0 ph5_0 ph6_0 ph7_0 0 ring
-xbias_0 vctrl ring_en vtop_0 vrep_0 vbp_0 vbn_0 vdd 0 bias
+xbias_0 vctrl ring_en vtop_0 vrep_0 vdd 0 bias
 xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
 ct0_0    tap0_0  0        3f
 xtap2_0 ph2_0 ph6_0 tap2_0 vdd 0 tapstage
@@ -88,7 +88,7 @@ crt_1    rt_1    0        3f
 rst_1    sts     start_1 1k
 xring_1 vtop_1 inj_1 start_1 band0 band1 band2 band3 band4 band5
 + ph0_1 ph1_1 ph2_1 ph3_1 ph4_1 ph5_1 ph6_1 ph7_1 0 ring
-xbias_1 vctrl ring_en vtop_1 vrep_1 vbp_1 vbn_1 vdd 0 bias
+xbias_1 vctrl ring_en vtop_1 vrep_1 vdd 0 bias
 xtap0_1 ph0_1 ph4_1 tap0_1 vdd 0 tapstage
 ct0_1    tap0_1  0        3f
 xtap2_1 ph2_1 ph6_1 tap2_1 vdd 0 tapstage
@@ -111,7 +111,7 @@ crt_2    rt_2    0        3f
 rst_2    sts     start_2 1k
 xring_2 vtop_2 inj_2 start_2 band0 band1 band2 band3 band4 band5
 + ph0_2 ph1_2 ph2_2 ph3_2 ph4_2 ph5_2 ph6_2 ph7_2 0 ring
-xbias_2 vctrl ring_en vtop_2 vrep_2 vbp_2 vbn_2 vdd 0 bias
+xbias_2 vctrl ring_en vtop_2 vrep_2 vdd 0 bias
 xtap0_2 ph0_2 ph4_2 tap0_2 vdd 0 tapstage
 ct0_2    tap0_2  0        3f
 xtap2_2 ph2_2 ph6_2 tap2_2 vdd 0 tapstage
@@ -134,7 +134,7 @@ crt_3    rt_3    0        3f
 rst_3    sts     start_3 1k
 xring_3 vtop_3 inj_3 start_3 band0 band1 band2 band3 band4 band5
 + ph0_3 ph1_3 ph2_3 ph3_3 ph4_3 ph5_3 ph6_3 ph7_3 0 ring
-xbias_3 vctrl ring_en vtop_3 vrep_3 vbp_3 vbn_3 vdd 0 bias
+xbias_3 vctrl ring_en vtop_3 vrep_3 vdd 0 bias
 xtap0_3 ph0_3 ph4_3 tap0_3 vdd 0 tapstage
 ct0_3    tap0_3  0        3f
 xtap2_3 ph2_3 ph6_3 tap2_3 vdd 0 tapstage

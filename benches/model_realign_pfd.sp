@@ -81,7 +81,7 @@ xrefbuf   ref rb vdd 0 refbuf
 xpulse    rb en pwa pwb vrep inj rep repb vdd 0 pulsegen
 xring     vtop inj start band0 band1 band2 band3 band4 band5
 +         ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
-xbias     vctrl ring_en vtop vrep vbp vbn vdd 0 bias
+xbias     vctrl ring_en vtop vrep vdd 0 bias
 xtap0     ph0 ph4 tap0 vdd 0 tapstage
 xtap2     ph2 ph6 tap2 vdd 0 tapstage
 xtap4     ph4 ph0 tap4 vdd 0 tapstage
@@ -114,12 +114,8 @@ xdiv      div_ck n_sel0 n_sel1 div_rst div_pfd div_clk vdd 0 divider
 cl_div    div_clk 0 5f
 xpfd      ref_pfd div_pfd up up_b dn dn_b wide vdd 0 pfd
 cl_wide   wide 0 1f
-* Pump current into cpo flows into the + end of the holding source. The
-* pump leaves its vbp and vbn inputs unused, but on the copy's own bias
-* their loads moved the ring's start by 7 ps against the probe (tt), and
-* the pulse landed 13 deg off its aim, so they take a bias block of their own.
-xbiascp   vctrl ring_en vtop_cp vrep_cp vbp_cp vbn_cp vdd 0 bias
-xcp       up up_b dn dn_b cp_en cp_hi vbp_cp vbn_cp cpo vdd 0 chargepump
+* Pump current into cpo flows into the + end of the holding source.
+xcp       up up_b dn dn_b cp_en cp_hi cpo vdd 0 chargepump
 vhold     cpo 0 {vctrl}
 
 * vtop and vrep start at the free ring's settled vtop, as in the probe

@@ -103,10 +103,7 @@ xrefbuf ref_in ref_buf vdd 0 refbuf
 xpulse  ref_buf inj_en pw0 pw1 vrep inj rep repb vdd 0 pulsegen
 xring   vtop inj start band0 band1 band2 band3 band4 band5
 +       ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
-xbias   vctrl ring_en vtop vrep vbp vbn vdd 0 bias
-* charge-pump bias inputs
-cvbp    vbp     0       {2f*cscale}
-cvbn    vbn     0       {2f*cscale}
+xbias   vctrl ring_en vtop vrep vdd 0 bias
 
 * -----------------------------------------------------------------------------
 * Crossing stages and their loads

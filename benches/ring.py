@@ -48,7 +48,7 @@ PRESET_DECK  = BENCHES / "ring_preset.sp"
 BAND_DECK    = BENCHES / "ring_band.sp"
 PRESET_CELLS = ["filter", "bias"]
 BAND_CELLS   = ["ring", "bias", "tapstage"]
-CP_BIAS      = "@n.xbias.nvbn[ids]"     # charge-pump diode current
+CP_BIAS      = "@n.xbias.nvbn[ids]"     # mirror unit diode current
 
 
 # -----------------------------------------------------------------------------

@@ -70,9 +70,7 @@ Cband5  band5       0   {20f*wire*cscale}
 * -----------------------------------------------------------------------------
 * Bias and ring
 * -----------------------------------------------------------------------------
-Xbias   vctrl ring_en vtop vrep vbp vbn vdd vss bias
-Cvbp    vbp         0   {2f*cscale}
-Cvbn    vbn         0   {2f*cscale}
+Xbias   vctrl ring_en vtop vrep vdd vss bias
 * the meter splits the ring's own current from the bias
 vring   vtop        vtopr   0
 Xring   vtopr inj start band0 band1 band2 band3 band4 band5

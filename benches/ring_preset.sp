@@ -30,15 +30,13 @@ Cen     ring_en     0   {20f*wire*cscale}
 * Filter and bias
 * -----------------------------------------------------------------------------
 Xfilter vctrl preset locked vdd vss filter
-Xbias   vctrl ring_en vtop vrep vbp vbn vdd vss bias
-Cvbp    vbp         0   {2f*cscale}
-Cvbn    vbn         0   {2f*cscale}
+Xbias   vctrl ring_en vtop vrep vdd vss bias
 Cvtop   vtop        0   {20f*cscale}
 
 * -----------------------------------------------------------------------------
 * Analysis
 * -----------------------------------------------------------------------------
-* The charge-pump diode current is read at t = 0, the operating point.
+* The mirror unit diode current is read at t = 0, the operating point.
 .save v(vctrl) @n.xbias.nvbn[ids]
 .tran {step} {stop} 0 {step}
 .end

@@ -39,9 +39,7 @@ Rb2h    vss     hb2     {1k*rscale}
 Rb3h    vss     hb3     {1k*rscale}
 Rb4h    vss     hb4     {1k*rscale}
 Rb5h    vdd     hb5     {1k*rscale}
-Xbiash  vc ring_en hvtop hvrep hvbp hvbn vdd vss bias
-Cvbph   hvbp    0       {2f*cscale}
-Cvbnh   hvbn    0       {2f*cscale}
+Xbiash  vc ring_en hvtop hvrep vdd vss bias
 Xringh  hvtop injoff hst hb0 hb1 hb2 hb3 hb4 hb5
 +       hp0 hp1 hp2 hp3 hp4 hp5 hp6 hp7 vss ring
 Xtap0h  hp0 hp4 ht0 vdd vss tapstage
@@ -64,9 +62,7 @@ Rb2f    vss     fb2     {1k*rscale}
 Rb3f    vss     fb3     {1k*rscale}
 Rb4f    vss     fb4     {1k*rscale}
 Rb5f    vdd     fb5     {1k*rscale}
-Xbiasf  vc ring_en fvtop fvrep fvbp fvbn vdd vss bias
-Cvbpf   fvbp    0       {2f*cscale}
-Cvbnf   fvbn    0       {2f*cscale}
+Xbiasf  vc ring_en fvtop fvrep vdd vss bias
 Xringf  fvtop injoff fst fb0 fb1 fb2 fb3 fb4 fb5
 +       fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 vss ring
 Xtap0f  fp0 fp4 ft0 vdd vss tapstage

@@ -1,7 +1,7 @@
 * =============================================================================
-* bias.sp                  ring supply header and charge-pump bias
+* bias.sp                  ring supply header and its current mirror
 * =============================================================================
-.subckt bias vctrl ring_en vtop vrep vbp vbn vdd vss
+.subckt bias vctrl ring_en vtop vrep vdd vss
 
 * -----------------------------------------------------------------------------
 * Enable
@@ -17,20 +17,18 @@ Nenn  enb ring_en vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p ps
 Nref   ref   ring_en vss vss nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Npref  ref   ref     vdd vdd pmos_lvt l=42n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 
-* charge-pump bias, 1/12 of the reference
+* mirror unit, 1/12 of the reference
 Npcp   vbn   ref     vdd vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nvbn   vbn   vbn     vss vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Nncp   vbp   vbn     vss vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Nvbp   vbp   vbp     vdd vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 
 * -----------------------------------------------------------------------------
 * Ring mirror
 * -----------------------------------------------------------------------------
-* fixed leg, 18 x the charge-pump bias
+* fixed leg, 18 x the mirror unit
 Nfixed vbr   vbn     vss   vss nmos_lvt l=42n nfin=36 asej=0.02624p adej=0.02624p psej=1.944u pdej=1.944u
 
 * vctrl pair
-* The pair steers a tail of 8 x the charge-pump bias between the diode and
+* The pair steers a tail of 8 x the mirror unit between the diode and
 * a dummy diode, so the fine range is set by a fin ratio and not by the
 * drive of one device on vctrl: 10 to 13 % of a band's frequency at 125 C,
 * 16 to 19 % at -40 C. A single slvt leg on vctrl gave 5.5 % at ss and
@@ -71,7 +69,6 @@ Crep   vrep  vss  {1p*cscale}
 * -----------------------------------------------------------------------------
 Noffr  ref   ring_en vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Noffb  vbr   ring_en vdd vdd pmos_lvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Noffp  vbp   ring_en vdd vdd pmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Noffn  vbn   enb     vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 * 8 fins: drains the decoupling in a few ns
 Nofft  vtop  enb     vss vss nmos_lvt l=21n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
@@ -87,6 +84,5 @@ Cw_vdump vdump vss {0.15f*wire*cscale}
 Cw_vmid  vmid  vss {0.15f*wire*cscale}
 Cw_vtop  vtop  vss {0.15f*wire*cscale}
 Cw_vrep  vrep  vss {0.15f*wire*cscale}
-Cw_vbp   vbp   vss {0.15f*wire*cscale}
 Cw_vbn   vbn   vss {0.15f*wire*cscale}
 .ends

@@ -1,7 +1,7 @@
 * =============================================================================
 * chargepump.sp            cascoded current-steering charge pump with replica
 * =============================================================================
-.subckt chargepump up up_b dn dn_b cp_en cp_hi vbp vbn out vdd vss
+.subckt chargepump up up_b dn dn_b cp_en cp_hi out vdd vss
 
 * -----------------------------------------------------------------------------
 * Mode logic
@@ -43,11 +43,6 @@ Cref    lbp   vdd   {5f*cscale}
 Nrf_m   lbn   lbp   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nrf_n   lbn   lbn   vss  vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Crfn    lbn   vss   {5f*cscale}
-
-* Bias block inputs, no longer used, each loaded by one mirror gate's
-* worth of capacitance.
-Cvbp    vbp   vdd   {0.1f*cscale}
-Cvbn    vbn   vss   {0.1f*cscale}
 
 * -----------------------------------------------------------------------------
 * Cascode bias
@@ -99,19 +94,22 @@ Nrd_c   gdn   vcn   rxn  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p
 * Mode ratios
 * -----------------------------------------------------------------------------
 * TRACK  ratio 2 (4 fins):  1.6 uA at tt
-* LOCKED ratio 8 (16 fins): 6.5 uA at tt, sets the LOCKED bandwidth
-*                           (4.1 MHz at tt for a realignment factor of 0.3)
+* LOCKED ratio 6 (12 fins): 4.9 uA at tt
+* The LOCKED ratio sets the LOCKED crossing of the tracking loop. The PFD sees
+* the ring's phase before the realignment pulse, where the loop gain is
+* 1 / (1 - beta) times that on the phase after it, so 12 fins replace the 16
+* that were sized on the phase after the pulse.
 * Each ratio sits on one up and one down device, which must change together.
 Nmp_l   xp_l  gup   vdd  vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
 Nmn_l   xn_l  gdn   vss  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Nmp_h   xp_h  gup   vdd  vdd pmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
-Nmn_h   xn_h  gdn   vss  vss nmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
+Nmp_h   xp_h  gup   vdd  vdd pmos_lvt l=42n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
+Nmn_h   xn_h  gdn   vss  vss nmos_lvt l=42n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
 
 * cascodes at a quarter (PMOS) and half (NMOS) of the mirror density
 Ncp_l   su    gp_lo xp_l vdd pmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
-Ncp_h   su    gp_hi xp_h vdd pmos_lvt l=42n nfin=64 asej=0.046656p adej=0.046656p psej=3.456u pdej=3.456u
+Ncp_h   su    gp_hi xp_h vdd pmos_lvt l=42n nfin=48 asej=0.034992p adej=0.034992p psej=2.592u pdej=2.592u
 Ncn_l   sd    gn_lo xn_l vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
-Ncn_h   sd    gn_hi xn_h vss nmos_lvt l=42n nfin=32 asej=0.023328p adej=0.023328p psej=1.728u pdej=1.728u
+Ncn_h   sd    gn_hi xn_h vss nmos_lvt l=42n nfin=24 asej=0.017496p adej=0.017496p psej=1.296u pdej=1.296u
 
 * -----------------------------------------------------------------------------
 * Steering switches
@@ -134,15 +132,15 @@ Nsd_d   dum   dn_b  sd   vss nmos_slvt l=21n nfin=3 asej=0.002187p adej=0.002187
 * The PMOS pair trims gdn at low out, the NMOS pair gup at high out, and rep
 * carries the one dominant pole of the loop.
 Nmp_rl  xp_rl gup   vdd  vdd pmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Nmp_rh  xp_rh gup   vdd  vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nmp_rh  xp_rh gup   vdd  vdd pmos_lvt l=42n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 Ncp_rl  sr    gp_lo xp_rl vdd pmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
-Ncp_rh  sr    gp_hi xp_rh vdd pmos_lvt l=42n nfin=16 asej=0.011664p adej=0.011664p psej=0.864u pdej=0.864u
+Ncp_rh  sr    gp_hi xp_rh vdd pmos_lvt l=42n nfin=12 asej=0.008748p adej=0.008748p psej=0.648u pdej=0.648u
 Nsr_p   rep   vss   sr   vdd pmos_slvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Nsr_n   rep   vdd   sdr  vss nmos_slvt l=21n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
 Ncn_rl  sdr   gn_lo xn_rl vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Ncn_rh  sdr   gn_hi xn_rh vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Ncn_rh  sdr   gn_hi xn_rh vss nmos_lvt l=42n nfin=6 asej=0.004374p adej=0.004374p psej=0.324u pdej=0.324u
 Nmn_rl  xn_rl gdn   vss  vss nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
-Nmn_rh  xn_rh gdn   vss  vss nmos_lvt l=42n nfin=4 asej=0.002916p adej=0.002916p psej=0.216u pdej=0.216u
+Nmn_rh  xn_rh gdn   vss  vss nmos_lvt l=42n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 Crep    rep   vss   {50f*cscale}
 
 * rep floats with the pump disabled, when every cascode is off, and the
@@ -171,7 +169,7 @@ Nkn_m   gup   kqn   vdd  vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p
 * 5 fF together, by out - dum, so the offset sets part of the reset charge. Wide
 * slvt loads put la near vdd - 0.2 V and lb near 0.2 V, where each stage
 * takes over, and with l = 84n they bring the offset from 6 mV to 2 mV at tt.
-* 7 uA tails at tt, above the 6.5 uA LOCKED current, so either stage can
+* 7 uA tails at tt, above the 4.9 uA LOCKED current, so either stage can
 * absorb the steered current
 Ntn     tn    lbn     vss  vss nmos_lvt l=84n nfin=36 asej=0.026244p adej=0.026244p psej=1.944u pdej=1.944u
 Nin_a   la    out     tn   vss nmos_slvt l=84n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u

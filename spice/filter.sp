@@ -10,9 +10,9 @@
 * The TRACK zero sits near 1.9 MHz, well under the 10 to 13 MHz crossing of
 * the 1.6 uA pump, and C2 is small enough to keep its pole above 40 MHz.
 Rz      vctrl  zero   {160k*rscale}
-* The LOCKED crossing is set by the pump current into C1. Its spread over
-* corners is 2.1 to 1, so 0.50 pF sits it between the window at tt and the
-* 8 MHz at ff (3.75 and 7.77 MHz in the model at the measured corners)
+* C1 places the TRACK zero with Rz. The LOCKED crossing is trimmed by the
+* pump's LOCKED mirror ratio, not by C1, because a larger C1 costs area and
+* slows TRACK.
 C1      zero   vss    {0.50p*cscale}
 C2      vctrl  vss    {0.025p*cscale}
 

@@ -13,7 +13,7 @@ xpulse   ref_buf inj_en pw0 pw1 vrep inj rep repb vdd vss pulsegen
 * ring and its bias
 xring    vtop inj start band0 band1 band2 band3 band4 band5
 +        ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
-xbias    vctrl ring_en vtop vrep vbp vbn vdd vss bias
+xbias    vctrl ring_en vtop vrep vdd vss bias
 
 * crossing stages on the quadrature phases
 * Only even phases are tapped. Along the ring, tapped and untapped nodes
@@ -58,7 +58,7 @@ xdivbref ref_tap ref_pfd vdd vss divbuf
 * tracking loop
 xdiv     div_ck n_sel0 n_sel1 div_rst div_pfd div_clk vdd vss divider
 xpfd     ref_pfd div_pfd up up_b dn dn_b wide vdd vss pfd
-xcp      up up_b dn dn_b cp_en cp_hi vbp vbn vctrl vdd vss chargepump
+xcp      up up_b dn dn_b cp_en cp_hi vctrl vdd vss chargepump
 xfilter  vctrl preset locked vdd vss filter
 
 * quadrature monitor
