@@ -9,7 +9,7 @@ N       ?= 12
 CONFIG  := signoff/jacamar.toml
 STAMP   := build/.python-deps
 
-.PHONY: all check test signoff pending loop ring inject logic corners model bist quadrature quadrature-loop wireload crossings datasheet plots clean
+.PHONY: all check test signoff pending loop ring inject logic plants corners model bist quadrature quadrature-loop wireload crossings datasheet plots clean
 
 all: check
 
@@ -53,6 +53,14 @@ inject: $(STAMP)
 
 logic: $(STAMP)
 	$(PYTHON) benches/logic_bench.py
+
+# Corner plants of the logic bench (model/corner_plants.py) from a sign-off
+# run's model parameters; RUN names that run in the file, COMMIT its commit
+# (default the checkout's HEAD)
+PLANTS_FROM ?= build/signoff/jacamar
+plants: $(STAMP)
+	@test "$(origin RUN)" != file || { echo 'make plants: name the run, RUN="..."' ; exit 1 ; }
+	$(PYTHON) benches/plants.py --run $(PLANTS_FROM) --label "$(RUN)" $(if $(COMMIT),--commit "$(COMMIT)")
 
 corners: $(STAMP)
 	signoff run $(CONFIG) --only spec

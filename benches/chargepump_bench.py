@@ -43,7 +43,7 @@ RESET_STEP   = 0.5e-12     # s
 # filter design values, before rscale and cscale
 R_TRACK      = 160e3       # ohm
 R_LOCK       = 16e3        # ohm, branch added in parallel when locked
-C1           = 0.50e-12    # F
+C1           = 0.45e-12    # F
 C2           = 0.025e-12   # F
 
 # start-up: supply ramped from zero with the pump enabled and the filter on out

@@ -9,6 +9,7 @@ the bench shares no result with any other bench.
 """
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -18,8 +19,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import sim      # noqa: E402
+from model import loop as model_loop  # noqa: E402
 from freering import (FREF, KV_STEP, RING_VECTORS, TAP_CELLS, Bench,  # noqa: E402,F401
                       band_bits, band_params, ring_deck, ring_params)
 
@@ -76,12 +79,12 @@ MONITOR_PINS   = tuple(MONITOR_PROBES)
 # leaves reset in an arbitrary state. After the supply ramp the ring's first
 # edges come near 0.6 ns, so it is released at 1 ns.
 PILOT_RELEASE = 1.0e-9      # divider release, the same in both runs
-# The pump's bias starts with the supply and settles 7 to 14 ns later
+# The pump's bias starts with the supply and settles 8 to 17 ns later
 # (chargepump bench, startup_ns), which in the chip is long before TRACK.
 # Enabled at 3 ns, it dumped 8 mV onto vctrl in its first cycles and the tt
 # and ss runs slipped, so it is enabled on the first reference edge after
 # PUMP_ENABLE.
-PUMP_ENABLE = 15e-9
+PUMP_ENABLE = 18e-9
 SUPPLY_RAMP = 200e-12       # supply power-up ramp of the whole-chip decks
 START_RELEASE = 300e-12     # ring start hold released after the ramp
 VREP_DROP   = 2e-3          # vrep below vtop at the replica's mean current
@@ -123,10 +126,12 @@ def top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step=1
 
 
 def top_deck(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, probe_only=False,
-             step=1e-12, vrep_start=0.0, late_edge=None, late_early=0.0, monitor_load=None):
+             step=1e-12, vrep_start=0.0, late_edge=None, late_early=0.0, monitor_load=None,
+             control=None):
     """The whole multiplier with its logic inputs as the LOCKED mode sets them.
     monitor_load, farads for each of MONITOR_PINS, puts capacitors in place
-    of the idle monitor; None keeps the monitor."""
+    of the idle monitor; None keeps the monitor. control replaces the plain
+    run of every vector."""
     params = top_params(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, step,
                         vrep_start, late_edge, late_early)
     vectors = PILOT_VECTORS if probe_only else TOP_VECTORS
@@ -137,7 +142,27 @@ def top_deck(n, band, vctrl_start, stop, ref_first, rst_release, cp_on, probe_on
     cells = [cell for cell in sim.LEAF_CELLS if cell not in dropped]
     return sim.render("loop_top.sp", params,
                       sim.netlist(cells) + sim.top_level(idle, stand_in),
-                      sim.control("run", vectors))
+                      control or sim.control("run", vectors))
+
+
+AIM_VECTORS = ["v(xdut.ph0)", "v(xdut.ph4)", "v(xdut.rep)", "v(xdut.repb)"]
+
+
+def aimed_control(stop_at, vdd, request="aim_request.json"):
+    """A control block that stops the run at stop_at, has late_aim.py set
+    the stepped reference's first edge from the run so far, and resumes.
+    A failed aim leaves ngspice without the vector, an error that voids
+    the run."""
+    script = Path(__file__).resolve().parent / "late_aim.py"
+    pulse = f"0 {vdd:.6g} $late_at {REF_EDGE:.6g} {REF_EDGE:.6g} {TREF / 2 - REF_EDGE:.6g} {TREF:.6g}"
+    return (".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"stop when time > {stop_at:.6e}\nrun\nset tranplot = $curplot\n"
+            f"wrdata part.txt {' '.join(AIM_VECTORS)}\n"
+            f"shell {sys.executable} {script} part.txt {request} aim.raw aim_result.json\n"
+            "load aim.raw\nlet late_at = ref_late\nset late_at = \"$&late_at\"\n"
+            "setplot $tranplot\ndelete all\n"
+            f"alter @vref_late[pulse] = [ {pulse} ]\nresume\n"
+            f"wrdata out.txt {' '.join(TOP_VECTORS)}\necho jacamar_done\n.endc\n")
 
 
 def monitor_stand_in(load):
@@ -272,6 +297,7 @@ def loop_run(args):
         print(f"# step comparison not made: {exc}")
         print(f"loop.py: model measurement failed: {exc}", file=sys.stderr)
     if params is not None:
+        model_bench.save(params, workdir / "model" / "params.json")
         print(f"model_zero_work_deg = {params.zero_work * 360:.2f}")
         print(f"model_pfd_zero_deg = {params.pfd_zero * 360:.2f}")
         print(f"model_settled_deg = {settled * 360:.2f}")
@@ -345,48 +371,114 @@ def loop_run(args):
     if not pump_start < late_edge < cycles - SETTLE:
         raise sim.SimError(f"reference step at edge {late_edge} outside the run's "
                            f"{cycles} cycles")
-    early = late_step(LATE_DEG, 1 / (n * FREF))
+    period_out = 1 / (n * FREF)
+    early = late_step(LATE_DEG, period_out)
     print(f"loop_cycles = {cycles}")
     print(f"late_edge = {late_edge}")
-    print(f"late_step_ps = {early * 1e12:.2f}")
-    stop = ref_first + cycles * TREF - early + 0.4e-9 + 6 / (n * FREF)
+    # The last edge comes latest with no step at all, so the run stops after it.
+    stop = ref_first + cycles * TREF + 0.4e-9 + 6 * period_out
+
+    # The step is aimed from the run's own phase at the step's edge against
+    # its settled phase, estimated from the run with the model's response.
+    control = None
+    if params is not None:
+        shape = model_bench.step_response(params, START_DEG / 360, vstart - vlock,
+                                          late_edge + 1, pump_start)
+        request = {"late_edge": late_edge, "aim_cycles": LATE_DEG / 360,
+                   "period": period_out, "pump_start": pump_start, "pulse_fit": PULSE_FIT,
+                   "largest": TREF / 2 - 2 * REF_EDGE, "first_pulse_after": 1e-9,
+                   "ref_step_edge": ref_first + late_edge * TREF, "shape": shape.tolist()}
+        (workdir / "loop").mkdir(parents=True, exist_ok=True)
+        (workdir / "loop" / "aim_request.json").write_text(json.dumps(request))
+        stop_at = ref_first + (late_edge - 1) * TREF + centre_delay + 0.3e-9
+        control = aimed_control(stop_at, vdd)
+    else:
+        print("# late step not aimed: the model's response is missing, the step is "
+              f"{-LATE_DEG:.0f} deg of the nominal period")
 
     table = bench.simulate(
         top_deck(n, band, vinit, stop, ref_first, rst_release=PILOT_RELEASE,
                  cp_on=cp_on, step=args.step, vrep_start=vrep, monitor_load=load,
-                 late_edge=late_edge, late_early=early), "loop", stop)
+                 late_edge=late_edge, late_early=early, control=control), "loop", stop)
+    if control is not None:
+        aimed = json.loads((workdir / "loop" / "aim_result.json").read_text())
+        early = aimed["early_s"]
+        print(f"late_aim_settled_deg = {aimed['settled_cycles'] * 360:.2f}")
+        print(f"late_aim_before_step_deg = {aimed['predicted_cycles'] * 360:.2f}")
+    print(f"late_step_ps = {early * 1e12:.2f}")
     run = report(table, n, vdd, cycles, late_edge, early,
                  None if params is None else params.beta)
     print(f"initial_error_aimed_deg = {START_DEG:.2f}")
     print(f"late_error_aimed_deg = {LATE_DEG:.2f}")
 
     # Both starts are the steps that the model is compared on: the run's own
-    # start and the reference step.
+    # start and the reference step. From the step on, the model's ring runs
+    # on the chip's own law, the free-ring law scaled to the frequency at
+    # which the settled loop's ring cancels its residual correction. The
+    # lead start takes the free-ring law, because the chip's ring is still
+    # speeding up with vtop there: the pilot reads it 14 MHz slow at ss in
+    # its first 4 ns.
     if params is not None:
+        chip = (n - run["residual"]) * FREF
+        law = float(model_loop.ring_frequency(params, band, run["vctrl"][-1]))
+        scale = chip / law
+        print(f"chip_ring_offset_mhz = {(chip - law) / 1e6:.3f}")
+        print(f"pilot_ring_offset_mhz = "
+              f"{(1 / period - float(model_loop.ring_frequency(params, band, vstart))) / 1e6:.3f}")
         errors = run["errors"]
         lead = model_bench.step_error_pct(params, errors[:STEP_EDGES], vstart - vlock,
                                           pump_start)
+        on_chip_law = model_bench.step_error_pct(params, errors[:STEP_EDGES], vstart - vlock,
+                                                 pump_start, scale=scale)
+        print(f"step_error_lead_chip_law_pct = {on_chip_law:.2f}")
         late = errors[late_edge:late_edge + STEP_EDGES]
         offset = run["vctrl"][late_edge] - run["vctrl"][-1]
-        lag = model_bench.step_error_pct(params, late, offset, settled=True)
+        lag = model_bench.step_error_pct(params, late, offset, settled=True, scale=scale)
         print(f"step_error_lead_pct = {lead:.2f}")
         print(f"step_error_late_pct = {lag:.2f}")
         print(f"step_error_pct = {max(lead, lag):.2f}")
         print(f"replica_offset_ps = {run['offset'] * 1e12:.2f}")
+        tracking_witness(params, table, run, vdd, period_out, pump_start)
     used = os.times()
     print(f"runs = {bench.runs}")
     print(f"cpu_s = {used.children_user + used.children_system + used.user + used.system:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
 
 
+def tracking_witness(params, table, run, vdd, period, first):
+    """The LOCKED crossing with the PFD slope and pump charge fitted on the
+    loop run's own edges, beside the model's from its block runs."""
+    bandwidth, margin = model_loop.crossover(params, model_loop.LOCKED)
+    print(f"model_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"model_phase_margin_deg = {margin:.2f}")
+    print(f"model_pfd_slope = {params.pfd_slope:.4f}")
+    print(f"model_pump_charge = {params.pump_charge:.4f}")
+    try:
+        fit = loop_gains(table, run["pulses"], run["ring"], vdd, period,
+                         params.c1 + params.c2, params.icp_locked, first)
+        fitted = params.with_values(pfd_slope=fit["slope"], pump_charge=fit["share"])
+        witness, witness_margin = model_loop.crossover(fitted, model_loop.LOCKED)
+    except ValueError as exc:
+        print(f"# tracking gain not fitted on the run: {exc}")
+        print(f"loop.py: tracking gain fit failed: {exc}", file=sys.stderr)
+        return
+    print(f"fit_pfd_slope = {fit['slope']:.4f}")
+    print(f"fit_pfd_zero_deg = {fit['zero'] * 360:.2f}")
+    print(f"fit_pump_charge = {fit['share']:.4f}")
+    print(f"fit_edges = {fit['edges']}")
+    print(f"fit_bandwidth_mhz = {witness / 1e6:.3f}")
+    print(f"fit_phase_margin_deg = {witness_margin:.2f}")
+    print(f"fit_bandwidth_vs_model_pct = {(witness / bandwidth - 1) * 100:+.2f}")
+
+
 def replica_offset(residual, beta, period):
     """Time by which the PFD parks the ring after its zero-work phase. A
     settled ring takes the residual correction (cycles) at each pulse, which
-    the transfer's slope beta puts at residual / beta before the pulse from
-    the zero-work phase, and the pulse leaves it (1 - beta) of that after."""
+    the transfer's slope beta puts residual / beta before the pulse from the
+    zero-work phase, and the PFD reads that phase before the pulse."""
     if not 0 < beta < 1:
         raise ValueError(f"realignment slope {beta} outside 0 to 1")
-    return residual * (1 - beta) / beta * period
+    return residual / beta * period
 
 
 def stage_skew(t, table, vdd, pulses, ring):
@@ -401,6 +493,72 @@ def stage_skew(t, table, vdd, pulses, ring):
     if len(replica) < 3 or len(delays) < 3:
         raise sim.SimError("too few crossing-stage edges for the replica skew")
     return float(np.mean(replica)) - float(np.median(delays))
+
+
+def pulse_widths(t, signal, vdd, after):
+    """Width at vdd / 2 of the first pulse that rises within half a
+    reference period after each time in after (s), NaN where none rises or
+    it does not end."""
+    rise = measure.crossings(t, signal, vdd / 2, True)
+    fall = measure.crossings(t, signal, vdd / 2, False)
+    found = np.full(len(after), np.nan)
+    for k, centre in enumerate(after):
+        start = rise[(rise > centre) & (rise < centre + TREF / 2)]
+        if len(start) == 0:
+            continue
+        end = fall[fall > start[0]]
+        if len(end):
+            found[k] = end[0] - start[0]
+    return found
+
+
+def pfd_excess(t, up, down, vdd, pulses, period):
+    """Excess of the up pulse's width over the down pulse's at each pulse
+    centre (s). NaN where either is missing or where the two lie over half
+    a ring period apart, as when the divider takes another ring edge."""
+    excess = pulse_widths(t, up, vdd, pulses) - pulse_widths(t, down, vdd, pulses)
+    excess[np.abs(excess) > period / 2] = np.nan
+    return excess
+
+
+def gain_fit(phases, excess, charges, period, icp):
+    """PFD slope and zero and the pump's charge share from the edges of a
+    loop run, as the model takes them: excess / period = -slope (phase -
+    zero), and charge = share x icp x excess plus a fixed charge of the
+    reset pulse. phases are the ring's phases before the pulses (cycles),
+    excess the PFD's excess up widths (s, NaN for an edge left out),
+    charges the filter's charge from each edge (C)."""
+    phases = np.asarray(phases, dtype=float)
+    excess = np.asarray(excess, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if not phases.shape == excess.shape == charges.shape or phases.ndim != 1:
+        raise ValueError("phases, widths and charges must be one value an edge")
+    keep = np.isfinite(excess) & np.isfinite(phases) & np.isfinite(charges)
+    if keep.sum() < 4:
+        raise ValueError(f"{int(keep.sum())} edges with both PFD pulses, 4 or more needed")
+    if np.ptp(phases[keep]) < 0.02:
+        raise ValueError("the run's phases span under 0.02 cycle, too little for a slope")
+    fit = np.polyfit(phases[keep], excess[keep] / period, 1)
+    slope = -float(fit[0])
+    if not slope > 0:
+        raise ValueError(f"PFD slope {slope:.3f}: a lagging ring must get the wider up pulse")
+    share = float(np.polyfit(excess[keep], charges[keep], 1)[0]) / icp
+    return {"slope": slope, "zero": float(fit[1]) / slope, "share": share,
+            "edges": int(keep.sum())}
+
+
+def loop_gains(table, pulses, ring, vdd, period, c_total, icp, first):
+    """gain_fit on the loop run's own edges from `first` on: phases before
+    the pulses, PFD widths, and the charge from the settled control voltage
+    just before each pulse to the next."""
+    t = table["time"]
+    pulses = pulses[first:]
+    free = measure.phase_before(pulses, ring, PULSE_FIT)
+    phases = np.unwrap(2 * np.pi * free) / (2 * np.pi)
+    excess = pfd_excess(t, table["v(xdut.up)"], table["v(xdut.dn)"], vdd, pulses, period)
+    vctrl = np.interp(pulses - 0.1e-9, t, table["v(xdut.vctrl)"])
+    charges = np.append(np.diff(vctrl) * c_total, np.nan)
+    return gain_fit(phases, excess, charges, period, icp)
 
 
 def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
@@ -441,7 +599,7 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     wide = np.interp(pulses - 0.2e-9, t, table["v(wide)"]) > vdd / 2
     vctrl = np.interp(pulses, t, table["v(xdut.vctrl)"])
 
-    # The pump balances with the ring's phase after the pulse at the PFD's
+    # The pump balances with the ring's phase before the pulse at the PFD's
     # zero, so the replica's offset is that phase's distance from the
     # zero-work phase (positive: the PFD parks the ring late and the pulse
     # keeps advancing it). The stage skew is the crossing stages' share.
@@ -476,7 +634,8 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     for k, (jump, phase, flag, v) in enumerate(zip(jumps, free, wide, vctrl)):
         print(f"# edge {k:2d}  phase {phase * 360:8.2f} deg  correction {jump:+.5f} cycle"
               f"  wide {int(flag)}  vctrl {v:.4f} V")
-    return {"errors": errors, "vctrl": vctrl, "offset": offset}
+    return {"errors": errors, "vctrl": vctrl, "offset": offset, "pulses": pulses,
+            "ring": ring, "residual": residual}
 
 
 def main():

@@ -76,6 +76,12 @@ PFD_CELLS       = ["refbuf", "pulsegen", "ring", "bias", "tapstage", "outbuf", "
                    "divider", "pfd", "chargepump"]
 PFD_RELEASE     = 0.55e-9       # divider released after the first ring edge past this
 PFD_READ        = 0.4e-9        # after the replica crossing, both PFD pulses over
+# The PFD's zero and slope come from two runs aimed either side of the zero
+# of the transfer. The divider takes its edge before the pulse, so the aims
+# need not lie in the transfer's linear span. 0.04 cycle behind the zero and
+# at it, 8 ps of excess width apart, read a slope of 0.68 at ff where the
+# loop run's edges read 0.82.
+PFD_AIMS        = (0.06, -0.06)
 
 # filter kick
 KICK_CURRENT    = 40e-6
@@ -171,6 +177,65 @@ def pump_currents(workdir, vctrl):
     return track, locked, values, cpu
 
 
+# The LOCKED pump's charge per second of the PFD's excess width, from two
+# pulse pairs that end together, the up pulse PUMP_EXTRA longer in one and
+# the down pulse in the other
+PUMP_EXTRA      = 10e-12
+PUMP_PULSE_AT   = 1e-9
+
+
+def pump_charge_deck(vctrl, up_extra, down_extra):
+    params = {"vctrl": f"{vctrl:.5f}", "up_extra": f"{up_extra:g}",
+              "dn_extra": f"{down_extra:g}", "t_pulse": f"{PUMP_PULSE_AT:g}"}
+    return sim.render("model_pump_charge.sp", params, sim.netlist(["bias", "chargepump"]),
+                      sim.control("run", ["v(up)", "v(dn)", "i(vout)"]))
+
+
+def pulse_charge(table, vdd, start):
+    """Excess of the up pulse's width over the down pulse's (s) at vdd / 2,
+    and the charge into the held output after start (C, positive into the
+    filter)."""
+    t = table["time"]
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rise = wave.crossings(t, table[name], vdd / 2, True)
+        fall = wave.crossings(t, table[name], vdd / 2, False)
+        rise = rise[rise > start]
+        if len(rise) != 1:
+            raise sim.SimError(f"pump charge run: {len(rise)} {name[2:-1]} pulses, one expected")
+        fall = fall[fall > rise[0]]
+        if len(fall) == 0:
+            raise sim.SimError(f"pump charge run: {name[2:-1]} pulse does not end")
+        widths.append(float(fall[0] - rise[0]))
+    after = t >= start
+    return widths[0] - widths[1], float(np.trapezoid(table["i(vout)"][after], t[after]))
+
+
+def charge_share(runs, icp_locked):
+    """The pump's charge per second of excess width as a share of
+    icp_locked, from (excess, charge) pairs of two or more runs."""
+    excess = np.array([r[0] for r in runs], dtype=float)
+    charge = np.array([r[1] for r in runs], dtype=float)
+    if len(runs) < 2 or np.ptp(excess) < 2e-12:
+        raise sim.SimError("pump charge run: two runs 2 ps apart or more are needed")
+    share = float(np.polyfit(excess, charge, 1)[0]) / icp_locked
+    if not 0.3 < share < 1.5:
+        raise sim.SimError(f"pump charge run: {share:.3f} of Icp x width")
+    return share
+
+
+def pump_charge(workdir, vctrl, vdd, icp_locked):
+    """The LOCKED pump's charge share, its runs and CPU seconds."""
+    runs, cpu = [], 0.0
+    for index, (up, down) in enumerate(((PUMP_EXTRA, 0.0), (0.0, PUMP_EXTRA))):
+        name = f"pump_charge_{index}"
+        _, used = sim.run(pump_charge_deck(vctrl, up, down), workdir / name, name)
+        cpu += used
+        table = sim.read_table(workdir / name / "out.txt")
+        runs.append(pulse_charge(table, vdd, PUMP_PULSE_AT - 0.2e-9))
+    return charge_share(runs, icp_locked), runs, cpu
+
+
 def filter_deck(vctrl):
     """Twin filters in each mode, one of each pair kicked."""
     params = {"vctrl": f"{vctrl:.5f}", "kick_i": f"{KICK_CURRENT:g}", "kick_at": f"{KICK_AT:g}",
@@ -238,8 +303,8 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu, away=REALIGN_WIDE,
     bench's first probe. When the zero lies outside the three pulses, one
     more run is centred on it. Returns beta, the zero, the rows near it, the
     rows away from it, the law's rows (every row outside the linear span,
-    wrapped about the zero), how beta was read, and the PFD zero with its
-    run's figures."""
+    wrapped about the zero), how beta was read, and the PFD zero and slope
+    with the runs' figures."""
     pw0, pw1 = loop_bench.PULSE_WIDTH[n]
     pw = (pw1, pw0)
     target = 1 / (n * model_params.FREF)
@@ -295,7 +360,7 @@ def realignment(workdir, n, band, vctrl, vtop, vdd, cpu, away=REALIGN_WIDE,
 
     wide = copies([zero + p for p in away], "realign_wide", away_deck)
     law = whole_cycle(wide + law_rows(rows, wide, zero), zero)
-    pfd = pfd_zero(workdir, n, band, vctrl, vtop, vdd, probe, delay, beta, zero, cpu)
+    pfd = pfd_zero(workdir, n, band, vctrl, vtop, vdd, probe, delay, zero, cpu)
     return beta, zero, rows, wide, law, how, pfd
 
 
@@ -342,17 +407,10 @@ def pfd_placement(free, taps, delay, n, aim, release_after=PFD_RELEASE):
     return release, captured + aim * period - delay, captured, period
 
 
-def pfd_balance(table, ref_at, vdd, beta, zero, pulse_fit=loop_bench.PULSE_FIT):
-    """PFD zero (cycles, ring phase after the pulse) from one reference edge.
-
-    The up pulse's excess width over the down pulse follows the ring's phase
-    before the pulse one for one, because the divider takes its edge before
-    the pulse has moved the ring: four runs at tt from 10 deg before to 13
-    deg after the zero put the balance within 0.2 deg of each other, where
-    the phase after the pulse read 1 / (1 - beta) times too steep. The
-    balance's phase before the pulse is moved by the linear law. Returns the
-    zero and the run's phase, width difference and the balance before the
-    pulse."""
+def pfd_edge(table, ref_at, vdd, pulse_fit=loop_bench.PULSE_FIT):
+    """One reference edge of a PFD run: the ring's phase before the pulse
+    (cycles, positive when it leads), the up pulse's excess width over the
+    down pulse (s) and the ring period."""
     t = table["time"]
     ring = wave.diff_crossings(t, table["v(ph0)"], table["v(ph4)"])
     cross = wave.diff_crossings(t, table["v(rep)"], table["v(repb)"])
@@ -367,41 +425,58 @@ def pfd_balance(table, ref_at, vdd, beta, zero, pulse_fit=loop_bench.PULSE_FIT):
     phase = float(wave.phase_before(np.array([cross]), ring, pulse_fit)[0])
     widths = []
     for name in ("v(up)", "v(dn)"):
-        rise = wave.crossings(t, table[name], vdd / 2, True)
-        rise = rise[rise > cross]
-        if len(rise) == 0:
-            raise sim.SimError(f"PFD zero run: no {name[2:-1]} pulse after the replica crossing")
-        fall = wave.crossings(t, table[name], vdd / 2, False)
-        fall = fall[fall > rise[0]]
-        if len(fall) == 0:
-            raise sim.SimError(f"PFD zero run: {name[2:-1]} pulse does not end")
-        widths.append(float(fall[0] - rise[0]))
+        width = float(loop_bench.pulse_widths(t, table[name], vdd, [cross])[0])
+        if not np.isfinite(width):
+            raise sim.SimError(f"PFD zero run: no whole {name[2:-1]} pulse after the "
+                               f"replica crossing")
+        widths.append(width)
     excess = widths[0] - widths[1]
     if abs(excess) > period / 2:
         raise sim.SimError(f"PFD zero run: up and down pulses {excess * 1e12:+.1f} ps apart, "
                            f"the divider took another ring edge")
-    balance = phase + excess / period
+    return {"phase": phase, "excess": excess, "period": period}
+
+
+def pfd_gain(edges, zero):
+    """PFD zero (phase before the pulse at which up and down are equal) and
+    its slope (excess width in ring periods per cycle of phase, positive
+    when a lagging ring gets the wider up pulse), from two or more PFD runs
+    at different phases."""
+    phase = np.array([e["phase"] for e in edges], dtype=float)
+    width = np.array([e["excess"] / e["period"] for e in edges], dtype=float)
+    if len(edges) < 2 or np.ptp(phase) < 0.01:
+        raise sim.SimError("PFD zero run: two runs 0.01 cycle apart or more are needed "
+                           "for the slope")
+    fit = np.polyfit(phase, width, 1)
+    slope = -float(fit[0])
+    if not 0.5 < slope < 2.0:
+        raise sim.SimError(f"PFD zero run: slope {slope:.3f} of excess width against phase")
+    balance = float(fit[1]) / slope
     if abs(balance - zero) > model_params.LINEAR_SPAN:
         raise sim.SimError(f"PFD zero run: balance at {balance * 360:+.1f} deg, over "
                            f"{model_params.LINEAR_SPAN * 360:.0f} deg from the zero at "
                            f"{zero * 360:+.1f} deg")
-    return balance - beta * (balance - zero), {"phase": phase, "excess": excess,
-                                               "balance": balance}
+    return balance, slope
 
 
-def pfd_zero(workdir, n, band, vctrl, vtop, vdd, probe, delay, beta, zero, cpu):
-    """Ring phase after the pulse at which the PFD's up and down pulses are
-    equal, from one copy behind the top level's PFD paths and pump, with
-    injection on as in LOCKED and its pulse aimed at the zero."""
+def pfd_zero(workdir, n, band, vctrl, vtop, vdd, probe, delay, zero, cpu):
+    """PFD zero and slope from copies behind the top level's PFD paths and
+    pump, with injection on as in LOCKED and each copy's pulse aimed at one
+    of PFD_AIMS from the zero of the transfer."""
     free = inject.ring_edges(probe, 0)
     taps = wave.crossings(probe["time"], probe["v(tap0_0)"], vdd / 2, True)
-    release, ref_at, _, _ = pfd_placement(free, taps, delay, n, zero)
-    stop = ref_at + delay + PFD_READ
-    _, used = sim.run(pfd_deck(n, band, vctrl, vtop, ref_at, release, stop),
-                      workdir / "realign_pfd", "pfd")
-    cpu["realign"] += used
-    table = sim.read_table(workdir / "realign_pfd" / "out.txt", stop=stop)
-    return pfd_balance(table, ref_at, vdd, beta, zero)
+    edges = []
+    for index, aim in enumerate(PFD_AIMS):
+        release, ref_at, _, _ = pfd_placement(free, taps, delay, n, zero + aim)
+        stop = ref_at + delay + PFD_READ
+        name = f"realign_pfd_{index}"
+        _, used = sim.run(pfd_deck(n, band, vctrl, vtop, ref_at, release, stop),
+                          workdir / name, name)
+        cpu["realign"] += used
+        table = sim.read_table(workdir / name / "out.txt", stop=stop)
+        edges.append(pfd_edge(table, ref_at, vdd))
+    balance, slope = pfd_gain(edges, zero)
+    return balance, slope, edges
 
 
 def law_rows(near, wide, zero, apart=0.02):
@@ -853,6 +928,7 @@ def measure_corner(workdir, n=12, bench=None, noise=True, whole=True):
 
     # charge pump and filter
     icp_track, icp_locked, currents, cpu["pump"] = pump_currents(workdir, vlock)
+    share, charge_runs, cpu["pump_charge"] = pump_charge(workdir, vlock, vdd, icp_locked)
     filters, cpu["filter"] = filter_values(workdir, vlock)
     (r_track, c1, c2), (r_locked, c1_locked, c2_locked) = filters["track"], filters["locked"]
 
@@ -879,26 +955,28 @@ def measure_corner(workdir, n=12, bench=None, noise=True, whole=True):
         vctrl_min=COMPLIANCE, vctrl_max=vdd - COMPLIANCE,
         band=band, band_codes=tuple(b for b, _ in law), band_freqs=tuple(band_freqs),
         tuning_v=tuple(tuning_v), tuning_f=tuple(tuning_f), kv=kv, preset=preset,
-        vlock=vlock, icp_track=icp_track, icp_locked=icp_locked, r_track=r_track,
+        vlock=vlock, icp_track=icp_track, icp_locked=icp_locked, pump_charge=share,
+        r_track=r_track,
         r_locked=r_locked, c1=0.5 * (c1 + c1_locked), c2=0.5 * (c2 + c2_locked),
         **sources, source=f"model_bench {entry['name']}")
     result.notes.update({"currents": currents, "filters": filters, "flock": flock,
+                         "pump_charge_runs": charge_runs,
                          "corner": entry["name"], "ring": ring_detail,
                          "vtop": vtop, "noise": noise, "cpu": cpu})
 
     # realignment, on the ring's own vtop
     try:
         away, away_deck = (REALIGN_WIDE, WIDE_DECK) if whole else (STEP_WIDE, STEP_DECK)
-        beta, zero_work, rows, wide, law, how, (pfd, run) = realignment(
+        beta, zero_work, rows, wide, law, how, (pfd, slope, runs) = realignment(
             workdir, n, band, vlock, vtop, vdd, cpu, away, away_deck)
     except sim.SimError as exc:
         raise Incomplete(str(exc), result) from exc
-    result = replace(result, beta=beta, zero_work=zero_work, pfd_zero=pfd,
+    result = replace(result, beta=beta, zero_work=zero_work, pfd_zero=pfd, pfd_slope=slope,
                      transfer_phase=tuple(float(r[0]) for r in law),
                      transfer_jump=tuple(float(r[1]) for r in law))
     result.notes["realign"] = rows + wide
     result.notes["realign_method"] = how
-    result.notes["pfd_run"] = run
+    result.notes["pfd_runs"] = runs
     return result.check()
 
 
@@ -951,7 +1029,8 @@ def large_signal(params):
             "handover_lead_margin_deg": (lead_slip - lead) * 360}
 
 
-def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0, settled=False):
+def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0, settled=False,
+                   scale=1.0):
     """Largest difference between model and transistor phase over the first
     edges of the loop run, in percent of the starting error.
 
@@ -972,16 +1051,20 @@ def step_error_pct(params, errors_cycles, vctrl_offset_v, pump_start=0, settled=
     if not 0 <= pump_start < len(errors):
         raise ValueError("the pump must start within the compared edges")
     modelled = step_response(params, errors[0], vctrl_offset_v, len(errors), pump_start,
-                             settled)
+                             settled, scale)
     return float(np.max(np.abs(modelled - errors)) / abs(errors[0]) * 100)
 
 
-def step_response(params, start_error, vctrl_offset, edges, pump_start=0, settled=False):
+def step_response(params, start_error, vctrl_offset, edges, pump_start=0, settled=False,
+                  scale=1.0):
     """Model phase before each pulse, relative to its settled value, from a
-    starting error and control-voltage offset in LOCKED."""
-    phase, vctrl = settled_state(params)
+    starting error and control-voltage offset in LOCKED. scale is the chip
+    ring's speed against the free-ring law, as the loop bench's pilot reads
+    it."""
+    phase, vctrl = settled_state(params, scale)
     base = vctrl if settled else params.vlock
     state = loop.LoopState.start(params, phase=0.0, vctrl=base + vctrl_offset)
+    state.scale = scale
     # the first edge's phase before its pulse is the starting error
     state.phase = np.asarray(start_error + phase - loop.period_phase(params, state, loop.LOCKED))
     result = loop.run(params, state, loop.LOCKED, edges, pump_start)
@@ -989,30 +1072,18 @@ def step_response(params, start_error, vctrl_offset, edges, pump_start=0, settle
 
 
 def settled_phase(params):
-    """Phase before the pulse in lock. The pump's mean current is zero only
-    with the PFD's phase, taken after the pulse, at pfd_zero, so the settled
-    phase is where the pulse moves the ring onto pfd_zero."""
+    """Phase before the pulse in lock: the PFD reads that phase, so the
+    pump's mean current is zero with it at pfd_zero."""
     return settled_state(params)[0]
 
 
-def settled_state(params, grid=2000):
-    """Phase before the pulse and control voltage in lock. The phase is the
-    stable solution of phase + jump(phase) = pfd_zero nearest pfd_zero, and
-    the ring then runs off N x fref by the jump it takes every period."""
-    offset = np.linspace(-0.5, 0.5, grid + 1)
-    before = params.pfd_zero + offset
-    residual = before + loop.realign_jump(params, before) - params.pfd_zero
-    rising = np.nonzero((residual[:-1] <= 0) & (residual[1:] > 0))[0]
-    if len(rising) == 0:
-        raise ValueError("no settled phase: the pulse never leaves the PFD at its zero")
-    k = rising[np.argmin(np.abs(offset[rising]))]
-    phase = loop.bisect(
-        lambda x: x + float(loop.realign_jump(params, x)) - params.pfd_zero > 0,
-        float(before[k]), float(before[k + 1]))
-
-    # the free ring's frequency that cancels the jump of each period, on the
-    # tuning law as the model extends it past its points
-    target = params.fout - float(loop.realign_jump(params, phase)) * params.fref
+def settled_state(params, scale=1.0):
+    """Phase before the pulse and control voltage in lock. The phase is
+    pfd_zero, and the ring then runs off N x fref by the jump that it takes
+    there every period, on the tuning law as the model extends it past its
+    points, times scale."""
+    phase = float(params.pfd_zero)
+    target = (params.fout - float(loop.realign_jump(params, phase)) * params.fref) / scale
     volts = np.asarray(params.tuning_v, dtype=float)
     span = (volts[0] - 0.1, volts[-1] + 0.1)
     if not (loop.ring_frequency(params, params.band, span[0]) < target
@@ -1026,7 +1097,7 @@ def settled_state(params, grid=2000):
 # Main
 # -----------------------------------------------------------------------------
 def print_params(params):
-    names = ["beta", "zero_work", "pfd_zero", "band", "kv", "preset", "vlock", "icp_track",
+    names = ["beta", "zero_work", "pfd_zero", "pfd_slope", "pump_charge", "band", "kv", "preset", "vlock", "icp_track",
              "icp_locked", "r_track", "r_locked", "c1", "c2", "ring_white",
              "ring_flicker", "cp_white", "cp_flicker", "filter_white", "buffer_floor"]
     units = {"zero_work": ("zero_work_deg", 360.0), "pfd_zero": ("pfd_zero_deg", 360.0),
@@ -1046,11 +1117,9 @@ def print_details(params, shares=True):
     for phase, jump, offset, width in notes.get("realign", []):
         print(f"# realign phase {phase * 360:+7.2f} deg  jump {jump * 360:+7.2f} deg"
               f"  width {width * 1e12:6.2f} ps")
-    run = notes.get("pfd_run")
-    if run:
+    for run in notes.get("pfd_runs", []):
         print(f"# pfd zero run: ring {run['phase'] * 360:+.2f} deg before the pulse, up"
-              f" {run['excess'] * 1e12:+.2f} ps wider than down, balance"
-              f" {run['balance'] * 360:+.2f} deg before the pulse")
+              f" {run['excess'] * 1e12:+.2f} ps wider than down")
     for phase, jump in zip(params.transfer_phase, params.transfer_jump):
         print(f"# transfer {(phase - params.zero_work) * 360:+7.1f} deg from the zero"
               f"  jump {jump * 360:+7.2f} deg")

@@ -3,10 +3,12 @@
 # monitor_bench.py         quadrature monitor over mismatch, split and whole
 # =============================================================================
 """Monitor bench: the reading of the quadrature monitor against the direct
-skew, worst of 16 mismatch seeds, and at ss one whole transient of the chain.
+skew, worst of 16 mismatch seeds with the string's residual at the readout's
+wait, and at ss one whole transient of the chain on the worst seed.
 
 Run as `CORNER=tt python3 benches/monitor_bench.py [--workdir DIR]`. With
---rest it makes only the whole transients that it leaves to make bist.
+--rest it makes only the whole transients of the circuit without mismatch,
+which it leaves to make bist.
 """
 
 import argparse
@@ -40,8 +42,9 @@ JUDGED = 20.0               # deg, error_deg covers skews up to this size
 LIMIT = 2.5                 # deg, a skew reads when every seed is this close
 WHOLE_SKEWS = (20.0, -20.0)
 # The bench makes one whole run, at ss, the corner with the least margin on
-# both rows and the slowest string; make bist makes the others.
-BENCH_WHOLE = {"ss": (-20.0,)}
+# both rows and the slowest string, on the seed and skew of its worst error.
+# make bist makes the runs without mismatch at WHOLE_SKEWS at every corner.
+BENCH_WHOLE = ("ss",)
 
 BITS = 6
 STEP = 0.005625             # string step over vdd
@@ -61,12 +64,22 @@ NUDGE = 0.05e-3             # V, a replay's level inside its decisions' range
 # 0.35 and 0.25 ns, since the latch decides in under 0.2 ns and holds.
 RTL = sim.ROOT / "rtl" / "sar_readout.sv"
 FREF = 400e6                # Hz, readout clock
-READOUT_PARAMS = ("CLOCK_ON", "CLOCK_OFF", "SAMPLE", "SWAP_CYCLES")
+READOUT_PARAMS = ("SETTLE_CYCLES", "START_CODE", "CLOCK_ON", "CLOCK_OFF", "SAMPLE",
+                  "SWAP_CYCLES")
 CLOCK_HIGH = 0.35e-9
 DECIDE = 0.2e-9             # s, clock fall to sample
 RELEASE = 0.05e-9           # s, sample to the next code
 LEAD = 0.5e-9               # s, clocks run before the first code
 CONTROL_EDGE = 20e-12
+# The string holds the start code from the operating point, as it does after
+# the readout's 64-cycle wait, so the first clock comes FIRST_WAIT after LEAD
+# rather than 70 cycles after the start code. avg falls 1.0 mV in the first
+# 0.2 ns as the buffers start, and its period mean at 2 ns is within 0.4 mV
+# of that over the rest of the run (ss, seed 14, -20 deg).
+FIRST_WAIT = 1.5e-9
+
+# string residual, first pass as at the first skew and second as at the other
+SETTLE_SKEWS = (-JUDGED, JUDGED)
 # starts after a failed one: avg held this much away (V), KLU or not
 STARTS = ((0.0, True), (1e-3, True), (0.0, False), (1e-3, False), (-5e-3, True),
           (-5e-3, False))
@@ -80,6 +93,30 @@ class BenchError(RuntimeError):
 # -----------------------------------------------------------------------------
 # SAR readout, as rtl/sar_readout.sv
 # -----------------------------------------------------------------------------
+def sar_outcomes(decide):
+    """Every readout that a comparator may give when some decisions can go
+    either way. decide(code, swap) returns the set of possible decisions.
+    Returns a list of (result, (first, second), trials), one per path."""
+    paths = [((), 0, 0, BITS - 1, [])]
+    done = []
+    while paths:
+        codes, swap, partial, bit, trials = paths.pop()
+        trial = partial | (1 << bit)
+        choices = decide(trial, swap)
+        if not choices or not set(choices) <= {0, 1}:
+            raise BenchError(f"decisions {choices!r} are not bits")
+        for decision in sorted(set(choices)):
+            kept = trial if decision else partial
+            seen = trials + [(trial, swap)]
+            if bit:
+                paths.append((codes, swap, kept, bit - 1, seen))
+            elif swap:
+                done.append((codes[0] + kept, (codes[0], kept), seen))
+            else:
+                paths.append(((kept,), 1, 0, BITS - 1, seen))
+    return sorted(done, key=lambda path: path[1])
+
+
 def sar_convert(decide):
     """One readout as rtl/sar_readout.sv runs it: a 6-bit search from the top
     bit with swap low, the same with swap high, and the sum of both codes.
@@ -110,12 +147,14 @@ def reading_deg(result):
     return (result / 2 + 0.5 - MID) * STEP * 180
 
 
-def readout_waits(text):
-    """Reference cycles from a code change to the rise of cmp_clk in the
-    readout RTL: (within a pass, at the swap). The code is set on the edge
-    that clears the timer, and cmp_clk rises on the edge that finds the timer
-    at CLOCK_ON, so the wait is CLOCK_ON + 1 cycles, and SWAP_CYCLES more
-    for the first trial after the swap."""
+def readout_timing(text):
+    """Readout timing in reference cycles from the readout RTL. The code is
+    set on the edge that clears the timer, and cmp_clk rises on the edge that
+    finds the timer at CLOCK_ON, so a trial waits CLOCK_ON + 1 cycles from
+    its code change to the clock, and the first trial after the swap
+    SWAP_CYCLES more. The first trial waits SETTLE_CYCLES more when the
+    start code is its code. Returns a dict of first, wait and swap (code
+    change to clock), high (clock high), bit (code to code) and start."""
     values = {}
     for name in READOUT_PARAMS:
         found = re.findall(rf"\blocalparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
@@ -124,16 +163,38 @@ def readout_waits(text):
         values[name] = int(found[0])
     if not values["CLOCK_ON"] < values["CLOCK_OFF"] < values["SAMPLE"]:
         raise BenchError(f"readout RTL: clock on, off and sample out of order: {values}")
+    if not 0 <= values["START_CODE"] < 1 << BITS:
+        raise BenchError(f"readout RTL: start code {values['START_CODE']} out of range")
     wait = values["CLOCK_ON"] + 1
-    return wait, wait + values["SWAP_CYCLES"]
+    first = wait + (values["SETTLE_CYCLES"] if values["START_CODE"] == 1 << (BITS - 1) else 0)
+    return {"first": first, "wait": wait, "swap": wait + values["SWAP_CYCLES"],
+            "high": values["CLOCK_OFF"] - values["CLOCK_ON"], "bit": values["SAMPLE"] + 1,
+            "start": values["START_CODE"]}
 
 
-def rtl_waits(path=RTL):
-    """readout_waits() of the RTL file, in seconds."""
+def rtl_timing(path=RTL):
+    """readout_timing() of the RTL file."""
     path = Path(path)
     if not path.exists():
         raise BenchError(f"missing readout RTL {path}")
-    return tuple(cycles / FREF for cycles in readout_waits(path.read_text()))
+    return readout_timing(path.read_text())
+
+
+def rtl_waits(path=RTL):
+    """Waits from a code change to the clock in seconds, (first trial,
+    within a pass, at the swap), from the RTL file."""
+    timing = rtl_timing(path)
+    return tuple(timing[name] / FREF for name in ("first", "wait", "swap"))
+
+
+def cycles_to_settle(tau, steps, tolerance, period=1 / FREF):
+    """Reference cycles after which a single-pole string with time constant
+    tau is within tolerance of the end of a change of steps."""
+    if not (tau > 0 and steps > 0 and tolerance > 0 and period > 0):
+        raise BenchError("time constant, change, tolerance and period must be positive")
+    if steps <= tolerance:
+        return 0
+    return int(np.ceil(tau * np.log(steps / tolerance) / period - 1e-9))
 
 
 def tap_voltage(code, vdd):
@@ -165,6 +226,35 @@ def comparator_model(average, taps, common, trips):
         tap = taps[code]
         return int(average - tap > trip_at(common, trips[swap], tap))
     return decide
+
+
+def comparator_band(average, taps, common, trips, band):
+    """decide(code, swap) as comparator_model(), as a set of decisions: both
+    where avg lies within band (V) of the flip point, since a string still
+    band away from its tap may decide either way."""
+    if not (np.isfinite(band) and band >= 0):
+        raise BenchError(f"band {band!r} is not a voltage")
+    if len(taps) != 1 << BITS:
+        raise BenchError(f"{len(taps)} taps, expected {1 << BITS}")
+
+    def decide(code, swap):
+        tap = taps[code]
+        margin = average - tap - trip_at(common, trips[swap], tap)
+        if abs(margin) <= band:
+            return {0, 1}
+        return {int(margin > 0)}
+    return decide
+
+
+def worst_reading(outcomes, direct):
+    """(reading, error, clipped) of the outcome read furthest from the direct
+    skew, clipped when any outcome kept an end code in either pass."""
+    if not outcomes:
+        raise BenchError("no readout outcomes")
+    readings = [reading_deg(result) for result, _, _ in outcomes]
+    worst = max(readings, key=lambda reading: abs(reading - direct))
+    clipped = any(code in (0, (1 << BITS) - 1) for _, codes, _ in outcomes for code in codes)
+    return worst, worst - direct, clipped
 
 
 def consistent_interval(taps, common, trips, trials, decisions):
@@ -247,6 +337,26 @@ def direct_skew(time, ck_i, ck_q, vdd, start, stop, period=PERIOD):
     rise = edge_skew(time, ck_i, ck_q, vdd / 2, start, stop, period, True)
     fall = edge_skew(time, ck_i, ck_q, vdd / 2, start, stop, period, False)
     return (rise + fall) / 2
+
+
+def hold_residuals(time, hold, clocks, codes, swaps, taps, step):
+    """Steps between the comparator's hold node and the settled tap just
+    before each clock. hold maps swap to the hold node that the string
+    drives with that swap."""
+    if not (len(clocks) == len(codes) == len(swaps)) or not clocks:
+        raise BenchError("clocks, codes and swaps differ in number")
+    if not step > 0:
+        raise BenchError("string step must be positive")
+    residuals = []
+    for at, code, swap in zip(clocks, codes, swaps):
+        before = at - 1e-12
+        if before < time[0] or before > time[-1]:
+            raise BenchError(f"clock at {at:.4g} s outside the run")
+        seen = float(np.interp(before, time, hold[swap]))
+        residuals.append((seen - taps[code]) / step)
+    if not np.all(np.isfinite(residuals)):
+        raise BenchError("residual not finite")
+    return residuals
 
 
 def settled_average(xor_mean, leakage, resistance):
@@ -557,19 +667,75 @@ def comparator_trips(work, seeds, vdd, pool):
 
 
 # -----------------------------------------------------------------------------
+# Part 2b: string residual at the readout's wait
+# -----------------------------------------------------------------------------
+def settle_trials(taps, vdd, skews=SETTLE_SKEWS):
+    """Trials of a readout whose first pass is that of an offset-free
+    comparator at the first skew and whose second pass is that at the
+    other, so that one run steps the code 16 steps down and 16 up."""
+    common = [c * vdd for c in COMMON]
+    passes = []
+    for swap, skew in enumerate(skews):
+        average = vdd * (90 + skew) / 180
+        _, _, trials = sar_convert(comparator_model(average, taps, common, [[0.0, 0.0]] * 2))
+        passes += [trial for trial in trials if trial[1] == swap]
+    return passes
+
+
+def settle_case(work, taps, vdd, timing, skews=SETTLE_SKEWS):
+    """One readout of the string and comparator without mismatch, with the
+    trials of settle_trials() on the whole run's control waveforms and avg
+    held at the ideal level of the first skew. Returns (previous code, code,
+    kind, residual in steps) for every trial, kind being first, pass or
+    swap."""
+    average = vdd * (90 + skews[0]) / 180
+    trials = settle_trials(taps, vdd, skews)
+    bodies, rises, _, stop = control_waveforms(trials, vdd, whole_waits(timing), timing["start"])
+    deck = set_sources(set_stop(set_params(template("settle"), {"vin": average}), stop), bodies)
+    cells = seed_cells(work, None)
+    tag = "settle"
+    table = transient(Path(work) / "runs" / tag, tag,
+                      lambda control: assemble(deck, cells, control),
+                      ["v(xcmp.gn)", "v(xcmp.gp)"], stop)
+    hold = {0: table["v(xcmp.gn)"], 1: table["v(xcmp.gp)"]}
+    codes = [code for code, _ in trials]
+    swaps = [swap for _, swap in trials]
+    residuals = hold_residuals(table["time"], hold, rises, codes, swaps, taps, STEP * vdd)
+    previous = [timing["start"]] + codes[:-1]
+    kinds = ["first"] + ["swap" if b != a else "pass" for a, b in zip(swaps, swaps[1:])]
+    return list(zip(previous, codes, kinds, residuals))
+
+
+def single_pole(residual, steps, wait):
+    """Time constant of a single pole that leaves residual of a change of
+    steps after wait."""
+    if not 0 < abs(residual) < steps or not wait > 0:
+        raise BenchError(f"residual {residual} of a {steps}-step change has no single pole")
+    return wait / np.log(steps / abs(residual))
+
+
+# -----------------------------------------------------------------------------
 # Part 3 check: the whole chain in one transient
 # -----------------------------------------------------------------------------
-def control_waveforms(trials, vdd, waits):
+def control_waveforms(trials, vdd, waits, start=0, high=CLOCK_HIGH, after=DECIDE + RELEASE,
+                      lead=LEAD):
     """PWL bodies of code bits, swap and comparator clock for a list of
     (code, swap) trials. waits is the wait from a code change to the clock
-    (within a pass, at the swap) in seconds. Returns the bodies, the sample
-    times and the stop time."""
+    (first trial, within a pass, at the swap) in seconds, the code bits hold
+    the start code until the first trial, high is the clock's high time and
+    after the time from its fall to the next code. Returns the bodies, the
+    clock rises, the sample times (DECIDE after each fall) and the stop."""
+    if len(waits) != 3 or not trials:
+        raise BenchError("waits need the first, pass and swap values, and trials one trial")
     slots = []
-    at = LEAD
+    at = lead
     for n, (code, swap) in enumerate(trials):
-        wait = waits[1] if n and swap != trials[n - 1][1] else waits[0]
+        if n == 0:
+            wait = waits[0]
+        else:
+            wait = waits[2] if swap != trials[n - 1][1] else waits[1]
         slots.append((at, code, swap, wait))
-        at += wait + CLOCK_HIGH + DECIDE + RELEASE
+        at += wait + high + after
     stop = at
     bodies = {}
 
@@ -583,29 +749,41 @@ def control_waveforms(trials, vdd, waits):
         return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
     for bit in range(BITS):
-        levels = [(0.0, 0.0)] + [(t, vdd * (code >> bit & 1)) for t, code, _, _ in slots]
+        levels = ([(0.0, vdd * (start >> bit & 1))]
+                  + [(t, vdd * (code >> bit & 1)) for t, code, _, _ in slots])
         bodies[f"vcode{bit}"] = pwl(levels)
     bodies["vswap"] = pwl([(0.0, 0.0)] + [(t, vdd * swap) for t, _, swap, _ in slots])
     clock = [(0.0, 0.0)]
     for t, _, _, wait in slots:
-        clock += [(t + wait, vdd), (t + wait + CLOCK_HIGH, 0.0)]
+        clock += [(t + wait, vdd), (t + wait + high, 0.0)]
     bodies["vclk"] = pwl(clock)
-    samples = [t + wait + CLOCK_HIGH + DECIDE for t, _, _, wait in slots]
-    return bodies, samples, stop
+    rises = [t + wait for t, _, _, wait in slots]
+    samples = [t + wait + high + DECIDE for t, _, _, wait in slots]
+    return bodies, rises, samples, stop
 
 
-def whole_run(work, skew, average, model, vdd, limit=4):
-    """The chain at one skew, without mismatch, with the readout replayed:
-    the codes follow the decisions that the split model (taps, common modes,
-    trip points) predicts at the average. Where the comparator decides
+def whole_waits(timing):
+    """Waits of a whole run in seconds, (first trial, within a pass, at the
+    swap). The first trial waits FIRST_WAIT where the string holds its code
+    from the operating point, else the readout's wait."""
+    first = FIRST_WAIT if timing["first"] > timing["wait"] else timing["wait"] / FREF
+    return (first, timing["wait"] / FREF, timing["swap"] / FREF)
+
+
+def whole_run(work, skew, average, model, vdd, limit=4, seed=None):
+    """The chain at one skew, with the mismatch draws of seed (None for the
+    circuit without mismatch), with the readout replayed: the codes follow
+    the decisions that the split model (taps, common modes, trip points of
+    the same seed) predicts at the average. Where the comparator decides
     otherwise, the run is repeated with the decisions up to that one kept.
     In the repeat a code that the chain has already decided keeps the chain's
     decision, since the string's residual after a code step, which the model
     leaves out, comes back in the swapped pass. Other codes are predicted at
     the level nearest the average that fits the kept decisions. Returns
     (result, trials, decisions, runs, table, sample times)."""
-    cells = seed_cells(work, None)
-    waits = rtl_waits()
+    cells = seed_cells(work, seed)
+    timing = rtl_timing()
+    waits = whole_waits(timing)
     forced = []
     known = {}
     level = average
@@ -622,9 +800,9 @@ def whole_run(work, skew, average, model, vdd, limit=4):
             return bit
         sequence = []
         result, _, trials = sar_convert(decide)
-        bodies, samples, stop = control_waveforms(trials, vdd, waits)
+        bodies, _, samples, stop = control_waveforms(trials, vdd, waits, timing["start"])
         deck = set_sources(set_stop(template("whole"), stop), bodies)
-        tag = f"whole_{skew:+.0f}_{attempt}"
+        tag = f"whole_{seed if seed is not None else 'none'}_{skew:+.0f}_{attempt}"
         table = held_transient(Path(work) / "runs" / tag, tag, deck,
                                {"skew": skew, "avg0": average}, cells,
                                ["v(cmp_out)", "v(avg)"], stop)
@@ -642,22 +820,21 @@ def whole_run(work, skew, average, model, vdd, limit=4):
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
-def whole_skews(corner, rest=False, table=None):
-    """Skews of the whole runs at a corner: those of the bench, or with rest
-    the others, which make bist runs."""
-    table = BENCH_WHOLE if table is None else table
-    own = tuple(table.get(corner, ()))
-    stray = [skew for skew in own if skew not in WHOLE_SKEWS]
-    if stray:
-        raise BenchError(f"whole-run skews {stray} at {corner} are not in {WHOLE_SKEWS}")
-    return tuple(skew for skew in WHOLE_SKEWS if (skew in own) != rest)
+def whole_plan(corner, rest=False, corners=None):
+    """Whole runs at a corner: "worst" for the bench's run on the seed and
+    skew of its worst error, or with rest the skews of the runs without
+    mismatch, which make bist makes at every corner."""
+    corners = BENCH_WHOLE if corners is None else corners
+    if rest:
+        return WHOLE_SKEWS
+    return ("worst",) if corner in corners else ()
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--rest", action="store_true",
-                        help="only the whole runs that the bench leaves to make bist")
+                        help="only the whole runs without mismatch, which make bist makes")
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or WORK).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -667,14 +844,14 @@ def main():
     vdd = sim.supply()
     corner = sim.corner()
     resistance = 50e3 * float(corner.get("params", {}).get("rscale", 1.0))
-    whole = whole_skews(corner["name"], args.rest)
-    if args.rest and not whole:
-        raise BenchError(f"no whole runs left for make bist at {corner['name']}")
-    seeds = ([None] if whole else []) + ([] if args.rest else list(SEEDS))
-    for seed in seeds:
+    whole = whole_plan(corner["name"], args.rest)
+    seeds = [None] if args.rest else list(SEEDS)
+    for seed in [None] + seeds:
         seed_cells(work, seed)
     name = lambda seed: "none" if seed is None else f"{seed:2d}"  # noqa: E731
-    skews_of = lambda seed: whole if seed is None else SKEWS  # noqa: E731
+    skews = WHOLE_SKEWS if args.rest else SKEWS
+    timing = rtl_timing()
+    waits = rtl_waits()
 
     spent = {}
     mark = [os.times()]
@@ -686,26 +863,32 @@ def main():
         mark[0] = now
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # part 2, DC
-        strings = {seed: pool.submit(string_case, work, seed, 0, vdd) for seed in seeds}
-        taps = {seed: strings[seed].result()[0] for seed in seeds}
-        leak = {seed: strings[seed].result()[1] for seed in seeds}
+        # part 2, DC, with the circuit without mismatch for the string residual
+        strings = {seed: pool.submit(string_case, work, seed, 0, vdd)
+                   for seed in dict.fromkeys([None] + seeds)}
+        taps = {seed: job.result()[0] for seed, job in strings.items()}
+        leak = {seed: job.result()[1] for seed, job in strings.items()}
         lap("string")
+
+        # part 2b, string residual just before each comparator clock
+        settles = []
+        if not args.rest:
+            settles = settle_case(work, taps[None], vdd, timing)
+        lap("settle")
+
         trips = comparator_trips(work, seeds, vdd, pool)
         trip = {seed: {swap: [trips[(seed, swap, c)] for c in COMMON] for swap in (0, 1)}
                 for seed in seeds}
         levels = [c * vdd for c in COMMON]
         lap("comparator")
 
-        # part 1, XOR per seed and skew, the circuit without mismatch only
-        # where the whole runs need its prediction
+        # part 1, XOR per seed and skew
         guess = xor_guess(work, vdd)
         jobs = {(seed, skew): pool.submit(xor_case, work, seed, skew, vdd, guess)
-                for seed in seeds for skew in skews_of(seed)}
+                for seed in seeds for skew in skews}
         xor = {key: job.result() for key, job in jobs.items()}
         lap("xor")
 
-    # part 3, SAR in Python on each seed and skew
     if args.rest:
         print(f"# corner {corner['name']}, vdd {vdd} V, schematic, no mismatch, the whole "
               f"runs that the bench leaves to make bist")
@@ -713,27 +896,53 @@ def main():
         print(f"# corner {corner['name']}, vdd {vdd} V, schematic, mismatch sigma "
               f"{SIGMA_VT * 1e3:.0f} mV / sqrt(nfin) on every device, seeds {SEEDS[0]} to "
               f"{SEEDS[-1]}")
-    waits = rtl_waits()
-    if whole:
-        print(f"# whole runs wait {waits[0] * 1e9:.1f} ns from a code change to the "
-              f"comparator clock and {waits[1] * 1e9:.1f} ns after the swap, as {RTL.name}")
+    print(f"# readout waits {timing['wait']} cycles ({waits[1] * 1e9:.1f} ns) from a code "
+          f"change to the comparator clock, {timing['swap']} ({waits[2] * 1e9:.1f} ns) after "
+          f"the swap and {timing['first']} ({waits[0] * 1e9:.1f} ns) for the first trial, "
+          f"as {RTL.name}")
+
+    # string residual
+    residual = 0.0
+    if settles:
+        print(f"# string residual just before each clock in steps, no mismatch, first pass "
+              f"as at {SETTLE_SKEWS[0]:+.0f} deg and second as at {SETTLE_SKEWS[1]:+.0f} deg")
+        print("#   " + " ".join(f"{previous}>{code}{'s' if kind == 'swap' else ''} {value:+.3f}"
+                             for previous, code, kind, value in settles))
+        rows = settles
+        residual = max(abs(row[3]) for row in rows)
+        for kind in ("first", "pass", "swap"):
+            print(f"#   largest {kind}: {max(abs(row[3]) for row in rows if row[2] == kind):.3f} "
+                  f"step")
+        largest = max((row for row in rows if row[2] == "pass"),
+                      key=lambda row: (abs(row[1] - row[0]), abs(row[3])))
+        steps = abs(largest[1] - largest[0])
+        if abs(largest[3]) > 0:
+            tau = single_pole(largest[3], steps, waits[1])
+            print(f"#   {largest[0]}>{largest[1]} as a single pole: {tau * 1e9:.2f} ns, "
+                  f"{cycles_to_settle(tau, steps, 0.1)} cycles to 0.1 step against "
+                  f"{timing['wait']}")
+        print(f"# each trial within {residual:.3f} step ({residual * STEP * 180:.3f} deg) of "
+              f"avg is decided both ways")
+    band = residual * STEP * vdd
+
+    # part 3, SAR in Python on each seed and skew
     print(f"# {'seed':>4} {'skew':>6} {'direct':>8} {'avg':>8} {'result':>6} "
-          f"{'codes':>7} {'reading':>8} {'error':>7}   trips at swap 0 and 1 (mV)")
+          f"{'codes':>7} {'reading':>8} {'error':>7} {'ways':>4}   trips at swap 0 and 1 (mV)")
     errors = {}
     read = {}
     settled = {}
     readings = {}
     for seed in seeds:
-        for skew in skews_of(seed):
+        for skew in skews:
             direct, xor_mean = xor[(seed, skew)]
             average = settled_average(xor_mean, leak[seed], resistance)
             settled[(seed, skew)] = average
-            decide = comparator_model(average, taps[seed], levels, trip[seed])
-            result, codes, _ = sar_convert(decide)
-            reading = reading_deg(result)
-            readings[(seed, skew)] = reading
-            error = reading - direct
-            clipped = any(code in (0, (1 << BITS) - 1) for code in codes)
+            result, codes, _ = sar_convert(comparator_model(average, taps[seed], levels,
+                                                            trip[seed]))
+            readings[(seed, skew)] = reading_deg(result)
+            outcomes = sar_outcomes(comparator_band(average, taps[seed], levels, trip[seed],
+                                                    band))
+            reading, error, clipped = worst_reading(outcomes, direct)
             if seed is not None and abs(skew) <= JUDGED:
                 errors[(seed, skew)] = error
             if seed is not None:
@@ -741,52 +950,69 @@ def main():
                 read[skew] = (min(size, abs(direct)),
                               ok and abs(error) <= LIMIT and not clipped)
             print(f"# {name(seed):>4} {skew:6.1f} {direct:8.3f} {average * 1e3:7.2f}m "
-                  f"{result:6d} {codes[0]:3d} {codes[1]:3d} {reading:8.3f} {error:7.3f}"
+                  f"{result:6d} {codes[0]:3d} {codes[1]:3d} {reading:8.3f} {error:7.3f} "
+                  f"{len(outcomes):4d}"
                   f"   {' '.join(f'{t * 1e3:6.2f}' for t in trip[seed][0])}"
                   f"  {' '.join(f'{t * 1e3:6.2f}' for t in trip[seed][1])}")
 
     if not args.rest:
         worst, key = worst_error(errors)
-        span = skew_span(read)
         print(f"# worst error at seed {key[0]}, skew {key[1]:+.0f} deg")
 
-    # whole chain, no mismatch
+    # whole chain
+    runs_of = [key] if "worst" in whole else [(None, skew) for skew in whole]
+    if not runs_of:
+        print(f"# no whole run at {corner['name']} in the bench: make bist runs the circuit "
+              f"without mismatch at {' and '.join(f'{skew:+.0f}' for skew in WHOLE_SKEWS)} deg")
     agreement = 0.0
-    if not whole:
-        left = whole_skews(corner["name"], rest=True)
-        print(f"# no whole run at {corner['name']} in the bench: make bist runs them at "
-              f"{' and '.join(f'{skew:+.0f}' for skew in left)} deg")
+    whole_error = None
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {}
-        for skew in whole:
-            average = settled[(None, skew)]
-            model = (taps[None], levels, trip[None])
-            jobs[skew] = pool.submit(whole_run, work, skew, average, model, vdd)
-        for skew, job in jobs.items():
+        for seed, skew in runs_of:
+            model = (taps[seed], levels, trip[seed])
+            jobs[(seed, skew)] = pool.submit(whole_run, work, skew, settled[(seed, skew)], model,
+                                             vdd, seed=seed)
+        for (seed, skew), job in jobs.items():
             result, trials, got, runs, table, samples = job.result()
-            average = settled[(None, skew)]
-            shift = consistent_shift(average, taps[None], levels, trip[None], trials, got)
+            average = settled[(seed, skew)]
+            shift = consistent_shift(average, taps[seed], levels, trip[seed], trials, got)
             instants = [t - DECIDE - CLOCK_HIGH for t in samples]
             seen = float(np.mean(np.interp(instants, table["time"], table["v(avg)"])))
             drift = (seen - average) / vdd * 180
             degrees = shift / vdd * 180
             agreement = max(agreement, degrees, abs(drift))
-            print(f"# whole run {skew:+.0f} deg: result {result}, reading "
-                  f"{reading_deg(result):.3f} deg against {readings[(None, skew)]:.3f} split, "
-                  f"decisions {''.join(map(str, got))}, {runs} run(s)")
+            reading = reading_deg(result)
+            direct = xor[(seed, skew)][0]
+            print(f"# whole run, seed {name(seed).strip()}, {skew:+.1f} deg: result {result}, "
+                  f"reading {reading:.3f} deg against {readings[(seed, skew)]:.3f} split, "
+                  f"error {reading - direct:+.3f} deg, decisions {''.join(map(str, got))}, "
+                  f"{runs} run(s)")
             print(f"#   avg at the decisions {seen * 1e3:.2f} mV against {average * 1e3:.2f} mV "
                   f"split ({drift:+.3f} deg), decisions {degrees:.3f} deg from the split model")
+            if seed is not None:
+                whole_error = reading - direct
+                difference = reading - readings[(seed, skew)]
+                # the chain's own reading of the worst case counts in both rows
+                if abs(skew) <= JUDGED and abs(whole_error) > worst:
+                    worst = abs(whole_error)
+                size, ok = read[skew]
+                read[skew] = (size, ok and abs(whole_error) <= LIMIT)
     lap("whole")
     print("# CPU by part: " + ", ".join(f"{part} {value:.0f} s" for part, value in spent.items()))
 
     after = os.times()
     cpu = (after.children_user - before.children_user
            + after.children_system - before.children_system)
+    if settles:
+        print(f"settle_residual_steps = {residual:.4f}")
+        print(f"settle_residual_deg = {residual * STEP * 180:.4f}")
     if not args.rest:
         print(f"error_deg = {worst:.3f}")
-        print(f"skew_span_deg = {span:.2f}")
-    if whole:
+        print(f"skew_span_deg = {skew_span(read):.2f}")
+    if runs_of:
         print(f"split_whole_deg = {agreement:.3f}")
+    if whole_error is not None:
+        print(f"whole_split_worst_seed_deg = {difference:+.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

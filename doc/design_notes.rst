@@ -97,6 +97,70 @@ it shrank with the current. NMOS steering switches cut from 8 to 3 fins give
 the 22 uA pump. The worst are 20.9 and -20.5 aC at ff and 125 C
 (chargepump bench, schematic).
 
+1.9 LOCKED current for the phase before the pulse
+-------------------------------------------------
+
+The PFD follows the ring's phase before the realignment pulse, so the LOCKED
+loop gain is 1 / (1 - beta) above the one that the model takes on the phase
+after it (8.11). On the model-bench parameters of the clean-clone CI run of
+ed33c9a, whose LOCKED crossing reads 3.96, 4.58 and 6.20 MHz at tt, ss and ff
+on the phase after, the phase before puts it near 5.5, 5.3 and 9.0 MHz
+(model), past the 4.4 MHz of bandwidth_tt and the 8 MHz of bandwidth. The
+LOCKED mirrors now have 12 fins instead of 16, and their cascodes (48 and 24
+fins) and the replica's LOCKED branch (3, 12 and 6 fins) follow in the same
+ratio, so the LOCKED current is 0.75 of its former value. The loop model on
+the same parameters with the LOCKED current scaled by 0.75 estimates 4.15,
+4.05 and 6.82 MHz. In the same estimate a 1.45 times larger C1 gives 3.94,
+3.92 and 6.49 MHz for about 0.36 pF more capacitor and a slower TRACK. The loop
+runs on the new pump are in 8.12. The pump's unused vbp and vbn inputs are gone with it, and the bias
+block no longer has the leg that made vbp, which drew 2.8 uA at tt and -40 C.
+The bias block's vbn, vbr, vtop and header current with a ring-like load are
+unchanged within 0.1 mV and 0.1 % at -40 and 125 C at every corner
+(operating points of the block alone before and after), so no ring bench was
+rerun.
+
+The charge-pump bench gave the figures below at tt, ss and ff on the working
+tree after the change, and before it on commit bb24bc9, whose figures equal
+those of the CI run of ed33c9a (schematic, 44, 42 and 43 CPU-s). The reset
+charge is given in ps of the selected current, and the LOCKED nominal of the
+bench is now 4.8 uA instead of 6.4 uA.
+
+======================================  ======  =====  ======  =====  ======  =====
+figure                                  tt      tt     ss      ss     ff      ff
+                                        before  after  before  after  before  after
+======================================  ======  =====  ======  =====  ======  =====
+LOCKED current (uA)                     6.47    4.85   5.76    4.33   8.10    6.07
+TRACK current (uA)                      1.62    1.62   1.51    1.49   2.03    2.03
+LOCKED current x R/11 (mV)              97.9    73.4   105.7   79.4   97.4    73.1
+mismatch, worst of both modes (%)       0.12    0.10   0.38    0.32   0.06    0.05
+LOCKED reset charge (aC)                -10.9   -6.2   -13.7   -9.6   -6.9    +4.7
+reset charge, worst of both modes (ps)  5.83    6.15   7.01    7.16   7.09    7.49
+start-up (ns)                           10.3    12.5   14.2    17.2   6.7     8.1
+======================================  ======  =====  ======  =====  ======  =====
+
+The worst reset charge is the TRACK one at every corner, and it rose by 0.2
+to 0.6 aC although the TRACK branch is unchanged. The cause was not traced.
+Start-up is 21 % longer at every corner. The replica node rep slews onto out
+from 0.3 V below it with the replica's LOCKED branch at 0.75 of its former
+current into the same 50 fF, and dum settles after rep. At ss the 17.2 ns
+stays inside the 20 ns of cp_startup but passed the 15 ns after which the
+whole-chip decks enabled the pump, so they now enable it on the first
+reference edge after 18 ns. There the pump starts disabled with rep
+tied to dum, which this bench does not cover. The crossing runs
+(``benches/crossings.py --benches chargepump``) read 0.47 and 0.04 % of
+mismatch, 5.90 and 7.97 ps of reset charge and 8.6 and 16.8 ns of start-up
+at ss, 125 C, 0.665 V, RC 0.8 and ff, -40 C, 0.735 V, RC 1.2 (136 CPU-s),
+against 0.59 and 0.04 %, 5.60 and 7.71 ps and 7.1 and 13.9 ns in the table
+of section 12, which was run on an earlier netlist.
+
+The dummy buffer's tails carry 7.4 and 7.1 uA at tt (NMOS and PMOS stage),
+6.6 and 6.4 uA at ss and 9.2 and 8.7 uA at ff, above LOCKED currents of 4.9,
+4.3 and 6.1 uA, so either stage still absorbs the steered current. With one
+switch held on and the other side's current steered into dum, dum sits at
+most 38.6, 40.3 and 36.9 mV from out between 0.2 V and vdd - 0.2 V, against
+56.4, 56.7 and 55.3 mV before (the bench's DC deck with v(xcp.dum) written,
+an extra run outside the bench).
+
 2. Loop bench
 =============
 
@@ -817,8 +881,8 @@ The model now has a PFD zero, the ring's phase after the pulse at which the
 PFD's up and down pulses are equal. The model bench measures it on one copy
 of the realignment probe behind the top level's tap loads, divider, PFD and
 pump, with the pulse on and aimed at the zero of the transfer; the pump's
-unused bias inputs take their own bias block there, because on the copy's
-bias they delayed the ring's start by 7 ps. The up pulse's excess width
+unused bias inputs took their own bias block there, because on the copy's
+bias they delayed the ring's start by 7 ps (both are gone, 1.9). The up pulse's excess width
 follows the ring's phase before the pulse one for one: four tt runs landing
 from 10 deg before to 13 deg after the zero gave the same balance within
 0.2 deg. The pump's own balance is left out, because its first pulses after
@@ -858,6 +922,90 @@ and fits to the CI loop runs read the PFD's gain as 1.18 / (1 - beta) and
 the pump's charge into C1 and C2 as 0.86 of the LOCKED current times the
 width, so the point is left open in signoff/pending (model_pfd_phase) and
 the model's gain is unchanged.
+
+8.12 LOCKED gain on the phase before the pulse
+----------------------------------------------
+
+The model now reads the PFD on the ring's phase before the pulse, which is
+what the divider captures. The PFD's excess up width is pfd_slope times the
+phase's distance from pfd_zero, both taken before the pulse, and in LOCKED
+the pump moves pump_charge of icp_locked for every second of that width, so
+the LOCKED plant gain is pfd_slope Tref / (beta fout) with the injection
+pole unchanged. The loop settles with the phase before the pulse on
+pfd_zero. Read on the phase after the pulse, the same loop has
+1 - beta of this gain, and a pytest holds the two apart by exactly that
+factor.
+
+The model bench measures both gains at each corner. pfd_slope and pfd_zero
+come from two PFD zero runs aimed 0.06 cycle either side of the transfer's
+zero. A first pair aimed at the zero and 0.04 cycle behind it, 8 ps of
+excess width apart, read a slope of 0.68 at ff where the loop run's own
+edges read 0.82. pump_charge comes from two pulse pairs on the LOCKED pump,
+started from its operating point, the up pulse 10 ps longer in one and the
+down pulse in the other (``model_pump_charge.sp``). A first attempt read
+the charge from the pump behind the PFD zero runs and found 0.29 of Icp x
+width at tt and 2.1 at ff, because that pump starts cold with the supply and
+its first pulse carries about 130 aC whatever its width.
+
+With the 12-fin LOCKED ratio (1.9) the crossing read 3.64, 4.19 and
+5.57 MHz at tt, ss and ff with C1 at 0.50 pF, 1 % inside bandwidth_tt,
+because the PFD's slope at tt is 0.87. C1 is now 0.45 pF. The table below
+gives the loop bench's figures at each corner on the final netlists (loop
+runs of the working tree of 21 Dec, schematic for the loop, model for the
+crossings).
+
+=====================================  ======  ======  ======
+figure                                 tt      ss      ff
+=====================================  ======  ======  ======
+PFD slope, model bench                 0.874   1.018   0.807
+PFD slope, fitted on the loop run      0.910   0.996   0.836
+pump charge, model bench (of Icp)      1.005   1.010   1.004
+pump charge, fitted on the loop run    0.829   0.900   0.929
+LOCKED crossing, model (MHz)           4.006   4.559   6.113
+LOCKED crossing, loop fit (MHz)        3.440   4.022   5.866
+phase margin, model (deg)              86.8    77.9    82.2
+TRACK phase margin, model (deg)        56.7    57.7    56.0
+phase drift, last 10 cycles (deg)      1.48    0.74    2.29
+largest correction, last 10 (cycle)    0.0051  0.0023  0.0131
+spur (dBc)                             -38.07  -35.87  -39.00
+=====================================  ======  ======  ======
+
+The loop fit reads the crossing 14.1, 11.8 and 4.1 % below the model's.
+The two slopes agree within 4 %, and the difference is the pump charge.
+The fit takes each edge's charge as the step of vctrl just before the next
+pulse times C1 + C2, and at tt its share moves from 0.83 to 0.89 as that
+sample moves from 0.1 to 0.5 ns before the pulse. vctrl relaxes over about
+0.5 ns after each pulse, longer than the filter's 0.35 ns, with a tail that
+the pump's replica and dummy nodes leave, and that tail is not in the pump
+deck, whose output is held. The cause is not settled, so both crossings
+stay printed, and the model's figure is the one the rows read.
+
+8.13 Late step aimed from the run
+---------------------------------
+
+The loop run now stops one reference period before its step. ngspice hands
+what it has simulated to ``benches/late_aim.py``, which fits the phases
+before the pulses since the pump started as a settled phase plus a scaled
+copy of the model's response to the same start, and the stepped source's
+first edge is set so that the phase before the step's pulse lands 45 deg
+behind that settled phase. The run then resumes. A failed aim leaves ngspice
+without the vector it loads, an error that voids the run.
+
+The step landed at -46.9, -50.9 and -49.8 deg at tt, ss and ff (loop runs
+of 8.12) against -46.7, -60.4 and -52.4 deg in the clean-clone CI run of
+commit ed33c9a. At ss the run's phase at edge 19 is -34.8 deg at the turn of
+its overshoot, while the loop settles at -22.9 deg thirty edges later, and
+the fit put the settled phase at -27.8 deg.
+
+From the step on, the model's ring runs on the chip's own law: the free-ring
+law scaled to the frequency at which the settled loop's ring cancels its
+residual correction, +0.37, -6.35 and +1.04 MHz from the law at tt, ss and
+ff. The pilot's ring, read before the first reference edge, is 6.2, 14.1 and
+4.7 MHz slow, still speeding up as vtop settles, so the lead start keeps the
+free-ring law. On the chip's law the lead step read 15.6, 51.5 and 27.9 %.
+The step comparison reads 14.5, 20.3 and 22.3 % on the lead step and 13.1,
+27.2 and 16.9 % on the late step at tt, ss and ff, so the agreement row
+reads 14.5, 27.2 and 22.3 % against 20 %, and stays open at ss and ff.
 
 9. Bench faults found by the first sign-off runs
 ================================================
@@ -1073,6 +1221,67 @@ figures by under 1.5 %, except the advance hold range at ss, 3.83 to
 and 0.59 of the Newton iterations: the time points halve, but each needs
 more iterations. The 2 ps reruns matched the CI run's model bench on every
 figure (model bench runs of the working tree of 21 Dec, schematic).
+
+10.14 Logic cases on the measured plants
+----------------------------------------
+
+The cocotb cases closed their loops around the plan's first-cut values
+(``model.params.typical``), whose TRACK loop crosses at 16.9 MHz with
+43.5 deg. The model bench's plants cross at 12.3, 9.26 and 15.1 MHz with
+57.6, 58.5 and 57.2 deg at tt, ss and ff. The lock from reset at N = 12 and
+the cases track_plus_3pct, track_minus_3pct, start_phase_sweep and
+track_retry now also run on the plant of each corner, as cases of their own
+named after it (lock_n12_tt and so on), and build their band law around
+that plant as the typical cases do. ``make plants RUN="..."``
+(``benches/plants.py``) writes the plants to ``model/corner_plants.py`` from
+a sign-off run's ``spec/model/<corner>/params.json``, every field of Params
+but its notes. ``model.params.corner_plant`` refuses a file whose fields
+differ from those of Params, so the file is regenerated whenever Params or
+the loop's circuit changes. track_second_failure and track_step_saturates
+stay on the typical plant, since their outcome rests on the reach of vctrl
+alone.
+
+On the measured plants two checks read the phase from the wrong point. The
+PFD's pulses are equal at -16.1, -23.1 and -10.1 deg of the reference
+(pfd_zero), not at 0 deg as on the typical plant. The TRACK cases' handover
+check read -0.055 cycle against its threshold of 0.048 cycle where the loop
+had settled on the PFD's zero, and at ss the lock case read -0.067 cycle
+against 0.05. The handover phase is now taken from pfd_zero, which the wide
+flag measures, and the phase at lock from the point where the locked loop
+parks, one realignment jump past pfd_zero. Both points are 0 on the typical
+plant, so its cases are unchanged.
+
+track_retry places its band 25 % fast and the next band 12 % slower, against
+the typical plant's reach of 14.4 % below the preset with vctrl down to
+0.1 V. The measured plants reach 6.1, 7.3 and 7.0 % with vctrl_min at
+0.2 V, so both bands lay beyond reach, and a run of that band law on each
+measured plant ended in FAIL after the second timeout. On a measured plant
+both bands now sit at the same shares of its own reach as on the typical
+plant, 1.73 and 0.81 of it: 10.5 and 4.9 % fast at tt, 12.6 and 5.8 % at
+ss, and 12.1 and 5.6 % at ff.
+
+Every case passes on every plant. The table below gives the cycles each case
+spent in TRACK, against the sequencer's timeout of 250 cycles a band. The
+slowest single band is track_minus_3pct at ss, 43 cycles inside the
+timeout, where the typical plant took 102.
+
+==============================  =======  ===  ===  ===
+case                            typical  tt   ss   ff
+==============================  =======  ===  ===  ===
+lock_n12                        76       74   142  72
+track_plus_3pct                 101      131  202  137
+track_minus_3pct                102      148  207  104
+start_phase_sweep, worst phase  78       77   144  71
+track_retry, both bands         275      289  380  302
+==============================  =======  ===  ===  ===
+
+The 15 cases on the measured plants add about 21 CPU-seconds to the logic
+bench, which took 58.7 and 62.9 CPU-seconds for 34 cases in two runs
+against 47.7 for 18 cases before (``python3 benches/logic_bench.py``). These figures come from
+the plants of development model bench runs of 21 Dec (model_bench.py of
+commit bb24bc9 on the working tree's circuits, schematic block
+measurements), not from a sign-off run, and the model in Icarus around the
+RTL.
 
 11. Junction estimate
 =====================
@@ -1347,6 +1556,62 @@ the split reading at ss. The whole runs of make bist agreed within 0.028,
 0.007 and 0.025 deg at tt, ss and ff, and the self-test reading at ss gave
 COUNT 64 and MON 63 (+0.51 deg) (monitor bench and make bist, schematic,
 runs of the working tree of 21 Dec).
+
+13.11 Readout wait and the string residual
+------------------------------------------
+
+The readout now raises cmp_clk six reference cycles (15 ns) after each code
+change, the fewest that settle every 16-step change of 13.7 to 0.1 step,
+and the first trial after the swap waits ten cycles (25 ns). It sets code
+32, the first trial, when it starts, so that the 32-step change from code 0
+settles during the 64-cycle XOR wait. A conversion takes 188 reference
+cycles (470 ns) from the edge that takes go to the edge that holds the
+result, against 152 (380 ns) before (Icarus run of the readout alone). The
+cocotb case sar_settling_wait fails when cmp_clk rises less than six cycles
+after a change of code or swap. With the old readout it read three cycles
+and failed.
+
+The bench reads the string's residual on the comparator's hold node just
+before each clock, against the settled taps, in one transient of the string
+and comparator without mismatch (monitor_settle.sp) on the whole run's
+control waveforms. Its first pass steps the code as a readout at -20 deg
+and its second as one at +20 deg, so the code moves 16 steps down and 16
+up. Each trial whose flip point lies within the largest residual of avg is
+then decided both ways in the split model, and each seed and skew counts its
+worst reading in both monitor rows. The table below gives the residuals and
+the rows (monitor bench runs at tt, ss and ff, schematic, working tree of
+21 Dec).
+
+=====  =================  ===========  ==========  ============  ==============
+run    16 steps down, up  after swap   error_deg   skew_span     CPU-seconds
+=====  =================  ===========  ==========  ============  ==============
+tt     0.012, 0.012 step  0.001 step   1.543 deg   24.99 deg     153
+ss     0.058, 0.084 step  0.009 step   2.280 deg   22.50 deg     806
+ff     0.002, 0.000 step  0.001 step   1.269 deg   24.99 deg     175
+=====  =================  ===========  ==========  ============  ==============
+
+The worst errors and spans equal those of 13.10. Some seeds and skews read
+two ways, but none beyond its corner's worst case. The tt run read the
+residual with gear at a 20 ps limit and the ff and ss runs with trap, which
+reads the same hold nodes within 0.001 step at tt. The three runs took 1134
+CPU-seconds on a machine shared with other runs, against 1214 for the
+bench in the clean-clone CI run of commit ed33c9a.
+
+The whole transient at ss now runs on the split run's worst seed and skew,
+seed 14 at -20 deg, with that seed's mismatch draws in every cell as the
+split parts apply them, and reads the real waits. The string holds code 32
+from the operating point, so the first clock comes 2 ns after the start
+rather than 70 cycles later. The run took every decision as the split
+model predicts and read -22.275 deg, the split reading (error -2.280 deg),
+with avg at the decisions 0.105 deg below the split average. It took 679 of
+the bench's 806 CPU-seconds. An earlier run with the first clock 15.5 ns
+after the start read the same decisions and took 830 CPU-seconds for the
+whole run. make bist makes the runs without mismatch at +-20 deg at every
+corner, and they have not been run since. The 2 ps step limit of 13.8 was
+not taken, because it moves the XOR mean by up to 0.22 deg.
+
+The residual is read without mismatch and at the bench's corner only. The
+identical draws of the four output buffers (design review M4) are unchanged.
 
 14. Quadrature bench
 ====================

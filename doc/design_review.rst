@@ -37,10 +37,11 @@ so, and that part stands in ``signoff/pending``.
        27 MHz with 30 deg with injection off.
      - serious
      - The charge pump and filter switch with the mode. The plan's 22 uA
-       with R/8 and 5 uA with 115 kohm became 6.5 uA with R/11 in LOCKED
-       and 1.6 uA with 160 kohm in TRACK, C1 0.52 pF and C2 0.025 pF, once
-       the ring gain and realignment factor were measured on junction-correct
-       netlists (design notes 1.5, 1.6, 10.5 and 10.8). Both are built in
+       with R/8 and 5 uA with 115 kohm became 4.9 uA with R/11 in LOCKED
+       and 1.6 uA with 160 kohm in TRACK, C1 0.45 pF and C2 0.025 pF, once
+       the ring gain, the realignment factor and the PFD's gain on the phase
+       before the pulse were measured on junction-correct netlists (design
+       notes 1.5, 1.6, 1.9, 8.12, 10.5 and 10.8). Both are built in
        ``chargepump`` (cp_hi) and ``filter`` (locked).
      - Rows bandwidth, bandwidth_tt, phase_margin and track_phase_margin of
        the model bench at every corner. A pytest of the model's crossover on
@@ -349,3 +350,98 @@ until it is built.
      - Not built yet: the exact sampled increment spectrum and the
        within-period term belong to the noise work that follows.
      - Not covered yet.
+
+5. Review of the loop's gain, the spur and the readout
+======================================================
+
+The loop after the CPU work was read again as a PLL design review, hunting
+rows that read met on a false basis. G1, G3, G4 and G5 are repaired here.
+G2, G6 and G7 concern the loop's margins on the lag side, at ss and with
+doubled wire loads, and belong to the work that follows; their rows say so
+until it is built.
+
+.. list-table:: Findings from the review of the loop's gain, the spur and the readout
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model read the PFD on the ring's phase after the pulse, while the
+       divider captures the phase before it, so its LOCKED gain was low by
+       1 / (1 - beta). On the CI run's parameters the crossing was 5.53,
+       5.27 and 8.98 MHz at tt, ss and ff, not 3.96, 4.58 and 6.20, so
+       bandwidth_tt and bandwidth read met and were not.
+     - serious (false pass)
+     - The model takes the phase before the pulse, with the PFD's slope
+       from two PFD runs and the pump's charge per unit width from two
+       pulse pairs at each corner. The LOCKED mirror has 12 fins instead of
+       16, with its cascodes and replica in ratio, and C1 is 0.45 pF. The
+       loop bench fits the PFD slope and pump charge on its own edges and
+       prints that crossing beside the model's (design notes 1.9, 8.12).
+     - bandwidth_tt, bandwidth, phase_margin and track_phase_margin at every
+       corner; the loop bench's fit_bandwidth_mhz; pytest cases in which the
+       two phase references differ by 1 / (1 - beta) and the PFD and pump
+       fits find known slopes.
+   * - G2
+     - The spur at ss read -35.63 dBc against -35 on a nominal die, from a
+       source that no run had named.
+     - serious (margin)
+     - Not built yet: the source's run and the redesign belong to the work
+       on the loop's margins that follows.
+     - spur at every corner in CI (-35.87 dBc at ss in the loop runs of
+       design note 8.12).
+   * - G3
+     - The DAC string was 0.77 step from settled at ss when the readout
+       clocked the comparator, and the monitor rows left that error out.
+       CI's whole monitor transient ran the nominal die.
+     - serious (false pass on a chip)
+     - The readout waits six cycles after every code change and starts on
+       code 32 (design note 13.11). The bench counts the string's residual
+       at the new wait in the monitor figures, and CI's whole transient at
+       ss runs the split run's worst seed.
+     - monitor and monitor_range at every corner; the cocotb case
+       sar_settling_wait; pytest of the wait against a string time constant.
+   * - G4
+     - The cocotb bench closed its loops around the plan's first-cut plant,
+       whose TRACK loop crosses at 16.9 MHz with 43.5 deg, while the design's
+       crosses at 12.3 MHz with 57.6 deg and its slow zero at ss held the
+       wide flag high for up to 160 cycles.
+     - serious (coverage)
+     - ``make plants`` writes each corner's plant from a named sign-off run's
+       model bench into ``model/corner_plants.py``, and the lock and TRACK
+       cases run on the tt, ss and ff plants as well as the typical one
+       (design note 10.14).
+     - logic_bench and logic_cases with the corner cases; pytest of the
+       plant file read for each corner and refused when garbled or missing.
+   * - G5
+     - At ss the late step landed at -60 deg against the -45 deg it aimed
+       at, because the loop was still 19 deg from its settled phase at the
+       step's edge, and the model started the step on the free-ring law.
+     - moderate
+     - The run stops a period before the step and aims it from its own
+       phases, and the model's late step runs on the chip's own ring law
+       (design note 8.13). The agreement row is re-read and stays open at ss
+       and ff.
+     - late_error_deg against late_error_aimed_deg at every corner;
+       agreement; pytest of the aim on a known settling ring.
+   * - G6
+     - The lag side's hold range at ss lies between 45 and 55 deg of
+       reference step, 10 deg beyond the bench's own step, and at ss,
+       -40 C the bench's own step slips.
+     - serious (margin)
+     - Not built yet: the pulse placement and the hold ranges belong to the
+       work on the loop's margins that follows.
+     - Not covered yet.
+   * - G7
+     - With every wire load doubled the loop slipped at ss and the spur
+       failed at every corner, because the replica path's delay is a tuned
+       match that 0.15 fF a net moves by about 20 ps at ss.
+     - serious
+     - Not built yet: a replica path that follows the pulse's zero-work
+       point by construction or by calibration belongs to the work on the
+       loop's margins that follows.
+     - Not covered yet (pending row wireload).

@@ -11,10 +11,12 @@ edge k + 1 in order: the realign pulse (LOCKED), the PFD's pulse from the
 phase it sees, and the charge-pump charge onto C2.
 
 Injection follows e+ = e- - beta (e- - zero_work), which with zero_work = 0
-is e[k+1] = (1 - beta) (e[k] + df Tref). The PFD sees the phase after the
-pulse, the form whose continuous equivalent is the plan's injection plant,
-and its up and down pulses are equal at pfd_zero rather than at the replica
-crossing, because its two input paths are not matched.
+is e[k+1] = (1 - beta) (e[k] + df Tref). The divider takes its edge before
+the pulse has moved the ring, so the PFD sees the phase before the pulse:
+its excess up width is pfd_slope times the phase's distance from pfd_zero,
+which is not the replica crossing because its two input paths are not
+matched. In LOCKED the pump moves pump_charge of icp_locked for every
+second of that width.
 Further than LINEAR_SPAN from zero_work the jump follows the transfer
 measured over the whole cycle instead, straight between its points, and the
 law repeats every output cycle.
@@ -216,11 +218,12 @@ def step(params, state, mode, pump=True):
     if mode == LOCKED:
         after = before + realign_jump(params, before)
 
-    # PFD and charge pump
+    # PFD and charge pump, on the phase before the pulse
     limit = PFD_LIMIT * params.tref
-    width = np.clip(-(after - params.pfd_zero) / params.fout, -limit, limit)
+    slope, charge = (params.pfd_slope, params.pump_charge) if mode == LOCKED else (1.0, 1.0)
+    width = np.clip(-slope * (before - params.pfd_zero) / params.fout, -limit, limit)
     if mode != FREE:
-        vctrl = state.vctrl + icp * width / params.c2
+        vctrl = state.vctrl + charge * icp * width / params.c2
         state.vctrl = np.clip(vctrl, params.vctrl_min, params.vctrl_max)
         state.vzero = np.clip(state.vzero, params.vctrl_min, params.vctrl_max)
 
@@ -257,8 +260,9 @@ def open_loop(params, mode, freq, kv=None, delay=True):
     The PFD's time error drives Icp x fref into the filter, Kv turns the
     control voltage into a frequency offset, and the plant turns that into
     time error: 1 / (s fout) in TRACK, and in LOCKED the injection's low-pass
-    of gain (1 - beta) / beta x Tref / fout with its pole at the injection
-    pole. The PFD's sampling adds half a reference period of delay.
+    on the phase before the pulse, of gain Tref / (beta fout) with its pole
+    at the injection pole, times the measured PFD slope and pump charge.
+    The PFD's sampling adds half a reference period of delay.
     """
     if mode not in (TRACK, LOCKED):
         raise ValueError(f"no loop in mode {mode!r}")
@@ -268,9 +272,10 @@ def open_loop(params, mode, freq, kv=None, delay=True):
     if mode == TRACK:
         plant = 1 / (s * params.fout)
     else:
-        gain = (1 - params.beta) / params.beta * params.tref / params.fout
+        gain = params.pfd_slope * params.tref / (params.beta * params.fout)
         pole = 2 * np.pi * injection_pole(params.beta, params.fref)
         plant = gain / (1 + s / pole)
+        icp = icp * params.pump_charge
     sampling = np.exp(-s * params.tref / 2) if delay else 1.0
     return icp * params.fref * filter_impedance(params, resistor, s) * kv * plant * sampling
 

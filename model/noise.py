@@ -48,8 +48,8 @@ def edge_map(params):
         after = before - params.beta * (before - reference)
         vctrl = mean + params.c1 / total * difference * decay
         vzero = mean - params.c2 / total * difference * decay
-        width = -(after - reference) / params.fout
-        vctrl = vctrl + (params.icp_locked * width + charge) / params.c2
+        width = -params.pfd_slope * (before - reference) / params.fout
+        vctrl = vctrl + (params.pump_charge * params.icp_locked * width + charge) / params.c2
         return np.array([after, vctrl, vzero])
 
     zero = np.zeros(3)

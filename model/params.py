@@ -9,7 +9,9 @@ one-sided. A Params from typical() holds the plan's first-cut values; the
 model bench fills one from the block simulations of its corner.
 """
 
+import ast
 from dataclasses import dataclass, field, fields, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -60,8 +62,13 @@ class Params:
 
     # PFD
     wide_threshold: float = 10e-12      # s, design value of the wide flag
-    # cycles, ring phase after the pulse at which the PFD's pulses are equal
+    # cycles, ring phase before the pulse at which the PFD's pulses are equal
     pfd_zero:       float = 0.0
+    # LOCKED: excess up width (output periods) per cycle of phase before the
+    # pulse, and the pump's net charge per second of excess width as a share
+    # of icp_locked
+    pfd_slope:      float = 1.0
+    pump_charge:    float = 1.0
 
     # noise: ring phase noise S(f) = ring_white / f^2 + ring_flicker / f^3 (rad^2/Hz)
     ref_floor_dbc:  float = -150.0
@@ -103,7 +110,7 @@ class Params:
             if isinstance(value, float) and not np.isfinite(value):
                 raise ValueError(f"{item.name} is not finite")
         positive = ["fref", "kv", "icp_track", "icp_locked", "r_track",
-                    "r_locked", "c1", "c2", "vdd"]
+                    "r_locked", "c1", "c2", "vdd", "pfd_slope", "pump_charge"]
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
@@ -159,3 +166,89 @@ def typical(n=12):
     vlock = float(base.preset + (base.fout - centre) / base.kv)
     return replace(base, band=band, tuning_v=volts, tuning_f=tuned,
                    vlock=vlock).check()
+
+
+# -----------------------------------------------------------------------------
+# Measured plants of the corners
+# -----------------------------------------------------------------------------
+# written by benches/plants.py from a sign-off run's model parameters
+CORNER_PLANTS = Path(__file__).resolve().with_name("corner_plants.py")
+
+
+def _literal(node):
+    """Value of a literal in the corner file. float("nan") and float("inf")
+    stand for the two values that have no literal."""
+    if isinstance(node, ast.Constant) and type(node.value) in (int, float, str):
+        return node.value
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+        value = _literal(node.operand)
+        if type(value) in (int, float):
+            return -value
+    if isinstance(node, ast.Tuple):
+        return tuple(_literal(item) for item in node.elts)
+    if isinstance(node, ast.Dict):
+        keys = [_literal(key) if key is not None else None for key in node.keys]
+        if not all(isinstance(key, str) for key in keys) or len(set(keys)) != len(keys):
+            raise ValueError(f"line {node.lineno}: keys must be distinct names")
+        return dict(zip(keys, (_literal(value) for value in node.values)))
+    if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
+            and node.func.id == "float" and not node.keywords and len(node.args) == 1
+            and isinstance(node.args[0], ast.Constant)
+            and node.args[0].value in ("nan", "inf", "-inf")):
+        return float(node.args[0].value)
+    raise ValueError(f"line {getattr(node, 'lineno', '?')}: not a literal value")
+
+
+def _field_types():
+    """Type of every stored field of Params; notes is not stored."""
+    return {item.name: item.type for item in fields(Params) if item.name != "notes"}
+
+
+def _fits(value, kind):
+    if kind is float:
+        return type(value) in (int, float)
+    if isinstance(kind, type):
+        return type(value) is kind
+    return True
+
+
+def corner_plant(corner, path=CORNER_PLANTS):
+    """Params of one corner's measured plant from the generated corner file.
+
+    Raises ValueError for a missing or garbled file, a corner that the file
+    lacks, a field that Params lacks or that the file lacks (a file older
+    than Params), a value of the wrong type, and values that fail check().
+    """
+    path = Path(path)
+    try:
+        tree = ast.parse(path.read_text(), filename=str(path))
+    except (OSError, SyntaxError, ValueError) as exc:
+        raise ValueError(f"{path}: no readable corner plants: {exc}") from exc
+    found = [node.value for node in tree.body if isinstance(node, ast.Assign)
+             and [ast.unparse(target) for target in node.targets] == ["PLANTS"]]
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} PLANTS assignments, expected one")
+    try:
+        plants = _literal(found[0])
+    except ValueError as exc:
+        raise ValueError(f"{path}: {exc}") from exc
+    if not isinstance(plants, dict) or not all(isinstance(v, dict) for v in plants.values()):
+        raise ValueError(f"{path}: PLANTS is not a table of corners")
+    if corner not in plants:
+        raise ValueError(f"{path}: no {corner} plant, only {', '.join(plants) or 'none'}")
+    values = plants[corner]
+    types = _field_types()
+    unknown = [name for name in values if name not in types]
+    if unknown:
+        raise ValueError(f"{path}: {corner}: {', '.join(unknown)} not fields of Params")
+    missing = [name for name in types if name not in values]
+    if missing:
+        raise ValueError(f"{path}: {corner}: {', '.join(missing)} missing, "
+                         "the file is older than Params and must be regenerated")
+    wrong = [name for name, kind in types.items() if not _fits(values[name], kind)]
+    if wrong:
+        raise ValueError(f"{path}: {corner}: {', '.join(wrong)} of the wrong type")
+    try:
+        return Params(**values).check()
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{path}: {corner}: {exc}") from exc

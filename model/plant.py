@@ -97,10 +97,11 @@ class Plant:
     """Ring, divider, PFD wide flag and monitor comparator.
 
     params_for(n) gives the model's Params for each N (model.params.typical
-    by default). forced_ratio runs div_clk freely at that multiple of fref
-    whatever the logic does (0 removes it). release_phase, when given, is
-    the ring's lead in output cycles at every divider release. jitter is the
-    sigma (s) of a seeded jitter on every div_clk edge.
+    by default, measured(corner) for a corner's measured plant). forced_ratio
+    runs div_clk freely at that multiple of fref whatever the logic does (0
+    removes it). release_phase, when given, is the ring's lead in output
+    cycles at every divider release. jitter is the sigma (s) of a seeded
+    jitter on every div_clk edge.
     """
 
     def __init__(self, seed, params_for=None, forced_ratio=None,
@@ -289,3 +290,21 @@ class Plant:
             self.cmp_out = level
             return [(COMPARATOR_DELAY, "cmp_out", level)]
         return []
+
+
+# -----------------------------------------------------------------------------
+# Measured plants
+# -----------------------------------------------------------------------------
+def measured(corner, path=None):
+    """params_for of a corner's measured plant (model/corner_plants.py). The
+    plant was measured at one N, and any other N raises PlantError."""
+    try:
+        params = model_params.corner_plant(corner, path or model_params.CORNER_PLANTS)
+    except ValueError as exc:
+        raise PlantError(str(exc)) from exc
+
+    def params_for(n):
+        if n != params.n:
+            raise PlantError(f"the {corner} plant was measured at N = {params.n}, not {n}")
+        return params
+    return params_for

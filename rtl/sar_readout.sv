@@ -20,13 +20,19 @@ module sar_readout (
     // Timing in reference cycles
     // -------------------------------------------------------------------------
     // The XOR average has a 15 ns RC, so 64 cycles settle it from any start.
+    // The first trial's code is set when the readout starts, because the
+    // 32-step change from code 0 needs longer than a trial's wait and settles
+    // during these 64 cycles instead.
     localparam int SETTLE_CYCLES = 64;
+    localparam int START_CODE    = 32;
     localparam int SWAP_CYCLES   = 4;
-    // code set, DAC settles for 2 cycles, cmp_clk high for 2 cycles, then the
-    // decision is taken through its synchroniser
-    localparam int CLOCK_ON  = 2;
-    localparam int CLOCK_OFF = 4;
-    localparam int SAMPLE    = 6;
+    // cmp_clk rises CLOCK_ON + 1 cycles after a code change, since the code
+    // is set on the edge that clears the timer. Six cycles (15 ns) settle a
+    // 16-step change to 0.1 step at every corner and crossing, the slowest
+    // being 13.8 ns at ss. Three cycles left 0.77 step at ss.
+    localparam int CLOCK_ON  = 5;
+    localparam int CLOCK_OFF = 7;
+    localparam int SAMPLE    = 9;
 
     typedef enum logic [1:0] {IDLE, SETTLE, CONVERT} state_t;
 
@@ -58,6 +64,7 @@ module sar_readout (
                     if (go) begin
                         mon_en    <= 1'b1;
                         swap      <= 1'b0;
+                        code      <= 6'(START_CODE);
                         partial   <= '0;
                         bit_index <= 3'd5;
                         timer     <= 7'(SETTLE_CYCLES - 1);

@@ -10,10 +10,11 @@
 * The TRACK zero sits near 1.9 MHz, well under the 10 to 13 MHz crossing of
 * the 1.6 uA pump, and C2 is small enough to keep its pole above 40 MHz.
 Rz      vctrl  zero   {160k*rscale}
-* C1 places the TRACK zero with Rz. The LOCKED crossing is trimmed by the
-* pump's LOCKED mirror ratio, not by C1, because a larger C1 costs area and
-* slows TRACK.
-C1      zero   vss    {0.50p*cscale}
+* C1 places the TRACK zero with Rz and sets the LOCKED crossing with the
+* pump's LOCKED ratio. With the 12-fin ratio 0.50 pF left the crossing at
+* 3.64 MHz at tt, 1 % inside its window, because the PFD's slope there is
+* 0.87, and 0.45 pF lifts it by about a tenth.
+C1      zero   vss    {0.45p*cscale}
 C2      vctrl  vss    {0.025p*cscale}
 
 * R/10 in parallel gives R/11 when locked, 8-fin slvt switch about 1 kohm at ss

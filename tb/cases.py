@@ -9,30 +9,46 @@ from harness import (BAND, BIAS, COUNT, CTRL, FAIL, LOCKED, MODE_NAMES, MON,
                      RESET, SEARCH, STATUS, TRACK, Bench, Plant, level)
 from model import loop
 from model import params as model_params
-from model.plant import ideal_reading
+from model.plant import ideal_reading, measured
 
 # -----------------------------------------------------------------------------
 # Seeds, one a case
 # -----------------------------------------------------------------------------
 SEEDS = {
-    "lock_n8":            8008,
-    "lock_n10":           1010,
-    "lock_n12":           1212,
-    "no_band_slow":       4101,
-    "no_band_fast":       4102,
-    "div_clk_absent":     4200,
-    "ratio":              4300,
-    "neighbour":          4400,
-    "track_plus_3pct":    4503,
-    "track_minus_3pct":   4497,
-    "start_phase_sweep":  4600,
-    "track_retry":        4700,
-    "track_second_fail":  4701,
-    "track_saturates":    4702,
-    "slip_1pct":          4800,
-    "hold_10us_aligned":  4900,
-    "sar_readout":        5000,
-    "registers":          5100,
+    "lock_n8":              8008,
+    "lock_n10":             1010,
+    "lock_n12":             1212,
+    "lock_n12_tt":          1221,
+    "lock_n12_ss":          1222,
+    "lock_n12_ff":          1223,
+    "no_band_slow":         4101,
+    "no_band_fast":         4102,
+    "div_clk_absent":       4200,
+    "ratio":                4300,
+    "neighbour":            4400,
+    "track_plus_3pct":      4503,
+    "track_minus_3pct":     4497,
+    "track_plus_3pct_tt":   4513,
+    "track_plus_3pct_ss":   4523,
+    "track_plus_3pct_ff":   4533,
+    "track_minus_3pct_tt":  4487,
+    "track_minus_3pct_ss":  4477,
+    "track_minus_3pct_ff":  4467,
+    "start_phase_sweep":    4600,
+    "start_phase_sweep_tt": 4610,
+    "start_phase_sweep_ss": 4620,
+    "start_phase_sweep_ff": 4630,
+    "track_retry":          4700,
+    "track_retry_tt":       4710,
+    "track_retry_ss":       4720,
+    "track_retry_ff":       4730,
+    "track_second_fail":    4701,
+    "track_saturates":      4702,
+    "slip_1pct":            4800,
+    "hold_10us_aligned":    4900,
+    "sar_readout":          5000,
+    "sar_settling_wait":    5001,
+    "registers":            5100,
 }
 
 LOCK_LIMIT      = 800       # reference cycles, 2 us from reset to lock flag
@@ -49,18 +65,26 @@ def typical_law(n, codes, freqs):
     return base.with_values(band_codes=tuple(codes), band_freqs=tuple(freqs))
 
 
-def with_band_at(n, band, ratio, step=1.025):
+def with_band_at(n, band, ratio, step=1.025, base=None):
     """A band law in which `band` runs at ratio x N fref at the preset and
-    each band is `step` slower than the one below."""
-    base = model_params.typical(n)
-    target = base.fout * ratio
-    return typical_law(n, (band, band + 1), (target, target / step))
+    each band is `step` slower than the one below, on the typical plant or
+    on the plant of the params_for `base`."""
+    params = (base or model_params.typical)(n)
+    target = params.fout * ratio
+    return params.with_values(band_codes=(band, band + 1), band_freqs=(target, target / step))
 
 
 def nearest_band(plant, n=12):
     p = plant.params(n)
     errors = [abs(float(loop.ring_frequency(p, b, p.preset)) / p.fout - 1) for b in range(64)]
     return int(np.argmin(errors))
+
+
+def parked(params):
+    """Phase after the pulse at which the locked loop parks. The PFD's
+    pulses are equal at pfd_zero before the pulse, so the ring sits one
+    jump past it; 0 on the typical plant."""
+    return params.pfd_zero + float(loop.realign_jump(params, params.pfd_zero))
 
 
 def is_locked(bench):
@@ -76,6 +100,14 @@ def transitions(bench):
     return changes
 
 
+def track_stay(bench):
+    """Cycles of the last TRACK stay, to the mode that followed it or to now."""
+    changes = transitions(bench) + [(bench.cycle, None)]
+    stays = [changes[k + 1][0] - cycle for k, (cycle, name) in enumerate(changes[:-1])
+             if name == "TRACK"]
+    return stays[-1] if stays else 0
+
+
 def fail_if(bench, problems):
     bench.dut._log.info("modes %s", transitions(bench))
     problems = list(problems) + bench.errors
@@ -87,8 +119,8 @@ def mode_name(bench):
     return MODE_NAMES[mode] if mode is not None else "unknown"
 
 
-async def lock_from_reset(dut, n, seed):
-    bench = await Bench.start(dut, Plant(seed), n=n)
+async def lock_from_reset(dut, n, seed, base=None):
+    bench = await Bench.start(dut, Plant(seed, params_for=base), n=n)
     problems = []
     locked = await bench.until(is_locked, LOCK_LIMIT)
     if not locked:
@@ -97,10 +129,11 @@ async def lock_from_reset(dut, n, seed):
     best = nearest_band(bench.plant, n)
     if abs(band - best) > 1:
         problems.append(f"band {band}, nearest at the preset is {best}")
-    if locked and abs(float(bench.plant.state.phase)) > 0.05:
-        problems.append(f"phase {float(bench.plant.state.phase):.3f} cycles at lock")
-    dut._log.info("N = %d: lock flag after %.3f us on band %d", n,
-                  bench.cycle * 2.5e-3, band)
+    offset = float(bench.plant.state.phase) - parked(bench.plant.params())
+    if locked and abs(offset) > 0.05:
+        problems.append(f"phase {offset:.3f} cycles from the park at lock")
+    dut._log.info("N = %d: lock flag after %.3f us on band %d, %d cycles in TRACK", n,
+                  bench.cycle * 2.5e-3, band, track_stay(bench))
     fail_if(bench, problems)
     return bench
 
@@ -121,6 +154,22 @@ async def lock_n10(dut):
 @cocotb.test(timeout_time=40, timeout_unit="us")
 async def lock_n12(dut):
     await lock_from_reset(dut, 12, SEEDS["lock_n12"])
+
+
+# measured plants, N = 12 only
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def lock_n12_tt(dut):
+    await lock_from_reset(dut, 12, SEEDS["lock_n12_tt"], measured("tt"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def lock_n12_ss(dut):
+    await lock_from_reset(dut, 12, SEEDS["lock_n12_ss"], measured("ss"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def lock_n12_ff(dut):
+    await lock_from_reset(dut, 12, SEEDS["lock_n12_ff"], measured("ff"))
 
 
 # -----------------------------------------------------------------------------
@@ -233,9 +282,9 @@ async def neighbour_takes_c_plus_1(dut):
 # -----------------------------------------------------------------------------
 # TRACK entered off frequency
 # -----------------------------------------------------------------------------
-async def track_from(dut, seed, ratio):
+async def track_from(dut, seed, ratio, base=None):
     band = 20
-    plant = Plant(seed, params_for=lambda n: with_band_at(n, band, ratio))
+    plant = Plant(seed, params_for=lambda n: with_band_at(n, band, ratio, base=base))
     bench = await Bench.start(dut, plant)
     await bench.write(BAND, band)
     await bench.write(CTRL, bench.ctrl_value(override=1))
@@ -246,9 +295,11 @@ async def track_from(dut, seed, ratio):
     threshold = p.wide_threshold * p.fout
     if not bench.handovers:
         problems.append("no handover to LOCKED")
+    # the wide flag measures the phase from the PFD's zero
     for cycle, phase, error, run in bench.handovers:
-        if abs(phase) > threshold or abs(error) > LOCK_RANGE:
-            problems.append(f"handover at cycle {cycle} with phase {phase:.3f} cycles, "
+        if abs(phase - p.pfd_zero) > threshold or abs(error) > LOCK_RANGE:
+            problems.append(f"handover at cycle {cycle} with phase {phase - p.pfd_zero:.3f} "
+                            "cycles from the PFD's zero, "
                             f"frequency {100 * error:+.2f} %")
         if run < WIDE_RUN:
             problems.append(f"handover at cycle {cycle} after {run} cycles of wide low")
@@ -267,19 +318,51 @@ async def track_minus_3pct(dut):
     await track_from(dut, SEEDS["track_minus_3pct"], 0.97)
 
 
-@cocotb.test(timeout_time=120, timeout_unit="us")
-async def start_phase_sweep(dut):
+# measured plants, each on a band law of its own around band 20
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_plus_3pct_tt(dut):
+    await track_from(dut, SEEDS["track_plus_3pct_tt"], 1.03, measured("tt"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_plus_3pct_ss(dut):
+    await track_from(dut, SEEDS["track_plus_3pct_ss"], 1.03, measured("ss"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_plus_3pct_ff(dut):
+    await track_from(dut, SEEDS["track_plus_3pct_ff"], 1.03, measured("ff"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_minus_3pct_tt(dut):
+    await track_from(dut, SEEDS["track_minus_3pct_tt"], 0.97, measured("tt"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_minus_3pct_ss(dut):
+    await track_from(dut, SEEDS["track_minus_3pct_ss"], 0.97, measured("ss"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_minus_3pct_ff(dut):
+    await track_from(dut, SEEDS["track_minus_3pct_ff"], 0.97, measured("ff"))
+
+
+async def phase_sweep(dut, seed, base=None):
     problems = []
     bench = None
-    rng = np.random.default_rng(SEEDS["start_phase_sweep"])
+    rng = np.random.default_rng(seed)
     for index in range(SWEEP_PHASES):
         phase = (index + 0.5) / SWEEP_PHASES
-        plant = Plant(int(rng.integers(1 << 30)), release_phase=phase)
+        plant = Plant(int(rng.integers(1 << 30)), params_for=base, release_phase=phase)
         bench = await Bench.start(dut, plant)
         band = nearest_band(plant)
         await bench.write(BAND, band)
         await bench.write(CTRL, bench.ctrl_value(override=1))
-        if not await bench.until(is_locked, LOCK_LIMIT):
+        locked = await bench.until(is_locked, LOCK_LIMIT)
+        dut._log.info("phase %.3f: %d cycles in TRACK", phase, track_stay(bench))
+        if not locked:
             problems.append(f"phase {phase:.3f}: no lock, mode {mode_name(bench)}")
         elif plant.last.band != band:
             problems.append(f"phase {phase:.3f}: band stepped to {plant.last.band}")
@@ -288,16 +371,45 @@ async def start_phase_sweep(dut):
     fail_if(bench, problems)
 
 
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def start_phase_sweep(dut):
+    await phase_sweep(dut, SEEDS["start_phase_sweep"])
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def start_phase_sweep_tt(dut):
+    await phase_sweep(dut, SEEDS["start_phase_sweep_tt"], measured("tt"))
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def start_phase_sweep_ss(dut):
+    await phase_sweep(dut, SEEDS["start_phase_sweep_ss"], measured("ss"))
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def start_phase_sweep_ff(dut):
+    await phase_sweep(dut, SEEDS["start_phase_sweep_ff"], measured("ff"))
+
+
 # -----------------------------------------------------------------------------
 # TRACK timeout and band step
 # -----------------------------------------------------------------------------
-@cocotb.test(timeout_time=40, timeout_unit="us")
-async def track_retry(dut):
-    # 25 % fast at the preset is beyond the reach of vctrl (about 14 % down
-    # to the pump's lower end), the next band (12 % slower) is inside it
+def reach_down(params):
+    """Share of its preset frequency by which the pump's lower end slows the ring."""
+    at_preset = float(loop.ring_frequency(params, params.band, params.preset))
+    return 1 - float(loop.ring_frequency(params, params.band, params.vctrl_min)) / at_preset
+
+
+async def retry(dut, seed, base=None):
     band = 20
-    plant = Plant(SEEDS["track_retry"],
-                  params_for=lambda n: with_band_at(n, band, 1.25, step=1.12))
+    ratio, step = 1.25, 1.12
+    if base is not None:
+        # both bands as far from the target, as shares of the plant's own
+        # reach, as on the typical plant
+        scale = reach_down(base(12)) / reach_down(model_params.typical(12))
+        first, second = 1 + (ratio - 1) * scale, 1 + (ratio / step - 1) * scale
+        ratio, step = first, first / second
+    plant = Plant(seed, params_for=lambda n: with_band_at(n, band, ratio, step=step, base=base))
     bench = await Bench.start(dut, plant)
     await bench.write(BAND, band)
     await bench.write(CTRL, bench.ctrl_value(override=1))
@@ -307,6 +419,28 @@ async def track_retry(dut):
     if plant.last.band != band + 1:
         problems.append(f"band {plant.last.band}, expected one step to {band + 1}")
     fail_if(bench, problems)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_retry(dut):
+    # 25 % fast at the preset is beyond the reach of vctrl (about 14 % down
+    # to the pump's lower end), the next band (12 % slower) is inside it
+    await retry(dut, SEEDS["track_retry"])
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_retry_tt(dut):
+    await retry(dut, SEEDS["track_retry_tt"], measured("tt"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_retry_ss(dut):
+    await retry(dut, SEEDS["track_retry_ss"], measured("ss"))
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def track_retry_ff(dut):
+    await retry(dut, SEEDS["track_retry_ff"], measured("ff"))
 
 
 @cocotb.test(timeout_time=40, timeout_unit="us")
@@ -434,6 +568,57 @@ async def sar_readout(dut):
                             f"offset is {steps:.1f} steps")
         problems += bench.errors
         bench.errors = []
+    fail_if(bench, problems)
+
+
+# A 16-step code change settles the string to 0.1 step in 13.8 ns at ss.
+STRING_WAIT = 6             # reference cycles, code or swap change to cmp_clk
+
+
+async def clock_waits(dut, waits):
+    """Append to waits the reference cycles from the last change of code or
+    swap to each rise of cmp_clk."""
+    from cocotb.triggers import ReadOnly, RisingEdge
+
+    previous = None
+    since = 0
+    clock = 0
+    while True:
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        since += 1
+        now = (level(dut.code), level(dut.swap))
+        if now != previous:
+            previous, since = now, 0
+        high = level(dut.cmp_clk)
+        if high == 1 and clock != 1:
+            waits.append(since)
+        clock = high
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def sar_settling_wait(dut):
+    problems = []
+    waits = []
+    bench = await Bench.start(dut, Plant(SEEDS["sar_settling_wait"], skew_deg=-20.0))
+    watch = cocotb.start_soon(clock_waits(dut, waits))
+    await bench.cycles(40)
+    # two readouts back to back, the second starting from the first's last code
+    for readout in range(2):
+        await bench.write(CTRL, bench.ctrl_value(monitor=1))
+        await bench.cycles(4)
+        if not await bench.until(lambda b: level(b.dut.mon_en) == 0, 400):
+            problems.append(f"readout {readout}: did not finish")
+        await bench.cycles(4)
+    watch.cancel()
+    dut._log.info("cycles from code change to cmp_clk: %s", waits)
+    if len(waits) != 4 * 6:
+        problems.append(f"{len(waits)} comparator clocks in two readouts, expected 24")
+    early = [(n, wait) for n, wait in enumerate(waits) if wait < STRING_WAIT]
+    if early:
+        problems.append(f"cmp_clk sooner than {STRING_WAIT} cycles after a code change "
+                        f"(clock, cycles): {early}")
+    problems += bench.errors
     fail_if(bench, problems)
 
 

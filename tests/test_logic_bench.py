@@ -95,6 +95,15 @@ def test_case_names_of_the_bench():
     assert len(names) == len(set(names))
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_case_names_hold_every_measured_plant(corner):
+    names = logic_bench.case_names()
+    for case in ["lock_n12", "track_plus_3pct", "track_minus_3pct", "start_phase_sweep",
+                 "track_retry"]:
+        assert case in names
+        assert f"{case}_{corner}" in names
+
+
 def test_case_names_skip_plain_functions(tmp_path):
     path = tmp_path / "cases.py"
     path.write_text("import cocotb\n\n@cocotb.test(timeout_time=1)\nasync def one(dut):\n"

@@ -165,10 +165,78 @@ def test_step_index_rejects_a_run_off_its_deck():
 
 def test_replica_offset_from_the_residual():
     # beta 0.25: a ring taking +0.01 cycle at each pulse sits 0.04 cycle
-    # before the zero-work phase, and 0.03 cycle late after the pulse
-    assert loop.replica_offset(0.01, 0.25, PERIOD) == pytest.approx(0.03 * PERIOD)
+    # late before the pulse, where the PFD reads it
+    assert loop.replica_offset(0.01, 0.25, PERIOD) == pytest.approx(0.04 * PERIOD)
     # parked early, the pulse retards the ring and the offset is negative
-    assert loop.replica_offset(-0.004, 0.2, PERIOD) == pytest.approx(-0.016 * PERIOD)
+    assert loop.replica_offset(-0.004, 0.2, PERIOD) == pytest.approx(-0.02 * PERIOD)
     for beta in (0.0, 1.0, float("nan")):
         with pytest.raises(ValueError):
             loop.replica_offset(0.01, beta, PERIOD)
+
+
+# -----------------------------------------------------------------------------
+# Tracking gain fitted on the run
+# -----------------------------------------------------------------------------
+def pfd_pulses(pulses, excess, base=50e-12, delay=60e-12, vdd=0.7, step=0.25e-12):
+    """Up and down pulses after each pulse centre, ending together, the up
+    pulse wider by excess[k]."""
+    t = np.arange(pulses[0] - 1e-9, pulses[-1] + 1e-9, step)
+    up = np.zeros_like(t)
+    down = np.zeros_like(t)
+    for centre, extra in zip(pulses, excess):
+        end = centre + delay + base + abs(extra)
+        up[(t > end - base - max(extra, 0)) & (t < end)] = vdd
+        down[(t > end - base - max(-extra, 0)) & (t < end)] = vdd
+    return t, up, down
+
+
+def test_pfd_excess_known_answer_and_sign():
+    pulses = 3e-9 + loop.TREF * np.arange(6)
+    excess = np.array([12e-12, -8e-12, 0.0, 30e-12, -3e-12, 5e-12])
+    t, up, down = pfd_pulses(pulses, excess)
+    found = loop.pfd_excess(t, up, down, 0.7, pulses, PERIOD)
+    assert found == pytest.approx(excess, abs=0.6e-12)
+    # swapped pulses read the opposite sign
+    assert loop.pfd_excess(t, down, up, 0.7, pulses, PERIOD) == pytest.approx(-excess,
+                                                                              abs=0.6e-12)
+
+
+def test_pfd_excess_leaves_out_missing_and_slipped_edges():
+    pulses = 3e-9 + loop.TREF * np.arange(4)
+    excess = np.array([10e-12, 150e-12, 5e-12, 0.0])
+    t, up, down = pfd_pulses(pulses, excess)
+    down[t > pulses[3] - 0.1e-9] = 0.0
+    found = loop.pfd_excess(t, up, down, 0.7, pulses, PERIOD)
+    assert found[0] == pytest.approx(10e-12, abs=0.6e-12)
+    assert np.isnan(found[1]) and np.isnan(found[3])
+
+
+@pytest.mark.parametrize("slope, share", [(1.0, 0.86), (0.92, 1.05)])
+def test_gain_fit_known_answer(slope, share):
+    icp = 4.9e-6
+    phases = np.array([0.12, 0.05, -0.02, -0.06, -0.1, -0.04, -0.08])
+    zero = -0.05
+    excess = -slope * (phases - zero) * PERIOD
+    charges = share * icp * excess - 2.1e-17
+    found = loop.gain_fit(phases, excess, charges, PERIOD, icp)
+    assert found["slope"] == pytest.approx(slope, rel=1e-9)
+    assert found["zero"] == pytest.approx(zero, abs=1e-9)
+    assert found["share"] == pytest.approx(share, rel=1e-9)
+    assert found["edges"] == 7
+    # a doubled pump reads twice the share
+    double = loop.gain_fit(phases, excess, 2 * charges, PERIOD, icp)
+    assert double["share"] == pytest.approx(2 * share, rel=1e-9)
+
+
+def test_gain_fit_refuses_a_swapped_sense_and_too_few_edges():
+    phases = np.array([0.1, 0.05, 0.0, -0.05])
+    excess = (phases + 0.02) * PERIOD
+    with pytest.raises(ValueError, match="wider up pulse"):
+        loop.gain_fit(phases, excess, excess * 5e-6, PERIOD, 5e-6)
+    excess = -excess
+    with pytest.raises(ValueError, match="4 or more"):
+        loop.gain_fit(phases[:3], excess[:3], excess[:3] * 5e-6, PERIOD, 5e-6)
+    with pytest.raises(ValueError, match="0.02 cycle"):
+        loop.gain_fit(phases * 0.1, excess, excess * 5e-6, PERIOD, 5e-6)
+    with pytest.raises(ValueError, match="one value an edge"):
+        loop.gain_fit(phases, excess[:3], excess * 5e-6, PERIOD, 5e-6)

@@ -210,3 +210,23 @@ def test_top_level_drops_continuation_lines():
     # the ring instance's continuation carried its phase nodes
     assert not any("ph5 ph6 ph7 vss ring" in line for line in lines)
     assert any(line.lower().startswith("xbias") for line in lines)
+
+
+def test_aimed_control_stops_before_the_step_and_alters_its_source():
+    text = loop.aimed_control(50.3e-9, 0.665)
+    lines = text.splitlines()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "stop when time > 5.030000e-08" in lines
+    # the run resumes only after the aim has been loaded and the source altered
+    order = [next(i for i, line in enumerate(lines) if line.startswith(word))
+             for word in ("run", "wrdata part.txt", "shell", "load aim.raw", "alter", "resume",
+                          "wrdata out.txt", "echo jacamar_done")]
+    assert order == sorted(order)
+    alter = next(line for line in lines if line.startswith("alter"))
+    values = alter.split("= [")[1].split("]")[0].split()
+    # the same seven PULSE values as the deck's vref_late, the delay from the aim
+    assert values == ["0", "0.665", "$late_at", "3e-11", "3e-11", "1.22e-09", "2.5e-09"]
+    deck = sim.deck_text("loop_top.sp")
+    source = next(line for line in deck.splitlines() if line.startswith("vref_late"))
+    assert "pulse(0 {vdd} {ref_late} 30p 30p {tref/2-30p} {tref})" in source
+    assert "late_aim.py" in next(line for line in lines if line.startswith("shell"))

@@ -16,15 +16,53 @@ def first_cut(**changes):
 # -----------------------------------------------------------------------------
 # Open loop
 # -----------------------------------------------------------------------------
+def after_pulse(p):
+    """The same corner read on the phase after the pulse, as the plan first
+    took it: near the zero-work point after = (1 - beta) before."""
+    return p.with_values(pfd_slope=1 - p.beta)
+
+
 def test_first_cut_filter_crosses_at_15_mhz_with_injection():
     # one filter for both modes: the zero at 3 MHz leaves a flat gain of 1.45
     p = first_cut(icp_locked=20e-6, r_locked=115e3)
-    bandwidth, _ = loop.crossover(p, loop.LOCKED)
+    bandwidth, _ = loop.crossover(after_pulse(p), loop.LOCKED)
     assert bandwidth == pytest.approx(15.1e6, rel=0.01)
+    # on the phase before the pulse the same filter crosses higher still
+    before, _ = loop.crossover(p, loop.LOCKED)
+    assert before > 1.3 * bandwidth
+
+
+def test_phase_before_and_after_differ_by_one_less_beta():
+    p = first_cut(beta=0.25)
+    freq = np.array([0.3e6, 4e6, 30e6])
+    before = loop.open_loop(p, loop.LOCKED, freq)
+    after = loop.open_loop(after_pulse(p), loop.LOCKED, freq)
+    assert np.allclose(before / after, 1 / 0.75, rtol=1e-12)
+    low, _ = loop.crossover(after_pulse(p), loop.LOCKED)
+    high, _ = loop.crossover(p, loop.LOCKED)
+    assert 1.15 < high / low < 1 / 0.75 + 0.01
+
+
+def test_locked_open_loop_known_answer():
+    # Icp fref Z(s) Kv Tref / (beta fout) / (1 + s / pole), written out
+    p = first_cut(pfd_slope=0.9, pump_charge=0.8)
+    f = 4e6
+    s = 2j * np.pi * f
+    total = p.c1 + p.c2
+    impedance = (1 + s * p.r_locked * p.c1) / (
+        s * total * (1 + s * p.r_locked * p.c1 * p.c2 / total))
+    pole = -np.log(1 - p.beta) * p.fref
+    plant = 0.9 * p.tref / (p.beta * p.fout) / (1 + s / pole)
+    expected = 0.8 * p.icp_locked * p.fref * impedance * p.kv * plant
+    assert loop.open_loop(p, loop.LOCKED, f, delay=False) == pytest.approx(expected, rel=1e-12)
+    # TRACK takes neither the PFD slope nor the pump charge
+    assert loop.open_loop(p, loop.TRACK, f) == pytest.approx(
+        loop.open_loop(first_cut(), loop.TRACK, f), rel=1e-12)
 
 
 def test_locked_plan_values():
-    p = first_cut()
+    # the plan's first-cut figures, read on the phase after the pulse
+    p = after_pulse(first_cut())
     bandwidth, margin = loop.crossover(p, loop.LOCKED, delay=False)
     assert bandwidth == pytest.approx(4.3e6, rel=0.02)
     assert margin == pytest.approx(88.4, abs=0.5)
@@ -105,21 +143,26 @@ def test_injection_pulls_toward_the_zero_work_point():
     assert result.correction[0] > 0
 
 
-@pytest.mark.parametrize("pfd", [0.03, -0.02])
-def test_pfd_pulse_is_zero_at_the_pfd_zero(pfd):
-    p = params.typical().with_values(zero_work=0.0, pfd_zero=pfd)
-    # a ring that the pulse leaves at pfd_zero: before - beta before = pfd
-    before = pfd / (1 - p.beta)
+@pytest.mark.parametrize("pfd, slope", [(0.03, 1.0), (-0.02, 0.8)])
+def test_pfd_pulse_is_zero_at_the_pfd_zero(pfd, slope):
+    p = params.typical().with_values(zero_work=0.0, pfd_zero=pfd, pfd_slope=slope,
+                                     pump_charge=0.5)
+    # the PFD reads the ring before the pulse moves it
     state = loop.LoopState.start(p, vctrl=p.vlock)
-    state.phase = np.asarray(before - loop.period_phase(p, state, loop.LOCKED))
+    state.phase = np.asarray(pfd - loop.period_phase(p, state, loop.LOCKED))
     result = loop.step(p, state, loop.LOCKED)
-    assert result.phase_after == pytest.approx(pfd, abs=1e-12)
+    assert result.phase == pytest.approx(pfd, abs=1e-12)
+    assert result.phase_after == pytest.approx(pfd * (1 - p.beta), abs=1e-12)
     assert result.pulse_width == pytest.approx(0.0, abs=1e-18)
-    # a ring left later than the zero gets a down pulse of the time it is late
+    # a ring later than the zero gets a down pulse of slope times the time
+    # it is late, and the pump moves pump_charge of that charge
     state = loop.LoopState.start(p, vctrl=p.vlock)
-    state.phase = np.asarray(before + 0.01 - loop.period_phase(p, state, loop.LOCKED))
+    vctrl = float(state.vctrl)
+    state.phase = np.asarray(pfd + 0.01 - loop.period_phase(p, state, loop.LOCKED))
     result = loop.step(p, state, loop.LOCKED)
-    assert result.pulse_width == pytest.approx(-0.01 * (1 - p.beta) / p.fout, rel=1e-9)
+    width = -0.01 * slope / p.fout
+    assert result.pulse_width == pytest.approx(width, rel=1e-9)
+    assert result.vctrl == pytest.approx(vctrl + 0.5 * p.icp_locked * width / p.c2, abs=2e-5)
 
 
 def wide_transfer(**changes):
@@ -231,15 +274,17 @@ def test_garbled_parameters_fail(change):
 # -----------------------------------------------------------------------------
 def test_design_passes_the_plan_and_fails_the_measured_gain():
     from model import design
-    plan = {"tt": first_cut()}
-    assert design.passes(design.evaluate(plan))
+    # the plan's first cut passes only when read on the phase after the pulse
+    assert design.passes(design.evaluate({"tt": after_pulse(first_cut())}))
+    assert not design.passes(design.evaluate({"tt": first_cut()}))
     measured = {"tt": params.typical()}
     assert not design.passes(design.evaluate(measured))
-    # halving the locked current brings 7.7 MHz into the tt window, and
+    # 0.35 of the locked current brings 11.8 MHz into the tt window, and
     # halving the tracking current lifts its 43 deg margin
-    best = design.search(measured, {"icp_locked": [0.4, 0.5, 0.6], "icp_track": [0.5, 1.0]})
+    best = design.search(measured, {"icp_locked": [0.3, 0.35, 0.4, 0.5],
+                                    "icp_track": [0.5, 1.0]})
     assert best[0][0]
-    assert best[1] == {"icp_locked": 0.5, "icp_track": 0.5}
+    assert best[1] == {"icp_locked": 0.35, "icp_track": 0.5}
 
 
 def test_bisect_finds_the_crossing_from_either_side():

@@ -201,7 +201,8 @@ def test_figures_of_the_first_cut():
     assert set(values) == {"jitter_ps", "lock_time_us", "phase_margin_deg",
                            "track_phase_margin_deg", "bandwidth_mhz"}
     assert all(np.isfinite(v) for v in values.values())
-    assert values["bandwidth_mhz"] == pytest.approx(7.7, abs=0.1)
+    # 7.7 MHz on the phase after the pulse, 1 / (1 - beta) more gain before it
+    assert values["bandwidth_mhz"] == pytest.approx(11.8, abs=0.1)
 
 
 # -----------------------------------------------------------------------------
@@ -319,14 +320,21 @@ def blocks(monkeypatch, tmp_path):
         seen["vtop"], seen["away"], seen["deck"] = vtop, away, away_deck
         rows = [(-0.1, 0.03, 0, 0), (0.0, 0.0, 0, 0), (0.1, -0.03, 0, 0)]
         wide = [(-0.3, 0.05, 0, 0), (0.3, -0.06, 0, 0)]
-        run = {"phase": 0.01, "excess": 1e-12, "balance": 0.0148}
-        return 0.3, 0.0, rows, wide, wide, "slope at the zero of the transfer", (-0.02, run)
+        runs = [{"phase": 0.01, "excess": 1e-12, "period": 2e-10}]
+        return (0.3, 0.0, rows, wide, wide, "slope at the zero of the transfer",
+                (-0.02, 0.95, runs))
 
     monkeypatch.setenv("CORNER", "tt")
     monkeypatch.setattr(model_bench, "ring_noise", no_noise_run)
     monkeypatch.setattr(model_bench, "pump_noise", no_noise_run)
     monkeypatch.setattr(model_bench, "pump_currents",
                         lambda workdir, v: (5e-6, 22e-6, {}, 1.0))
+
+    def pump_charge(workdir, vctrl, vdd, icp_locked):
+        seen["icp_locked"] = icp_locked
+        return 0.88, [(9e-12, 1.0e-16), (-11e-12, -1.2e-16)], 1.0
+
+    monkeypatch.setattr(model_bench, "pump_charge", pump_charge)
     monkeypatch.setattr(model_bench, "filter_values",
                         lambda workdir, v: ({"track": (115e3, 0.46e-12, 0.05e-12),
                                              "locked": (14.4e3, 0.46e-12, 0.05e-12)}, 1.0))
@@ -353,7 +361,10 @@ def test_measure_takes_the_pfd_zero_and_the_points_asked(blocks, whole):
     ring = FakeRing()
     found = model_bench.measure(workdir, 12, bench=ring, noise=False, whole=whole)
     assert found.pfd_zero == pytest.approx(-0.02)
-    assert found.notes["pfd_run"]["excess"] == pytest.approx(1e-12)
+    assert (found.pfd_slope, found.pump_charge) == pytest.approx((0.95, 0.88))
+    assert seen["icp_locked"] == pytest.approx(22e-6)
+    assert found.notes["pfd_runs"][0]["excess"] == pytest.approx(1e-12)
+    assert len(found.notes["pump_charge_runs"]) == 2
     wanted = ((model_bench.REALIGN_WIDE, model_bench.WIDE_DECK) if whole
               else (model_bench.STEP_WIDE, model_bench.STEP_DECK))
     assert (seen["away"], seen["deck"]) == wanted
@@ -398,11 +409,10 @@ def linear(**values):
 def test_settled_state_of_a_linear_law(pfd):
     p = linear(pfd_zero=pfd)
     phase, vctrl = model_bench.settled_state(p)
-    # phase - beta (phase - zero) = pfd, and the ring runs off N x fref by
-    # the jump it takes at every pulse
-    expected = (pfd - 0.3 * -0.04) / (1 - 0.3)
-    assert phase == pytest.approx(expected, abs=1e-9)
-    jump = -0.3 * (expected + 0.04)
+    # the PFD reads the phase before the pulse, so the loop parks it on the
+    # PFD's zero, and the ring runs off N x fref by the jump it takes there
+    assert phase == pytest.approx(pfd, abs=1e-12)
+    jump = -0.3 * (pfd + 0.04)
     assert loop.ring_frequency(p, p.band, vctrl) == pytest.approx(p.fout - jump * p.fref,
                                                                   rel=1e-9)
     # the pump's zero on the zero-work phase: no jump, the ring at N x fref
@@ -412,13 +422,26 @@ def test_settled_state_of_a_linear_law(pfd):
         assert (vctrl - p.vlock) * (pfd + 0.04) > 0
 
 
+@pytest.mark.parametrize("scale", [0.998, 1.003])
+def test_settled_state_of_a_slower_or_faster_chip_ring(scale):
+    p = linear(pfd_zero=-0.04)
+    _, vctrl = model_bench.settled_state(p, scale)
+    assert scale * loop.ring_frequency(p, p.band, vctrl) == pytest.approx(p.fout, rel=1e-9)
+    # a slow chip ring parks at a higher control voltage
+    assert (vctrl - p.vlock) * (1 - scale) > 0
+
+
 def test_settled_state_holds_in_the_loop():
     p = linear(pfd_zero=-0.07)
-    phase, vctrl = model_bench.settled_state(p)
     own = model_bench.step_response(p, 1e-9, 0.0, 30, settled=True)
     assert np.max(np.abs(own)) < 1e-6
     # from the free ring's locked voltage the same start walks away
     assert np.max(np.abs(model_bench.step_response(p, 1e-9, 0.0, 30))) > 1e-3
+    # and so does a chip ring 0.2 % slow started on the free ring's law
+    assert np.max(np.abs(model_bench.step_response(p, 1e-9, 0.0, 30, settled=True,
+                                                   scale=0.998) - own)) < 1e-6
+    moved = model_bench.step_response(p, 1e-9, 0.0, 30, scale=0.998)
+    assert np.max(np.abs(moved - model_bench.step_response(p, 1e-9, 0.0, 30))) > 1e-3
 
 
 def test_step_error_reads_the_offset_from_the_settled_voltage():
@@ -452,43 +475,108 @@ def pfd_table(phase, up_width, down_width, period=1 / 4.8e9, cross=3.1e-9, vdd=0
 
 @pytest.mark.parametrize("phase, up, down", [(-0.03, 60e-12, 52e-12), (-0.05, 52e-12, 60e-12),
                                              (-0.02, 55e-12, 55e-12)])
-def test_pfd_balance_known_answer(phase, up, down):
+def test_pfd_edge_known_answer(phase, up, down):
     period = 1 / 4.8e9
-    table = pfd_table(phase, up, down, period)
-    zero, run = model_bench.pfd_balance(table, 3.0e-9, 0.7, 0.3, -0.04)
-    assert run["phase"] == pytest.approx(phase, abs=2e-4)
-    assert run["excess"] == pytest.approx(up - down, abs=0.5e-12)
-    # a wider up pulse: the ring lags the PFD's zero, which lies later
-    balance = phase + (up - down) / period
-    assert run["balance"] == pytest.approx(balance, abs=4e-4)
-    assert zero == pytest.approx(balance - 0.3 * (balance + 0.04), abs=4e-4)
+    edge = model_bench.pfd_edge(pfd_table(phase, up, down, period), 3.0e-9, 0.7)
+    assert edge["phase"] == pytest.approx(phase, abs=2e-4)
+    assert edge["excess"] == pytest.approx(up - down, abs=0.5e-12)
+    assert edge["period"] == pytest.approx(period, rel=1e-3)
 
 
 @pytest.mark.parametrize("change, match", [
-    ({"v(up)": 0.0}, "no up pulse"),
+    ({"v(up)": 0.0}, "no whole up pulse"),
     ({"v(rep)": 0.0, "v(repb)": 1.0}, "no replica crossing"),
 ])
-def test_pfd_balance_missing_signal_fails(change, match):
+def test_pfd_edge_missing_signal_fails(change, match):
     table = pfd_table(-0.03, 60e-12, 52e-12)
     for name, value in change.items():
         table[name] = np.full_like(table["time"], value)
     with pytest.raises(sim.SimError, match=match):
-        model_bench.pfd_balance(table, 3.0e-9, 0.7, 0.3, -0.04)
+        model_bench.pfd_edge(table, 3.0e-9, 0.7)
 
 
-def test_pfd_balance_far_from_the_zero_fails():
-    with pytest.raises(sim.SimError, match="from the zero"):
-        model_bench.pfd_balance(pfd_table(0.05, 55e-12, 55e-12), 3.0e-9, 0.7, 0.3, -0.04)
-    # the same ring with a down pulse 18 ps wider balances near the zero
-    period = 1 / 4.8e9
-    zero, _ = model_bench.pfd_balance(pfd_table(0.05, 55e-12, 73e-12), 3.0e-9, 0.7, 0.3, -0.04)
-    balance = 0.05 - 18e-12 / period
-    assert zero == pytest.approx(balance - 0.3 * (balance + 0.04), abs=4e-4)
-
-
-def test_pfd_balance_pulses_a_ring_edge_apart_fail():
+def test_pfd_edge_pulses_a_ring_edge_apart_fail():
     with pytest.raises(sim.SimError, match="another ring edge"):
-        model_bench.pfd_balance(pfd_table(-0.03, 180e-12, 55e-12), 3.0e-9, 0.7, 0.3, -0.04)
+        model_bench.pfd_edge(pfd_table(-0.03, 180e-12, 55e-12), 3.0e-9, 0.7)
+
+
+def synthetic_edges(balance, slope, phases):
+    """PFD runs of a PFD with the given zero and slope."""
+    period = 1 / 4.8e9
+    return [{"phase": phase, "excess": -slope * (phase - balance) * period, "period": period}
+            for phase in phases]
+
+
+@pytest.mark.parametrize("phases", [(-0.04, -0.08), (-0.08, -0.04)])
+@pytest.mark.parametrize("slope", [1.0, 0.9])
+def test_pfd_gain_known_answer(phases, slope):
+    balance, found = model_bench.pfd_gain(synthetic_edges(-0.05, slope, phases), -0.06)
+    assert balance == pytest.approx(-0.05, abs=1e-9)
+    assert found == pytest.approx(slope, rel=1e-6)
+
+
+def test_pfd_gain_of_a_swapped_sense_fails():
+    # a PFD whose up pulse widens as the ring leads has a negative slope
+    with pytest.raises(sim.SimError, match="slope"):
+        model_bench.pfd_gain(synthetic_edges(-0.05, -1.0, (-0.04, -0.08)), -0.06)
+    # and one of twice the width per phase lies outside the plausible range
+    with pytest.raises(sim.SimError, match="slope"):
+        model_bench.pfd_gain(synthetic_edges(-0.05, 2.5, (-0.04, -0.08)), -0.06)
+
+
+def test_pfd_gain_needs_two_phases_near_the_zero():
+    with pytest.raises(sim.SimError, match="two runs"):
+        model_bench.pfd_gain(synthetic_edges(-0.05, 1.0, (-0.04,)), -0.06)
+    with pytest.raises(sim.SimError, match="from the zero"):
+        model_bench.pfd_gain(synthetic_edges(0.05, 1.0, (0.04, 0.0)), -0.06)
+
+
+def pump_table(up_width, down_width, current=5e-6, start=1e-9, vdd=0.7, reset=-2e-17):
+    """Up and down pulses ending together and the pump's output current,
+    current on up alone and minus it on down alone, with a fixed charge of
+    the reset."""
+    t = np.arange(0.5e-9, 1.6e-9, 0.25e-12)
+    end = start + 30e-12
+    table = {"time": t}
+    out = np.zeros_like(t)
+    for name, width, sign in (("v(up)", up_width, 1), ("v(dn)", down_width, -1)):
+        on = (t > end - width) & (t < end)
+        table[name] = vdd * on.astype(float)
+        out += sign * current * on
+    spike = (t > end) & (t < end + 10e-12)
+    table["i(vout)"] = out + reset / 10e-12 * spike
+    return table
+
+
+@pytest.mark.parametrize("up, down", [(40e-12, 30e-12), (30e-12, 41e-12)])
+def test_pulse_charge_known_answer(up, down):
+    excess, charge = model_bench.pulse_charge(pump_table(up, down), 0.7, 0.8e-9)
+    assert excess == pytest.approx(up - down, abs=0.6e-12)
+    assert charge == pytest.approx(5e-6 * (up - down) - 2e-17, abs=5e-6 * 0.6e-12)
+
+
+def test_pulse_charge_needs_one_pulse_of_each():
+    table = pump_table(40e-12, 30e-12)
+    table["v(dn)"] = np.zeros_like(table["time"])
+    with pytest.raises(sim.SimError, match="0 dn pulses"):
+        model_bench.pulse_charge(table, 0.7, 0.8e-9)
+
+
+@pytest.mark.parametrize("share", [1.0, 0.86])
+def test_charge_share_known_answer_in_both_orders(share):
+    runs = [(9e-12, share * 5e-6 * 9e-12 - 2e-17), (-11e-12, -share * 5e-6 * 11e-12 - 2e-17)]
+    assert model_bench.charge_share(runs, 5e-6) == pytest.approx(share, rel=1e-9)
+    assert model_bench.charge_share(runs[::-1], 5e-6) == pytest.approx(share, rel=1e-9)
+    # read against half the current, the same pump is twice the share
+    with pytest.raises(sim.SimError, match="of Icp"):
+        model_bench.charge_share(runs, 2.5e-6 * share / 1.6)
+
+
+def test_charge_share_needs_two_widths():
+    with pytest.raises(sim.SimError, match="two runs"):
+        model_bench.charge_share([(9e-12, 4e-17)], 5e-6)
+    with pytest.raises(sim.SimError, match="two runs"):
+        model_bench.charge_share([(9e-12, 4e-17), (8.5e-12, 3.9e-17)], 5e-6)
 
 
 def test_pfd_placement_known_answer():

@@ -25,6 +25,20 @@ def test_pump_deck():
         assert f"print i(vo_{case})" in deck
 
 
+def test_pump_charge_deck():
+    check_deck("model_pump_charge.sp",
+               "model bench charge-pump charge against the PFD's excess width", ["tran"])
+    deck = model_bench.pump_charge_deck(0.3472537, 10e-12, 0.0)
+    found = settings(deck)
+    assert (found["vctrl"], found["up_extra"], found["dn_extra"]) == ("0.34725", "1e-11", "0")
+    for name in ("v(up)", "v(dn)", "i(vout)"):
+        assert name in deck
+    # both pulses end together, each starting its extra width early
+    text = sim.deck_text("model_pump_charge.sp")
+    assert "pulse({vdd} 0 {t_pulse-up_extra} {edge} {edge} {width+up_extra} 1)" in text
+    assert "pulse({vdd} 0 {t_pulse-dn_extra} {edge} {edge} {width+dn_extra} 1)" in text
+
+
 def test_filter_deck():
     check_deck("model_filter.sp", "model bench loop filter charge kick in both modes", ["tran"])
     found = settings(model_bench.filter_deck(0.35))

@@ -73,10 +73,11 @@ def test_buffer_floor_adds_flat():
 
 def test_pump_noise_in_band_is_cancelled_by_the_pump():
     # well inside the loop the pump's mean current cancels the noise current,
-    # so the phase error is e = i_n Tref fout / Icp
-    p = params.typical().with_values(cp_white=1e-24)
+    # so the phase before the pulse is e = i_n Tref fout / (slope charge Icp),
+    # and the pulse leaves (1 - beta) of it at the output
+    p = params.typical().with_values(cp_white=1e-24, pfd_slope=0.9, pump_charge=0.8)
     spectra = noise.phase_noise(p, np.array([1e4, 1.9e8]))["charge pump"]
-    cycles = 1e-24 * (p.tref * p.fout / p.icp_locked) ** 2
+    cycles = 1e-24 * ((1 - p.beta) * p.tref * p.fout / (0.72 * p.icp_locked)) ** 2
     expected = 10 * np.log10((2 * np.pi) ** 2 * cycles / 2)
     assert spectra[0] == pytest.approx(expected, abs=0.1)
     assert spectra[1] < spectra[0] - 20

@@ -70,6 +70,58 @@ def test_sar_rejects_bad_decision_and_result():
         mb.reading_deg(127)
 
 
+def test_sar_outcomes_without_a_band_is_the_sar():
+    for skew in (12.3, -17.6):
+        average = VDD * (90 + skew) / 180
+        model = ideal_comparator(average, 2e-3, -1e-3)
+        taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+        band = mb.comparator_band(average, taps, [0.3, 0.4], [[2e-3] * 2, [-1e-3] * 2], 0.0)
+        assert mb.sar_outcomes(band) == [mb.sar_convert(model)]
+
+
+def test_sar_outcomes_branch_within_the_band():
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    trips = [[0.0, 0.0], [0.0, 0.0]]
+    step = mb.STEP * VDD
+    # 0.05 step above tap 40: a 0.1-step band decides code 40 both ways in
+    # each pass, so each pass keeps 40 or 39
+    average = taps[40] + 0.05 * step
+    outcomes = mb.sar_outcomes(mb.comparator_band(average, taps, [0.3, 0.4], trips, 0.1 * step))
+    assert [codes for _, codes, _ in outcomes] == [(39, 39), (39, 40), (40, 39), (40, 40)]
+    assert [result for result, _, _ in outcomes] == [78, 79, 79, 80]
+    # the code-40 trial comes at a different place after each branch
+    assert all(len(trials) == 2 * mb.BITS for _, _, trials in outcomes)
+    # a band that holds no flip point gives the one readout
+    far = mb.sar_outcomes(mb.comparator_band(taps[40] + 0.5 * step, taps, [0.3, 0.4], trips,
+                                             0.1 * step))
+    assert [codes for _, codes, _ in far] == [(40, 40)]
+    with pytest.raises(mb.BenchError):
+        mb.sar_outcomes(lambda code, swap: set())
+    with pytest.raises(mb.BenchError):
+        mb.sar_outcomes(lambda code, swap: {0.5})
+    with pytest.raises(mb.BenchError):
+        mb.comparator_band(average, taps, [0.3, 0.4], trips, -1e-3)
+    with pytest.raises(mb.BenchError):
+        mb.comparator_band(average, taps, [0.3, 0.4], trips, np.nan)
+
+
+def test_worst_reading_both_orders():
+    low, high = (60, (30, 30), []), (64, (32, 32), [])
+    for outcomes in ([low, high], [high, low]):
+        # results 60 and 64 read -1.01 and +1.01 deg
+        reading, error, clipped = mb.worst_reading(outcomes, -0.3)
+        assert reading == pytest.approx(1.0125)
+        assert error == pytest.approx(1.3125)
+        assert not clipped
+        reading, error, _ = mb.worst_reading(outcomes, 0.3)
+        assert reading == pytest.approx(-1.0125)
+        assert error == pytest.approx(-1.3125)
+    # one clipped outcome clips the case
+    assert mb.worst_reading([low, (63, (0, 63), [])], 0.0)[2]
+    with pytest.raises(mb.BenchError):
+        mb.worst_reading([], 0.0)
+
+
 def test_reading_scale():
     # the midpoint of taps 31 and 32 reads 0, each half step is 0.506 deg
     assert mb.reading_deg(62) == pytest.approx(0.0)
@@ -137,10 +189,10 @@ def replay(monkeypatch, true_level, average, trips=(0.0, 0.0), high=()):
     seen = {}
     waveforms = mb.control_waveforms
 
-    def capture(trials, vdd, waits):
-        bodies, samples, stop = waveforms(trials, vdd, waits)
+    def capture(trials, vdd, waits, start):
+        bodies, rises, samples, stop = waveforms(trials, vdd, waits, start)
         seen.update(trials=trials, samples=samples)
-        return bodies, samples, stop
+        return bodies, rises, samples, stop
 
     def chain(folder, name, deck, values, cells, vectors, stop):
         time = np.concatenate([[0.0], np.ravel([(t - 1e-12, t + 1e-12) for t in seen["samples"]]),
@@ -172,6 +224,62 @@ def test_replay_keeps_the_level_that_fits(monkeypatch):
                                              trips=(-0.25e-3, 0.0), high=(12,))
     assert runs == 2
     assert got == [0, 0, 1, 1, 0, 0] * 2
+
+
+def test_settle_trials_step_both_halves():
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    trials = mb.settle_trials(taps, VDD)
+    assert len(trials) == 2 * mb.BITS
+    assert [swap for _, swap in trials] == [0] * mb.BITS + [1] * mb.BITS
+    # down 16 steps in the first pass, up 16 in the second, in either order
+    assert trials[:2] == [(32, 0), (16, 0)] and trials[6:8] == [(32, 1), (48, 1)]
+    swapped = mb.settle_trials(taps, VDD, (20.0, -20.0))
+    assert swapped[:2] == [(32, 0), (48, 0)] and swapped[6:8] == [(32, 1), (16, 1)]
+
+
+def test_settle_case_reads_each_clock(monkeypatch):
+    # a single-pole string behind the deck, read on the whole run's waveforms
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    timing = mb.readout_timing(READOUT)
+    tau = 2.7e-9
+    seen = {}
+    waveforms = mb.control_waveforms
+
+    def capture(trials, vdd, waits, start):
+        result = waveforms(trials, vdd, waits, start)
+        seen.update(trials=trials, waits=waits, clocks=result[1])
+        return result
+
+    def chain(folder, name, make, vectors, stop):
+        gap = mb.CLOCK_HIGH + mb.DECIDE + mb.RELEASE
+        starts = [mb.LEAD] + [c + gap for c in seen["clocks"][:-1]]
+        changes = [(0.0, timing["start"])] + [(at, code) for at, (code, _)
+                                              in zip(starts, seen["trials"])]
+        time, wave = exponential_hold(changes, taps, tau, stop + 1e-9)
+        return {"time": time, "v(xcmp.gn)": wave, "v(xcmp.gp)": wave}
+
+    monkeypatch.setattr(mb, "control_waveforms", capture)
+    monkeypatch.setattr(mb, "transient", chain)
+    monkeypatch.setattr(mb, "seed_cells", lambda work, seed: "")
+    rows = mb.settle_case("unused", taps, VDD, timing)
+    assert seen["waits"] == pytest.approx((mb.FIRST_WAIT, 15e-9, 25e-9))
+    assert [row[:3] for row in rows[:3]] == [(32, 32, "first"), (32, 16, "pass"),
+                                            (16, 8, "pass")]
+    assert rows[6][2] == "swap" and rows[6][1] == 32 and rows[7][1] == 48
+    # 16 steps down leave +16 exp(-15 ns / tau), 16 up the same below, and
+    # the unchanged first code none
+    assert rows[0][3] == pytest.approx(0.0, abs=1e-9)
+    assert rows[1][3] == pytest.approx(16 * np.exp(-15e-9 / tau), rel=0.02)
+    assert rows[7][3] == pytest.approx(-16 * np.exp(-15e-9 / tau), rel=0.02)
+
+
+def test_whole_waits():
+    timing = mb.readout_timing(READOUT)
+    assert mb.whole_waits(timing) == pytest.approx((mb.FIRST_WAIT, 15e-9, 25e-9))
+    # a start from code 0 changes the code at the end of the 64 cycles, so
+    # the first trial waits the readout's wait
+    zero = mb.readout_timing(READOUT.replace("START_CODE    = 32", "START_CODE    = 0"))
+    assert mb.whole_waits(zero) == pytest.approx((15e-9, 15e-9, 25e-9))
 
 
 # -----------------------------------------------------------------------------
@@ -297,30 +405,16 @@ def test_trip_points_without_a_flip_fail(monkeypatch):
         search_trips(monkeypatch, {(1, 0, 0.61): -5.0})
 
 
-def test_whole_skews():
-    assert mb.whole_skews("ss") == (-20.0,)
-    assert mb.whole_skews("ss", rest=True) == (20.0,)
-    assert mb.whole_skews("tt") == ()
-    assert set(mb.whole_skews("ff", rest=True)) == set(mb.WHOLE_SKEWS)
-    table = {"tt": (20.0,), "ff": (-20.0, 20.0)}
-    assert mb.whole_skews("tt", table=table) == (20.0,)
-    assert mb.whole_skews("tt", rest=True, table=table) == (-20.0,)
-    assert mb.whole_skews("ff", rest=True, table=table) == ()
-    # a skew that no whole run is made at
-    with pytest.raises(mb.BenchError):
-        mb.whole_skews("ss", table={"ss": (15.0,)})
-
-
-def test_rest_without_whole_runs_fails(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER"):
-        monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("CORNER", "tt")
-    monkeypatch.setattr(mb, "BENCH_WHOLE", {"tt": mb.WHOLE_SKEWS})
-    monkeypatch.setattr(mb.sys, "argv", ["monitor_bench.py", "--rest", "--workdir",
-                                         str(tmp_path)])
-    monkeypatch.setattr(mb, "string_case", lambda *args: pytest.fail("simulated"))
-    with pytest.raises(mb.BenchError):
-        mb.main()
+def test_whole_plan():
+    # the bench runs the worst seed at ss alone, make bist the circuit
+    # without mismatch at both skews at every corner
+    assert mb.whole_plan("ss") == ("worst",)
+    assert mb.whole_plan("tt") == ()
+    assert mb.whole_plan("ff") == ()
+    for corner in ("tt", "ss", "ff"):
+        assert set(mb.whole_plan(corner, rest=True)) == {20.0, -20.0}
+    assert mb.whole_plan("tt", corners=("tt",)) == ("worst",)
+    assert mb.whole_plan("ss", corners=()) == ()
 
 
 def test_decisions_at():
@@ -387,31 +481,49 @@ def rises(body, level=VDD / 2):
 
 def test_control_waveforms():
     trials = [(32, 0), (48, 0), (32, 1)]
-    waits = (7.5e-9, 17.5e-9)
-    bodies, samples, stop = mb.control_waveforms(trials, VDD, waits)
-    slot = 7.5e-9 + mb.CLOCK_HIGH + mb.DECIDE + mb.RELEASE
+    waits = (4e-9, 15e-9, 25e-9)
+    bodies, clocks, samples, stop = mb.control_waveforms(trials, VDD, waits)
     after = mb.CLOCK_HIGH + mb.DECIDE
-    # the first swapped trial waits the longer time from its code change
-    starts = [mb.LEAD, mb.LEAD + slot, mb.LEAD + 2 * slot]
-    assert samples == pytest.approx([starts[0] + 7.5e-9 + after, starts[1] + 7.5e-9 + after,
-                                     starts[2] + 17.5e-9 + after])
-    assert stop == pytest.approx(starts[2] + 17.5e-9 + after + mb.RELEASE)
-    clock = rises(bodies["vclk"])
-    assert clock == pytest.approx([starts[0] + 7.5e-9 + mb.CONTROL_EDGE,
-                                   starts[1] + 7.5e-9 + mb.CONTROL_EDGE,
-                                   starts[2] + 17.5e-9 + mb.CONTROL_EDGE])
+    # the first trial waits its own time, the first swapped trial the longer
+    starts = [mb.LEAD]
+    for wait in waits[:2]:
+        starts.append(starts[-1] + wait + mb.CLOCK_HIGH + mb.DECIDE + mb.RELEASE)
+    assert clocks == pytest.approx([start + wait for start, wait in zip(starts, waits)])
+    assert samples == pytest.approx([start + wait + after for start, wait in zip(starts, waits)])
+    assert stop == pytest.approx(starts[2] + 25e-9 + after + mb.RELEASE)
+    assert rises(bodies["vclk"]) == pytest.approx([c + mb.CONTROL_EDGE for c in clocks])
     # code bit 5 high from the first slot, bit 4 only in the second, swap
     # from the third
     assert bodies["vcode5"].startswith("PWL(0.000000e+00 0 ")
+    assert rises(bodies["vcode5"]) == pytest.approx([starts[0] + mb.CONTROL_EDGE])
     assert rises(bodies["vcode4"]) == pytest.approx([starts[1] + mb.CONTROL_EDGE])
     assert pwl_points(bodies["vcode4"])[-1][1] == 0
     assert rises(bodies["vswap"]) == pytest.approx([starts[2] + mb.CONTROL_EDGE])
+    with pytest.raises(mb.BenchError):
+        mb.control_waveforms(trials, VDD, waits[:2])
+
+
+def test_control_waveforms_start_code_and_timing():
+    trials = [(32, 0), (16, 0)]
+    # the string holds code 32 from the start, so no bit moves before 16
+    bodies, clocks, _, stop = mb.control_waveforms(trials, VDD, (15e-9, 15e-9, 25e-9), 32,
+                                                   high=5e-9, after=5e-9, lead=1e-9)
+    assert bodies["vcode5"].startswith(f"PWL(0.000000e+00 {VDD:g} ")
+    assert rises(bodies["vcode5"]) == []
+    assert rises(bodies["vcode4"]) == pytest.approx([26e-9 + mb.CONTROL_EDGE])
+    assert pwl_points(bodies["vcode5"])[-1][1] == 0
+    assert clocks == pytest.approx([16e-9, 41e-9])
+    assert stop == pytest.approx(1e-9 + 2 * 25e-9)
+    # clock high 5 ns from each rise
+    points = pwl_points(bodies["vclk"])
+    highs = [t1 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 > VDD / 2 >= v1]
+    assert highs == pytest.approx([c + 5e-9 + mb.CONTROL_EDGE for c in clocks])
 
 
 def test_control_waveforms_waits_in_both_orders():
     trials = [(32, 0), (16, 0), (32, 1), (16, 1)]
-    _, short_first, _ = mb.control_waveforms(trials, VDD, (5e-9, 12.5e-9))
-    _, long_first, _ = mb.control_waveforms(trials, VDD, (12.5e-9, 5e-9))
+    _, _, short_first, _ = mb.control_waveforms(trials, VDD, (5e-9, 5e-9, 12.5e-9))
+    _, _, long_first, _ = mb.control_waveforms(trials, VDD, (12.5e-9, 12.5e-9, 5e-9))
     gaps = np.diff([mb.LEAD] + short_first)
     assert gaps[2] - gaps[1] == pytest.approx(7.5e-9)
     gaps = np.diff([mb.LEAD] + long_first)
@@ -423,28 +535,35 @@ def test_control_waveforms_waits_in_both_orders():
 # -----------------------------------------------------------------------------
 READOUT = """
     localparam int SETTLE_CYCLES = 64;
+    localparam int START_CODE    = 32;
     localparam int SWAP_CYCLES   = 4;
-    localparam int CLOCK_ON  = 2;
-    localparam int CLOCK_OFF = 4;
-    localparam int SAMPLE    = 6;
+    localparam int CLOCK_ON  = 5;
+    localparam int CLOCK_OFF = 7;
+    localparam int SAMPLE    = 9;
 """
 
 
-def test_readout_waits_known_answers():
-    assert mb.readout_waits(READOUT) == (3, 7)
-    assert mb.readout_waits(READOUT.replace("CLOCK_ON  = 2", "CLOCK_ON  = 1")) == (2, 6)
-    assert mb.readout_waits(READOUT.replace("SWAP_CYCLES   = 4", "SWAP_CYCLES   = 1")) == (3, 4)
+def test_readout_timing_known_answers():
+    timing = mb.readout_timing(READOUT)
+    assert timing == {"first": 70, "wait": 6, "swap": 10, "high": 2, "bit": 10, "start": 32}
+    shorter = mb.readout_timing(READOUT.replace("CLOCK_ON  = 5", "CLOCK_ON  = 2"))
+    assert (shorter["wait"], shorter["swap"], shorter["high"]) == (3, 7, 5)
+    swap = mb.readout_timing(READOUT.replace("SWAP_CYCLES   = 4", "SWAP_CYCLES   = 1"))
+    assert (swap["wait"], swap["swap"]) == (6, 7)
+    # a start from code 0 changes the code to 32 at the end of the wait
+    zero = mb.readout_timing(READOUT.replace("START_CODE    = 32", "START_CODE    = 0"))
+    assert zero["first"] == 6 and zero["start"] == 0
 
 
-def test_readout_waits_bad_text_fails():
-    with pytest.raises(mb.BenchError):
-        mb.readout_waits(READOUT.replace("CLOCK_ON", "CLOCK_UP"))
-    with pytest.raises(mb.BenchError):
-        mb.readout_waits(READOUT + "    localparam int CLOCK_ON = 3;\n")
-    with pytest.raises(mb.BenchError):
-        mb.readout_waits(READOUT.replace("CLOCK_OFF = 4", "CLOCK_OFF = 2"))
-    with pytest.raises(mb.BenchError):
-        mb.readout_waits("")
+def test_readout_timing_bad_text_fails():
+    for text in (READOUT.replace("CLOCK_ON", "CLOCK_UP"),
+                 READOUT + "    localparam int CLOCK_ON = 3;\n",
+                 READOUT.replace("CLOCK_OFF = 7", "CLOCK_OFF = 4"),
+                 READOUT.replace("START_CODE    = 32", "START_CODE    = 64"),
+                 READOUT.replace("START_CODE    = 32;", "START_CODE    = 3 2;"),
+                 ""):
+        with pytest.raises(mb.BenchError):
+            mb.readout_timing(text)
     with pytest.raises(mb.BenchError):
         mb.rtl_waits(CASES / "missing_readout.sv")
 
@@ -460,21 +579,96 @@ def test_waits_are_those_of_the_rtl(tmp_path):
     assert run.returncode == 0, run.stderr
     found = re.findall(r"trial (\d+) swap (\d) wait (\d+)", run.stdout)
     assert len(found) == 2 * mb.BITS
-    waits = mb.rtl_waits()
-    for trial, swap, wait in found:
-        expected = waits[1] if int(trial) == mb.BITS else waits[0]
-        assert int(wait) * 1e-12 == pytest.approx(expected)
+    first, wait, swap_wait = mb.rtl_waits()
+    for trial, swap, seen in found:
+        expected = {0: first, mb.BITS: swap_wait}.get(int(trial), wait)
+        assert int(seen) * 1e-12 == pytest.approx(expected)
         assert int(swap) == (int(trial) >= mb.BITS)
+    # go to result: the 64-cycle wait, the swap and twelve trials of a bit each
+    timing = mb.rtl_timing()
+    conversion = re.findall(r"result (\d+) conversion (\d+)", run.stdout)
+    assert len(conversion) == 1
+    assert int(conversion[0][1]) * 1e-12 == pytest.approx(
+        (64 + 4 + 2 * mb.BITS * timing["bit"]) / mb.FREF)
+
+
+def test_wait_settles_a_single_pole_string():
+    # a single pole leaves 16 exp(-t / tau) of a 16-step change, so 0.1 step
+    # takes tau ln(160)
+    tau = 2.5e-9 / np.log(160)
+    assert mb.cycles_to_settle(tau, 16, 0.1) == 1
+    assert mb.cycles_to_settle(2 * tau, 16, 0.1) == 2
+    assert mb.cycles_to_settle(2.01 * tau, 16, 0.1) == 3
+    assert mb.cycles_to_settle(tau, 0.05, 0.1) == 0
+    # 13.8 ns to 0.1 step, the slowest corner, needs the readout's six cycles
+    slowest = 13.8e-9 / np.log(160)
+    assert mb.cycles_to_settle(slowest, 16, 0.1) == 6
+    assert mb.rtl_timing()["wait"] >= mb.cycles_to_settle(slowest, 16, 0.1)
+    # the old readout's three cycles leave a step at that pole
+    assert 16 * np.exp(-7.5e-9 / slowest) == pytest.approx(1.01, abs=0.01)
+    for bad in ((0.0, 16, 0.1), (tau, -16, 0.1), (tau, 16, 0.0), (np.nan, 16, 0.1)):
+        with pytest.raises(mb.BenchError):
+            mb.cycles_to_settle(*bad)
+
+
+def test_single_pole_of_a_residual():
+    tau = 2.7e-9
+    wait = 15e-9
+    residual = 16 * np.exp(-wait / tau)
+    assert mb.single_pole(residual, 16, wait) == pytest.approx(tau)
+    assert mb.single_pole(-residual, 16, wait) == pytest.approx(tau)
+    for bad in ((0.0, 16, wait), (17.0, 16, wait), (residual, 16, 0.0), (np.nan, 16, wait)):
+        with pytest.raises(mb.BenchError):
+            mb.single_pole(*bad)
+
+
+def exponential_hold(changes, taps, tau, stop, step=10e-12):
+    """Hold node of a single-pole string through a list of (time, code)."""
+    time = np.arange(0.0, stop, step)
+    wave = np.full_like(time, taps[changes[0][1]])
+    for at, code in changes[1:]:
+        after = time >= at
+        start = np.interp(at, time, wave)
+        wave[after] = taps[code] + (start - taps[code]) * np.exp(-(time[after] - at) / tau)
+    return time, wave
+
+
+def test_hold_residuals_known_answer():
+    taps = np.array([mb.tap_voltage(k, VDD) for k in range(64)])
+    step = mb.STEP * VDD
+    tau = 2.7e-9
+    # 32 to 48 and then down to 40, each clocked 15 ns after its change
+    time, wave = exponential_hold([(0.0, 32), (5e-9, 48), (30e-9, 40)], taps, tau, 60e-9)
+    residuals = mb.hold_residuals(time, {0: wave, 1: wave}, [20e-9, 45e-9], [48, 40], [0, 0],
+                                  taps, step)
+    first = -16 * np.exp(-15e-9 / tau)
+    assert residuals[0] == pytest.approx(first, rel=0.01)
+    left = first * np.exp(-10e-9 / tau)
+    assert residuals[1] == pytest.approx((8 + left) * np.exp(-15e-9 / tau), rel=0.01)
+    # the swapped clock reads the other hold node
+    flat = np.full_like(wave, taps[40] + 0.5 * step)
+    both = mb.hold_residuals(time, {0: wave, 1: flat}, [20e-9, 45e-9], [48, 40], [0, 1],
+                             taps, step)
+    assert both[1] == pytest.approx(0.5)
+    with pytest.raises(mb.BenchError):
+        mb.hold_residuals(time, {0: wave}, [20e-9], [48, 40], [0, 0], taps, step)
+    with pytest.raises(mb.BenchError):
+        mb.hold_residuals(time, {0: wave}, [70e-9], [48], [0], taps, step)
+    with pytest.raises(mb.BenchError):
+        mb.hold_residuals(time, {0: wave * np.nan}, [20e-9], [48], [0], taps, step)
 
 
 def test_templates_hold_their_params():
     for name, params in (("xor", ("skew", "avg0")), ("cmp", ("vcm", "delta", "swap")),
-                         ("string", ("vin", "swap")), ("whole", ("skew", "avg0"))):
+                         ("string", ("vin", "swap")), ("whole", ("skew", "avg0")),
+                         ("settle", ("vin",))):
         deck = mb.template(name)
         assert deck.splitlines()[0].startswith("monitor")
         mb.set_params(deck, {p: 0.1 for p in params})
-    deck = mb.template("whole")
-    mb.set_sources(deck, {f"vcode{k}": "0" for k in range(6)} | {"vswap": "0", "vclk": "0"})
+    for name in ("whole", "settle"):
+        deck = mb.template(name)
+        mb.set_sources(deck, {f"vcode{k}": "0" for k in range(6)} | {"vswap": "0", "vclk": "0"})
+        mb.set_stop(deck, 100e-9)
 
 
 def test_deck_clocks_are_the_pulse_trapezoid(tmp_path):

@@ -14,6 +14,7 @@ module monitor_readout_tb;
     logic [6:0] result;
     logic [5:0] code;
     time        changed = 0;
+    time        started = 0;
     int         trial   = 0;
 
     always #1250 clk = ~clk;
@@ -25,6 +26,7 @@ module monitor_readout_tb;
     );
 
     always @(code or swap) changed = $time;
+    always @(posedge busy) started = $time;
 
     always @(posedge cmp_clk) begin
         $display("trial %0d swap %0d wait %0d", trial, swap, $time - changed);
@@ -37,7 +39,7 @@ module monitor_readout_tb;
         @(posedge clk) go <= 1'b0;
         #1000;
         wait (!busy);
-        $display("result %0d", result);
+        $display("result %0d conversion %0d", result, $time - started);
         $finish;
     end
 
