@@ -951,8 +951,10 @@ With the 12-fin LOCKED ratio (1.9) the crossing read 3.64, 4.19 and
 5.57 MHz at tt, ss and ff with C1 at 0.50 pF, 1 % inside bandwidth_tt,
 because the PFD's slope at tt is 0.87. C1 is now 0.45 pF. The table below
 gives the loop bench's figures at each corner on the final netlists (loop
-runs of the working tree of 21 Dec, schematic for the loop, model for the
-crossings).
+runs of the working tree of 21 Dec, and the same figures in the clean-clone
+CI run of commit e5af80e; schematic for the loop, model for the crossings).
+The model bench of that CI run reads 4.00, 4.51 and 6.10 MHz on its own
+whole-cycle law.
 
 =====================================  ======  ======  ======
 figure                                 tt      ss      ff
@@ -980,6 +982,10 @@ the pump's replica and dummy nodes leave, and that tail is not in the pump
 deck, whose output is held. The cause is not settled, so both crossings
 stay printed, and the model's figure is the one the rows read.
 
+The loop bench took 949, 1043 and 1021 CPU-seconds at tt, ss and ff in that
+CI run, under the 1100 aimed at in 7.4, and the run took 163 CPU-minutes in
+all.
+
 8.13 Late step aimed from the run
 ---------------------------------
 
@@ -991,7 +997,7 @@ first edge is set so that the phase before the step's pulse lands 45 deg
 behind that settled phase. The run then resumes. A failed aim leaves ngspice
 without the vector it loads, an error that voids the run.
 
-The step landed at -46.9, -50.9 and -49.8 deg at tt, ss and ff (loop runs
+The step landed at -46.9, -50.9 and -49.8 deg at tt, ss and ff (the runs
 of 8.12) against -46.7, -60.4 and -52.4 deg in the clean-clone CI run of
 commit ed33c9a. At ss the run's phase at edge 19 is -34.8 deg at the turn of
 its overshoot, while the loop settles at -22.9 deg thirty edges later, and
@@ -1277,11 +1283,15 @@ track_retry, both bands         275      289  380  302
 
 The 15 cases on the measured plants add about 21 CPU-seconds to the logic
 bench, which took 58.7 and 62.9 CPU-seconds for 34 cases in two runs
-against 47.7 for 18 cases before (``python3 benches/logic_bench.py``). These figures come from
-the plants of development model bench runs of 21 Dec (model_bench.py of
-commit bb24bc9 on the working tree's circuits, schematic block
-measurements), not from a sign-off run, and the model in Icarus around the
-RTL.
+against 47.7 for 18 cases before (``python3 benches/logic_bench.py``). The
+table and these figures come from the plants of development model bench
+runs of 21 Dec (model_bench.py of commit bb24bc9 on the working tree's
+circuits, schematic block measurements), not from a sign-off run, and the
+model in Icarus around the RTL. The committed plants come from the model
+bench of the clean-clone CI run of commit e5af80e, with the PFD on the
+phase before the pulse and the 12-fin pump. On them every one of the 34
+cases passes again (55.7 CPU-seconds), and lock_n12 spends 76, 133 and 72
+cycles in TRACK at tt, ss and ff.
 
 11. Junction estimate
 =====================
@@ -1862,6 +1872,18 @@ pass from the held start. A fourth start now adds a 10 Gohm shunt, 70 pA at
 0.7 V against the ring's 0.6 mA, and the seed's later runs in that band keep
 it. seed13 then read +0.37 deg against +0.24 deg in the earlier CI run, at a
 park point 1 mV lower (quadrature bench at ff, seed13 alone, schematic).
+
+14.15 Seeds after the bias change
+---------------------------------
+
+Each seed draws one threshold shift for every device of the ring, bias,
+crossing stages and buffers, in their order in the netlist
+(``quadrature.draw_shifts``). The bias block lost three devices with the
+pump's vbp input (1.9), so the ring keeps its draws and every draw from the
+first removed device on moved, which makes each seed a new die on the
+crossing stages and buffers. In the clean-clone CI run of commit e5af80e the quadrature error reads
+1.75, 2.45 and 1.30 deg at tt, ss and ff (worst seed09 at ss) against 1.51,
+2.13 and 1.18 deg in that of ed33c9a, and duty stays within 50.1 to 52.6 %.
 
 15. Quadrature in the whole chip
 ================================

@@ -22,7 +22,7 @@ ring ph0 ph2 ph4 ph6 -> tapstage x4 -> outbuf x4 -> ck_i ck_q ck_ib ck_qb (25 fF
                            '- tap0 -> divbuf -> divider (TSPC /2 then /4 /5 /6, retime on ph0)
                               (taps 2, 4 and 6 drive the same divbuf, unloaded)
                                         -> div_pfd -> pfd.fb, div_clk -> logic
-pfd -> chargepump (1.6 or 6.5 uA, own reference) -> filter (160 kohm or R/11) -> vctrl
+pfd -> chargepump (1.6 or 4.9 uA, own reference) -> filter (160 kohm or R/11) -> vctrl
 vctrl -> bias (steered pair) -> vtop -> ring;  vtop -> 2 kohm, 1 pF -> vrep
 logic: band[5:0] n_sel pw ring_en start div_rst inj_en cp_en cp_hi locked preset mon_en swap cmp_clk code[5:0]
 ```
@@ -37,7 +37,7 @@ Python package `model/`.
 
 The figures below come from the schematic (no layout is drawn) and from the
 model. Unless a row says otherwise they are from the clean-clone CI run of
-commit ed33c9a (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
+commit e5af80e (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
 machine, every bench through `signoff run signoff/jacamar.toml`), which
 ended SIGNOFF OPEN with exit 0: 28 of 35 rows met, the seven others in
 `signoff/pending`, and all three planted faults caught. Ring figures are the
@@ -45,71 +45,92 @@ worst of -40 C and 125 C. A row marked open stands in `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.94 | 0.98 | 0.86 | met |
+| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.48 | 0.74 | 2.29 | met |
 | lock_count (cycles per reference) | = 12 | schematic | 12.000 | 12.000 | 12.000 | met |
 | lock_correction (sign) | >= +1 | schematic | +1 | +1 | +1 | met |
-| lock_step (starting error) | >= 30 deg | schematic | 52.7 | 56.6 | 52.9 | met |
-| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0028 | 0.0012 | 0.0102 | met |
+| lock_step (starting error) | >= 30 deg | schematic | 51.4 | 59.4 | 50.4 | met |
+| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0051 | 0.0023 | 0.0131 | met |
 | lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
-| spur | <= -35 dBc | schematic | -38.4 | -35.6 | -38.8 | met |
-| power (tt only; the DAC string's 2.2 uW and the idle monitor's 0.05 uW left out) | <= 7 mW (stretch 5) | schematic | 1.23 | 0.90 | 1.77 | met, stretch met |
-| agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 15.1 | 44.2 | 19.4 | open at ss |
+| spur | <= -35 dBc | schematic | -38.1 | -35.9 | -39.0 | met |
+| power (tt only; the DAC string's 2.2 uW and the idle monitor's 0.04 uW left out) | <= 7 mW (stretch 5) | schematic | 1.22 | 0.90 | 1.76 | met, stretch met |
+| agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 14.5 | 27.2 | 22.3 | open at ss and ff |
 | band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
 | band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.18 | 5.63 | 8.86 | met |
 | band_overlap (ring.overlap_pct) | >= 10 % | schematic | 60.0 | 48.6 | 70.1 | met |
-| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.78 | 1.20 | 0.69 | met, stretch met |
-| lock_time | <= 2 us | model | 1.59 | 1.78 | 1.50 | met |
-| phase_margin (LOCKED) | >= 55 deg | model | 87.9 | 79.8 | 83.1 | met |
-| track_phase_margin (TRACK) | >= 45 deg | model | 57.6 | 58.4 | 57.2 | met |
-| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 3.96 | 4.58 | 6.20 | met; see model_pfd_phase |
+| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.77 | 1.21 | 0.68 | met, stretch met |
+| lock_time | <= 2 us | model | 1.57 | 1.74 | 1.49 | met |
+| phase_margin (LOCKED) | >= 55 deg | model | 86.8 | 78.2 | 82.2 | met |
+| track_phase_margin (TRACK) | >= 45 deg | model | 56.7 | 57.7 | 56.1 | met |
+| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 4.00 | 4.51 | 6.10 | met |
+| the same crossing with the PFD and pump gains fitted on the loop run (no row) | | model on the schematic's gains | 3.44 | 4.02 | 5.87 | 14, 12 and 4 % below the loop bench's model |
 | monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.54 | 2.28 | 1.27 | met |
 | monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.5 | 25.0 | met |
-| quadrature | <= 4 deg | schematic, 16 seeds | 1.51 | 2.13 | 1.18 | met |
-| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.4 | 50.1 to 52.5 | 50.5 to 52.2 | met |
-| cp_mismatch (own row) | within +-5 % | schematic | 0.12 | 0.38 | 0.06 | met |
-| cp_reset_charge (own row) | within +-1 ps | schematic | 5.8 | 7.0 | 7.1 | open |
-| cp_startup (own row) | <= 20 ns | schematic | 10.3 | 14.2 | 6.7 | met |
-| logic_bench, logic_cases, reset_test | 0 failures, >= 4 cases, 0 unknowns | RTL in Icarus around the model | 0 failures, 18 cases, 0 unknowns | | | met |
+| quadrature | <= 4 deg | schematic, 16 seeds | 1.75 | 2.45 | 1.30 | met |
+| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.5 | 50.1 to 52.6 | 50.4 to 52.1 | met |
+| cp_mismatch (own row) | within +-5 % | schematic | 0.10 | 0.32 | 0.05 | met |
+| cp_reset_charge (own row) | within +-1 ps | schematic | 6.2 | 7.2 | 7.5 | open |
+| cp_startup (own row) | <= 20 ns | schematic | 12.5 | 17.2 | 8.1 | met |
+| logic_bench, logic_cases, reset_test | 0 failures, >= 4 cases, 0 unknowns | RTL in Icarus around the model | 0 failures, 34 cases, 0 unknowns | | | met |
 | setup_slack, hold_slack, route, flow_derate, flow_period | | OpenROAD flow | | | | not built |
 
-Each loop run starts with the ring 60 deg early, settles, and then sees the
-reference stepped 45 deg early from edge 20, so the ring lags and the
-advance side of the realignment pulls it in. The free ring starts 2 MHz slow
-at ss and 2 MHz fast at tt and ff. The loop runs leave out the monitor's
-idle readout (DAC string and comparator), whose only tie to the loop is the
-monitor's average, low with the monitor off, and put in place of the gated
-monitor a capacitor on each output clock that takes the same charge as its
-pin at the corner (0.42, 0.38 and 0.48 fF); the monitor bench runs the
-whole chain. The model's step comparison reads 15.1, 24.2 and 19.4 % on the
-first step and 13.5, 44.2 and 12.0 % on the late step at tt, ss and ff, and
-the row takes the worse; at ss the lead start has not settled when the step
-lands (design notes 8.11). The late step reached -46.7, -60.4 and -52.4 deg
-against the -45 deg aimed at. The locked loop's mean correction over the
-last 10 edges is -0.0015, +0.0008 and -0.0095 cycle, so the PFD parks the
-ring within 1.1 ps of the pulse's zero-work point at tt and ss and 4.2 ps
-early at ff. The model prints the advance side's hold range (6.37, 3.51 and
-8.77 MHz) against the worst frequency error at the TRACK to LOCKED handover
-(0.90, 0.93 and 0.80 MHz). The loop bench also reads the nominal chip's I to
-Q error over its last two reference periods: 0.62, 0.70 and 0.38 deg at tt,
-ss and ff (same runs). The PFD follows the ring's phase before the pulse,
-while the model takes the phase after it; taken before, the model's LOCKED
-crossing would read 5.54, 5.27 and 8.99 MHz, past the bandwidth rows, so
-this stays open in `signoff/pending` (model_pfd_phase).
+The model reads the PFD on the ring's phase before the realign pulse, which
+is what the divider captures, with the PFD's slope and the LOCKED pump's
+charge per unit width measured at every corner (design notes 8.12). On that
+gain the LOCKED pump carries 4.9 uA at tt (12 fins in its mirror) and C1 is
+0.45 pF. The loop bench fits the same two gains on its own transistor edges
+and prints the crossing that they give beside the model's. The slopes agree
+within 4 %, while the pump charge fitted from the control voltage's steps
+reads 0.83 to 0.93 of the pump deck's, so the fitted crossing lies 14, 12
+and 4 % below the model's at tt, ss and ff (signoff/pending,
+loop_gain_witness).
 
-That run took 29 minutes of wall time and 174 CPU-minutes (bash's time over
+Each loop run starts with the ring 60 deg early and its free frequency
+2 MHz slow at ss and 2 MHz fast at tt and ff. The run stops one reference
+period before edge 20, estimates its own settled phase from the phases so
+far, and steps the reference early so that the ring lands 45 deg behind
+that phase, where the advance side of the realignment pulls it in. The step
+landed at -46.9, -50.9 and -49.8 deg at tt, ss and ff (design notes 8.13).
+The loop runs leave out the monitor's idle readout (DAC string and
+comparator), whose only tie to the loop is the monitor's average, low with
+the monitor off, and put in place of the gated monitor a capacitor on each
+output clock that takes the same charge as its pin at the corner (0.42,
+0.38 and 0.48 fF); the monitor bench runs the whole chain. The model's step
+comparison reads 14.5, 20.3 and 22.3 % on the first step and 13.1, 27.2 and
+16.9 % on the late step at tt, ss and ff, the late step with the model's
+ring on the chip's own law (the settled loop's ring is +0.37, -6.35 and
++1.04 MHz off the free-ring law), and the row takes the worse. The locked
+loop's mean correction over the last 10 edges is -0.0042, +0.0021 and
+-0.0115 cycle, so the PFD parks the ring 3.1 ps early, 3.1 ps late and
+7.5 ps early against the pulse's zero-work point. The model prints the
+advance side's hold range (6.34, 3.48 and 8.70 MHz) against the worst
+frequency error at the TRACK to LOCKED handover (0.91, 0.70 and 0.63 MHz).
+The loop bench also reads the nominal chip's I to Q error over its last two
+reference periods: 0.64, 0.69 and 0.40 deg at tt, ss and ff (same runs).
+
+The readout waits six reference cycles (15 ns) after every code change
+before it clocks the comparator and starts on code 32, so a conversion
+takes 188 reference cycles (470 ns) from go to result. The monitor rows
+count the string's residual at that wait (0.012, 0.084 and 0.002 step at
+tt, ss and ff) by deciding each trial within it both ways, and CI's one
+whole transient at ss runs the split run's worst seed (seed 14 at -20 deg),
+which read the split figure to 0.000 deg (design notes 13.11). The
+quadrature seeds draw one threshold shift for each device of the ring,
+bias, crossing stages and buffers in order, and the bias block has three
+devices fewer than in the CI run of ed33c9a, so every seed's draws from the
+first of them on moved, and the worst seed is now seed09 at ss (2.45 deg,
+2.13 before, design notes 14.15).
+
+That run took 29 minutes of wall time and 163 CPU-minutes (bash's time over
 `make check`), inside CI's budget of 45 minutes and 200 CPU-minutes. By
-bench, in CPU-seconds at tt, ss and ff: loop 1021, 1127 and 1108,
-quadrature 860, 751 and 1207, monitor 201, 780 and 233, model 353, 321 and
-369, charge pump 198 and ring 712 over their runs, and logic 53. The faults
-took 1124 (ring_latch 736, cp_ratio 344, search_sign 44). The CI run of
-commit 3855971, with the same code but for the loop's monitor, took 211
-CPU-minutes, and its benches whose code has not changed since read 13 to
-21 % more (quadrature 3473, monitor 1447, ring 784), so the same runs' CPU
-moves by about that much from one run to the next on this machine, and the
-26 CPU-minutes left under the budget are about that spread (design notes
-7.4). The clean-clone CI run of commit 82fa25b, which changes no figure,
-took 170 CPU-minutes and 28 minutes with the same figures. The CI log
-prints this table after the pending list.
+bench, in CPU-seconds at tt, ss and ff: loop 949, 1043 and 1021,
+quadrature 782, 677 and 1380, monitor 212, 867 and 230, model 331, 373 and
+357, charge pump 192 and ring 578 over their runs, and logic 86. The faults
+took 702 (ring_latch 408, cp_ratio 238, search_sign 56). The same runs'
+CPU moves by 13 to 21 % from one CI run to the next on this machine
+(design notes 7.4). The CI log prints this table after the pending list.
+The logic bench's plants at tt, ss and ff (`model/corner_plants.py`) were
+written afterwards by `make plants` from this run's model bench, and the
+logic bench passed its 34 cases on them (55.7 CPU-seconds, run outside CI).
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
@@ -123,16 +144,17 @@ logic's layout flow is not built yet, and its rows are open.
 
 The loop was also run once at N = 8 and N = 10 at every corner (`make loop
 CORNER=tt N=8` and the like, schematic, 60 cycles at ss), on the netlists of
-commit 36c887f, before the divider clock buffer and the present crossing
-stage; they have not been rerun.
+commit 36c887f, before the divider clock buffer, the present crossing stage
+and the present pump and filter; they have not been rerun.
 These runs gate nothing. The model's step comparison read 9.8 % at tt and
 26.0 % at ss for N = 10 and 29.8 % and 28.7 % at ff for N = 8 and 10; at
 N = 8 at tt and ss the model's tuning measurement stopped, because ring
 runs 2 mV apart read a falling frequency. Since each ring run starts from
 its own settled supply, the model bench completes at N = 8 (`make model
-CORNER=ss N=8` and `CORNER=ff`, runs of 21 Dec on the 2 fF replica load):
-jitter 0.79 and 0.71 ps, lock time 1.75 and 1.50 us, bandwidth 2.06 and
-6.46 MHz, phase margin 91.7 and 82.6 deg at ss and ff.
+CORNER=ss N=8` and `CORNER=ff`, runs of 21 Dec on the 2 fF replica load,
+before the model read the PFD on the phase before the pulse and before the
+pump change): jitter 0.79 and 0.71 ps, lock time 1.75 and 1.50 us,
+bandwidth 2.06 and 6.46 MHz, phase margin 91.7 and 82.6 deg at ss and ff.
 
 | Corner, N | phase drift (deg) | cycles per reference | correction sign | residual correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
 |---|---|---|---|---|---|---|---|
@@ -165,9 +187,10 @@ packages it needs (numpy, scipy, matplotlib, pytest, cocotb) on first call.
 | `make check` | pytest, then `signoff run signoff/jacamar.toml`, then the pending list |
 | `make model CORNER=ss` | the block measurements of one corner and the model's lock time, jitter, margins and bandwidth |
 | `make logic` | Yosys check, the cocotb bench around the model and the Icarus reset test |
+| `make plants RUN="..."` | after a sign-off run, the logic bench's tt, ss and ff plants in `model/corner_plants.py` from its model bench, with RUN named in the file (`PLANTS_FROM` gives another run folder) |
 | `make ring CORNER=ss` | the ring band bench at one corner, with the preset position of every band and the 4.8 GHz band's taps, which sign-off leaves out |
 | `make inject CORNER=tt N=12` | phase jump of the free ring against where one realign pulse lands |
-| `make bist CORNER=tt` | the monitor's whole end-to-end transients that sign-off leaves out (+20 deg at ss, both skews at tt and ff), then the production-test reading of the frequency monitor (COUNT) and of the quadrature error through the monitor chain |
+| `make bist CORNER=tt` | the monitor's whole end-to-end transients that sign-off leaves out (the circuit without mismatch at +20 and -20 deg), then the production-test reading of the frequency monitor (COUNT) and of the quadrature error through the monitor chain |
 | `make quadrature CORNER=tt` | the quadrature and duty bench over 16 mismatch seeds |
 | `make quadrature-loop CORNER=tt SEED=0` | the whole loop bench with one quadrature seed's mismatch, for comparison with that seed's bench figure |
 | `make quadrature-split CORNER=ss SEED=11` | one seed's I to Q error with mismatch on the ring side alone and on the buffers alone |
