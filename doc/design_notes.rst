@@ -986,6 +986,14 @@ The loop bench took 949, 1043 and 1021 CPU-seconds at tt, ss and ff in that
 CI run, under the 1100 aimed at in 7.4, and the run took 163 CPU-minutes in
 all.
 
+With every wire load doubled (``WIRE=2``, loop bench on commit 8bedd87,
+outside CI) the loop still fails as design review G7 found. At tt and ss
+the PFD zero run finds no whole dn pulse after the replica crossing, so the
+model part stops and the step goes unaimed. The ss run slips (drift
+80.9 deg, wide high 5 of the last 10, spur -29.43 dBc), and the spur reads
+-33.99 and -34.23 dBc at tt and ff with drift 1.40 and 0.48 deg. At ff the
+model part runs and reads 5.54 MHz, the loop fit 4.82 MHz.
+
 8.13 Late step aimed from the run
 ---------------------------------
 
@@ -995,7 +1003,12 @@ before the pulses since the pump started as a settled phase plus a scaled
 copy of the model's response to the same start, and the stepped source's
 first edge is set so that the phase before the step's pulse lands 45 deg
 behind that settled phase. The run then resumes. A failed aim leaves ngspice
-without the vector it loads, an error that voids the run.
+without the vector it loads, an error that voids the run. Where the model's
+response has settled over the fitted edges, or the fit's scale lies beyond
+3, the mean of the last three phases stands for the settled phase. A first
+aim ran the model's response on the pilot's ring law, on which the model's
+ring started 16 MHz slow at ss and slipped a cycle, and the fit put the
+settled phase at -28.7 deg with a scale of 0.02.
 
 The step landed at -46.9, -50.9 and -49.8 deg at tt, ss and ff (the runs
 of 8.12) against -46.7, -60.4 and -52.4 deg in the clean-clone CI run of
