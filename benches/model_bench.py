@@ -198,15 +198,13 @@ def pulse_charge(table, vdd, start):
     t = table["time"]
     widths = []
     for name in ("v(up)", "v(dn)"):
-        rise = wave.crossings(t, table[name], vdd / 2, True)
-        fall = wave.crossings(t, table[name], vdd / 2, False)
-        rise = rise[rise > start]
-        if len(rise) != 1:
-            raise sim.SimError(f"pump charge run: {len(rise)} {name[2:-1]} pulses, one expected")
-        fall = fall[fall > rise[0]]
-        if len(fall) == 0:
+        rises = int(np.sum(wave.crossings(t, table[name], vdd / 2, True) > start))
+        if rises != 1:
+            raise sim.SimError(f"pump charge run: {rises} {name[2:-1]} pulses, one expected")
+        width = float(loop_bench.pulse_widths(t, table[name], vdd, [start])[0])
+        if not np.isfinite(width):
             raise sim.SimError(f"pump charge run: {name[2:-1]} pulse does not end")
-        widths.append(float(fall[0] - rise[0]))
+        widths.append(width)
     after = t >= start
     return widths[0] - widths[1], float(np.trapezoid(table["i(vout)"][after], t[after]))
 
@@ -956,8 +954,8 @@ def measure_corner(workdir, n=12, bench=None, noise=True, whole=True):
         band=band, band_codes=tuple(b for b, _ in law), band_freqs=tuple(band_freqs),
         tuning_v=tuple(tuning_v), tuning_f=tuple(tuning_f), kv=kv, preset=preset,
         vlock=vlock, icp_track=icp_track, icp_locked=icp_locked, pump_charge=share,
-        r_track=r_track,
-        r_locked=r_locked, c1=0.5 * (c1 + c1_locked), c2=0.5 * (c2 + c2_locked),
+        r_track=r_track, r_locked=r_locked, c1=0.5 * (c1 + c1_locked),
+        c2=0.5 * (c2 + c2_locked),
         **sources, source=f"model_bench {entry['name']}")
     result.notes.update({"currents": currents, "filters": filters, "flock": flock,
                          "pump_charge_runs": charge_runs,
