@@ -74,10 +74,14 @@ xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
 ct0_0    tap0_0  0        3f
 xtap2_0 ph2_0 ph6_0 tap2_0 vdd 0 tapstage
 ct2_0    tap2_0  0        3f
-xtap4_0 ph4_0 ph0_0 tap4_0 vdd 0 tapstage
-ct4_0    tap4_0  0        3f
-xtap6_0 ph6_0 ph2_0 tap6_0 vdd 0 tapstage
-ct6_0    tap6_0  0        3f
+xtap1_0 ph1_0 ph5_0 tap1_0 vdd 0 tapstage
+ct1_0    tap1_0  0        3f
+xtap3_0 ph3_0 ph7_0 tap3_0 vdd 0 tapstage
+ct3_0    tap3_0  0        3f
+xtap5_0 ph5_0 ph1_0 tap5_0 vdd 0 tapstage
+ct5_0    tap5_0  0        3f
+xtap7_0 ph7_0 ph3_0 tap7_0 vdd 0 tapstage
+ct7_0    tap7_0  0        3f
 
 * vtop_set = 0 starts vtop and vrep from 0 V, as uic leaves every other node
 .if (vtop_set == 1)

@@ -75,10 +75,14 @@ xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
 ct0_0    tap0_0  0        3f
 xtap2_0 ph2_0 ph6_0 tap2_0 vdd 0 tapstage
 ct2_0    tap2_0  0        3f
-xtap4_0 ph4_0 ph0_0 tap4_0 vdd 0 tapstage
-ct4_0    tap4_0  0        3f
-xtap6_0 ph6_0 ph2_0 tap6_0 vdd 0 tapstage
-ct6_0    tap6_0  0        3f
+xtap1_0 ph1_0 ph5_0 tap1_0 vdd 0 tapstage
+ct1_0    tap1_0  0        3f
+xtap3_0 ph3_0 ph7_0 tap3_0 vdd 0 tapstage
+ct3_0    tap3_0  0        3f
+xtap5_0 ph5_0 ph1_0 tap5_0 vdd 0 tapstage
+ct5_0    tap5_0  0        3f
+xtap7_0 ph7_0 ph3_0 tap7_0 vdd 0 tapstage
+ct7_0    tap7_0  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 1, its reference edge at ref1
@@ -98,10 +102,14 @@ xtap0_1 ph0_1 ph4_1 tap0_1 vdd 0 tapstage
 ct0_1    tap0_1  0        3f
 xtap2_1 ph2_1 ph6_1 tap2_1 vdd 0 tapstage
 ct2_1    tap2_1  0        3f
-xtap4_1 ph4_1 ph0_1 tap4_1 vdd 0 tapstage
-ct4_1    tap4_1  0        3f
-xtap6_1 ph6_1 ph2_1 tap6_1 vdd 0 tapstage
-ct6_1    tap6_1  0        3f
+xtap1_1 ph1_1 ph5_1 tap1_1 vdd 0 tapstage
+ct1_1    tap1_1  0        3f
+xtap3_1 ph3_1 ph7_1 tap3_1 vdd 0 tapstage
+ct3_1    tap3_1  0        3f
+xtap5_1 ph5_1 ph1_1 tap5_1 vdd 0 tapstage
+ct5_1    tap5_1  0        3f
+xtap7_1 ph7_1 ph3_1 tap7_1 vdd 0 tapstage
+ct7_1    tap7_1  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 2, its reference edge at ref2
@@ -121,10 +129,14 @@ xtap0_2 ph0_2 ph4_2 tap0_2 vdd 0 tapstage
 ct0_2    tap0_2  0        3f
 xtap2_2 ph2_2 ph6_2 tap2_2 vdd 0 tapstage
 ct2_2    tap2_2  0        3f
-xtap4_2 ph4_2 ph0_2 tap4_2 vdd 0 tapstage
-ct4_2    tap4_2  0        3f
-xtap6_2 ph6_2 ph2_2 tap6_2 vdd 0 tapstage
-ct6_2    tap6_2  0        3f
+xtap1_2 ph1_2 ph5_2 tap1_2 vdd 0 tapstage
+ct1_2    tap1_2  0        3f
+xtap3_2 ph3_2 ph7_2 tap3_2 vdd 0 tapstage
+ct3_2    tap3_2  0        3f
+xtap5_2 ph5_2 ph1_2 tap5_2 vdd 0 tapstage
+ct5_2    tap5_2  0        3f
+xtap7_2 ph7_2 ph3_2 tap7_2 vdd 0 tapstage
+ct7_2    tap7_2  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 3, its reference edge at ref3
@@ -144,10 +156,14 @@ xtap0_3 ph0_3 ph4_3 tap0_3 vdd 0 tapstage
 ct0_3    tap0_3  0        3f
 xtap2_3 ph2_3 ph6_3 tap2_3 vdd 0 tapstage
 ct2_3    tap2_3  0        3f
-xtap4_3 ph4_3 ph0_3 tap4_3 vdd 0 tapstage
-ct4_3    tap4_3  0        3f
-xtap6_3 ph6_3 ph2_3 tap6_3 vdd 0 tapstage
-ct6_3    tap6_3  0        3f
+xtap1_3 ph1_3 ph5_3 tap1_3 vdd 0 tapstage
+ct1_3    tap1_3  0        3f
+xtap3_3 ph3_3 ph7_3 tap3_3 vdd 0 tapstage
+ct3_3    tap3_3  0        3f
+xtap5_3 ph5_3 ph1_3 tap5_3 vdd 0 tapstage
+ct5_3    tap5_3  0        3f
+xtap7_3 ph7_3 ph3_3 tap7_3 vdd 0 tapstage
+ct7_3    tap7_3  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 4, its reference edge at ref4
@@ -167,10 +183,14 @@ xtap0_4 ph0_4 ph4_4 tap0_4 vdd 0 tapstage
 ct0_4    tap0_4  0        3f
 xtap2_4 ph2_4 ph6_4 tap2_4 vdd 0 tapstage
 ct2_4    tap2_4  0        3f
-xtap4_4 ph4_4 ph0_4 tap4_4 vdd 0 tapstage
-ct4_4    tap4_4  0        3f
-xtap6_4 ph6_4 ph2_4 tap6_4 vdd 0 tapstage
-ct6_4    tap6_4  0        3f
+xtap1_4 ph1_4 ph5_4 tap1_4 vdd 0 tapstage
+ct1_4    tap1_4  0        3f
+xtap3_4 ph3_4 ph7_4 tap3_4 vdd 0 tapstage
+ct3_4    tap3_4  0        3f
+xtap5_4 ph5_4 ph1_4 tap5_4 vdd 0 tapstage
+ct5_4    tap5_4  0        3f
+xtap7_4 ph7_4 ph3_4 tap7_4 vdd 0 tapstage
+ct7_4    tap7_4  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 5, its reference edge at ref5
@@ -190,10 +210,14 @@ xtap0_5 ph0_5 ph4_5 tap0_5 vdd 0 tapstage
 ct0_5    tap0_5  0        3f
 xtap2_5 ph2_5 ph6_5 tap2_5 vdd 0 tapstage
 ct2_5    tap2_5  0        3f
-xtap4_5 ph4_5 ph0_5 tap4_5 vdd 0 tapstage
-ct4_5    tap4_5  0        3f
-xtap6_5 ph6_5 ph2_5 tap6_5 vdd 0 tapstage
-ct6_5    tap6_5  0        3f
+xtap1_5 ph1_5 ph5_5 tap1_5 vdd 0 tapstage
+ct1_5    tap1_5  0        3f
+xtap3_5 ph3_5 ph7_5 tap3_5 vdd 0 tapstage
+ct3_5    tap3_5  0        3f
+xtap5_5 ph5_5 ph1_5 tap5_5 vdd 0 tapstage
+ct5_5    tap5_5  0        3f
+xtap7_5 ph7_5 ph3_5 tap7_5 vdd 0 tapstage
+ct7_5    tap7_5  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 6, its reference edge at ref6
@@ -213,10 +237,14 @@ xtap0_6 ph0_6 ph4_6 tap0_6 vdd 0 tapstage
 ct0_6    tap0_6  0        3f
 xtap2_6 ph2_6 ph6_6 tap2_6 vdd 0 tapstage
 ct2_6    tap2_6  0        3f
-xtap4_6 ph4_6 ph0_6 tap4_6 vdd 0 tapstage
-ct4_6    tap4_6  0        3f
-xtap6_6 ph6_6 ph2_6 tap6_6 vdd 0 tapstage
-ct6_6    tap6_6  0        3f
+xtap1_6 ph1_6 ph5_6 tap1_6 vdd 0 tapstage
+ct1_6    tap1_6  0        3f
+xtap3_6 ph3_6 ph7_6 tap3_6 vdd 0 tapstage
+ct3_6    tap3_6  0        3f
+xtap5_6 ph5_6 ph1_6 tap5_6 vdd 0 tapstage
+ct5_6    tap5_6  0        3f
+xtap7_6 ph7_6 ph3_6 tap7_6 vdd 0 tapstage
+ct7_6    tap7_6  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 7, its reference edge at ref7
@@ -236,10 +264,14 @@ xtap0_7 ph0_7 ph4_7 tap0_7 vdd 0 tapstage
 ct0_7    tap0_7  0        3f
 xtap2_7 ph2_7 ph6_7 tap2_7 vdd 0 tapstage
 ct2_7    tap2_7  0        3f
-xtap4_7 ph4_7 ph0_7 tap4_7 vdd 0 tapstage
-ct4_7    tap4_7  0        3f
-xtap6_7 ph6_7 ph2_7 tap6_7 vdd 0 tapstage
-ct6_7    tap6_7  0        3f
+xtap1_7 ph1_7 ph5_7 tap1_7 vdd 0 tapstage
+ct1_7    tap1_7  0        3f
+xtap3_7 ph3_7 ph7_7 tap3_7 vdd 0 tapstage
+ct3_7    tap3_7  0        3f
+xtap5_7 ph5_7 ph1_7 tap5_7 vdd 0 tapstage
+ct5_7    tap5_7  0        3f
+xtap7_7 ph7_7 ph3_7 tap7_7 vdd 0 tapstage
+ct7_7    tap7_7  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 8, free: pulse disabled, reference held low
@@ -259,10 +291,14 @@ xtap0_8 ph0_8 ph4_8 tap0_8 vdd 0 tapstage
 ct0_8    tap0_8  0        3f
 xtap2_8 ph2_8 ph6_8 tap2_8 vdd 0 tapstage
 ct2_8    tap2_8  0        3f
-xtap4_8 ph4_8 ph0_8 tap4_8 vdd 0 tapstage
-ct4_8    tap4_8  0        3f
-xtap6_8 ph6_8 ph2_8 tap6_8 vdd 0 tapstage
-ct6_8    tap6_8  0        3f
+xtap1_8 ph1_8 ph5_8 tap1_8 vdd 0 tapstage
+ct1_8    tap1_8  0        3f
+xtap3_8 ph3_8 ph7_8 tap3_8 vdd 0 tapstage
+ct3_8    tap3_8  0        3f
+xtap5_8 ph5_8 ph1_8 tap5_8 vdd 0 tapstage
+ct5_8    tap5_8  0        3f
+xtap7_8 ph7_8 ph3_8 tap7_8 vdd 0 tapstage
+ct7_8    tap7_8  0        3f
 
 * vtop and vrep start at the free ring's settled vtop, because vrep
 * settles through 2 ns

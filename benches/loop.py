@@ -94,11 +94,12 @@ EARLIEST_REF = 1.5e-9      # first reference edge, after the divider's release
 # -----------------------------------------------------------------------------
 # Plain decks
 # -----------------------------------------------------------------------------
+OUTPUT_PINS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
 TOP_VECTORS = ["v(xdut.ph0)", "v(xdut.ph4)", "v(xdut.rep)", "v(xdut.repb)",
                "v(xdut.tap0)", "v(ck_i)", "v(ref_in)", "v(xdut.vctrl)",
                "v(xdut.inj)", "v(wide)", "v(xdut.up)", "v(xdut.dn)",
                "v(xdut.div_pfd)", "v(xdut.ref_tap)", "v(xdut.vtop)", "i(vsup)",
-               "v(ck_q)"]
+               "v(ck_q)", "v(ck_ib)", "v(ck_qb)"]
 PILOT_VECTORS = TOP_VECTORS[:8] + ["v(xdut.div_pfd)"]
 
 
@@ -372,7 +373,7 @@ def loop_run(args):
         raise sim.SimError(f"reference step at edge {late_edge} outside the run's "
                            f"{cycles} cycles")
     period_out = 1 / (n * FREF)
-    early = late_step(LATE_DEG, period_out)
+    early = late_step(args.late_deg, period_out)
     print(f"loop_cycles = {cycles}")
     print(f"late_edge = {late_edge}")
     # The last edge comes latest with no step at all, so the run stops after it.
@@ -384,7 +385,7 @@ def loop_run(args):
     if params is not None:
         shape = model_bench.step_response(params, START_DEG / 360, vstart - vlock,
                                           late_edge + 1, pump_start)
-        request = {"late_edge": late_edge, "aim_cycles": LATE_DEG / 360,
+        request = {"late_edge": late_edge, "aim_cycles": args.late_deg / 360,
                    "period": period_out, "pump_start": pump_start, "pulse_fit": PULSE_FIT,
                    "largest": TREF / 2 - 2 * REF_EDGE, "first_pulse_after": 1e-9,
                    "ref_step_edge": ref_first + late_edge * TREF, "shape": shape.tolist()}
@@ -394,7 +395,7 @@ def loop_run(args):
         control = aimed_control(stop_at, vdd)
     else:
         print("# late step not aimed: the model's response is missing, the step is "
-              f"{-LATE_DEG:.0f} deg of the nominal period")
+              f"{-args.late_deg:.0f} deg of the nominal period")
 
     table = bench.simulate(
         top_deck(n, band, vinit, stop, ref_first, rst_release=PILOT_RELEASE,
@@ -409,7 +410,7 @@ def loop_run(args):
     run = report(table, n, vdd, cycles, late_edge, early,
                  None if params is None else params.beta)
     print(f"initial_error_aimed_deg = {START_DEG:.2f}")
-    print(f"late_error_aimed_deg = {LATE_DEG:.2f}")
+    print(f"late_error_aimed_deg = {args.late_deg:.2f}")
 
     # Both starts are the steps that the model is compared on: the run's own
     # start and the reference step. From the step on, the model's ring runs
@@ -589,8 +590,14 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     late = float(errors[late_edge])
     late_sign = measure.correction_sign(late, jumps[late_edge:])
 
-    # spur on the output clock over the last cycles
-    spur = measure.spur_dbc(clock[clock < pulses[-1]], FREF, n, periods=SETTLE)
+    # spur over the last cycles, worst of both edges of the four outputs,
+    # and where in the reference period ck_i's edges leave the ideal clock
+    trains = {f"{pin}_{edge}": measure.crossings(t, table[f"v({pin})"], vdd / 2,
+                                                 edge == "rise")
+              for pin in OUTPUT_PINS for edge in ("rise", "fall")}
+    spur, spur_train, spurs = measure.worst_spur_dbc(trains, FREF, n, SETTLE,
+                                                     before=pulses[-1])
+    pattern = measure.edge_pattern(pulses[-SETTLE - 1:], clock, n)
 
     # supply power over the last cycles
     power = measure.power_mw(t, table["i(vsup)"], vdd, pulses[-SETTLE - 1], pulses[-1])
@@ -622,6 +629,9 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     print(f"late_error_deg = {late * 360:.2f}")
     print(f"late_correction_sign = {late_sign}")
     print(f"spur_dbc = {spur:.2f}")
+    print(f"spur_worst_edges = {spur_train}")
+    print("# spur by output edge (dBc): "
+          + " ".join(f"{name} {value:.2f}" for name, value in spurs.items()))
     print(f"power_mw = {power:.3f}")
     print(f"wide_last = {int(wide[-SETTLE:].sum())}")
     print(f"correction_last_cycles = {np.max(np.abs(jumps[-SETTLE:])):.5f}")
@@ -631,6 +641,11 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     print(f"vctrl_start_v = {vctrl[0]:.4f}")
     print(f"vctrl_end_v = {vctrl[-1]:.4f}")
     print(f"quadrature_rise_deg = {i_to_q:.3f}")
+    worst = int(np.argmax(np.abs(pattern)))
+    print(f"output_edge_worst_ps = {pattern[worst] * 1e12:+.2f}")
+    print(f"output_edge_worst_index = {worst}")
+    print("# ck_i edges after the pulse centre against the ideal clock (ps): "
+          + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
     for k, (jump, phase, flag, v) in enumerate(zip(jumps, free, wide, vctrl)):
         print(f"# edge {k:2d}  phase {phase * 360:8.2f} deg  correction {jump:+.5f} cycle"
               f"  wide {int(flag)}  vctrl {v:.4f} V")
@@ -649,7 +664,12 @@ def main():
                              f"{CYCLES_AT['ss']} at ss)")
     parser.add_argument("--late-edge", type=int, default=LATE_EDGE,
                         help=f"first reference edge of the early step (default {LATE_EDGE})")
+    parser.add_argument("--late-deg", type=float, default=LATE_DEG,
+                        help="phase error the step aims at, behind the settled phase "
+                             f"(default {LATE_DEG:.0f})")
     args = parser.parse_args()
+    if not -180 < args.late_deg < 0:
+        parser.error("--late-deg must lie between -180 and 0")
     if args.mode == "model":
         import model_bench
         workdir = os.environ.get("SIGNOFF_DIR") or args.workdir

@@ -72,10 +72,14 @@ xtap0     ph0 ph4 tap0 vdd 0 tapstage
 cload0    tap0        0        3f
 xtap2     ph2 ph6 tap2 vdd 0 tapstage
 cload2    tap2        0        3f
-xtap4     ph4 ph0 tap4 vdd 0 tapstage
-cload4    tap4        0        3f
-xtap6     ph6 ph2 tap6 vdd 0 tapstage
-cload6    tap6        0        3f
+xtap1     ph1 ph5 tap1 vdd 0 tapstage
+cload1    tap1        0        3f
+xtap3     ph3 ph7 tap3 vdd 0 tapstage
+cload3    tap3        0        3f
+xtap5     ph5 ph1 tap5 vdd 0 tapstage
+cload5    tap5        0        3f
+xtap7     ph7 ph3 tap7 vdd 0 tapstage
+cload7    tap7        0        3f
 
 .options method=trap
 .tran 4p {stop} 0 4p

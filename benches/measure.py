@@ -265,6 +265,48 @@ def spur_dbc(out_times, fref, n, periods=None):
     return 20 * math.log10(theta / 2)
 
 
+def worst_spur_dbc(clocks, fref, n, periods, before=None):
+    """Worst reference spur over several edge trains, and its train's name.
+    clocks maps a name (an output and its edge) to its edge times; each
+    train's last periods x n edges before `before` go to spur_dbc."""
+    if not clocks:
+        raise ValueError("no edge trains")
+    spurs = {}
+    for name, edges in clocks.items():
+        edges = _times(edges, name)
+        if before is not None:
+            edges = edges[edges < before]
+        spurs[name] = spur_dbc(edges, fref, n, periods=periods)
+    worst = max(spurs, key=spurs.get)
+    return spurs[worst], worst, spurs
+
+
+def edge_pattern(ref_times, out_times, n):
+    """Mean deviation (s) of each of the n output edges of a reference period
+    from the ideal clock, position 0 being the first edge after the
+    reference time. The ideal clock keeps each period's mean edge time and
+    spaces its edges by the mean period's n-th part, read from a line
+    through the period means; the periods run from each reference time but
+    the last. A single edge displaced by d in every period reads d (1 - 1/n)
+    there and -d / n elsewhere."""
+    ref = _times(ref_times, "ref_times")
+    edges = _times(out_times, "out_times")
+    if n < 2 or len(ref) < 2:
+        raise ValueError("an edge pattern needs n >= 2 and two reference times")
+    rows = []
+    for start, stop in zip(ref[:-1], ref[1:]):
+        period = edges[(edges >= start) & (edges < stop)]
+        if len(period) != n:
+            raise ValueError(f"{len(period)} output edges between reference times, {n} expected")
+        rows.append(period)
+    rows = np.array(rows)
+    means = rows.mean(axis=1)
+    spacing = (np.polyfit(np.arange(len(means)), means, 1)[0] if len(means) > 1
+               else (stop - start) / n) / n
+    ideal = means[:, None] + (np.arange(n) - (n - 1) / 2) * spacing
+    return (rows - ideal).mean(axis=0)
+
+
 def power_mw(t, i, vdd, t_start, t_stop):
     """Mean supply power in mW from t_start to t_stop.
 

@@ -780,6 +780,8 @@ def flatten(name, connections, prefix):
     return out, internal
 
 
+# The stage on the switched pair and its buffer stand for the four output
+# paths, which the chip takes from the odd taps, one stage further on.
 PATH_NODES = ["xtap0.swing", "xtap0.mid", "tap0", "xout.mid", "ck"]
 PATH_FIXED = ["xtap0.diode", "xtap0.tail"]
 
@@ -1009,15 +1011,22 @@ def figures(params):
 
 def large_signal(params):
     """Hold ranges of the whole-cycle law against the worst errors that TRACK
-    hands over, with the phase where the law slips a cycle."""
+    hands over, with the phase where the law slips a cycle and the largest
+    reference steps that it holds from the settled phase."""
     advance, retard = loop.hold_range(params)
     found = sequence.handover(params)
     lag_slip, lead_slip = loop.slip_phases(params)
+    # reference steps that the law holds from the settled phase: a late step
+    # moves the ring toward the lag side's slip point, an early one toward
+    # the lead side's
+    settled = settled_phase(params) - params.zero_work
     # handover phases against the zero-work phase, margins against the law's
     lag = found.phase_lag - params.zero_work
     lead = found.phase_lead - params.zero_work
     return {"hold_advance_mhz": advance / 1e6, "hold_retard_mhz": retard / 1e6,
             "slip_lag_deg": lag_slip * 360, "slip_lead_deg": lead_slip * 360,
+            "step_hold_late_deg": (settled - lag_slip) * 360,
+            "step_hold_early_deg": (lead_slip - settled) * 360,
             "handover_lead_deg": found.phase_lead * 360,
             "handover_lag_deg": found.phase_lag * 360,
             "handover_slow_mhz": found.slow / 1e6, "handover_fast_mhz": found.fast / 1e6,

@@ -87,17 +87,24 @@ ikick     0 ph0 pwl(0 0
 + {first+23*spacing-base/2} 0 {first+23*spacing} {2*charge/base} {first+23*spacing+base/2} 0)
 
 * -----------------------------------------------------------------------------
-* Crossing stages and the I output path
+* Crossing stages and one output path
 * -----------------------------------------------------------------------------
+* xtap0 and xout stand for each of the four output paths, and the bench
+* holds their nodes in model_path.sp. In the chip the outputs come from the
+* odd taps, and tap0 drives the divider's buffer.
 xtap0     ph0 ph4 tap0 vdd 0 tapstage
 xtap2     ph2 ph6 tap2 vdd 0 tapstage
-xtap4     ph4 ph0 tap4 vdd 0 tapstage
-xtap6     ph6 ph2 tap6 vdd 0 tapstage
+xtap1     ph1 ph5 tap1 vdd 0 tapstage
+xtap3     ph3 ph7 tap3 vdd 0 tapstage
+xtap5     ph5 ph1 tap5 vdd 0 tapstage
+xtap7     ph7 ph3 tap7 vdd 0 tapstage
 xout      tap0 ck vdd 0 outbuf
 cck       ck          0        25f
 ct2       tap2        0        3f
-ct4       tap4        0        3f
-ct6       tap6        0        3f
+ct1       tap1        0        3f
+ct3       tap3        0        3f
+ct5       tap5        0        3f
+ct7       tap7        0        3f
 
 .options method=trap rshunt=1e12
 .tran {step} {stop} 0 {step}

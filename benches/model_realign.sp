@@ -70,10 +70,14 @@ xtap0_0 ph0_0 ph4_0 tap0_0 vdd 0 tapstage
 ct0_0    tap0_0  0        3f
 xtap2_0 ph2_0 ph6_0 tap2_0 vdd 0 tapstage
 ct2_0    tap2_0  0        3f
-xtap4_0 ph4_0 ph0_0 tap4_0 vdd 0 tapstage
-ct4_0    tap4_0  0        3f
-xtap6_0 ph6_0 ph2_0 tap6_0 vdd 0 tapstage
-ct6_0    tap6_0  0        3f
+xtap1_0 ph1_0 ph5_0 tap1_0 vdd 0 tapstage
+ct1_0    tap1_0  0        3f
+xtap3_0 ph3_0 ph7_0 tap3_0 vdd 0 tapstage
+ct3_0    tap3_0  0        3f
+xtap5_0 ph5_0 ph1_0 tap5_0 vdd 0 tapstage
+ct5_0    tap5_0  0        3f
+xtap7_0 ph7_0 ph3_0 tap7_0 vdd 0 tapstage
+ct7_0    tap7_0  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 1, its reference edge at ref1
@@ -93,10 +97,14 @@ xtap0_1 ph0_1 ph4_1 tap0_1 vdd 0 tapstage
 ct0_1    tap0_1  0        3f
 xtap2_1 ph2_1 ph6_1 tap2_1 vdd 0 tapstage
 ct2_1    tap2_1  0        3f
-xtap4_1 ph4_1 ph0_1 tap4_1 vdd 0 tapstage
-ct4_1    tap4_1  0        3f
-xtap6_1 ph6_1 ph2_1 tap6_1 vdd 0 tapstage
-ct6_1    tap6_1  0        3f
+xtap1_1 ph1_1 ph5_1 tap1_1 vdd 0 tapstage
+ct1_1    tap1_1  0        3f
+xtap3_1 ph3_1 ph7_1 tap3_1 vdd 0 tapstage
+ct3_1    tap3_1  0        3f
+xtap5_1 ph5_1 ph1_1 tap5_1 vdd 0 tapstage
+ct5_1    tap5_1  0        3f
+xtap7_1 ph7_1 ph3_1 tap7_1 vdd 0 tapstage
+ct7_1    tap7_1  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 2, its reference edge at ref2
@@ -116,10 +124,14 @@ xtap0_2 ph0_2 ph4_2 tap0_2 vdd 0 tapstage
 ct0_2    tap0_2  0        3f
 xtap2_2 ph2_2 ph6_2 tap2_2 vdd 0 tapstage
 ct2_2    tap2_2  0        3f
-xtap4_2 ph4_2 ph0_2 tap4_2 vdd 0 tapstage
-ct4_2    tap4_2  0        3f
-xtap6_2 ph6_2 ph2_2 tap6_2 vdd 0 tapstage
-ct6_2    tap6_2  0        3f
+xtap1_2 ph1_2 ph5_2 tap1_2 vdd 0 tapstage
+ct1_2    tap1_2  0        3f
+xtap3_2 ph3_2 ph7_2 tap3_2 vdd 0 tapstage
+ct3_2    tap3_2  0        3f
+xtap5_2 ph5_2 ph1_2 tap5_2 vdd 0 tapstage
+ct5_2    tap5_2  0        3f
+xtap7_2 ph7_2 ph3_2 tap7_2 vdd 0 tapstage
+ct7_2    tap7_2  0        3f
 
 * -----------------------------------------------------------------------------
 * Copy 3, free: pulse disabled, reference held low
@@ -139,10 +151,14 @@ xtap0_3 ph0_3 ph4_3 tap0_3 vdd 0 tapstage
 ct0_3    tap0_3  0        3f
 xtap2_3 ph2_3 ph6_3 tap2_3 vdd 0 tapstage
 ct2_3    tap2_3  0        3f
-xtap4_3 ph4_3 ph0_3 tap4_3 vdd 0 tapstage
-ct4_3    tap4_3  0        3f
-xtap6_3 ph6_3 ph2_3 tap6_3 vdd 0 tapstage
-ct6_3    tap6_3  0        3f
+xtap1_3 ph1_3 ph5_3 tap1_3 vdd 0 tapstage
+ct1_3    tap1_3  0        3f
+xtap3_3 ph3_3 ph7_3 tap3_3 vdd 0 tapstage
+ct3_3    tap3_3  0        3f
+xtap5_3 ph5_3 ph1_3 tap5_3 vdd 0 tapstage
+ct5_3    tap5_3  0        3f
+xtap7_3 ph7_3 ph3_3 tap7_3 vdd 0 tapstage
+ct7_3    tap7_3  0        3f
 
 * vtop and vrep start at the free ring's settled vtop, because vrep
 * settles through 2 ns

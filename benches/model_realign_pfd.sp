@@ -84,31 +84,35 @@ xring     vtop inj start band0 band1 band2 band3 band4 band5
 xbias     vctrl ring_en vtop vrep vdd 0 bias
 xtap0     ph0 ph4 tap0 vdd 0 tapstage
 xtap2     ph2 ph6 tap2 vdd 0 tapstage
-xtap4     ph4 ph0 tap4 vdd 0 tapstage
-xtap6     ph6 ph2 tap6 vdd 0 tapstage
+xtap1     ph1 ph5 tap1 vdd 0 tapstage
+xtap3     ph3 ph7 tap3 vdd 0 tapstage
+xtap5     ph5 ph1 tap5 vdd 0 tapstage
+xtap7     ph7 ph3 tap7 vdd 0 tapstage
 xtapref   rep repb ref_tap vdd 0 tapstage
 
 * -----------------------------------------------------------------------------
 * Tap loads and the PFD's two paths, as in the top level
 * -----------------------------------------------------------------------------
 xdivb0    tap0 div_ck vdd 0 divbuf
+xdivbref  ref_tap ref_pfd vdd 0 divbuf
 xdivb2    tap2 div_dum2 vdd 0 divbuf
-xdivb4    tap4 div_dum4 vdd 0 divbuf
-xdivb6    tap6 div_dum6 vdd 0 divbuf
+xdivb1    tap1 div_dum1 vdd 0 divbuf
+xdivb3    tap3 div_dum3 vdd 0 divbuf
+xdivb5    tap5 div_dum5 vdd 0 divbuf
+xdivb7    tap7 div_dum7 vdd 0 divbuf
 cdum2     div_dum2 0 {1f*cscale}
-cdum4     div_dum4 0 {1f*cscale}
-cdum6     div_dum6 0 {1f*cscale}
-xouti     tap0 ck_i vdd 0 outbuf
-xoutq     tap2 ck_q vdd 0 outbuf
-xoutib    tap4 ck_ib vdd 0 outbuf
-xoutqb    tap6 ck_qb vdd 0 outbuf
+cdum1     div_dum1 0 {1f*cscale}
+cdum3     div_dum3 0 {1f*cscale}
+cdum5     div_dum5 0 {1f*cscale}
+cdum7     div_dum7 0 {1f*cscale}
+xouti     tap1 ck_i vdd 0 outbuf
+xoutq     tap3 ck_q vdd 0 outbuf
+xoutib    tap5 ck_ib vdd 0 outbuf
+xoutqb    tap7 ck_qb vdd 0 outbuf
 cl_ck_i   ck_i  0 25f
 cl_ck_q   ck_q  0 25f
 cl_ck_ib  ck_ib 0 25f
 cl_ck_qb  ck_qb 0 25f
-xoutref   ref_tap ref_dum vdd 0 outbuf
-cref_dum  ref_dum 0 {25f*cscale}
-xdivbref  ref_tap ref_pfd vdd 0 divbuf
 
 xdiv      div_ck n_sel0 n_sel1 div_rst div_pfd div_clk vdd 0 divider
 cl_div    div_clk 0 5f

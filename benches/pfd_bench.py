@@ -58,13 +58,13 @@ def deck():
 
 def tap_deck():
     """Two crossing stages on one ring-like input pair, loaded as tap0 (the
-    divider clock and the I buffer into 25 fF) and as ref_tap (the PFD's
-    reference and the buffer dummy), for the static skew of the two paths."""
+    divider clock buffer) and as ref_tap (the PFD's reference buffer), for
+    the static skew of the two paths."""
     period = 1.0 / TAP_FREQ
     stop = TAP_CYCLES * period
     params = {"period": f"{period:.17g}", "edge": f"{TAP_EDGE:g}", "stop": f"{stop:.6e}"}
     text = sim.render("pfd_tap.sp", params,
-                      sim.netlist(["tapstage", "outbuf", "divbuf", "divider", "pfd"]),
+                      sim.netlist(["tapstage", "divbuf", "divider", "pfd"]),
                       sim.control("run", ["v(tap0)", "v(tapr)"], "tap.txt"))
     return text, stop
 

@@ -3,8 +3,8 @@ pfd bench load match of the two crossing-stage taps
 * pfd_tap.sp               tap0 and ref_tap loaded as in the multiplier
 * =============================================================================
 * Two crossing stages on one ring-like input pair at 4.8 GHz, one loaded
-* as tap0 (the divider's clock buffer and the I buffer into 25 fF), the
-* other as ref_tap (the PFD's reference buffer and the buffer dummy).
+* as tap0 (the divider's clock buffer), the other as ref_tap (the PFD's
+* reference buffer).
 .param period = 208.3333333333333p
 .param edge   = 60p
 .param stop   = 2.5n
@@ -25,16 +25,13 @@ rrst    0       rst     1k
 rsel0   0       sel0    1k
 rsel1   0       sel1    1k
 rfb     0       fb      1k
-* tap0: divider clock buffer and the I buffer
+* tap0: divider clock buffer
 xdivb0  tap0    div_ck  vdd 0   divbuf
 xdiv    div_ck sel0 sel1 rst div_pfd div_clk vdd 0 divider
 cdivclk div_clk 0       5f
-xbuf0   tap0 ck_i vdd 0 outbuf
-cck     ck_i    0       25f
-* ref_tap: the PFD's reference buffer and the buffer dummy
+* ref_tap: the PFD's reference buffer
 xdivbr  tapr    ref_pfd vdd 0   divbuf
 xpfd    ref_pfd fb up up_b dn dn_b wide vdd 0 pfd
-xbufr   tapr ref_dum vdd 0 outbuf
 
 .tran 0.5p {stop} 0 0.5p uic
 .end

@@ -20,7 +20,7 @@ import measure  # noqa: E402
 import sim      # noqa: E402
 
 DECK    = Path(__file__).resolve().parent / "pulsegen_tran.sp"
-CELLS   = ["refbuf", "pulsegen", "tapstage", "outbuf"]
+CELLS   = ["refbuf", "pulsegen", "tapstage"]
 
 FREF    = 400e6
 PERIOD  = 1 / FREF

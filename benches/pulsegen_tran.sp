@@ -38,8 +38,8 @@ vref    refsrc   0       pulse(0 {vdd} {start} {edge} {edge} {0.5/fref-edge} {1/
 * -----------------------------------------------------------------------------
 * Controls come through 1 kohm. The ring's 5-fin realign switch sits
 * between two nodes held like ring phases. vrep is vtop behind the
-* bias block's 2 kohm and 1 pF, and the replica drives a crossing stage,
-* its buffer and the PFD input.
+* bias block's 2 kohm and 1 pF, and the replica drives a crossing stage
+* and the PFD input.
 
 * copy 0
 rref0     refsrc    ref_in0  50
@@ -60,7 +60,6 @@ rph4_0    ph4_0     vtop0   10k
 cph0_0    ph0_0     0       {ring_c*cscale}
 cph4_0    ph4_0     0       {ring_c*cscale}
 xtap0     rep0      repb0   tap0 vdd 0 tapstage
-xbuf0     tap0      tapo0   vdd 0 outbuf
 ctap0     tap0      0       {1.5f*cscale}
 
 * copy 1
@@ -82,7 +81,6 @@ rph4_1    ph4_1     vtop1   10k
 cph0_1    ph0_1     0       {ring_c*cscale}
 cph4_1    ph4_1     0       {ring_c*cscale}
 xtap1     rep1      repb1   tap1 vdd 0 tapstage
-xbuf1     tap1      tapo1   vdd 0 outbuf
 ctap1     tap1      0       {1.5f*cscale}
 
 * copy 2
@@ -104,7 +102,6 @@ rph4_2    ph4_2     vtop2   10k
 cph0_2    ph0_2     0       {ring_c*cscale}
 cph4_2    ph4_2     0       {ring_c*cscale}
 xtap2     rep2      repb2   tap2 vdd 0 tapstage
-xbuf2     tap2      tapo2   vdd 0 outbuf
 ctap2     tap2      0       {1.5f*cscale}
 
 * copy 3
@@ -126,7 +123,6 @@ rph4_3    ph4_3     vtop3   10k
 cph0_3    ph0_3     0       {ring_c*cscale}
 cph4_3    ph4_3     0       {ring_c*cscale}
 xtap3     rep3      repb3   tap3 vdd 0 tapstage
-xbuf3     tap3      tapo3   vdd 0 outbuf
 ctap3     tap3      0       {1.5f*cscale}
 
 * copy 4
@@ -148,7 +144,6 @@ rph4_4    ph4_4     vtop4   10k
 cph0_4    ph0_4     0       {ring_c*cscale}
 cph4_4    ph4_4     0       {ring_c*cscale}
 xtap4     rep4      repb4   tap4 vdd 0 tapstage
-xbuf4     tap4      tapo4   vdd 0 outbuf
 ctap4     tap4      0       {1.5f*cscale}
 
 * copy 5
@@ -170,7 +165,6 @@ rph4_5    ph4_5     vtop5   10k
 cph0_5    ph0_5     0       {ring_c*cscale}
 cph4_5    ph4_5     0       {ring_c*cscale}
 xtap5     rep5      repb5   tap5 vdd 0 tapstage
-xbuf5     tap5      tapo5   vdd 0 outbuf
 ctap5     tap5      0       {1.5f*cscale}
 
 * copy 6
@@ -192,7 +186,6 @@ rph4_6    ph4_6     vtop6   10k
 cph0_6    ph0_6     0       {ring_c*cscale}
 cph4_6    ph4_6     0       {ring_c*cscale}
 xtap6     rep6      repb6   tap6 vdd 0 tapstage
-xbuf6     tap6      tapo6   vdd 0 outbuf
 ctap6     tap6      0       {1.5f*cscale}
 
 * copy 7
@@ -214,7 +207,6 @@ rph4_7    ph4_7     vtop7   10k
 cph0_7    ph0_7     0       {ring_c*cscale}
 cph4_7    ph4_7     0       {ring_c*cscale}
 xtap7     rep7      repb7   tap7 vdd 0 tapstage
-xbuf7     tap7      tapo7   vdd 0 outbuf
 ctap7     tap7      0       {1.5f*cscale}
 
 * copy 8
@@ -236,7 +228,6 @@ rph4_8    ph4_8     vtop8   10k
 cph0_8    ph0_8     0       {ring_c*cscale}
 cph4_8    ph4_8     0       {ring_c*cscale}
 xtap8     rep8      repb8   tap8 vdd 0 tapstage
-xbuf8     tap8      tapo8   vdd 0 outbuf
 ctap8     tap8      0       {1.5f*cscale}
 
 .tran 0.5p {stop} 0 0.5p

@@ -44,11 +44,11 @@ SEED_ROOT   = 4800
 SEEDS       = [f"seed{index:02d}" for index in range(16)]
 MISMATCHED  = [("xring", "ring"), ("xbias", "bias"),
                ("xtap0", "tapstage"), ("xtap2", "tapstage"),
-               ("xtap4", "tapstage"), ("xtap6", "tapstage"),
+               ("xtap1", "tapstage"), ("xtap3", "tapstage"),
+               ("xtap5", "tapstage"), ("xtap7", "tapstage"),
                ("xtapref", "tapstage"),
                ("xoutI", "outbuf"), ("xoutQ", "outbuf"),
-               ("xoutIb", "outbuf"), ("xoutQb", "outbuf"),
-               ("xoutref", "outbuf")]
+               ("xoutIb", "outbuf"), ("xoutQb", "outbuf")]
 RING_SIDE   = ("ring", "bias")
 BUFFER_SIDE = ("tapstage", "outbuf")
 

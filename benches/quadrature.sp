@@ -110,42 +110,47 @@ xbias   vctrl ring_en vtop vrep vdd 0 bias
 * -----------------------------------------------------------------------------
 xtap0   ph0 ph4 tap0 vdd 0 tapstage
 xtap2   ph2 ph6 tap2 vdd 0 tapstage
-xtap4   ph4 ph0 tap4 vdd 0 tapstage
-xtap6   ph6 ph2 tap6 vdd 0 tapstage
+xtap1   ph1 ph5 tap1 vdd 0 tapstage
+xtap3   ph3 ph7 tap3 vdd 0 tapstage
+xtap5   ph5 ph1 tap5 vdd 0 tapstage
+xtap7   ph7 ph3 tap7 vdd 0 tapstage
 xtapref rep repb ref_tap vdd 0 tapstage
 
-* divider clock buffer on tap0, the same buffer on the other taps and on
-* ref_tap, as in the chip. The divider's clock input and the PFD's
-* reference input are capacitors behind their buffers, because the TSPC
-* divider itself added 45 % to the CPU of a run.
+* divider clock buffer on tap0 and the PFD's reference buffer on ref_tap,
+* the same buffer as a dummy on every other tap, as in the chip. The
+* divider's clock input and the PFD's reference input are capacitors behind
+* their buffers, because the TSPC divider itself added 45 % to the CPU of a
+* run.
 xdivb0  tap0    div_ck  vdd 0 divbuf
-xdivb2  tap2    div_d2  vdd 0 divbuf
-xdivb4  tap4    div_d4  vdd 0 divbuf
-xdivb6  tap6    div_d6  vdd 0 divbuf
 xdivbr  ref_tap ref_pfd vdd 0 divbuf
+xdivb2  tap2    div_d2  vdd 0 divbuf
+xdivb1  tap1    div_d1  vdd 0 divbuf
+xdivb3  tap3    div_d3  vdd 0 divbuf
+xdivb5  tap5    div_d5  vdd 0 divbuf
+xdivb7  tap7    div_d7  vdd 0 divbuf
 cdiv    div_ck  0       1f
 cpfd    ref_pfd 0       1.5f
 * The dummies carry the divider's 1 fF too. Bare, their outputs rang under
 * trap from step to step at ff and -40 C, 66 mV past the rails, and the
 * runs there took 8.2 Newton iterations a time point instead of 4.9.
 cdum2   div_d2  0       1f
-cdum4   div_d4  0       1f
-cdum6   div_d6  0       1f
+cdum1   div_d1  0       1f
+cdum3   div_d3  0       1f
+cdum5   div_d5  0       1f
+cdum7   div_d7  0       1f
 
 * -----------------------------------------------------------------------------
 * Output buffers
 * -----------------------------------------------------------------------------
-xoutI   tap0    ck_i    vdd 0 outbuf
-xoutQ   tap2    ck_q    vdd 0 outbuf
-xoutIb  tap4    ck_ib   vdd 0 outbuf
-xoutQb  tap6    ck_qb   vdd 0 outbuf
-xoutref ref_tap ref_dum vdd 0 outbuf
-* PHY loads, and the dummy buffer's load as in the chip
+xoutI   tap1    ck_i    vdd 0 outbuf
+xoutQ   tap3    ck_q    vdd 0 outbuf
+xoutIb  tap5    ck_ib   vdd 0 outbuf
+xoutQb  tap7    ck_qb   vdd 0 outbuf
+* PHY loads
 cli     ck_i    0       25f
 clq     ck_q    0       25f
 clib    ck_ib   0       25f
 clqb    ck_qb   0       25f
-clref   ref_dum 0       {25f*cscale}
 
 * vrep settles through 2 ns, so it starts at the running ring's vtop
 .ic v(vrep)={vrep0}

@@ -33,7 +33,7 @@ OUTPUT_GHZ      = (3.2, 4.0, 4.8)
 DRIFT_LIMIT_PCT = 1.0       # first against last period of a window
 TARGET_CYCLES   = 3         # run at the target's vctrl, taps judged
 STOPPED_PERIODS = 0.75      # a running ring crosses zero every half period
-TAPS            = (0, 2, 4, 6)
+TAPS            = (0, 1, 2, 3, 5, 7)
 
 # Calibration runs set the windows of the end bands and the vtop guess, and
 # are not reused as results. The one of band 0 spans the corners: its step
@@ -393,8 +393,8 @@ def measure_run(table, start, cycles, drift=False, taps=False):
              "ring_current": float(np.mean(table["i(vring)"][window]))}
     if taps:
         level = sim.supply() / 2
-        diffs = {0: table["vdiff"], 2: table["vdiff2"],
-                 4: -table["vdiff"], 6: -table["vdiff2"]}
+        diffs = {0: table["vdiff"], 1: table["vdiff1"], 2: table["vdiff2"],
+                 3: table["vdiff3"], 5: -table["vdiff1"], 7: -table["vdiff3"]}
         for k in TAPS:
             tap = table[f"v(tap{k})"]
             found[f"duty{k}"] = duty_pct(time, tap, level, start)
@@ -415,8 +415,8 @@ def band_run(temp, workdir, name, band, vctrl, vtop_guess, step_period,
     vectors = ["vdiff", "v(vtop)", "v(ph0)", "i(vsup)", "i(vring)"]
     lets = ["let vdiff = v(ph0) - v(ph4)"]
     if taps:
-        vectors += ["vdiff2"] + [f"v(tap{k})" for k in TAPS]
-        lets.append("let vdiff2 = v(ph2) - v(ph6)")
+        vectors += ["vdiff1", "vdiff2", "vdiff3"] + [f"v(tap{k})" for k in TAPS]
+        lets += [f"let vdiff{k} = v(ph{k}) - v(ph{k + 4})" for k in (1, 2, 3)]
     cpu = 0.0
     wider_runs = 0
     for attempt in range(RERUNS + 2):

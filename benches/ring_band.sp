@@ -77,17 +77,21 @@ Xring   vtopr inj start band0 band1 band2 band3 band4 band5
 +       ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
 
 * -----------------------------------------------------------------------------
-* Crossing stages as at the top level, even phases only
+* Crossing stages as at the top level
 * -----------------------------------------------------------------------------
-* each tap carries an outbuf input, the divider or its dummy, and wire
+* each tap carries an outbuf input, a divbuf input and wire, as an output tap
 Xtap0   ph0 ph4 tap0 vddt vss tapstage
 Ctap0   tap0        0   {2.5f*cscale}
 Xtap2   ph2 ph6 tap2 vddt vss tapstage
 Ctap2   tap2        0   {2.5f*cscale}
-Xtap4   ph4 ph0 tap4 vddt vss tapstage
-Ctap4   tap4        0   {2.5f*cscale}
-Xtap6   ph6 ph2 tap6 vddt vss tapstage
-Ctap6   tap6        0   {2.5f*cscale}
+Xtap1   ph1 ph5 tap1 vddt vss tapstage
+Ctap1   tap1        0   {2.5f*cscale}
+Xtap3   ph3 ph7 tap3 vddt vss tapstage
+Ctap3   tap3        0   {2.5f*cscale}
+Xtap5   ph5 ph1 tap5 vddt vss tapstage
+Ctap5   tap5        0   {2.5f*cscale}
+Xtap7   ph7 ph3 tap7 vddt vss tapstage
+Ctap7   tap7        0   {2.5f*cscale}
 
 * -----------------------------------------------------------------------------
 * Start and analysis

@@ -46,10 +46,14 @@ Xtap0h  hp0 hp4 ht0 vdd vss tapstage
 Ct0h    ht0     0       {2.5f*cscale}
 Xtap2h  hp2 hp6 ht2 vdd vss tapstage
 Ct2h    ht2     0       {2.5f*cscale}
-Xtap4h  hp4 hp0 ht4 vdd vss tapstage
-Ct4h    ht4     0       {2.5f*cscale}
-Xtap6h  hp6 hp2 ht6 vdd vss tapstage
-Ct6h    ht6     0       {2.5f*cscale}
+Xtap1h  hp1 hp5 ht1 vdd vss tapstage
+Ct1h    ht1     0       {2.5f*cscale}
+Xtap3h  hp3 hp7 ht3 vdd vss tapstage
+Ct3h    ht3     0       {2.5f*cscale}
+Xtap5h  hp5 hp1 ht5 vdd vss tapstage
+Ct5h    ht5     0       {2.5f*cscale}
+Xtap7h  hp7 hp3 ht7 vdd vss tapstage
+Ct7h    ht7     0       {2.5f*cscale}
 
 * -----------------------------------------------------------------------------
 * Free ring: start low throughout, band 32
@@ -69,10 +73,14 @@ Xtap0f  fp0 fp4 ft0 vdd vss tapstage
 Ct0f    ft0     0       {2.5f*cscale}
 Xtap2f  fp2 fp6 ft2 vdd vss tapstage
 Ct2f    ft2     0       {2.5f*cscale}
-Xtap4f  fp4 fp0 ft4 vdd vss tapstage
-Ct4f    ft4     0       {2.5f*cscale}
-Xtap6f  fp6 fp2 ft6 vdd vss tapstage
-Ct6f    ft6     0       {2.5f*cscale}
+Xtap1f  fp1 fp5 ft1 vdd vss tapstage
+Ct1f    ft1     0       {2.5f*cscale}
+Xtap3f  fp3 fp7 ft3 vdd vss tapstage
+Ct3f    ft3     0       {2.5f*cscale}
+Xtap5f  fp5 fp1 ft5 vdd vss tapstage
+Ct5f    ft5     0       {2.5f*cscale}
+Xtap7f  fp7 fp3 ft7 vdd vss tapstage
+Ct7f    ft7     0       {2.5f*cscale}
 
 .tran {step} {stop} 0 {step}
 .end

@@ -281,6 +281,59 @@ schematic), so the replica carries 2.25 fF. ff still parks about 4.5 ps
 early. The ss spur stayed at -35.4 dBc with the residual near zero, so that
 spur does not come from the residual.
 
+3.11 Output clock on the switched pair
+--------------------------------------
+
+In the loop runs of the e5af80e netlists at ss the ring's periods (ph0 over
+ph4) stayed within 0.4 ps of the mean except the two around the crossing
+that falls inside the pulse, -6.6 and +6.4 ps: the switch clamps ph0 and ph4
+together, so that pair's crossing within the pulse is displaced while the
+ring's next crossing is back on time. ck_i came from that pair, and its
+first edge after the pulse sat 5.4 ps early at ss and 3.6 and 2.5 ps early
+at tt and ff, while ck_q, two stages on, moved under 1 ps. One edge that
+early once a reference period reads -37.1 dBc of spur on its own, against
+-62 dBc for the residual correction at ss (+0.0008 cycle mean) and about
+-58 dBc for the 0.4 ps that vtop's recovery moved the next period. That
+edge was the ss spur's source (design review G2), and it rose with the
+pulse width, 71 ps at ss against 47 and 32 ps at tt and ff.
+
+The outputs now come from the odd phases, one stage after the switched pair
+(ck_i from ph1 over ph5, ck_q from ph3 over ph7), and the switched pair
+drives only the divider's crossing stage and buffer. A dummy crossing stage
+on ph2 and ph6 leaves each odd phase with two crossing-stage inputs and
+each even phase with one, so every 90 deg span holds one of each, and the
+replica tap drives only the PFD's buffer, as the divider's tap does. The
+ring's highest band fell about 2 % with the added inputs (ring bench at tt
+and 125 C on the working tree of 22 Dec: 7.04 GHz against 7.18). A first run of the same
+idea with the switch moved to stage 3 read -47.2 dBc at tt against -38.1,
+with the same residual. The loop bench prints the output's edge pattern
+over the reference period, the deviation of each ck_i edge from the ideal
+clock (``measure.edge_pattern``).
+
+3.12 Replica chain through matched stages
+-----------------------------------------
+
+With every wire load doubled, the replica's crossing moved -4.9, -8.6 and
+-2.7 ps against the pulse centre at tt, ss and ff, and the pulse widened by
+13, 24 and 7 ps (small deck of reference buffer, pulse generator, a 5-fin
+switch gate, the replica's crossing stage and buffer, schematic), because
+the 1-fin stages of both paths were mostly wire and the two paths had
+different stages. A rebuilt generator was tried: 2-fin width stages each
+with a 2-fin dummy, the pulse's start and end through a copy of the
+replica's ring-like stage on vrep and a restorer, and the replica leaving
+the width line through two copies of the pulse gate and driver. In the same
+deck its crossing moved under 0.2 ps at wire = 2 at every corner and width
+code. In the loop it was not adopted. The PFD then parked the ring 8 deg
+late at tt, so that the bench's late step reached the lag side's turn and
+the ring slipped, and the ss run slipped from its start, while ff locked
+with a residual of 0.0056 cycle and a spur of -44.2 dBc (loop runs of the
+working tree of 22 Dec on the tap topology of 3.11, schematic). The
+zero-work point did not follow the pulse centre when the pulse's edges
+changed shape, and the generator's MOS-gate loads had drain, source and
+bulk on one rail, the kind of device that stopped the ff loop in 4.4. The
+generator of 3.10 stays, and the replica's wire sensitivity stays open
+(pending row wireload).
+
 4. Divider and PFD
 ==================
 
@@ -1025,6 +1078,49 @@ free-ring law. On the chip's law the lead step read 15.6, 51.5 and 27.9 %.
 The step comparison reads 14.5, 20.3 and 22.3 % on the lead step and 13.1,
 27.2 and 16.9 % on the late step at tt, ss and ff, so the agreement row
 reads 14.5, 27.2 and 22.3 % against 20 %, and stays open at ss and ff.
+
+8.14 Loop with the outputs off the switched pair
+------------------------------------------------
+
+With the outputs on the odd phases (3.11) the loop bench read the figures
+below (loop runs of the working tree of 22 Dec, N = 12, outside CI,
+schematic, the wire = 2 runs with every local net at 0.3 fF). The spur
+fell 9 and 11 dB at tt and ss, and the largest edge of the output's pattern
+over the reference period moved from -5.4 ps to -1.3 ps at ss. At ff the
+residual correction now sets the spur: the PFD parks the ring 9.5 ps early
+there (7.5 ps before), the residual's sawtooth of 0.014 cycle alone reads
+about -36 dBc, and a larger replica load would move ss later twice as far
+(3.10), where the ring's phase moves 1 / beta = 7.5 times the time offset
+toward the lag side's turn.
+
+=====================================  ======  ======  ======  ======  ======  ======
+figure                                 tt      ss      ff      tt w2   ss w2   ff w2
+=====================================  ======  ======  ======  ======  ======  ======
+phase drift, last 10 cycles (deg)      1.87    1.53    0.63    1.26    98.1    0.83
+largest correction, last 10 (cycle)    0.0046  0.0018  0.0145  0.0115  0.0274  0.0139
+mean correction, last 10 (cycle)       -0.0035 +0.0015 -0.0140 -0.0112 -0.0181 -0.0132
+wide high, last 10                     0       0       0       0       4       0
+spur (dBc)                             -47.04  -46.74  -35.89  -38.56  -31.99  -38.92
+largest output edge deviation (ps)     -0.41   -1.27   -1.46   -1.09   -2.16   -1.22
+late step from the settled phase (deg) -46.5   -54.4   -52.1   -52.4   -136    -49.7
+=====================================  ======  ======  ======  ======  ======  ======
+
+At wire = 2 the lock rows and the spur hold at tt and ff, and the ss run
+slips after its step as on commit 8bedd87. There the PFD zero run of the
+model part finds the balance 54 deg from the transfer's zero (tt: 19 deg),
+so the step goes unaimed, and before its step the ring sits at -74 deg from
+the replica crossing with a correction of +0.002 cycle, 52 deg from where
+it settles at wire = 1. The model parts of the same runs show where that
+comes from: doubling every wire load moved the transfer's zero-work phase
+by -19, -50 and -8 deg (-11, -29 and -4.5 ps) at tt, ss and ff against
+the replica crossing, and the PFD's zero by only -3, -4 and 0 deg. In the
+small deck of 3.12 the same doubling moved the replica -4.9, -8.6 and
+-2.7 ps against the pulse centre and widened the pulse by 13, 24 and 7 ps,
+so against the pulse's start the zero-work phase moved +0.5, -8 and
++1.7 ps and against its centre -6, -20 and -1.8 ps. The zero-work phase
+follows the pulse's start more closely than its centre, so a replica that
+tracks the centre, as both generators do, cannot follow it when the width
+moves. Pending row wireload keeps this open.
 
 9. Bench faults found by the first sign-off runs
 ================================================

@@ -390,10 +390,16 @@ until it is built.
      - The spur at ss read -35.63 dBc against -35 on a nominal die, from a
        source that no run had named.
      - serious (margin)
-     - Not built yet: the source's run and the redesign belong to the work
-       on the loop's margins that follows.
-     - spur at every corner in CI (-35.87 dBc at ss in the loop runs of
-       design note 8.12).
+     - The source is the switched pair's own crossing within the pulse,
+       which the clamp displaces: ck_i came from that pair, and its first
+       edge after the pulse sat 5.4 ps early at ss, -37.1 dBc on its own
+       (design note 3.11). The outputs now come from the odd phases, one
+       stage after the switched pair. At ff the residual correction now
+       sets the spur, above the -38 dBc aimed at (pending row
+       replica_alignment_ff).
+     - spur at every corner in CI; the loop bench's output edge pattern
+       (``measure.edge_pattern`` and its pytest cases); the runs of design
+       note 8.14 and the N = 8, N = 10 and 2 ps runs of 8.15.
    * - G3
      - The DAC string was 0.77 step from settled at ss when the readout
        clocked the comparator, and the monitor rows left that error out.
@@ -433,15 +439,27 @@ until it is built.
        reference step, 10 deg beyond the bench's own step, and at ss,
        -40 C the bench's own step slips.
      - serious (margin)
-     - Not built yet: the pulse placement and the hold ranges belong to the
-       work on the loop's margins that follows.
-     - Not covered yet.
+     - The model bench prints both hold ranges from the settled phase at
+       every corner (design note 8.15). The late side stays under the
+       70 deg aimed at, because the law repeats every half cycle and its
+       advance lobe spans 50 to 60 deg of it at every corner, a limit of
+       the clamp rather than of the pulse's placement (pending row
+       review_g6_lag_side).
+     - step_hold_late_deg and step_hold_early_deg of the model bench and
+       their pytest on a known law; the ss loop runs of design notes 8.14
+       and 8.15 at and beyond the printed range, and the loop at both
+       crossings.
    * - G7
      - With every wire load doubled the loop slipped at ss and the spur
        failed at every corner, because the replica path's delay is a tuned
        match that 0.15 fF a net moves by about 20 ps at ss.
      - serious
-     - Not built yet: a replica path that follows the pulse's zero-work
-       point by construction or by calibration belongs to the work on the
-       loop's margins that follows.
-     - Not covered yet (pending row wireload).
+     - Open. A pulse generator whose replica follows the pulse centre
+       within 0.2 ps at wire = 2 was built and not adopted (design note
+       3.12), and the runs of 8.14 show why it could not serve: the
+       zero-work phase follows the pulse's start, and the pulse widens by
+       7 to 24 ps at wire = 2. With the outputs off the switched pair the
+       lock rows and the spur hold at wire = 2 at tt and ff, and ss still
+       slips after its step.
+     - The loop runs at wire = 2 of design note 8.14; pending row
+       wireload.

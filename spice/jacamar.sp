@@ -15,45 +15,44 @@ xring    vtop inj start band0 band1 band2 band3 band4 band5
 +        ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
 xbias    vctrl ring_en vtop vrep vdd vss bias
 
-* crossing stages on the quadrature phases
-* Only even phases are tapped. Along the ring, tapped and untapped nodes
-* alternate, so every 90 deg span holds one of each and the odd phases
-* need no dummy stage.
+* crossing stages
+* The realign switch sits across ph0 and ph4, so the PFD's ring edge comes
+* from that pair and the outputs from the odd phases, one stage on. On the
+* switched pair, the crossing within the pulse moved ck_i 5.6 ps early once
+* a reference period at ss, which alone read -37 dBc. Every odd phase
+* carries two crossing-stage inputs and every even phase one, so each
+* 90 deg span holds one of each.
 xtap0    ph0 ph4 tap0 vdd vss tapstage
 xtap2    ph2 ph6 tap2 vdd vss tapstage
-xtap4    ph4 ph0 tap4 vdd vss tapstage
-xtap6    ph6 ph2 tap6 vdd vss tapstage
+xtap1    ph1 ph5 tap1 vdd vss tapstage
+xtap3    ph3 ph7 tap3 vdd vss tapstage
+xtap5    ph5 ph1 tap5 vdd vss tapstage
+xtap7    ph7 ph3 tap7 vdd vss tapstage
 xtapref  rep repb ref_tap vdd vss tapstage
 
-* The divider takes its clock from tap0 through a buffer, and every other
-* tap drives the same buffer, so the four taps and the replica tap are
-* loaded alike. Straight on tap0 the divider's clock input moved ck_i
-* 12 deg early at ss and 2 deg at ff against a 1.5 fF dummy on each tap.
+* The divider and the PFD's reference each take their crossing stage
+* through one buffer, and no other load, so the two paths are alike. Every
+* output tap carries the same buffer as a dummy beside its output buffer.
 xdivb0   tap0    div_ck   vdd vss divbuf
+xdivbref ref_tap ref_pfd  vdd vss divbuf
 xdivb2   tap2    div_dum2 vdd vss divbuf
-xdivb4   tap4    div_dum4 vdd vss divbuf
-xdivb6   tap6    div_dum6 vdd vss divbuf
+xdivb1   tap1    div_dum1 vdd vss divbuf
+xdivb3   tap3    div_dum3 vdd vss divbuf
+xdivb5   tap5    div_dum5 vdd vss divbuf
+xdivb7   tap7    div_dum7 vdd vss divbuf
 * The dummy outputs carry the divider's clock load. Bare, they rang under
 * trap from step to step, and the whole loop took 17 % more CPU at ff.
 cdum2    div_dum2 vss {1f*cscale}
-cdum4    div_dum4 vss {1f*cscale}
-cdum6    div_dum6 vss {1f*cscale}
+cdum1    div_dum1 vss {1f*cscale}
+cdum3    div_dum3 vss {1f*cscale}
+cdum5    div_dum5 vss {1f*cscale}
+cdum7    div_dum7 vss {1f*cscale}
 
 * output buffers
-xoutI    tap0 ck_i  vdd vss outbuf
-xoutQ    tap2 ck_q  vdd vss outbuf
-xoutIb   tap4 ck_ib vdd vss outbuf
-xoutQb   tap6 ck_qb vdd vss outbuf
-
-* outbuf input on ref_tap
-* tap0 drives the I buffer, so the replica tap carries a whole buffer as
-* well (about 0.8 fF, 1.5 ps of static skew at tt without it). Its output
-* carries 25 fF like ck_i, so both buffers load their taps alike, and the
-* node is no stiffer than the time step of the benches.
-xoutref  ref_tap ref_dum vdd vss outbuf
-cref_dum ref_dum vss {25f*cscale}
-* The PFD's reference passes the same buffer as the divider's clock.
-xdivbref ref_tap ref_pfd vdd vss divbuf
+xoutI    tap1 ck_i  vdd vss outbuf
+xoutQ    tap3 ck_q  vdd vss outbuf
+xoutIb   tap5 ck_ib vdd vss outbuf
+xoutQb   tap7 ck_qb vdd vss outbuf
 
 * tracking loop
 xdiv     div_ck n_sel0 n_sel1 div_rst div_pfd div_clk vdd vss divider

@@ -408,3 +408,86 @@ def test_nan_in_table_fails_the_measurement():
     with pytest.raises((sim.SimError, ValueError)):
         table = sim.read_table(CASES / "rc_clock_nan.txt", stop=3e-9)
         measure.crossings(table["time"], table["v(out)"], 0.35)
+
+
+# -----------------------------------------------------------------------------
+# Edge pattern over the reference period
+# -----------------------------------------------------------------------------
+def _train(n, periods, displaced, shift, period=1 / 4.8e9, start=0.3e-12):
+    edges = start + period * np.arange(n * periods)
+    edges[displaced::n] += shift
+    ref = start - 0.5 * period + n * period * np.arange(periods + 1)
+    return ref, edges
+
+
+@pytest.mark.parametrize("shift", [-5e-12, 3e-12])
+def test_edge_pattern_single_displaced_edge(shift):
+    n = 12
+    ref, edges = _train(n, 8, 3, shift)
+    pattern = measure.edge_pattern(ref, edges, n)
+    assert pattern[3] == pytest.approx(shift * (1 - 1 / n), abs=1e-15)
+    others = np.delete(pattern, 3)
+    assert np.allclose(others, -shift / n, atol=1e-15)
+
+
+def test_edge_pattern_position_follows_the_reference():
+    n = 8
+    ref, edges = _train(n, 6, 0, -4e-12)
+    pattern = measure.edge_pattern(ref, edges, n)
+    assert np.argmin(pattern) == 0
+    ref2, edges2 = _train(n, 6, 5, -4e-12)
+    assert np.argmin(measure.edge_pattern(ref2, edges2, n)) == 5
+
+
+def test_edge_pattern_clean_clock_reads_zero():
+    ref, edges = _train(10, 5, 0, 0.0)
+    assert np.allclose(measure.edge_pattern(ref, edges, 10), 0.0, atol=1e-16)
+
+
+def test_edge_pattern_rejects_a_missing_edge():
+    ref, edges = _train(12, 4, 0, 0.0)
+    with pytest.raises(ValueError):
+        measure.edge_pattern(ref, np.delete(edges, 17), 12)
+    with pytest.raises(ValueError):
+        measure.edge_pattern(ref[:1], edges, 12)
+    with pytest.raises(ValueError):
+        measure.edge_pattern(ref, np.append(edges[:-1], np.nan), 12)
+
+
+# -----------------------------------------------------------------------------
+# Worst spur over the output edges
+# -----------------------------------------------------------------------------
+def _modulated(n=12, periods=10, depth=0.0, period=1 / 4.8e9):
+    edges = 1e-9 + period * np.arange(n * periods)
+    return edges + depth * np.sin(2 * np.pi * 400e6 * edges)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_spur_finds_the_one_modulated_train(order):
+    quiet = _modulated(depth=0.02e-12)
+    loud = _modulated(depth=0.5e-12)
+    names = ["ck_i_rise", "ck_qb_fall"][::order]
+    trains = {names[0]: quiet, names[1]: loud}
+    worst, name, spurs = measure.worst_spur_dbc(trains, 400e6, 12, 10)
+    assert name == names[1]
+    assert worst == pytest.approx(measure.spur_dbc(loud, 400e6, 12, periods=10))
+    # 0.5 ps of sine at 4.8 GHz: 20 log10(pi x 4.8e9 x 0.5e-12), about -42.5 dBc
+    assert worst == pytest.approx(20 * math.log10(np.pi * 4.8e9 * 0.5e-12), abs=0.1)
+    assert spurs[names[0]] < worst - 20
+
+
+def test_worst_spur_cuts_each_train_before_the_limit():
+    loud = _modulated(depth=0.5e-12, periods=12)
+    quiet = np.concatenate([_modulated(periods=10), 1e-9 + np.arange(120, 144) / 4.8e9])
+    trains = {"ck_i_rise": quiet, "ck_q_rise": loud}
+    worst, name, _ = measure.worst_spur_dbc(trains, 400e6, 12, 10, before=1e-9 + 120 / 4.8e9)
+    assert name == "ck_q_rise"
+
+
+def test_worst_spur_rejects_empty_and_garbled_trains():
+    with pytest.raises(ValueError):
+        measure.worst_spur_dbc({}, 400e6, 12, 10)
+    with pytest.raises(ValueError):
+        measure.worst_spur_dbc({"ck_i_rise": _modulated(periods=5)}, 400e6, 12, 10)
+    with pytest.raises(ValueError):
+        measure.worst_spur_dbc({"ck_i_rise": np.array([1e-9, np.nan])}, 400e6, 12, 10)

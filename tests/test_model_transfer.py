@@ -157,3 +157,20 @@ def test_large_signal_margins():
     assert values["slip_lag_deg"] == pytest.approx(-0.2 * 360, abs=0.5)
     assert values["handover_lag_margin_deg"] == pytest.approx(
         values["handover_lag_deg"] - 0.05 * 360 - values["slip_lag_deg"])
+
+
+@pytest.mark.parametrize("pfd_zero", [0.05, 0.08, 0.02])
+def test_step_hold_from_the_settled_phase(pfd_zero):
+    # The law rises through zero at -0.2 cycle from its zero (+0.05), which
+    # the linear part reaches at -0.15; the lead side's point lies past +0.45.
+    p = whole_cycle(pfd_zero=pfd_zero)
+    values = model_bench.large_signal(p)
+    lag, lead = loop.slip_phases(p)
+    settled = model_bench.settled_phase(p)
+    assert settled == pytest.approx(pfd_zero)
+    assert values["step_hold_late_deg"] == pytest.approx((pfd_zero - 0.05 - lag) * 360)
+    assert values["step_hold_early_deg"] == pytest.approx((lead - pfd_zero + 0.05) * 360)
+    assert values["step_hold_late_deg"] == pytest.approx((0.2 + pfd_zero - 0.05) * 360, abs=0.5)
+    # a PFD that parks the ring on the lead side widens the late side by as much
+    assert values["step_hold_late_deg"] + values["step_hold_early_deg"] == pytest.approx(
+        (lead - lag) * 360)

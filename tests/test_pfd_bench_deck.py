@@ -7,7 +7,7 @@ import pytest
 
 import pfd_bench
 import sim
-from deck_checks import check_deck, settings, statements, without_param
+from deck_checks import check_deck, node_loads, settings, statements, without_param
 
 
 def test_skew_deck():
@@ -30,6 +30,14 @@ def test_tap_deck():
     deck, stop = pfd_bench.tap_deck()
     assert stop == pytest.approx(pfd_bench.TAP_CYCLES / pfd_bench.TAP_FREQ)
     assert "wrdata tap.txt v(tap0) v(tapr)" in deck
+
+
+def test_tap_deck_loads_both_taps_with_one_buffer():
+    # tap0 drives the divider's buffer alone and ref_tap the PFD's, as at the
+    # top level, where neither carries an outbuf
+    lines = statements(sim.deck_text("pfd_tap.sp"))
+    assert node_loads(lines, "tap0", "xtap0") == [("divbuf",)]
+    assert node_loads(lines, "tapr", "xtapr") == [("divbuf",)]
 
 
 @pytest.mark.parametrize("name, param, build", [

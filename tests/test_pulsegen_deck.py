@@ -7,7 +7,7 @@ import pytest
 
 import pulsegen_bench as pb
 import sim
-from deck_checks import check_deck, numbers
+from deck_checks import check_deck, numbers, replica_tap_loads, statements
 
 
 def test_deck_title_analysis_and_end():
@@ -41,3 +41,9 @@ def test_missing_param_fails(tmp_path):
     cut.write_text(pb.DECK.read_text().replace("  c4_vtop = 0.35", ""))
     with pytest.raises(sim.SimError):
         sim.render(cut, pb.params(), sim.netlist(pb.CELLS))
+
+
+def test_replica_taps_carry_the_pfd_input_only():
+    # the outbuf that hung on ref_tap is gone from the top level
+    loads = replica_tap_loads(statements(pb.DECK.read_text()))
+    assert loads == {f"xtap{k}": [("c", "{1.5f*cscale}")] for k in range(len(pb.CASES))}

@@ -403,12 +403,13 @@ def test_operating_point_deck_keeps_every_node():
     assert "save" not in control
 
 
-def test_dummy_buffer_output_is_loaded():
-    # a bare ref_dum rang under trap and stopped the ff free runs
-    lines = [line.split() for line in quadrature.TEMPLATE.read_text().splitlines()]
-    loads = [words for words in lines if len(words) == 4 and words[1] == "ref_dum"
-             and words[0].lower().startswith("c")]
-    assert len(loads) == 1 and loads[0][2] == "0" and loads[0][3] == "{25f*cscale}"
+def test_replica_tap_drives_only_the_reference_buffer():
+    # the outbuf that hung on ref_tap is gone from the chip, and with it ref_dum
+    lines = [line.split() for line in sim.statements(quadrature.TEMPLATE.read_text())]
+    on_ref = [words for words in lines if words and "ref_tap" in words[1:]]
+    assert [(words[0], words[-1]) for words in on_ref] == [("xtapref", "tapstage"),
+                                                           ("xdivbr", "divbuf")]
+    assert not any("ref_dum" in words for words in lines)
 
 
 def test_every_divider_buffer_output_carries_the_divider_load():
@@ -418,15 +419,34 @@ def test_every_divider_buffer_output_carries_the_divider_load():
                and words[1] != "ref_tap"]
     loads = {words[1]: words[3] for words in lines if len(words) == 4
              and words[0].lower().startswith("c") and words[2] == "0"}
-    assert sorted(outputs) == ["div_ck", "div_d2", "div_d4", "div_d6"]
-    assert [loads.get(node) for node in outputs] == ["1f"] * 4
+    assert sorted(outputs) == ["div_ck", "div_d1", "div_d2", "div_d3", "div_d5", "div_d7"]
+    assert [loads.get(node) for node in outputs] == ["1f"] * 6
 
 
 def test_every_tap_drives_the_divider_clock_buffer():
     # the divider's clock input on tap0 alone left ck_i 12 deg early at ss
     lines = [line.split() for line in quadrature.TEMPLATE.read_text().splitlines()]
     buffered = sorted(words[1] for words in lines if words and words[-1] == "divbuf")
-    assert buffered == ["ref_tap", "tap0", "tap2", "tap4", "tap6"]
+    assert buffered == ["ref_tap", "tap0", "tap1", "tap2", "tap3", "tap5", "tap7"]
+
+
+def test_outputs_come_from_the_odd_taps():
+    lines = [line.split() for line in sim.statements(quadrature.TEMPLATE.read_text())]
+    buffers = {words[2]: words[1] for words in lines if words and words[-1] == "outbuf"}
+    assert buffers == {"ck_i": "tap1", "ck_q": "tap3", "ck_ib": "tap5", "ck_qb": "tap7"}
+    assert sorted(buffers) == sorted(quadrature.OUTPUTS)
+
+
+@pytest.mark.parametrize("path", [quadrature.TEMPLATE, sim.CELL_DIR / "jacamar.sp"],
+                         ids=lambda p: p.name)
+def test_every_crossing_stage_and_buffer_draws_its_mismatch(path):
+    # the whole-loop seed run puts these draws on the top level's instances
+    lines = [line.split() for line in sim.statements(path.read_text())]
+    present = sorted((words[0].lower(), words[-1]) for words in lines
+                     if words[0][0].lower() == "x"
+                     and words[-1] in ("ring", "bias", "tapstage", "outbuf"))
+    drawn = sorted((instance.lower(), cell) for instance, cell in quadrature.MISMATCHED)
+    assert present == drawn
 
 
 @pytest.mark.parametrize("fault", ["param", "instance", "marker"])

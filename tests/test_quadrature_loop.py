@@ -9,7 +9,7 @@ TOP = """.subckt jacamar a b vdd vss
 xtap0    ph0 ph4 tap0 vdd vss tapstage
 xtap2    ph2 ph6
 +        tap2 vdd vss tapstage
-xoutI    tap0 ck_i  vdd vss outbuf
+xoutI    tap1 ck_i  vdd vss outbuf
 .ends jacamar
 """
 
@@ -18,7 +18,7 @@ def test_retarget_moves_each_instance_to_its_copy():
     text = ql.retarget(TOP, {"xtap2": "tapstage_xtap2", "xouti": "outbuf_xouti"})
     lines = text.splitlines()
     assert "xtap2 ph2 ph6 tap2 vdd vss tapstage_xtap2" in lines
-    assert "xoutI tap0 ck_i vdd vss outbuf_xouti" in lines
+    assert "xoutI tap1 ck_i vdd vss outbuf_xouti" in lines
     # an instance not asked for keeps its cell
     assert "xtap0    ph0 ph4 tap0 vdd vss tapstage" in lines
 

@@ -353,6 +353,52 @@ def test_tap_delays_known_answer_and_edge_order():
         ring.tap_delays(time, ring_diff, inverted, 0.35, 1e-9)
 
 
+def six_tap_table(freq=4.8e9, rise=12e-12, fall=20e-12, swap=None):
+    """A running ring's phase pairs 45 deg apart, each tap rising `rise`
+    and falling `fall` after its own pair's crossing. swap names a tap that
+    follows another pair."""
+    time = np.arange(0.0, 5e-9, 0.5e-12)
+    vdd = sim.supply()
+    table = {"time": time, "v(vtop)": np.full_like(time, 0.5),
+             "v(ph0)": 0.25 + 0.25 * np.sin(2 * np.pi * freq * time),
+             "i(vsup)": np.full_like(time, -1e-3), "i(vring)": np.full_like(time, 0.6e-3)}
+    diffs = {}
+    for k in (0, 1, 2, 3):
+        diffs[k] = 0.4 * np.sin(2 * np.pi * freq * time - k * np.pi / 4)
+        diffs[k + 4] = -diffs[k]
+    table["vdiff"] = diffs[0]
+    for k in (1, 2, 3):
+        table[f"vdiff{k}"] = diffs[k]
+    for k in ring.TAPS:
+        follows = swap.get(k, k) if swap else k
+        delay = rise - 2.5e-12 + follows / 8 / freq
+        high = 0.5 + (fall - rise) * freq
+        table[f"v(tap{k})"] = square(freq, high, delay=delay, vdd=vdd)[1]
+    return table
+
+
+def test_measure_run_reads_each_tap_on_its_own_pair():
+    found = ring.measure_run(six_tap_table(), 1e-9, 3, taps=True)
+    assert ring.TAPS == (0, 1, 2, 3, 5, 7)
+    for k in ring.TAPS:
+        assert found[f"rise{k}"] == pytest.approx(12e-12, abs=0.5e-12)
+        assert found[f"fall{k}"] == pytest.approx(20e-12, abs=0.5e-12)
+        assert found[f"duty{k}"] == pytest.approx(100 * (0.5 + 8e-12 * 4.8e9), abs=0.3)
+    assert "rise4" not in found and "rise6" not in found
+
+
+def test_measure_run_catches_a_tap_on_another_pair():
+    # tap1 on ph2 over ph6 reads 26 ps late, tap5 on ph1 over ph5 half a period out
+    found = ring.measure_run(six_tap_table(swap={1: 2}), 1e-9, 3, taps=True)
+    assert found["rise1"] == pytest.approx(12e-12 + 1 / 8 / 4.8e9, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        ring.measure_run(six_tap_table(swap={5: 1}), 1e-9, 3, taps=True)
+    table = six_tap_table()
+    del table["vdiff3"]
+    with pytest.raises(KeyError):
+        ring.measure_run(table, 1e-9, 3, taps=True)
+
+
 def test_tap_delays_missing_tap_fails():
     freq = 4.8e9
     time = np.arange(0.0, 5e-9, 0.5e-12)

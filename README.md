@@ -14,14 +14,13 @@ watches lock.
 ## 1. Block diagram
 
 ```
-ref_in -> refbuf -> pulsegen --inj---------------------------------> ring stage 0 switch (5 fins)
+ref_in -> refbuf -> pulsegen --inj---------------------------------> ring stage 0 switch (ph0 to ph4, 5 fins)
                        '--rep/repb on vrep -> tapstage -> ref_tap -> divbuf -> pfd.ref (retime replica)
-                                                          '-> outbuf dummy (25 fF)
-ring ph0 ph2 ph4 ph6 -> tapstage x4 -> outbuf x4 -> ck_i ck_q ck_ib ck_qb (25 fF each)
-                           |      '-> monitor (XOR, RC) -> avg -> comparator <- dac
-                           '- tap0 -> divbuf -> divider (TSPC /2 then /4 /5 /6, retime on ph0)
-                              (taps 2, 4 and 6 drive the same divbuf, unloaded)
+ring ph0/ph4 -> tapstage -> tap0 -> divbuf -> divider (TSPC /2 then /4 /5 /6, retime on ph0)
                                         -> div_pfd -> pfd.fb, div_clk -> logic
+ring ph1 ph3 ph5 ph7 -> tapstage x4 -> outbuf x4 -> ck_i ck_q ck_ib ck_qb (25 fF each)
+                           |              '-> monitor (XOR, RC) -> avg -> comparator <- dac
+                           '- each output tap and a dummy stage on ph2/ph6 drive a divbuf dummy
 pfd -> chargepump (1.6 or 4.9 uA, own reference) -> filter (160 kohm or R/11) -> vctrl
 vctrl -> bias (steered pair) -> vtop -> ring;  vtop -> 2 kohm, 1 pF -> vrep
 logic: band[5:0] n_sel pw ring_en start div_rst inj_en cp_en cp_hi locked preset mon_en swap cmp_clk code[5:0]
