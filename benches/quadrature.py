@@ -471,6 +471,7 @@ class Quadrature:
         self.runs = {kind: 0 for kind in RUN_KINDS}
         self.guess = {}
         self.restarts = [0, 0, 0, 0]
+        self.low_starts = 0
         self.start = {}
 
     def deck(self, folder, params, stop, vectors, shifts, analysis="run", guess=True,
@@ -565,13 +566,28 @@ class Quadrature:
                     break
                 self.start.pop(self.family(name, params), None)
 
-    def held_vtop(self, name, vctrl, vrep, shifts):
-        """vtop at the start of a run, the ring held by start and vrep at vrep."""
+    def held_vtop(self, name, vctrl, vrep, shifts, release=0.0):
+        """vtop at the start of a run, the ring held by start and vrep at vrep.
+        Where no start reaches the op, vrep starts again `release` lower, at
+        the level of the held ring's own vtop."""
         stop = 3 * self.step
-        table = self.simulate(name, {"vctrl": f"{vctrl:.6f}", "inj_on": 0,
-                                     "vrep0": f"{vrep:.5f}", **band_params(self.band)},
-                              stop, ["v(vtop)"], shifts, "held")
-        return float(table["v(vtop)"][0])
+
+        def held(level, suffix=""):
+            table = self.simulate(name + suffix, {"vctrl": f"{vctrl:.6f}", "inj_on": 0,
+                                                  "vrep0": f"{level:.5f}",
+                                                  **band_params(self.band)},
+                                  stop, ["v(vtop)"], shifts, "held")
+            return float(table["v(vtop)"][0])
+
+        # With the outputs on the odd phases, seed13's held deck at tt failed
+        # every start with vrep 23 mV above the held vtop, and passed from it.
+        try:
+            return held(vrep)
+        except sim.SimError:
+            if release <= 0:
+                raise
+            self.low_starts += 1
+            return held(vrep - release, "_low")
 
     def set_corner(self, search, preset, band):
         """The loop bench's search, its preset voltage and the corner's band."""
@@ -618,7 +634,8 @@ class Quadrature:
         run's vtop moved by the nominal slope, and the injected run from vtop
         on the same secant."""
         low, high = VCTRL_MARGIN, self.vdd - VCTRL_MARGIN
-        guess = (self.held_vtop(f"{name}_held", v_first, nominal["vrep_start"], shifts)
+        guess = (self.held_vtop(f"{name}_held", v_first, nominal["vrep_start"], shifts,
+                                nominal["release"])
                  + nominal["release"])
         first = self.free_run(f"{name}_park_a", self.band, v_first, guess, shifts)
         ratio = first["freq"] / nominal["free"]
@@ -839,6 +856,9 @@ def main():
         print(f"# op failed from the nominal nodes: {bench.restarts[1]} runs started from "
               f"the default op, {bench.restarts[2]} with vtop held beside vrep, "
               f"{bench.restarts[3]} with that and every node shunted")
+    if bench.low_starts:
+        print(f"# {bench.low_starts} held runs passed only with vrep started at the held "
+              "ring's level")
     if len(chosen) < len(SEEDS):
         print(f"# seeds {', '.join(chosen)} only")
 

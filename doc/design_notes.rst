@@ -1122,6 +1122,54 @@ follows the pulse's start more closely than its centre, so a replica that
 tracks the centre, as both generators do, cannot follow it when the width
 moves. Pending row wireload keeps this open.
 
+8.15 Hold ranges from the settled phase
+---------------------------------------
+
+The model bench prints the largest reference steps that the whole-cycle
+law holds from the settled phase: step_hold_late_deg for a late reference,
+which leaves the ring lagging, and step_hold_early_deg. In the clean-clone
+CI run of commit 3a156b4 they read 55.2, 51.8 and 56.9 deg late and 129.2,
+139.6 and 126.6 deg early at tt, ss and ff (model, on the transfer measured
+on the schematic), so the late side stays under the 70 deg aimed at.
+
+The law repeats every half cycle, because the switch acts alike on the
+pair's rising and falling crossings, so the two ranges add up to about
+180 deg. Its advance lobe, where a lagging ring is pulled forward, spans 44
+to 52 deg of that half cycle, and its largest advance is 5.3, 0.0 and
+7.7 deg against a largest retard of 16.3, 18.0 and 12.6 deg. The clamp
+costs the ring delay wherever it lands on a flat part of the waveform, so
+the law leans to retard at every corner. Moving the pulse against the ring
+moves the zero-work phase with it rather than the lobes' shares, and a
+narrower pulse does not balance them either: at ff, with a 32 ps pulse,
+the advance lobe is 52 deg wide. Parking the ring on the lead side of the
+zero-work phase widens the late side by as much, at the cost of a residual
+correction and its spur; by the model bench's PFD zero the ring at ss
+already parks 8.3 deg on that side, which the 51.8 deg includes. The limit is the law's shape, which
+belongs to the switch and the ring's latches (pending row
+review_g6_lag_side).
+
+The transistor ring holds further than the law at ss. In the loop run of
+8.14 the step landed 54.4 deg behind the settled phase, at -75.8 deg from
+the replica crossing, and held. A run aimed 48 deg behind (loop bench with
+``--late-deg -48`` on the same netlists, outside CI) landed at -78.7 deg
+from the replica crossing, about 57 deg behind the phase the ring settles
+at, reached -80.1 deg four cycles later and came back, with a drift of
+4.2 deg and a spur of -44.7 dBc at its end. The law's unstable point at ss
+lies at -73.9 deg from the replica crossing.
+
+The runs below were made on the same netlists for design review G2 (loop
+bench, outside CI, schematic). The spur is the worst of both edges of ck_i
+and ck_q, read from the saved runs with the loop bench's own functions.
+With a 2 ps step at ss the spur read -46.63 dBc against -46.74 at 4 ps.
+
+=====================================  ======  ======  ======  ======  ======  ======
+figure                                 tt N8   ss N8   ff N8   tt N10  ss N10  ff N10
+=====================================  ======  ======  ======  ======  ======  ======
+phase drift, last 10 cycles (deg)      1.15    0.56    1.63    1.51    0.29    0.91
+largest correction, last 10 (cycle)    0.0051  0.0057  0.0118  0.0047  0.0043  0.0137
+spur, worst of four trains (dBc)       -45.87  -45.02  -37.55  -46.24  -46.77  -37.32
+=====================================  ======  ======  ======  ======  ======  ======
+
 9. Bench faults found by the first sign-off runs
 ================================================
 
@@ -1993,6 +2041,21 @@ first removed device on moved, which makes each seed a new die on the
 crossing stages and buffers. In the clean-clone CI run of commit e5af80e the quadrature error reads
 1.75, 2.45 and 1.30 deg at tt, ss and ff (worst seed09 at ss) against 1.51,
 2.13 and 1.18 deg in that of ed33c9a, and duty stays within 50.1 to 52.6 %.
+
+14.16 Held start on the odd-phase taps
+--------------------------------------
+
+With the outputs on the odd phases every seed's draws from xtap1 on moved,
+and seed13's held run at tt failed its operating point from all four
+starts (clean-clone CI run of commit 3a156b4). The nominal cells with the
+same values failed as well, and both passed with vrep and vtop started
+within 15 mV of the held ring's vtop (0.482 V) instead of the running
+ring's 0.505 V (decks run by hand from that run's folder). A held run that
+fails every start now runs again with vrep started lower by the nominal
+ring's rise on release, the held ring's own level; seed13 then read
+-0.018 deg in band 17 (quadrature bench at tt, seed13 alone, 205
+CPU-seconds, working tree of 22 Dec). The bench prints how many held runs
+needed that start.
 
 15. Quadrature in the whole chip
 ================================

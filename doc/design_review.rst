@@ -463,3 +463,70 @@ until it is built.
        slips after its step.
      - The loop runs at wire = 2 of design note 8.14; pending row
        wireload.
+
+6. Review of the outputs off the switched pair
+==============================================
+
+Taking the outputs from the odd phases changes the plan's tap arrangement,
+so the change was given one independent reading before it landed, by a
+reader who had no part in it and got the requirements, the plan, the change
+and the netlists. The reader ran six whole-loop decks of its own at tt and
+ss (about 45 CPU-minutes, schematic) and read the start hold, the divider's
+reset and retime, the monitor's XOR and the tap loading without finding a
+fault there. Its three findings are below, each checked against the loop
+runs of design note 8.14.
+
+.. list-table:: Findings from the review of the outputs off the switched pair
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss the 71 ps pulse spans +-35.5 ps about its centre, wider than a
+       stage (26 ps at N = 12), so the output crossings next to the
+       switched one, ph1 over ph5 at +24.7 ps and ph3 over ph7 at -27.7 ps,
+       still fall inside it (N = 10 as well; N = 8 clears by about 3.5 ps).
+     - moderate
+     - Measured rather than mended: in the ss loop run of design note 8.14
+       every edge of ck_i and ck_q stays within 1.3 ps of the ideal clock,
+       and their spurs read -46.7 to -56.8 dBc, because those nodes are
+       driven through a stage rather than clamped. A narrower pulse at ss
+       belongs to the open work on the lag side (pending rows
+       review_g6_lag_side and wireload).
+     - The spur row on both edges of the four outputs (R2); the loop
+       bench's edge pattern of ck_i.
+   * - R2
+     - The spur row read only the rising edges of ck_i, which after the
+       change are the ones far from the pulse; ck_i falling, ck_q and
+       their complements near the pulse were read by no row. The same
+       blindness held before the change: at ff the falling edges of ck_i
+       read -36.7 dBc where the row read -39.0 (the saved loop runs of design
+       note 8.12, read again here).
+     - serious (a gate blind to the edges the change exposes)
+     - The loop bench now reads the spur on both edges of all four outputs
+       and the row takes the worst (``measure.worst_spur_dbc``), printing
+       each edge train's figure.
+     - spur at every corner in CI; pytest cases in which one modulated
+       train among quiet ones sets the figure in either order, and a short
+       or garbled train fails.
+   * - R3
+     - The added crossing-stage inputs slow the ring by 1.5 % at tt and
+       2.1 % at ss, so presets taken from runs before the change no longer
+       start in lock.
+     - minor
+     - None needed in the product: the loop bench takes its band and
+       control voltage from its own search and pilot runs at each corner,
+       and the ring bench re-reads the band range in CI (band_high fell
+       about 2 %).
+     - band_low, band_high and band_overlap in CI; the loop bench's search
+       and pilot runs.
+
+The reader also noted, without a failing case, that one I to Q spacing a
+reference period carries the period's whole correction (up to 6.5 deg at
+the lock_residual limit, 10.9 deg in its unsettled ss run) while the
+quadrature rows read means, and that the mean duty without mismatch sits at
+51.1 to 51.9 %. Neither comes from this change, and both stay as notes.

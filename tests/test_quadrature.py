@@ -573,7 +573,7 @@ def fake_bench(curve, runs):
     logging every run's name into runs."""
     bench = object.__new__(quadrature.Quadrature)
     bench.vdd, bench.band, bench.preset, bench.search = 0.7, 30, 0.35, FakeSearch()
-    bench.held_vtop = lambda name, vctrl, vrep, shifts: 0.49
+    bench.held_vtop = lambda name, vctrl, vrep, shifts, release=0.0: 0.49
 
     def free_run(name, band, vctrl, vtop, shifts):
         runs.append(name)
@@ -874,3 +874,27 @@ def test_with_shunt_replaces_the_shunt_alone():
 def test_with_shunt_needs_the_options_line():
     with pytest.raises(ValueError):
         quadrature.with_shunt(".tran 1p 1n\n.end\n")
+
+
+def test_held_run_starts_again_from_the_held_level(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(sim, "run", fake_run(["op"] * 3 + ["ok"], decks))
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    bench.band = 11
+    vtop = bench.held_vtop("seed13_held", 0.367, 0.5046, None, release=0.023)
+    assert vtop == pytest.approx(0.5)
+    assert bench.low_starts == 1 and bench.runs["held"] == 1
+    # without a guess, three starts at the running ring's vrep, then the
+    # first again 23 mV lower
+    assert len(decks) == 4
+    assert all("0.50460" in deck for deck in decks[:3])
+    assert "0.48160" in decks[3] and "0.50460" not in decks[3]
+
+
+def test_held_run_without_a_release_fails_as_before(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "run", fake_run(["op"] * 3, []))
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    bench.band = 11
+    with pytest.raises(sim.SimError):
+        bench.held_vtop("seed13_held", 0.367, 0.5046, None)
+    assert bench.low_starts == 0
