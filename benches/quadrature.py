@@ -84,6 +84,7 @@ BAND_TRIES    = 3           # bands at most for one seed
 # second run there whose secant left the pump's range.
 BAND_FAR      = 0.12
 VCTRL_MARGIN  = 0.2         # V, the pump holds vctrl from this to vdd less this
+PARK_EDGE     = 0.02        # V, a park this near an end of the range must reach the target
 BANDS         = 64
 # The first correction is the largest. A slow drift follows, up to 0.4 deg
 # an edge at ss and 0.9 deg at ff, which moves the error little. Against 12
@@ -692,6 +693,14 @@ class Quadrature:
             runs.append(self.free_run(f"{name}_band{band:02d}_park_{label}", band,
                                       point["vctrl"], point["vtop"], shifts))
             point = park_point(runs[-2], runs[-1], self.vdd, name)
+        # Where the curve bends flat near an end of the range, the secant
+        # settles on that end while the ring still misses, and the seed
+        # moves to the neighbouring band as the search would.
+        edge = min(point["vctrl"] - VCTRL_MARGIN, self.vdd - VCTRL_MARGIN - point["vctrl"])
+        if abs(runs[-1]["freq"] / TARGET - 1) > PARK_CHECK and edge < PARK_EDGE:
+            raise OutOfRange(f"{name}: parked vctrl {point['vctrl']:.4f} V at the end of the "
+                             f"range with the ring {runs[-1]['freq'] / TARGET - 1:+.2%} off",
+                             1 if runs[-1]["freq"] > TARGET else -1)
         return point
 
     def inject(self, name, parked, shifts, kind="inject"):

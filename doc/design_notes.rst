@@ -1158,16 +1158,37 @@ at, reached -80.1 deg four cycles later and came back, with a drift of
 lies at -73.9 deg from the replica crossing.
 
 The runs below were made on the same netlists for design review G2 (loop
-bench, outside CI, schematic). The spur is the worst of both edges of ck_i
-and ck_q, read from the saved runs with the loop bench's own functions.
+bench, outside CI, schematic). The spur is the worse of the bench's own
+figure on the rising edges of ck_i and the worst of both edges of ck_i and
+ck_q, read from the saved runs with the loop bench's own functions.
 With a 2 ps step at ss the spur read -46.63 dBc against -46.74 at 4 ps.
+Two whole-loop runs at ss with quadrature seeds (``make quadrature-loop``)
+disagree. seed00 held its step, which landed 54.3 deg behind the settled
+phase, with a spur of -44.84 dBc and a drift of 2.8 deg still settling.
+seed09 sat at -42.0 deg from the replica crossing before its step, where
+the nominal die sat at -39.5, and its step reached -78.6 deg, 2.8 deg
+beyond where the nominal die's step reached and held. There it was past
+its lag side's turn, and the ring slipped (drift 26.9 deg, wide high 10 of
+the last 10, spur -27.8 dBc).
+
+At the crossings (loop bench on the same netlists, outside CI) the loop
+locks at ff, 125 C and 0.665 V, with a drift of 0.32 deg, a largest
+correction of 0.0099 cycle and a spur of -39.63 dBc. At ss and -40 C the
+PFD zero run of the model part found no whole down pulse after the replica
+crossing, so the step went unaimed. The ring had parked at -32.7 deg with a
+correction of +0.0116 cycle, as design review G6 found, and the 44.6 deg
+step reached -77.2 deg and slipped (drift 116.9 deg, wide high 8 of the
+last 10, spur -27.0 dBc). On the lag side the PFD's offset from the
+zero-work phase weighs 1 / beta times its time, 7 times at ss, so the
+replica's corner spread (3.10, 8.14) and the law's narrow advance lobe add
+up there. Pending row review_g6_lag_side keeps both runs open.
 
 =====================================  ======  ======  ======  ======  ======  ======
 figure                                 tt N8   ss N8   ff N8   tt N10  ss N10  ff N10
 =====================================  ======  ======  ======  ======  ======  ======
 phase drift, last 10 cycles (deg)      1.15    0.56    1.63    1.51    0.29    0.91
 largest correction, last 10 (cycle)    0.0051  0.0057  0.0118  0.0047  0.0043  0.0137
-spur, worst of four trains (dBc)       -45.87  -45.02  -37.55  -46.24  -46.77  -37.32
+spur, worst of the trains read (dBc)   -45.87  -44.81  -37.55  -46.24  -46.73  -37.32
 =====================================  ======  ======  ======  ======  ======  ======
 
 9. Bench faults found by the first sign-off runs
@@ -2056,6 +2077,16 @@ ring's rise on release, the held ring's own level; seed13 then read
 -0.018 deg in band 17 (quadrature bench at tt, seed13 alone, 205
 CPU-seconds, working tree of 22 Dec). The bench prints how many held runs
 needed that start.
+
+In the next CI run (commit 74fc602) seed09 at tt parked in band 11 at
+0.2000 V, the end of the pump's range, with its last run still 0.40 %
+fast, because the tuning curve flattens there, and its injected run left
+9.2 deg of correction an edge against the bench's 6 deg. A park that
+settles within 20 mV of either end while its last run misses by more than
+0.25 % now counts as out of range and moves to the neighbouring band, as
+the start-up search would; seed09 then parked in band 13 at 0.362 V and
+read -0.63 deg with 1.77 deg of correction (quadrature bench at tt, seed09
+alone, 137 CPU-seconds, working tree of 22 Dec).
 
 15. Quadrature in the whole chip
 ================================

@@ -898,3 +898,36 @@ def test_held_run_without_a_release_fails_as_before(tmp_path, monkeypatch):
     with pytest.raises(sim.SimError):
         bench.held_vtop("seed13_held", 0.367, 0.5046, None)
     assert bench.low_starts == 0
+
+
+def _park_run(vctrl, freq, band=11):
+    edges = 1e-9 + np.arange(8) / freq
+    return {"vctrl": vctrl, "band": band, "freq": freq, "edges": edges, "vtop": 0.5,
+            "centre_delay": 60e-12, "held": 0.48}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_leaves_a_band_whose_curve_bends_flat_at_the_range_end(tmp_path, sign):
+    # seed09 at tt: 6.5 % fast at 0.367 V, 1.5 % at 0.283 V, and the curve
+    # flattens, so the secants walk to the range's end while the ring stays fast
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    target = quadrature.TARGET
+    misses = iter([1.0079, 1.0040, 1.0030])
+    bench.free_run = lambda name, band, vctrl, vtop, shifts: _park_run(
+        vctrl, target * (1 + sign * (next(misses) - 1)))
+    mid = bench.vdd / 2
+    first = _park_run(mid, target * (1 + sign * 0.0645))
+    second = _park_run(mid - sign * 0.084, target * (1 + sign * 0.0154))
+    with pytest.raises(quadrature.OutOfRange) as miss:
+        bench.settle("seed09", 11, first, second, None)
+    assert miss.value.step == sign
+
+
+def test_settle_keeps_a_park_that_reaches_the_target(tmp_path):
+    bench = quadrature.Quadrature(tmp_path, 6e-12)
+    target = quadrature.TARGET
+    bench.free_run = lambda name, band, vctrl, vtop, shifts: _park_run(vctrl, target * 1.0004)
+    first = _park_run(0.33, target * 1.02)
+    second = _park_run(0.31, target * 1.005)
+    point = bench.settle("seed01", 11, first, second, None)
+    assert quadrature.VCTRL_MARGIN <= point["vctrl"] <= bench.vdd - quadrature.VCTRL_MARGIN

@@ -141,28 +141,22 @@ in its title. The per-device weighting of the ring's flicker and the bias
 block's noise are still open (signoff/pending, review_m3_ring_noise). The
 logic's layout flow is not built yet, and its rows are open.
 
-The loop was also run once at N = 8 and N = 10 at every corner (`make loop
-CORNER=tt N=8` and the like, schematic, 60 cycles at ss), on the netlists of
-commit 36c887f, before the divider clock buffer, the present crossing stage
-and the present pump and filter; they have not been rerun.
-These runs gate nothing. The model's step comparison read 9.8 % at tt and
-26.0 % at ss for N = 10 and 29.8 % and 28.7 % at ff for N = 8 and 10; at
-N = 8 at tt and ss the model's tuning measurement stopped, because ring
-runs 2 mV apart read a falling frequency. Since each ring run starts from
-its own settled supply, the model bench completes at N = 8 (`make model
-CORNER=ss N=8` and `CORNER=ff`, runs of 21 Dec on the 2 fF replica load,
-before the model read the PFD on the phase before the pulse and before the
-pump change): jitter 0.79 and 0.71 ps, lock time 1.75 and 1.50 us,
-bandwidth 2.06 and 6.46 MHz, phase margin 91.7 and 82.6 deg at ss and ff.
+The loop was also run at N = 8 and N = 10 at every corner on the netlists
+of commit 3a156b4 (`make loop CORNER=tt N=8` and the like, schematic,
+outside CI, design notes 8.15). These runs gate nothing. They still read
+the spur on the rising edges of ck_i alone (in brackets); the spur column
+gives the worse of that and the worst of both edges of ck_i and ck_q, read
+from the saved runs with the loop bench's functions. The model's step comparison read 13.5, 23.0 and
+23.0 % at N = 8 and 12.0, 21.9 and 27.4 % at N = 10 at tt, ss and ff.
 
-| Corner, N | phase drift (deg) | cycles per reference | correction sign | residual correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
+| Corner, N | phase drift (deg) | cycles per reference | correction sign | largest correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt, 8 | 0.81 | 8.000 | +1 | 0.0071 | 0 | -37.5 | 0.92 |
-| tt, 10 | 0.86 | 10.000 | +1 | 0.0086 | 0 | -36.1 | 0.97 |
-| ss, 8 | 0.51 | 8.000 | +1 | 0.0141 | 0 | -32.6 | 0.66 |
-| ss, 10 | 0.68 | 10.000 | +1 | 0.0109 | 0 | -33.3 | 0.72 |
-| ff, 8 | 0.43 | 8.000 | +1 | 0.0011 | 0 | -45.3 | 1.35 |
-| ff, 10 | 0.09 | 10.000 | +1 | 0.0022 | 0 | -42.9 | 1.42 |
+| tt, 8 | 1.15 | 8.000 | +1 | 0.0051 | 0 | -45.9 (-46.7) | 1.19 |
+| tt, 10 | 1.51 | 10.000 | +1 | 0.0047 | 0 | -46.2 (-47.5) | 1.27 |
+| ss, 8 | 0.56 | 8.000 | +1 | 0.0057 | 0 | -44.8 (-44.8) | 0.85 |
+| ss, 10 | 0.29 | 10.000 | +1 | 0.0043 | 0 | -46.7 (-46.7) | 0.93 |
+| ff, 8 | 1.63 | 8.000 | +1 | 0.0118 | 0 | -37.6 (-39.3) | 1.76 |
+| ff, 10 | 0.91 | 10.000 | +1 | 0.0137 | 0 | -37.3 (-37.6) | 1.86 |
 
 The band tuning curves at tt and 25 C (ring bench), the lock transient of the
 tt loop run of the CI run above and the model's phase noise by source at ss
