@@ -304,9 +304,9 @@ on ph2 and ph6 leaves each odd phase with two crossing-stage inputs and
 each even phase with one, so every 90 deg span holds one of each, and the
 replica tap drives only the PFD's buffer, as the divider's tap does. The
 ring's highest band fell about 2 % with the added inputs (ring bench at tt
-and 125 C on the working tree of 22 Dec: 7.04 GHz against 7.18). A first run of the same
-idea with the switch moved to stage 3 read -47.2 dBc at tt against -38.1,
-with the same residual. The loop bench prints the output's edge pattern
+and 125 C on the working tree of 22 Dec: 7.04 GHz against 7.18). A first
+run of the same idea with the switch moved to stage 3 read -47.2 dBc at tt
+against -38.1, with the same residual. The loop bench prints the output's edge pattern
 over the reference period, the deviation of each ck_i edge from the ideal
 clock (``measure.edge_pattern``).
 
@@ -1128,7 +1128,7 @@ moves. Pending row wireload keeps this open.
 The model bench prints the largest reference steps that the whole-cycle
 law holds from the settled phase: step_hold_late_deg for a late reference,
 which leaves the ring lagging, and step_hold_early_deg. In the clean-clone
-CI run of commit 3a156b4 they read 55.2, 51.8 and 56.9 deg late and 129.2,
+CI run of commit 796f450 they read 55.2, 51.8 and 56.9 deg late and 129.2,
 139.6 and 126.6 deg early at tt, ss and ff (model, on the transfer measured
 on the schematic), so the late side stays under the 70 deg aimed at.
 

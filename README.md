@@ -36,36 +36,36 @@ Python package `model/`.
 
 The figures below come from the schematic (no layout is drawn) and from the
 model. Unless a row says otherwise they are from the clean-clone CI run of
-commit e5af80e (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
+commit 796f450 (`HOME=$(mktemp -d) bash .ci/run` on an otherwise idle 8-core
 machine, every bench through `signoff run signoff/jacamar.toml`), which
 ended SIGNOFF OPEN with exit 0: 28 of 35 rows met, the seven others in
-`signoff/pending`, and all three planted faults caught. Ring figures are the
-worst of -40 C and 125 C. A row marked open stands in `signoff/pending`.
+`signoff/pending`, and all three planted faults caught. Ring figures are the worst of -40 C and 125 C. A row
+marked open stands in `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.48 | 0.74 | 2.29 | met |
+| lock_tt, lock (phase drift, last 10 cycles) | <= 3.6 deg | schematic | 1.87 | 1.53 | 0.63 | met |
 | lock_count (cycles per reference) | = 12 | schematic | 12.000 | 12.000 | 12.000 | met |
 | lock_correction (sign) | >= +1 | schematic | +1 | +1 | +1 | met |
-| lock_step (starting error) | >= 30 deg | schematic | 51.4 | 59.4 | 50.4 | met |
-| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0051 | 0.0023 | 0.0131 | met |
+| lock_step (starting error) | >= 30 deg | schematic | 52.9 | 59.2 | 47.9 | met |
+| lock_residual (largest correction, last 10) | <= 0.018 cycle | schematic | 0.0046 | 0.0018 | 0.0145 | met |
 | lock_wide (cycles with wide high, last 10) | <= 0 | schematic | 0 | 0 | 0 | met |
-| spur | <= -35 dBc | schematic | -38.1 | -35.9 | -39.0 | met |
-| power (tt only; the DAC string's 2.2 uW and the idle monitor's 0.04 uW left out) | <= 7 mW (stretch 5) | schematic | 1.22 | 0.90 | 1.76 | met, stretch met |
-| agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 14.5 | 27.2 | 22.3 | open at ss and ff |
-| band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.75 | 1.09 | 2.82 | met |
-| band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.18 | 5.63 | 8.86 | met |
-| band_overlap (ring.overlap_pct) | >= 10 % | schematic | 60.0 | 48.6 | 70.1 | met |
-| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.77 | 1.21 | 0.68 | met, stretch met |
-| lock_time | <= 2 us | model | 1.57 | 1.74 | 1.49 | met |
-| phase_margin (LOCKED) | >= 55 deg | model | 86.8 | 78.2 | 82.2 | met |
-| track_phase_margin (TRACK) | >= 45 deg | model | 56.7 | 57.7 | 56.1 | met |
-| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 4.00 | 4.51 | 6.10 | met |
-| the same crossing with the PFD and pump gains fitted on the loop run (no row) | | model on the schematic's gains | 3.44 | 4.02 | 5.87 | 14, 12 and 4 % below the loop bench's model |
+| spur (worst of both edges of the four outputs) | <= -35 dBc | schematic | -46.7 | -46.4 | -35.6 | met |
+| power (tt only; the DAC string's 2.2 uW and the idle monitor's 0.04 uW left out) | <= 7 mW (stretch 5) | schematic | 1.36 | 0.99 | 1.94 | met, stretch met |
+| agreement (model against the loop's two phase steps) | <= 20 % | model and schematic | 13.8 | 56.6 | 27.6 | open at ss and ff |
+| band_low (ring.fmin_ghz) | <= 3.2 GHz | schematic | 1.74 | 1.09 | 2.80 | met |
+| band_high (ring.fmax_ghz) | >= 4.8 GHz | schematic | 7.04 | 5.52 | 8.67 | met |
+| band_overlap (ring.overlap_pct) | >= 10 % | schematic | 60.8 | 49.5 | 70.8 | met |
+| jitter (10 kHz to 200 MHz, estimate) | <= 4 ps (stretch 3) | model | 0.79 | 1.25 | 0.70 | met, stretch met |
+| lock_time | <= 2 us | model | 1.59 | 1.74 | 1.49 | met |
+| phase_margin (LOCKED) | >= 55 deg | model | 86.0 | 76.7 | 81.4 | met |
+| track_phase_margin (TRACK) | >= 45 deg | model | 56.6 | 58.3 | 56.1 | met |
+| bandwidth_tt, bandwidth (LOCKED crossing) | 3.6 to 4.4 MHz at tt, 2 to 8 MHz | model | 4.34 | 4.52 | 6.26 | met |
+| the same crossing with the PFD and pump gains fitted on the loop run (no row) | | model on the schematic's gains | 3.62 | 4.03 | 5.37 | 16, 11 and 14 % below the loop bench's model |
 | monitor (reading against direct skew) | <= 2.5 deg | schematic, 16 seeds | 1.54 | 2.28 | 1.27 | met |
 | monitor_range | >= 20 deg | schematic, 16 seeds | 25.0 | 22.5 | 25.0 | met |
-| quadrature | <= 4 deg | schematic, 16 seeds | 1.75 | 2.45 | 1.30 | met |
-| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.5 | 50.1 to 52.6 | 50.4 to 52.1 | met |
+| quadrature | <= 4 deg | schematic, 16 seeds | 1.21 | 1.85 | 0.83 | met |
+| duty_low, duty_high | 47 to 53 % | schematic, 16 seeds | 50.4 to 52.5 | 50.1 to 52.8 | 50.3 to 52.3 | met |
 | cp_mismatch (own row) | within +-5 % | schematic | 0.10 | 0.32 | 0.05 | met |
 | cp_reset_charge (own row) | within +-1 ps | schematic | 6.2 | 7.2 | 7.5 | open |
 | cp_startup (own row) | <= 20 ns | schematic | 12.5 | 17.2 | 8.1 | met |
@@ -77,34 +77,43 @@ is what the divider captures, with the PFD's slope and the LOCKED pump's
 charge per unit width measured at every corner (design notes 8.12). On that
 gain the LOCKED pump carries 4.9 uA at tt (12 fins in its mirror) and C1 is
 0.45 pF. The loop bench fits the same two gains on its own transistor edges
-and prints the crossing that they give beside the model's. The slopes agree
-within 4 %, while the pump charge fitted from the control voltage's steps
-reads 0.83 to 0.93 of the pump deck's, so the fitted crossing lies 14, 12
-and 4 % below the model's at tt, ss and ff (signoff/pending,
-loop_gain_witness).
+and prints the crossing that they give beside the model's. The pump charge
+fitted from the control voltage's steps reads below the pump deck's, so the
+fitted crossing lies 16, 11 and 14 % below the model's at tt, ss and ff
+(signoff/pending, loop_gain_witness). bandwidth_tt reads 4.34 MHz against
+4.4, because the tap change of design notes 3.11 raised the PFD's slope by
+4 % and lowered the realignment factor by 4 %.
+
+The realign switch clamps the ring pair ph0 and ph4, and the output clocks
+come from the odd phases, one stage on, because the clamped pair's crossing
+within the pulse had put one ck_i edge a reference period 5.4 ps early at
+ss, the ss spur's source (design notes 3.11). The spur row takes the worst
+of both edges of all four outputs.
 
 Each loop run starts with the ring 60 deg early and its free frequency
 2 MHz slow at ss and 2 MHz fast at tt and ff. The run stops one reference
 period before edge 20, estimates its own settled phase from the phases so
 far, and steps the reference early so that the ring lands 45 deg behind
 that phase, where the advance side of the realignment pulls it in. The step
-landed at -46.9, -50.9 and -49.8 deg at tt, ss and ff (design notes 8.13).
-The loop runs leave out the monitor's idle readout (DAC string and
-comparator), whose only tie to the loop is the monitor's average, low with
-the monitor off, and put in place of the gated monitor a capacitor on each
-output clock that takes the same charge as its pin at the corner (0.42,
-0.38 and 0.48 fF); the monitor bench runs the whole chain. The model's step
-comparison reads 14.5, 20.3 and 22.3 % on the first step and 13.1, 27.2 and
-16.9 % on the late step at tt, ss and ff, the late step with the model's
-ring on the chip's own law (the settled loop's ring is +0.37, -6.35 and
-+1.04 MHz off the free-ring law), and the row takes the worse. The locked
-loop's mean correction over the last 10 edges is -0.0042, +0.0021 and
--0.0115 cycle, so the PFD parks the ring 3.1 ps early, 3.1 ps late and
-7.5 ps early against the pulse's zero-work point. The model prints the
-advance side's hold range (6.34, 3.48 and 8.70 MHz) against the worst
-frequency error at the TRACK to LOCKED handover (0.91, 0.70 and 0.63 MHz).
-The loop bench also reads the nominal chip's I to Q error over its last two
-reference periods: 0.64, 0.69 and 0.40 deg at tt, ss and ff (same runs).
+landed at -46.5, -54.4 and -52.1 deg at tt, ss and ff (design notes 8.13;
+pending row late_step_aim_ss). The loop runs leave out the monitor's idle
+readout (DAC string and comparator), whose only tie to the loop is the
+monitor's average, low with the monitor off, and put in place of the gated
+monitor a capacitor on each output clock that takes the same charge as its
+pin at the corner; the monitor bench runs the whole chain. The model's step
+comparison reads 13.0, 21.7 and 24.1 % on the first step and 13.8, 56.6
+and 27.6 % on the late step at tt, ss and ff, and the row takes the worse;
+at ss the late step lands at the realignment law's turn, where the model
+and the transistors part. The locked loop's mean correction over the last
+10 edges is -0.0035, +0.0015 and -0.0140 cycle, so the PFD parks the ring
+2.7 ps early, 2.4 ps late and 9.5 ps early against the pulse's zero-work
+point. The model prints the reference steps that the realignment law holds
+from the settled phase, 55.2, 51.8 and 56.9 deg late and 129.2, 139.6 and
+126.6 deg early (design notes 8.15), and the advance side's hold range
+(6.18, 3.49 and 8.60 MHz) against the worst frequency error at the TRACK to
+LOCKED handover (0.84, 0.79 and 0.59 MHz). The loop bench also reads the
+nominal chip's I to Q error over its last two reference periods: -0.29,
+-0.17 and -0.34 deg at tt, ss and ff (same runs).
 
 The readout waits six reference cycles (15 ns) after every code change
 before it clocks the comparator and starts on code 32, so a conversion
@@ -114,28 +123,29 @@ tt, ss and ff) by deciding each trial within it both ways, and CI's one
 whole transient at ss runs the split run's worst seed (seed 14 at -20 deg),
 which read the split figure to 0.000 deg (design notes 13.11). The
 quadrature seeds draw one threshold shift for each device of the ring,
-bias, crossing stages and buffers in order, and the bias block has three
-devices fewer than in the CI run of ed33c9a, so every seed's draws from the
-first of them on moved, and the worst seed is now seed09 at ss (2.45 deg,
-2.13 before, design notes 14.15).
+bias, crossing stages and buffers in order, and the crossing stages now
+sit on six ring pairs, so every seed's draws from xtap1 on moved (design
+notes 14.16).
 
-That run took 29 minutes of wall time and 163 CPU-minutes (bash's time over
+That run took 32 minutes of wall time and 185 CPU-minutes (bash's time over
 `make check`), inside CI's budget of 45 minutes and 200 CPU-minutes. By
-bench, in CPU-seconds at tt, ss and ff: loop 949, 1043 and 1021,
-quadrature 782, 677 and 1380, monitor 212, 867 and 230, model 331, 373 and
-357, charge pump 192 and ring 578 over their runs, and logic 86. The faults
-took 702 (ring_latch 408, cp_ratio 238, search_sign 56). The same runs'
-CPU moves by 13 to 21 % from one CI run to the next on this machine
-(design notes 7.4). The CI log prints this table after the pending list.
-The logic bench's plants at tt, ss and ff (`model/corner_plants.py`) were
-written afterwards by `make plants` from this run's model bench, and the
-logic bench passed its 34 cases on them (55.7 CPU-seconds, run outside CI).
+bench, in CPU-seconds at tt, ss and ff: loop 1066, 1183 and 1157,
+quadrature 1092, 857 and 1364, monitor 234, 952 and 241, model 376, 380 and
+412, charge pump 189 and ring 699 over their runs, and logic 92. The faults
+took 770 (ring_latch 469, cp_ratio 247, search_sign 53). The loop and ring
+benches grew by about 10 % with the two added crossing stages, and the
+quadrature bench by 17 %. The same runs' CPU moves by 13 to 21 % from one
+CI run to the next on this machine (design notes 7.4). The CI log prints
+this table after the pending list. The logic bench's plants at tt, ss and
+ff (`model/corner_plants.py`) were written afterwards by `make plants` from
+this run's model bench, and the logic bench passed its 34 cases on them
+(63.4 CPU-seconds, run outside CI).
 
 The jitter figure is an estimate from simulated sensitivities and device
 noise: the ring's impulse sensitivity from charge kicks in one transient,
 and each device's noise from .noise at bias points of the cycle, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient. `doc/phase_noise.png` is drawn by `make plots` from the saved
+transient. `doc/phase_noise.png` is drawn by `doc/plots_noise.py`, the script of `make plots`, from the saved
 parameters of the model bench at ss in the CI run above, and names that run
 in its title. The per-device weighting of the ring's flicker and the bias
 block's noise are still open (signoff/pending, review_m3_ring_noise). The
@@ -158,7 +168,8 @@ from the saved runs with the loop bench's functions. The model's step comparison
 | ff, 8 | 1.63 | 8.000 | +1 | 0.0118 | 0 | -37.6 (-39.3) | 1.76 |
 | ff, 10 | 0.91 | 10.000 | +1 | 0.0137 | 0 | -37.3 (-37.6) | 1.86 |
 
-The band tuning curves at tt and 25 C (ring bench), the lock transient of the
+The band tuning curves at tt and 25 C (`make ring CORNER=tt` on commit
+796f450, outside CI), the lock transient of the
 tt loop run of the CI run above and the model's phase noise by source at ss
 are plotted below. The first two are written by `doc/plots.py` and the third
 by `doc/plots_noise.py`.
