@@ -567,7 +567,6 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     pulses = measure.diff_crossings(t, table["v(xdut.rep)"], table["v(xdut.repb)"])
     pulses = pulses[pulses > 1e-9]
     ring = measure.diff_crossings(t, table["v(xdut.ph0)"], table["v(xdut.ph4)"])
-    clock = measure.crossings(t, table["v(ck_i)"], vdd / 2)
     pulses = pulses[pulses < ring[-4]]
     if len(pulses) < cycles + 1:
         raise sim.SimError(f"{len(pulses)} pulse centres, {cycles + 1} expected")
@@ -597,7 +596,7 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
               for pin in OUTPUT_PINS for edge in ("rise", "fall")}
     spur, spur_train, spurs = measure.worst_spur_dbc(trains, FREF, n, SETTLE,
                                                      before=pulses[-1])
-    pattern = measure.edge_pattern(pulses[-SETTLE - 1:], clock, n)
+    pattern = measure.edge_pattern(pulses[-SETTLE - 1:], trains["ck_i_rise"], n)
 
     # supply power over the last cycles
     power = measure.power_mw(t, table["i(vsup)"], vdd, pulses[-SETTLE - 1], pulses[-1])
@@ -618,9 +617,8 @@ def report(table, n, vdd, cycles, late_edge, late_early, beta=None):
     # I to Q over the last two reference periods, rising edges, as the
     # quadrature bench reads it
     import quadrature
-    q_clock = measure.crossings(t, table["v(ck_q)"], vdd / 2, True)
-    i_rise = measure.crossings(t, table["v(ck_i)"], vdd / 2, True)
-    i_to_q = quadrature.quadrature_error_deg(i_rise, q_clock, pulses[-3], pulses[-1])
+    i_to_q = quadrature.quadrature_error_deg(trains["ck_i_rise"], trains["ck_q_rise"],
+                                             pulses[-3], pulses[-1])
 
     print(f"phase_drift_deg = {drift:.3f}")
     print(f"cycles_per_ref = {count:.3f}")

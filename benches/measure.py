@@ -302,7 +302,7 @@ def edge_pattern(ref_times, out_times, n):
     rows = np.array(rows)
     means = rows.mean(axis=1)
     spacing = (np.polyfit(np.arange(len(means)), means, 1)[0] if len(means) > 1
-               else (stop - start) / n) / n
+               else stop - start) / n
     ideal = means[:, None] + (np.arange(n) - (n - 1) / 2) * spacing
     return (rows - ideal).mean(axis=0)
 

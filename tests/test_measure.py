@@ -491,3 +491,11 @@ def test_worst_spur_rejects_empty_and_garbled_trains():
         measure.worst_spur_dbc({"ck_i_rise": _modulated(periods=5)}, 400e6, 12, 10)
     with pytest.raises(ValueError):
         measure.worst_spur_dbc({"ck_i_rise": np.array([1e-9, np.nan])}, 400e6, 12, 10)
+
+
+def test_edge_pattern_over_one_period():
+    n = 12
+    ref, edges = _train(n, 1, 3, -5e-12)
+    pattern = measure.edge_pattern(ref, edges, n)
+    assert pattern[3] == pytest.approx(-5e-12 * (1 - 1 / n), abs=1e-15)
+    assert np.allclose(np.delete(pattern, 3), 5e-12 / n, atol=1e-15)
