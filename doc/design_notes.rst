@@ -334,6 +334,82 @@ bulk on one rail, the kind of device that stopped the ff loop in 4.4. The
 generator of 3.10 stays, and the replica's wire sensitivity stays open
 (pending row wireload).
 
+3.13 Replica on the pulse's end
+-------------------------------
+
+The injection bench (``benches/inject.py``, N = 12, pw = 00, eight copies
+30 deg apart, schematic, runs of 22 Dec on the netlists of commit 275a166)
+places the transfer's zero-work phase 16.7 ps before the pulse's end at tt
+with widths of 46.4 ps (wire = 1) and 59.8 ps (wire = 2), 12.4 and 15.1 ps
+before it at ff (31.2 and 38.4 ps wide) and 18.0 ps before it at ss
+(70.7 ps). At ss with wire = 2 the pulse is 94.8 ps wide and the transfer
+only retards (-2.5 to -15.6 deg over the whole span), so no replica can park
+the ring there. Against the replica crossing the zero-work phase moved by
+-11.2 ps at tt and -3.4 ps at ff with the doubled wire loads.
+
+Two generators were built on that finding and neither was adopted.
+
+The first ended the pulse at the replica edge: an inverter on rep (rvt
+PMOS, because rep stops at vrep) replaced the delay line's last input of the
+gate. The end then followed rep by 31.8 ps at tt and 38.2 ps with doubled
+wires, because the inverter reads rep's slow edge near its top, and the
+zero-work phase moved -11.4 ps against the replica, no better than before
+(injection bench, tt, ss and ff).
+
+The second built the pulse from copies of a ring stage on vrep: after the
+split, three pseudo-differential stages of one sixth of a ring stage (8-fin
+l=42n inverters, a 3-fin latch, and the band bank's bits 2 to 5 over six,
+switched by the same band bits), with the pulse as the NOR of the first
+stage's falling output and the second stage's rising one, and the PFD's
+pair as the third stage. Its width followed the ring's stage delay: 39.8,
+43.7 and 39.4 ps at tt, ss and ff, and 41.8, 42.7 and 40.0 ps with doubled
+wires, and the zero-work phase stayed within +8.1 and -2.7 ps of the
+replica crossing at every corner and both wire loads. In the loop every run
+slipped, because the copies draw 4.6, 3.6 and 6.5 uA from vrep at tt, ss and
+ff (a held-vtop deck of the block alone), which slowed the ring by about
+27 MHz against its free law. A 1-fin leg of the ring's header mirror inside
+the generator now supplies that current, and the third stage lost its
+latch and half its bank to bring the PFD's pair onto the zero-work phase.
+With it the loop bench locked at every corner with both wire loads:
+
+=====================================  ======  ======  ======  ======  ======  ======
+figure                                 tt      ss      ff      tt w2   ss w2   ff w2
+=====================================  ======  ======  ======  ======  ======  ======
+phase drift, last 10 cycles (deg)      2.73    0.74    4.37    2.63    0.62    4.93
+largest correction, last 10 (cycle)    0.0021  0.0103  0.0086  0.0053  0.0116  0.0065
+wide high, last 10                     0       0       3       0       0       0
+spur (dBc)                             -54.87  -40.87  -45.15  -50.94  -39.85  -54.89
+PFD zero from the zero-work (deg)      -0.2    0.0     -5.8    +5.4    +4.5    -1.6
+realignment factor                     0.187   0.256   0.180   0.160   0.219   0.351
+LOCKED crossing, model (MHz)           5.75    2.11    9.50    6.50    2.60    5.89
+=====================================  ======  ======  ======  ======  ======  ======
+
+(loop bench, N = 12, branch g7 of 22 Dec, schematic, outside CI; the last
+three rows from the runs' model parts). The LOCKED crossing is the reason it
+was not adopted. Its ratio of ss to tt is 0.37, against 1.04 with the
+present generator, whose wide ss pulse holds the realignment factor at ss
+down to 0.134 and so makes up for the ring's lower gain there (2.53 GHz/V
+against 3.92 at tt). Scaling the LOCKED current to bring tt within 3.6 to
+4.4 MHz puts ss under 2 MHz. The model bench on three width settings
+(outside CI) read the crossings below, and only the widest fits both rows,
+with about 1 % to spare at each end and a late-side hold range of 25 to
+41 deg:
+
+=====================================  ======  ======  ======
+width setting (stage B)                tt      ss      ff
+=====================================  ======  ======  ======
+bank at half: crossing (MHz)           5.08    2.10    6.15
+bank at half: late hold (deg)          36.9    48.0    29.1
+no bank: crossing (MHz)                5.41    2.34    5.42
+no bank: late hold (deg)               40.3    48.8    28.3
+full bank and 1 fF: crossing (MHz)     7.00    3.25    10.37
+full bank and 1 fF: late hold (deg)    30.4    41.2    24.6
+=====================================  ======  ======  ======
+
+A generator of this kind needs a LOCKED gain that falls with the
+realignment factor over corners, or a realignment factor that falls at ss
+as the ring's gain does, before it can replace the present one.
+
 4. Divider and PFD
 ==================
 
@@ -1116,11 +1192,12 @@ by -19, -50 and -8 deg (-11, -29 and -4.5 ps) at tt, ss and ff against
 the replica crossing, and the PFD's zero by only -3, -4 and 0 deg. In the
 small deck of 3.12 the same doubling moved the replica -4.9, -8.6 and
 -2.7 ps against the pulse centre and widened the pulse by 13, 24 and 7 ps,
-so against the pulse's start the zero-work phase moved +0.5, -8 and
-+1.7 ps and against its centre -6, -20 and -1.8 ps. The zero-work phase
-follows the pulse's start more closely than its centre, so a replica that
-tracks the centre, as both generators do, cannot follow it when the width
-moves. Pending row wireload keeps this open.
+and against its centre the zero-work phase moved -6, -20 and -1.8 ps. A
+first reading of these figures put the zero-work phase on the pulse's start,
+with the half-width added with the wrong sign. The transfer runs of 3.13
+show that it sits a nearly fixed time before the pulse's end, so a replica
+that tracks the centre, as both generators do, cannot follow it when the
+width moves. Pending row wireload keeps this open.
 
 8.15 Hold ranges from the settled phase
 ---------------------------------------

@@ -456,13 +456,17 @@ until it is built.
      - serious
      - Open. A pulse generator whose replica follows the pulse centre
        within 0.2 ps at wire = 2 was built and not adopted (design note
-       3.12), and the runs of 8.14 show why it could not serve: the
-       zero-work phase follows the pulse's start, and the pulse widens by
-       7 to 24 ps at wire = 2. With the outputs off the switched pair the
-       lock rows and the spur hold at wire = 2 at tt and ff, and ss still
-       slips after its step.
-     - The loop runs at wire = 2 of design note 8.14; pending row
-       wireload.
+       3.12). The transfer runs of 3.13 show why it could not serve: the
+       zero-work phase sits a nearly fixed time before the pulse's end, the
+       pulse widens by 7 to 24 ps at wire = 2, and at ss its 95 ps pulse
+       only retards. A generator built from band-tracked ring copies kept
+       its width and its replica on the pulse's end, and locked at every
+       corner with both wire loads, but moved the LOCKED crossing's ss to tt
+       ratio from 1.04 to 0.37, so it was not adopted either (3.13). With
+       the outputs off the switched pair the lock rows and the spur hold at
+       wire = 2 at tt and ff, and ss still slips after its step.
+     - The loop runs at wire = 2 of design notes 8.14 and 3.13 and the
+       injection-bench runs of 3.13; pending row wireload.
 
 6. Review of the outputs off the switched pair
 ==============================================
