@@ -406,9 +406,30 @@ full bank and 1 fF: crossing (MHz)     7.00    3.25    10.37
 full bank and 1 fF: late hold (deg)    30.4    41.2    24.6
 =====================================  ======  ======  ======
 
-A generator of this kind needs a LOCKED gain that falls with the
-realignment factor over corners, or a realignment factor that falls at ss
-as the ring's gain does, before it can replace the present one.
+A last setting added 1 fF to stage B only at bands under 8 (slow
+devices) and raised C1 to 0.64 pF. The model bench then read LOCKED
+crossings of 4.28, 2.28 and 8.29 MHz and late-side hold ranges of 34.0,
+42.6 and 20.6 deg at tt, ss and ff, with a lock time of 1.91 us at ss
+(outside CI), so ff failed its row and the hold ranges stayed far under the
+present 55.2, 51.8 and 56.9 deg.
+
+One independent reading of the generator (a reader with no part in it, its
+own runs of the injection, model and loop benches, on the version before
+the header-mirror leg) found the same causes and some more. A width that
+follows the ring's stage delay is fixed in ps at lock, so it no longer
+narrows at ff, where the switch is strongest, and the advance lobe there
+falls from +7.4 to +2.9 deg. With the bank on the PFD's stage the replica
+moves 12.4 and 16.8 ps off the zero-work phase at N = 10 and 8 at ff. The
+copies' mismatch gives 1.44 ps of sigma between the replica and the
+pulse's end (0.99 ps before), the pulse stays on with vrep under 0.35 V,
+and the width moves 8 ps over the supply's range. The reading judged the
+replica by the model bench's PFD zero, because the injection bench leaves
+out the PFD path's own offset of about 10 deg.
+
+The present generator's width comes from vdd inverters, as the switch's
+drive does, so it narrows where the switch is strong. A generator that
+keeps that, ends its pulse on a wire-robust stage and takes the replica
+from the pulse's end is the next attempt.
 
 4. Divider and PFD
 ==================
