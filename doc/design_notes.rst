@@ -431,6 +431,39 @@ drive does, so it narrows where the switch is strong. A generator that
 keeps that, ends its pulse on a wire-robust stage and takes the replica
 from the pulse's end is the next attempt.
 
+A fourth attempt kept the present generator and gave every delay and
+replica stage four times its fins, with the width loads scaled with them
+and the replica load cut from 2.25 to 2.1 fF (branch g7b, commit bb784ed,
+not on main). Its pulse is 42.2, 61.9 and 29.9 ps wide at tt, ss and ff
+(pulse generator bench, pw = 00), and the doubled wire loads widen it
+about a third as much as before. The loop bench (N = 12, runs of 22 Dec
+on that branch, schematic, outside CI) locked at every corner with both
+wire loads:
+
+=====================================  ======  ======  ======  ======  ======  ======
+figure                                 tt      ss      ff      tt w2   ss w2   ff w2
+=====================================  ======  ======  ======  ======  ======  ======
+phase drift, last 10 cycles (deg)      1.74    0.53    0.63    1.34    1.19    0.36
+largest correction, last 10 (cycle)    0.0043  0.0070  0.0118  0.0055  0.0028  0.0132
+wide high, last 10                     0       0       0       0       0       0
+spur (dBc)                             -47.49  -44.02  -37.49  -44.98  -45.75  -36.59
+PFD zero from the zero-work (deg)      -1.7    -5.5    +5.9    +5.0    +9.3    +11.1
+realignment factor                     0.279   0.202   0.330   0.286   0.130   0.313
+LOCKED crossing, model (MHz)           4.05    3.06    5.87    4.11    4.66    6.22
+late-side hold range, model (deg)      52.6    48.1    56.7    56.8    55.1    60.9
+=====================================  ======  ======  ======  ======  ======  ======
+
+(the last four rows from the model bench on the same netlists). The ss
+step at wire = 1 landed at -68.2 deg from the replica crossing and came
+back, so the model-to-transistor figure of the late step there read
+251.6 %. With the 2.25 fF load the same generator slipped at ss with
+wire = 1 (PFD zero 8.2 deg on the lag side, late hold 44.7 deg), and the
+ff loop run at wire = 1 stopped on a time step too small at the
+reference pin after the aimed step. The quadrature bench at ss and
+wire = 2 still stops on seed08 (parked vctrl 0.4724 V out of range), as
+on main. The session ended before a clean-clone CI run of it, so it was
+not merged; it is the candidate for the next step.
+
 4. Divider and PFD
 ==================
 
