@@ -38,10 +38,12 @@ pending:
 # Benches
 # Whole loop bench: band search, model blocks, pilots and the transistor
 # run with its reference step (about 27 CPU-minutes a corner at N = 12)
+# (LOOP_OUT names the run folder, for runs at WIRE = 2 or a crossing)
+LOOP_OUT ?= build/loop/$(CORNER)_n$(N)
 loop: $(STAMP)
-	@mkdir -p build/loop/$(CORNER)_n$(N)
+	@mkdir -p $(LOOP_OUT)
 	CORNER=$(CORNER) JACAMAR_N=$(N) $(PYTHON) benches/loop.py --mode loop \
-	  --workdir build/loop/$(CORNER)_n$(N) | tee build/loop/$(CORNER)_n$(N)/loop.log
+	  --workdir $(LOOP_OUT) | tee $(LOOP_OUT)/loop.log
 
 # Band rows, and the preset and tap figures that sign-off leaves out
 ring: $(STAMP)

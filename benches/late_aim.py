@@ -90,6 +90,19 @@ def raw_text(name, value):
             f"\t0\tindex\tnotype\n\t1\t{name}\tnotype\nValues:\n 0\t0.0\n\t{value:.12e}\n")
 
 
+REFUSAL = "aim_refused.txt"
+
+
+def refusal(folder):
+    """The reason late_aim.py gave for an aim it could not place, from its
+    file in folder, or None where it placed the aim or never ran."""
+    path = Path(folder) / REFUSAL
+    if not path.exists():
+        return None
+    text = path.read_text().strip()
+    return text or "late step aim refused with no reason written"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("table", help="wrdata of the run so far")
@@ -103,9 +116,16 @@ def main(argv=None):
     pulses = measure.diff_crossings(t, table["v(xdut.rep)"], table["v(xdut.repb)"])
     pulses = pulses[pulses > request["first_pulse_after"]]
     ring = measure.diff_crossings(t, table["v(xdut.ph0)"], table["v(xdut.ph4)"])
-    found = aim(pulses, ring, request["shape"], request["late_edge"], request["aim_cycles"],
-                request["period"], request["pump_start"], request["pulse_fit"],
-                request["largest"])
+    # A refused aim writes its reason beside the result and writes no
+    # rawfile, so ngspice's load fails and the loop bench reports the reason.
+    try:
+        found = aim(pulses, ring, request["shape"], request["late_edge"],
+                    request["aim_cycles"], request["period"], request["pump_start"],
+                    request["pulse_fit"], request["largest"])
+    except ValueError as exc:
+        (Path(args.result).parent / REFUSAL).write_text(f"{exc}\n")
+        print(f"late_aim.py: {exc}", file=sys.stderr)
+        return 1
     found["ref_late"] = request["ref_step_edge"] - found["early_s"]
     Path(args.result).write_text(json.dumps(found, indent=1))
     Path(args.raw).write_text(raw_text("ref_late", found["ref_late"]))

@@ -20,6 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
+import late_aim  # noqa: E402
 import measure  # noqa: E402
 import sim      # noqa: E402
 from model import loop as model_loop  # noqa: E402
@@ -51,6 +52,9 @@ FREQ_STEP   = 2e6           # Hz, free ring off N x fref at the start
 # fast at the other corners.
 SLOW_START  = ("ss",)
 PULSE_FIT   = 60e-12        # edges this close to a pulse centre are not fitted
+# The pump's first edges carry its start-up charge (+43.7 aC at tt on the
+# first), so the offset fit leaves them out.
+PUMP_STARTUP_EDGES = 2
 REF_EDGE    = 30e-12        # reference source rise and fall
 
 # 4 ps is 52 steps an output cycle, over the 50 that frequency and phase
@@ -164,6 +168,22 @@ def aimed_control(stop_at, vdd, request="aim_request.json"):
             "setplot $tranplot\ndelete all\n"
             f"alter @vref_late[pulse] = [ {pulse} ]\nresume\n"
             f"wrdata out.txt {' '.join(TOP_VECTORS)}\necho jacamar_done\n.endc\n")
+
+
+def aimed_run(bench, deck, stop, folder):
+    """The loop run. Where late_aim.py refused the step's aim, the run stops
+    on ngspice's missing vector, and the error raised is the aim's own
+    reason instead."""
+    stale = Path(folder) / late_aim.REFUSAL
+    if stale.exists():
+        stale.unlink()
+    try:
+        return bench.simulate(deck, "loop", stop)
+    except sim.SimError as exc:
+        reason = late_aim.refusal(folder)
+        if reason is None:
+            raise
+        raise sim.SimError(f"late step not placed: {reason}") from exc
 
 
 def monitor_stand_in(load):
@@ -397,10 +417,10 @@ def loop_run(args):
         print("# late step not aimed: the model's response is missing, the step is "
               f"{-args.late_deg:.0f} deg of the nominal period")
 
-    table = bench.simulate(
-        top_deck(n, band, vinit, stop, ref_first, rst_release=PILOT_RELEASE,
-                 cp_on=cp_on, step=args.step, vrep_start=vrep, monitor_load=load,
-                 late_edge=late_edge, late_early=early, control=control), "loop", stop)
+    deck = top_deck(n, band, vinit, stop, ref_first, rst_release=PILOT_RELEASE,
+                    cp_on=cp_on, step=args.step, vrep_start=vrep, monitor_load=load,
+                    late_edge=late_edge, late_early=early, control=control)
+    table = aimed_run(bench, deck, stop, workdir / "loop")
     if control is not None:
         aimed = json.loads((workdir / "loop" / "aim_result.json").read_text())
         early = aimed["early_s"]
@@ -454,6 +474,17 @@ def tracking_witness(params, table, run, vdd, period, first):
     print(f"model_phase_margin_deg = {margin:.2f}")
     print(f"model_pfd_slope = {params.pfd_slope:.4f}")
     print(f"model_pump_charge = {params.pump_charge:.4f}")
+    print(f"model_pump_offset_ac = {params.pump_offset * 1e18:.2f}")
+    try:
+        offset, per_second = loop_offset(table, run["pulses"], vdd, period,
+                                         params.c1 + params.c2, first)
+    except ValueError as exc:
+        print(f"# offset charge not fitted on the run: {exc}")
+        print(f"loop.py: offset charge fit failed: {exc}", file=sys.stderr)
+    else:
+        print(f"loop_offset_charge_ac = {offset * 1e18:.2f}")
+        print(f"loop_offset_charge_ps = {offset / params.icp_locked * 1e12:.3f}")
+        print(f"loop_offset_fit_share = {per_second / params.icp_locked:.4f}")
     try:
         fit = loop_gains(table, run["pulses"], run["ring"], vdd, period,
                          params.c1 + params.c2, params.icp_locked, first)
@@ -546,6 +577,43 @@ def gain_fit(phases, excess, charges, period, icp):
     share = float(np.polyfit(excess[keep], charges[keep], 1)[0]) / icp
     return {"slope": slope, "zero": float(fit[1]) / slope, "share": share,
             "edges": int(keep.sum())}
+
+
+def offset_charge(excess, charges, settled):
+    """Charge into the filter at zero PFD excess (C) and the charge per
+    second of excess, from a line through the edges whose excess has the
+    sign that the settled loop holds, the mean over the settled edges. Both
+    arrays hold one value an edge (NaN for one left out)."""
+    excess = np.asarray(excess, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if excess.shape != charges.shape or excess.ndim != 1:
+        raise ValueError("excess and charge must be one value an edge")
+    keep = np.isfinite(excess) & np.isfinite(charges)
+    held = np.asarray(settled, dtype=float)
+    held = held[np.isfinite(held)]
+    if len(held) == 0:
+        raise ValueError("no settled edge with both PFD pulses")
+    sign = 1.0 if np.mean(held) >= 0 else -1.0
+    keep &= excess * sign >= 0
+    if keep.sum() < 4:
+        raise ValueError(f"{int(keep.sum())} edges on the settled side of zero excess, "
+                         "4 or more needed")
+    if np.ptp(excess[keep]) < 2e-12:
+        raise ValueError("the edges' excess spans under 2 ps, too little for a line")
+    slope, intercept = np.polyfit(excess[keep], charges[keep], 1)
+    return float(intercept), float(slope)
+
+
+def loop_offset(table, pulses, vdd, period, c_total, first):
+    """offset_charge on the loop run's edges after the pump's start-up, with
+    the charge from the settled control voltage before each pulse to the
+    next and the last SETTLE edges as the settled ones."""
+    t = table["time"]
+    pulses = pulses[first + PUMP_STARTUP_EDGES:]
+    excess = pfd_excess(t, table["v(xdut.up)"], table["v(xdut.dn)"], vdd, pulses, period)
+    vctrl = np.interp(pulses - 0.1e-9, t, table["v(xdut.vctrl)"])
+    charges = np.append(np.diff(vctrl) * c_total, np.nan)
+    return offset_charge(excess, charges, excess[-SETTLE - 1:-1])
 
 
 def loop_gains(table, pulses, ring, vdd, period, c_total, icp, first):

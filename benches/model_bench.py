@@ -222,6 +222,16 @@ def charge_share(runs, icp_locked):
     return share
 
 
+def charge_offset(runs):
+    """The pump's charge at zero excess width (C), where the line through
+    the (excess, charge) runs crosses it."""
+    excess = np.array([r[0] for r in runs], dtype=float)
+    charge = np.array([r[1] for r in runs], dtype=float)
+    if len(runs) < 2 or np.ptp(excess) < 2e-12:
+        raise sim.SimError("pump charge run: two runs 2 ps apart or more are needed")
+    return float(np.polyfit(excess, charge, 1)[1])
+
+
 def pump_charge(workdir, vctrl, vdd, icp_locked):
     """The LOCKED pump's charge share, its runs and CPU seconds."""
     runs, cpu = [], 0.0
@@ -929,6 +939,7 @@ def measure_corner(workdir, n=12, bench=None, noise=True, whole=True):
     # charge pump and filter
     icp_track, icp_locked, currents, cpu["pump"] = pump_currents(workdir, vlock)
     share, charge_runs, cpu["pump_charge"] = pump_charge(workdir, vlock, vdd, icp_locked)
+    offset = charge_offset(charge_runs)
     filters, cpu["filter"] = filter_values(workdir, vlock)
     (r_track, c1, c2), (r_locked, c1_locked, c2_locked) = filters["track"], filters["locked"]
 
@@ -956,6 +967,7 @@ def measure_corner(workdir, n=12, bench=None, noise=True, whole=True):
         band=band, band_codes=tuple(b for b, _ in law), band_freqs=tuple(band_freqs),
         tuning_v=tuple(tuning_v), tuning_f=tuple(tuning_f), kv=kv, preset=preset,
         vlock=vlock, icp_track=icp_track, icp_locked=icp_locked, pump_charge=share,
+        pump_offset=offset,
         r_track=r_track, r_locked=r_locked, c1=0.5 * (c1 + c1_locked),
         c2=0.5 * (c2 + c2_locked),
         **sources, source=f"model_bench {entry['name']}")
@@ -1086,10 +1098,12 @@ def settled_phase(params):
 
 def settled_state(params, scale=1.0):
     """Phase before the pulse and control voltage in lock. The phase is
-    pfd_zero, and the ring then runs off N x fref by the jump that it takes
-    there every period, on the tuning law as the model extends it past its
-    points, times scale."""
-    phase = float(params.pfd_zero)
+    where the PFD's excess width cancels the pump's offset charge, pfd_zero
+    with no offset, and the ring then runs off N x fref by the jump that it
+    takes there every period, on the tuning law as the model extends it past
+    its points, times scale."""
+    excess = -params.pump_offset / (params.pump_charge * params.icp_locked)
+    phase = float(params.pfd_zero) - excess * params.fout / params.pfd_slope
     target = (params.fout - float(loop.realign_jump(params, phase)) * params.fref) / scale
     volts = np.asarray(params.tuning_v, dtype=float)
     span = (volts[0] - 0.1, volts[-1] + 0.1)
@@ -1104,14 +1118,15 @@ def settled_state(params, scale=1.0):
 # Main
 # -----------------------------------------------------------------------------
 def print_params(params):
-    names = ["beta", "zero_work", "pfd_zero", "pfd_slope", "pump_charge", "band", "kv", "preset", "vlock", "icp_track",
+    names = ["beta", "zero_work", "pfd_zero", "pfd_slope", "pump_charge", "pump_offset", "band", "kv", "preset", "vlock", "icp_track",
              "icp_locked", "r_track", "r_locked", "c1", "c2", "ring_white",
              "ring_flicker", "cp_white", "cp_flicker", "filter_white", "buffer_floor"]
     units = {"zero_work": ("zero_work_deg", 360.0), "pfd_zero": ("pfd_zero_deg", 360.0),
              "kv": ("kv_ghz_per_v", 1e-9),
              "icp_track": ("icp_track_ua", 1e6), "icp_locked": ("icp_locked_ua", 1e6),
              "r_track": ("r_track_kohm", 1e-3), "r_locked": ("r_locked_kohm", 1e-3),
-             "c1": ("c1_pf", 1e12), "c2": ("c2_pf", 1e12)}
+             "c1": ("c1_pf", 1e12), "c2": ("c2_pf", 1e12),
+             "pump_offset": ("pump_offset_ac", 1e18)}
     for name in names:
         label, scale = units.get(name, (name, 1.0))
         print(f"{label} = {getattr(params, name) * scale:.6g}")

@@ -16,7 +16,8 @@ the pulse has moved the ring, so the PFD sees the phase before the pulse:
 its excess up width is pfd_slope times the phase's distance from pfd_zero,
 which is not the replica crossing because its two input paths are not
 matched. In LOCKED the pump moves pump_charge of icp_locked for every
-second of that width.
+second of that width, plus pump_offset at every edge, the charge that its
+pulses leave with equal widths.
 Further than LINEAR_SPAN from zero_work the jump follows the transfer
 measured over the whole cycle instead, straight between its points, and the
 law repeats every output cycle.
@@ -223,7 +224,8 @@ def step(params, state, mode, pump=True):
     slope, charge = (params.pfd_slope, params.pump_charge) if mode == LOCKED else (1.0, 1.0)
     width = np.clip(-slope * (before - params.pfd_zero) / params.fout, -limit, limit)
     if mode != FREE:
-        vctrl = state.vctrl + charge * icp * width / params.c2
+        offset = params.pump_offset if mode == LOCKED and icp else 0.0
+        vctrl = state.vctrl + (charge * icp * width + offset) / params.c2
         state.vctrl = np.clip(vctrl, params.vctrl_min, params.vctrl_max)
         state.vzero = np.clip(state.vzero, params.vctrl_min, params.vctrl_max)
 

@@ -69,6 +69,9 @@ class Params:
     # of icp_locked
     pfd_slope:      float = 1.0
     pump_charge:    float = 1.0
+    # C, the LOCKED pump's net charge onto vctrl at each edge with equal
+    # PFD pulses (positive raises vctrl)
+    pump_offset:    float = 0.0
 
     # noise: ring phase noise S(f) = ring_white / f^2 + ring_flicker / f^3 (rad^2/Hz)
     ref_floor_dbc:  float = -150.0

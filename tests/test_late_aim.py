@@ -90,23 +90,36 @@ def test_raw_text_is_read_back_as_one_vector():
     assert float(lines[-1].split()[-1]) == pytest.approx(52.96875e-9, rel=1e-12)
 
 
-def test_main_writes_the_aim_and_fails_on_a_garbled_table(tmp_path):
-    pulses, ring, _ = settling_ring(-10.0, 8.0, 0.85, count=20)
+def write_run(tmp_path, settled, residual, decay):
+    """A wrdata table of a settling ring and its pulses, as the loop run
+    leaves it at the step's stop: differential signals crossing at the
+    ring's crossings and at the pulses."""
+    pulses, ring, _ = settling_ring(settled, residual, decay, count=20)
     t = np.arange(1.0e-9, pulses[-1] + 0.3e-9, 0.5e-12)
-    # differential signals crossing at the ring's crossings and at the pulses
     ring_wave = np.sin(2 * np.pi * np.interp(t, ring, np.arange(len(ring))))
-    count = (t - pulses[0]) / TREF
-    pulse_wave = np.sin(2 * np.pi * count)
+    pulse_wave = np.sin(2 * np.pi * (t - pulses[0]) / TREF)
     table = tmp_path / "part.txt"
-    rows = np.column_stack([t, ring_wave, -ring_wave, pulse_wave, -pulse_wave])
     header = "time v(xdut.ph0) v(xdut.ph4) v(xdut.rep) v(xdut.repb)"
-    np.savetxt(table, rows, header=header, comments="")
+    np.savetxt(table, np.column_stack([t, ring_wave, -ring_wave, pulse_wave, -pulse_wave]),
+               header=header, comments="")
+    return table
+
+
+def aim_args(tmp_path, table, decay):
+    """late_aim.main's arguments for a request on a response of the given
+    decay, the step on edge 20 aimed 45 deg late."""
     request = {"late_edge": 20, "aim_cycles": -45 / 360, "period": PERIOD, "pump_start": 2,
                "pulse_fit": 60e-12, "largest": LARGEST, "first_pulse_after": 1e-9,
-               "ref_step_edge": 53e-9, "shape": (0.85 ** np.arange(21)).tolist()}
+               "ref_step_edge": 53e-9, "shape": (decay ** np.arange(21)).tolist()}
     (tmp_path / "request.json").write_text(json.dumps(request))
-    args = [str(table), str(tmp_path / "request.json"), str(tmp_path / "aim.raw"),
+    return [str(table), str(tmp_path / "request.json"), str(tmp_path / "aim.raw"),
             str(tmp_path / "result.json")]
+
+
+def test_main_writes_the_aim_and_fails_on_a_garbled_table(tmp_path):
+    table = write_run(tmp_path, -10.0, 8.0, 0.85)
+    header = "time v(xdut.ph0) v(xdut.ph4) v(xdut.rep) v(xdut.repb)"
+    args = aim_args(tmp_path, table, 0.85)
     assert late_aim.main(args) == 0
     result = json.loads((tmp_path / "result.json").read_text())
     assert result["ref_late"] == pytest.approx(53e-9 - result["early_s"], abs=1e-18)
@@ -117,3 +130,15 @@ def test_main_writes_the_aim_and_fails_on_a_garbled_table(tmp_path):
     with pytest.raises(sim.SimError):
         late_aim.main(args)
     assert not (tmp_path / "aim.raw").exists()
+
+
+def test_main_writes_its_reason_when_the_aim_cannot_be_placed(tmp_path):
+    # a ring 150 deg behind its settled phase at the step needs the
+    # reference stepped late, which the aim refuses
+    table = write_run(tmp_path, -12.0, -300.0, 0.999)
+    args = aim_args(tmp_path, table, 0.999)
+    assert late_aim.refusal(tmp_path) is None
+    assert late_aim.main(args) == 1
+    assert not (tmp_path / "aim.raw").exists()
+    reason = late_aim.refusal(tmp_path)
+    assert reason.startswith("aimed step of -") and "outside 0 to" in reason

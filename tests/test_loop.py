@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+import late_aim
 import loop
 import measure
 import sim
@@ -240,3 +241,88 @@ def test_gain_fit_refuses_a_swapped_sense_and_too_few_edges():
         loop.gain_fit(phases * 0.1, excess, excess * 5e-6, PERIOD, 5e-6)
     with pytest.raises(ValueError, match="one value an edge"):
         loop.gain_fit(phases, excess[:3], excess * 5e-6, PERIOD, 5e-6)
+
+
+class FailingBench:
+    """Bench whose loop run fails as ngspice does when a vector is missing."""
+
+    def simulate(self, deck, name, stop):
+        raise sim.SimError('loop: Error: RHS "ref_late" invalid')
+
+
+def test_aimed_run_reports_the_aims_own_reason(tmp_path):
+    (tmp_path / late_aim.REFUSAL).write_text("aimed step of -4.3 ps outside 0 to 1190.0 ps\n")
+    # a refusal left by an earlier run is cleared before the run
+    with pytest.raises(sim.SimError, match='RHS "ref_late" invalid'):
+        loop.aimed_run(FailingBench(), "deck", 1e-9, tmp_path)
+    (tmp_path / late_aim.REFUSAL).write_text("aimed step of -4.3 ps outside 0 to 1190.0 ps\n")
+
+    class RefusingBench(FailingBench):
+        def simulate(self, deck, name, stop):
+            (tmp_path / late_aim.REFUSAL).write_text(
+                "aimed step of -4.3 ps outside 0 to 1190.0 ps\n")
+            return super().simulate(deck, name, stop)
+
+    with pytest.raises(sim.SimError, match=r"late step not placed: aimed step of -4.3 ps"):
+        loop.aimed_run(RefusingBench(), "deck", 1e-9, tmp_path)
+
+
+def test_offset_charge_reads_the_intercept_on_the_settled_side():
+    # down wider when settled (negative excess): 7.2 aC/ps with +26 aC at
+    # zero; the up-wider edges follow another line that must be left out
+    down = np.array([-9.0, -7.5, -6.0, -5.5, -5.3, -5.2, -5.3]) * 1e-12
+    up = np.array([4.0, 6.0, 8.0, 9.5]) * 1e-12
+    excess = np.concatenate([up, down])
+    charges = np.concatenate([0.9e-6 * up + 3e-18, 7.2e-6 * down + 26e-18])
+    for order in (slice(None), slice(None, None, -1)):
+        offset, slope = loop.offset_charge(excess[order], charges[order], down[-3:])
+        assert offset == pytest.approx(26e-18, abs=0.05e-18)
+        assert slope == pytest.approx(7.2e-6, rel=1e-6)
+    # held on the up side, the other line is read
+    offset, _ = loop.offset_charge(excess, charges, up)
+    assert offset == pytest.approx(3e-18, abs=0.05e-18)
+
+
+def test_offset_charge_fails_on_too_few_or_too_close_edges():
+    with pytest.raises(ValueError, match="4 or more"):
+        loop.offset_charge([-5e-12, -6e-12, 3e-12], [0.0, 0.0, 0.0], [-5e-12])
+    with pytest.raises(ValueError, match="under 2 ps"):
+        loop.offset_charge([-5e-12, -5.5e-12, -6e-12, -6.5e-12], [0.0] * 4, [-5e-12])
+    with pytest.raises(ValueError, match="no settled edge"):
+        loop.offset_charge([-5e-12] * 4, [0.0] * 4, [np.nan])
+    with pytest.raises(ValueError, match="one value an edge"):
+        loop.offset_charge([-5e-12] * 4, [0.0] * 3, [-5e-12])
+
+
+def pump_table(excess, charges, dump, vdd=0.7, c_total=0.5e-12):
+    """Up and down pulses of the given excess after each pulse centre and a
+    control voltage that steps by each charge, the pump's first edge
+    carrying an extra start-up dump."""
+    t = np.arange(0.0, (len(excess) + 1) * loop.TREF, 0.5e-12)
+    pulses = 0.5e-9 + loop.TREF * np.arange(len(excess) + 1)
+    up = np.zeros_like(t)
+    down = np.zeros_like(t)
+    vctrl = np.full_like(t, 0.35)
+    steps = np.array(charges, dtype=float)
+    steps[0] += dump
+    ramp = 5e-12
+    for k, (extra, charge) in enumerate(zip(excess, steps)):
+        start = pulses[k] + 0.2e-9
+        for wave, width in ((up, 30e-12 + max(extra, 0.0)), (down, 30e-12 - min(extra, 0.0))):
+            # 5 ps linear edges, so the half-supply crossings read exactly
+            corners = [start - ramp / 2, start + ramp / 2,
+                       start + width - ramp / 2, start + width + ramp / 2]
+            wave += np.interp(t, corners, [0.0, vdd, vdd, 0.0], left=0.0, right=0.0)
+        vctrl[t > start + 0.5e-9] += charge / c_total
+    table = {"time": t, "v(xdut.up)": up, "v(xdut.dn)": down, "v(xdut.vctrl)": vctrl}
+    return table, pulses
+
+
+def test_loop_offset_leaves_out_the_pumps_start_up_dump():
+    excess = np.array([-12, -10, -9, -8, -7, -6.5, -6, -5.8, -5.6, -5.5, -5.4, -5.3,
+                       -5.3, -5.3, -5.3, -5.3]) * 1e-12
+    charges = 7.2e-6 * excess + 26e-18
+    table, pulses = pump_table(excess, charges, dump=43.7e-18)
+    offset, slope = loop.loop_offset(table, pulses, 0.7, 1 / 4.8e9, 0.5e-12, 0)
+    assert offset == pytest.approx(26e-18, abs=0.5e-18)
+    assert slope == pytest.approx(7.2e-6, rel=0.03)

@@ -608,3 +608,27 @@ def test_pfd_placement_without_edges_fails():
         model_bench.pfd_placement([0.6e-9, 0.8e-9], [0.63e-9], 90e-12, 12, 0.0)
     with pytest.raises(sim.SimError, match="tap0"):
         model_bench.pfd_placement(0.63e-9 + 208e-12 * np.arange(7), [], 90e-12, 12, 0.0)
+
+
+@pytest.mark.parametrize("offset", [2e-17, -3e-18])
+def test_charge_offset_known_answer_in_both_orders(offset):
+    runs = [(9e-12, 0.9 * 5e-6 * 9e-12 + offset), (-11e-12, -0.9 * 5e-6 * 11e-12 + offset)]
+    assert model_bench.charge_offset(runs) == pytest.approx(offset, rel=1e-6)
+    assert model_bench.charge_offset(runs[::-1]) == pytest.approx(offset, rel=1e-6)
+    with pytest.raises(sim.SimError, match="two runs"):
+        model_bench.charge_offset(runs[:1])
+
+
+@pytest.mark.parametrize("offset", [28e-18, -10e-18])
+def test_settled_state_moves_with_the_pump_offset(offset):
+    p = linear(pfd_zero=-0.04, pfd_slope=0.8, pump_charge=0.9)
+    phase, _ = model_bench.settled_state(p.with_values(pump_offset=offset))
+    # the PFD's excess must take the offset back: width x share x icp = -offset
+    width = -0.8 * (phase + 0.04) / p.fout
+    assert 0.9 * p.icp_locked * width == pytest.approx(-offset, rel=1e-9)
+    # a positive offset raises vctrl, so the ring parks ahead of the PFD's zero
+    assert (phase + 0.04) * offset > 0
+    # and the loop holds there
+    moved = p.with_values(pump_offset=offset)
+    own = model_bench.step_response(moved, 1e-9, 0.0, 40, settled=True)
+    assert np.max(np.abs(own)) < 1e-6
