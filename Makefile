@@ -101,7 +101,7 @@ plots: $(STAMP)
 	  --title "Phase noise by source at $(NOISE_CORNER), model ($(RUN))"
 
 # The logic through the kit's OpenROAD flow, with its slack and route figures
-# (about 14 minutes on two threads)
+# (about 8 minutes on four threads)
 flow: $(STAMP)
 	$(PYTHON) benches/flow_bench.py --workdir build/flow | tee build/flow.log
 

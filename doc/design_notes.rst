@@ -2336,3 +2336,17 @@ router clears almost every violation it meets at this block's size, but
 the router's result did not change between runs of the same inputs (the
 nominal flow read the same slacks and count in two runs). All five runs
 are flow bench runs on the working tree of 22 Dec.
+
+16.3 Router threads
+-------------------
+
+signoff starts the planted faults after the specification rows, so the
+route fault's flow run adds its whole wall time to CI's. On four threads
+instead of two the detailed router met the same violation count at every
+iteration, 388, 13, 16 and 0 on the nominal flow and 513, 54, 37, 2 and 2
+under the fault, and the nominal flow read the same slack at every corner
+and group. The nominal flow took 7.2 minutes of wall time and 870
+CPU-seconds, the fault's 9.5 minutes and 1090 CPU-seconds, against about
+14 minutes for the fault on two threads in the CI run of 3cd548b (flow runs
+of ``flow/run.sh`` on copies of the working tree of 22 Dec, with two to five
+other simulations on the machine). The flow now runs on four threads.

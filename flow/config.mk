@@ -36,5 +36,8 @@ export PLACE_DENSITY      = 0.60
 # -----------------------------------------------------------------------------
 # Effort
 # -----------------------------------------------------------------------------
-export NUM_CORES                    = 2
+# Four threads route the same wires as two (the same violations at every
+# iteration and the same slack), and the planted route fault, which runs
+# after the benches, ends a third sooner.
+export NUM_CORES                    = 4
 export DETAILED_ROUTE_END_ITERATION = 4
