@@ -639,6 +639,31 @@ and 125 C (fmax 3.786 GHz, 109 CPU-seconds). Each band's figure reads about
 and settles over about 2.9 ns at ss (ring bench at every corner and both
 temperatures, schematic).
 
+5.13 Ring current spread from the mirror unit
+---------------------------------------------
+
+With doubled wire loads at ss, seed08 ran 8.5 % slow against the nominal
+ring, and in band 0 it still missed 4.8 GHz by 0.26 % at vctrl 0.461 V, so
+the quadrature bench could not park it. Free runs with part of its
+mismatch put the whole spread in the bias block. The 2-fin mirror unit
+(Npcp and Nvbn) runs near weak inversion at ss and 125 C, with gm/id of
+14 and 19 /V at 1.8 uA, and its draws alone slowed the ring by 3.3 and
+5.2 %. The ring's own devices moved it by 0.1 %. Both devices now have 8
+fins at the same current density, so the unit is 1/3 of the reference
+and every ring current ratio is unchanged. All 16 seeds park at ss with
+wire = 2 in bands 0 to 2, the highest at 0.447 V in band 1 and those in
+band 0 at 0.386 and 0.400 V, and the quadrature error there reads
+1.984 deg. The ring bench moved fmin and fmax by at most 0.03 % and the
+smallest overlap by 0.05 points at ss, 125 C and ff, -40 C (quadrature
+bench at ss with all 16 seeds, and ring bench, runs of 22 Dec on copies of
+the working tree, schematic). At ss with wire = 2 duty_high reads 53.012 %
+against 53 %, from seed05, which reads 53.010 % without the change too.
+
+The tuning curve flattens near vdd - 0.2 V because the vctrl pair has
+steered 85 % of its tail to the diode at 0.44 V at ss. The slope that
+remains there comes mostly from the tail device, which sits in triode with
+vtail at 0.10 V.
+
 6. Realignment
 ==============
 

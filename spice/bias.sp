@@ -17,18 +17,21 @@ Nenn  enb ring_en vss vss nmos_lvt l=21n nfin=1 asej=0.000729p adej=0.000729p ps
 Nref   ref   ring_en vss vss nmos_lvt l=42n nfin=1 asej=0.000729p adej=0.000729p psej=0.054u pdej=0.054u
 Npref  ref   ref     vdd vdd pmos_lvt l=42n nfin=24 asej=0.0175p adej=0.0175p psej=1.296u pdej=1.296u
 
-* mirror unit, 1/12 of the reference
-Npcp   vbn   ref     vdd vdd pmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
-Nvbn   vbn   vbn     vss vss nmos_lvt l=42n nfin=2 asej=0.001458p adej=0.001458p psej=0.108u pdej=0.108u
+* mirror unit, 1/3 of the reference
+* 8 fins: both sit near weak inversion at ss and 125 C (gm/id 14 and
+* 19 /V), so their threshold mismatch sets the ring current. At 2 fins
+* they alone slowed seed08's free ring by 3.3 and 5.2 %.
+Npcp   vbn   ref     vdd vdd pmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
+Nvbn   vbn   vbn     vss vss nmos_lvt l=42n nfin=8 asej=0.005832p adej=0.005832p psej=0.432u pdej=0.432u
 
 * -----------------------------------------------------------------------------
 * Ring mirror
 * -----------------------------------------------------------------------------
-* fixed leg, 18 x the mirror unit
+* fixed leg, 4.5 x the mirror unit
 Nfixed vbr   vbn     vss   vss nmos_lvt l=42n nfin=36 asej=0.02624p adej=0.02624p psej=1.944u pdej=1.944u
 
 * vctrl pair
-* The pair steers a tail of 8 x the mirror unit between the diode and
+* The pair steers a tail of 2 x the mirror unit between the diode and
 * a dummy diode, so the fine range is set by a fin ratio and not by the
 * drive of one device on vctrl: 10 to 13 % of a band's frequency at 125 C,
 * 16 to 19 % at -40 C. A single slvt leg on vctrl gave 5.5 % at ss and
