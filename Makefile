@@ -55,6 +55,12 @@ inject: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/inject.py --n $(N) --pw 00 \
 	  --workdir build/inject/$(CORNER)_n$(N) | tee build/inject/$(CORNER)_n$(N).log
 
+# Standing charge of the PFD, pump and filter against the PFD's excess
+pump-standing: $(STAMP)
+	@mkdir -p build/pump_standing
+	CORNER=$(CORNER) $(PYTHON) benches/pump_standing.py --workdir build/pump_standing/$(CORNER) \
+	  | tee build/pump_standing/$(CORNER).log
+
 logic: $(STAMP)
 	$(PYTHON) benches/logic_bench.py
 

@@ -161,6 +161,44 @@ most 38.6, 40.3 and 36.9 mV from out between 0.2 V and vdd - 0.2 V, against
 56.4, 56.7 and 55.3 mV before (the bench's DC deck with v(xcp.dum) written,
 an extra run outside the bench).
 
+1.10 Standing charge from the switch gates
+-------------------------------------------
+
+The whole loop at ff parked the ring where the PFD held about 5 ps of down
+excess, and the pump bench's held output did not show why. A deck of the
+PFD, its divbuf inputs behind their crossing stages, the divider, the pump,
+the LOCKED filter and the bias block's vctrl pair
+(``benches/pump_standing.py``) reads the net charge into the filter at
+seven skews and fits it against the excess. At zero excess the filter
+took +13.9, +8.5 and +5.7 aC a reference period at ff, tt and ss. Leakage
+into vctrl from the pump's off switches, the preset switch and every gate
+on vctrl came to under 0.02 aC a period, so the whole charge arrived with
+the pulses. At ff the up switch gave 2.3 ps of its current more than the
+up pulse's width, and the down switch 0.2 ps more. About 8.6 aC came from
+the switch gates. The 8-fin PMOS switch's gate fell on out as the 3-fin
+NMOS switch's gate rose, and out, with only C2 on it, dipped 1.8 mV for
+the whole pulse. su and sd followed out and gave up (su + sd) x 1.8 mV.
+About 4.3 aC came from up and up_b crossing 0.7 ps wider than dn and dn_b,
+because the up pair drove 8 fins and the down pair 3. The up and down
+currents differed by 0.4 % in the pulse, worth 0.9 aC. The held output of
+the reset deck keeps out still, so it missed the first term.
+
+A 5-fin slvt NMOS with drain and source on out and its gate on dn, and one
+on dum with its gate on dn_b, cancel the kick, and each of up, up_b, dn and
+dn_b now drives 8 fins. The standing charge is -0.3, -1.0 and -0.2 aC at
+ff, tt and ss (-0.05, -0.23 and -0.06 ps of the fitted slope). 3-fin PMOS
+dummies on up and up_b left +5.4 aC at ff. The charge-pump bench's
+mismatch, currents and start-up are unchanged at every corner, and its
+worst reset charge fell from 7.49, 6.15 and 7.16 ps to 6.65, 5.71 and
+6.67 ps at ff, tt and ss. That row stays open (pump standing-charge deck,
+runs of 22 Dec, schematic).
+
+The deck runs with a largest time step of 1 ps. With the loop bench's
+4 ps, the excesses at ff fell up to 1.7 ps from their aims and did not rise
+in order. The fit then read +19.3 aC, and one point fell at -5.4 ps and
+-4.7 aC, near the loop's -5.30 ps and -4.36 aC. Part of the loop's +28 aC
+is therefore the loop bench's time step.
+
 2. Loop bench
 =============
 

@@ -123,6 +123,15 @@ Nsu_d   dum   up    su   vdd pmos_slvt l=21n nfin=8 asej=0.005832p adej=0.005832
 Nsd_o   out   dn    sd   vss nmos_slvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 Nsd_d   dum   dn_b  sd   vss nmos_slvt l=21n nfin=3 asej=0.002187p adej=0.002187p psej=0.162u pdej=0.162u
 
+* gate-kick dummies, drain and source tied
+* The 8-fin PMOS switch's gate falls on out as the 3-fin NMOS switch's
+* rises, and out, on 20 fF of C2, dipped 1.8 mV at ff through the pulse, so
+* su and sd gave out (su + sd) x 1.8 mV (+13.9 aC at ff, +8.5 at tt). 5 fins
+* on dn make up the difference, and the same on dn_b for dum, so that each
+* of up, up_b, dn and dn_b drives 8 fins.
+Ncd_o   out   dn    out  vss nmos_slvt l=21n nfin=5 asej=0.003645p adej=0.003645p psej=0.27u pdej=0.27u
+Ncd_d   dum   dn_b  dum  vss nmos_slvt l=21n nfin=5 asej=0.003645p adej=0.003645p psej=0.27u pdej=0.27u
+
 * -----------------------------------------------------------------------------
 * Replica
 * -----------------------------------------------------------------------------
