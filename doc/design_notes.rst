@@ -199,6 +199,19 @@ in order. The fit then read +19.3 aC, and one point fell at -5.4 ps and
 -4.7 aC, near the loop's -5.30 ps and -4.36 aC. Part of the loop's +28 aC
 is therefore the loop bench's time step.
 
+The loop bench now fits the same intercept on its own edges, after the
+pump's first two, on the side of zero excess where the loop settles. On
+the new generator it read +1.71, +1.54 and +22.05 aC at tt, ss and ff
+before the dummies (loop runs of 22 Dec on commit bc001f6) and -3.49,
+-3.84 and -6.12 aC with them (3.14), where the ff spur fell from -35.78 to
+-45.49 dBc and the mean correction from -0.0144 to -0.0043 cycle. The
+model's pump deck, which holds vctrl through 1 kohm and drives the pump
+from copies of the PFD's output stage, reads +5.25, +3.63 and +9.16 aC,
+and the model takes that as the pump's offset. The three readings differ
+by up to 15 aC at ff, 2.5 ps of the LOCKED current, which moves the
+model's settled phase by about 3 deg there (pending row
+pump_offset_readings).
+
 2. Loop bench
 =============
 
@@ -501,6 +514,66 @@ reference pin after the aimed step. The quadrature bench at ss and
 wire = 2 still stops on seed08 (parked vctrl 0.4724 V out of range), as
 on main. The session ended before a clean-clone CI run of it, so it was
 not merged; it is the candidate for the next step.
+
+3.14 Generator at four times its fins
+-------------------------------------
+
+The fourth attempt of 3.13 was on no branch any more, so the generator was
+built again from its description. Every delay and replica stage, from al1
+to dlb and from rp1 to the split's pass gate, has four times its fins, and
+the width-select loads four times their capacitance with their wire. With
+nothing else changed the pw = 00 pulse read 35.4, 52.2 and 24.8 ps at tt,
+ss and ff, against 46.2 ps at tt before, because the 0.15 fF wire load had
+been most of a 1-fin stage's load. A 0.45 fF capacitor on each four-fin
+stage now stands for the three wire loads that four minimum stages would
+carry, so each stage keeps its first-cut delay. The pulse is then 44.1,
+67.9 and 29.3 ps wide, and doubling every wire load widens it by 3.9, 7.0
+and 2.0 ps, against 13.4, 24.1 and 7.2 ps before (3.13), while the replica
+crossing moves -2.1, -3.7 and -1.1 ps against the pulse centre (pulse
+generator bench, pw = 00, runs of 22 Dec, schematic). The replica load is
+2.1 fF.
+
+The loop bench then locked at every corner with both wire loads and at the
+passive crossings (N = 12, runs of 22 Dec on commit d90de2d, with the bias
+unit of 5.13 and the pump dummies of 1.10, schematic, outside CI). The
+PFD's zero is read against the zero-work phase from each run's model part.
+
+=====================================  ======  ======  ======  ======  ======  ======  ======  ======
+figure                                 tt      ss      ff      tt w2   ss w2   ff w2   ss RC0.8 ff RC1.2
+=====================================  ======  ======  ======  ======  ======  ======  ======  ======
+phase drift, last 10 cycles (deg)      1.70    1.62    1.20    1.30    SSW2D   0.99    3.22    1.16
+largest correction, last 10 (cycle)    0.0017  0.0044  0.0053  0.0031  SSW2C   0.0074  0.0015  0.0033
+wide high, last 10                     0       0       0       0       SSW2W   0       0       0
+spur (dBc)                             -60.97  -45.95  -45.49  -48.87  SSW2S   -41.64  -50.65  -54.07
+replica offset (ps)                    +0.28   +5.74   -2.86   -1.74   \-      -4.11   -0.42   +1.53
+PFD zero from the zero-work (deg)      +3.0    +6.7    +10.6   +8.2    +24.2   +11.9   +9.4    +2.9
+late step from the settled phase (deg) -46.4   -49.1   -51.0   -44.7   SSW2L   -50.7   -56.9   -49.7
+=====================================  ======  ======  ======  ======  ======  ======  ======  ======
+
+At ss with wire = 2 the model part stops on its PFD zero run, whose
+balance lies 24.2 deg from the zero of the three-point law (-23.5 against
+-47.7 deg). The loop's own corrections put the zero near -27 deg, 3.5 deg
+from the balance: the parabola through points 36 deg apart misreads a
+curved law (design review H1, the work on the law near lock). Without the
+model's response the bench steps the reference by 45 deg of the nominal
+period from where the ring sits, and on edge 20 the ring still sat at
+-49.0 deg, 31 deg from where it settles, so the step landed at -93.6 deg,
+past the lag side's turn, and the ring slipped (drift 155.7 deg, spur
+-40.15 dBc). SSW2E35
+
+At ss, -40 C and 0.665 V the ring parks at -36.7 deg from the replica
+crossing with +0.015 cycle of correction a pulse, and the unaimed 45 deg
+step to -80.9 deg slips it (drift 115.4 deg, spur -27.49 dBc), as on the
+generator before (8.15). The pump's standing charge had held the ring
+earlier there: its correction read +0.0116 cycle with it. The model part
+found no whole down pulse after the replica crossing in its PFD zero run
+there, as before.
+
+The realignment factor reads 0.285, 0.146 and 0.313 at tt, ss and ff
+(model bench, signoff sim on commit d90de2d), against 0.274, 0.134 and
+0.309 in the clean-clone CI run of commit 3cd548b, so the LOCKED crossing
+moved little: 4.351, 4.318 and 6.383 MHz against 4.339, 4.519 and
+6.256 MHz.
 
 4. Divider and PFD
 ==================

@@ -534,3 +534,67 @@ reference period carries the period's whole correction (up to 6.5 deg at
 the lock_residual limit, 10.9 deg in its unsettled ss run) while the
 quadrature rows read means, and that the mean duty without mismatch sits at
 51.1 to 51.9 %. Neither comes from this change, and both stay as notes.
+
+Review of the corrected gain, the tap change and the readout wait
+=================================================================
+
+The landed loop was read once more as a PLL design review, on the
+clean-clone CI run of commit 6cd7e31 and loop runs on copies. H2, H4 and H5
+are repaired here. H1 (the realignment law near lock) and H3 (the loop's
+own gain fit) belong to the work on the law near lock, which re-sets the
+LOCKED gain on this circuit.
+
+.. list-table:: Findings from the review of the corrected gain, the tap change and the readout wait
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H2
+     - The ff spur read -35.55 dBc against -35. Over the last ten edges of
+       the ff loop run the PFD held -5.30 ps of excess while the filter
+       took -4.36 aC an edge, so about +28 aC a reference period reached
+       vctrl at zero excess, and the ring parked about 5 deg off the
+       pulse's zero-work point. The pump bench's reset deck read +3.0 aC,
+       and pending row replica_alignment_ff blamed the replica.
+     - serious (margin, misdiagnosed)
+     - A deck of the real PFD, divider, pump, filter and bias input, driven
+       through the chip's crossing stages and buffers, named the source
+       (design notes 1.10): the PMOS switch's gate kicked out on its 20 fF,
+       and the up pair drove 8 fins against 3 on the down pair, +13.9,
+       +8.5 and +5.7 aC at ff, tt and ss. Two 5-fin NMOS dummies on dn and
+       dn_b leave -0.3, -1.0 and -0.2 aC. The loop bench prints the
+       in-loop offset charge, and the model takes the pump deck's offset
+       into its settled phase.
+     - spur at every corner in CI (-45.49 dBc at ff in the loop run of
+       design note 3.14); ``make pump-standing`` at each corner; the loop
+       bench's loop_offset_charge_ac; pytest cases of the offset fit with
+       a start-up dump and another line on the other side of zero excess,
+       and of the model's settled phase with an offset.
+   * - H4
+     - The generator that locked with doubled wire loads (fourth attempt
+       of design note 3.13) was on no branch, and main slipped at ss with
+       every local net at 0.3 fF.
+     - serious
+     - The generator was built again with every delay and replica stage
+       at four times its fins and a fixed load in place of the wire it no
+       longer sees, replica load 2.1 fF (design note 3.14). The bias
+       mirror unit went to 8 fins, so that every mismatch seed parks at
+       ss with wire = 2 (design note 5.13).
+     - lock rows and spur at every corner in CI; the loop runs of design
+       note 3.14 at wire = 2 and at both passive crossings, and the
+       quadrature bench at ss with wire = 2 (5.13). The ss run at wire = 2
+       and the ss, -40 C crossing stand in signoff/pending.
+   * - H5
+     - When the late step's aim could not be placed, the loop bench
+       reported only ngspice's 'RHS "ref_late" invalid'.
+     - minor
+     - late_aim.py writes its reason beside its result, and the loop
+       bench raises that reason as its error.
+     - pytest cases: an aim 150 deg behind its settled phase writes its
+       reason and no rawfile; the loop run's failure then reads "late step
+       not placed" with the aim's words, and a stale reason from an
+       earlier run is cleared first.
