@@ -444,10 +444,14 @@ def with_shunt(deck):
 
 
 def start_failed(log):
-    """True where an ngspice log shows that the run's operating point, not
-    its transient, failed."""
+    """True where an ngspice log shows that the run's operating point failed,
+    or that its transient stopped on a time step too small after an
+    operating point that only the transient op found. seed13's park in band
+    38 at ff took that op and stopped at the first reference edge."""
     low = log.lower()
-    return "operating point could not be simulated" in low or "initial timepoint" in low
+    if "operating point could not be simulated" in low or "initial timepoint" in low:
+        return True
+    return "source stepping failed" in low and "timestep too small" in low
 
 
 def worst_seed(errors):

@@ -538,28 +538,32 @@ passive crossings (N = 12, runs of 22 Dec on commit d90de2d, with the bias
 unit of 5.13 and the pump dummies of 1.10, schematic, outside CI). The
 PFD's zero is read against the zero-work phase from each run's model part.
 
-=====================================  ======  ======  ======  ======  ======  ======  ======  ======
-figure                                 tt      ss      ff      tt w2   ss w2   ff w2   ss RC0.8 ff RC1.2
-=====================================  ======  ======  ======  ======  ======  ======  ======  ======
-phase drift, last 10 cycles (deg)      1.70    1.62    1.20    1.30    SSW2D   0.99    3.22    1.16
-largest correction, last 10 (cycle)    0.0017  0.0044  0.0053  0.0031  SSW2C   0.0074  0.0015  0.0033
-wide high, last 10                     0       0       0       0       SSW2W   0       0       0
-spur (dBc)                             -60.97  -45.95  -45.49  -48.87  SSW2S   -41.64  -50.65  -54.07
-replica offset (ps)                    +0.28   +5.74   -2.86   -1.74   \-      -4.11   -0.42   +1.53
-PFD zero from the zero-work (deg)      +3.0    +6.7    +10.6   +8.2    +24.2   +11.9   +9.4    +2.9
-late step from the settled phase (deg) -46.4   -49.1   -51.0   -44.7   SSW2L   -50.7   -56.9   -49.7
-=====================================  ======  ======  ======  ======  ======  ======  ======  ======
+======================================  ========  ========  ========  ========  ========  ========  ========  ========
+figure                                  tt        ss        ff        tt w2     ss w2     ff w2     ss RC0.8  ff RC1.2
+======================================  ========  ========  ========  ========  ========  ========  ========  ========
+phase drift, last 10 cycles (deg)       1.70      1.62      1.20      1.30      0.70      0.99      3.22      1.16
+largest correction, last 10 (cycle)     0.0017    0.0044    0.0053    0.0031    0.0025    0.0074    0.0015    0.0033
+wide high, last 10                      0         0         0         0         0         0         0         0
+spur (dBc)                              -60.97    -45.95    -45.49    -48.87    -42.72    -41.64    -50.65    -54.07
+replica offset (ps)                     +0.28     +5.74     -2.86     -1.74     \-        -4.11     -0.42     +1.53
+PFD zero from the zero-work (deg)       +3.0      +6.7      +10.6     +8.2      +24.2     +11.9     +9.4      +2.9
+late step from the settled phase (deg)  -46.4     -49.1     -51.0     -44.7     -62.7     -50.7     -56.9     -49.7
+======================================  ========  ========  ========  ========  ========  ========  ========  ========
 
 At ss with wire = 2 the model part stops on its PFD zero run, whose
 balance lies 24.2 deg from the zero of the three-point law (-23.5 against
--47.7 deg). The loop's own corrections put the zero near -27 deg, 3.5 deg
-from the balance: the parabola through points 36 deg apart misreads a
+-47.7 deg). The loop's own corrections put the zero near -27.6 deg, 4.1
+deg from the balance: the parabola through points 36 deg apart misreads a
 curved law (design review H1, the work on the law near lock). Without the
 model's response the bench steps the reference by 45 deg of the nominal
 period from where the ring sits, and on edge 20 the ring still sat at
 -49.0 deg, 31 deg from where it settles, so the step landed at -93.6 deg,
 past the lag side's turn, and the ring slipped (drift 155.7 deg, spur
--40.15 dBc). SSW2E35
+-40.15 dBc). The ss column at wire = 2 is therefore a run of 65 cycles
+with the step on edge 35 (``--cycles 65 --late-edge 35``, same netlists),
+where the ring still sat 18 deg from its settled phase of -21.8 deg. The
+step landed 62.7 deg behind that phase, at -84.5 deg, and the ring came
+back.
 
 At ss, -40 C and 0.665 V the ring parks at -36.7 deg from the replica
 crossing with +0.015 cycle of correction a pulse, and the unaimed 45 deg
@@ -568,6 +572,21 @@ generator before (8.15). The pump's standing charge had held the ring
 earlier there: its correction read +0.0116 cycle with it. The model part
 found no whole down pulse after the replica crossing in its PFD zero run
 there, as before.
+At ff, 125 C and 0.665 V the loop locks, with a drift of 0.56 deg, a
+largest correction of 0.0050 cycle and a spur of -46.09 dBc, and its aimed
+step lands 47.5 deg behind the settled phase.
+
+At N = 8 and N = 10 the loop locks at every corner with wire = 1 (same
+netlists, outside CI):
+
+=====================================  ======  ======  ======  ======  ======  ======
+figure                                 tt N8   ss N8   ff N8   tt N10  ss N10  ff N10
+=====================================  ======  ======  ======  ======  ======  ======
+phase drift, last 10 cycles (deg)      1.07    0.43    2.21    1.43    0.13    1.38
+largest correction, last 10 (cycle)    0.0022  0.0070  0.0084  0.0012  0.0058  0.0075
+spur (dBc)                             -54.27  -43.13  -41.57  -59.64  -44.44  -43.27
+power (mW)                             1.196   0.856   1.774   1.276   0.934   1.868
+=====================================  ======  ======  ======  ======  ======  ======
 
 The realignment factor reads 0.285, 0.146 and 0.313 at tt, ss and ff
 (model bench, signoff sim on commit d90de2d), against 0.274, 0.134 and
@@ -1376,17 +1395,17 @@ about -36 dBc, and a larger replica load would move ss later twice as far
 (3.10), where the ring's phase moves 1 / beta = 7.5 times the time offset
 toward the lag side's turn.
 
-=====================================  ======  ======  ======  ======  ======  ======
-figure                                 tt      ss      ff      tt w2   ss w2   ff w2
-=====================================  ======  ======  ======  ======  ======  ======
-phase drift, last 10 cycles (deg)      1.87    1.53    0.63    1.26    98.1    0.83
-largest correction, last 10 (cycle)    0.0046  0.0018  0.0145  0.0115  0.0274  0.0139
-mean correction, last 10 (cycle)       -0.0035 +0.0015 -0.0140 -0.0112 -0.0181 -0.0132
-wide high, last 10                     0       0       0       0       4       0
-spur (dBc)                             -47.04  -46.74  -35.89  -38.56  -31.99  -38.92
-largest output edge deviation (ps)     -0.41   -1.27   -1.46   -1.09   -2.16   -1.22
-late step from the settled phase (deg) -46.5   -54.4   -52.1   -52.4   -136    -49.7
-=====================================  ======  ======  ======  ======  ======  ======
+=====================================  =======  =======  =======  =======  =======  =======
+figure                                 tt       ss       ff       tt       w2       ss       w2       ff       w2
+=====================================  =======  =======  =======  =======  =======  =======
+phase drift, last 10 cycles (deg)      1.87     1.53     0.63     1.26     98.1     0.83
+largest correction, last 10 (cycle)    0.0046   0.0018   0.0145   0.0115   0.0274   0.0139
+mean correction, last 10 (cycle)       -0.0035  +0.0015  -0.0140  -0.0112  -0.0181  -0.0132
+wide high, last 10                     0        0        0        0        4        0
+spur (dBc)                             -47.04   -46.74   -35.89   -38.56   -31.99   -38.92
+largest output edge deviation (ps)     -0.41    -1.27    -1.46    -1.09    -2.16    -1.22
+late step from the settled phase (deg  )        -46.5    -54.4    -52.1    -52.4    -136     -49.7
+=====================================  =======  =======  =======  =======  =======  =======
 
 At wire = 2 the lock rows and the spur hold at tt and ff, and the ss run
 slips after its step as on commit 8bedd87. There the PFD zero run of the

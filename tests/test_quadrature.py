@@ -677,7 +677,8 @@ def test_park_tries_the_corner_band_for_a_seed_near(offset):
 
 
 @pytest.mark.parametrize("name, expected", [("quadrature_log_opfail.txt", True),
-                                            ("quadrature_log_stepfail.txt", False)])
+                                            ("quadrature_log_stepfail.txt", False),
+                                            ("quadrature_log_tranop_stepfail.txt", True)])
 def test_start_failed_tells_the_op_from_the_transient(name, expected):
     assert quadrature.start_failed((CASES / name).read_text()) is expected
 

@@ -200,22 +200,21 @@ parameters of the model bench at ss in the CI run above, and names that run
 in its title. The per-device weighting of the ring's flicker and the bias
 block's noise are still open (signoff/pending, review_m3_ring_noise).
 
-The loop was also run at N = 8 and N = 10 at every corner on the netlists
-of commit 3a156b4 (`make loop CORNER=tt N=8` and the like, schematic,
-outside CI, design notes 8.15). These runs gate nothing. They still read
-the spur on the rising edges of ck_i alone (in brackets); the spur column
-gives the worse of that and the worst of both edges of ck_i and ck_q, read
-from the saved runs with the loop bench's functions. The model's step comparison read 13.5, 23.0 and
-23.0 % at N = 8 and 12.0, 21.9 and 27.4 % at N = 10 at tt, ss and ff.
+The loop was also run at N = 8 and N = 10 at every corner on commit
+d90de2d (`make loop CORNER=tt N=8` and the like, schematic, outside CI,
+design notes 3.14). These runs gate nothing. The spur is the worst of both
+edges of the four outputs, as the spur row reads it. The model's step
+comparison read 13.8, 20.5 and 30.4 % at N = 8 and 12.8, 19.6 and 28.4 % at
+N = 10 at tt, ss and ff.
 
-| Corner, N | phase drift (deg) | cycles per reference | correction sign | largest correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
-|---|---|---|---|---|---|---|---|
-| tt, 8 | 1.15 | 8.000 | +1 | 0.0051 | 0 | -45.9 (-46.7) | 1.19 |
-| tt, 10 | 1.51 | 10.000 | +1 | 0.0047 | 0 | -46.2 (-47.5) | 1.27 |
-| ss, 8 | 0.56 | 8.000 | +1 | 0.0057 | 0 | -44.8 (-44.8) | 0.85 |
-| ss, 10 | 0.29 | 10.000 | +1 | 0.0043 | 0 | -46.7 (-46.7) | 0.93 |
-| ff, 8 | 1.63 | 8.000 | +1 | 0.0118 | 0 | -37.6 (-39.3) | 1.76 |
-| ff, 10 | 0.91 | 10.000 | +1 | 0.0137 | 0 | -37.3 (-37.6) | 1.86 |
+| Corner, N | phase drift (deg) | cycles per reference | largest correction (cycle) | wide, last 10 | spur (dBc) | power (mW) |
+|---|---|---|---|---|---|---|
+| tt, 8 | 1.07 | 8.000 | 0.0022 | 0 | -54.27 | 1.196 |
+| tt, 10 | 1.43 | 10.000 | 0.0012 | 0 | -59.64 | 1.276 |
+| ss, 8 | 0.43 | 8.000 | 0.0070 | 0 | -43.13 | 0.856 |
+| ss, 10 | 0.13 | 10.000 | 0.0058 | 0 | -44.44 | 0.934 |
+| ff, 8 | 2.21 | 8.000 | 0.0084 | 0 | -41.57 | 1.774 |
+| ff, 10 | 1.38 | 10.000 | 0.0075 | 0 | -43.27 | 1.868 |
 
 The band tuning curves at tt and 25 C (`make ring CORNER=tt` on commit
 796f450, outside CI; the ring has not changed since), the lock transient of
