@@ -74,9 +74,13 @@ PARK_STEP_V   = 10e-3       # second point of the nominal park, toward target
 # most (read by the run at their answer), fifteen from 0.27 to 0.88 % by
 # 0.010 to 0.17 %, eight of them by more than 0.05 %, which moves the
 # residual correction by 1.0 to 1.6 deg. The old check, 3 mV from the last
-# run, was 0.29 % at ff and 0.16 % at ss.
-PARK_CHECK    = 0.0025
-PARK_RERUNS   = 2           # reruns at most, in one band
+# run, was 0.29 % at ff and 0.16 % at ss. Seeds 6 % fast at ff park near
+# vctrl 0.25 V, where the curve flattens and each secant lands short:
+# seed03's last run read +0.19 %, and its secant's answer left it correcting
+# 6.7 deg an edge (0.16 %), over CORRECTION_LIMIT_DEG, so the check is 0.1 %
+# and a seed may take four reruns.
+PARK_CHECK    = 0.001
+PARK_RERUNS   = 4           # reruns at most, in one band
 BAND_TRIES    = 3           # bands at most for one seed
 # A seed this far from the target at the corner's band skips that band when
 # the search chooses another. Seeds up to 9.5 % off parked in the corner's
@@ -691,7 +695,7 @@ class Quadrature:
         about 0.1 V of vmid, so a long secant can miss by 0.2 %."""
         runs = [first, second]
         point = park_point(first, second, self.vdd, name)
-        for label in "cd"[:PARK_RERUNS]:
+        for label in "cdef"[:PARK_RERUNS]:
             if abs(runs[-1]["freq"] / TARGET - 1) <= PARK_CHECK:
                 break
             runs.append(self.free_run(f"{name}_band{band:02d}_park_{label}", band,

@@ -633,13 +633,13 @@ def test_park_in_the_corner_band_needs_no_rerun_on_a_straight_curve():
 
 
 @pytest.mark.parametrize("gain", [0.4, 2.0])
-@pytest.mark.parametrize("miss, runs_expected", [(0.002, 2), (-0.002, 2), (0.003, 3),
-                                                  (-0.003, 3)])
+@pytest.mark.parametrize("miss, runs_expected", [(0.0008, 2), (-0.0008, 2), (0.0012, 3),
+                                                  (-0.0012, 3)])
 def test_park_reruns_only_a_secant_from_a_run_off_by_over_the_check(gain, miss,
                                                                     runs_expected):
     # a straight curve, first run 1 % fast, and a nominal gain that lands the
     # second run `miss` off the target: the check is in frequency, whatever
-    # the gain (0.2 % is 5 mV at the low gain, 0.3 % is 1.5 mV at the high)
+    # the gain (0.08 % is 2 mV at the low gain, 0.12 % is 0.6 mV at the high)
     def curve(band, vctrl):
         return 4.8e9 * (1.01 + gain * (vctrl - 0.35))
     runs = []
@@ -647,6 +647,20 @@ def test_park_reruns_only_a_secant_from_a_run_off_by_over_the_check(gain, miss,
     parked = fake_bench(curve, runs).park("seed", None, 0.35, nominal)
     assert len(runs) == runs_expected
     assert parked["vctrl"] == pytest.approx(0.35 - 0.01 / gain, abs=1e-6)
+
+
+def test_park_leaves_a_band_whose_curve_flattens_short_of_the_target():
+    # as seed03 at ff: band 30 flattens 0.15 % fast below 0.27 V, so a park
+    # there would correct about 6.5 deg an edge; the check sends the seed on
+    # to a band that reaches the target
+    def curve(band, vctrl):
+        floor = 0.0015 + 0.009 * np.log1p(np.exp((vctrl - 0.27) / 0.01))
+        return 4.8e9 * (1 + floor) * (1 - 0.05 * (band - 30))
+    runs = []
+    parked = fake_bench(curve, runs).park("seed", None, 0.35,
+                                          {**NOMINAL, "free": 4.8e9, "kv": 0.9 * 4.8e9})
+    assert parked["band"] != 30 and "seed_band30_park_e" in runs
+    assert abs(curve(parked["band"], parked["vctrl"]) / 4.8e9 - 1) < 0.001
 
 
 @pytest.mark.parametrize("offset", [0.15, -0.15])
