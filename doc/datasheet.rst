@@ -6,7 +6,7 @@
 jacamar injection-locked clock multiplier
 ==============================================
 
-This datasheet was written by ``doc/datasheet.py`` from ``doc/datasheet_source.rst`` and the clean-clone CI run of commit 3cd548b.
+This datasheet was written by ``doc/datasheet.py`` from ``doc/datasheet_source.rst`` and the clean-clone CI run of commit a2cd23b.
 
 1. Description
 ==============
@@ -143,64 +143,64 @@ Address  Name    Contents
 5. Electrical characteristics
 =============================
 
-The clean-clone CI run of commit 3cd548b ended SIGNOFF OPEN. Each row below gives the worst figure at each corner, over both temperature ends where the row is judged at both, with its source and the run's own status. Rows marked open stand in section 9.
+The clean-clone CI run of commit a2cd23b ended SIGNOFF OPEN. Each row below gives the worst figure at each corner, over both temperature ends where the row is judged at both, with its source and the run's own status. Rows marked open stand in section 9.
 
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | Row                | Parameter                                                                                                                                                                | Limit      | Unit       | Source              | tt      | ss      | ff      | Status                                  |
 +====================+==========================================================================================================================================================================+============+============+=====================+=========+=========+=========+=========================================+
 | cp_mismatch        | Up against down current of the pump, worst over 0.2 V to vdd - 0.2 V and both modes                                                                                      | -5 to 5    | %          | schematic           | 0.096   | 0.319   | 0.047   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| cp_reset_charge    | Net charge of the reset pulse in ps of the selected current, worst over the output range                                                                                 | -1 to 1    | ps         | schematic           | 6.152   | 7.164   | 7.486   | missed on the schematic                 |
+| cp_reset_charge    | Net charge of the reset pulse in ps of the selected current, worst over the output range                                                                                 | -1 to 1    | ps         | schematic           | 5.705   | 6.671   | 6.651   | missed on the schematic                 |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| cp_startup         | Time from the supply ramp until the pump's replica and dummy nodes follow out within 5 mV (the whole-chip decks enable the pump on the first reference edge after 18 ns) | <= 20      | ns         | schematic           | 12.48   | 17.24   | 8.088   | met on the schematic                    |
+| cp_startup         | Time from the supply ramp until the pump's replica and dummy nodes follow out within 5 mV (the whole-chip decks enable the pump on the first reference edge after 18 ns) | <= 20      | ns         | schematic           | 12.48   | 17.25   | 8.088   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_tt            | Lock at N = 12, typical corner, phase drift over the last 10 reference cycles                                                                                            | <= 3.6     | deg        | schematic           | 1.872   | -       | -       | met on the schematic                    |
+| lock_tt            | Lock at N = 12, typical corner, phase drift over the last 10 reference cycles                                                                                            | <= 3.6     | deg        | schematic           | 1.695   | -       | -       | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock               | Lock at N = 12, every corner, phase drift over the last 10 reference cycles                                                                                              | <= 3.6     | deg        | schematic           | 1.872   | 1.534   | 0.629   | met on the schematic                    |
+| lock               | Lock at N = 12, every corner, phase drift over the last 10 reference cycles                                                                                              | <= 3.6     | deg        | schematic           | 1.695   | 1.62    | 1.204   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | lock_count         | Output cycles per reference cycle over the last 10 reference cycles                                                                                                      | = 12       | cycles     | schematic           | 12      | 12      | 12      | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | lock_correction    | Sign of the first injection corrections against the starting phase error (+1 reduces it)                                                                                 | >= 1       | sign       | schematic           | 1       | 1       | 1       | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_step          | Phase error at the first reference edge of the loop run                                                                                                                  | >= 30      | deg        | schematic           | 52.91   | 59.18   | 47.9    | met on the schematic                    |
+| lock_step          | Phase error at the first reference edge of the loop run                                                                                                                  | >= 30      | deg        | schematic           | 57.74   | 64.15   | 63.34   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_residual      | Largest injection correction over the last 10 reference edges, which the tracking loop must keep small                                                                   | <= 0.018   | cycle      | schematic           | 0.00463 | 0.00184 | 0.01447 | met on the schematic                    |
+| lock_residual      | Largest injection correction over the last 10 reference edges, which the tracking loop must keep small                                                                   | <= 0.018   | cycle      | schematic           | 0.00165 | 0.00439 | 0.00533 | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | lock_wide          | Reference cycles with the PFD's wide flag high among the last 10                                                                                                         | <= 0       | cycles     | schematic           | 0       | 0       | 0       | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| spur               | Reference spur at 400 MHz offset, N = 12                                                                                                                                 | <= -35     | dBc        | schematic           | -46.74  | -46.38  | -35.55  | met on the schematic                    |
+| spur               | Reference spur at 400 MHz offset, N = 12                                                                                                                                 | <= -35     | dBc        | schematic           | -60.97  | -45.95  | -45.49  | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| power              | Supply power at 4.8 GHz, monitor idle                                                                                                                                    | <= 7       | mW         | schematic           | 1.355   | -       | -       | met on the schematic                    |
+| power              | Supply power at 4.8 GHz, monitor idle                                                                                                                                    | <= 7       | mW         | schematic           | 1.365   | -       | -       | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| power_stretch      | Supply power at 4.8 GHz, monitor idle (stretch)                                                                                                                          | <= 5       | mW         | schematic           | 1.355   | -       | -       | stretch, met on the schematic (stretch) |
+| power_stretch      | Supply power at 4.8 GHz, monitor idle (stretch)                                                                                                                          | <= 5       | mW         | schematic           | 1.365   | -       | -       | stretch, met on the schematic (stretch) |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| agreement          | Model against transistors on the reference phase step, largest difference over 20 edges                                                                                  | <= 20      | %          | model and schematic | 13.83   | 56.56   | 27.56   | missed on the schematic                 |
+| agreement          | Model against transistors on the reference phase step, largest difference over 20 edges                                                                                  | <= 20      | %          | model and schematic | 13.01   | 16.96   | 26.04   | missed on the schematic                 |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | band_low           | Lowest frequency reached by the bands                                                                                                                                    | <= 3.2     | GHz        | schematic           | 1.741   | 1.088   | 2.795   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| band_high          | Highest frequency reached by the bands                                                                                                                                   | >= 4.8     | GHz        | schematic           | 7.039   | 5.517   | 8.674   | met on the schematic                    |
+| band_high          | Highest frequency reached by the bands                                                                                                                                   | >= 4.8     | GHz        | schematic           | 7.04    | 5.518   | 8.676   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| band_overlap       | Smallest overlap of adjacent bands, share of the band range                                                                                                              | >= 10      | %          | schematic           | 60.81   | 49.53   | 70.75   | met on the schematic                    |
+| band_overlap       | Smallest overlap of adjacent bands, share of the band range                                                                                                              | >= 10      | %          | schematic           | 60.78   | 49.48   | 70.76   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| quadrature         | Quadrature error, worst of the mismatch seeds, no trim                                                                                                                   | <= 4       | deg        | schematic, 16 seeds | 1.205   | 1.845   | 0.834   | met on the schematic                    |
+| quadrature         | Quadrature error, worst of the mismatch seeds, no trim                                                                                                                   | <= 4       | deg        | schematic, 16 seeds | 1.125   | 1.828   | 0.859   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| duty_low           | Lowest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                       | >= 47      | %          | schematic, 16 seeds | 50.42   | 50.07   | 50.29   | met on the schematic                    |
+| duty_low           | Lowest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                       | >= 47      | %          | schematic, 16 seeds | 50.49   | 50.13   | 50.52   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| duty_high          | Highest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                      | <= 53      | %          | schematic, 16 seeds | 52.5    | 52.78   | 52.33   | met on the schematic                    |
+| duty_high          | Highest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                      | <= 53      | %          | schematic, 16 seeds | 52.57   | 52.81   | 52.3    | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| jitter             | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz, estimate from simulated device noise                                                                                     | <= 4       | ps         | model               | 0.7905  | 1.246   | 0.701   | met on the schematic                    |
+| jitter             | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz, estimate from simulated device noise                                                                                     | <= 4       | ps         | model               | 0.7644  | 1.189   | 0.687   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| jitter_stretch     | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz (stretch)                                                                                                                 | <= 3       | ps         | model               | 0.7905  | 1.246   | 0.701   | stretch, met on the schematic (stretch) |
+| jitter_stretch     | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz (stretch)                                                                                                                 | <= 3       | ps         | model               | 0.7644  | 1.189   | 0.687   | stretch, met on the schematic (stretch) |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | lock_time          | Reset to lock flag, band search included, worst over the target's position across one band step                                                                          | <= 2       | us         | model               | 1.593   | 1.735   | 1.485   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| phase_margin       | Tracking-loop phase margin, injection on (LOCKED)                                                                                                                        | >= 55      | deg        | model               | 86.03   | 76.68   | 81.42   | met on the schematic                    |
+| phase_margin       | Tracking-loop phase margin, injection on (LOCKED)                                                                                                                        | >= 55      | deg        | model               | 86.53   | 79.1    | 81.54   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | track_phase_margin | Phase margin with injection off (TRACK), sampling delay included                                                                                                         | >= 45      | deg        | model               | 56.63   | 58.31   | 56.11   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| bandwidth_tt       | Tracking-loop open-loop unity-gain frequency, injection on, typical corner                                                                                               | 3.6 to 4.4 | MHz        | model               | 4.339   | -       | -       | met on the schematic                    |
+| bandwidth_tt       | Tracking-loop open-loop unity-gain frequency, injection on, typical corner                                                                                               | 3.6 to 4.4 | MHz        | model               | 4.351   | -       | -       | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| bandwidth          | Tracking-loop open-loop unity-gain frequency, injection on, over corners                                                                                                 | 2 to 8     | MHz        | model               | 4.339   | 4.519   | 6.256   | met on the schematic                    |
+| bandwidth          | Tracking-loop open-loop unity-gain frequency, injection on, over corners                                                                                                 | 2 to 8     | MHz        | model               | 4.351   | 4.318   | 6.383   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
 | monitor            | Monitor reading against the direct skew measurement, after offset cancellation, worst case                                                                               | <= 2.5     | deg        | schematic, 16 seeds | 1.543   | 2.28    | 1.269   | met on the schematic                    |
 +--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
@@ -230,9 +230,9 @@ The planted faults of the same run are listed below. 4 of 4 were caught.
 +==============+========+================================================================================================================+
 | search_sign  | pass   | caught by spec:logic_bench: 12 cases (at most 0) at tt                                                         |
 +--------------+--------+----------------------------------------------------------------------------------------------------------------+
-| cp_ratio     | pass   | caught by spec:bandwidth_tt: 7.582 MHz (at least 3.6, at most 4.4) at tt                                       |
+| cp_ratio     | pass   | caught by spec:bandwidth_tt: 7.492 MHz (at least 3.6, at most 4.4) at tt                                       |
 +--------------+--------+----------------------------------------------------------------------------------------------------------------+
-| ring_latch   | pass   | caught by spec:band_high: 3.72959 GHz (at least 4.8) at ss temp=125; 6 values from 3.7296 to 7.1494, 3 outside |
+| ring_latch   | pass   | caught by spec:band_high: 3.73052 GHz (at least 4.8) at ss temp=125; 6 values from 3.7305 to 7.1495, 3 outside |
 +--------------+--------+----------------------------------------------------------------------------------------------------------------+
 | flow_density | pass   | caught by spec:route: 2 violations (at most 0) at tt                                                           |
 +--------------+--------+----------------------------------------------------------------------------------------------------------------+
@@ -264,7 +264,7 @@ The routed control logic from the OpenROAD flow is shown below.
 7. Wire-load margins
 ====================
 
-Every row was run again with each local net's wire load doubled (make wireload in the same clean clone after that run, wire = 2 against wire = 1, schematic and model). The margins at both loads are listed below, positive inside the limit; a missing figure is a run that gave none.
+Every row was run again with each local net's wire load doubled (make wireload after the clean-clone CI run of commit 3cd548b, before the generator of design notes 3.14, the bias unit of 5.13 and the pump dummies of 1.10). The margins at both loads are listed below, positive inside the limit; a missing figure is a run that gave none.
 
 ==================  ===========  ===============  =======  =======  ========  ========  =========
 row                 corner       limit            wire 1   wire 2   margin 1  margin 2  move
@@ -368,7 +368,7 @@ flow_period         tt           <= 2.5 ns        2.5      2.5      +0        +0
 8. Crossing runs
 ================
 
-The block benches were run where process, temperature, supply and passives cross (make crossings on commit ea3b57d, schematic). RC is the resistor and capacitor scale of the run. The judged rows are listed below.
+The block benches were run where process, temperature, supply and passives cross (make crossings on commit ea3b57d, before the same changes). RC is the resistor and capacitor scale of the run. The judged rows are listed below.
 
 ====================================  ==========================  ===============  ==========================  =====  =======  ===========
 block                                 crossing                    row              figure                      value  limit    status
@@ -418,40 +418,36 @@ quadrature monitor                    ff, -40 C, 0.735 V, RC 1.2  monitor_range 
 
 Every row, part and fault that is not met or not built is listed below, with its figure and reason, exactly as signoff/pending holds it.
 
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| Item                         | Figure and reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                   |
-+==============================+=====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================+
-| jacamar:spec:agreement       | model against transistors on the reference phase steps, worse of the lead and the late step: 13.83, 56.56 and 27.56 % at tt, ss and ff against 20 % (lead 13.01, 21.68 and 24.12 %, late 13.83, 56.56 and 27.56 %; clean-clone CI runs of commits 796f450 and 3cd548b, the same in both; at ss the late step lands 54 deg behind the settled phase, at the realignment law's turn, doc/design_notes.rst 8.14 and 8.15); attempt 1 in doc/design_notes.rst 8.9, attempt 2 in 8.10 and 10.10, attempt 3 in 8.11, and a re-reading on the model with the PFD on the phase before the pulse, the late step aimed from the run and the late step on the chip's own ring law in 8.12 and 8.13; ss and ff stay open                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                        |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| jacamar:spec:cp_reset_charge | reset-pulse charge 6.15, 7.16 and 7.49 ps at tt, ss and ff (worst of TRACK and LOCKED, the TRACK one at every corner; clean-clone CI runs of commits 796f450 and 3cd548b, charge-pump bench, schematic) against +-1 ps, and 5.897 and 7.968 ps at the crossings ss, 125 C, RC 0.8 and ff, -40 C, RC 1.2 (make crossings on commit ea3b57d); attempts in doc/design_notes.rst 1.3 and 1.8 (switch sizes 3 to 20 fins, replica trim, buffer loads, cancelling dummies, halved cascodes), the 12-fin LOCKED pump in 1.9                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| wireload                     | make wireload in the clean CI clone of commit 3cd548b (every row at wire = 2 against that CI run, schematic and model; doc/datasheet.rst section 7) lost 6 rows: the ss loop slips after its step (drift 98.1 deg, residual 0.0274 cycle, wide 4 cycles, spur -31.86 dBc) while tt and ff hold (spur -38.31 and -37.11 dBc), quadrature seed08 at ss stops with parked vctrl 0.4724 V out of range, the model bench's PFD zero run stops at tt and ss (balance -17.0 and -26.1 deg, more than 18 deg from the zero-work phase at -35.9 and -80.5 deg), so jitter, lock_time, the margins and both bandwidth rows give no figure there, and the monitor at ss reads 2.783 deg and a range of 10 deg; the zero-work phase sits a nearly fixed time before the pulse's end while the replica follows its centre, and at ss the 94.8 ps pulse of wire = 2 only retards (design review G7, doc/design_notes.rst 3.13); attempt 1: replica chain through matched stages (3.12); attempt 2: the pulse ended at the replica edge (3.13); attempt 3: the pulse built from band-tracked ring copies, which locked at every corner with both wire loads (drift 2.73, 0.74 and 4.37 deg, spur -54.87, -40.87 and -45.15 dBc; 2.63, 0.62 and 4.93 deg and -50.94, -39.85 and -54.89 dBc at wire = 2) but put the LOCKED crossing's ss to tt ratio at 0.37 against 1.04, so no LOCKED current meets both bandwidth rows (3.13, branch g7, not adopted); attempt 4: every delay and replica stage at four times its fins, replica load 2.1 fF, which locked at every corner with both wire loads (spur -47.49, -44.02 and -37.49 dBc; -44.98, -45.75 and -36.59 at wire = 2; loop runs outside CI) while the quadrature bench still stops on seed08 at ss and wire = 2 (3.13, branch g7b, not merged: no clean-clone CI run of it) |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| crossing_runs                | the quadrature bench has not run at the crossings; make crossings on commit ea3b57d ran every other block bench at its crossings and missed cp_reset_charge (5.897 and 7.968 ps at ss, 125 C, RC 0.8 and ff, -40 C, RC 1.2) and monitor_range (19.99 deg at ss, 125 C, RC 0.8), both open rows (doc/design_notes.rst 12)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                            |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| review_m3_ring_noise         | the model weights the ring's flicker after pooling each node's NMOS and PMOS noise, and the bias block's noise on vtop is no source of the model (design review M3); not built                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| review_m4_mismatch           | the monitor bench writes its mismatch into the subcircuit definitions, so the four output buffers carry identical draws (design review M4); not built                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| review_m6_sampling           | the noise model reads the ring's increment spectrum up to 3.9 dB low near fref/2 and leaves out the noise between pulses (design review M6); not built                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                              |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| review_pw_fixed              | realignment factor with pw = 00 and the 5-fin switch, N = 12: 0.274 tt, 0.134 ss, 0.309 ff (model bench in the clean-clone CI runs of commits 796f450 and 3cd548b, jump read at the next reference edge); ss stays under 0.25; attempts: pulse codes 00 to 11, a 3-fin slvt switch, 3, 4, 5 and 6-fin switches (doc/design_notes.rst 3.8 and 6.6), and a rebuilt pulse generator (3.12), and a pulse built from band-tracked ring copies, which read 0.187, 0.256 and 0.180 but moved the LOCKED crossing out of its rows (3.13)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| replica_alignment_ff         | the PFD parks the locked ring 9.5 ps early at ff, so each pulse retards it by 0.0140 cycle (largest 0.0145, within the 0.018 of lock_residual) and that sawtooth sets the ff spur at -35.55 dBc on its worst edge train, against the -38 dBc aimed at (clean-clone CI runs of commits 796f450 and 3cd548b; -37.3 at N = 10 and -37.6 at N = 8 in loop runs of 22 Dec, doc/design_notes.rst 8.14 and 8.15); one replica load cannot centre every corner, because it moves ss twice as far (doc/design_notes.rst 3.10)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| loop_gain_witness            | the LOCKED crossing with the PFD slope and pump charge fitted on the loop run reads 3.62, 4.03 and 5.37 MHz at tt, ss and ff, 16.4, 11.0 and 14.4 % below the loop bench's model (4.33, 4.53 and 6.28 MHz), against the 10 % aimed at; the fitted pump charge is below the pump deck's, cause not settled (clean-clone CI runs of commits 796f450 and 3cd548b, doc/design_notes.rst 8.12)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                           |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| late_step_aim_ss             | the aimed step lands at -54.4 deg at ss against -45 (-46.5 and -52.1 at tt and ff), because the run's phase at the step's edge still moves and the settled phase is estimated 9.8 deg off (clean-clone CI runs of commits 796f450 and 3cd548b, doc/design_notes.rst 8.13 and 8.14)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                  |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| review_g2_mismatch_seeds     | the ss loop with quadrature seed09 (make quadrature-loop, outside CI) slips after its step, which reaches -78.6 deg from the replica crossing where the nominal die's reached -75.8 and held (drift 26.9 deg, spur -27.8 dBc), while seed00 holds (spur -44.84 dBc); design review G2, doc/design_notes.rst 8.15                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| review_g6_lag_side           | the late-side hold range from the settled phase reads 55.2, 51.8 and 56.9 deg at tt, ss and ff (model bench, clean-clone CI runs of commits 796f450 and 3cd548b) against the 70 deg aimed at, because the realignment law repeats every half cycle and its advance lobe spans 44 to 52 deg of it; the loop bench at ss, -40 C parks with +0.0116 cycle of correction and slips after its step (drift 116.9 deg), while ff, 125 C, 0.665 V locks (spur -39.63 dBc); loop runs outside CI, design review G6, doc/design_notes.rst 8.15                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| monitor_cpu_time             | the monitor bench took 273, 1203 and 267 CPU-seconds at tt, ss and ff in the clean-clone CI run of commit 3cd548b (234, 952 and 241 in that of 796f450, before the settle deck's 10 ps step limit of doc/design_notes.rst 13.12), against about 8 minutes; the one whole transient at ss, at the readout's 15 ns waits on the worst seed, takes about 680 s of it (doc/design_notes.rst 13.8, 13.10 and 13.11)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| monitor_range_rc08           | monitor_range reads 19.99 deg against 20 deg at ss, 125 C, 0.665 V and RC 0.8 (make crossings on commit ea3b57d, monitor bench at that crossing, schematic, outside CI); attempts: a 10:14-fin XOR driver, 100 kohm with 0.15 pF (doc/design_notes.rst 13.9)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                        |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| quadrature_cpu_time          | the quadrature bench took 1293, 989 and 1659 CPU-seconds at tt, ss and ff (3941) in the clean-clone CI run of commit 3cd548b, with the same figures as in that of 796f450 (3313 there), against about 2600 aimed at; attempts 1 and 2 in doc/design_notes.rst 14.12 and 14.13                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                       |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
-| ci_budget                    | the clean-clone CI run of commit 3cd548b took 268 CPU-minutes and 50 minutes of wall time against 200 and 45: the flow bench and its planted fault took 934 and 1252 CPU-seconds, and every other bench read 13 to 24 % more than in the run of 796f450 (185 CPU-minutes, 32 minutes), two crossing runs sharing the machine for its first 13 minutes; the faults start after the specification rows, so the flow fault's 14 minutes add to the wall time (doc/design_notes.rst 7.5); not yet mended                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
-+------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| Item                         | Figure and reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                   |
++==============================+=====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================+
+| jacamar:spec:agreement       | model against transistors on the reference phase steps, worse of the lead and the late step: 13.01, 16.96 and 26.04 % at tt, ss and ff against 20 % (lead 13.01, 16.96 and 26.04 %, late 12.23, 9.49 and 8.16 %; clean-clone CI run of commit a2cd23b, the same as the loop runs of doc/design_notes.rst 3.14 on commit d90de2d, schematic); attempt 1 in doc/design_notes.rst 8.9, attempt 2 in 8.10 and 10.10, attempt 3 in 8.11, and a re-reading on the model with the PFD on the phase before the pulse, the late step aimed from the run and the late step on the chip's own ring law in 8.12 and 8.13; the model's three-point law near lock (design review H1) is the next step; ff stays open                                                                                                                                                                                                                                                              |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| jacamar:spec:cp_reset_charge | reset-pulse charge 5.71, 6.67 and 6.65 ps at tt, ss and ff (worst of TRACK and LOCKED, the TRACK one at every corner; clean-clone CI run of commit a2cd23b, charge-pump bench on the pump dummies of doc/design_notes.rst 1.10, schematic) against +-1 ps, and 5.897 and 7.968 ps at the crossings ss, 125 C, RC 0.8 and ff, -40 C, RC 1.2 before the dummies (make crossings on commit ea3b57d); attempts in doc/design_notes.rst 1.3 and 1.8 (switch sizes 3 to 20 fins, replica trim, buffer loads, cancelling dummies, halved cascodes), the 12-fin LOCKED pump in 1.9 and the gate-kick dummies in 1.10                                                                                                                                                                                                                                                                                                                                                        |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| wireload                     | make wireload has not run on the generator of doc/design_notes.rst 3.14 (the whole wire = 2 table belongs to the noise, mismatch and wire-load work). Loop runs at wire = 2 on commit d90de2d (3.14, outside CI) lock at tt and ff (spur -48.87 and -41.64 dBc), while at ss the model part stops on its PFD zero run, whose balance lies 24.2 deg from the three-point law's zero (design review H1), so the reference step goes unaimed from a ring still 31 deg from its settled phase and the ring slips (drift 155.7 deg, spur -40.15 dBc), while the same step on edge 35 of 65 cycles lands 62.7 deg behind the settled phase and holds (drift 0.70 deg, spur -42.72 dBc); the quadrature bench at ss with wire = 2 parks every seed with the bias unit of 5.13 but reads duty_high 53.012 % (seed05, 53.010 % before that change) against 53 %; the monitor at ss read 2.783 deg with a range of 10 deg at wire = 2 on commit 3cd548b and has not run again |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| crossing_runs                | the quadrature bench has not run at the crossings, and make crossings (commit ea3b57d, before the generator of doc/design_notes.rst 3.14, the bias unit of 5.13 and the pump dummies of 1.10) missed cp_reset_charge (5.897 and 7.968 ps at ss, 125 C, RC 0.8 and ff, -40 C, RC 1.2) and monitor_range (19.99 deg at ss, 125 C, RC 0.8), both open rows (doc/design_notes.rst 12); the loop bench at the passive crossings ss, RC 0.8 and ff, RC 1.2 locks on commit d90de2d (spur -50.65 and -54.07 dBc, 3.14)                                                                                                                                                                                                                                                                                                                                                                                                                                                     |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| review_m3_ring_noise         | the model weights the ring's flicker after pooling each node's NMOS and PMOS noise, and the bias block's noise on vtop is no source of the model (design review M3); not built                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| review_m4_mismatch           | the monitor bench writes its mismatch into the subcircuit definitions, so the four output buffers carry identical draws (design review M4); not built                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| review_m6_sampling           | the noise model reads the ring's increment spectrum up to 3.9 dB low near fref/2 and leaves out the noise between pulses (design review M6); not built                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                              |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| review_pw_fixed              | realignment factor with pw = 00 and the 5-fin switch, N = 12: 0.285 tt, 0.146 ss, 0.313 ff (model bench in the clean-clone CI run of commit a2cd23b, jump read at the next reference edge); ss stays under 0.25; attempts: pulse codes 00 to 11, a 3-fin slvt switch, 3, 4, 5 and 6-fin switches (doc/design_notes.rst 3.8 and 6.6), a rebuilt pulse generator (3.12), a pulse built from band-tracked ring copies, which read 0.187, 0.256 and 0.180 but moved the LOCKED crossing out of its rows (3.13), and the generator at four times its fins (3.14)                                                                                                                                                                                                                                                                                                                                                                                                         |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| loop_gain_witness            | the LOCKED crossing with the PFD slope and pump charge fitted on the loop run reads 3.54, 3.66 and 5.44 MHz at tt, ss and ff, 18.8, 15.8 and 14.6 % below the loop bench's model (4.36, 4.35 and 6.37 MHz), against the 10 % aimed at (clean-clone CI run of commit a2cd23b and the loop runs of doc/design_notes.rst 3.14); the fit starts at the pump's start-up edges and runs one line across both signs of excess (design review H3), which the work on the law near lock mends                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| late_step_aim_ss             | the aimed step lands at -46.4, -49.1 and -51.0 deg at tt, ss and ff against -45 (clean-clone CI run of commit a2cd23b), because the run's phase at the step's edge still moves and the settled phase is estimated from the model's response (doc/design_notes.rst 8.13 and 8.14)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| review_g2_mismatch_seeds     | the ss loop with quadrature seed09 (make quadrature-loop, outside CI) slipped after its step, which reached -78.6 deg from the replica crossing where the nominal die's reached -75.8 and held (drift 26.9 deg, spur -27.8 dBc), while seed00 held (spur -44.84 dBc); design review G2, doc/design_notes.rst 8.15; not run again on the generator of 3.14                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                           |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| review_g6_lag_side           | the late-side hold range from the settled phase reads 56.96, 55.74 and 64.16 deg at tt, ss and ff (model bench in the clean-clone CI run of commit a2cd23b) against the 70 deg aimed at, because the realignment law repeats every half cycle and its advance lobe spans 44 to 52 deg of it (doc/design_notes.rst 8.15); the loop bench at ss, -40 C, 0.665 V on commit d90de2d parks at -36.7 deg with +0.015 cycle of correction and slips after its unaimed step (drift 115.4 deg, spur -27.49 dBc, 3.14), as it did on the generator before (+0.0116 cycle, drift 116.9 deg), while ff, 125 C, 0.665 V locks (drift 0.56 deg, spur -46.09 dBc, 3.14); design review G6                                                                                                                                                                                                                                                                                          |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| pump_offset_readings         | the pump's offset charge at zero PFD excess reads -1.0, -0.2 and -0.3 aC at tt, ss and ff in the pump standing-charge deck (1 ps steps), -3.49, -3.84 and -6.12 aC as the loop bench's own intercept (4 ps steps) and +5.25, +3.63 and +9.16 aC in the model's pump deck, which the model takes into its settled phase; at ff they differ by 15 aC, about 3 deg of the model's settled phase (doc/design_notes.rst 1.10 and 3.14, runs of 22 Dec on commit d90de2d)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                 |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| monitor_cpu_time             | the monitor bench took 235, 986 and 245 CPU-seconds at tt, ss and ff in the clean-clone CI run of commit a2cd23b, against about 8 minutes; the one whole transient at ss, at the readout's 15 ns waits on the worst seed, takes about 680 s of it (doc/design_notes.rst 13.8, 13.10 and 13.11)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| monitor_range_rc08           | monitor_range reads 19.99 deg against 20 deg at ss, 125 C, 0.665 V and RC 0.8 (make crossings on commit ea3b57d, monitor bench at that crossing, schematic, outside CI); attempts: a 10:14-fin XOR driver, 100 kohm with 0.15 pF (doc/design_notes.rst 13.9)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                        |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+

@@ -1012,6 +1012,24 @@ signoff starts the faults after the specification rows, so the flow fault's
 signoff/pending (ci_budget). Nothing has been cut yet, and no bench was
 shortened for it.
 
+7.6 CI inside its budget with the flow
+--------------------------------------
+
+The clean-clone CI run of commit a2cd23b took 196 CPU-minutes and 35
+minutes of wall time, within 200 and 45. Its benches took, in
+CPU-seconds: loop 937, 984 and 983 at tt, ss and ff, quadrature 768, 645
+and 1162, monitor 235, 986 and 245, model 321, 310 and 366, charge pump
+167 and ring 650 over their runs, logic 71 and flow 894, and the faults
+1954 (flow_density 939, ring_latch 636, cp_ratio 320, search_sign 60). The
+specification rows took 27 minutes and the faults 8. Against the run of
+3cd548b the flow's four threads (16.3) cut the fault's wall time, and no
+other run shared the machine, which the 13 to 24 % fall of the benches whose
+cost did not change reflects (ring 650 against 811, model 998 against
+1444). The quadrature bench's tighter park (14.17) added reruns and still
+read 2575 CPU-seconds against 3941. The budget is met by 4 CPU-minutes,
+inside this machine's spread from run to run, so a busier machine can
+still miss it.
+
 8. First lock at tt
 ===================
 
@@ -2408,6 +2426,27 @@ settles within 20 mV of either end while its last run misses by more than
 the start-up search would; seed09 then parked in band 13 at 0.362 V and
 read -0.63 deg with 1.77 deg of correction (quadrature bench at tt, seed09
 alone, 137 CPU-seconds, working tree of 22 Dec).
+
+14.17 Parks on the flat end of a band
+-------------------------------------
+
+After the generator of 3.14 and the bias unit of 5.13 the quadrature bench
+at ff stopped twice (signoff sim of the quadrature bench on commit
+1b84420, and again with the retry below). First seed13's park in band 38
+took an operating point that only ngspice's transient op found, after
+gmin and source stepping failed, and its transient stopped at the first
+reference edge on a time step too small. A run that fails that way now
+takes the next start, as a failed operating point does. Then seeds 03 and
+05, 6 % fast, parked in band 29 near vctrl 0.25 V, where the band's curve
+flattens: seed05's runs read +1.62, +0.81 and +0.40 % and seed03's +1.33,
++0.64 and +0.19 %, each secant landing short, and the injected runs
+corrected 10.3 and 6.7 deg an edge, over the 6 deg that marks a parked
+seed. The park check was 0.25 %, which at N = 12 is about 10.8 deg an edge,
+so a park could pass it and fail that limit. It is now 0.1 %, with up to
+four reruns in a band. seed03 then parks at 0.2438 V correcting 2.3 deg
+and seed05 moves to band 33 at 0.3672 V correcting 2.4 deg (quadrature
+bench at ff on those seeds alone, runs of 22 Dec, seed05's with four
+reruns at the 0.25 % check and seed03's at the 0.1 % check, schematic).
 
 15. Quadrature in the whole chip
 ================================

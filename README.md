@@ -44,48 +44,49 @@ the worst over the row's temperature ends and supplies at that corner. The
 analog figures come from the schematic (no analog layout is drawn) and from
 the loop model, and the logic's from its RTL and its OpenROAD flow. The
 table is written by `make datasheet` from the clean-clone CI run of
-commit 3cd548b (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine,
+commit a2cd23b (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine,
 every bench through `signoff run signoff/jacamar.toml`), which ended
 SIGNOFF OPEN with exit 0: 33 of 35 rows met, the other two in
 `signoff/pending`, and all four planted faults caught. A row
 that is not met stands in `signoff/pending` with its reason, which CI
 prints. `doc/datasheet.rst` holds the same table with each row's wording,
-the planted faults, the wire-load margins, the crossing runs and the open
+the planted faults, the wire-load margins and the crossing runs (both made
+before the generator of design notes 3.14, and named there) and the open
 items.
 
 <!-- results begin: written by doc/datasheet.py -->
 
-The table below is written by `make datasheet` from the clean-clone CI run of commit 3cd548b.
+The table below is written by `make datasheet` from the clean-clone CI run of commit a2cd23b.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | cp_mismatch | -5 to 5 % | schematic | 0.096 | 0.319 | 0.047 | met on the schematic |
-| cp_reset_charge | -1 to 1 ps | schematic | 6.152 | 7.164 | 7.486 | missed on the schematic |
-| cp_startup | <= 20 ns | schematic | 12.48 | 17.24 | 8.088 | met on the schematic |
-| lock_tt | <= 3.6 deg | schematic | 1.872 | - | - | met on the schematic |
-| lock | <= 3.6 deg | schematic | 1.872 | 1.534 | 0.629 | met on the schematic |
+| cp_reset_charge | -1 to 1 ps | schematic | 5.705 | 6.671 | 6.651 | missed on the schematic |
+| cp_startup | <= 20 ns | schematic | 12.48 | 17.25 | 8.088 | met on the schematic |
+| lock_tt | <= 3.6 deg | schematic | 1.695 | - | - | met on the schematic |
+| lock | <= 3.6 deg | schematic | 1.695 | 1.62 | 1.204 | met on the schematic |
 | lock_count | = 12 cycles | schematic | 12 | 12 | 12 | met on the schematic |
 | lock_correction | >= 1 sign | schematic | 1 | 1 | 1 | met on the schematic |
-| lock_step | >= 30 deg | schematic | 52.91 | 59.18 | 47.9 | met on the schematic |
-| lock_residual | <= 0.018 cycle | schematic | 0.00463 | 0.00184 | 0.01447 | met on the schematic |
+| lock_step | >= 30 deg | schematic | 57.74 | 64.15 | 63.34 | met on the schematic |
+| lock_residual | <= 0.018 cycle | schematic | 0.00165 | 0.00439 | 0.00533 | met on the schematic |
 | lock_wide | <= 0 cycles | schematic | 0 | 0 | 0 | met on the schematic |
-| spur | <= -35 dBc | schematic | -46.74 | -46.38 | -35.55 | met on the schematic |
-| power | <= 7 mW | schematic | 1.355 | - | - | met on the schematic |
-| power_stretch | <= 5 mW | schematic | 1.355 | - | - | stretch, met on the schematic (stretch) |
-| agreement | <= 20 % | model and schematic | 13.83 | 56.56 | 27.56 | missed on the schematic |
+| spur | <= -35 dBc | schematic | -60.97 | -45.95 | -45.49 | met on the schematic |
+| power | <= 7 mW | schematic | 1.365 | - | - | met on the schematic |
+| power_stretch | <= 5 mW | schematic | 1.365 | - | - | stretch, met on the schematic (stretch) |
+| agreement | <= 20 % | model and schematic | 13.01 | 16.96 | 26.04 | missed on the schematic |
 | band_low | <= 3.2 GHz | schematic | 1.741 | 1.088 | 2.795 | met on the schematic |
-| band_high | >= 4.8 GHz | schematic | 7.039 | 5.517 | 8.674 | met on the schematic |
-| band_overlap | >= 10 % | schematic | 60.81 | 49.53 | 70.75 | met on the schematic |
-| quadrature | <= 4 deg | schematic, 16 seeds | 1.205 | 1.845 | 0.834 | met on the schematic |
-| duty_low | >= 47 % | schematic, 16 seeds | 50.42 | 50.07 | 50.29 | met on the schematic |
-| duty_high | <= 53 % | schematic, 16 seeds | 52.5 | 52.78 | 52.33 | met on the schematic |
-| jitter | <= 4 ps | model | 0.7905 | 1.246 | 0.701 | met on the schematic |
-| jitter_stretch | <= 3 ps | model | 0.7905 | 1.246 | 0.701 | stretch, met on the schematic (stretch) |
+| band_high | >= 4.8 GHz | schematic | 7.04 | 5.518 | 8.676 | met on the schematic |
+| band_overlap | >= 10 % | schematic | 60.78 | 49.48 | 70.76 | met on the schematic |
+| quadrature | <= 4 deg | schematic, 16 seeds | 1.125 | 1.828 | 0.859 | met on the schematic |
+| duty_low | >= 47 % | schematic, 16 seeds | 50.49 | 50.13 | 50.52 | met on the schematic |
+| duty_high | <= 53 % | schematic, 16 seeds | 52.57 | 52.81 | 52.3 | met on the schematic |
+| jitter | <= 4 ps | model | 0.7644 | 1.189 | 0.687 | met on the schematic |
+| jitter_stretch | <= 3 ps | model | 0.7644 | 1.189 | 0.687 | stretch, met on the schematic (stretch) |
 | lock_time | <= 2 us | model | 1.593 | 1.735 | 1.485 | met on the schematic |
-| phase_margin | >= 55 deg | model | 86.03 | 76.68 | 81.42 | met on the schematic |
+| phase_margin | >= 55 deg | model | 86.53 | 79.1 | 81.54 | met on the schematic |
 | track_phase_margin | >= 45 deg | model | 56.63 | 58.31 | 56.11 | met on the schematic |
-| bandwidth_tt | 3.6 to 4.4 MHz | model | 4.339 | - | - | met on the schematic |
-| bandwidth | 2 to 8 MHz | model | 4.339 | 4.519 | 6.256 | met on the schematic |
+| bandwidth_tt | 3.6 to 4.4 MHz | model | 4.351 | - | - | met on the schematic |
+| bandwidth | 2 to 8 MHz | model | 4.351 | 4.318 | 6.383 | met on the schematic |
 | monitor | <= 2.5 deg | schematic, 16 seeds | 1.543 | 2.28 | 1.269 | met on the schematic |
 | monitor_range | >= 20 deg | schematic, 16 seeds | 24.99 | 22.5 | 24.99 | met on the schematic |
 | logic_bench | <= 0 cases | RTL in Icarus | 0 | - | - | met |
@@ -99,57 +100,60 @@ The table below is written by `make datasheet` from the clean-clone CI run of co
 
 <!-- results end -->
 
-The release check, `signoff run signoff/jacamar.toml --release`, was run
-once, in a second clean clone of commit 3cd548b with an empty HOME, and
-ended SIGNOFF FAIL with exit 1. Its lock and faults checks passed (all four
-faults caught), and its spec check failed on the two open rows, agreement
-(56.56 % at ss against 20 %) and cp_reset_charge (7.486 ps at ff against
-+-1 ps), which the release bars do not excuse. Every other item of
-`signoff/pending` (wire-load loss at ss, CI time, review findings) also
-stands between this design and a release.
+The release check, `signoff run signoff/jacamar.toml --release`, was last
+run in a clean clone of commit 3cd548b with an empty HOME, and ended
+SIGNOFF FAIL with exit 1 on the two rows open then, agreement and
+cp_reset_charge, which the release bars do not excuse. It was not run on
+the present circuit, where both rows are still open (agreement reads 26.04 % at ff and cp_reset_charge 6.671 ps at ss in the CI run of commit a2cd23b). Every
+other item of `signoff/pending` also stands between this design and a
+release.
 
 The model reads the PFD on the ring's phase before the realign pulse, which
 is what the divider captures, with the PFD's slope and the LOCKED pump's
 charge per unit width measured at every corner (design notes 8.12). On that
 gain the LOCKED pump carries 4.9 uA at tt (12 fins in its mirror) and C1 is
 0.45 pF. The loop bench fits the same two gains on its own transistor edges
-and prints the crossing that they give beside the model's. The pump charge
-fitted from the control voltage's steps reads below the pump deck's, so the
-fitted crossing lies 16, 11 and 14 % below the model's at tt, ss and ff
-(signoff/pending, loop_gain_witness). bandwidth_tt reads 4.34 MHz against
-4.4, because the tap change of design notes 3.11 raised the PFD's slope by
-4 % and lowered the realignment factor by 4 %.
+and prints the crossing that they give beside the model's. The fitted
+crossing lies 18.8, 15.8 and 14.6 % below the model's at tt, ss and ff
+(signoff/pending, loop_gain_witness); the pump standing-charge deck, with
+the real PFD, reads the pump's share of its current 15 % below the model's
+pump deck at ff (design notes 1.10). bandwidth_tt reads 4.351 MHz against
+4.4.
 
 The realign switch clamps the ring pair ph0 and ph4, and the output clocks
 come from the odd phases, one stage on, because the clamped pair's crossing
 within the pulse had put one ck_i edge a reference period 5.4 ps early at
 ss, the ss spur's source (design notes 3.11). The spur row takes the worst
-of both edges of all four outputs.
+of both edges of all four outputs. The pulse generator's delay and replica
+stages carry four times their fins with a fixed load in place of the wire,
+so doubled wire loads widen the pulse by 3.9, 7.0 and 2.0 ps at tt, ss and
+ff instead of 13.4, 24.1 and 7.2, and the loop holds its lock with them
+(design notes 3.14). The pump's switch gates used to leave +13.9 aC a
+reference period in the filter at ff with equal PFD pulses, which parked
+the ring off the pulse's zero-work point and set the ff spur at
+-35.55 dBc; two gate-kick dummies leave -0.3 aC there (design notes 1.10).
 
 Each loop run starts with the ring 60 deg early and its free frequency
 2 MHz slow at ss and 2 MHz fast at tt and ff. The run stops one reference
 period before edge 20, estimates its own settled phase from the phases so
 far, and steps the reference early so that the ring lands 45 deg behind
 that phase, where the advance side of the realignment pulls it in. The step
-landed at -46.5, -54.4 and -52.1 deg at tt, ss and ff (design notes 8.13;
-pending row late_step_aim_ss). The loop runs leave out the monitor's idle
-readout (DAC string and comparator), whose only tie to the loop is the
-monitor's average, low with the monitor off, and put in place of the gated
-monitor a capacitor on each output clock that takes the same charge as its
-pin at the corner; the monitor bench runs the whole chain. The model's step
-comparison reads 13.0, 21.7 and 24.1 % on the first step and 13.8, 56.6
-and 27.6 % on the late step at tt, ss and ff, and the row takes the worse;
-at ss the late step lands at the realignment law's turn, where the model
-and the transistors part. The locked loop's mean correction over the last
-10 edges is -0.0035, +0.0015 and -0.0140 cycle, so the PFD parks the ring
-2.7 ps early, 2.4 ps late and 9.5 ps early against the pulse's zero-work
-point. The model prints the reference steps that the realignment law holds
-from the settled phase, 55.2, 51.8 and 56.9 deg late and 129.2, 139.6 and
-126.6 deg early (design notes 8.15), and the advance side's hold range
-(6.18, 3.49 and 8.60 MHz) against the worst frequency error at the TRACK to
-LOCKED handover (0.84, 0.79 and 0.59 MHz). The loop bench also reads the
-nominal chip's I to Q error over its last two reference periods: -0.29,
--0.17 and -0.34 deg at tt, ss and ff (same runs).
+landed at -46.4, -49.1 and -51.0 deg at tt, ss and ff (design notes 8.13; pending row
+late_step_aim_ss). The loop runs leave out the monitor's idle readout (DAC
+string and comparator), whose only tie to the loop is the monitor's
+average, low with the monitor off, and put in place of the gated monitor a
+capacitor on each output clock that takes the same charge as its pin at
+the corner; the monitor bench runs the whole chain. The model's step
+comparison reads 13.0, 17.0 and 26.0 % on the first step and 12.2, 9.5 and 8.2 % on the late
+step at tt, ss and ff, and the row takes the worse. The locked loop's mean
+correction over the last 10 edges is +0.0004, +0.0040 and -0.0043 cycle, so the PFD parks the
+ring +0.3, +5.7 and -2.9 ps from the pulse's zero-work point (positive: late).
+The model prints the reference steps that the realignment law holds from
+the settled phase, 57.0, 55.7 and 64.2 deg late and 125.8, 134.5 and 119.2 deg early (design
+notes 8.15), and the advance side's hold range (6.53, 3.50 and 8.25 MHz) against the
+worst frequency error at the TRACK to LOCKED handover (0.84, 0.79 and 0.62 MHz). The
+loop bench also reads the nominal chip's I to Q error over its last two
+reference periods: -0.25, -0.15 and -0.24 deg at tt, ss and ff (same runs).
 
 The readout waits six reference cycles (15 ns) after every code change
 before it clocks the comparator and starts on code 32, so a conversion
@@ -163,22 +167,20 @@ bias, crossing stages and buffers in order, and the crossing stages now
 sit on six ring pairs, so every seed's draws from xtap1 on moved (design
 notes 14.16).
 
-That run took 50 minutes of wall time and 268 CPU-minutes (bash's time
-over `make check`), over CI's budget of 45 minutes and 200 CPU-minutes
-(signoff/pending, ci_budget, and design notes 7.5). By bench, in
-CPU-seconds at tt, ss and ff: loop 1233, 1364 and 1347, quadrature 1293,
-989 and 1659, monitor 273, 1203 and 267, model 504, 482 and 458, charge
-pump 197 and ring 811 over their runs, logic 84 and flow 934. The faults
-took 2879 (flow_density 1252, ring_latch 1050, cp_ratio 500, search_sign
-77). Every figure of the table equals that of the clean-clone CI run of
-commit 796f450, which took 185 CPU-minutes and 32 minutes without the flow;
-the same runs' CPU moves by 13 to 21 % from one CI run to the next on this
-machine (design notes 7.4), and two crossing runs shared the machine for
-the first 13 minutes of this one. The CI log prints this table after the
-pending list. The logic bench's plants at tt, ss and ff
+That run took 35 minutes of wall time and 196 CPU-minutes (bash's time
+over `make check`), within CI's budget of 45 minutes and 200 CPU-minutes,
+by 4 CPU-minutes, inside this machine's spread from run to run (design
+notes 7.6). By bench, in CPU-seconds at tt, ss and ff: loop 937, 984 and
+983, quadrature 768, 645 and 1162, monitor 235, 986 and 245, model 321,
+310 and 366, charge pump 167 and ring 650 over their runs, logic 71 and
+flow 894. The faults took 1954 (flow_density 939, ring_latch 636, cp_ratio
+320, search_sign 60). Every loop figure of the table equals that of the
+loop runs of design notes 3.14 on commit d90de2d. The CI log prints this
+table after the pending list. The logic bench's plants at tt, ss and ff
 (`model/corner_plants.py`) were written by `make plants` from the model
-bench of the run of 796f450, whose model figures this run repeats, and the
-logic bench passed its 34 cases on them (63.4 CPU-seconds, run outside CI).
+bench on commit d90de2d (`signoff sim signoff/jacamar.toml model`), whose
+model figures this run repeats, and the logic bench passed its 34 cases on
+them (67.4 CPU-seconds, run outside CI).
 
 The logic goes through the kit's stock OpenROAD flow for asap7 by
 `flow/run.sh`: synthesis at the slow corner, repair and reports at the slow
@@ -188,7 +190,8 @@ cells on a 24 um square with a worst setup slack of 443.19 ps (slow) and a
 worst hold slack of 24.22 ps (fast), and the detailed router left no
 violation (design notes 16). The planted fault flow_density packs the same
 logic at 82 % utilisation and 0.99 placement density, and the router leaves
-two spacing violations, which the route row catches. The flow's make lvs is
+two spacing violations, which the route row catches. The flow runs on four
+threads, which route the same wires as two (design notes 16.3). The flow's make lvs is
 not called, because it fails as installed.
 
 The jitter figure is an estimate from simulated sensitivities and device
@@ -217,10 +220,10 @@ N = 10 at tt, ss and ff.
 | ff, 10 | 1.38 | 10.000 | 0.0075 | 0 | -43.27 | 1.868 |
 
 The band tuning curves at tt and 25 C (`make ring CORNER=tt` on commit
-796f450, outside CI; the ring has not changed since), the lock transient of
-the tt loop run of the CI run of commit 3cd548b, the model's phase noise by
-source at ss from the same run, and the routed logic from that run's flow
-bench are plotted below. The first two are written by `doc/plots.py`, the
+5387175, outside CI, with the bias unit of design notes 5.13), the lock
+transient of the tt loop run of the CI run of commit a2cd23b, the model's
+phase noise by source at ss from the same run, and the routed logic from
+that run's flow bench are plotted below. The first two are written by `doc/plots.py`, the
 third by `doc/plots_noise.py` and the fourth by `doc/plot_layout.py`, which
 draws the GDS with KLayout's Python module.
 
@@ -243,6 +246,8 @@ which calls `make check`.
 | Command | What it does |
 |---|---|
 | `make loop CORNER=tt N=12` | band search, locked control voltage, the model's block measurements, then the whole transistor loop for 40 reference cycles (50 at ss) with the reference stepped 45 deg early on edge 20, and the model's step comparison on both steps |
+| `WIRE=2 make loop CORNER=ss LOOP_OUT=build/loop/ss_w2` | the same with every local net's wire load doubled, in its own run folder; `JACAMAR_RSCALE` and `JACAMAR_CSCALE` scale the passives and `SIGNOFF_TEMP` and `SIGNOFF_VDD` move the corner's temperature and supply in the same way |
+| `make pump-standing CORNER=ff` | the real PFD, divider, pump, filter and bias input at seven skews, and the charge into the filter against the PFD's excess, split by the devices that carry it |
 | `make check` | pytest, then `signoff run signoff/jacamar.toml`, then the pending list |
 | `make model CORNER=ss` | the block measurements of one corner and the model's lock time, jitter, margins and bandwidth |
 | `make logic` | Yosys check, the cocotb bench around the model and the Icarus reset test |
