@@ -604,29 +604,31 @@ def offset_charge(excess, charges, settled):
     return float(intercept), float(slope)
 
 
-def loop_offset(table, pulses, vdd, period, c_total, first):
-    """offset_charge on the loop run's edges after the pump's start-up, with
-    the charge from the settled control voltage before each pulse to the
-    next and the last SETTLE edges as the settled ones."""
+def edge_charges(table, pulses, vdd, period, c_total):
+    """The PFD's excess at each pulse (s) and the charge into the filter
+    from the settled control voltage just before that pulse to the next
+    (C, NaN for the last pulse)."""
     t = table["time"]
-    pulses = pulses[first + PUMP_STARTUP_EDGES:]
     excess = pfd_excess(t, table["v(xdut.up)"], table["v(xdut.dn)"], vdd, pulses, period)
     vctrl = np.interp(pulses - 0.1e-9, t, table["v(xdut.vctrl)"])
-    charges = np.append(np.diff(vctrl) * c_total, np.nan)
+    return excess, np.append(np.diff(vctrl) * c_total, np.nan)
+
+
+def loop_offset(table, pulses, vdd, period, c_total, first):
+    """offset_charge on the loop run's edges after the pump's start-up, with
+    the last SETTLE edges as the settled ones."""
+    excess, charges = edge_charges(table, pulses[first + PUMP_STARTUP_EDGES:], vdd, period,
+                                   c_total)
     return offset_charge(excess, charges, excess[-SETTLE - 1:-1])
 
 
 def loop_gains(table, pulses, ring, vdd, period, c_total, icp, first):
     """gain_fit on the loop run's own edges from `first` on: phases before
-    the pulses, PFD widths, and the charge from the settled control voltage
-    just before each pulse to the next."""
-    t = table["time"]
+    the pulses and edge_charges."""
     pulses = pulses[first:]
     free = measure.phase_before(pulses, ring, PULSE_FIT)
     phases = np.unwrap(2 * np.pi * free) / (2 * np.pi)
-    excess = pfd_excess(t, table["v(xdut.up)"], table["v(xdut.dn)"], vdd, pulses, period)
-    vctrl = np.interp(pulses - 0.1e-9, t, table["v(xdut.vctrl)"])
-    charges = np.append(np.diff(vctrl) * c_total, np.nan)
+    excess, charges = edge_charges(table, pulses, vdd, period, c_total)
     return gain_fit(phases, excess, charges, period, icp)
 
 

@@ -209,14 +209,21 @@ def pulse_charge(table, vdd, start):
     return widths[0] - widths[1], float(np.trapezoid(table["i(vout)"][after], t[after]))
 
 
-def charge_share(runs, icp_locked):
-    """The pump's charge per second of excess width as a share of
-    icp_locked, from (excess, charge) pairs of two or more runs."""
+def charge_line(runs):
+    """Slope (C/s) and intercept (C) of the line through (excess, charge)
+    pairs of two or more runs."""
     excess = np.array([r[0] for r in runs], dtype=float)
     charge = np.array([r[1] for r in runs], dtype=float)
     if len(runs) < 2 or np.ptp(excess) < 2e-12:
         raise sim.SimError("pump charge run: two runs 2 ps apart or more are needed")
-    share = float(np.polyfit(excess, charge, 1)[0]) / icp_locked
+    slope, intercept = np.polyfit(excess, charge, 1)
+    return float(slope), float(intercept)
+
+
+def charge_share(runs, icp_locked):
+    """The pump's charge per second of excess width as a share of
+    icp_locked, from (excess, charge) pairs of two or more runs."""
+    share = charge_line(runs)[0] / icp_locked
     if not 0.3 < share < 1.5:
         raise sim.SimError(f"pump charge run: {share:.3f} of Icp x width")
     return share
@@ -225,11 +232,7 @@ def charge_share(runs, icp_locked):
 def charge_offset(runs):
     """The pump's charge at zero excess width (C), where the line through
     the (excess, charge) runs crosses it."""
-    excess = np.array([r[0] for r in runs], dtype=float)
-    charge = np.array([r[1] for r in runs], dtype=float)
-    if len(runs) < 2 or np.ptp(excess) < 2e-12:
-        raise sim.SimError("pump charge run: two runs 2 ps apart or more are needed")
-    return float(np.polyfit(excess, charge, 1)[1])
+    return charge_line(runs)[1]
 
 
 def pump_charge(workdir, vctrl, vdd, icp_locked):

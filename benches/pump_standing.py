@@ -22,7 +22,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim  # noqa: E402
-from chargepump_bench import MeasureError, _series  # noqa: E402,F401
+from chargepump_bench import MeasureError, _integral, _series  # noqa: E402,F401
 
 CELLS = ["tapstage", "divbuf", "divider", "pfd", "chargepump", "filter", "bias"]
 
@@ -87,12 +87,7 @@ def period_charges(t, vctrl, zero, samples, c1, c2):
 def window_charge(t, current, start, stop):
     """Trapezoid integral of current from start to stop (C)."""
     t, current = _series(t, current)
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the waveform")
-    inside = (t > start) & (t < stop)
-    grid = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(grid, t, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+    return _integral(t, current, start, stop)
 
 
 def pulse_widths(t, signal, level, after, span):

@@ -695,7 +695,7 @@ class Quadrature:
         about 0.1 V of vmid, so a long secant can miss by 0.2 %."""
         runs = [first, second]
         point = park_point(first, second, self.vdd, name)
-        for label in "cdef"[:PARK_RERUNS]:
+        for label in (chr(ord("c") + k) for k in range(PARK_RERUNS)):
             if abs(runs[-1]["freq"] / TARGET - 1) <= PARK_CHECK:
                 break
             runs.append(self.free_run(f"{name}_band{band:02d}_park_{label}", band,
