@@ -43,6 +43,13 @@ SOURCES = {
 }
 SOURCE_OF_ROW = {"agreement": "model and schematic"}
 
+# What a row's figures leave out, added to the run's status of the row. The
+# model's jitter weights the ring's own devices, the reference, pump and
+# filter, and has no source for the bias block's noise on vtop.
+BIAS_NOISE = ("the figures leave out the bias block's noise on vtop, and with it "
+              "counted the jitter row fails at ss (signoff/pending, jitter_bias_noise)")
+ROW_NOTES = {"jitter": BIAS_NOISE, "jitter_stretch": BIAS_NOISE}
+
 
 class DatasheetError(ValueError):
     pass
@@ -116,6 +123,8 @@ def characteristics(rows, table, values):
         status = table[about]["Status"]
         if row.get("stretch"):
             status = f"stretch, {status}"
+        if row["name"] in ROW_NOTES:
+            status = f"{status}; {ROW_NOTES[row['name']]}"
         lines.append([row["name"], about, crossings.limit_text(row), row.get("unit", ""),
                       source_of(row), *cells, status])
     return lines

@@ -119,10 +119,22 @@ failure, a count outside 64 +- 4 after SEARCH, or an absent div_clk enters
 FAIL, which sets cal_fail. In LOCKED the lock flag rises after one
 64-cycle window within 64 +- 1. Writing a new N returns to SEARCH.
 
+The band is chosen once, at calibration, and held; in LOCKED only the
+steered pair's fine range moves the ring. Lock therefore holds only while
+temperature and supply stay near those of the calibration: a drift across
+the specified range can take N x fref outside the held band's fine range,
+which sets the loss flag and restarts the search, with the clock off
+frequency until TRACK and LOCKED are reached again.
+
 A monitor conversion starts on a write of CTRL with bit 6 set. It runs
 two 6-bit successive-approximation conversions, the second with the
 comparator's inputs swapped, waits six reference cycles after every code
-change, and returns the sum in half steps of about 1 deg in MON.
+change, and returns the sum of both codes in MON. Each pass keeps the
+highest string tap below the XOR's average, so code 62, not the middle of
+0 to 126, reads zero skew: the skew in degrees is (MON - 62) x 0.506,
+positive with ck_q late. This is the reading that the monitor bench takes,
+and the monitor row holds it to the direct measurement, the mean of the
+rising-edge and falling-edge skews of ck_q against ck_i at vdd/2.
 
 4. Registers
 ============
@@ -139,7 +151,8 @@ Address  Name    Contents
 0x2      STATUS  bit 0 lock, bit 1 loss of lock (sticky, write 1 to clear),
                  bit 2 cal_fail, bits 5:3 mode (0 RESET to 5 FAIL)
 0x3      COUNT   last 64-cycle count of div_clk, the frequency monitor (64 at lock)
-0x4      MON     monitor result, 7 bits in half steps
+0x4      MON     monitor result, 7 bits: the skew is (MON - 62) x 0.506 deg,
+                 positive with ck_q late
 =======  ======  =====================================================================
 
 5. Electrical characteristics
@@ -167,7 +180,10 @@ realign pulse, is shown below.
 The model's phase noise by source at ss, the worst corner for jitter, is
 shown below. It is an estimate from simulated sensitivities
 and device noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient.
+devices are silent in transient. It leaves out the bias block's noise on
+vtop, which reaches the ring's header current unfiltered through the
+15 x mirror; with that noise counted the jitter row fails at ss
+(signoff/pending, jitter_bias_noise).
 
 .. image:: phase_noise.png
 

@@ -598,3 +598,25 @@ LOCKED gain on this circuit.
        reason and no rawfile; the loop run's failure then reads "late step
        not placed" with the aim's words, and a stale reason from an
        earlier run is cleared first.
+
+Review of the datasheet
+=======================
+
+The datasheet and README were read against the schematic's bias block and
+the monitor bench. No circuit changes here.
+
+.. list-table:: Findings from the review of the datasheet
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Jitter shown met without the bias block's vtop noise, which fails it
+       at ss; held band and MON's zero code unstated.
+     - serious
+     - Rows, caption and pending say so; section 3 states both.
+     - pytest case of the jitter rows' note.

@@ -75,6 +75,29 @@ def test_characteristics_of_a_known_run(tmp_path):
     assert lines["cp_mismatch"][7] == "-4.5"
 
 
+def test_jitter_rows_carry_what_their_figures_leave_out(tmp_path):
+    folder = run_folder(tmp_path)
+    table = folder / "spec" / "table.md"
+    table.write_text(table.read_text()
+                     + "| Integrated jitter | at most 4 | 1.2 | ps | ss | 0.7 | 1.2 | met |\n"
+                     + "| Integrated jitter (stretch) | at most 3 | 1.2 | ps | ss | 0.7 | 1.2 "
+                       "| met |\n")
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "jitter,ss,1.2,ps,model\n"
+                      + "jitter_stretch,ss,1.2,ps,model\n")
+    rows = ROWS + [
+        {"name": "jitter", "about": "Integrated jitter", "figure": "model.jitter_ps",
+         "max": 4, "unit": "ps"},
+        {"name": "jitter_stretch", "about": "Integrated jitter (stretch)",
+         "figure": "model.jitter_ps", "max": 3, "unit": "ps", "stretch": True}]
+    lines = {line[0]: line for line in datasheet.characteristics(
+        rows, datasheet.read_table(table), datasheet.wireload.read_values(values))}
+    assert lines["jitter"][8] == f"met; {datasheet.BIAS_NOISE}"
+    assert lines["jitter_stretch"][8] == f"stretch, met; {datasheet.BIAS_NOISE}"
+    assert "bias block's noise on vtop" in datasheet.BIAS_NOISE
+    assert lines["band_high"][8] == "met"
+
+
 def test_source_names_the_model_and_the_flow():
     assert datasheet.source_of({"name": "jitter", "figure": "model.jitter_ps"}) == "model"
     assert datasheet.source_of({"name": "route", "figure": "flow.route_violations"}) \

@@ -201,7 +201,11 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient. `doc/phase_noise.png` is drawn by `doc/plots_noise.py`, the script of `make plots`, from the saved
 parameters of the model bench at ss in the CI run above, and names that run
 in its title. The per-device weighting of the ring's flicker and the bias
-block's noise are still open (signoff/pending, review_m3_ring_noise).
+block's noise are still open (signoff/pending, review_m3_ring_noise). The
+jitter figures and the plot leave out the bias block's noise on vtop, which
+reaches the ring's header current unfiltered through the 15 x mirror; with
+that noise counted the jitter row fails at ss (signoff/pending,
+jitter_bias_noise).
 
 The loop was also run at N = 8 and N = 10 at every corner on commit
 d90de2d (`make loop CORNER=tt N=8` and the like, schematic, outside CI,
@@ -231,7 +235,7 @@ draws the GDS with KLayout's Python module.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-![Phase noise by source at ss](doc/phase_noise.png)
+![Phase noise by source at ss, without the bias block's noise on vtop](doc/phase_noise.png)
 
 ![Routed control logic](doc/logic_layout.png)
 
