@@ -6,7 +6,7 @@
 jacamar injection-locked clock multiplier
 ==============================================
 
-This datasheet was written by ``doc/datasheet.py`` from ``doc/datasheet_source.rst`` and the clean-clone CI run of commit a2cd23b.
+This datasheet was written by ``doc/datasheet.py`` from ``doc/datasheet_source.rst`` and the clean-clone CI run of commit e50ee2c.
 
 1. Description
 ==============
@@ -117,10 +117,22 @@ failure, a count outside 64 +- 4 after SEARCH, or an absent div_clk enters
 FAIL, which sets cal_fail. In LOCKED the lock flag rises after one
 64-cycle window within 64 +- 1. Writing a new N returns to SEARCH.
 
+The band is chosen once, at calibration, and held; in LOCKED only the
+steered pair's fine range moves the ring. Lock therefore holds only while
+temperature and supply stay near those of the calibration: a drift across
+the specified range can take N x fref outside the held band's fine range,
+which sets the loss flag and restarts the search, with the clock off
+frequency until TRACK and LOCKED are reached again.
+
 A monitor conversion starts on a write of CTRL with bit 6 set. It runs
 two 6-bit successive-approximation conversions, the second with the
 comparator's inputs swapped, waits six reference cycles after every code
-change, and returns the sum in half steps of about 1 deg in MON.
+change, and returns the sum of both codes in MON. Each pass keeps the
+highest string tap below the XOR's average, so code 62, not the middle of
+0 to 126, reads zero skew: the skew in degrees is (MON - 62) x 0.506,
+positive with ck_q late. This is the reading that the monitor bench takes,
+and the monitor row holds it to the direct measurement, the mean of the
+rising-edge and falling-edge skews of ck_q against ck_i at vdd/2.
 
 4. Registers
 ============
@@ -137,91 +149,92 @@ Address  Name    Contents
 0x2      STATUS  bit 0 lock, bit 1 loss of lock (sticky, write 1 to clear),
                  bit 2 cal_fail, bits 5:3 mode (0 RESET to 5 FAIL)
 0x3      COUNT   last 64-cycle count of div_clk, the frequency monitor (64 at lock)
-0x4      MON     monitor result, 7 bits in half steps
+0x4      MON     monitor result, 7 bits: the skew is (MON - 62) x 0.506 deg,
+                 positive with ck_q late
 =======  ======  =====================================================================
 
 5. Electrical characteristics
 =============================
 
-The clean-clone CI run of commit a2cd23b ended SIGNOFF OPEN. Each row below gives the worst figure at each corner, over both temperature ends where the row is judged at both, with its source and the run's own status. Rows marked open stand in section 9.
+The clean-clone CI run of commit e50ee2c ended SIGNOFF OPEN. Each row below gives the worst figure at each corner, over both temperature ends where the row is judged at both, with its source and the run's own status. Rows marked open stand in section 9.
 
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| Row                | Parameter                                                                                                                                                                | Limit      | Unit       | Source              | tt      | ss      | ff      | Status                                  |
-+====================+==========================================================================================================================================================================+============+============+=====================+=========+=========+=========+=========================================+
-| cp_mismatch        | Up against down current of the pump, worst over 0.2 V to vdd - 0.2 V and both modes                                                                                      | -5 to 5    | %          | schematic           | 0.096   | 0.319   | 0.047   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| cp_reset_charge    | Net charge of the reset pulse in ps of the selected current, worst over the output range                                                                                 | -1 to 1    | ps         | schematic           | 5.705   | 6.671   | 6.651   | missed on the schematic                 |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| cp_startup         | Time from the supply ramp until the pump's replica and dummy nodes follow out within 5 mV (the whole-chip decks enable the pump on the first reference edge after 18 ns) | <= 20      | ns         | schematic           | 12.48   | 17.25   | 8.088   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_tt            | Lock at N = 12, typical corner, phase drift over the last 10 reference cycles                                                                                            | <= 3.6     | deg        | schematic           | 1.695   | -       | -       | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock               | Lock at N = 12, every corner, phase drift over the last 10 reference cycles                                                                                              | <= 3.6     | deg        | schematic           | 1.695   | 1.62    | 1.204   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_count         | Output cycles per reference cycle over the last 10 reference cycles                                                                                                      | = 12       | cycles     | schematic           | 12      | 12      | 12      | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_correction    | Sign of the first injection corrections against the starting phase error (+1 reduces it)                                                                                 | >= 1       | sign       | schematic           | 1       | 1       | 1       | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_step          | Phase error at the first reference edge of the loop run                                                                                                                  | >= 30      | deg        | schematic           | 57.74   | 64.15   | 63.34   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_residual      | Largest injection correction over the last 10 reference edges, which the tracking loop must keep small                                                                   | <= 0.018   | cycle      | schematic           | 0.00165 | 0.00439 | 0.00533 | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_wide          | Reference cycles with the PFD's wide flag high among the last 10                                                                                                         | <= 0       | cycles     | schematic           | 0       | 0       | 0       | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| spur               | Reference spur at 400 MHz offset, N = 12                                                                                                                                 | <= -35     | dBc        | schematic           | -60.97  | -45.95  | -45.49  | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| power              | Supply power at 4.8 GHz, monitor idle                                                                                                                                    | <= 7       | mW         | schematic           | 1.365   | -       | -       | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| power_stretch      | Supply power at 4.8 GHz, monitor idle (stretch)                                                                                                                          | <= 5       | mW         | schematic           | 1.365   | -       | -       | stretch, met on the schematic (stretch) |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| agreement          | Model against transistors on the reference phase step, largest difference over 20 edges                                                                                  | <= 20      | %          | model and schematic | 13.01   | 16.96   | 26.04   | missed on the schematic                 |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| band_low           | Lowest frequency reached by the bands                                                                                                                                    | <= 3.2     | GHz        | schematic           | 1.741   | 1.088   | 2.795   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| band_high          | Highest frequency reached by the bands                                                                                                                                   | >= 4.8     | GHz        | schematic           | 7.04    | 5.518   | 8.676   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| band_overlap       | Smallest overlap of adjacent bands, share of the band range                                                                                                              | >= 10      | %          | schematic           | 60.78   | 49.48   | 70.76   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| quadrature         | Quadrature error, worst of the mismatch seeds, no trim                                                                                                                   | <= 4       | deg        | schematic, 16 seeds | 1.125   | 1.828   | 0.859   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| duty_low           | Lowest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                       | >= 47      | %          | schematic, 16 seeds | 50.49   | 50.13   | 50.52   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| duty_high          | Highest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                      | <= 53      | %          | schematic, 16 seeds | 52.57   | 52.81   | 52.3    | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| jitter             | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz, estimate from simulated device noise                                                                                     | <= 4       | ps         | model               | 0.7644  | 1.189   | 0.687   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| jitter_stretch     | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz (stretch)                                                                                                                 | <= 3       | ps         | model               | 0.7644  | 1.189   | 0.687   | stretch, met on the schematic (stretch) |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| lock_time          | Reset to lock flag, band search included, worst over the target's position across one band step                                                                          | <= 2       | us         | model               | 1.593   | 1.735   | 1.485   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| phase_margin       | Tracking-loop phase margin, injection on (LOCKED)                                                                                                                        | >= 55      | deg        | model               | 86.53   | 79.1    | 81.54   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| track_phase_margin | Phase margin with injection off (TRACK), sampling delay included                                                                                                         | >= 45      | deg        | model               | 56.63   | 58.31   | 56.11   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| bandwidth_tt       | Tracking-loop open-loop unity-gain frequency, injection on, typical corner                                                                                               | 3.6 to 4.4 | MHz        | model               | 4.351   | -       | -       | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| bandwidth          | Tracking-loop open-loop unity-gain frequency, injection on, over corners                                                                                                 | 2 to 8     | MHz        | model               | 4.351   | 4.318   | 6.383   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| monitor            | Monitor reading against the direct skew measurement, after offset cancellation, worst case                                                                               | <= 2.5     | deg        | schematic, 16 seeds | 1.543   | 2.28    | 1.269   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| monitor_range      | Smallest of the largest positive and negative skews read                                                                                                                 | >= 20      | deg        | schematic, 16 seeds | 24.99   | 22.5    | 24.99   | met on the schematic                    |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| logic_bench        | Failed cases of the self-checking bench around the model                                                                                                                 | <= 0       | cases      | RTL in Icarus       | 0       | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| logic_cases        | Cases run by the self-checking bench, the failed calibration among them                                                                                                  | >= 4       | cases      | RTL in Icarus       | 34      | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| reset_test         | Unknown output bits after reset in Icarus                                                                                                                                | <= 0       | bits       | RTL in Icarus       | 0       | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| setup_slack        | Worst setup slack, slow and fast corners, 5 % derate                                                                                                                     | >= 0       | ps         | OpenROAD flow       | 443.2   | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| hold_slack         | Worst hold slack, slow and fast corners, 5 % derate                                                                                                                      | >= 0       | ps         | OpenROAD flow       | 24.22   | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| route              | Violations left by the detailed router                                                                                                                                   | <= 0       | violations | OpenROAD flow       | 0       | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| flow_derate        | On-chip variation derate applied in the flow's timing                                                                                                                    | >= 5       | %          | OpenROAD flow       | 5       | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
-| flow_period        | Reference clock period constrained in the flow                                                                                                                           | <= 2.5     | ns         | OpenROAD flow       | 2.5     | -       | -       | met                                     |
-+--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+-----------------------------------------+
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| Row                | Parameter                                                                                                                                                                | Limit      | Unit       | Source              | tt      | ss      | ff      | Status                                                                                                                                                                             |
++====================+==========================================================================================================================================================================+============+============+=====================+=========+=========+=========+====================================================================================================================================================================================+
+| cp_mismatch        | Up against down current of the pump, worst over 0.2 V to vdd - 0.2 V and both modes                                                                                      | -5 to 5    | %          | schematic           | 0.096   | 0.319   | 0.047   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| cp_reset_charge    | Net charge of the reset pulse in ps of the selected current, worst over the output range                                                                                 | -1 to 1    | ps         | schematic           | 5.705   | 6.671   | 6.651   | missed on the schematic                                                                                                                                                            |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| cp_startup         | Time from the supply ramp until the pump's replica and dummy nodes follow out within 5 mV (the whole-chip decks enable the pump on the first reference edge after 18 ns) | <= 20      | ns         | schematic           | 12.48   | 17.25   | 8.088   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock_tt            | Lock at N = 12, typical corner, phase drift over the last 10 reference cycles                                                                                            | <= 3.6     | deg        | schematic           | 1.695   | -       | -       | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock               | Lock at N = 12, every corner, phase drift over the last 10 reference cycles                                                                                              | <= 3.6     | deg        | schematic           | 1.695   | 1.62    | 1.204   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock_count         | Output cycles per reference cycle over the last 10 reference cycles                                                                                                      | = 12       | cycles     | schematic           | 12      | 12      | 12      | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock_correction    | Sign of the first injection corrections against the starting phase error (+1 reduces it)                                                                                 | >= 1       | sign       | schematic           | 1       | 1       | 1       | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock_step          | Phase error at the first reference edge of the loop run                                                                                                                  | >= 30      | deg        | schematic           | 57.74   | 64.15   | 63.34   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock_residual      | Largest injection correction over the last 10 reference edges, which the tracking loop must keep small                                                                   | <= 0.018   | cycle      | schematic           | 0.00165 | 0.00439 | 0.00533 | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock_wide          | Reference cycles with the PFD's wide flag high among the last 10                                                                                                         | <= 0       | cycles     | schematic           | 0       | 0       | 0       | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| spur               | Reference spur at 400 MHz offset, N = 12                                                                                                                                 | <= -35     | dBc        | schematic           | -60.97  | -45.95  | -45.49  | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| power              | Supply power at 4.8 GHz, monitor idle                                                                                                                                    | <= 7       | mW         | schematic           | 1.365   | -       | -       | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| power_stretch      | Supply power at 4.8 GHz, monitor idle (stretch)                                                                                                                          | <= 5       | mW         | schematic           | 1.365   | -       | -       | stretch, met on the schematic (stretch)                                                                                                                                            |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| agreement          | Model against transistors on the reference phase step, largest difference over 20 edges                                                                                  | <= 20      | %          | model and schematic | 13.01   | 16.96   | 26.04   | missed on the schematic                                                                                                                                                            |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| band_low           | Lowest frequency reached by the bands                                                                                                                                    | <= 3.2     | GHz        | schematic           | 1.741   | 1.088   | 2.795   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| band_high          | Highest frequency reached by the bands                                                                                                                                   | >= 4.8     | GHz        | schematic           | 7.04    | 5.518   | 8.676   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| band_overlap       | Smallest overlap of adjacent bands, share of the band range                                                                                                              | >= 10      | %          | schematic           | 60.78   | 49.48   | 70.76   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| quadrature         | Quadrature error, worst of the mismatch seeds, no trim                                                                                                                   | <= 4       | deg        | schematic, 16 seeds | 1.125   | 1.828   | 0.859   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| duty_low           | Lowest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                       | >= 47      | %          | schematic, 16 seeds | 50.49   | 50.13   | 50.52   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| duty_high          | Highest duty cycle of the four outputs, worst of the mismatch seeds                                                                                                      | <= 53      | %          | schematic, 16 seeds | 52.57   | 52.81   | 52.3    | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| jitter             | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz, estimate from simulated device noise                                                                                     | <= 4       | ps         | model               | 0.7644  | 1.189   | 0.687   | met on the schematic; the figures leave out the bias block's noise on vtop, and with it counted the jitter row fails at ss (signoff/pending, jitter_bias_noise)                    |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| jitter_stretch     | Integrated jitter 10 kHz to 200 MHz at 4.8 GHz (stretch)                                                                                                                 | <= 3       | ps         | model               | 0.7644  | 1.189   | 0.687   | stretch, met on the schematic (stretch); the figures leave out the bias block's noise on vtop, and with it counted the jitter row fails at ss (signoff/pending, jitter_bias_noise) |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| lock_time          | Reset to lock flag, band search included, worst over the target's position across one band step                                                                          | <= 2       | us         | model               | 1.593   | 1.735   | 1.485   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| phase_margin       | Tracking-loop phase margin, injection on (LOCKED)                                                                                                                        | >= 55      | deg        | model               | 86.53   | 79.1    | 81.54   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| track_phase_margin | Phase margin with injection off (TRACK), sampling delay included                                                                                                         | >= 45      | deg        | model               | 56.63   | 58.31   | 56.11   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| bandwidth_tt       | Tracking-loop open-loop unity-gain frequency, injection on, typical corner                                                                                               | 3.6 to 4.4 | MHz        | model               | 4.351   | -       | -       | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| bandwidth          | Tracking-loop open-loop unity-gain frequency, injection on, over corners                                                                                                 | 2 to 8     | MHz        | model               | 4.351   | 4.318   | 6.383   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| monitor            | Monitor reading against the direct skew measurement, after offset cancellation, worst case                                                                               | <= 2.5     | deg        | schematic, 16 seeds | 1.543   | 2.28    | 1.269   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| monitor_range      | Smallest of the largest positive and negative skews read                                                                                                                 | >= 20      | deg        | schematic, 16 seeds | 24.99   | 22.5    | 24.99   | met on the schematic                                                                                                                                                               |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| logic_bench        | Failed cases of the self-checking bench around the model                                                                                                                 | <= 0       | cases      | RTL in Icarus       | 0       | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| logic_cases        | Cases run by the self-checking bench, the failed calibration among them                                                                                                  | >= 4       | cases      | RTL in Icarus       | 34      | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| reset_test         | Unknown output bits after reset in Icarus                                                                                                                                | <= 0       | bits       | RTL in Icarus       | 0       | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| setup_slack        | Worst setup slack, slow and fast corners, 5 % derate                                                                                                                     | >= 0       | ps         | OpenROAD flow       | 443.2   | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| hold_slack         | Worst hold slack, slow and fast corners, 5 % derate                                                                                                                      | >= 0       | ps         | OpenROAD flow       | 24.22   | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| route              | Violations left by the detailed router                                                                                                                                   | <= 0       | violations | OpenROAD flow       | 0       | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| flow_derate        | On-chip variation derate applied in the flow's timing                                                                                                                    | >= 5       | %          | OpenROAD flow       | 5       | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| flow_period        | Reference clock period constrained in the flow                                                                                                                           | <= 2.5     | ns         | OpenROAD flow       | 2.5     | -       | -       | met                                                                                                                                                                                |
++--------------------+--------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------+------------+---------------------+---------+---------+---------+------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
 
 The planted faults of the same run are listed below. 4 of 4 were caught.
 
@@ -253,7 +266,10 @@ realign pulse, is shown below.
 The model's phase noise by source at ss, the worst corner for jitter, is
 shown below. It is an estimate from simulated sensitivities
 and device noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient.
+devices are silent in transient. It leaves out the bias block's noise on
+vtop, which reaches the ring's header current unfiltered through the
+15 x mirror; with that noise counted the jitter row fails at ss
+(signoff/pending, jitter_bias_noise).
 
 .. image:: phase_noise.png
 
@@ -428,6 +444,8 @@ Every row, part and fault that is not met or not built is listed below, with its
 | wireload                     | make wireload has not run on the generator of doc/design_notes.rst 3.14 (the whole wire = 2 table belongs to the noise, mismatch and wire-load work). Loop runs at wire = 2 on commit d90de2d (3.14, outside CI) lock at tt and ff (spur -48.87 and -41.64 dBc), while at ss the model part stops on its PFD zero run, whose balance lies 24.2 deg from the three-point law's zero (design review H1), so the reference step goes unaimed from a ring still 31 deg from its settled phase and the ring slips (drift 155.7 deg, spur -40.15 dBc), while the same step on edge 35 of 65 cycles lands 62.7 deg behind the settled phase and holds (drift 0.70 deg, spur -42.72 dBc); the quadrature bench at ss with wire = 2 parks every seed with the bias unit of 5.13 but reads duty_high 53.012 % (seed05, 53.010 % before that change) against 53 %; the monitor at ss read 2.783 deg with a range of 10 deg at wire = 2 on commit 3cd548b and has not run again |
 +------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
 | crossing_runs                | the quadrature bench has not run at the crossings, and make crossings (commit ea3b57d, before the generator of doc/design_notes.rst 3.14, the bias unit of 5.13 and the pump dummies of 1.10) missed cp_reset_charge (5.897 and 7.968 ps at ss, 125 C, RC 0.8 and ff, -40 C, RC 1.2) and monitor_range (19.99 deg at ss, 125 C, RC 0.8), both open rows (doc/design_notes.rst 12); the loop bench at the passive crossings ss, RC 0.8 and ff, RC 1.2 locks on commit d90de2d (spur -50.65 and -54.07 dBc, 3.14)                                                                                                                                                                                                                                                                                                                                                                                                                                                     |
++------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
+| jitter_bias_noise            | the jitter row (at most 4 ps rms, model) fails at ss once the bias block's noise on vtop is counted, and the 3 ps stretch aim at tt and ss; the model's 0.7644, 1.189 and 0.687 ps at tt, ss and ff (clean-clone CI run of commit a2cd23b), which the datasheet and README give, count only the ring's own devices, the reference, the pump and the filter; the bias block mirrors its 12-fin diode into the ring's 180-fin header (15 x) and nothing filters vbr, so the noise of the diode side (reference, vmid divider, steered pair, fixed leg) reaches the ring's current unfiltered; that the row fails comes from a .noise estimate of the bias block added to the model's noise, not from a bench or run of this project; no bench weights that noise until the model source of review_m3_ring_noise is built                                                                                                                                              |
 +------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+
 | review_m3_ring_noise         | the model weights the ring's flicker after pooling each node's NMOS and PMOS noise, and the bias block's noise on vtop is no source of the model (design review M3); not built                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
 +------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+

@@ -56,7 +56,7 @@ items.
 
 <!-- results begin: written by doc/datasheet.py -->
 
-The table below is written by `make datasheet` from the clean-clone CI run of commit a2cd23b.
+The table below is written by `make datasheet` from the clean-clone CI run of commit e50ee2c.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -80,8 +80,8 @@ The table below is written by `make datasheet` from the clean-clone CI run of co
 | quadrature | <= 4 deg | schematic, 16 seeds | 1.125 | 1.828 | 0.859 | met on the schematic |
 | duty_low | >= 47 % | schematic, 16 seeds | 50.49 | 50.13 | 50.52 | met on the schematic |
 | duty_high | <= 53 % | schematic, 16 seeds | 52.57 | 52.81 | 52.3 | met on the schematic |
-| jitter | <= 4 ps | model | 0.7644 | 1.189 | 0.687 | met on the schematic |
-| jitter_stretch | <= 3 ps | model | 0.7644 | 1.189 | 0.687 | stretch, met on the schematic (stretch) |
+| jitter | <= 4 ps | model | 0.7644 | 1.189 | 0.687 | met on the schematic; the figures leave out the bias block's noise on vtop, and with it counted the jitter row fails at ss (signoff/pending, jitter_bias_noise) |
+| jitter_stretch | <= 3 ps | model | 0.7644 | 1.189 | 0.687 | stretch, met on the schematic (stretch); the figures leave out the bias block's noise on vtop, and with it counted the jitter row fails at ss (signoff/pending, jitter_bias_noise) |
 | lock_time | <= 2 us | model | 1.593 | 1.735 | 1.485 | met on the schematic |
 | phase_margin | >= 55 deg | model | 86.53 | 79.1 | 81.54 | met on the schematic |
 | track_phase_margin | >= 45 deg | model | 56.63 | 58.31 | 56.11 | met on the schematic |
